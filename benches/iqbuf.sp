@@ -1,0 +1,110 @@
+iq output buffers, quadrature tank drive into 40 fF
+.include ../cells/iqbuf.sp
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=1.2
+.param dvdd=0
+.param freq=6.4g
+.param amp=0.4
+.param vcm=0.6
+
+vsupply vdd 0 {vdd+dvdd}
+vground vss 0 0
+
+* quadrature tank, q lagging i by 90 degrees
+vsource_i_p drive_i_p 0 sin({vcm} {amp} {freq} 0 0 0)
+vsource_i_n drive_i_n 0 sin({vcm} {amp} {freq} 0 0 180)
+vsource_q_p drive_q_p 0 sin({vcm} {amp} {freq} 0 0 -90)
+vsource_q_n drive_q_n 0 sin({vcm} {amp} {freq} 0 0 90)
+
+* tank impedance
+rtank_i_p drive_i_p i_p 200
+rtank_i_n drive_i_n i_n 200
+rtank_q_p drive_q_p q_p 200
+rtank_q_n drive_q_n q_n 200
+
+xbuffer vdd vss i_p i_n q_p q_n clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
+
+* specified load, 40 fF each
+xload_i_p clk_i_p vss cap_cmim w=5.16u l=5.16u
+xload_i_n clk_i_n vss cap_cmim w=5.16u l=5.16u
+xload_q_p clk_q_p vss cap_cmim w=5.16u l=5.16u
+xload_q_n clk_q_n vss cap_cmim w=5.16u l=5.16u
+
+.options method=trap
+.tran {1/freq/200} {40/freq} 0 {1/freq/200}
+
+.control
+set num_threads=1
+
+run
+
+* steady state from cycle 30
+let vdiff_i = v(i_p)-v(i_n)
+meas tran vdd_level find v(vdd) at=1n
+let half = vdd_level/2
+meas tran t_in when vdiff_i=0 rise=30
+meas tran t_in_next when vdiff_i=0 rise=31
+let period = t_in_next-t_in
+
+* follow one edge stage by stage, because the total delay can exceed a period
+meas tran t_stage1 when v(xbuffer.xslice_i_p.stage1)=$&half rise=1 td=$&t_in
+meas tran t_stage2 when v(xbuffer.xslice_i_p.stage2)=$&half fall=1 td=$&t_stage1
+meas tran t_stage3 when v(xbuffer.xslice_i_p.stage3)=$&half rise=1 td=$&t_stage2
+meas tran t_stage4 when v(xbuffer.xslice_i_p.stage4)=$&half fall=1 td=$&t_stage3
+meas tran t_rise when v(clk_i_p)=$&half rise=1 td=$&t_stage4
+
+meas tran t_fall when v(clk_i_p)=$&half fall=1 td=$&t_rise
+meas tran t_rise_next when v(clk_i_p)=$&half rise=1 td=$&t_fall
+meas tran t_q_rise when v(clk_q_p)=$&half rise=1 td=$&t_rise
+let t_skew_from = t_rise-period/4
+meas tran t_n_fall when v(clk_i_n)=$&half fall=1 td=$&t_skew_from
+let t_end = t_in+8*period
+meas tran current_avg avg i(vsupply) from=$&t_in to=$&t_end
+meas tran out_high_v max v(clk_i_p) from=$&t_in to=$&t_end
+meas tran out_low_v min v(clk_i_p) from=$&t_in to=$&t_end
+
+let freq_ghz = 1e-9/period
+let duty_pct = 100*(t_fall-t_rise)/(t_rise_next-t_rise)
+let delay_ps = 1e12*(t_rise-t_in)
+let skew_ps = 1e12*(t_n_fall-t_rise)
+let iq_out_deg = 360*(t_q_rise-t_rise)/period
+let i_vdd_ma = -1e3*current_avg
+
+* tank node loading from the fundamental at the i_p pin from the fundamental at the i_p pin
+let omega = 2*pi/period
+let pin_current = (v(drive_i_p)-v(i_p))/200
+let v_cos = v(i_p)*cos(omega*time)
+let v_sin = v(i_p)*sin(omega*time)
+let i_cos = pin_current*cos(omega*time)
+let i_sin = pin_current*sin(omega*time)
+meas tran v_cos_int integ v_cos from=$&t_in to=$&t_end
+meas tran v_sin_int integ v_sin from=$&t_in to=$&t_end
+meas tran i_cos_int integ i_cos from=$&t_in to=$&t_end
+meas tran i_sin_int integ i_sin from=$&t_in to=$&t_end
+let admittance = (i_cos_int-j(i_sin_int))/(v_cos_int-j(v_sin_int))
+let cin_ff = 1e15*imag(admittance)/omega
+
+print cin_ff freq_ghz duty_pct delay_ps skew_ps iq_out_deg i_vdd_ma out_high_v out_low_v
+
+* repeat 10 mV higher for the delay slope
+alterparam dvdd=0.01
+reset
+run
+let vdiff_i = v(i_p)-v(i_n)
+meas tran vdd_level_up find v(vdd) at=1n
+let half_up = vdd_level_up/2
+meas tran t_in_up when vdiff_i=0 rise=30
+meas tran t_stage1_up when v(xbuffer.xslice_i_p.stage1)=$&half_up rise=1 td=$&t_in_up
+meas tran t_stage2_up when v(xbuffer.xslice_i_p.stage2)=$&half_up fall=1 td=$&t_stage1_up
+meas tran t_stage3_up when v(xbuffer.xslice_i_p.stage3)=$&half_up rise=1 td=$&t_stage2_up
+meas tran t_stage4_up when v(xbuffer.xslice_i_p.stage4)=$&half_up fall=1 td=$&t_stage3_up
+meas tran t_rise_up when v(clk_i_p)=$&half_up rise=1 td=$&t_stage4_up
+let delay_up_ps = 1e12*(t_rise_up-t_in_up)
+* the first run stays in the plot tran1
+let delay_slope_ps_per_v = (tran1.delay_ps-delay_up_ps)/(vdd_level_up-tran1.vdd_level)
+print delay_slope_ps_per_v
+.endc
+.end

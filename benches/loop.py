@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+"""Closed loop on transistors at one corner: presets from the loop-loaded VCO, then 45 reference cycles from a 50 ps error.
+
+Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
+--standin names blocks to replace by the behavioural models of benches/standins.sp, for loop bring-up only.
+"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BLOCKS = ["qvco", "div2", "c2c", "div16", "pfd", "cp", "lpf", "bias", "iqbuf"]
+
+F_TARGET = 6.4e9
+T_REF = 5e-9
+CYCLES = 45
+LOCK_WINDOW = (40, 45)
+START_ERROR = 50e-12
+STEPS_PER_CYCLE = 50
+CHARACTERISE = 14e-9
+COUNT_FROM = 6e-9
+
+# pump current times vco gain that gives 5 MHz and 67 degrees with the loop filter
+ICP_NOMINAL = 600e-6
+KVCO_NOMINAL = 220e6
+ICP_UNIT = 20e-6
+ICP_FIXED_UNITS = 8
+START_RUN = 8e-9
+REF_PROBE = 7e-9
+REF_EDGE = 40e-12
+
+
+class LoopError(Exception):
+    pass
+
+
+def top_netlist(standins):
+    text = open(os.path.join(ROOT, "cells", "floqtx.sp")).read()
+    for block in standins:
+        text, count = re.subn(rf"(?m)^([x+].*\s){block}$", rf"\g<1>{block}_standin", text)
+        if count == 0:
+            raise LoopError(f"no instance of {block} in cells/floqtx.sp")
+    return text
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, output):
+    """One run of the whole IP. ref_start=None keeps the reference low throughout."""
+    vdd = setup["vdd"]
+    levels = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
+    levels |= {f"trim{index}": bit for index, bit in enumerate(bits(trim, 5))}
+    levels |= {f"force_sel{index}": bit for index, bit in enumerate(bits(force_select, 2))}
+    levels |= {"force": force, "en": 1}
+    ties = ["xtiehi tie_high vdd_bench 0 sg13g2_tiehi", "xtielo tie_low vdd_bench 0 sg13g2_tielo"]
+    pin = {node: "tie_high" if level else "tie_low" for node, level in levels.items()}
+    if ref_start is None:
+        reference = "vref ref_source 0 0"
+    else:
+        high = T_REF / 2 - REF_EDGE
+        reference = f"vref ref_source 0 pulse(0 {vdd} {ref_start:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {high:.6e} {T_REF:.6e})"
+    preset = ""
+    if vtune is not None:
+        preset = f".ic v(xpll.vtune)={vtune:.5f} v(xpll.c1)={vtune:.5f} v(xpll.cpout)={vtune:.5f}"
+    samplers = "\n".join(f"xsample{index} sample{index} fb_phase{index} vdd_bench 0 sg13g2_inv_1" for index in range(8))
+    step = 1 / (F_TARGET * STEPS_PER_CYCLE)
+    return f"""floqtx loop run
+.include "{setup['header']}"
+.include "{setup['netlist']}"
+.include "{setup['top']}"
+{setup['extra']}
+.options method=trap
+vip vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* reference through a kit buffer
+{reference}
+rref ref_source ref_in 50
+xrefbuf ref_clk ref_in vdd_bench 0 sg13g2_buf_4
+
+* codes from tie cells
+{chr(10).join(ties)}
+
+xpll vdd 0 ref_clk {pin['en']} {' '.join(pin[f'b{index}'] for index in range(4))} {' '.join(pin[f'trim{index}'] for index in range(5))}
++ {pin['force']} {pin['force_sel0']} {pin['force_sel1']} clk_i_p clk_i_n clk_q_p clk_q_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3 fb_phase4 fb_phase5 fb_phase6 fb_phase7 floqtx
+
+* specified clock loads; an inv_1 input stands for each sampler flop's d pin
+xload1 clk_i_p 0 cap_cmim w=5.16u l=5.16u
+xload2 clk_i_n 0 cap_cmim w=5.16u l=5.16u
+xload3 clk_q_p 0 cap_cmim w=5.16u l=5.16u
+xload4 clk_q_n 0 cap_cmim w=5.16u l=5.16u
+{samplers}
+{preset}
+.control
+set num_threads=1
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+let tank = v(xpll.i_p) - v(xpll.i_n)
+let supply = -i(vip)
+wrdata {output} v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source)
+.endc
+.end
+"""
+
+
+COLUMNS = ["ref", "fb", "tank", "supply", "vtune", "source"]
+
+
+def simulate(setup, name, text):
+    folder = setup["folder"]
+    path = os.path.join(folder, f"{name}.sp")
+    output = os.path.join(folder, f"{name}.txt")
+    with open(path, "w") as handle:
+        handle.write(text.replace("OUTPUT", output))
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    begun = time.time()
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
+        lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted", line)]
+        raise LoopError(f"ngspice failed in {name}: {lines[:3]}")
+    setup["cpu"] += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    setup["wall"] += time.time() - begun
+    return waves.read_table(output, COLUMNS)
+
+
+def frequency(table, start):
+    time_points = [t for t in table["time"]]
+    edges = [edge for edge in waves.rising_edges(time_points, table["tank"], 0.0, 0.05) if edge >= start]
+    if len(edges) < 20:
+        raise LoopError(f"the tank gave {len(edges)} cycles after {start:g} s; the oscillator did not run")
+    return 1 / waves.mean_period(edges)
+
+
+def characterise(setup, band, force_select):
+    name = f"band{band}_force{force_select}"
+    table = simulate(setup, name, deck(setup, band, setup["trim_guess"], 1, force_select, None, None, CHARACTERISE, "OUTPUT"))
+    vtune = waves.average(table["time"], table["vtune"], COUNT_FROM, CHARACTERISE)
+    return frequency(table, COUNT_FROM), vtune
+
+
+def band_search(measure):
+    """Binary search of the band at vforce_mid as the logic does it, then the nearer of the bracketing pair.
+
+    measure(band) gives the frequency; frequency falls as the band code rises.
+    """
+    counts = {}
+    low, high = 0, 15
+    while low <= high:
+        middle = (low + high) // 2
+        counts[middle] = measure(middle)
+        if counts[middle] > F_TARGET:
+            low = middle + 1
+        else:
+            high = middle - 1
+    candidates = [band for band in (high, high + 1) if 0 <= band <= 15]
+    for band in candidates:
+        if band not in counts:
+            counts[band] = measure(band)
+    return min(candidates, key=lambda band: abs(counts[band] - F_TARGET)), counts
+
+
+def lock_point(points):
+    """vtune at F_TARGET and the gain there, from (vtune, f) at the three forced levels, by a quadratic through them."""
+    (v0, f0), (v1, f1), (v2, f2) = sorted(points)
+    a = ((f2 - f1) / (v2 - v1) - (f1 - f0) / (v1 - v0)) / (v2 - v0)
+    b = (f1 - f0) / (v1 - v0) - a * (v0 + v1)
+    c = f0 - a * v0 * v0 - b * v0
+    if abs(a) < 1e-3:
+        roots = [(F_TARGET - c) / b]
+    else:
+        disc = b * b - 4 * a * (c - F_TARGET)
+        if disc < 0:
+            raise LoopError("the tuning curve never reaches the target in this band")
+        roots = [(-b + sign * math.sqrt(disc)) / (2 * a) for sign in (1, -1)]
+    inside = [root for root in roots if v0 - 0.1 <= root <= v2 + 0.1]
+    if not inside:
+        raise LoopError(f"the target lies outside the forced range in this band: {f0:.4g} to {f2:.4g} Hz")
+    root = min(inside, key=lambda root: abs(root - v1))
+    return root, 2 * a * root + b
+
+
+def trim_code(kvco):
+    icp = ICP_NOMINAL * KVCO_NOMINAL / kvco
+    return max(0, min(31, round(icp / ICP_UNIT - ICP_FIXED_UNITS)))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--standin", default="", help="blocks to replace by behavioural models, with commas")
+    arguments = parser.parse_args()
+    standins = [block for block in arguments.standin.split(",") if block]
+    if unknown := [block for block in standins if block not in BLOCKS]:
+        raise LoopError(f"unknown block {unknown}")
+    try:
+        setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                 "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"])}
+    except KeyError as missing:
+        raise LoopError(f"{missing} is not set; run through signoff") from None
+    top = os.path.join(setup["folder"], "floqtx_top.sp")
+    with open(top, "w") as handle:
+        handle.write(top_netlist(standins))
+    stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    extra = [f'.include "{stdcells}"'] if "sg13g2_buf_4" not in open(setup["netlist"]).read().lower() else []
+    if standins:
+        extra.append(f'.include "{os.path.join(ROOT, "benches", "standins.sp")}"')
+    setup.update(top=top, extra="\n".join(extra), cpu=0.0, wall=0.0, trim_guess=trim_code(KVCO_NOMINAL))
+
+    band, counts = band_search(lambda band: characterise(setup, band, 1)[0])
+    points = [characterise(setup, band, select)[::-1] for select in (0, 1, 2)]
+    vtune, kvco = lock_point(points)
+    trim = trim_code(kvco)
+
+    # the start run matches the loop run up to the first feedback edge; a late reference edge then gives the buffer delay
+    start = simulate(setup, "start", deck(setup, band, trim, 0, 1, vtune, REF_PROBE, START_RUN, "OUTPUT"))
+    half = setup["vdd"] / 2
+    fb_edges = waves.rising_edges(start["time"], start["fb"], half, 0.1)
+    probe = waves.rising_edges(start["time"], start["ref"], half, 0.1)
+    source = waves.rising_edges(start["time"], start["source"], half, 0.1)
+    if not fb_edges or fb_edges[0] > REF_PROBE - 0.5e-9:
+        raise LoopError(f"no feedback edge before {REF_PROBE - 0.5e-9:g} s")
+    if not probe or not source:
+        raise LoopError("the reference buffer did not switch")
+    buffer_delay = probe[0] - source[0]
+    ref_start = fb_edges[0] - START_ERROR - buffer_delay - REF_EDGE / 2
+    if ref_start < 0.1e-9:
+        raise LoopError(f"the first feedback edge comes at {fb_edges[0]:.3e} s, too early to place the reference before it")
+
+    stop = ref_start + (CYCLES + 0.6) * T_REF
+    run = simulate(setup, "loop", deck(setup, band, trim, 0, 1, vtune, ref_start, stop, "OUTPUT"))
+    ref_edges = waves.rising_edges(run["time"], run["ref"], half, 0.1)
+    fb_edges = waves.rising_edges(run["time"], run["fb"], half, 0.1)
+    if len(ref_edges) < CYCLES:
+        raise LoopError(f"only {len(ref_edges)} reference edges")
+    errors = waves.offsets(ref_edges[:CYCLES], fb_edges)
+    first, last = LOCK_WINDOW
+    lock_error = waves.worst(errors[first - 1:last])
+    window = (ref_edges[first - 1], ref_edges[last - 1])
+    power = setup["vdd"] * waves.average(run["time"], run["supply"], *window)
+
+    with open(os.path.join(setup["folder"], "phase_error.csv"), "w") as handle:
+        handle.write("cycle,time_s,error_ps\n")
+        for cycle, (edge, error) in enumerate(zip(ref_edges, errors), 1):
+            handle.write(f"{cycle},{edge:.6e},{error * 1e12:.3f}\n")
+
+    for band_probed, f in sorted(counts.items()):
+        print(f"f_band{band_probed}_ghz = {f / 1e9:.5f}")
+    for v, f in points:
+        print(f"# forced vtune {v:.4f} V gives {f / 1e9:.5f} GHz")
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    print(f"vtune_preset_v = {vtune:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.2f}")
+    print(f"start_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"lock_error_ps = {abs(lock_error) * 1e12:.3f}")
+    print(f"lock_error_signed_ps = {lock_error * 1e12:.3f}")
+    print(f"vtune_end_v = {waves.average(run['time'], run['vtune'], *window):.4f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_minutes = {setup['cpu'] / 60:.2f}")
+    print(f"wall_minutes = {setup['wall'] / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LoopError, waves.WaveError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,82 @@
+.subckt bias vdd vss en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi
+
+* enable
+xm_enb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm_enb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* banba core, 20 uA a branch
+xm_core_a va pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xm_core_b vb pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xq1 va va vss vss npn13G2 Nx=1
+* r2 at 53 kohm sets the branch current, r2/r1 near 6.4 cancels the vbe slope
+xr2_a va vss vss rppd w=1u l=207u
+xr1 vb vq2 vss rppd w=1u l=32.3u
+xq2 vq2 vq2 vss vss npn13G2 Nx=8
+xr2_b vb vss vss rppd w=1u l=207u
+
+* core amplifier
+* the loads run at the current density of the core pmos, so the output rests at pbias with no systematic offset
+xm_core_in_p ota_core_d vb ota_core_tail vss sg13_lv_nmos w=8u l=1u ng=2
+xm_core_in_n pbias va ota_core_tail vss sg13_lv_nmos w=8u l=1u ng=2
+xm_core_load_d ota_core_d ota_core_d vdd vdd sg13_lv_pmos w=2u l=1u
+xm_core_load_o pbias ota_core_d vdd vdd sg13_lv_pmos w=2u l=1u
+xm_core_tail ota_core_tail nbias vss vss sg13_lv_nmos w=4u l=4u
+* dominant pole of the core loop
+xc_core vdd pbias cap_cmim w=20u l=20u
+
+* start-up
+* the sense hbt copies the q1 current, so start-up holds until the core hbts conduct and not merely until va passes a mos threshold
+xq_sense sense_d va vss vss npn13G2 Nx=1
+xm_sense_d sense_d sense_d vdd vdd sg13_lv_pmos w=1u l=1u
+xm_sense_m start_n sense_d vdd vdd sg13_lv_pmos w=1u l=1u
+* the sink must stay weaker than the sense copy at ff and -40 C, or start stays half on and pulls an offset into the core
+xm_sense_sink start_n en vss vss sg13_lv_nmos w=0.3u l=40u
+xm_start_n_off start_n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_start_inv_p start start_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_start_inv_n start start_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_start pbias start vss vss sg13_lv_nmos w=0.5u l=1u
+
+* tail bias line
+xm_nfeed nbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xm_ndiode nbias nbias vss vss sg13_lv_nmos w=8u l=4u ng=2
+
+* reference for the ladder top
+xm_ref ref pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+* sets the ladder top at 0.77 V
+xr3 ref vss vss rppd w=1u l=149.9u
+
+* v/r stage
+xm_vr_in_p ota_vr_d vforce_hi ota_vr_tail vss sg13_lv_nmos w=8u l=1u ng=2
+xm_vr_in_n pgate ref ota_vr_tail vss sg13_lv_nmos w=8u l=1u ng=2
+xm_vr_load_d ota_vr_d ota_vr_d vdd vdd sg13_lv_pmos w=2u l=1u
+xm_vr_load_o pgate ota_vr_d vdd vdd sg13_lv_pmos w=2u l=1u
+xm_vr_tail ota_vr_tail nbias vss vss sg13_lv_nmos w=4u l=4u
+* wide so it stays saturated with 0.37 V across it at 1.14 V
+xm_vr vforce_hi pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=40
+* miller compensation
+xc_vr pgate vforce_hi cap_cmim w=26u l=26u
+
+* force ladder
+* 200 uA in rppd of the loop filter width keeps the taps near 1 kohm, which the 30 pF filter node needs to settle in 0.5 us
+xr_hi vforce_hi vforce_mid vss rppd w=2u l=7.8u
+xr_mid vforce_mid vforce_lo vss rppd w=2u l=7.8u
+xr_lo vforce_lo vss vss rppd w=2u l=14.66u
+
+* qvco sink
+* the sink has its own diode near 0.6 V, close to the drain voltage that the qvco pin gives it
+xm_qfeed qbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xm_qdiode qbias qbias vss vss sg13_lv_nmos w=4u l=4u
+xm_iqvco iqvco qbias vss vss sg13_lv_nmos w=19.8u l=4u ng=5
+
+* sources
+* output widths are centred for the drain voltage of the load against that of the reference device
+xm_icml_i icml_i pbias vdd vdd sg13_lv_pmos w=39.4u l=2u ng=10
+xm_icml_q icml_q pbias vdd vdd sg13_lv_pmos w=39.4u l=2u ng=10
+xm_icp icp pgate vdd vdd sg13_lv_pmos w=16.4u l=2u ng=4
+
+* shutdown
+xm_off_pbias pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm_off_pgate pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm_off_nbias nbias enb vss vss sg13_lv_nmos w=1u l=0.13u
+xm_off_qbias qbias enb vss vss sg13_lv_nmos w=1u l=0.13u
+.ends bias
