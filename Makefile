@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/floqtx.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all loop test tank signoff plots clean
+.PHONY: all loop test tank tuning signoff plots clean
 
 all: test signoff
 
@@ -24,9 +24,15 @@ test:
 signoff:
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
 
-# plots from the last signoff run's tables; needs matplotlib
+# tuning curves at tt: every band at three control voltages
+tuning:
+	mkdir -p build
+	signoff sim $(SIGNOFF_CONFIG) vco_start --corner tt --at band=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
+	  --at vt=0.35,0.57,0.79 -j $(JOBS) --out build/tuning | tee build/tuning.txt
+
+# plots from make tuning and make loop; needs matplotlib
 plots:
-	python3 doc/plots.py build/signoff/floqtx
+	python3 doc/plots.py --tuning build/tuning.txt --lock build/signoff/floqtx.sim.loop/spec/loop/tt/phase_error.csv
 
 clean:
 	rm -rf build

@@ -26,8 +26,9 @@ CYCLES = 45
 LOCK_WINDOW = (40, 45)
 START_ERROR = 50e-12
 STEPS_PER_CYCLE = 50
-CHARACTERISE = 14e-9
-COUNT_FROM = 6e-9
+# the band search needs only the band, the lock point needs the tank settled after its start
+SEARCH_RUN = (14e-9, 6e-9)
+LOCK_POINT_RUN = (30e-9, 20e-9)
 
 # pump current times vco gain that gives 5 MHz and 67 degrees with the loop filter
 ICP_NOMINAL = 600e-6
@@ -37,6 +38,7 @@ ICP_FIXED_UNITS = 8
 START_RUN = 8e-9
 REF_PROBE = 7e-9
 REF_EDGE = 40e-12
+TANK_KICK = 5e-3
 
 
 class LoopError(Exception):
@@ -57,7 +59,7 @@ def bits(value, width):
 
 
 def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, output):
-    """One run of the whole IP. ref_start=None keeps the reference low throughout."""
+    """One run of the whole IP. ref_start=None keeps the reference low throughout, stop=None asks for the operating point."""
     vdd = setup["vdd"]
     levels = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
     levels |= {f"trim{index}": bit for index, bit in enumerate(bits(trim, 5))}
@@ -70,11 +72,30 @@ def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, output)
     else:
         high = T_REF / 2 - REF_EDGE
         reference = f"vref ref_source 0 pulse(0 {vdd} {ref_start:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {high:.6e} {T_REF:.6e})"
-    preset = ""
+    # the slices and the ring have no stable dc state, so the operating point starts them with the clock low
+    preset = [f".ic v(xpll.xdiv16.xslice.ap)={vdd / 2 - 0.02:.4f} v(xpll.xdiv16.xslice.an)={vdd / 2 + 0.02:.4f}",
+              f".ic v(xpll.xdiv16.xslice.cp)=0 v(xpll.xdiv16.xslice.cn)={vdd}",
+              f".ic v(xpll.xdiv16.clk_slice)=0 v(xpll.xdiv16.clkb)={vdd} v(xpll.xdiv16.clk)=0",
+              f".ic v(xpll.xsliceq.ap)={vdd / 2 - 0.02:.4f} v(xpll.xsliceq.an)={vdd / 2 + 0.02:.4f}",
+              f".ic v(xpll.xsliceq.cp)=0 v(xpll.xsliceq.cn)={vdd}"]
+    if "div16" in setup["standins"]:
+        preset = []
     if vtune is not None:
-        preset = f".ic v(xpll.vtune)={vtune:.5f} v(xpll.c1)={vtune:.5f} v(xpll.cpout)={vtune:.5f}"
-    samplers = "\n".join(f"xsample{index} sample{index} fb_phase{index} vdd_bench 0 sg13g2_inv_1" for index in range(8))
+        preset.append(f".ic v(xpll.vtune)={vtune:.5f} v(xpll.c1)={vtune:.5f} v(xpll.cpout)={vtune:.5f}")
+    # a noiseless run holds a symmetric tank at its balanced point, so the i tank starts with a small offset
+    if stop is not None and "tank_level" in setup:
+        level = setup["tank_level"]
+        preset.append(f".ic v(xpll.i_p)={level + TANK_KICK:.5f} v(xpll.i_n)={level - TANK_KICK:.5f}")
+    preset = "\n".join(preset)
     step = 1 / (F_TARGET * STEPS_PER_CYCLE)
+    if stop is None:
+        analysis = "op\nprint v(xpll.i_p) v(xpll.i_n)"
+    else:
+        analysis = f"""tran {step:.4e} {stop:.6e} 0 {step:.4e}
+let tank = v(xpll.i_p) - v(xpll.i_n)
+let supply = -i(vip)
+wrdata {output} v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source)"""
+    samplers = "\n".join(f"xsample{index} sample{index} fb_phase{index} vdd_bench 0 sg13g2_inv_1" for index in range(8))
     return f"""floqtx loop run
 .include "{setup['header']}"
 .include "{setup['netlist']}"
@@ -104,16 +125,27 @@ xload4 clk_q_n 0 cap_cmim w=5.16u l=5.16u
 {preset}
 .control
 set num_threads=1
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-let tank = v(xpll.i_p) - v(xpll.i_n)
-let supply = -i(vip)
-wrdata {output} v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source)
+{analysis}
 .endc
 .end
 """
 
 
 COLUMNS = ["ref", "fb", "tank", "supply", "vtune", "source"]
+
+
+def tank_level(setup):
+    """Common level of the i tank at the operating point, where both of its nodes sit."""
+    path = os.path.join(setup["folder"], "operating_point.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(setup, 7, setup["trim_guess"], 1, 1, None, None, None, ""))
+    done = subprocess.run(["ngspice", "-b", path], cwd=setup["folder"], capture_output=True, text=True)
+    with open(os.path.join(setup["folder"], "operating_point.log"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    levels = re.findall(r"(?m)^v\(xpll\.i_[pn]\)\s*=\s*(\S+)", done.stdout)
+    if done.returncode != 0 or len(levels) != 2:
+        raise LoopError("the operating point of the loop deck failed; see operating_point.log")
+    return sum(float(level) for level in levels) / 2
 
 
 def simulate(setup, name, text):
@@ -144,11 +176,13 @@ def frequency(table, start):
     return 1 / waves.mean_period(edges)
 
 
-def characterise(setup, band, force_select):
-    name = f"band{band}_force{force_select}"
-    table = simulate(setup, name, deck(setup, band, setup["trim_guess"], 1, force_select, None, None, CHARACTERISE, "OUTPUT"))
-    vtune = waves.average(table["time"], table["vtune"], COUNT_FROM, CHARACTERISE)
-    return frequency(table, COUNT_FROM), vtune
+def characterise(setup, band, force_select, run):
+    """Frequency and vtune with the pump forced to one vforce level, the reference held low."""
+    stop, count_from = run
+    name = f"band{band}_force{force_select}_{stop * 1e9:.0f}ns"
+    table = simulate(setup, name, deck(setup, band, setup["trim_guess"], 1, force_select, None, None, stop, "OUTPUT"))
+    vtune = waves.average(table["time"], table["vtune"], count_from, stop)
+    return frequency(table, count_from), vtune
 
 
 def band_search(measure):
@@ -216,10 +250,11 @@ def main():
     extra = [f'.include "{stdcells}"'] if "sg13g2_buf_4" not in open(setup["netlist"]).read().lower() else []
     if standins:
         extra.append(f'.include "{os.path.join(ROOT, "benches", "standins.sp")}"')
-    setup.update(top=top, extra="\n".join(extra), cpu=0.0, wall=0.0, trim_guess=trim_code(KVCO_NOMINAL))
+    setup.update(standins=standins, top=top, extra="\n".join(extra), cpu=0.0, wall=0.0, trim_guess=trim_code(KVCO_NOMINAL))
 
-    band, counts = band_search(lambda band: characterise(setup, band, 1)[0])
-    points = [characterise(setup, band, select)[::-1] for select in (0, 1, 2)]
+    setup["tank_level"] = tank_level(setup)
+    band, counts = band_search(lambda band: characterise(setup, band, 1, SEARCH_RUN)[0])
+    points = [characterise(setup, band, select, LOCK_POINT_RUN)[::-1] for select in (0, 1, 2)]
     vtune, kvco = lock_point(points)
     trim = trim_code(kvco)
 

@@ -1,0 +1,100 @@
+.subckt cp vdd vss up upb dn dnb ibias trim0 trim1 trim2 trim3 trim4 force force_sel0 force_sel1 vforce_lo vforce_mid vforce_hi out c1
+* ibias diode, 2.5 ua a finger
+xbias ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=8
+
+* trim dac in 2.5 ua fingers, eight always on
+* long channels keep the copy ratio while the dac node sits 0.1 to 0.2 v above the diode
+xdac_base dac_base ibias vss vss sg13_lv_nmos w=8u l=2u ng=8
+xdac_base_on dac vdd dac_base vss sg13_lv_nmos w=8u l=0.13u ng=8
+xdac_0 dac_0 ibias vss vss sg13_lv_nmos w=1u l=2u ng=1
+xdac_0_on dac trim0 dac_0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdac_1 dac_1 ibias vss vss sg13_lv_nmos w=2u l=2u ng=2
+xdac_1_on dac trim1 dac_1 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xdac_2 dac_2 ibias vss vss sg13_lv_nmos w=4u l=2u ng=4
+xdac_2_on dac trim2 dac_2 vss sg13_lv_nmos w=4u l=0.13u ng=4
+xdac_3 dac_3 ibias vss vss sg13_lv_nmos w=8u l=2u ng=8
+xdac_3_on dac trim3 dac_3 vss sg13_lv_nmos w=8u l=0.13u ng=8
+xdac_4 dac_4 ibias vss vss sg13_lv_nmos w=16u l=2u ng=16
+xdac_4_on dac trim4 dac_4 vss sg13_lv_nmos w=16u l=0.13u ng=16
+
+* dac current turned into the sink bias
+* the sink diode sits under its own cascode, so the eightfold sink copies it at the same drain voltage
+xdac_load dac dac vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xsink_feed vbn dac vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xsink_cascode vbn vcn sink_low vss sg13_lv_nmos w=5u l=0.13u ng=1
+xsink_diode sink_low vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+
+* cascode gate bias at a quarter of the dac current
+xcascn_feed vcn dac vdd vdd sg13_lv_pmos w=5u l=1u ng=1
+xcascn_diode vcn vcn vss vss sg13_lv_nmos w=1u l=2u
+xcascp_feed vcp vbn vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1
+xcascp_diode vcp vcp vdd vdd sg13_lv_pmos w=4u l=1u
+
+* main pump, eight times the replica
+xup_source up_drain vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
+xup_cascode up_node vcp up_drain vdd sg13_lv_pmos w=120u l=0.13u ng=24
+xup_out out upb up_node vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xup_dump dump up up_node vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xdn_out out dn dn_node vss sg13_lv_nmos w=40u l=0.13u ng=8
+xdn_dump dump dnb dn_node vss sg13_lv_nmos w=40u l=0.13u ng=8
+xdn_cascode dn_node vcn dn_drain vss sg13_lv_nmos w=40u l=0.13u ng=8
+xdn_sink dn_drain vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+
+* replica at one eighth with both switches on
+xrep_source rep_up_drain vbp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
+xrep_up_cascode rep_up_node vcp rep_up_drain vdd sg13_lv_pmos w=15u l=0.13u ng=3
+xrep_up_on replica vss rep_up_node vdd sg13_lv_pmos w=5u l=0.13u ng=1
+xrep_dn_on replica vdd rep_dn_node vss sg13_lv_nmos w=5u l=0.13u ng=1
+xrep_dn_cascode rep_dn_node vcn rep_dn_drain vss sg13_lv_nmos w=5u l=0.13u ng=1
+xrep_sink rep_dn_drain vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+
+* servo amplifier drives the source gate until the replica sits at out
+* the inputs are shifted down into a pmos pair, because an nmos pair cannot pull vbp low enough for the source at out = 0.85 v and vdd = 1.14 v
+xservo_follow1 vdd replica replica_low vss sg13_lv_nmos w=5u l=0.5u
+xservo_sink1 replica_low ibias vss vss sg13_lv_nmos w=2u l=2u ng=2
+xservo_follow2 vdd out out_low vss sg13_lv_nmos w=5u l=0.5u
+xservo_sink2 out_low ibias vss vss sg13_lv_nmos w=2u l=2u ng=2
+xservo_tail servo_tail dac vdd vdd sg13_lv_pmos w=5u l=1u ng=1
+xservo_in1 servo_mirror replica_low servo_tail servo_tail sg13_lv_pmos w=20u l=0.5u ng=4
+xservo_in2 vbp out_low servo_tail servo_tail sg13_lv_pmos w=20u l=0.5u ng=4
+xservo_load1 servo_mirror servo_mirror vss vss sg13_lv_nmos w=2u l=1u ng=2
+xservo_load2 vbp servo_mirror vss vss sg13_lv_nmos w=2u l=1u ng=2
+
+* miller cap from vbp to the replica splits the two high-impedance poles of the servo loop
+xservo_comp vbp replica cap_cmim w=26u l=26u
+
+* dump held at out by a follower
+xdump_tail dump_tail ibias vss vss sg13_lv_nmos w=16u l=2u ng=16
+xdump_in1 dump_mirror out dump_tail vss sg13_lv_nmos w=40u l=0.5u ng=8
+xdump_in2 dump dump dump_tail vss sg13_lv_nmos w=40u l=0.5u ng=8
+xdump_load1 dump_mirror dump_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xdump_load2 dump dump_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xdump_cap dump vss cap_cmim w=36u l=36u
+
+* force decode
+xforce_inv force_b force vdd vss sg13g2_inv_1
+xsel0_inv sel0_b force_sel0 vdd vss sg13g2_inv_1
+xsel1_inv sel1_b force_sel1 vdd vss sg13g2_inv_1
+xlo_nor pick_lo force_b force_sel1 force_sel0 vdd vss sg13g2_nor3_1
+xmid_nor pick_mid force_b force_sel1 sel0_b vdd vss sg13g2_nor3_1
+xhi_nor pick_hi force_b sel1_b force_sel0 vdd vss sg13g2_nor3_1
+xlo_inv pick_lo_b pick_lo vdd vss sg13g2_inv_1
+xmid_inv pick_mid_b pick_mid vdd vss sg13g2_inv_1
+xhi_inv pick_hi_b pick_hi vdd vss sg13g2_inv_1
+
+* force turns both current sources off
+xforce_sink vbn force vss vss sg13_lv_nmos w=2u l=0.13u
+xforce_source vbp force_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* force pass gates, the pick gates stay open unless force is high
+xlo_n forced pick_lo vforce_lo vss sg13_lv_nmos w=2u l=0.13u
+xlo_p forced pick_lo_b vforce_lo vdd sg13_lv_pmos w=4u l=0.13u
+xmid_n forced pick_mid vforce_mid vss sg13_lv_nmos w=2u l=0.13u
+xmid_p forced pick_mid_b vforce_mid vdd sg13_lv_pmos w=4u l=0.13u
+xhi_n forced pick_hi vforce_hi vss sg13_lv_nmos w=2u l=0.13u
+xhi_p forced pick_hi_b vforce_hi vdd sg13_lv_pmos w=4u l=0.13u
+xout_n out force forced vss sg13_lv_nmos w=2u l=0.13u
+xout_p out force_b forced vdd sg13_lv_pmos w=4u l=0.13u
+xc1_n c1 force forced vss sg13_lv_nmos w=4u l=0.13u
+xc1_p c1 force_b forced vdd sg13_lv_pmos w=8u l=0.13u
+.ends cp

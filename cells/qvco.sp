@@ -1,0 +1,100 @@
+.subckt qvco vdd vss vtune b0 b1 b2 b3 en ibias i_p i_n q_p q_n
+* band switch drive
+xinv0 bb0 b0 vdd vss sg13g2_inv_1
+xinv1 bb1 b1 vdd vss sg13g2_inv_1
+xinv2 bb2 b2 vdd vss sg13g2_inv_1
+xinv3 bb3 b3 vdd vss sg13g2_inv_1
+
+* reference diode
+* 3 fingers here against 176 in each tail set 5.4 mA a core
+* the extra fingers make up for the tail's shorter drain-source voltage
+xmref ibias ibias vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3
+
+* cascode gate
+* 50 uA here because it slews the cascode gates at power-up
+xmcopy ncopy ibias vdd vdd sg13_lv_pmos w=4.5u l=0.26u ng=1
+xmcdiode ncopy ncopy nen vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmcsink pcas ncopy nen vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmcasdiode pcas pcas vdd vdd sg13_lv_pmos w=0.7u l=0.26u ng=1
+
+* enable
+* pulling the cascode gates to vdd stops both tails while ibias stays at its diode level
+xmen nen en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xmoff pcas en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* varactor gate bias
+* an nmos diode under an rppd drop, so the varactor edge follows the nmos threshold
+* 200 uA keeps the source low enough to recharge the coupling caps when the oscillation starts
+xmvcopy vvar ibias vdd vdd sg13_lv_pmos w=18u l=0.26u ng=6
+xrvar vvar nvar vss rppd w=2u l=14.6u
+xmvdiode nvar nvar nen vss sg13_lv_nmos w=16u l=0.5u ng=8
+xcvar vvar vss cap_cmim w=12u l=12u
+
+* tails
+xmtail_i ntail_i ibias vdd vdd sg13_lv_pmos w=528u l=0.26u ng=176
+xmcas_i ct_i pcas ntail_i vdd sg13_lv_pmos w=528u l=0.13u ng=176
+xmtail_q ntail_q ibias vdd vdd sg13_lv_pmos w=528u l=0.26u ng=176
+xmcas_q ct_q pcas ntail_q vdd sg13_lv_pmos w=528u l=0.13u ng=176
+
+* cores, q couples in phase into i and i couples inverted into q
+xcore_i vss ct_i i_p i_n gi_p gi_n gq_p gq_n vtune vvar b0 b1 b2 b3 bb0 bb1 bb2 bb3 qvco_core
+xcore_q vss ct_q q_p q_n gq_p gq_n gi_n gi_p vtune vvar b0 b1 b2 b3 bb0 bb1 bb2 bb3 qvco_core
+.ends qvco
+
+.subckt qvco_core vss ct p n gp gn cp cn vtune vvar b0 b1 b2 b3 bb0 bb1 bb2 bb3
+xcoil p n gp gn ct cts vss coil
+
+* gate centre tap follows the drain centre tap
+* the pair is diode connected at dc, so the drain level is one vgs at every corner
+* keep the tap filter pole well above the common-mode loop that the tail current closes on the drain tap,
+* because a 2 kohm, 0.5 pF filter squegged near 150 MHz. a direct tie lets a 28 GHz leakage mode take over
+xctap ct vss cap_cmim w=82u l=82u
+xrtap ct cts vss rppd w=2u l=2.3u
+xcgate cts vss cap_cmim w=18u l=18u
+
+* cross-coupled pair, gates from the gate winding
+* wide, so the drain level of one vgs leaves the cascoded tail about 0.5 V at the slow corner
+xmsw_p p gn vss vss sg13_lv_nmos w=64u l=0.13u ng=32
+xmsw_n n gp vss vss sg13_lv_nmos w=64u l=0.13u ng=32
+
+* coupling pair at 0.75 of the switching width
+xmcp_p p cp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+xmcp_n n cn vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+
+* fixed tank capacitance
+xcfix_d p n cap_cmim w=13.6u l=13.6u
+xcfix_g gp gn cap_cmim w=13.6u l=13.6u
+
+* coarse bank on the drain winding
+xbd0 p n b0 bb0 vss qvco_bank wc=4.41u wsw=12u ngsw=6
+xbd1 p n b1 bb1 vss qvco_bank wc=6.02u wsw=24u ngsw=12
+xbd2 p n b2 bb2 vss qvco_bank wc=8.35u wsw=48u ngsw=24
+xbd3 p n b3 bb3 vss qvco_bank wc=11.69u wsw=96u ngsw=48
+
+* coarse bank on the gate winding
+xbg0 gp gn b0 bb0 vss qvco_bank wc=4.41u wsw=12u ngsw=6
+xbg1 gp gn b1 bb1 vss qvco_bank wc=6.02u wsw=24u ngsw=12
+xbg2 gp gn b2 bb2 vss qvco_bank wc=8.35u wsw=48u ngsw=24
+xbg3 gp gn b3 bb3 vss qvco_bank wc=11.69u wsw=96u ngsw=48
+
+* fine tuning, inversion-mode nmos
+* the gates are ac coupled and held near 1 V, because the gate winding sits one vgs up
+* and a dc-coupled varactor would centre its edge near vtune 0.1 V
+xccp gp vp cap_cmim w=22u l=22u
+xccn gn vn cap_cmim w=22u l=22u
+xrvp vp vvar vss rppd w=0.5u l=9.6u
+xrvn vn vvar vss rppd w=0.5u l=9.6u
+xmvp vtune vp vtune vss sg13_lv_nmos w=34u l=0.5u ng=17
+xmvn vtune vn vtune vss sg13_lv_nmos w=34u l=0.5u ng=17
+.ends qvco_core
+
+.subckt qvco_bank a b bit bitb vss wc=4.41u wsw=12u ngsw=6
+* switch sized for a q near 40 against its series caps at 6.4 GHz, so the full bank keeps the slow corner amplitude
+xca a na cap_cmim w={wc} l={wc}
+xsw na bit nb vss sg13_lv_nmos w={wsw} l=0.13u ng={ngsw}
+xcb nb b cap_cmim w={wc} l={wc}
+
+* off switch sits at vdd, reverse biasing its junctions
+xra na bitb vss rppd w=0.5u l=96u
+xrb nb bitb vss rppd w=0.5u l=96u
+.ends qvco_bank
