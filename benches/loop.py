@@ -78,6 +78,10 @@ def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, output)
               f".ic v(xpll.xdiv16.clk_slice)=0 v(xpll.xdiv16.clkb)={vdd} v(xpll.xdiv16.clk)=0",
               f".ic v(xpll.xsliceq.ap)={vdd / 2 - 0.02:.4f} v(xpll.xsliceq.an)={vdd / 2 + 0.02:.4f}",
               f".ic v(xpll.xsliceq.cp)=0 v(xpll.xsliceq.cn)={vdd}"]
+    # the ring starts in the legal all-zero state, with every dynamic node where a clock-low phase leaves it
+    for stage in range(8):
+        preset.append(f".ic v(fb_phase{stage})=0 v(xpll.xdiv16.q{stage})={vdd} v(xpll.xdiv16.xs{stage}.y)={vdd}"
+                      f" v(xpll.xdiv16.xs{stage}.x)={0 if stage == 0 else vdd}")
     if "div16" in setup["standins"]:
         preset = []
     if vtune is not None:

@@ -146,3 +146,50 @@ Varactor bias moved by the enable switch (vco bench, tt)
 
 Bias cell start-up held the QVCO off for 60 ns (vco_start bench, tt)
    With the bias cell in place of an ideal current and a 1 ns supply ramp, the bandgap took tens of nanoseconds to start, and the QVCO ran at 15 mA while it settled. The bench now starts at the operating point with the bias cell on, so only the tanks start from rest.
+
+Closed loop
+-----------
+
+The loop was closed first with every block behavioural (``benches/standins.sp``), then one block at a time was swapped for its transistors, each step a run of ``benches/loop.py --standin`` at tt. Every step locked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - blocks on transistors
+     - lock error, cycles 40 to 45 (ps)
+     - power (mW)
+     - CPU (min)
+   * - filter only
+     - 3.5
+     - 0.26
+     - 2.3
+   * - + bias
+     - 4.9
+     - 0.65
+     - 4.8
+   * - + both ÷2
+     - 4.0
+     - 6.2
+     - 7.1
+   * - + I/Q buffers
+     - 6.7
+     - 12.7
+     - 3.9
+   * - + c2c slices and ÷16
+     - 5.6
+     - 14.1
+     - 7.3
+   * - + PFD and pump
+     - 13.5
+     - 15.1
+     - 11.8
+   * - + QVCO, every block
+     - 2.3
+     - 28.4
+     - 18.2
+
+Lock error of 46.8 ps with every block on transistors (loop bench, tt)
+   The preset vtune (0.558 V) came from forced runs counted 6 to 14 ns after the tank started, while the QVCO was still settling. Its frequency falls by about 19 MHz over the next 40 ns, so the loop had to move vtune to 0.62 V, and the 240 ns tail of the filter zero left 39 to 47 ps in cycles 40 to 45. The three forced runs of the lock band now last 30 ns and count from 20 ns, which gives a preset of 0.603 V and 2.3 ps.
+
+No operating point for the whole loop deck (loop bench, slow and fast)
+   At tt the deck converged, at slow and fast every gmin and source step failed, ending in NaN at the bias cell's HBTs. The QVCO with the bias cell alone converges at both corners, and so does the loop deck with a behavioural ÷16. The ring's dynamic nodes had no initial state in the loop deck, so they now start in the legal all-zero state, which makes the slow corner converge. Open: the fast corner still finds no operating point. Initial conditions on the ÷2 outputs and the PFD outputs, a node set on the ÷2 outputs, and a smaller gmin did not help.
