@@ -30,9 +30,10 @@ tuning:
 	signoff sim $(SIGNOFF_CONFIG) vco_start --corner tt --at band=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
 	  --at vt=0.35,0.57,0.79 -j $(JOBS) --out build/tuning | tee build/tuning.txt
 
-# plots from make tuning and make loop; needs matplotlib
+# plots from make tuning and the loop bench of make signoff; needs matplotlib
+LOCK_CSV ?= build/signoff/floqtx/spec/loop/tt/phase_error.csv
 plots:
-	python3 doc/plots.py --tuning build/tuning.txt --lock build/signoff/floqtx.sim.loop/spec/loop/tt/phase_error.csv
+	python3 doc/plots.py --tuning build/tuning.txt --lock $(LOCK_CSV)
 
 clean:
 	rm -rf build

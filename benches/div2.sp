@@ -1,8 +1,11 @@
 cml divide-by-2 driven from a tank node pair
 .include ../cells/div2.sp
+.include ../cells/c2c.sp
+.include ../cells/bias.sp
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
 .param vdd=1.2
 .param fin=6.4g amp=0.4
 .param tank_cm=0.6
@@ -12,8 +15,11 @@ cml divide-by-2 driven from a tank node pair
 vdd vdd 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
 
-* bias cell output on its own supply, so i_vdd_ma holds the div2 alone
-ibias bias_supply ibias dc 50u
+* the bias cell on its own supply, so i_vdd_ma holds the div2 alone
+xbias bias_supply 0 bias_supply qvco_bias ibias cml_spare cp_bias vforce_lo vforce_mid vforce_hi bias
+xqvco_bias qvco_bias qvco_bias bias_supply bias_supply sg13_lv_pmos w=9u l=0.26u ng=3
+xcml_spare cml_spare cml_spare 0 0 sg13_lv_nmos w=4u l=0.5u
+xcp_bias cp_bias cp_bias 0 0 sg13_lv_nmos w=4u l=0.5u
 
 * tank node pair through its own impedance
 vtank_p tank_p 0 sin({tank_cm} {amp} {fin} 0 0 0)
@@ -26,11 +32,11 @@ xdiv2 vdd 0 in_p in_n ibias out_p out_n div2
 * start off the balanced point, which the noiseless loop would otherwise keep
 .ic v(out_p)=1.2 v(out_n)=0.8
 
-* c2c input estimate until cells/c2c.sp exists, 10 fF of cap_cmim and 5 fF of wiring a side
-xload_p out_p 0 cap_cmim w=2.5u l=2.5u
-xload_n out_n 0 cap_cmim w=2.5u l=2.5u
-xwload_p out_p 0 cparasitic c=5f
-xwload_n out_n 0 cparasitic c=5f
+* the next stage, a c2c slice on its own supply, and the wiring to it
+vload_supply vdd_load 0 {vdd}
+xslice vdd_load 0 out_p out_n slice_out c2c
+xwload_p out_p 0 cparasitic c=4f
+xwload_n out_n 0 cparasitic c=4f
 
 .control
 set num_threads=1

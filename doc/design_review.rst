@@ -16,7 +16,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - An eight-stage twisted ring has 240 illegal states in 15 closed cycles. A ÷16 that powers up in one never leaves it, the band search ends at an edge and the loop never locks.
      - blocks lock
      - The first TSPC stage of the ÷16 has self-correcting feedback. The logic will flag a code outside the sixteen legal ones and restart.
-     - Bench ``div16_illegal``: one start in each illegal cycle, row ``div16_recovery`` (at most 16 clocks) at every corner. The logic half is open until the logic is built.
+     - Bench ``div16_illegal``: one start in each illegal cycle, row ``div16_recovery`` (at most 16 clocks) at every corner. It takes 13 clocks at tt and fast and 21 at slow, a listed miss. The logic half is open until the logic is built.
    * - R2
      - Keeping the closer of the last two probed bands picks band 7 at 65 MHz off when band 8 is 5 MHz off.
      - blocks lock
@@ -46,7 +46,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - A dummy pair on the Q tank differs from the ÷2 on the I tank by far more than the 0.3 fF tank budget.
      - blocks I/Q phase
      - The Q tank drives a second instance of the same ÷2 cell, loaded by a copy of the ÷16's input slice (``cells/floqtx.sp``).
-     - The loop bench simulates both instances. Row ``iq_phase`` is open until the I/Q bench is built.
+     - The loop bench simulates both instances, each ÷2 fed by its own 50 µA from the bias cell. Row ``iq_phase`` is open until the I/Q bench is built.
    * - R8
      - A part calibrated cold loses lock as it heats, because the fine range leaves only a quarter band step.
      - costs margin

@@ -193,3 +193,9 @@ Lock error of 46.8 ps with every block on transistors (loop bench, tt)
 
 No operating point for the whole loop deck (loop bench, slow and fast)
    At tt the deck converged, at slow and fast every gmin and source step failed, ending in NaN at the bias cell's HBTs. The QVCO with the bias cell alone converges at both corners, and so does the loop deck with a behavioural ÷16. The ring's dynamic nodes had no initial state in the loop deck, so they now start in the legal all-zero state, which makes the slow corner converge. Open: the fast corner still finds no operating point. Initial conditions on the ÷2 outputs and the PFD outputs, a node set on the ÷2 outputs, and a smaller gmin did not help.
+
+No operating point for the pump bench with the bias cell (pump bench, tt)
+   With two bias cells in place of the bench's PMOS mirror, one for each pump, the operating point failed at tt as well. The pump bench keeps its mirror on rppd for now, and the item is open. The ÷2 bench and the QVCO start bench do run from the bias cell at every corner.
+
+Feedback divider dead at the slow corner (loop bench and divider_chain bench, slow)
+   In the loop deck at slow the tank ran but fb never toggled. The ÷2 swings 0.37 V per side at slow, and the c2c slice at the ÷16 input does not toggle on that swing, while its own bench drives it with 0.8 V per side. The ``divider_chain`` bench now drives the ÷2 and ÷16 together from a 0.34 V tank pair and holds the ratio to 32 at every corner. Attempt 1: first inverters twice as wide and the cross-coupled pair at 0.3/0.26 um, which made the slice toggle at slow but counted 34 instead of 32. Open, listed with the row ``divider_chain_ratio``.

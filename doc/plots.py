@@ -47,7 +47,7 @@ def lock(table, output):
     axes.axhline(0, color="0.5", linewidth=0.8)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("fb minus ref at the PFD (ps)")
-    axes.set_title("Lock from a 50 ps error, tt, schematic (loop bench, make loop)", fontsize=9)
+    axes.set_title("Lock from a 50 ps error, tt, schematic (loop bench, signoff run)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
