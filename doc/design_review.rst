@@ -85,5 +85,5 @@ The plan was reviewed twice before design work, by readers who had no part in it
    * - S4
      - The plan treated R3 and C3 as an isolated pole. With C3 loading R1, the plan's values give 4.1 MHz and 41° (``model/loop_gain.py``).
      - blocks phase margin
-     - Re-solved as one network: R1 8 kΩ, C1 30 pF, C2 0.2 pF, R3 1 kΩ, C3 0.6 pF with the varactor load, 600 µA at 220 MHz/V. This gives 5.05 MHz and 65.8° including the sampling lag. The trim scales the pump current with the measured gain.
+     - Re-solved as one network: R1 8 kΩ, C1 30 pF, C2 0.2 pF, R3 1 kΩ, C3 0.6 pF with the varactor load, 600 µA at 220 MHz/V. This gives 5.05 MHz and 65.8° including the sampling lag. The trim scales the pump current with the measured gain. The varactors' share of C3 is not measured yet.
      - ``tests/test_loop_gain.py`` holds both results. The model's loop rows are open.

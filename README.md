@@ -33,9 +33,9 @@ The figures below come from `signoff run signoff/floqtx.toml` in CI on a clean c
 | own: iqbuf_duty | 50.0 to 51.2 % | 45 to 55 % | every corner | schematic, iqbuf bench into 40 fF |
 | own: bias_start, lpf_r1 | started, 7.12 to 8.95 kΩ | | every corner | schematic, bias and lpf benches |
 
-At tt the QVCO tunes from 5.84 to 7.10 GHz over its sixteen bands and 0.35 to 0.79 V of vtune, with adjacent bands overlapping by at least 60 MHz (`make tuning`, schematic, 20 fF loads, `doc/plots/tuning_tt.png`). This is not yet the range row, which needs the loop-loaded bench at every corner. The lock transient at tt is in `doc/plots/lock_tt.png` (loop bench in the same CI run). The loop bench took 22 CPU minutes at tt, of which the 45-cycle run itself is about 16.
+At tt the QVCO tunes from 5.84 to 7.10 GHz over its sixteen bands and 0.35 to 0.79 V of vtune, with adjacent bands overlapping by at least 60 MHz (`make tuning`, schematic, 20 fF loads, `doc/plots/tuning_tt.png`). This is not yet the range row, which needs the loop-loaded bench at every corner. The lock transient at tt is in `doc/plots/lock_tt.png` (loop bench in the same CI run). The loop bench, with its band search and forced runs, took 22 CPU minutes at tt.
 
-Every other row of the specification is listed in `signoff/pending` with the reason it is open.
+signoff refuses the locked tank rows themselves, because the tank bench has no supply and those rows give no reason for that, so they stay open with a reason that starts with 'tool:' while the three own rows hold the same figures to the same limits. Every other row of the specification is listed in `signoff/pending` with the reason it is open.
 
 ## Use
 
