@@ -58,8 +58,11 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, output):
-    """One run of the whole IP. ref_start=None keeps the reference low throughout, stop=None asks for the operating point."""
+def deck(setup, band, trim, force, force_select, vtune, ref_start, stop):
+    """One run of the whole IP. ref_start=None keeps the reference low throughout, stop=None asks for the operating point.
+
+    The transient writes its table to OUTPUT, which simulate() replaces by the run's own file.
+    """
     vdd = setup["vdd"]
     levels = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
     levels |= {f"trim{index}": bit for index, bit in enumerate(bits(trim, 5))}
@@ -98,7 +101,7 @@ def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, output)
         analysis = f"""tran {step:.4e} {stop:.6e} 0 {step:.4e}
 let tank = v(xpll.i_p) - v(xpll.i_n)
 let supply = -i(vip)
-wrdata {output} v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source)"""
+wrdata OUTPUT v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source)"""
     samplers = "\n".join(f"xsample{index} sample{index} fb_phase{index} vdd_bench 0 sg13g2_inv_1" for index in range(8))
     return f"""floqtx loop run
 .include "{setup['header']}"
@@ -142,7 +145,7 @@ def tank_level(setup):
     """Common level of the i tank at the operating point, where both of its nodes sit."""
     path = os.path.join(setup["folder"], "operating_point.sp")
     with open(path, "w") as handle:
-        handle.write(deck(setup, 7, setup["trim_guess"], 1, 1, None, None, None, ""))
+        handle.write(deck(setup, 7, setup["trim_guess"], 1, 1, None, None, None))
     done = subprocess.run(["ngspice", "-b", path], cwd=setup["folder"], capture_output=True, text=True)
     with open(os.path.join(setup["folder"], "operating_point.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
@@ -184,7 +187,7 @@ def characterise(setup, band, force_select, run):
     """Frequency and vtune with the pump forced to one vforce level, the reference held low."""
     stop, count_from = run
     name = f"band{band}_force{force_select}_{stop * 1e9:.0f}ns"
-    table = simulate(setup, name, deck(setup, band, setup["trim_guess"], 1, force_select, None, None, stop, "OUTPUT"))
+    table = simulate(setup, name, deck(setup, band, setup["trim_guess"], 1, force_select, None, None, stop))
     vtune = waves.average(table["time"], table["vtune"], count_from, stop)
     return frequency(table, count_from), vtune
 
@@ -263,7 +266,7 @@ def main():
     trim = trim_code(kvco)
 
     # the start run matches the loop run up to the first feedback edge; a late reference edge then gives the buffer delay
-    start = simulate(setup, "start", deck(setup, band, trim, 0, 1, vtune, REF_PROBE, START_RUN, "OUTPUT"))
+    start = simulate(setup, "start", deck(setup, band, trim, 0, 1, vtune, REF_PROBE, START_RUN))
     half = setup["vdd"] / 2
     fb_edges = waves.rising_edges(start["time"], start["fb"], half, 0.1)
     probe = waves.rising_edges(start["time"], start["ref"], half, 0.1)
@@ -278,7 +281,7 @@ def main():
         raise LoopError(f"the first feedback edge comes at {fb_edges[0]:.3e} s, too early to place the reference before it")
 
     stop = ref_start + (CYCLES + 0.6) * T_REF
-    run = simulate(setup, "loop", deck(setup, band, trim, 0, 1, vtune, ref_start, stop, "OUTPUT"))
+    run = simulate(setup, "loop", deck(setup, band, trim, 0, 1, vtune, ref_start, stop))
     ref_edges = waves.rising_edges(run["time"], run["ref"], half, 0.1)
     fb_edges = waves.rising_edges(run["time"], run["fb"], half, 0.1)
     if len(ref_edges) < CYCLES:

@@ -150,7 +150,7 @@ Bias cell start-up held the QVCO off for 60 ns (vco_start bench, tt)
 Closed loop
 -----------
 
-The loop was closed first with every block behavioural (``benches/standins.sp``), then one block at a time was swapped for its transistors, each step a run of ``benches/loop.py --standin`` at tt. Every step locked.
+The loop was closed first with every block behavioural (``benches/standins.sp``), then one block at a time was swapped for its transistors, each step a run of ``benches/loop.py --standin`` at tt on schematics. Every step locked.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +199,6 @@ No operating point for the pump bench with the bias cell (pump bench, tt)
 
 Feedback divider dead at the slow corner (loop bench and divider_chain bench, slow)
    In the loop deck at slow the tank ran but fb never toggled. The ÷2 swings 0.37 V per side at slow, and the c2c slice at the ÷16 input does not toggle on that swing, while its own bench drives it with 0.8 V per side. The ``divider_chain`` bench now drives the ÷2 and ÷16 together from a 0.34 V tank pair and holds the ratio to 32 at every corner. Attempt 1: first inverters twice as wide and the cross-coupled pair at 0.3/0.26 um, which made the slice toggle at slow but counted 34 instead of 32. Open, listed with the row ``divider_chain_ratio``.
+
+Ideal bias currents in two block benches (vco and div2 benches)
+   The first QVCO bench fed its ibias pin from an ideal 100 uA source and the first ÷2 bench from an ideal 50 uA source, which stood in for the bias cell. Both benches now take their current from the bias cell, and the ÷2 bench is loaded by a real c2c slice in place of a capacitor estimate.

@@ -64,6 +64,7 @@ The two plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which ne
 | cells/ | one block a file, the coil model and the top level `floqtx.sp` |
 | benches/ | ngspice decks, the loop bench driver `loop.py`, its measurements `waves.py`, and the behavioural stand-ins used to bring the loop up |
 | model/ | the loop-gain calculation |
+| tools/ | the generator of the ÷16 illegal-state bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests, with their inputs in tests/cases |
 | doc/ | design review, design failures and plots |
