@@ -18,6 +18,35 @@ tank:
 bench-%:
 	signoff sim $(SIGNOFF_CONFIG) $* --corner $(CORNER)
 
+# the logic bench around the model and the reset test, without signoff
+.PHONY: logic logic-ramp logic-synth
+logic:
+	python3 tb/run.py --out build/logic/bench
+
+# temperature ramp on the model: lock on the cold table, move to the hot one, lock must hold
+logic-ramp:
+	python3 tb/ramp.py --out build/logic/ramp | tee build/logic/ramp.txt
+
+# synthesis of the logic, which must infer no latch
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang rtl/*.sv --top floqtx_logic; synth -top floqtx_logic; \
+	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat"
+
+# the pump bench once at the specification's crossings, outside CI
+.PHONY: pump-crossings
+pump-crossings:
+	signoff sim $(SIGNOFF_CONFIG) pump --corner slow --at temp=-40 --samples 0 -j 1 --out build/pump_crossings/slow_cold
+	signoff sim $(SIGNOFF_CONFIG) pump --corner fast --at temp=125 --at vdd=1.14 --samples 0 -j 1 --out build/pump_crossings/fast_hot
+
+# the divider benches once at the specification's crossings, outside CI
+.PHONY: divider-crossings
+divider-crossings:
+	signoff sim $(SIGNOFF_CONFIG) div16 --corner slow --at temp=-40 -j 1 --out build/divider_crossings/div16_slow_cold
+	signoff sim $(SIGNOFF_CONFIG) div16 --corner fast --at temp=125 --at vdd=1.14 -j 1 --out build/divider_crossings/div16_fast_hot
+	signoff sim $(SIGNOFF_CONFIG) divider_chain --corner slow --at temp=-40 --at fin=5.5g,7.2g -j 1 --out build/divider_crossings/chain_slow_cold
+	signoff sim $(SIGNOFF_CONFIG) divider_chain --corner fast --at temp=125 --at vdd=1.14 --at fin=5.5g,7.2g,7.6g -j 1 --out build/divider_crossings/chain_fast_hot
+
 test:
 	python3 tests/run.py
 

@@ -1,6 +1,5 @@
 bias cell start-up, currents and force voltages
 .include ../cells/bias.sp
-.include ../cells/lpf.sp
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -26,30 +25,10 @@ xdiv2_q_diode div2_q_pin div2_q_pin 0 0 sg13_lv_nmos w=4u l=0.5u
 vicp icp cp_pin 0
 xcp_diode cp_pin cp_pin 0 0 sg13_lv_nmos w=4u l=0.5u
 
-* wiring to the pump
+* wiring to the pump, whose force path has its own bench
+xlo_load vforce_lo 0 cparasitic c=50f
 xmid_load vforce_mid 0 cparasitic c=50f
-
-* force from 3.0 to 4.0 us, vforce_hi onto a discharged filter and vforce_lo onto one held at vdd
-* the gates are an estimate of the pump's force switches
-vforce_in force_in 0 pwl(0 0 3u 0 3.00005u {vdd} 4u {vdd} 4.00005u 0)
-xforce_buffer force force_in vdd 0 sg13g2_buf_1
-xforce_inverter force_b force vdd 0 sg13g2_inv_1
-xtg_out_n vforce_hi force lpf_in 0 sg13_lv_nmos w=2u l=0.13u
-xtg_out_p vforce_hi force_b lpf_in vdd sg13_lv_pmos w=4u l=0.13u
-xtg_c1_n vforce_hi force lpf_c1 0 sg13_lv_nmos w=2u l=0.13u
-xtg_c1_p vforce_hi force_b lpf_c1 vdd sg13_lv_pmos w=4u l=0.13u
-xfilter lpf_in lpf_c1 vtune 0 lpf
-
-* second filter held at vdd until 2.9 us
-vprecharge_in precharge_in 0 pwl(0 0 2.9u 0 2.90005u {vdd})
-xprecharge_buffer precharge precharge_in vdd 0 sg13g2_buf_1
-xprecharge_in high_in precharge vdd vdd sg13_lv_pmos w=4u l=0.13u
-xprecharge_c1 high_c1 precharge vdd vdd sg13_lv_pmos w=4u l=0.13u
-xtg_high_out_n vforce_lo force high_in 0 sg13_lv_nmos w=2u l=0.13u
-xtg_high_out_p vforce_lo force_b high_in vdd sg13_lv_pmos w=4u l=0.13u
-xtg_high_c1_n vforce_lo force high_c1 0 sg13_lv_nmos w=2u l=0.13u
-xtg_high_c1_p vforce_lo force_b high_c1 vdd sg13_lv_pmos w=4u l=0.13u
-xfilter_high high_in high_c1 high_vtune 0 lpf
+xhi_load vforce_hi 0 cparasitic c=50f
 
 * replica of the loop filter r1 for icp x r1
 vreplica replica 0 dc 1
@@ -59,7 +38,7 @@ xr1_replica replica 0 0 rppd w=2u l=61.5u
 set num_threads=1
 tran 2n 7.5u 0 5n uic
 
-meas tran vbg_volt find v(xdut.ref) at=2.9u
+meas tran vref_volt find v(xdut.ref) at=2.9u
 * currents are averaged because trap rings on single time points of capacitor currents
 meas tran iqvco_amp avg i(viqvco) from=2.7u to=2.9u
 meas tran icml_i_amp avg i(vicml_i) from=2.7u to=2.9u
@@ -72,7 +51,7 @@ meas tran i_vdd_amp avg i(vbias_supply) from=2.7u to=2.9u
 meas tran iqvco_pin_volt find v(iqvco) at=2.9u
 meas tran icml_pin_volt find v(icml_i) at=2.9u
 meas tran icp_pin_volt find v(icp) at=2.9u
-let vbg_v = vbg_volt
+let vref_v = vref_volt
 let vforce_lo_v = vforce_lo_volt
 let vforce_mid_v = vforce_mid_volt
 let vforce_hi_v = vforce_hi_volt
@@ -91,13 +70,6 @@ let ok_icml = abs(icml_i_ua*scale/50-1) lt 0.1 & abs(icml_q_ua*scale/50-1) lt 0.
 let ok_icp = abs(icp_ua*scale/20-1) lt 0.1
 let started = ok_iqvco & ok_icml & ok_icp
 
-let force_target = 0.99*vforce_hi_v
-meas tran force_cross when v(lpf_c1)=$&force_target rise=1 from=3u
-let force_settle_ns = (force_cross-3u)*1e9
-let force_low_target = 1.01*vforce_lo_v
-meas tran force_low_cross when v(high_c1)=$&force_low_target fall=1 from=3u
-let force_low_settle_ns = (force_low_cross-3u)*1e9
-
 meas tran iqvco_off avg i(viqvco) from=5.2u to=5.4u
 meas tran icml_i_off avg i(vicml_i) from=5.2u to=5.4u
 meas tran icp_off avg i(vicp) from=5.2u to=5.4u
@@ -110,7 +82,7 @@ meas tran icml_again avg i(vicml_i) from=7.2u to=7.4u
 meas tran icp_again avg i(vicp) from=7.2u to=7.4u
 let restarted = abs(iqvco_again*1e6*scale/100-1) lt 0.1 & abs(icml_again*1e6*scale/50-1) lt 0.1 & abs(icp_again*1e6*scale/20-1) lt 0.1
 
-echo "vbg_v = $&vbg_v"
+echo "vref_v = $&vref_v"
 echo "iqvco_ua = $&iqvco_ua"
 echo "icml_i_ua = $&icml_i_ua"
 echo "icml_q_ua = $&icml_q_ua"
@@ -125,8 +97,6 @@ echo "icp_pin_v = $&icp_pin_volt"
 echo "started = $&started"
 echo "r1_kohm = $&r1_kohm"
 echo "icp_r1_v = $&icp_r1_v"
-echo "force_settle_ns = $&force_settle_ns"
-echo "force_low_settle_ns = $&force_low_settle_ns"
 echo "i_off_ua = $&i_off_ua"
 echo "i_vdd_off_ua = $&i_vdd_off_ua"
 echo "restarted = $&restarted"

@@ -6,7 +6,6 @@ cml divide-by-2 driven from a tank node pair
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
-.param vdd=1.2
 .param fin=6.4g amp=0.4
 .param tank_cm=0.6
 .csparam fin={fin}

@@ -7,13 +7,13 @@ iq output buffers, quadrature tank drive into 40 fF
 .param vdd=1.2
 .param dvdd=0
 .param freq=6.4g
-.param amp=0.4
-.param vcm=0.6
+.param amp=0.34
+.param vcm=0.5
 
 vsupply vdd 0 {vdd+dvdd}
 vground vss 0 0
 
-* quadrature tank, q lagging i by 90 degrees
+* quadrature tank at the smallest amplitude the qvco gives, q lagging i by 90 degrees
 vsource_i_p drive_i_p 0 sin({vcm} {amp} {freq} 0 0 0)
 vsource_i_n drive_i_n 0 sin({vcm} {amp} {freq} 0 0 180)
 vsource_q_p drive_q_p 0 sin({vcm} {amp} {freq} 0 0 -90)
@@ -34,19 +34,19 @@ xload_q_p clk_q_p vss cap_cmim w=5.16u l=5.16u
 xload_q_n clk_q_n vss cap_cmim w=5.16u l=5.16u
 
 .options method=trap
-.tran {1/freq/200} {40/freq} 0 {1/freq/200}
+.tran {1/freq/200} {70/freq} 0 {1/freq/200}
 
 .control
 set num_threads=1
 
 run
 
-* steady state from cycle 30
+* the ac-coupled bias points settle over about 40 cycles, so measure from cycle 60
 let vdiff_i = v(i_p)-v(i_n)
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
-meas tran t_in when vdiff_i=0 rise=30
-meas tran t_in_next when vdiff_i=0 rise=31
+meas tran t_in when vdiff_i=0 rise=60
+meas tran t_in_next when vdiff_i=0 rise=61
 let period = t_in_next-t_in
 
 * follow one edge stage by stage, because the total delay can exceed a period
@@ -73,7 +73,7 @@ let skew_ps = 1e12*(t_n_fall-t_rise)
 let iq_out_deg = 360*(t_q_rise-t_rise)/period
 let i_vdd_ma = -1e3*current_avg
 
-* tank node loading from the fundamental at the i_p pin from the fundamental at the i_p pin
+* tank loading from the fundamentals at the i_p pin
 let omega = 2*pi/period
 let pin_current = (v(drive_i_p)-v(i_p))/200
 let v_cos = v(i_p)*cos(omega*time)
@@ -89,22 +89,30 @@ let cin_ff = 1e15*imag(admittance)/omega
 
 print cin_ff freq_ghz duty_pct delay_ps skew_ps iq_out_deg i_vdd_ma out_high_v out_low_v
 
-* repeat 10 mV higher for the delay slope
+* delay slope from runs 10 mV either side of the corner's supply
+alterparam dvdd=-0.01
+reset
+run
+let vdiff_i = v(i_p)-v(i_n)
+meas tran vdd_level_down find v(vdd) at=1n
+let half_down = vdd_level_down/2
+meas tran t_in_down when vdiff_i=0 rise=60
+meas tran t_rise_down when v(clk_i_p)=$&half_down rise=1 td=$&t_in_down
+
 alterparam dvdd=0.01
 reset
 run
 let vdiff_i = v(i_p)-v(i_n)
 meas tran vdd_level_up find v(vdd) at=1n
 let half_up = vdd_level_up/2
-meas tran t_in_up when vdiff_i=0 rise=30
-meas tran t_stage1_up when v(xbuffer.xslice_i_p.stage1)=$&half_up rise=1 td=$&t_in_up
-meas tran t_stage2_up when v(xbuffer.xslice_i_p.stage2)=$&half_up fall=1 td=$&t_stage1_up
-meas tran t_stage3_up when v(xbuffer.xslice_i_p.stage3)=$&half_up rise=1 td=$&t_stage2_up
-meas tran t_stage4_up when v(xbuffer.xslice_i_p.stage4)=$&half_up fall=1 td=$&t_stage3_up
-meas tran t_rise_up when v(clk_i_p)=$&half_up rise=1 td=$&t_stage4_up
-let delay_up_ps = 1e12*(t_rise_up-t_in_up)
-* the first run stays in the plot tran1
-let delay_slope_ps_per_v = (tran1.delay_ps-delay_up_ps)/(vdd_level_up-tran1.vdd_level)
+meas tran t_in_up when vdiff_i=0 rise=60
+meas tran t_rise_up when v(clk_i_p)=$&half_up rise=1 td=$&t_in_up
+
+* the edge moves far less than half a period, so the shift is taken modulo one period
+* each run keeps its vectors in its own plot, so a failed run cannot lend an old value
+let shift = (t_rise_up-t_in_up)-(tran2.t_rise_down-tran2.t_in_down)
+let shift = shift-tran1.period*nint(shift/tran1.period)
+let delay_slope_ps_per_v = 1e12*shift/(vdd_level_up-tran2.vdd_level_down)
 print delay_slope_ps_per_v
 .endc
 .end

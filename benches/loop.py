@@ -6,7 +6,6 @@ Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_D
 """
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -14,11 +13,18 @@ import subprocess
 import sys
 import time
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import waves  # noqa: E402
+import numpy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import run as model_run  # noqa: E402
+import waves  # noqa: E402
+
 BLOCKS = ["qvco", "div2", "c2c", "div16", "pfd", "cp", "lpf", "bias", "iqbuf"]
+PHASES = 4
 
 F_TARGET = 6.4e9
 T_REF = 5e-9
@@ -30,11 +36,12 @@ STEPS_PER_CYCLE = 50
 SEARCH_RUN = (14e-9, 6e-9)
 LOCK_POINT_RUN = (30e-9, 20e-9)
 
-# pump current times vco gain that gives 5 MHz and 67 degrees with the loop filter
-ICP_NOMINAL = 600e-6
-KVCO_NOMINAL = 220e6
-ICP_UNIT = 20e-6
-ICP_FIXED_UNITS = 8
+# the free-running vco before the first reference edge, printed as its offset from the target
+START_WINDOW = 2e-9
+# the lock band reaches the model as the quadratic through the forced runs, sampled this finely
+TABLE_POINTS = 9
+# the force path is open through the whole run, so its resistance never acts in the model
+FORCE_R_UNUSED = 1e3
 START_RUN = 8e-9
 REF_PROBE = 7e-9
 REF_EDGE = 40e-12
@@ -75,16 +82,19 @@ def deck(setup, band, trim, force, force_select, vtune, ref_start, stop):
     else:
         high = T_REF / 2 - REF_EDGE
         reference = f"vref ref_source 0 pulse(0 {vdd} {ref_start:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {high:.6e} {T_REF:.6e})"
-    # the slices and the ring have no stable dc state, so the operating point starts them with the clock low
-    preset = [f".ic v(xpll.xdiv16.xslice.ap)={vdd / 2 - 0.02:.4f} v(xpll.xdiv16.xslice.an)={vdd / 2 + 0.02:.4f}",
-              f".ic v(xpll.xdiv16.xslice.cp)=0 v(xpll.xdiv16.xslice.cn)={vdd}",
-              f".ic v(xpll.xdiv16.clk_slice)=0 v(xpll.xdiv16.clkb)={vdd} v(xpll.xdiv16.clk)=0",
+    # the slices and the counter have no stable dc state, so the operating point starts them with the clocks low
+    # and the counter in its legal all-zero state, with every dynamic node where a clock-low phase leaves it
+    div16 = "xpll.xdiv16"
+    preset = [f".ic v({div16}.xslice.ap)={vdd / 2 - 0.02:.4f} v({div16}.xslice.an)={vdd / 2 + 0.02:.4f}",
+              f".ic v({div16}.xslice.cp)=0 v({div16}.xslice.cn)={vdd}",
+              f".ic v({div16}.clk_slice)=0 v({div16}.clkb)={vdd} v({div16}.clk)=0",
+              f".ic v({div16}.half)=0 v({div16}.toggle_q)={vdd} v({div16}.xtoggle.y)={vdd} v({div16}.xtoggle.x)=0",
+              f".ic v({div16}.halfb)={vdd} v({div16}.clk8)=0 v({div16}.correction)={vdd} v({div16}.not_phase0)={vdd}",
               f".ic v(xpll.xsliceq.ap)={vdd / 2 - 0.02:.4f} v(xpll.xsliceq.an)={vdd / 2 + 0.02:.4f}",
               f".ic v(xpll.xsliceq.cp)=0 v(xpll.xsliceq.cn)={vdd}"]
-    # the ring starts in the legal all-zero state, with every dynamic node where a clock-low phase leaves it
-    for stage in range(8):
-        preset.append(f".ic v(fb_phase{stage})=0 v(xpll.xdiv16.q{stage})={vdd} v(xpll.xdiv16.xs{stage}.y)={vdd}"
-                      f" v(xpll.xdiv16.xs{stage}.x)={0 if stage == 0 else vdd}")
+    for stage in range(PHASES):
+        preset.append(f".ic v(fb_phase{stage})=0 v({div16}.q{stage})={vdd} v({div16}.xs{stage}.y)={vdd}"
+                      f" v({div16}.xs{stage}.x)={0 if stage == 0 else vdd}")
     if "div16" in setup["standins"]:
         preset = []
     if vtune is not None:
@@ -101,8 +111,9 @@ def deck(setup, band, trim, force, force_select, vtune, ref_start, stop):
         analysis = f"""tran {step:.4e} {stop:.6e} 0 {step:.4e}
 let tank = v(xpll.i_p) - v(xpll.i_n)
 let supply = -i(vip)
-wrdata OUTPUT v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source)"""
-    samplers = "\n".join(f"xsample{index} sample{index} fb_phase{index} vdd_bench 0 sg13g2_inv_1" for index in range(8))
+wrdata OUTPUT v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source) v(xpll.up) v(xpll.dn)"""
+    samplers = "\n".join(f"xsample{index} sample{index} ref_clk fb_phase{index} tie_high vdd_bench 0 sg13g2_dfrbpq_1"
+                         for index in range(PHASES))
     return f"""floqtx loop run
 .include "{setup['header']}"
 .include "{setup['netlist']}"
@@ -121,9 +132,9 @@ xrefbuf ref_clk ref_in vdd_bench 0 sg13g2_buf_4
 {chr(10).join(ties)}
 
 xpll vdd 0 ref_clk {pin['en']} {' '.join(pin[f'b{index}'] for index in range(4))} {' '.join(pin[f'trim{index}'] for index in range(5))}
-+ {pin['force']} {pin['force_sel0']} {pin['force_sel1']} clk_i_p clk_i_n clk_q_p clk_q_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3 fb_phase4 fb_phase5 fb_phase6 fb_phase7 floqtx
++ {pin['force']} {pin['force_sel0']} {pin['force_sel1']} clk_i_p clk_i_n clk_q_p clk_q_n fb {' '.join(f'fb_phase{index}' for index in range(PHASES))} floqtx
 
-* specified clock loads; an inv_1 input stands for each sampler flop's d pin
+* specified clock loads and the logic's phase samplers
 xload1 clk_i_p 0 cap_cmim w=5.16u l=5.16u
 xload2 clk_i_n 0 cap_cmim w=5.16u l=5.16u
 xload3 clk_q_p 0 cap_cmim w=5.16u l=5.16u
@@ -138,7 +149,7 @@ set num_threads=1
 """
 
 
-COLUMNS = ["ref", "fb", "tank", "supply", "vtune", "source"]
+COLUMNS = ["ref", "fb", "tank", "supply", "vtune", "source", "up", "down"]
 
 
 def tank_level(setup):
@@ -192,50 +203,30 @@ def characterise(setup, band, force_select, run):
     return frequency(table, count_from), vtune
 
 
-def band_search(measure):
-    """Binary search of the band at vforce_mid as the logic does it, then the nearer of the bracketing pair.
+def compare(setup, band, trim, vtune, counts, points, overlap, errors):
+    """The model's response to the same start, and the largest cycle-by-cycle difference over the initial error.
 
-    measure(band) gives the frequency; frequency falls as the band code rises.
+    The pump and the filter are measured at this corner and the tuning comes from the forced runs, which ran
+    on this deck at this step after the tank had settled. The model starts at their curve's frequency at the
+    preset vtune. Only the lock band acts in this run.
     """
-    counts = {}
-    low, high = 0, 15
-    while low <= high:
-        middle = (low + high) // 2
-        counts[middle] = measure(middle)
-        if counts[middle] > F_TARGET:
-            low = middle + 1
-        else:
-            high = middle - 1
-    candidates = [band for band in (high, high + 1) if 0 <= band <= 15]
-    for band in candidates:
-        if band not in counts:
-            counts[band] = measure(band)
-    return min(candidates, key=lambda band: abs(counts[band] - F_TARGET)), counts
-
-
-def lock_point(points):
-    """vtune at F_TARGET and the gain there, from (vtune, f) at the three forced levels, by a quadratic through them."""
-    (v0, f0), (v1, f1), (v2, f2) = sorted(points)
-    a = ((f2 - f1) / (v2 - v1) - (f1 - f0) / (v1 - v0)) / (v2 - v0)
-    b = (f1 - f0) / (v1 - v0) - a * (v0 + v1)
-    c = f0 - a * v0 * v0 - b * v0
-    if abs(a) < 1e-3:
-        roots = [(F_TARGET - c) / b]
-    else:
-        disc = b * b - 4 * a * (c - F_TARGET)
-        if disc < 0:
-            raise LoopError("the tuning curve never reaches the target in this band")
-        roots = [(-b + sign * math.sqrt(disc)) / (2 * a) for sign in (1, -1)]
-    inside = [root for root in roots if v0 - 0.1 <= root <= v2 + 0.1]
-    if not inside:
-        raise LoopError(f"the target lies outside the forced range in this band: {f0:.4g} to {f2:.4g} Hz")
-    root = min(inside, key=lambda root: abs(root - v1))
-    return root, 2 * a * root + b
-
-
-def trim_code(kvco):
-    icp = ICP_NOMINAL * KVCO_NOMINAL / kvco
-    return max(0, min(31, round(icp / ICP_UNIT - ICP_FIXED_UNITS)))
+    elements = blocks.filter_values(setup)
+    force_levels = blocks.levels(setup)
+    currents = {(direction, code): blocks.pump_dc(setup, code, direction, vtune)
+                for code in (0, 31) for direction in ("up", "down")}
+    icp0, icp31, mismatch = measure.pump_currents(currents["up", 0], currents["down", 0],
+                                                  currents["up", 31], currents["down", 31])
+    params = {"f_ref": 1 / T_REF, "vdd": setup["vdd"], "vdd_nominal": setup["vdd"], "kvdd": 0.0,
+              "icp0": icp0, "icp31": icp31, "cp_mismatch": mismatch, "pfd_reset": overlap,
+              **elements, **force_levels, "force_r": FORCE_R_UNUSED}
+    curve = numpy.polyfit(*zip(*points), 2)
+    low, high = min(points)[0], max(points)[0]
+    sampled = [(v, float(numpy.polyval(curve, v))) for v in numpy.linspace(low, high, TABLE_POINTS)]
+    tuning, _ = measure.complete_table(counts, sorted(points)[1][0], band, sampled)
+    f0 = float(numpy.polyval(curve, vtune))
+    model = model_run.step_response(params, tuning, band, trim, vtune, f0, errors[0], len(errors),
+                                    os.path.join(setup["folder"], "model"))
+    return model, measure.response_difference(errors, model)
 
 
 def main():
@@ -257,13 +248,13 @@ def main():
     extra = [f'.include "{stdcells}"'] if "sg13g2_buf_4" not in open(setup["netlist"]).read().lower() else []
     if standins:
         extra.append(f'.include "{os.path.join(ROOT, "benches", "standins.sp")}"')
-    setup.update(standins=standins, top=top, extra="\n".join(extra), cpu=0.0, wall=0.0, trim_guess=trim_code(KVCO_NOMINAL))
+    setup.update(standins=standins, top=top, extra="\n".join(extra), cpu=0.0, wall=0.0, trim_guess=measure.trim_choice(220e6, blocks.TARGET_GAIN))
 
     setup["tank_level"] = tank_level(setup)
-    band, counts = band_search(lambda band: characterise(setup, band, 1, SEARCH_RUN)[0])
+    band, counts = measure.band_search(lambda band: characterise(setup, band, 1, SEARCH_RUN)[0])
     points = [characterise(setup, band, select, LOCK_POINT_RUN)[::-1] for select in (0, 1, 2)]
-    vtune, kvco = lock_point(points)
-    trim = trim_code(kvco)
+    vtune, kvco = measure.lock_point(points)
+    trim = measure.trim_choice(kvco, blocks.TARGET_GAIN)
 
     # the start run matches the loop run up to the first feedback edge; a late reference edge then gives the buffer delay
     start = simulate(setup, "start", deck(setup, band, trim, 0, 1, vtune, REF_PROBE, START_RUN))
@@ -292,10 +283,16 @@ def main():
     window = (ref_edges[first - 1], ref_edges[last - 1])
     power = setup["vdd"] * waves.average(run["time"], run["supply"], *window)
 
+    tank_edges = waves.rising_edges(run["time"], run["tank"], 0.0, 0.05)
+    free = [edge for edge in tank_edges if ref_edges[0] - START_WINDOW <= edge <= ref_edges[0]]
+    f_free = 1 / waves.mean_period(free)
+    overlap = measure.overlap(run["time"], run["up"], run["down"], half, ref_edges[first - 1])
+    model_errors, model_error = compare(setup, band, trim, vtune, counts, points, overlap, errors[:CYCLES])
+
     with open(os.path.join(setup["folder"], "phase_error.csv"), "w") as handle:
-        handle.write("cycle,time_s,error_ps\n")
-        for cycle, (edge, error) in enumerate(zip(ref_edges, errors), 1):
-            handle.write(f"{cycle},{edge:.6e},{error * 1e12:.3f}\n")
+        handle.write("cycle,time_s,error_ps,model_error_ps\n")
+        for cycle, (edge, error, model) in enumerate(zip(ref_edges, errors, model_errors), 1):
+            handle.write(f"{cycle},{edge:.6e},{error * 1e12:.3f},{model * 1e12:.3f}\n")
 
     for band_probed, f in sorted(counts.items()):
         print(f"f_band{band_probed}_ghz = {f / 1e9:.5f}")
@@ -310,6 +307,9 @@ def main():
     print(f"lock_error_ps = {abs(lock_error) * 1e12:.3f}")
     print(f"lock_error_signed_ps = {lock_error * 1e12:.3f}")
     print(f"vtune_end_v = {waves.average(run['time'], run['vtune'], *window):.4f}")
+    print(f"vco_start_offset_mhz = {(f_free - F_TARGET) / 1e6:.2f}")
+    print(f"pfd_overlap_ps = {overlap * 1e12:.1f}")
+    print(f"model_error_pct = {model_error * 100:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"cpu_minutes = {setup['cpu'] / 60:.2f}")
     print(f"wall_minutes = {setup['wall'] / 60:.2f}")
@@ -318,6 +318,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, waves.WaveError) as error:
+    except (LoopError, waves.WaveError, measure.MeasureError, model_run.ModelError) as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -105,11 +105,20 @@ let v_up = 1.8*amp_v
 meas tran t_up when vi=$&v_up cross=1
 let startup_ns = t_up*1e9
 
+* 60 cycles from 10 ns after start-up against the settled count
+let t_early = t_up + 10n
+meas tran t_early_first when vi=0 rise=1 from=$&t_early
+meas tran t_early_last when vi=0 rise=61 from=$&t_early
+let f_early_ghz = 60/(t_early_last-t_early_first)/1e9
+let settle_offset_mhz = abs(f_early_ghz-f_ghz)*1e3
+
 echo "f_ghz = $&f_ghz"
 echo "iq_phase_deg = $&iq_phase_deg"
 echo "i_vdd_ma = $&i_vdd_ma"
 echo "amp_v = $&amp_v"
 echo "cm_v = $&cm_v"
 echo "startup_ns = $&startup_ns"
+echo "f_early_ghz = $&f_early_ghz"
+echo "settle_offset_mhz = $&settle_offset_mhz"
 .endc
 .end

@@ -5,13 +5,14 @@ xm_enb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm_enb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * banba core, 20 uA a branch
+* self-heating off in every hbt: at 20 uA it is under 0.1 K, and its thermal node gives a nan operating point at 125 c
 xm_core_a va pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 xm_core_b vb pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xq1 va va vss vss npn13G2 Nx=1
+xq1 va va vss vss npn13G2 Nx=1 selft=0
 * r2 at 53 kohm sets the branch current, r2/r1 near 6.4 cancels the vbe slope
 xr2_a va vss vss rppd w=1u l=207u
 xr1 vb vq2 vss rppd w=1u l=32.3u
-xq2 vq2 vq2 vss vss npn13G2 Nx=8
+xq2 vq2 vq2 vss vss npn13G2 Nx=8 selft=0
 xr2_b vb vss vss rppd w=1u l=207u
 
 * core amplifier
@@ -26,7 +27,7 @@ xc_core vdd pbias cap_cmim w=20u l=20u
 
 * start-up
 * the sense hbt copies the q1 current, so start-up holds until the core hbts conduct and not merely until va passes a mos threshold
-xq_sense sense_d va vss vss npn13G2 Nx=1
+xq_sense sense_d va vss vss npn13G2 Nx=1 selft=0
 xm_sense_d sense_d sense_d vdd vdd sg13_lv_pmos w=1u l=1u
 xm_sense_m start_n sense_d vdd vdd sg13_lv_pmos w=1u l=1u
 * the sink must stay weaker than the sense copy at ff and -40 C, or start stays half on and pulls an offset into the core
@@ -42,25 +43,65 @@ xm_ndiode nbias nbias vss vss sg13_lv_nmos w=8u l=4u ng=2
 
 * reference for the ladder top
 xm_ref ref pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-* sets the ladder top at 0.77 V
-xr3 ref vss vss rppd w=1u l=149.9u
+* sets the ladder top at 0.80 V
+xr3 ref vss vss rppd w=1u l=155.95u
 
 * v/r stage
-xm_vr_in_p ota_vr_d vforce_hi ota_vr_tail vss sg13_lv_nmos w=8u l=1u ng=2
+xm_vr_in_p ota_vr_d ladder_hi ota_vr_tail vss sg13_lv_nmos w=8u l=1u ng=2
 xm_vr_in_n pgate ref ota_vr_tail vss sg13_lv_nmos w=8u l=1u ng=2
 xm_vr_load_d ota_vr_d ota_vr_d vdd vdd sg13_lv_pmos w=2u l=1u
 xm_vr_load_o pgate ota_vr_d vdd vdd sg13_lv_pmos w=2u l=1u
 xm_vr_tail ota_vr_tail nbias vss vss sg13_lv_nmos w=4u l=4u
-* wide so it stays saturated with 0.37 V across it at 1.14 V
-xm_vr vforce_hi pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=40
+* at the core current density, so it stays saturated with 0.35 V across it at 1.14 V
+xm_vr ladder_hi pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 * miller compensation
-xc_vr pgate vforce_hi cap_cmim w=26u l=26u
+xc_vr pgate ladder_hi cap_cmim w=26u l=26u
 
-* force ladder
-* 200 uA in rppd of the loop filter width keeps the taps near 1 kohm, which the 30 pF filter node needs to settle in 0.5 us
-xr_hi vforce_hi vforce_mid vss rppd w=2u l=7.8u
-xr_mid vforce_mid vforce_lo vss rppd w=2u l=7.8u
-xr_lo vforce_lo vss vss rppd w=2u l=14.66u
+* force ladder, 20 uA, also the v/r resistor for icp
+* taps are centred for the buffer offsets, -10 mV at hi and +8 mV at lo, so the outputs sit at 0.35, 0.57 and 0.79 V
+xr_hi ladder_hi ladder_mid vss rppd w=1u l=43.85u
+xr_mid ladder_mid ladder_lo vss rppd w=1u l=45.59u
+xr_lo ladder_lo vss vss rppd w=1u l=66.81u
+
+* force buffers
+* each is a load-compensated mirror ota in unity gain, so the 30 pF filter node only lowers its bandwidth
+* the output mirrors are 6x for 120 uA of slew, the output cap keeps it stable with the pass gates open
+
+* hi buffer, nmos pair
+xm_hi_tail hi_tail nbias vss vss sg13_lv_nmos w=8u l=4u ng=2
+xm_hi_in hi_src ladder_hi hi_tail vss sg13_lv_nmos w=20u l=0.5u ng=4
+xm_hi_fb hi_turn_in vforce_hi hi_tail vss sg13_lv_nmos w=20u l=0.5u ng=4
+xm_hi_src_d hi_src hi_src vdd vdd sg13_lv_pmos w=8u l=1u
+xm_hi_turn_d hi_turn_in hi_turn_in vdd vdd sg13_lv_pmos w=8u l=1u
+xm_hi_turn hi_turn hi_turn_in vdd vdd sg13_lv_pmos w=8u l=1u
+xm_hi_turn_n hi_turn hi_turn vss vss sg13_lv_nmos w=4u l=1u
+xm_hi_src vforce_hi hi_src vdd vdd sg13_lv_pmos w=48u l=1u ng=6
+xm_hi_snk vforce_hi hi_turn vss vss sg13_lv_nmos w=24u l=1u ng=6
+xc_hi vforce_hi vss cap_cmim w=36u l=36u
+
+* mid buffer, nmos pair
+xm_mid_tail mid_tail nbias vss vss sg13_lv_nmos w=8u l=4u ng=2
+xm_mid_in mid_src ladder_mid mid_tail vss sg13_lv_nmos w=20u l=0.5u ng=4
+xm_mid_fb mid_turn_in vforce_mid mid_tail vss sg13_lv_nmos w=20u l=0.5u ng=4
+xm_mid_src_d mid_src mid_src vdd vdd sg13_lv_pmos w=8u l=1u
+xm_mid_turn_d mid_turn_in mid_turn_in vdd vdd sg13_lv_pmos w=8u l=1u
+xm_mid_turn mid_turn mid_turn_in vdd vdd sg13_lv_pmos w=8u l=1u
+xm_mid_turn_n mid_turn mid_turn vss vss sg13_lv_nmos w=4u l=1u
+xm_mid_src vforce_mid mid_src vdd vdd sg13_lv_pmos w=48u l=1u ng=6
+xm_mid_snk vforce_mid mid_turn vss vss sg13_lv_nmos w=24u l=1u ng=6
+xc_mid vforce_mid vss cap_cmim w=36u l=36u
+
+* lo buffer, pmos pair in its own well
+xm_lo_tail lo_tail pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xm_lo_in lo_snk ladder_lo lo_tail lo_tail sg13_lv_pmos w=40u l=0.5u ng=8
+xm_lo_fb lo_turn_in vforce_lo lo_tail lo_tail sg13_lv_pmos w=40u l=0.5u ng=8
+xm_lo_snk_d lo_snk lo_snk vss vss sg13_lv_nmos w=4u l=1u
+xm_lo_turn_d lo_turn_in lo_turn_in vss vss sg13_lv_nmos w=4u l=1u
+xm_lo_turn lo_turn lo_turn_in vss vss sg13_lv_nmos w=4u l=1u
+xm_lo_turn_p lo_turn lo_turn vdd vdd sg13_lv_pmos w=8u l=1u
+xm_lo_snk vforce_lo lo_snk vss vss sg13_lv_nmos w=24u l=1u ng=6
+xm_lo_src vforce_lo lo_turn vdd vdd sg13_lv_pmos w=48u l=1u ng=6
+xc_lo vforce_lo vss cap_cmim w=36u l=36u
 
 * qvco sink
 * the sink has its own diode near 0.6 V, close to the drain voltage that the qvco pin gives it
@@ -72,7 +113,7 @@ xm_iqvco iqvco qbias vss vss sg13_lv_nmos w=19.8u l=4u ng=5
 * output widths are centred for the drain voltage of the load against that of the reference device
 xm_icml_i icml_i pbias vdd vdd sg13_lv_pmos w=39.4u l=2u ng=10
 xm_icml_q icml_q pbias vdd vdd sg13_lv_pmos w=39.4u l=2u ng=10
-xm_icp icp pgate vdd vdd sg13_lv_pmos w=16.4u l=2u ng=4
+xm_icp icp pgate vdd vdd sg13_lv_pmos w=15.9u l=2u ng=4
 
 * shutdown
 xm_off_pbias pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -86,15 +86,20 @@ xhi_inv pick_hi_b pick_hi vdd vss sg13g2_inv_1
 xforce_sink vbn force vss vss sg13_lv_nmos w=2u l=0.13u
 xforce_source vbp force_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* force pass gates, the pick gates stay open unless force is high
-xlo_n forced pick_lo vforce_lo vss sg13_lv_nmos w=2u l=0.13u
-xlo_p forced pick_lo_b vforce_lo vdd sg13_lv_pmos w=4u l=0.13u
-xmid_n forced pick_mid vforce_mid vss sg13_lv_nmos w=2u l=0.13u
-xmid_p forced pick_mid_b vforce_mid vdd sg13_lv_pmos w=4u l=0.13u
-xhi_n forced pick_hi vforce_hi vss sg13_lv_nmos w=2u l=0.13u
-xhi_p forced pick_hi_b vforce_hi vdd sg13_lv_pmos w=4u l=0.13u
-xout_n out force forced vss sg13_lv_nmos w=2u l=0.13u
-xout_p out force_b forced vdd sg13_lv_pmos w=4u l=0.13u
-xc1_n c1 force forced vss sg13_lv_nmos w=4u l=0.13u
-xc1_p c1 force_b forced vdd sg13_lv_pmos w=8u l=0.13u
+* force pass gates, one gate from each level to each node
+* no shared gate in series, so the c1 gates alone set the 30 pF settling
+xlo_c1_n c1 pick_lo vforce_lo vss sg13_lv_nmos w=24u l=0.13u ng=4
+xlo_c1_p c1 pick_lo_b vforce_lo vdd sg13_lv_pmos w=48u l=0.13u ng=8
+xlo_out_n out pick_lo vforce_lo vss sg13_lv_nmos w=2u l=0.13u
+xlo_out_p out pick_lo_b vforce_lo vdd sg13_lv_pmos w=4u l=0.13u
+
+xmid_c1_n c1 pick_mid vforce_mid vss sg13_lv_nmos w=24u l=0.13u ng=4
+xmid_c1_p c1 pick_mid_b vforce_mid vdd sg13_lv_pmos w=48u l=0.13u ng=8
+xmid_out_n out pick_mid vforce_mid vss sg13_lv_nmos w=2u l=0.13u
+xmid_out_p out pick_mid_b vforce_mid vdd sg13_lv_pmos w=4u l=0.13u
+
+xhi_c1_n c1 pick_hi vforce_hi vss sg13_lv_nmos w=24u l=0.13u ng=4
+xhi_c1_p c1 pick_hi_b vforce_hi vdd sg13_lv_pmos w=48u l=0.13u ng=8
+xhi_out_n out pick_hi vforce_hi vss sg13_lv_nmos w=2u l=0.13u
+xhi_out_p out pick_hi_b vforce_hi vdd sg13_lv_pmos w=4u l=0.13u
 .ends cp

@@ -1,48 +1,48 @@
-.subckt div16 vdd vss in_p in_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3 fb_phase4 fb_phase5 fb_phase6 fb_phase7
+.subckt div16 vdd vss in_p in_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3
 xslice vdd vss in_p in_n clk_slice c2c
 
-* clock driver for the eight stages
-xnc1 clkb clk_slice vss vss sg13_lv_nmos w=2u l=0.13u
-xpc1 clkb clk_slice vdd vdd sg13_lv_pmos w=4u l=0.13u
-* about 60 fF of clock gates and wire on clk
-xnc2 clk clkb vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-xpc2 clk clkb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
-xwclk clk vss cparasitic c=8f
+* toggle stage clock
+xnc1 clkb clk_slice vss vss sg13_lv_nmos w=1u l=0.13u
+xpc1 clkb clk_slice vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnc2 clk clkb vss vss sg13_lv_nmos w=2u l=0.13u
+xpc2 clk clkb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xwclk clk vss cparasitic c=3f
 
-* johnson ring
-xs0 vdd vss clk majority fb_phase0 q0 div16_stage
-xs1 vdd vss clk fb_phase0 fb_phase1 q1 div16_stage
-xs2 vdd vss clk fb_phase1 fb_phase2 q2 div16_stage
-xs3 vdd vss clk fb_phase2 fb_phase3 q3 div16_stage
-xs4 vdd vss clk fb_phase3 fb_phase4 q4 div16_stage
-xs5 vdd vss clk fb_phase4 fb_phase5 q5 div16_stage
-xs6 vdd vss clk fb_phase5 fb_phase6 q6 div16_stage
-xs7 vdd vss clk fb_phase6 fb_phase7 q7 div16_stage
+* toggle stage, the only one at the full input rate
+xtoggle vdd vss clk toggle_q half toggle_q div16_stage
 
-* self-correcting feedback, majority of phase 0, not phase 3 and not phase 7
-* every illegal state reaches the legal cycle within 13 clocks. in the legal cycle the result
-* follows phase 7 alone, so only that input is timed clock to clock
+* johnson clock, about 30 fF of gates and wire
+xnh1 halfb half vss vss sg13_lv_nmos w=1u l=0.13u
+xph1 halfb half vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnh2 clk8 halfb vss vss sg13_lv_nmos w=3u l=0.13u
+xph2 clk8 halfb vdd vdd sg13_lv_pmos w=6u l=0.13u
+xwclk8 clk8 vss cparasitic c=6f
+
+* johnson counter
+xs0 vdd vss clk8 correction fb_phase0 q0 div16_stage
+xs1 vdd vss clk8 fb_phase0 fb_phase1 q1 div16_stage
+xs2 vdd vss clk8 fb_phase1 fb_phase2 q2 div16_stage
+xs3 vdd vss clk8 fb_phase2 fb_phase3 q3 div16_stage
+
+* self-correcting feedback, majority of phase 0, not phase 2 and not phase 3
+* in the legal cycle it follows phase 3 alone, and an illegal state leaves within 3 clocks
 xni0 not_phase0 fb_phase0 vss vss sg13_lv_nmos w=0.4u l=0.13u
 xpi0 not_phase0 fb_phase0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-* phase 7 gets its own light inverter off q7, because the loaded output came too late at the slow corner
-xne7 early_phase7 q7 vss vss sg13_lv_nmos w=0.4u l=0.13u
-xpe7 early_phase7 q7 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 
 xpm1 pull_up1 not_phase0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xpm2 majority fb_phase3 pull_up1 vdd sg13_lv_pmos w=1.2u l=0.13u
+xpm2 correction fb_phase2 pull_up1 vdd sg13_lv_pmos w=1.2u l=0.13u
 xpm3 pull_up2 not_phase0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xpm4 pull_up2 fb_phase3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-* phase 7 nearest the output because it arrives last
-xpm5 majority early_phase7 pull_up2 vdd sg13_lv_pmos w=1.6u l=0.13u
-xnm1 majority not_phase0 pull_down1 vss sg13_lv_nmos w=0.6u l=0.13u
-xnm2 pull_down1 fb_phase3 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xnm5 majority early_phase7 pull_down2 vss sg13_lv_nmos w=0.8u l=0.13u
+xpm4 pull_up2 fb_phase2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xpm5 correction fb_phase3 pull_up2 vdd sg13_lv_pmos w=1.6u l=0.13u
+xnm1 correction not_phase0 pull_down1 vss sg13_lv_nmos w=0.6u l=0.13u
+xnm2 pull_down1 fb_phase2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnm5 correction fb_phase3 pull_down2 vss sg13_lv_nmos w=0.8u l=0.13u
 xnm3 pull_down2 not_phase0 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xnm4 pull_down2 fb_phase3 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnm4 pull_down2 fb_phase2 vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * fb driver
-xnf1 fbb fb_phase7 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpf1 fbb fb_phase7 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnf1 fbb fb_phase3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpf1 fbb fb_phase3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnf2 fb fbb vss vss sg13_lv_nmos w=1.5u l=0.13u
 xpf2 fb fbb vdd vdd sg13_lv_pmos w=3u l=0.13u
 .ends div16

@@ -1,5 +1,5 @@
 .subckt floqtx vdd vss ref_clk en b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 force force_sel0 force_sel1
-+ clk_i_p clk_i_n clk_q_p clk_q_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3 fb_phase4 fb_phase5 fb_phase6 fb_phase7
++ clk_i_p clk_i_n clk_q_p clk_q_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3
 
 * bias
 xbias vdd vss en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
@@ -15,7 +15,7 @@ xqvco vdd vss vtune b0 b1 b2 b3 en iqvco i_p i_n q_p q_n qvco
 
 * feedback divider from the i tank
 xdivi vdd vss i_p i_n icml_i div_p div_n div2
-xdiv16 vdd vss div_p div_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3 fb_phase4 fb_phase5 fb_phase6 fb_phase7 div16
+xdiv16 vdd vss div_p div_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3 div16
 
 * the q tank sees the same divider and slice, so both tanks are loaded alike
 xdivq vdd vss q_p q_n icml_q divq_p divq_n div2

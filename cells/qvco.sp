@@ -18,17 +18,23 @@ xmcsink pcas ncopy nen vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmcasdiode pcas pcas vdd vdd sg13_lv_pmos w=0.7u l=0.26u ng=1
 
 * enable
-* pulling the cascode gates to vdd stops both tails while ibias stays at its diode level
+* pulling the cascode gates to vdd stops the tails and the varactor bias while ibias stays at its diode level
 xmen nen en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xmoff pcas en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* varactor gate bias
-* an nmos diode under an rppd drop, so the varactor edge follows the nmos threshold
-* 200 uA keeps the source low enough to recharge the coupling caps when the oscillation starts
-xmvcopy vvar ibias vdd vdd sg13_lv_pmos w=18u l=0.26u ng=6
-xrvar vvar nvar vss rppd w=2u l=14.6u
-xmvdiode nvar nvar nen vss sg13_lv_nmos w=16u l=0.5u ng=8
-xcvar vvar vss cap_cmim w=12u l=12u
+* varactor gate bias, a drop above each core's drain tap
+* the drain tap falls about 0.17 V as the tank starts, and a bias that follows it
+* spares the coupling caps a slow recharge through their bias resistors
+* 400 uA into 1.1 kohm sets the gates 0.4 V above the tap
+xmvcopy_i nvar_i ibias vdd vdd sg13_lv_pmos w=36u l=0.26u ng=12
+xmvcas_i vvar_i pcas nvar_i vdd sg13_lv_pmos w=36u l=0.13u ng=12
+xrvar_i vvar_i ct_i vss rppd w=2u l=8.3u
+xcvar_i vvar_i vss cap_cmim w=8u l=8u
+
+xmvcopy_q nvar_q ibias vdd vdd sg13_lv_pmos w=36u l=0.26u ng=12
+xmvcas_q vvar_q pcas nvar_q vdd sg13_lv_pmos w=36u l=0.13u ng=12
+xrvar_q vvar_q ct_q vss rppd w=2u l=8.3u
+xcvar_q vvar_q vss cap_cmim w=8u l=8u
 
 * tails
 xmtail_i ntail_i ibias vdd vdd sg13_lv_pmos w=528u l=0.26u ng=176
@@ -37,8 +43,8 @@ xmtail_q ntail_q ibias vdd vdd sg13_lv_pmos w=528u l=0.26u ng=176
 xmcas_q ct_q pcas ntail_q vdd sg13_lv_pmos w=528u l=0.13u ng=176
 
 * cores, q couples in phase into i and i couples inverted into q
-xcore_i vss ct_i i_p i_n gi_p gi_n gq_p gq_n vtune vvar b0 b1 b2 b3 bb0 bb1 bb2 bb3 qvco_core
-xcore_q vss ct_q q_p q_n gq_p gq_n gi_n gi_p vtune vvar b0 b1 b2 b3 bb0 bb1 bb2 bb3 qvco_core
+xcore_i vss ct_i i_p i_n gi_p gi_n gq_p gq_n vtune vvar_i b0 b1 b2 b3 bb0 bb1 bb2 bb3 qvco_core
+xcore_q vss ct_q q_p q_n gq_p gq_n gi_n gi_p vtune vvar_q b0 b1 b2 b3 bb0 bb1 bb2 bb3 qvco_core
 .ends qvco
 
 .subckt qvco_core vss ct p n gp gn cp cn vtune vvar b0 b1 b2 b3 bb0 bb1 bb2 bb3
@@ -66,35 +72,36 @@ xcfix_d p n cap_cmim w=13.6u l=13.6u
 xcfix_g gp gn cap_cmim w=13.6u l=13.6u
 
 * coarse bank on the drain winding
-xbd0 p n b0 bb0 vss qvco_bank wc=4.41u wsw=12u ngsw=6
-xbd1 p n b1 bb1 vss qvco_bank wc=6.02u wsw=24u ngsw=12
-xbd2 p n b2 bb2 vss qvco_bank wc=8.35u wsw=48u ngsw=24
-xbd3 p n b3 bb3 vss qvco_bank wc=11.69u wsw=96u ngsw=48
+* bias resistors scale inversely with the bit, so every off bit settles in about 5 ns
+xbd0 p n b0 bb0 vss qvco_bank wc=4.41u wsw=12u ngsw=6 lr=96u
+xbd1 p n b1 bb1 vss qvco_bank wc=6.02u wsw=24u ngsw=12 lr=80u
+xbd2 p n b2 bb2 vss qvco_bank wc=8.35u wsw=48u ngsw=24 lr=40u
+xbd3 p n b3 bb3 vss qvco_bank wc=11.69u wsw=96u ngsw=48 lr=20u
 
 * coarse bank on the gate winding
-xbg0 gp gn b0 bb0 vss qvco_bank wc=4.41u wsw=12u ngsw=6
-xbg1 gp gn b1 bb1 vss qvco_bank wc=6.02u wsw=24u ngsw=12
-xbg2 gp gn b2 bb2 vss qvco_bank wc=8.35u wsw=48u ngsw=24
-xbg3 gp gn b3 bb3 vss qvco_bank wc=11.69u wsw=96u ngsw=48
+xbg0 gp gn b0 bb0 vss qvco_bank wc=4.41u wsw=12u ngsw=6 lr=96u
+xbg1 gp gn b1 bb1 vss qvco_bank wc=6.02u wsw=24u ngsw=12 lr=80u
+xbg2 gp gn b2 bb2 vss qvco_bank wc=8.35u wsw=48u ngsw=24 lr=40u
+xbg3 gp gn b3 bb3 vss qvco_bank wc=11.69u wsw=96u ngsw=48 lr=20u
 
 * fine tuning, inversion-mode nmos
-* the gates are ac coupled and held near 1 V, because the gate winding sits one vgs up
+* the gates are ac coupled and held 0.4 V above the drain tap, because the gate winding sits one vgs up
 * and a dc-coupled varactor would centre its edge near vtune 0.1 V
 xccp gp vp cap_cmim w=22u l=22u
 xccn gn vn cap_cmim w=22u l=22u
-xrvp vp vvar vss rppd w=0.5u l=9.6u
-xrvn vn vvar vss rppd w=0.5u l=9.6u
+xrvp vp vvar vss rppd w=0.5u l=4.8u
+xrvn vn vvar vss rppd w=0.5u l=4.8u
 xmvp vtune vp vtune vss sg13_lv_nmos w=34u l=0.5u ng=17
 xmvn vtune vn vtune vss sg13_lv_nmos w=34u l=0.5u ng=17
 .ends qvco_core
 
-.subckt qvco_bank a b bit bitb vss wc=4.41u wsw=12u ngsw=6
+.subckt qvco_bank a b bit bitb vss wc=4.41u wsw=12u ngsw=6 lr=96u
 * switch sized for a q near 40 against its series caps at 6.4 GHz, so the full bank keeps the slow corner amplitude
 xca a na cap_cmim w={wc} l={wc}
 xsw na bit nb vss sg13_lv_nmos w={wsw} l=0.13u ng={ngsw}
 xcb nb b cap_cmim w={wc} l={wc}
 
 * off switch sits at vdd, reverse biasing its junctions
-xra na bitb vss rppd w=0.5u l=96u
-xrb nb bitb vss rppd w=0.5u l=96u
+xra na bitb vss rppd w=0.5u l={lr}
+xrb nb bitb vss rppd w=0.5u l={lr}
 .ends qvco_bank

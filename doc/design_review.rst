@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had no part in it and worked from the specification and the plan alone. The first review found R1 to R11, the second found S1 to S4. Each finding is a case that fails, worked through by hand. The table gives the fix taken and the test or run that now covers it. Where the covering part is not built yet, the finding stays open and the part is listed in ``signoff/pending``.
+The plan was reviewed twice before design work, by readers who had no part in it and worked from the specification and the plan alone. The first review found R1 to R11, the second found S1 to S4. After the first closed loop, its netlists, waveforms and block benches at the crossings were read again, which found F1 to F8, and a reading of the amended plan found G1 to G5. The logic bench found L1. Each finding is a case that fails, worked through by hand. The table gives the fix taken and the test or run that now covers it. Where the covering part is not built yet, the finding stays open and the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - An eight-stage twisted ring has 240 illegal states in 15 closed cycles. A ÷16 that powers up in one never leaves it, the band search ends at an edge and the loop never locks.
      - blocks lock
      - The first TSPC stage of the ÷16 has self-correcting feedback. The logic will flag a code outside the sixteen legal ones and restart.
-     - Bench ``div16_illegal``: one start in each illegal cycle, row ``div16_recovery`` (at most 16 clocks) at every corner. It takes 13 clocks at tt and fast and 21 at slow, a listed miss. The logic half is open until the logic is built.
+     - Bench ``div16_illegal`` starts the four-stage counter in its one illegal cycle, row ``div16_recovery`` (at most 16 clocks): 3 clocks at every corner. The logic flags a code outside the eight legal ones and restarts (logic bench case ``illegal_start``).
    * - R2
      - Keeping the closer of the last two probed bands picks band 7 at 65 MHz off when band 8 is 5 MHz off.
      - blocks lock
      - Every probe's count is kept, and the choice is between the last band above the target and its neighbour below, with one more window where that neighbour was never measured.
-     - The loop bench applies the same rule to its preset band, tested in ``tests/test_loop.py`` over targets across all sixteen bands. The logic bench sweep is open until the logic is built.
+     - The logic bench sweeps the target across all sixteen bands in quarter-band steps (worst 0.85 of half a step plus one count), and a target beyond the range ends in cal_fail. ``tests/test_measure.py`` holds the same rule for the benches' own search.
    * - R3
      - With a 100 ps start error the linear loop still holds 12 to 18 ps in cycles 36 to 40, and the static offset brings the lock row to its limit.
      - false failure
@@ -31,7 +31,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - A 64-cycle trim window measures the VCO gain to ±14 %.
      - costs margin
      - Two 256-cycle windows and a 5-bit trim of 20 µA steps.
-     - Open until the logic and the model are built (``loop_bandwidth``, ``lock_time``).
+     - The logic bench case ``gain_off`` (gain counts two off either way) locks. Rows ``loop_bandwidth`` and ``lock_time`` from the blocks command at every corner.
    * - R5
      - The first loop values gave 4.2 MHz and 46.5°.
      - blocks loop rows
@@ -41,22 +41,22 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - A PFD of kit flip-flops overlaps up and down by 0.35 to 0.50 ns, which is 30 ps of static phase error at 5 % pump mismatch.
      - blocks static phase error
      - A hand-written tri-state PFD with 150 to 250 ps of overlap.
-     - Bench ``pump`` prints the overlap at every corner, row ``pfd_overlap``. The mismatch samples of ``static_phase_error`` are open.
+     - Bench ``pump`` prints the overlap at every corner, row ``pfd_overlap``, and ``static_phase_error`` with eight samples at every corner (met at tt and slow, a listed miss at fast).
    * - R7
      - A dummy pair on the Q tank differs from the ÷2 on the I tank by far more than the 0.3 fF tank budget.
      - blocks I/Q phase
      - The Q tank drives a second instance of the same ÷2 cell, loaded by a copy of the ÷16's input slice (``cells/floqtx.sp``).
-     - The loop bench simulates both instances, each ÷2 fed by its own 50 µA from the bias cell. Row ``iq_phase`` is open until the I/Q bench is built.
+     - The loop bench and the I/Q bench simulate both instances. Row ``iq_phase`` with eight samples at every corner, a listed miss at tt (2.07 degrees in one sample). The zero-mismatch run reads under 0.02 degree.
    * - R8
      - A part calibrated cold loses lock as it heats, because the fine range leaves only a quarter band step.
      - costs margin
      - Fine range of at least 1.7 band steps plus twice the lock-point drift, and the coarse bank split between both windings.
-     - Open until the model's temperature-ramp case and the range rows are built.
+     - A model case calibrates on a cold table and moves to a hot one (``make logic-ramp``), with tables written for it. The drift of the measured lock point is not measured yet (listed).
    * - R9
      - The kit's shortest driver gives about 2.6 ps peak-to-peak of supply jitter alone.
      - would block a row
      - The binding row counts the VCO's pushing, the buffers' share is the stretch row ``supply_jitter_total``.
-     - Bench ``iqbuf`` prints ``delay_slope_ps_per_v``. The supply rows are open until the blocks command is built.
+     - Bench ``iqbuf`` prints ``delay_slope_ps_per_v`` (negative, delay falls as vdd rises). The blocks command measures the slope again and prints ``supply_jitter_total_pp_ps``.
    * - R10
      - The CI budget did not close against 30 minutes.
      - CI time-out
@@ -66,12 +66,12 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - At 50 steps a cycle, trap lowers the LC oscillator's frequency by about 8 MHz.
      - false failure
      - The preset vtune comes from the loop-loaded VCO at the loop's own time step, in the same run.
-     - Bench ``loop`` (its forced runs use the loop deck and step). The ±3 MHz model run is open until the model is built.
+     - The preset vtune comes from the loop-loaded VCO at the loop's own step, and the model starts at the frequency that the transistor VCO shows over its first two reference cycles (bench ``loop``, row ``model_agreement``).
    * - S1
      - A stopped VCO, ÷2 or slice freezes fb_phase on a legal code, which the unwrapping reads as exactly on frequency, so lock stays high.
      - lock held with no clock
      - The logic must count fb edges on a small Gray counter and treat a window in which it does not advance about once a reference cycle as invalid and out of lock.
-     - Open until the logic is built, listed as ``review_stopped_divider``.
+     - The logic's Gray counter on fb marks a window invalid when it advanced in fewer than half of its cycles (logic bench case ``stopping_divider``, with a divider that stops every few microseconds and one that freezes).
    * - S2
      - Two symmetric cores can oscillate with Q leading or lagging I, and every row passes in either.
      - wrong clock order
@@ -86,4 +86,74 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The plan treated R3 and C3 as an isolated pole. With C3 loading R1, the plan's values give 4.1 MHz and 41° (``model/loop_gain.py``).
      - blocks phase margin
      - Re-solved as one network: R1 8 kΩ, C1 30 pF, C2 0.2 pF, R3 1 kΩ, C3 0.6 pF with the varactor load, 600 µA at 220 MHz/V. This gives 5.05 MHz and 65.8° including the sampling lag. The trim scales the pump current with the measured gain. The varactors' share of C3 is not measured yet.
-     - ``tests/test_loop_gain.py`` holds both results. The model's loop rows are open.
+     - ``tests/test_loop_gain.py`` holds both results. The blocks command prints ``loop_bandwidth_mhz`` and ``phase_margin_deg`` from the measured pump, VCO gain and filter at every corner.
+   * - F1
+     - The eight-stage Johnson ÷16 counts 17 at the slow process at -40 C, 18 at 3.55 GHz at the slow corner, and takes 21 clocks to leave an illegal state.
+     - blocks calibration
+     - A TSPC toggle stage, then a four-stage self-correcting Johnson ÷8 at half rate with four phase outputs.
+     - Bench ``divider_chain`` at 5.5 and 7.2 GHz at every corner and 7.6 GHz at fast (rows ``divider_chain_ratio`` and ``divider_chain_ratio_top``), ``div16_illegal``. The slice has an NMOS preamp, so the chain also counts 32 at the slow process and -40 C.
+   * - F2
+     - The slice after the ÷2 does not toggle on 0.37 V a side at the slow corner, so fb has no edge.
+     - blocks lock at slow
+     - First inverters twice as wide, a weaker cross pair, and an NMOS differential preamp ahead of the coupling capacitors.
+     - Row ``divider_chain_ratio`` at slow, row ``lock`` at slow.
+   * - F3
+     - The fast-corner loop deck has no operating point (an HBT self-heating NaN).
+     - blocks lock at fast
+     - rshunt=1e9 for every simulation, and the bias cell's HBTs run without self-heating (selft=0), which also cures the I/Q bench at 125 C with mismatch. The pump bench runs from the bias cell.
+     - Row ``lock`` at fast, bench ``pump``.
+   * - F4
+     - The VCO is not settled when the loop starts, so the loop's transient is a drift and not a phase step.
+     - blocks model agreement
+     - The varactor bias follows each core's drain tap, and the gate and bank resistors are smaller, so the frequency from 10 to 20 ns is within 1 MHz of its settled value at tt and slow (1.29 MHz at fast, listed).
+     - Row ``qvco_settling``. The loop bench prints ``vco_start_offset_mhz``. The run from the opposite start sign is not made.
+   * - F5
+     - The I/Q buffers stop at the slow process and -40 C.
+     - blocks the product
+     - An rppd-loaded gain stage and replica-biased split-gate inverters.
+     - Row ``iqbuf_duty`` with ``at = {temp = [-40, 125]}`` at every corner (47.1 to 51.0 %).
+   * - F6
+     - The PFD overlap leaves 150 to 250 ps at the crossings (281 and 147 ps).
+     - costs static phase error margin
+     - None yet. The gate delay alone spans more than the window's ratio over the two crossings.
+     - Bench ``pump`` at the crossings (``make pump-crossings``), listed as ``pfd_overlap_crossings``.
+   * - F7
+     - The passive force ladder takes 0.9 us, which brings the lock time over 10 us.
+     - blocks lock time
+     - Buffered force levels (G4).
+     - Row ``force_settle`` (at most 300 ns), 91 to 187 ns at every corner and crossing.
+   * - F8
+     - The locked tank rows gave no reason for a deck without a supply.
+     - tank rows open
+     - The locked rows now give the reason, and the project's own copies of those rows are gone.
+     - Rows ``tank_mode_low``, ``tank_mode_high`` and ``tank_q_gain``.
+   * - G1
+     - A Gray count of fb and the Johnson phase can disagree by a whole turn, so windows read 505, 512 or 519 at lock.
+     - blocks lock on silicon
+     - The count unwraps from the Johnson state alone, and the Gray count only detects a stopped divider.
+     - Logic bench case ``phase_sweep`` with real clock-to-Q and 3 ps of reference jitter (windows 511 to 513), and the fault ``logic_gray_turns``.
+   * - G2
+     - A Gray count that must advance by one each cycle rejects good windows off frequency.
+     - blocks calibration
+     - A window is invalid only when the Gray count advanced in fewer than half of its cycles.
+     - Logic bench case ``off_frequency`` (75 MHz off, windows valid).
+   * - G3
+     - The measured fine range may not cover a band step plus twice the temperature drift.
+     - costs margin
+     - Measure the drift, then a fifth bank bit or a larger varactor if needed.
+     - Not measured yet (listed as ``fine_range_drift``). The slow corner gives about 140 MHz of fine range against steps of 85 to 95 MHz.
+   * - G4
+     - The force path must settle 0.22 V to 5 mV in 0.3 us into 30.8 pF.
+     - blocks lock time
+     - Unity-gain buffers off a 20 uA ladder and a transmission gate for each level.
+     - Row ``force_settle``; the blocks command measures the force path's resistance for the model.
+   * - G5
+     - Restarts had no limit, so a chattering lock or a glitching stage searched forever.
+     - cal_fail never fires
+     - Every restart is counted and the third sets cal_fail with its cause.
+     - Logic bench cases ``stopping_divider`` and ``out_of_reach``.
+   * - L1
+     - Two windows within one count of 512 accept a loop up to 12.5 MHz off, so a VCO that cannot reach the target locks falsely and the restart after no lock never fires.
+     - false lock
+     - Lock also needs 256 consecutive reference samples on the two Johnson states beside the fb edge, and eight samples away from them are a loss of lock. This costs 0.38 us of lock time.
+     - Logic bench case ``out_of_reach`` at 8 and 11.5 MHz (cal_fail with cause 3). A miss under 6.25 MHz locks briefly and falls on the slip rule; no case covers it yet.

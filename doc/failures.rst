@@ -27,6 +27,15 @@ Apparent 10 to 17 uA of supply current with en low (bias bench, tt)
 Forced vtune settled in 671 ns at the slow corner (bias bench with the filter, slow)
    A 100 uA ladder could not pull the 30 pF C1 node down to vforce_lo fast enough. The ladder now runs at 200 uA, which gives 488 ns.
 
+Forced C1 settled in 385 ns from hi to mid (force bench, slow at -40 C)
+   The first buffered force levels had 4x output mirrors and a shared series gate in front of 10/20 um C1 gates. At 1.14 V and ss cold the mid gate has only 0.57 V of drive, so the gate was near 3 kohm and the buffer added about 1.7 kohm. Each level now has its own transmission gate to C1 (24/48 um) and the output mirrors are 6x for 120 uA of slew, which gives 187 ns. This replaces the 200 uA ladder of the entry above, which now runs at 20 uA behind the buffers.
+
+Buffered force levels 8 to 10 mV inside the ladder taps (bias bench, every corner)
+   The buffers' output mirrors run at other drain voltages than their diodes, so hi read 10 mV low and lo 8 mV high, which shrank the trim's gain window from 0.44 to 0.42 V. The taps are centred for these offsets, with the ladder top at 0.80 V, which gives 0.350, 0.570 and 0.789 V at tt.
+
+No operating point at 125 C with mismatch (iq bench, slow, and fast at 125 C and 1.14 V)
+   The transient operating point failed on a NaN in the self-heating of the bandgap's HBTs, even with rshunt. At 20 uA a device the self-heating is under 0.1 K, so the three HBTs now have selft=0, which removes the thermal node. The iq bench at fast, 125 C and 1.14 V and the bias bench at slow then run.
+
 Divide-by-2
 -----------
 
@@ -75,6 +84,18 @@ Delay measure wrapped past one period (iqbuf bench, slow)
 Wrong slope after a failed first run (iqbuf bench)
    The slope read an empty stored value and printed -1.99e4 ps/V. It now reads the first run's vectors from its own plot, so it fails instead.
 
+No clock at the slow process and -40 C (iqbuf bench, slow at -40 C)
+   clk_i_p stayed at 0 V, and the duty cycle was 39.7 % at 27 C. At ss, -40 C and 1.14 V the two thresholds add up to about the supply, so an inverter biased at its trip point has both devices near threshold and a gain below one at 6.4 GHz. The front end is now an rppd-loaded NMOS gain stage self-biased at its own vgs (gain about 3), then split-gate inverters whose gates are AC-coupled and biased from a replica, with a self-biased inverter between them to centre the edges. Four other tries (31 kohm shunt feedback, a DC-coupled gain stage into an inverter, a self-biased inverter straight after the gain stage, split-gate bias pulled toward the stage's own output) stuck low or lost their swing.
+
+Duty cycle of 41.6 % from the smallest tank swing (iqbuf bench, slow)
+   The bench drove 0.4 V a side. From 0.34 V, the smallest swing the QVCO gives, the old chain reached only 0.96 V at 125 C. The redesign above gives 47.1 %.
+
+Duty read before the bias points settled (iqbuf bench, slow)
+   At cycle 30 the AC-coupled bias nodes were still moving, which read 47.6 % and an output I/Q phase of 14 degrees. The split-gate bias resistors are now about 5 kohm and the bench measures from cycle 60 of 70.
+
+Delay slope off by one period (iqbuf bench, slow)
+   The delay in the runs at +-10 mV skipped a cycle and printed -7896 ps/V. The slope now takes the clk_i_p edge shift modulo one period.
+
 CML-to-CMOS slice and divide-by-16
 ----------------------------------
 
@@ -88,13 +109,25 @@ No operating point (div16 bench, fast)
    The slice and the ring have no stable DC state. Every deck that contains the divider starts the operating point with the clock low by initial conditions on the slice and clock nodes.
 
 Ratio 18 at 3.55 GHz (div16 bench, slow)
-   The path from the clock edge through q7 and the majority gate into stage 0 does not fit in 282 ps at 1.14 V and 125 C. Merging the majority into the TSPC input stage, a separate static majority, larger devices and an early inverter for phase 7 were tried and did not close it. Open: 3.2 GHz divides correctly at slow, 3.55 GHz does not.
+   The path from the clock edge through q7 and the majority gate into stage 0 does not fit in 282 ps at 1.14 V and 125 C. Merging the majority into the TSPC input stage, a separate static majority, larger devices and an early inverter for phase 7 were tried and did not close it. The eight-stage ring was replaced (next entries), and the chain now counts 32 up to 7.2 GHz at slow.
 
 Illegal-state recovery in 21 clocks (div16_illegal bench, slow)
-   The not-phase-0 and phase-3 inputs of the majority gate are too slow at slow for some illegal transitions. The legal cycle never depends on them. Open, and the row ``div16_recovery`` is listed as a miss at the slow corner.
+   The not-phase-0 and phase-3 inputs of the majority gate are too slow at slow for some illegal transitions. The legal cycle never depends on them. The eight-stage ring was replaced, and the four-stage counter leaves its illegal cycle in 3 clocks.
 
 Runt first clock in the illegal-state deck (div16_illegal bench, tt)
    A 0.1 V initial offset on the input nodes gave a runt first pulse that lost one count. The offset is now 0.02 V.
+
+Eight-stage ring replaced (div16 and divider_chain benches)
+   The eight-stage ring clocked at 3.2 GHz could not meet its timing at slow (the entries above). The ÷16 is now the slice, one TSPC toggle stage at the input rate and a four-stage Johnson counter at half that rate, whose first stage takes the majority of phase 0, not phase 2 and not phase 3. It counts 16 at every corner, 32 with the ÷2 from 5.5 to 7.2 GHz (7.6 GHz at fast), and leaves its illegal cycle in 3 clocks.
+
+Slice cross pair holds its state at the slow corner (divider_chain bench, slow, 7.2 GHz)
+   The ÷2 gave 0.31 V peak to peak, the slice's cp swung 0.06 to 0.57 V and fb had no edge. The cross pair was stronger than the second inverters at that swing, and a 0.3/0.26 um pair still held. The first inverters are now twice as wide and the cross pair is minimum width at 0.5 um length. With no cross pair at all the slice ran at 30 % duty and the toggle stage stopped, so a weak pair stays.
+
+Slice start-up stretches the first fb periods (divider_chain bench, slow, 7.2 GHz)
+   The first period read 32.09 input cycles and the third 32.00, because the slice's coupling settles with a time constant of 2 to 3 ns. The bench now rounds each period to whole input cycles, prints the leftover as drift, and fails any drift over 0.25.
+
+No gain in the slice at the slow process and -40 C (divider_chain bench, slow at -40 C, 6.4 and 7.2 GHz)
+   The slice's inputs swung 0.28 V and it never flipped, so fb had no edge, while 5.5 GHz still counted 32. With Vtn+Vtp near 1.14 V the self-biased inverters sat near threshold with a gain of about one at 3.6 GHz. A 0.15/1 um cross pair with 1.5/3 um second inverters let the latch toggle at 6 % duty, and the counter did not run. An NMOS differential preamp now drives the coupling capacitors, DC-coupled to the ÷2 outputs, with 4 kohm rppd loads and a tail from an rppd-fed diode. The chain counts 32 at 5.5, 6.4 and 7.2 GHz at slow and -40 C, at 5.5 and 7.2 GHz at every corner, and at 7.6 GHz at fast and at fast, 125 C and 1.14 V. The slice draws about 0.37 mA more at fast, and its input capacitance rises from 6.3 to 8.1 fF a side.
 
 PFD and charge pump
 -------------------
@@ -112,7 +145,22 @@ Pump current 10 % high (pump bench, tt)
    The sink diode sat at a different drain voltage from the sinks. The diode now has its own cascode and the DAC uses long channels, which leaves +3.5 %.
 
 Up and down mismatch at vout 0.85 (pump bench, slow)
-   An NMOS-input servo amplifier could not pull the source bias low enough, which gave -4.5 %. Level-shifted inputs into a PMOS pair fixed it (0.2 %). Open: at vout 0.35 that amplifier's output device runs out of headroom, which gives 2.6 % at tt and 5.0 % at fast.
+   An NMOS-input servo amplifier could not pull the source bias low enough, which gave -4.5 %. Level-shifted inputs into a PMOS pair fixed it (0.2 %). With the bias cell in place of the bench's mirror the low end is worse (the entries below).
+
+Pump bench on the bias cell (pump bench, every corner)
+   The bench is now a command that runs a static-current deck and a charge deck, each with one bias cell as in the IP. With rshunt both converge at every corner and at both crossings. Zero net charge comes from three runs of feedback delay (zero, a probe at -q/Icp, then a secant step).
+
+Static phase error of 33.7 ps under mismatch (pump bench, fast)
+   Fast samples 5 and 6 needed fb 30.5 and 33.7 ps early for zero net charge. The pump's up/down mismatch at trim 11 spreads with a sigma of 2.7 to 3.8 % against its 3 % budget, because the replica, sink diode and sources are 2.5 to 60 um2 at 0.5 um length. Open, and listed.
+
+Up and down mismatch at low vout and trim 0 (pump bench, every corner)
+   Trim 0 at vout 0.35 V gives 22.6 % at tt. Below about 0.6 V the up current stays flat while the down current falls, because the servo's level-shifted inputs sit near ground and it stops tracking. Open, and listed with the row pump_mismatch.
+
+PFD overlap outside 150 to 250 ps at the crossings (pump bench, slow at -40 C and fast at 125 C and 1.14 V)
+   The overlap is 282.0 and 148.4 ps. The gate delay alone spans about 128 to 242 ps over these two points, a ratio above the window's 1.67, and both resistor-delay extremes are cold, so no resistor tempco pulls both in. Open, and listed. The static phase error at the two crossings is 8.6 and 2.4 ps.
+
+Trim code 0 current at the slow process and -40 C (pump bench, slow at -40 C)
+   Code 0 gives 72 uA against about 160 uA at the other points, while codes 11 and 31 are in line. The cause is not found, and it is listed.
 
 Quadrature VCO
 --------------
@@ -142,10 +190,28 @@ Low amplitude in band 15 (vco bench, slow)
    0.257 V per side, from the switch resistance of the full bank. The switches are 1.5 times wider.
 
 Varactor bias moved by the enable switch (vco bench, tt)
-   Its drop moved the varactor bias by 80 mV, so it was widened.
+   Its drop moved the varactor bias by 80 mV, so it was widened. The varactor bias no longer flows through that switch (next entries).
 
 Bias cell start-up held the QVCO off for 60 ns (vco_start bench, tt)
    With the bias cell in place of an ideal current and a 1 ns supply ramp, the bandgap took tens of nanoseconds to start, and the QVCO ran at 15 mA while it settled. The bench now starts at the operating point with the bias cell on, so only the tanks start from rest.
+
+Frequency drift after start, second round (vco_start bench, tt)
+   At a constant vtune the QVCO ran 17 MHz fast from 10 to 20 ns after its start (band 3, 0.57 V). The drain tap falls about 0.17 V as the tank starts, and the coupling caps pass that step to the varactor gates and the bank switch nodes, which recharged through 5 kohm from a 2 kohm source and through 50 kohm, with a time constant near 15 ns. The varactor bias is now a 400 uA drop across 1.1 kohm above each core's drain tap, so it follows the tap. The gate resistors are 2.5 kohm and the bank resistors scale from 50 kohm for bit 0 to 10 kohm for bit 3. This gives 0.48 MHz at tt and 0.17 MHz at slow for 0.66 mW.
+
+Settling offset of 1.29 MHz at the fast corner (vco_start bench, fast)
+   The varactor bias undershoots by 4 mV and creeps back with about 8 ns, and the bit-3 switch nodes recover with about 4 ns. Open, and listed with the row qvco_settling.
+
+Range bench counted bank bits before they switched on (vco bench, tt)
+   The first range bench stepped through all bands in one transient with 3 ns after each change. A bit that turns on waits more than 10 ns for its switch nodes, so bands 4, 8 and 12 read 100 to 600 MHz high and the overlap read -48 MHz. Each band now starts from its own operating point with a kick on the tank.
+
+Band probe reads the start-up frequency (iq bench, tt and slow)
+   A 2.8 ns probe reads 50 to 100 MHz above the settled frequency, so the I/Q bench takes band 8 at tt where band 7 is nearer. The I/Q error does not depend on the band to first order. Open, and listed.
+
+I/Q error of 2.07 degrees in one mismatch sample (iq bench, tt)
+   Sample 8 of 8 reads 2.07 degrees against 2, the others 0.23 to 0.92. Mismatch on the core's tank caps, varactors, cross pair and coupling pair alone gives under 0.1 degree, so the tails, the bank switches, the bias or the loads carry the rest. Not found yet, and listed.
+
+Output clocks 17 to 43 degrees from quadrature under mismatch (iq bench, slow)
+   In three of eight slow samples clk_i_p against clk_q_p read 17 to 43 degrees while the tanks were within 1.05 degrees. The I/Q buffer slices under mismatch at 125 C and 1.14 V carry it. Open, and listed.
 
 Closed loop
 -----------
@@ -192,13 +258,41 @@ Lock error of 46.8 ps with every block on transistors (loop bench, tt)
    The preset vtune (0.558 V) came from forced runs counted 6 to 14 ns after the tank started, while the QVCO was still settling. Its frequency falls by about 19 MHz over the next 40 ns, so the loop had to move vtune to 0.62 V, and the 240 ns tail of the filter zero left 39 to 47 ps in cycles 40 to 45. The three forced runs of the lock band now last 30 ns and count from 20 ns, which gives a preset of 0.603 V and 2.3 ps.
 
 No operating point for the whole loop deck (loop bench, slow and fast)
-   At tt the deck converged, at slow and fast every gmin and source step failed, ending in NaN at the bias cell's HBTs. The QVCO with the bias cell alone converges at both corners, and so does the loop deck with a behavioural ÷16. The ring's dynamic nodes had no initial state in the loop deck, so they now start in the legal all-zero state, which makes the slow corner converge. Open: the fast corner still finds no operating point. Initial conditions on the ÷2 outputs and the PFD outputs, a node set on the ÷2 outputs, and a smaller gmin did not help.
+   At tt the deck converged, at slow and fast every gmin and source step failed, ending in NaN at the bias cell's HBTs. The QVCO with the bias cell alone converges at both corners, and so does the loop deck with a behavioural ÷16. The ring's dynamic nodes had no initial state in the loop deck, so they now start in the legal all-zero state, which makes the slow corner converge. At fast, initial conditions on the ÷2 and PFD outputs, a node set and a smaller gmin did not help. The NaN came from the self-heating of the bias cell's HBTs, and with rshunt=1e9 on every run the loop deck's operating point converges at tt, slow and fast.
 
-No operating point for the pump bench with the bias cell (pump bench, tt)
+No operating point for the pump bench with the bias cell (pump bench, tt, first loop)
    With two bias cells in place of the bench's PMOS mirror, one for each pump, the operating point failed at tt as well. The pump bench keeps its mirror on rppd for now, and the item is open. The ÷2 bench and the QVCO start bench do run from the bias cell at every corner.
 
 Feedback divider dead at the slow corner (loop bench and divider_chain bench, slow)
-   In the loop deck at slow the tank ran but fb never toggled. The ÷2 swings 0.37 V per side at slow, and the c2c slice at the ÷16 input does not toggle on that swing, while its own bench drives it with 0.8 V per side. The ``divider_chain`` bench now drives the ÷2 and ÷16 together from a 0.34 V tank pair and holds the ratio to 32 at every corner. Attempt 1: first inverters twice as wide and the cross-coupled pair at 0.3/0.26 um, which made the slice toggle at slow but counted 34 instead of 32. Open, listed with the row ``divider_chain_ratio``.
+   In the loop deck at slow the tank ran but fb never toggled. The ÷2 swings 0.37 V per side at slow, and the c2c slice at the ÷16 input does not toggle on that swing, while its own bench drives it with 0.8 V per side. The ``divider_chain`` bench now drives the ÷2 and ÷16 together from a 0.34 V tank pair and holds the ratio to 32 at every corner. Attempt 1: first inverters twice as wide and the cross-coupled pair at 0.3/0.26 um, which made the slice toggle at slow but counted 34 instead of 32. The slice now has an NMOS preamp (see the ÷16 entries), and the chain counts 32 at slow.
 
 Ideal bias currents in two block benches (vco and div2 benches)
    The first QVCO bench fed its ibias pin from an ideal 100 uA source and the first ÷2 bench from an ideal 50 uA source, which stood in for the bias cell. Both benches now take their current from the bias cell, and the ÷2 bench is loaded by a real c2c slice in place of a capacitor estimate.
+
+Logic and model
+---------------
+
+Trim chooser of about 8000 cells (logic synthesis)
+   The first cp_trim compared all 32 codes with 32 multipliers in one cycle. It now finds the code by a five-step successive approximation with one multiplier and a rounding step, and the whole logic is about 4000 cells.
+
+23 unknown outputs in the reset test (logic bench, Icarus)
+   rst_n was given 0 in its declaration, which makes no edge, so the asynchronous reset never fired before the first clock. The test now drives rst_n from unknown to 0 at 0.5 ns, as a reset arrives on silicon.
+
+Phase sweep could not catch a Gray-count unwrap (logic bench)
+   At a fixed phase every sample falls inside the Gray counter's clock-to-Q gap alike, so the windows still summed to 512. The reference now carries 3 ps rms of jitter from a fixed seed, and a meter that unwraps from the Gray count then reads 504 to 520 at -400 ps.
+
+Short divider stops end on loss of lock (logic bench)
+   Stops of 0.2 us leave more than half of a window advancing, so the window is valid but far off and the restart cause is loss of lock. The case accepts loss of lock or a stopped divider as its last cause, and a frozen-divider case requires the stopped cause.
+
+Lock declared on a loop 11.5 MHz off (logic bench)
+   A VCO that could not tune within 11.5 MHz of the target gave 64-cycle windows of 511 and 512 counts, so lock rose and held for 120 us while the loop slipped a cycle every 2.8 us. The count rule alone accepts any loop within about 12.5 MHz, and such a false lock also defeats the restart after no lock.
+
+Model table had one point in most bands (blocks command)
+   The model needs three control voltages in every band, and the blocks command measures only the bands of its search path at the mid level and the lock band at three levels. Each other band now takes the lock band's curve scaled to its own mid frequency, and bands off the search path take their mid frequency by straight lines in band code. The command prints which bands are estimates.
+
+Supply pushing of -86 to -99 MHz/V at the slow corner (blocks command, slow)
+   With vtune held, band 3 rose 4.96 MHz when vdd fell from 1.14 to 1.09 V, against 7 to 13 MHz/V at tt and a budget of 15 MHz/V. Through the loop that is 8.0 to 9.8 ps peak to peak for a 10 mV ripple (two runs, the later one with the current QVCO). The cause is not traced (the tail or the varactor bias following the supply at ss and 125 C). Open, and listed with the row supply_jitter.
+
+QVCO not started by 14 ns at the slow corner (blocks command, slow)
+   At band 7 the tank swing was 38 mV at 14 ns, and under 3 mV in bands 11 to 15, so the band search read ringing as the frequency and ran to band 15. Every VCO run of the command now lasts 30 ns, counts from 20 ns, and fails when the swing is under 0.1 V.
+

@@ -1,0 +1,423 @@
+#!/usr/bin/env python3
+"""Every block at one corner, measured through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then the model's rows."""
+
+import math
+import os
+import sys
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import budget  # noqa: E402
+import loop_gain  # noqa: E402
+import measure  # noqa: E402
+import run as model_run  # noqa: E402
+
+# pump current times vco gain that gives 5 MHz and 66 degrees with the loop filter
+TARGET_GAIN = 600e-6 * 220e6
+TRIM_GUESS = 11
+STEPS_PER_CYCLE = 50
+# the slow corner's tank takes over 14 ns to start, so every vco run counts from 20 ns
+VCO_RUN = (30e-9, 20e-9)
+TANK_STARTED = 0.1
+RIPPLE_AMPLITUDE = 10e-3
+SUPPLY_STEP = 0.05
+RIPPLE_CYCLES = 16
+FORCE_RUN = 1.5e-6
+TANK_DRIVE = (0.6, 0.4)
+
+
+def head(setup, title):
+    return f"""{title}
+.include "{setup['header']}"
+.include "{setup['netlist']}"
+{setup['extra']}
+.options method=trap
+"""
+
+
+def bias_block(vdd):
+    """The bias cell on its own supply with its other outputs into diodes like their consumers'."""
+    return f"""vsupply vdd 0 {vdd}
+xtiehi tie_high vdd 0 sg13g2_tiehi
+xtielo tie_low vdd 0 sg13g2_tielo
+xbias vdd 0 tie_high iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xqvco_diode iqvco iqvco vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3
+xdiv2_i_diode icml_i icml_i 0 0 sg13_lv_nmos w=4u l=0.5u
+xdiv2_q_diode icml_q icml_q 0 0 sg13_lv_nmos w=4u l=0.5u
+"""
+
+
+def pins(code, width):
+    return " ".join("tie_high" if (code >> index) & 1 else "tie_low" for index in range(width))
+
+
+def pump_block(trim, force, select, up, down, vco_load=True):
+    """Pump with its codes from tie cells, the filter, and the disabled QVCO's varactors and wire on vtune."""
+    load = "xvco_load vdd 0 vtune tie_low tie_low tie_low tie_low tie_low iqvco vi_p vi_n vq_p vq_n qvco\n" if vco_load else ""
+    return f"""xcp vdd 0 {up} {down} icp {pins(trim, 5)} {force} {pins(select, 2)}
++ vforce_lo vforce_mid vforce_hi cpout c1 cp
+xlpf cpout c1 vtune 0 lpf
+xwvt vtune 0 cparasitic c=10f
+""" + load
+
+
+def levels(setup):
+    text = head(setup, "force levels at the operating point") + bias_block(setup["vdd"]) \
+        + pump_block(0, "tie_high", 1, "tie_low tie_high", "tie_low tie_high") + """.control
+set num_threads=1
+op
+let vforce_lo = v(vforce_lo)
+let vforce_mid = v(vforce_mid)
+let vforce_hi = v(vforce_hi)
+echo "vforce_lo = $&vforce_lo"
+echo "vforce_mid = $&vforce_mid"
+echo "vforce_hi = $&vforce_hi"
+.endc
+.end
+"""
+    return measure.run(setup, "levels", text, ["vforce_lo", "vforce_mid", "vforce_hi"])
+
+
+def filter_values(setup):
+    """Each element of three filter copies, driven at one node with the other two held."""
+    text = head(setup, "loop filter elements") + """xin a1 a2 a3 0 lpf
+va1 a1 0 dc 0.6 ac 1
+va2 a2 0 dc 0.5 ac 0
+va3 a3 0 dc 0.6 ac 0
+xc1 b1 b2 b3 0 lpf
+vb1 b1 0 dc 0.6 ac 0
+vb2 b2 0 dc 0.6 ac 1
+vb3 b3 0 dc 0.5 ac 0
+xvt c1 c2 c3 0 lpf
+vc1 c1 0 dc 0.6 ac 0
+vc2 c2 0 dc 0.6 ac 0
+vc3 c3 0 dc 0.6 ac 1
+.control
+set num_threads=1
+op
+let r1_kohm = 0.1 / abs(i(va2)) / 1e3
+let r3_kohm = 0.1 / abs(i(vb3)) / 1e3
+echo "r1_kohm = $&r1_kohm"
+echo "r3_kohm = $&r3_kohm"
+ac lin 1 1meg 1meg
+let c2_pf = abs(imag(i(va1))) / (2*pi*1e6) / 1e-12
+let c1_pf = abs(imag(i(vb2))) / (2*pi*1e6) / 1e-12
+let c3_pf = abs(imag(i(vc3))) / (2*pi*1e6) / 1e-12
+echo "c1_pf = $&c1_pf"
+echo "c2_pf = $&c2_pf"
+echo "c3_pf = $&c3_pf"
+.endc
+.end
+"""
+    return measure.filter_elements(measure.run(setup, "filter", text, ["r1_kohm", "r3_kohm", "c1_pf", "c2_pf", "c3_pf"]))
+
+
+def pump_dc(setup, trim, direction, vout):
+    """Pump current with one switch pair on and the output held at the mid force level."""
+    up = "tie_high tie_low" if direction == "up" else "tie_low tie_high"
+    down = "tie_high tie_low" if direction == "down" else "tie_low tie_high"
+    text = head(setup, f"pump {direction} current at trim {trim}") + bias_block(setup["vdd"]) + f"""xcp vdd 0 {up} {down} icp {pins(trim, 5)} tie_low {pins(1, 2)}
++ vforce_lo vforce_mid vforce_hi cpout c1 cp
+xlpf cpout c1 vtune 0 lpf
+vout cpout 0 {vout:.5f}
+.control
+set num_threads=1
+op
+let current = abs(i(vout))
+echo "current = $&current"
+.endc
+.end
+"""
+    return measure.run(setup, f"pump_{direction}_{trim}", text, ["current"])["current"]
+
+
+def pump_noise(setup, trim, vout):
+    """Output current noise of the pump with up and down both on, as at lock, the output held at the lock point."""
+    text = head(setup, "pump noise with both switches on") + bias_block(setup["vdd"]) + f"""xcp vdd 0 tie_high tie_low tie_high tie_low icp {pins(trim, 5)} tie_low {pins(1, 2)}
++ vforce_lo vforce_mid vforce_hi cpout c1 cp
+xlpf cpout c1 vtune 0 lpf
+vout cpout 0 dc {vout:.5f} ac 1
+* the current into the held output read as a voltage, for .noise
+hsense sense 0 vout 1
+.control
+set num_threads=1
+noise v(sense) vout dec 10 {budget.LOW:.3e} {budget.HIGH:.3e}
+setplot noise1
+wrdata OUTPUT onoise_spectrum
+.endc
+.end
+"""
+    measure.run(setup, "pump_noise", text)
+    try:
+        data = numpy.loadtxt(os.path.join(setup["folder"], "pump_noise.txt"), ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"no pump noise table: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] < 2:
+        raise measure.MeasureError("the pump noise table is too short")
+    return data[:, 0], data[:, 1] ** 2
+
+
+def force_settling(setup, force_levels):
+    """vtune and the C1 node forced from the high level to the low one through the pump's switches."""
+    high = force_levels["vforce_hi"]
+    text = head(setup, "force settling from vforce_hi to vforce_lo") + bias_block(setup["vdd"]) \
+        + pump_block(0, "tie_high", 0, "tie_low tie_high", "tie_low tie_high") + f"""
+.ic v(vtune)={high:.5f} v(c1)={high:.5f} v(cpout)={high:.5f}
+.control
+set num_threads=1
+tran 1n {FORCE_RUN:.3e} 0 2n
+wrdata OUTPUT v(vtune) v(c1)
+.endc
+.end
+"""
+    measure.run(setup, "force", text)
+    time, (vtune, c1) = measure.read_columns(os.path.join(setup["folder"], "force.txt"), 2)
+    tau = measure.settling(time, vtune, force_levels["vforce_lo"], 10e-9)
+    return tau, time, vtune
+
+
+def ripple(setup, trim, vstart):
+    """PFD, pump and filter with ref and fb together near lock: up/down overlap and the vtune tone at the reference."""
+    vdd = setup["vdd"]
+    period = 1 / measure.F_REF
+    edge = 40e-12
+    text = head(setup, "pfd, pump and filter near lock") + bias_block(vdd) + f"""
+* reference and feedback through kit buffers, in phase
+vref ref_source 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge:.4e} {period:.4e})
+vfb fb_source 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge:.4e} {period:.4e})
+rref ref_source ref_in 50
+rfb fb_source fb_in 50
+xrefbuf ref ref_in vdd 0 sg13g2_buf_4
+xfbbuf fb fb_in vdd 0 sg13g2_buf_4
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xwup up 0 cparasitic c=3f
+xwupb upb 0 cparasitic c=3f
+xwdn dn 0 cparasitic c=3f
+xwdnb dnb 0 cparasitic c=3f
+""" + pump_block(trim, "tie_low", 1, "up upb", "dn dnb", vco_load=False) + f"""
+.ic v(vtune)={vstart:.5f} v(c1)={vstart:.5f} v(cpout)={vstart:.5f}
+.control
+set num_threads=1
+tran 4p {1e-9 + RIPPLE_CYCLES * period:.4e} 0 4p
+wrdata OUTPUT v(up) v(dn) v(vtune)
+.endc
+.end
+"""
+    measure.run(setup, "ripple", text)
+    time, (up, down, vtune) = measure.read_columns(os.path.join(setup["folder"], "ripple.txt"), 3)
+    start = 1e-9 + (RIPPLE_CYCLES - 8) * period
+    return measure.overlap(time, up, down, vdd / 2, start), measure.tone(time, vtune, measure.F_REF, start)
+
+
+def buffer_slope(setup):
+    """Delay from the tank's rising crossing to clk_i_p at two buffer supplies, one driven tank for both."""
+    freq = measure.F_TARGET
+    step = 1 / freq / 200
+    vcm, amp = TANK_DRIVE
+    supplies = [setup["vdd"] - SUPPLY_STEP, setup["vdd"] + SUPPLY_STEP]
+    lines = [head(setup, "i/q buffer delay against supply"),
+             f"vsource_i_p drive_i_p 0 sin({vcm} {amp} {freq} 0 0 0)",
+             f"vsource_i_n drive_i_n 0 sin({vcm} {amp} {freq} 0 0 180)",
+             f"vsource_q_p drive_q_p 0 sin({vcm} {amp} {freq} 0 0 -90)",
+             f"vsource_q_n drive_q_n 0 sin({vcm} {amp} {freq} 0 0 90)"]
+    for index, supply in enumerate(supplies):
+        lines += [f"vbuffer{index} vbuf{index} 0 {supply:.4f}"]
+        lines += [f"rtank{index}_{node} drive_{node} {node}{index} 200" for node in ("i_p", "i_n", "q_p", "q_n")]
+        lines += [f"xbuffer{index} vbuf{index} 0 i_p{index} i_n{index} q_p{index} q_n{index} clk{index}_i_p clk{index}_i_n clk{index}_q_p clk{index}_q_n iqbuf"]
+        lines += [f"xload{index}_{node} clk{index}_{node} 0 cap_cmim w=5.16u l=5.16u" for node in ("i_p", "i_n", "q_p", "q_n")]
+    lines += [".control", "set num_threads=1", f"tran {step:.4e} {30 / freq:.4e} 0 {step:.4e}",
+              "wrdata OUTPUT v(i_p0)-v(i_n0) v(clk0_i_p) v(i_p1)-v(i_n1) v(clk1_i_p)", ".endc", ".end", ""]
+    measure.run(setup, "buffers", "\n".join(lines))
+    time, (drive0, out0, drive1, out1) = measure.read_columns(os.path.join(setup["folder"], "buffers.txt"), 4)
+    start = 15 / freq
+    delays = [measure.edge_delay(time, drive0, out0, supplies[0] / 2, start),
+              measure.edge_delay(time, drive1, out1, supplies[1] / 2, start)]
+    # a delay near a whole period can be timed from the next edge at one supply, so the difference is wrapped
+    period = 1 / freq
+    change = (delays[1] - delays[0] + period / 2) % period - period / 2
+    return change / (supplies[1] - supplies[0]), delays
+
+
+def vco_deck(setup, band, select, vdd, stop):
+    """The QVCO with its real loads (both /2 cells, their slices, the I/Q buffers), vtune forced by the pump."""
+    step = 1 / (measure.F_TARGET * STEPS_PER_CYCLE)
+    return head(setup, f"loop-loaded qvco at band {band}") + f"""vsupply vdd 0 {vdd:.4f}
+xtiehi tie_high vdd 0 sg13g2_tiehi
+xtielo tie_low vdd 0 sg13g2_tielo
+xbias vdd 0 tie_high iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xcp vdd 0 tie_low tie_high tie_low tie_high icp {pins(setup['trim_guess'], 5)} tie_high {pins(select, 2)}
++ vforce_lo vforce_mid vforce_hi cpout c1 cp
+xlpf cpout c1 vtune 0 lpf
+xwvt vtune 0 cparasitic c=10f
+xqvco vdd 0 vtune {pins(band, 4)} tie_high iqvco i_p i_n q_p q_n qvco
+
+* dividers with the slices that follow them, and the output buffers into 40 fF
+xdivi vdd 0 i_p i_n icml_i div_p div_n div2
+xslicei vdd 0 div_p div_n slicei_out c2c
+xdivq vdd 0 q_p q_n icml_q divq_p divq_n div2
+xsliceq vdd 0 divq_p divq_n sliceq_out c2c
+xiqbuf vdd 0 i_p i_n q_p q_n clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
+xload1 clk_i_p 0 cap_cmim w=5.16u l=5.16u
+xload2 clk_i_n 0 cap_cmim w=5.16u l=5.16u
+xload3 clk_q_p 0 cap_cmim w=5.16u l=5.16u
+xload4 clk_q_n 0 cap_cmim w=5.16u l=5.16u
+
+* wiring estimates
+xwip i_p 0 cparasitic c=6f
+xwin i_n 0 cparasitic c=6f
+xwqp q_p 0 cparasitic c=6f
+xwqn q_n 0 cparasitic c=6f
+xwdp div_p 0 cparasitic c=4f
+xwdn div_n 0 cparasitic c=4f
+xwqdp divq_p 0 cparasitic c=4f
+xwqdn divq_n 0 cparasitic c=4f
+
+* a noiseless run holds a symmetric tank at its balanced point, so both tanks get the same small offset
+xkick_ip i_p 0 cparasitic c=0.1f
+xkick_qp q_p 0 cparasitic c=0.1f
+.control
+set num_threads=1
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata OUTPUT v(i_p)-v(i_n) v(vtune)
+.endc
+.end
+"""
+
+
+def vco_frequency(setup, band, select, vdd=None, run=VCO_RUN):
+    """Loop-loaded VCO frequency and vtune with the pump forcing one level; a point already run in this command is reused."""
+    vdd = setup["vdd"] if vdd is None else vdd
+    stop, count_from = run
+    name = f"vco_band{band}_force{select}_{vdd:.3f}v_{stop * 1e9:.0f}ns"
+    if name in setup.setdefault("vco_runs", {}):
+        return setup["vco_runs"][name]
+    measure.run(setup, name, vco_deck(setup, band, select, vdd, stop))
+    time, (tank, vtune) = measure.read_columns(os.path.join(setup["folder"], f"{name}.txt"), 2)
+    keep = time >= count_from
+    if numpy.max(numpy.abs(tank[keep])) < TANK_STARTED:
+        raise measure.MeasureError(f"the tank at band {band} swings under {TANK_STARTED} V after {count_from:g} s; the oscillator did not start")
+    setup["vco_runs"][name] = measure.frequency(time, tank, count_from), float(numpy.mean(vtune[keep]))
+    return setup["vco_runs"][name]
+
+
+def main():
+    try:
+        setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                 "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"])}
+    except KeyError as missing:
+        raise measure.MeasureError(f"{missing} is not set; run through signoff") from None
+    stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    extra = f'.include "{stdcells}"' if "sg13g2_buf_4" not in open(setup["netlist"]).read().lower() else ""
+    setup.update(extra=extra, cpu=0.0, trim_guess=TRIM_GUESS)
+
+    # filter, force levels, pump
+    elements = filter_values(setup)
+    force_levels = levels(setup)
+    vmid = force_levels["vforce_mid"]
+    currents = {(direction, trim): pump_dc(setup, trim, direction, vmid) for trim in (0, 31) for direction in ("up", "down")}
+    icp0, icp31, mismatch = measure.pump_currents(currents["up", 0], currents["down", 0], currents["up", 31], currents["down", 31])
+    tau, _, _ = force_settling(setup, force_levels)
+    forced_capacitance = elements["c1"] + elements["c2"] + elements["c3"]
+    force_r = tau / forced_capacitance
+
+    # vco near the lock point and its pushing
+    band, counts = measure.band_search(lambda band: vco_frequency(setup, band, 1)[0])
+    points = [vco_frequency(setup, band, select)[::-1] for select in (0, 1, 2)]
+    vtune, kvco = measure.lock_point(points)
+    # the force ladder moves vtune a little with the supply, which the loop would take out, so that part is removed
+    supplies = [setup["vdd"] - SUPPLY_STEP, setup["vdd"]]
+    low_f, low_vtune = vco_frequency(setup, band, 1, supplies[0])
+    pushed = [low_f - kvco * (low_vtune - points[1][0]), points[1][1]]
+    kvdd = measure.slope(supplies, pushed)
+    slope, delays = buffer_slope(setup)
+
+    # the pfd's overlap and the vtune ripple, at the trim that the nominal pump table gives for this gain
+    trim_nominal = measure.trim_choice(kvco, TARGET_GAIN)
+    overlap, tone = ripple(setup, trim_nominal, vtune)
+
+    # the model's calibration around the real logic gives the lock time and the trim code
+    params = {"f_ref": measure.F_REF, "vdd": setup["vdd"], "vdd_nominal": setup["vdd"], "kvdd": kvdd,
+              "icp0": icp0, "icp31": icp31, "cp_mismatch": mismatch, "pfd_reset": overlap,
+              **elements, **force_levels, "force_r": force_r}
+    tuning, estimated = measure.complete_table(counts, vmid, band, points)
+    calibration = model_run.lock_time(params, tuning, os.path.join(setup["folder"], "model"))
+    locked = not calibration["cal_fail"] and calibration["lock_time_us"] > 0
+
+    # loop after the trim
+    trim = int(calibration["trim"]) if locked else trim_nominal
+    icp = (pump_dc(setup, trim, "up", vtune) + pump_dc(setup, trim, "down", vtune)) / 2
+    parts = (elements["r1"], elements["c1"], elements["c2"], elements["r3"], elements["c3"])
+    f_unity, margin = loop_gain.crossover(icp, kvco, measure.DIVIDE, *parts, 1 / measure.F_REF)
+    spur = measure.spur_dbc(kvco, tone)
+    gain = lambda f: loop_gain.open_loop(f, icp, kvco, measure.DIVIDE, *parts, 1 / measure.F_REF)
+    vco_pp, total_pp = measure.supply_jitter(kvdd, slope, RIPPLE_AMPLITUDE, gain)
+
+    # noise budget, estimates from .noise and the measured loop
+    noise_frequencies, noise_psd = pump_noise(setup, trim, vtune)
+    on_time = overlap * measure.F_REF
+    pump_psd = lambda f: float(numpy.interp(f, noise_frequencies, noise_psd)) * on_time
+    offsets = budget.offsets()
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    sources = {"pump": budget.pump_noise(offsets, pump_psd, icp, measure.DIVIDE, gain),
+               "filter": budget.filter_noise(offsets, elements, kvco, temperature, gain)}
+    each, _ = budget.shares(sources, measure.F_TARGET, offsets)
+
+    for probed, f in sorted(counts.items()):
+        print(f"# band {probed} at vforce_mid: {f / 1e9:.5f} GHz")
+    for v, f in points:
+        print(f"# band {band} at vtune {v:.4f} V: {f / 1e9:.5f} GHz")
+    print(f"r1_kohm = {elements['r1'] / 1e3:.3f}")
+    print(f"c1_pf = {elements['c1'] * 1e12:.3f}")
+    print(f"c2_pf = {elements['c2'] * 1e12:.4f}")
+    print(f"r3_kohm = {elements['r3'] / 1e3:.3f}")
+    print(f"c3_pf = {elements['c3'] * 1e12:.4f}")
+    for key, value in force_levels.items():
+        print(f"{key} = {value:.4f}")
+    print(f"icp0_ua = {icp0 * 1e6:.2f}")
+    print(f"icp31_ua = {icp31 * 1e6:.2f}")
+    print(f"cp_mismatch_pct = {mismatch * 100:.2f}")
+    print(f"force_tau_ns = {tau * 1e9:.1f}")
+    print(f"force_r_kohm = {force_r / 1e3:.3f}")
+    print(f"band = {band}")
+    print(f"vtune_lock_v = {vtune:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"kvdd_mhz_per_v = {kvdd / 1e6:.2f}")
+    print(f"buffer_slope_ps_per_v = {slope * 1e12:.1f}")
+    print(f"trim = {trim}")
+    print(f"icp_ua = {icp * 1e6:.1f}")
+    print(f"pfd_overlap_ps = {overlap * 1e12:.1f}")
+    print(f"vtune_ripple_mv = {tone * 1e3:.4f}")
+    print(f"loop_bandwidth_mhz = {f_unity / 1e6:.3f}")
+    print(f"phase_margin_deg = {margin:.2f}")
+    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"supply_jitter_pp_ps = {vco_pp * 1e12:.3f}")
+    print(f"supply_jitter_total_pp_ps = {total_pp * 1e12:.3f}")
+    print(f"pump_noise_at_1mhz_pa = {math.sqrt(pump_psd(1e6) / on_time) * 1e12:.3f}")
+    for name, value in each.items():
+        print(f"jitter_{name}_estimate_ps = {value * 1e12:.4f}")
+    print(f"cpu_minutes = {setup['cpu'] / 60:.2f}")
+    sys.stdout.flush()
+
+    print(f"# bands off the search path, estimated in the model's table: {estimated}")
+    print(f"model_band = {calibration['band']:.0f}")
+    print(f"model_trim = {calibration['trim']:.0f}")
+    print(f"trim_nominal_table = {trim_nominal}")
+    print(f"model_gain_counts = {calibration['gain_counts']:.0f}")
+    print(f"model_cal_fail = {calibration['cal_fail']:.0f}")
+    if locked:
+        print(f"lock_time_us = {calibration['lock_time_us']:.3f}")
+    else:
+        print("# the model did not lock, so lock_time_us is not printed")
+    print("# jitter_rms_ps is not printed: the QVCO's impulse-sensitivity and device-noise runs are not built,"
+          " so the budget has no VCO share")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, model_run.ModelError, ValueError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,223 @@
+qvco quadrature phase with the closed loop's tank loads
+.include ../cells/coil.sp
+.include ../cells/qvco.sp
+.include ../cells/div2.sp
+.include ../cells/c2c.sp
+.include ../cells/div16.sp
+.include ../cells/iqbuf.sp
+.include ../cells/lpf.sp
+.include ../cells/bias.sp
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vdd=1.2
+.param coil_q=11
+.param band=7
+.param vt=0.57
+.param bit0={band-2*floor(band/2)}
+.param bit1={floor(band/2)-2*floor(band/4)}
+.param bit2={floor(band/4)-2*floor(band/8)}
+.param bit3={floor(band/8)-2*floor(band/16)}
+
+vsupply vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* bias, the pump's share into a diode like its mirror input
+xbias vdd 0 en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xpump_bias icp icp 0 0 sg13_lv_nmos w=4u l=0.5u
+
+* enable and band code through kit inverters
+venable nen 0 0
+xdrven en nen vdd_bench 0 sg13g2_inv_1
+vband0 nb0 0 {vdd*(1-bit0)}
+vband1 nb1 0 {vdd*(1-bit1)}
+vband2 nb2 0 {vdd*(1-bit2)}
+vband3 nb3 0 {vdd*(1-bit3)}
+xdrv0 b0 nb0 vdd_bench 0 sg13g2_inv_1
+xdrv1 b1 nb1 vdd_bench 0 sg13g2_inv_1
+xdrv2 b2 nb2 vdd_bench 0 sg13g2_inv_1
+xdrv3 b3 nb3 vdd_bench 0 sg13g2_inv_1
+
+* control voltage through the loop filter
+vcontrol cpout 0 {vt}
+xlpf cpout c1 vtune 0 lpf
+
+xqvco vdd 0 vtune b0 b1 b2 b3 en iqvco i_p i_n q_p q_n qvco
+
+* feedback divider from the i tank
+xdivi vdd 0 i_p i_n icml_i div_p div_n div2
+xdiv16 vdd 0 div_p div_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3 div16
+xpfd_load pfd_in fb vdd_bench 0 sg13g2_inv_2
+
+* the same divider and slice on the q tank
+xdivq vdd 0 q_p q_n icml_q divq_p divq_n div2
+xsliceq vdd 0 divq_p divq_n sliceq_out c2c
+
+* output buffers into the specified loads
+xiqbuf vdd 0 i_p i_n q_p q_n clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
+xload_ip clk_i_p 0 cap_cmim w=5.16u l=5.16u
+xload_in clk_i_n 0 cap_cmim w=5.16u l=5.16u
+xload_qp clk_q_p 0 cap_cmim w=5.16u l=5.16u
+xload_qn clk_q_n 0 cap_cmim w=5.16u l=5.16u
+
+* wiring estimates as in the top level
+xwip i_p 0 cparasitic c=6f
+xwin i_n 0 cparasitic c=6f
+xwqp q_p 0 cparasitic c=6f
+xwqn q_n 0 cparasitic c=6f
+xwdp div_p 0 cparasitic c=4f
+xwdn div_n 0 cparasitic c=4f
+xwqdp divq_p 0 cparasitic c=4f
+xwqdn divq_n 0 cparasitic c=4f
+xwfb fb 0 cparasitic c=8f
+xwvt vtune 0 cparasitic c=10f
+xwsl sliceq_out 0 cparasitic c=2f
+
+* start-up asymmetry, the same in both cores so the tanks stay matched
+xkick_ip i_p 0 cparasitic c=0.1f
+xkick_qp q_p 0 cparasitic c=0.1f
+
+* the latches and the slices have no stable dc state, so they start off it
+.ic v(div_p)={vdd} v(div_n)={vdd-0.4} v(divq_p)={vdd} v(divq_n)={vdd-0.4}
+.ic v(xdiv16.xslice.ap)={0.5*vdd-0.02} v(xdiv16.xslice.an)={0.5*vdd+0.02} v(xdiv16.xslice.cp)=0 v(xdiv16.xslice.cn)={vdd}
+.ic v(xdiv16.clk_slice)=0 v(xdiv16.clkb)={vdd} v(xdiv16.clk)=0
+.ic v(xsliceq.ap)={0.5*vdd-0.02} v(xsliceq.an)={0.5*vdd+0.02} v(xsliceq.cp)=0 v(xsliceq.cn)={vdd}
+
+.options method=trap
+.control
+set num_threads=1
+
+* band nearest 6.4 GHz, from a short run at band 7 and one at the band its frequency points to
+* a band step is near 1.4 %, and the two runs give the local step for the last move
+* vectors stay in the plot of their run, so the runs pass their results on in variables
+tran 3.125p 2.8n 0 3.125p
+let vi = v(i_p)-v(i_n)
+meas tran p_first when vi=0 rise=1 from=1.5n
+meas tran p_last when vi=0 rise=8 from=1.5n
+let f_probe = 7/(p_last-p_first)/1e9
+let band_next = 7+floor(ln(f_probe/6.4)/0.014+0.5)
+if band_next > 15
+  let band_next = 15
+end
+if band_next < 0
+  let band_next = 0
+end
+set ghz_a = "$&f_probe"
+set band_b = "$&band_next"
+set ghz_b = 0
+let chosen = 7
+if band_next <> 7
+  alterparam band = $band_b
+  reset
+  tran 3.125p 2.8n 0 3.125p
+  let vi = v(i_p)-v(i_n)
+  meas tran p_first when vi=0 rise=1 from=1.5n
+  meas tran p_last when vi=0 rise=8 from=1.5n
+  let f_probe = 7/(p_last-p_first)/1e9
+  set ghz_b = "$&f_probe"
+  let band_step = ln($ghz_a / $ghz_b)/($band_b - 7)
+  let chosen = $band_b
+  if band_step > 0.003
+    let chosen = $band_b+floor(ln(f_probe/6.4)/band_step+0.5)
+  end
+  if chosen > 15
+    let chosen = 15
+  end
+  if chosen < 0
+    let chosen = 0
+  end
+end
+set band_final = "$&chosen"
+echo "probes: band 7 at $ghz_a GHz, band $band_b at $ghz_b GHz"
+alterparam band = $band_final
+reset
+
+tran 3.125p 10n 0 3.125p
+let vi = v(i_p)-v(i_n)
+let vq = v(q_p)-v(q_n)
+let half = 0.5*mean(v(vdd))
+
+* phase over 24 cycles after 5.5 ns, the first and last 12 apart to show that it has settled
+let cycles = 24
+let lag_tank = vector(cycles)
+let lag_out = vector(cycles)
+let valid = 1
+let valid_out = 1
+if length(vi) < 1000
+  let valid = 0
+end
+let n = 1
+while n <= cycles
+  meas tran t_i when vi=0 rise=$&n from=5.5n
+  let t_after = t_i + 1p
+  meas tran t_i_next when vi=0 rise=1 from=$&t_after
+  meas tran t_q when vq=0 rise=1 from=$&t_i
+  let period = t_i_next-t_i
+  if t_q > t_i_next
+    let valid = 0
+  end
+  let lag_tank[n-1] = 360*(t_q-t_i)/period
+
+  meas tran t_ci when v(clk_i_p)=$&half rise=$&n from=5.5n
+  let t_after = t_ci + 1p
+  meas tran t_ci_next when v(clk_i_p)=$&half rise=1 from=$&t_after
+  meas tran t_cq when v(clk_q_p)=$&half rise=1 from=$&t_ci
+  if t_cq > t_ci_next
+    let valid_out = 0
+  end
+  let lag_out[n-1] = 360*(t_cq-t_ci)/(t_ci_next-t_ci)
+  let n = n + 1
+end
+
+* a failed measure keeps its old value, so a window that is not 24 whole cycles voids the run
+let span = 0
+meas tran t_first when vi=0 rise=1 from=5.5n
+meas tran t_last when vi=0 rise=$&cycles from=5.5n
+let span = t_last-t_first
+if span < 23/7.5e9
+  let valid = 0
+end
+if span > 23/5.2e9
+  let valid = 0
+end
+
+let phase_lag_deg = mean(lag_tank)
+let phase_error_deg = abs(phase_lag_deg-90)
+let out_phase_lag_deg = mean(lag_out)
+let out_phase_error_deg = abs(out_phase_lag_deg-90)
+let settle_drift_deg = mean(lag_tank[12,23])-mean(lag_tank[0,11])
+let f_ghz = (cycles-1)/span/1e9
+
+meas tran i_max max vi from=5.5n to=10n
+meas tran i_min min vi from=5.5n to=10n
+meas tran q_max max vq from=5.5n to=10n
+meas tran q_min min vq from=5.5n to=10n
+let amp_i_v = (i_max-i_min)/2
+let amp_q_v = (q_max-q_min)/2
+
+if valid = 1
+  echo "phase_error_deg = $&phase_error_deg"
+  echo "phase_lag_deg = $&phase_lag_deg"
+  echo "settle_drift_deg = $&settle_drift_deg"
+  echo "band = $band_final"
+  echo "f_ghz = $&f_ghz"
+  echo "amp_i_v = $&amp_i_v"
+  echo "amp_q_v = $&amp_q_v"
+else
+  echo "error: the tanks did not give 24 whole cycles in quadrature order"
+end
+
+* the output clocks are judged apart, so a buffer fault leaves the tank figure standing
+if valid = 1
+  if valid_out = 1
+    echo "out_phase_error_deg = $&out_phase_error_deg"
+    echo "out_phase_lag_deg = $&out_phase_lag_deg"
+  else
+    echo "error: the output clocks did not come in quadrature order"
+  end
+end
+.endc
+.end

@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+"""PFD and charge pump on the bias cell: pump currents over vout and trim, PFD overlap, and the static phase error.
+
+Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
+"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
+T_REF = 5e-9
+FIRST_EDGE = 1e-9
+SOURCE_EDGE = 50e-12
+VTUNE_LOCK = 0.57
+LOCK_CODE = 11
+CODES = (0, 11, 31)
+VOUT_RANGE = (0.35, 0.85, 0.02)
+# the second probe lies at least this far from the first, so that the secant is not lost in the solver's noise
+MIN_PROBE_STEP = 3e-12
+# charge counted over the third reference cycle, from mid-cycle to mid-cycle, after the pump's first-edge transient
+WINDOW = (FIRST_EDGE + 1.5 * T_REF, FIRST_EDGE + 2.5 * T_REF)
+# the net charge near lock is the small difference of two pulses of about 80 fC, and 200 steps a cycle leave 0.3 fC of step noise on it
+STEPS_PER_CYCLE = 1000
+
+
+class PumpError(Exception):
+    pass
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def bias_part(setup):
+    return f"""vdd vdd 0 {setup['vdd']}
+xen_tie en vdd 0 sg13g2_tiehi
+xbias vdd 0 en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+
+* the other consumers of the bias cell
+xqvco_diode iqvco iqvco vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xdiv2_i_diode icml_i icml_i 0 0 sg13_lv_nmos w=4u l=0.5u
+xdiv2_q_diode icml_q icml_q 0 0 sg13_lv_nmos w=4u l=0.5u
+
+* wiring to the pump
+xwire_icp icp 0 cparasitic c=20f
+xwire_lo vforce_lo 0 cparasitic c=50f
+xwire_mid vforce_mid 0 cparasitic c=50f
+xwire_hi vforce_hi 0 cparasitic c=50f
+
+* force released
+xforce_tie force vdd 0 sg13g2_tielo
+xsel0_tie force_sel0 vdd 0 sg13g2_tielo
+xsel1_tie force_sel1 vdd 0 sg13g2_tielo"""
+
+
+def includes(setup):
+    return f""".include "{setup['header']}"
+.include "{setup['netlist']}"
+{setup['extra']}"""
+
+
+def currents_deck(setup, output):
+    """Static up and down currents into a source at vout, swept over the window, for each trim code."""
+    vdd = setup["vdd"]
+    start, stop, step = VOUT_RANGE
+    sweeps = []
+    for code in CODES:
+        for index, bit in enumerate(bits(code, 5)):
+            sweeps.append(f"alter vbit{index} dc={vdd * (1 - bit)}")
+        for side in ("up", "dn"):
+            other = "dn" if side == "up" else "up"
+            sweeps.append(f"alter vswitch_{side} dc={vdd}")
+            sweeps.append(f"alter vswitch_{other} dc=0")
+            sweeps.append(f"dc vout {start} {stop + step / 2} {step}")
+            sweeps.append(f"wrdata {output}_{code}_{side}.txt i(vout)")
+    trims = "\n".join(f"vbit{index} bit{index}_in 0 0\nxtrim{index} trim{index} bit{index}_in vdd 0 sg13g2_inv_1"
+                      for index in range(5))
+    sweeps = "\n".join(sweeps)
+    return f"""pump currents on the bias cell
+{includes(setup)}
+{bias_part(setup)}
+
+* switches held by kit inverters
+vswitch_up up_in 0 0
+vswitch_dn dn_in 0 0
+xup_inv upb up_in vdd 0 sg13g2_inv_1
+xup_buf up upb vdd 0 sg13g2_inv_1
+xdnb_inv dnb dn_in vdd 0 sg13g2_inv_1
+xdn_buf dn dnb vdd 0 sg13g2_inv_1
+
+* trim code
+{trims}
+
+xcp vdd 0 up upb dn dnb icp trim0 trim1 trim2 trim3 trim4 force force_sel0 force_sel1 vforce_lo vforce_mid vforce_hi out out cp
+vout out 0 {VTUNE_LOCK}
+
+.control
+set num_threads=1
+{sweeps}
+.endc
+.end
+"""
+
+
+def charge_deck(setup, delay, overlap):
+    """PFD, pump and filter at the lock vtune, ref and fb through kit buffers, fb later than ref by delay."""
+    vdd = setup["vdd"]
+    high = T_REF / 2 - SOURCE_EDGE
+    ties = "\n".join(f"xtrim{index} trim{index} vdd 0 {'sg13g2_tiehi' if bit else 'sg13g2_tielo'}"
+                     for index, bit in enumerate(bits(LOCK_CODE, 5)))
+    step = T_REF / STEPS_PER_CYCLE
+    start, stop = WINDOW
+    half = vdd / 2
+    edge = round((start - FIRST_EDGE) / T_REF + 0.5) + 1
+    measures = [f"meas tran charge_out integ i(vsense_out) from={start:.4e} to={stop:.4e}",
+                f"meas tran charge_c1 integ i(vsense_c1) from={start:.4e} to={stop:.4e}",
+                "let charge_fc=(charge_out+charge_c1)*1e15",
+                'echo "charge_fc = $&charge_fc"']
+    if overlap:
+        for signal in ("up", "dn"):
+            measures.append(f"meas tran {signal}_rise when v({signal})={half} rise={edge}")
+            measures.append(f"meas tran {signal}_fall when v({signal})={half} fall={edge}")
+        measures.append("let overlap_ps=(min(up_fall,dn_fall)-max(up_rise,dn_rise))*1e12")
+        measures.append('echo "pfd_overlap_ps = $&overlap_ps"')
+    measures = "\n".join(measures)
+    return f"""pfd, pump and filter at the lock vtune
+{includes(setup)}
+{bias_part(setup)}
+
+* reference and feedback through kit buffers
+vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE:.4e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {high:.4e} {T_REF:.4e})
+rref ref_source ref_in 50
+xref_buffer ref ref_in vdd 0 sg13g2_buf_4
+vfb fb_source 0 pulse(0 {vdd} {FIRST_EDGE + delay:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {high:.4e} {T_REF:.4e})
+rfb fb_source fb_in 50
+xfb_buffer fb fb_in vdd 0 sg13g2_buf_4
+
+* trim code near 385 ua
+{ties}
+
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xcp vdd 0 up upb dn dnb icp trim0 trim1 trim2 trim3 trim4 force force_sel0 force_sel1 vforce_lo vforce_mid vforce_hi out c1 cp
+
+* the pump's charge is read by the current of these two zero-volt sources
+vsense_out out filter_in 0
+vsense_c1 c1 filter_c1 0
+xlpf filter_in filter_c1 vtune 0 lpf
+
+* wiring estimates
+xwire_ref ref 0 cparasitic c=8f
+xwire_fb fb 0 cparasitic c=8f
+xwire_up up 0 cparasitic c=3f
+xwire_upb upb 0 cparasitic c=3f
+xwire_dn dn 0 cparasitic c=3f
+xwire_dnb dnb 0 cparasitic c=3f
+xwire_out filter_in 0 cparasitic c=10f
+
+.ic v(out)={VTUNE_LOCK} v(filter_in)={VTUNE_LOCK} v(c1)={VTUNE_LOCK} v(filter_c1)={VTUNE_LOCK} v(vtune)={VTUNE_LOCK}
+
+.control
+set num_threads=1
+option method=trap
+tran 1p {stop:.4e} 0 {step:.4e}
+{measures}
+.endc
+.end
+"""
+
+
+def run(setup, name, text):
+    folder = setup["folder"]
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    setup["cpu"] += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    failed = re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|meas\S* failed|failed!", log)
+    if done.returncode != 0 or failed:
+        lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted|failed", line)]
+        raise PumpError(f"ngspice failed in {name}: {lines[:3]}")
+    return log
+
+
+def printed(log, name):
+    """The one value printed as 'name = number'."""
+    values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if len(values) != 1:
+        raise PumpError(f"{name} printed {len(values)} times")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise PumpError(f"{name} is not a number: {values[0]!r}") from None
+
+
+def first_probe(charge, current):
+    """fb delay of the second run: the delay that would cancel charge (C) at current (A), and at least MIN_PROBE_STEP."""
+    if current <= 0:
+        raise PumpError(f"pump current must be positive, got {current:g}")
+    delay = -charge / current
+    if abs(delay) < MIN_PROBE_STEP:
+        delay = MIN_PROBE_STEP if charge <= 0 else -MIN_PROBE_STEP
+    return delay
+
+
+def secant(first, second):
+    """Zero of the net charge on the line through two (delay, charge) points, and the line's slope.
+
+    The charge must rise with the delay, since a later fb lengthens the up pulse.
+    """
+    (d0, q0), (d1, q1) = first, second
+    if d1 == d0:
+        raise PumpError(f"two runs at the same delay {d0:g}")
+    slope = (q1 - q0) / (d1 - d0)
+    if slope <= 0:
+        raise PumpError(f"net charge does not rise with the fb delay: {q0:g} at {d0:g}, {q1:g} at {d1:g}")
+    return d0 - q0 / slope, slope
+
+
+def mismatch_pct(up, down):
+    if up <= 0 or down <= 0:
+        raise PumpError(f"pump currents must both be positive, got up {up:g} and down {down:g}")
+    return 200 * (up - down) / (up + down)
+
+
+def worst_mismatch(sweeps):
+    """Largest mismatch magnitude over every code and vout, as (signed percent, code, vout).
+
+    sweeps maps code to (vout list, up list, down list).
+    """
+    worst = None
+    for code, (vout, up, down) in sweeps.items():
+        if not (len(vout) == len(up) == len(down)) or not vout:
+            raise PumpError(f"code {code}: sweeps of unequal or zero length")
+        for v, i_up, i_down in zip(vout, up, down):
+            value = mismatch_pct(i_up, i_down)
+            if worst is None or abs(value) > abs(worst[0]):
+                worst = (value, code, v)
+    if worst is None:
+        raise PumpError("no sweep")
+    return worst
+
+
+def at_vout(vout, current, level):
+    index = min(range(len(vout)), key=lambda i: abs(vout[i] - level))
+    if abs(vout[index] - level) > 1e-3:
+        raise PumpError(f"the sweep has no point at {level} V")
+    return current[index]
+
+
+def main():
+    try:
+        setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                 "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]), "cpu": 0.0}
+    except KeyError as missing:
+        raise PumpError(f"{missing} is not set; run through signoff") from None
+    stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    netlist = open(setup["netlist"]).read().lower()
+    setup["extra"] = f'.include "{stdcells}"' if ".subckt sg13g2_nor3_1" not in netlist else ""
+
+    # static currents
+    output = os.path.join(setup["folder"], "currents")
+    run(setup, "currents", currents_deck(setup, output))
+    sweeps = {}
+    for code in CODES:
+        tables = {side: waves.read_table(f"{output}_{code}_{side}.txt", ["current"]) for side in ("up", "dn")}
+        vout = tables["up"]["time"]
+        if tables["dn"]["time"] != vout:
+            raise PumpError(f"code {code}: up and down sweeps differ in vout")
+        up = [current * 1e6 for current in tables["up"]["current"]]
+        down = [-current * 1e6 for current in tables["dn"]["current"]]
+        sweeps[code] = (vout, up, down)
+
+    # net charge against fb delay: a run at zero, a probe from the static current, then a secant and one correction
+    vout, up, down = sweeps[LOCK_CODE]
+    i_lock = (at_vout(vout, up, VTUNE_LOCK) + at_vout(vout, down, VTUNE_LOCK)) / 2
+    log = run(setup, "charge_0", charge_deck(setup, 0.0, True))
+    overlap = printed(log, "pfd_overlap_ps")
+    points = [(0.0, printed(log, "charge_fc") * 1e-15)]
+    probe = first_probe(points[0][1], i_lock * 1e-6)
+    points.append((probe, printed(run(setup, "charge_1", charge_deck(setup, probe, False)), "charge_fc") * 1e-15))
+    estimate, slope = secant(*points)
+    points.append((estimate, printed(run(setup, "charge_2", charge_deck(setup, estimate, False)), "charge_fc") * 1e-15))
+    delay = estimate - points[2][1] / slope
+
+    for code in CODES:
+        vout, up, down = sweeps[code]
+        i_up, i_down = at_vout(vout, up, VTUNE_LOCK), at_vout(vout, down, VTUNE_LOCK)
+        print(f"i_up_code{code}_ua = {i_up:.2f}")
+        print(f"i_dn_code{code}_ua = {i_down:.2f}")
+        print(f"mismatch_code{code}_pct = {mismatch_pct(i_up, i_down):.3f}")
+    value, code, level = worst_mismatch(sweeps)
+    print(f"# worst mismatch at code {code} and vout {level:.2f} V")
+    print(f"pump_mismatch_worst_pct = {abs(value):.3f}")
+    print(f"pump_mismatch_worst_signed_pct = {value:.3f}")
+    print(f"pfd_overlap_ps = {overlap:.2f}")
+    for (d, q) in points:
+        print(f"# fb delay {d * 1e12:+.3f} ps gives {q * 1e15:+.4f} fC a cycle")
+    print(f"charge_slope_ua = {slope * 1e6:.1f}")
+    print(f"static_phase_error_ps = {abs(delay) * 1e12:.3f}")
+    print(f"static_phase_error_signed_ps = {delay * 1e12:.3f}")
+    print(f"cpu_seconds = {setup['cpu']:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PumpError, waves.WaveError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,193 @@
+module floqtx_logic (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       fb,
+  input  logic [3:0] fb_phase,
+  output logic       en,
+  output logic [3:0] band,
+  output logic [4:0] trim,
+  output logic       force_en,
+  output logic [1:0] force_sel,
+  output logic       lock,
+  output logic       cfg_clk,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata
+);
+
+  localparam logic [1:0] ForceMid = 2'b01;
+
+  // reset asserted at once, released on the reference clock
+  logic rst_meta_q, rst_q;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_meta_q <= 1'b0;
+      rst_q      <= 1'b0;
+    end else begin
+      rst_meta_q <= 1'b1;
+      rst_q      <= rst_meta_q;
+    end
+  end
+
+  // 50 MHz logic clock
+  logic [1:0] div_q;
+
+  always_ff @(posedge ref_clk or negedge rst_q) begin
+    if (!rst_q) div_q <= '0;
+    else        div_q <= div_q + 2'd1;
+  end
+
+  assign cfg_clk = div_q[1];
+
+  // frequency meter, shared by the search, the trim and the lock detector
+  logic        meas_start, meas_done, illegal, stopped, settled, slipped;
+  logic [1:0]  meas_length;
+  logic [11:0] count;
+
+  freq_meter u_freq_meter (
+    .ref_clk      (ref_clk),
+    .cfg_clk      (cfg_clk),
+    .rst_ni       (rst_q),
+    .publish_ok_i (div_q != 2'd1),
+    .fb           (fb),
+    .fb_phase     (fb_phase),
+    .start_i      (meas_start),
+    .length_i     (meas_length),
+    .done_o       (meas_done),
+    .count_o      (count),
+    .illegal_o    (illegal),
+    .stopped_o    (stopped),
+    .settled_o    (settled),
+    .slipped_o    (slipped)
+  );
+
+  // calibrations and lock detection
+  logic       search_run, search_start, search_done, edge_fail, search_invalid;
+  logic       trim_run, trim_start, trim_done, saturated, trim_invalid;
+  logic       lock_run, lock_start, locked, lost, lock_invalid, timeout;
+  logic [3:0] search_band;
+  logic [4:0] trim_code;
+  logic [1:0] trim_force_sel;
+  logic [7:0] unused_gain;
+
+  band_search u_band_search (
+    .clk_i        (cfg_clk),
+    .rst_ni       (rst_q),
+    .run_i        (search_run),
+    .meas_start_o (search_start),
+    .meas_done_i  (meas_done),
+    .count_i      (count),
+    .illegal_i    (illegal),
+    .stopped_i    (stopped),
+    .band_o       (search_band),
+    .done_o       (search_done),
+    .edge_fail_o  (edge_fail),
+    .invalid_o    (search_invalid)
+  );
+
+  cp_trim u_cp_trim (
+    .clk_i        (cfg_clk),
+    .rst_ni       (rst_q),
+    .run_i        (trim_run),
+    .meas_start_o (trim_start),
+    .meas_done_i  (meas_done),
+    .count_i      (count),
+    .illegal_i    (illegal),
+    .stopped_i    (stopped),
+    .force_sel_o  (trim_force_sel),
+    .trim_o       (trim_code),
+    .gain_o       (unused_gain),
+    .done_o       (trim_done),
+    .saturated_o  (saturated),
+    .invalid_o    (trim_invalid)
+  );
+
+  lock_detect u_lock_detect (
+    .clk_i        (cfg_clk),
+    .rst_ni       (rst_q),
+    .run_i        (lock_run),
+    .meas_start_o (lock_start),
+    .meas_done_i  (meas_done),
+    .count_i      (count),
+    .illegal_i    (illegal),
+    .stopped_i    (stopped),
+    .settled_i    (settled),
+    .slipped_i    (slipped),
+    .lock_o       (locked),
+    .lost_o       (lost),
+    .invalid_o    (lock_invalid),
+    .timeout_o    (timeout)
+  );
+
+  assign meas_start  = search_start | trim_start | lock_start;
+  assign meas_length = search_run ? 2'd1 : trim_run ? 2'd2 : 2'd0;
+
+  // sequencer and registers
+  logic       enable, restart, manual, manual_mode, force_mid, cal_fail, loss_of_lock;
+  logic [3:0] band_override, state;
+  logic [4:0] trim_override;
+  logic [2:0] cause;
+  logic [1:0] restarts;
+
+  startup_seq u_startup_seq (
+    .clk_i              (cfg_clk),
+    .rst_ni             (rst_q),
+    .enable_i           (enable),
+    .restart_i          (restart),
+    .manual_i           (manual),
+    .search_run_o       (search_run),
+    .search_done_i      (search_done),
+    .search_edge_fail_i (edge_fail),
+    .search_invalid_i   (search_invalid),
+    .trim_run_o         (trim_run),
+    .trim_done_i        (trim_done),
+    .trim_saturated_i   (saturated),
+    .trim_invalid_i     (trim_invalid),
+    .lock_run_o         (lock_run),
+    .lock_i             (locked),
+    .lost_i             (lost),
+    .lock_invalid_i     (lock_invalid),
+    .timeout_i          (timeout),
+    .illegal_i          (illegal),
+    .en_o               (en),
+    .force_o            (force_en),
+    .force_mid_o        (force_mid),
+    .manual_o           (manual_mode),
+    .lock_o             (lock),
+    .cal_fail_o         (cal_fail),
+    .loss_of_lock_o     (loss_of_lock),
+    .cause_o            (cause),
+    .restarts_o         (restarts),
+    .state_o            (state)
+  );
+
+  regs u_regs (
+    .clk_i          (cfg_clk),
+    .rst_ni         (rst_q),
+    .addr_i         (reg_addr),
+    .wdata_i        (reg_wdata),
+    .we_i           (reg_we),
+    .rdata_o        (reg_rdata),
+    .enable_o       (enable),
+    .restart_o      (restart),
+    .manual_o       (manual),
+    .band_o         (band_override),
+    .trim_o         (trim_override),
+    .lock_i         (lock),
+    .loss_of_lock_i (loss_of_lock),
+    .cal_fail_i     (cal_fail),
+    .cause_i        (cause),
+    .restarts_i     (restarts),
+    .state_i        (state),
+    .band_i         (search_band),
+    .trim_i         (trim_code),
+    .count_i        (count)
+  );
+
+  assign band      = manual_mode ? band_override : search_band;
+  assign trim      = manual_mode ? trim_override : trim_code;
+  assign force_sel = force_mid ? ForceMid : trim_force_sel;
+
+endmodule

@@ -1,0 +1,194 @@
+module freq_meter #(
+  parameter int unsigned SettleCycles = 256,
+  parameter int unsigned SlipCycles   = 8
+) (
+  input  logic        ref_clk,
+  input  logic        cfg_clk,
+  input  logic        rst_ni,
+  input  logic        publish_ok_i,
+  input  logic        fb,
+  input  logic [3:0]  fb_phase,
+  input  logic        start_i,
+  input  logic [1:0]  length_i,
+  output logic        done_o,
+  output logic [11:0] count_o,
+  output logic        illegal_o,
+  output logic        stopped_o,
+  output logic        settled_o,
+  output logic        slipped_o
+);
+
+  // window request and answer, numbered so that a late answer is never taken for a new window
+  logic [1:0] req_id_q, ack_id_q, ack_seen_q;
+  logic [1:0] length_q;
+
+  always_ff @(posedge cfg_clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      req_id_q   <= '0;
+      length_q   <= '0;
+      ack_seen_q <= '0;
+    end else begin
+      ack_seen_q <= ack_id_q;
+      if (start_i) begin
+        req_id_q <= req_id_q + 2'd1;
+        length_q <= length_i;
+      end
+    end
+  end
+
+  assign done_o = (ack_id_q != ack_seen_q) && (ack_id_q == req_id_q);
+
+  // gray count of fb, only a check for a stopped divider
+  logic [1:0] gray_q;
+
+  always_ff @(posedge fb or negedge rst_ni) begin
+    if (!rst_ni) gray_q <= 2'b00;
+    else         gray_q <= {gray_q[0], ~gray_q[1]};
+  end
+
+  // two flops against metastability
+  logic [3:0] phase_meta_q, phase_q;
+  logic [1:0] gray_meta_q, gray_sync_q, gray_prev_q;
+
+  always_ff @(posedge ref_clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      phase_meta_q <= '0;
+      phase_q      <= '0;
+      gray_meta_q  <= '0;
+      gray_sync_q  <= '0;
+      gray_prev_q  <= '0;
+    end else begin
+      phase_meta_q <= fb_phase;
+      phase_q      <= phase_meta_q;
+      gray_meta_q  <= gray_q;
+      gray_sync_q  <= gray_meta_q;
+      gray_prev_q  <= gray_sync_q;
+    end
+  end
+
+  // johnson code to state
+  logic [2:0] state;
+  logic       legal;
+
+  always_comb begin
+    legal = 1'b1;
+    unique case (phase_q)
+      4'b0000: state = 3'd0;
+      4'b0001: state = 3'd1;
+      4'b0011: state = 3'd2;
+      4'b0111: state = 3'd3;
+      4'b1111: state = 3'd4;
+      4'b1110: state = 3'd5;
+      4'b1100: state = 3'd6;
+      4'b1000: state = 3'd7;
+      default: begin
+        state = 3'd0;
+        legal = 1'b0;
+      end
+    endcase
+  end
+
+  // states advanced this cycle, unwrapped to 8 +- 4 from the johnson state alone
+  logic [2:0] state_prev_q;
+  logic [2:0] wrapped;
+  logic [3:0] advance;
+
+  assign wrapped = state - state_prev_q + 3'd4;
+  assign advance = legal ? {1'b0, wrapped} + 4'd4 : 4'd0;
+
+  always_ff @(posedge ref_clk or negedge rst_ni) begin
+    if (!rst_ni)    state_prev_q <= '0;
+    else if (legal) state_prev_q <= state;
+  end
+
+  // runs of samples beside the fb edge (0111 or 1111) and away from it. A run of 256 is needed for
+  // lock, because a vco that misses the target by f stays beside the edge for 8/f us (f in MHz), so a
+  // miss above 6.25 MHz never locks. Eight samples away mean a slip, because a locked loop holds its
+  // phase within a few ps of the edge and a single disturbed sample must not drop lock.
+  logic       beside;
+  logic [8:0] near_run_q;
+  logic [3:0] away_run_q;
+
+  assign beside = phase_q == 4'b0111 || phase_q == 4'b1111;
+
+  always_ff @(posedge ref_clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      near_run_q <= '0;
+      away_run_q <= '0;
+    end else if (beside) begin
+      near_run_q <= near_run_q == 9'(SettleCycles) ? near_run_q : near_run_q + 9'd1;
+      away_run_q <= '0;
+    end else begin
+      near_run_q <= '0;
+      away_run_q <= away_run_q == 4'(SlipCycles) ? away_run_q : away_run_q + 4'd1;
+    end
+  end
+
+  // window
+  logic        busy_q, pending_q;
+  logic [1:0]  id_q;
+  logic [8:0]  left_q, moved_q;
+  logic [7:0]  half_q;
+  logic [11:0] sum_q;
+  logic        bad_code_q, slip_q;
+  logic [8:0]  cycles;
+
+  always_comb begin
+    unique case (length_q)
+      2'd0:    cycles = 9'd64;
+      2'd1:    cycles = 9'd128;
+      default: cycles = 9'd256;
+    endcase
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      busy_q     <= 1'b0;
+      pending_q  <= 1'b0;
+      id_q       <= '0;
+      left_q     <= '0;
+      half_q     <= '0;
+      moved_q    <= '0;
+      sum_q      <= '0;
+      bad_code_q <= 1'b0;
+      slip_q     <= 1'b0;
+      ack_id_q   <= '0;
+      count_o    <= '0;
+      illegal_o  <= 1'b0;
+      stopped_o  <= 1'b0;
+      settled_o  <= 1'b0;
+      slipped_o  <= 1'b0;
+    end else if (busy_q) begin
+      sum_q      <= sum_q + {8'd0, advance};
+      bad_code_q <= bad_code_q | ~legal;
+      slip_q     <= slip_q | away_run_q == 4'(SlipCycles);
+      moved_q    <= moved_q + {8'd0, gray_sync_q != gray_prev_q};
+      left_q     <= left_q - 9'd1;
+      if (left_q == 9'd1) begin
+        busy_q    <= 1'b0;
+        pending_q <= 1'b1;
+      end
+    end else if (pending_q) begin
+      // publish only where cfg_clk does not rise at this edge
+      if (publish_ok_i) begin
+        pending_q <= 1'b0;
+        count_o   <= sum_q;
+        illegal_o <= bad_code_q;
+        stopped_o <= moved_q < {1'b0, half_q};
+        settled_o <= near_run_q == 9'(SettleCycles);
+        slipped_o <= slip_q;
+        ack_id_q  <= id_q;
+      end
+    end else if (req_id_q != ack_id_q) begin
+      busy_q     <= 1'b1;
+      id_q       <= req_id_q;
+      left_q     <= cycles;
+      half_q     <= cycles[8:1];
+      moved_q    <= '0;
+      sum_q      <= '0;
+      bad_code_q <= 1'b0;
+      slip_q     <= 1'b0;
+    end
+  end
+
+endmodule

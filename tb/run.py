@@ -1,0 +1,381 @@
+#!/usr/bin/env python3
+"""Logic bench: the real logic closed around the model in each case below, then the Icarus reset test.
+
+Prints one line a case and the figures failures and unknown_outputs. Exits non-zero when a compile or a
+simulation fails, so that a case that could not run is never read as passed.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import loop_gain  # noqa: E402
+import run as model  # noqa: E402
+import tables  # noqa: E402
+
+F_REF = tables.NOMINAL["f_ref"]
+N = 32
+LOCK_LIMIT_US = 10.0
+TRIM_TARGET = 929
+BANDWIDTH_MHZ = (4.0, 6.0)
+CAUSE_EDGE_BAND = 1
+CAUSE_NO_LOCK = 3
+CAUSE_LOSS_OF_LOCK = 4
+CAUSE_STOPPED = 5
+CAUSE_ILLEGAL = 6
+# real clock-to-q: johnson bits 300 ps after the clock, 20 ps apart, the gray count 400 ps after fb
+DIV_TCQ_PS = 300
+DIV_SKEW_PS = 20
+CLOCK_TO_Q = ["+step_ps=50", f"+div_tcq_ps={DIV_TCQ_PS}", f"+div_skew_ps={DIV_SKEW_PS}", "+gray_tcq_ps=400"]
+STATE_PS = 4 / (N * 200e6) * 1e12
+# the search alone, vtune forced throughout, so a coarse step is exact enough
+SEARCH_ONLY = ["+step_ps=200", "+max_cycles=2000", "+search_only"]
+STEP_WINDOWS = ["+open_loop"] + CLOCK_TO_Q
+# reference jitter of 3 ps rms, fixed seed, so that an edge on a sampling boundary lands on either side
+JITTER = ["+ref_jitter_ps=3", "+seed=7"]
+
+
+class Bench:
+    def __init__(self, folder):
+        self.folder = folder
+        self.failures = 0
+        self.broken = 0
+
+    def check(self, case, passed, detail):
+        if not passed:
+            self.failures += 1
+        print(f"case {case}: {'pass' if passed else 'FAIL'} ({detail})")
+
+    def run_error(self, case, error):
+        self.failures += 1
+        self.broken += 1
+        print(f"case {case}: FAIL, the run did not complete ({error})")
+
+
+def mid_frequency(rows, band):
+    return next(frequency for b, vtune, frequency in rows if b == band and abs(vtune - tables.VTUNE_MID) < 1e-9)
+
+
+def table_slope(rows, band, vtune):
+    points = sorted((v, f) for b, v, f in rows if b == band)
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if v0 <= vtune <= v1:
+            return (f1 - f0) / (v1 - v0)
+    raise ValueError(f"vtune {vtune} outside the table of band {band}")
+
+
+def nearest_trim(gain):
+    return min(range(32), key=lambda code: (abs((8 + code) * gain - TRIM_TARGET), code))
+
+
+def icp(code):
+    params = tables.NOMINAL
+    return params["icp0"] + (params["icp31"] - params["icp0"]) * code / 31
+
+
+def bandwidth_mhz(rows, figures):
+    p = tables.NOMINAL
+    kvco = table_slope(rows, int(figures["band"]), figures["vtune_v"])
+    f_unity, _ = loop_gain.crossover(icp(int(figures["trim"])), kvco, N, p["r1"], p["c1"], p["c2"], p["r3"], p["c3"],
+                                     1 / p["f_ref"])
+    return f_unity / 1e6
+
+
+def params_file(folder, name, **changes):
+    path = os.path.join(folder, f"{name}_params.txt")
+    tables.write_params(path, **changes)
+    return path
+
+
+def tuning_file(folder, name, rows):
+    path = os.path.join(folder, f"{name}_tuning.txt")
+    tables.write_tuning(path, rows)
+    return path
+
+
+def calibration_checks(bench, case, rows, figures, restarts=0):
+    """Lock within the limit, the nearest band, the trim that the gain counts ask for, and a steady lock."""
+    lock_time = figures["lock_time_us"]
+    bench.check(f"{case} lock", math.isfinite(lock_time) and lock_time <= LOCK_LIMIT_US
+                and figures["cal_fail"] == 0 and figures["lock_final"] == 1,
+                f"lock_time_us {lock_time:.3f}, cal_fail {figures['cal_fail']:.0f}")
+    nearest = min(range(16), key=lambda band: abs(mid_frequency(rows, band) - N * F_REF))
+    bench.check(f"{case} band", figures["band"] == nearest, f"band {figures['band']:.0f}, nearest {nearest}")
+    gain = int(figures["gain_counts"])
+    span = interpolate(rows, nearest, tables.NOMINAL["vforce_hi"]) - interpolate(rows, nearest, tables.NOMINAL["vforce_lo"])
+    expected_gain = span / (F_REF / 64)
+    bench.check(f"{case} gain", abs(gain - expected_gain) <= 2,
+                f"gain_counts {gain}, table {expected_gain:.1f}")
+    bench.check(f"{case} trim", figures["trim"] == nearest_trim(gain),
+                f"trim {figures['trim']:.0f}, nearest for the gain {nearest_trim(gain)}")
+    try:
+        bandwidth = bandwidth_mhz(rows, figures)
+        bench.check(f"{case} bandwidth", BANDWIDTH_MHZ[0] <= bandwidth <= BANDWIDTH_MHZ[1],
+                    f"{bandwidth:.2f} MHz at the lock point")
+    except ValueError as error:
+        bench.check(f"{case} bandwidth", False, f"no bandwidth: {error}")
+    bench.check(f"{case} steady", figures["lock_falls"] == 0 and figures["restarts"] == restarts
+                and figures["window_invalid"] == 0
+                and 511 <= figures.get("window_min", -1) <= figures.get("window_max", -1) <= 513,
+                f"lock_falls {figures['lock_falls']:.0f}, restarts {figures['restarts']:.0f}, windows "
+                f"{figures.get('window_min', -1):.0f} to {figures.get('window_max', -1):.0f}")
+
+
+def interpolate(rows, band, vtune):
+    points = sorted((v, f) for b, v, f in rows if b == band)
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if v0 <= vtune <= v1:
+            return f0 + (f1 - f0) * (vtune - v0) / (v1 - v0)
+    raise ValueError(f"vtune {vtune} outside the table of band {band}")
+
+
+def case_normal(bench, folder):
+    rows = tables.tuning_rows()
+    figures = model.lock_time(params_file(folder, "normal"), tuning_file(folder, "normal", rows), folder,
+                              ["+hold_cycles=640"] + CLOCK_TO_Q, tag="normal")
+    calibration_checks(bench, "normal", rows, figures)
+
+
+def case_gain_off(bench, folder):
+    """Gain counts two off either way from the nominal VCO, through the VCO's own gain."""
+    nominal = (interpolate(tables.tuning_rows(), 8, 0.79) - interpolate(tables.tuning_rows(), 8, 0.35)) / (F_REF / 64)
+    for offset in (-2, 2):
+        rows = tables.tuning_rows(kvco_scale=(nominal + offset) / nominal)
+        name = f"gain_{'low' if offset < 0 else 'high'}"
+        figures = model.lock_time(params_file(folder, name), tuning_file(folder, name, rows), folder,
+                                  ["+hold_cycles=320"] + CLOCK_TO_Q, tag=name)
+        calibration_checks(bench, name, rows, figures)
+
+
+def case_band_sweep(bench, folder):
+    """The target across all 16 bands in quarter-band steps, by moving the reference."""
+    rows = tables.tuning_rows()
+    centres = [mid_frequency(rows, band) for band in range(16)]
+    targets = []
+    for band in range(15):
+        for quarter in range(4):
+            targets.append(centres[band] * (centres[band + 1] / centres[band]) ** (quarter / 4))
+    targets.append(centres[15])
+    tuning = tuning_file(folder, "sweep", rows)
+    worst = 0.0
+    misses = []
+    for index, target in enumerate(targets):
+        f_ref = target / N
+        figures = model.lock_time(params_file(folder, f"sweep{index}", f_ref=f_ref), tuning, folder,
+                                  SEARCH_ONLY, tag=f"sweep{index}")
+        band = int(figures["band"])
+        above = max((b for b in range(16) if centres[b] >= target), default=0)
+        below = min(above + 1, 15)
+        step = abs(centres[above] - centres[below]) or abs(centres[14] - centres[15])
+        allowed = step / 2 + f_ref / 32
+        error = abs(centres[band] - target)
+        worst = max(worst, error / allowed)
+        if error > allowed or figures["cal_fail"] != 0:
+            misses.append(f"{target / 1e6:.1f} MHz chose {band}, cal_fail {figures['cal_fail']:.0f}")
+    bench.check("band_sweep", not misses,
+                f"{len(targets)} targets, worst {worst:.2f} of half a step plus a count" +
+                (f", missed: {'; '.join(misses)}" if misses else ""))
+
+
+def case_beyond_range(bench, folder):
+    rows = tables.tuning_rows()
+    tuning = tuning_file(folder, "beyond", rows)
+    step_top = mid_frequency(rows, 0) / mid_frequency(rows, 1)
+    for name, target in (("beyond_top", mid_frequency(rows, 0) * step_top ** 1.5),
+                         ("beyond_bottom", mid_frequency(rows, 15) / step_top ** 1.5)):
+        figures = model.lock_time(params_file(folder, name, f_ref=target / N), tuning, folder,
+                                  ["+step_ps=100", "+max_cycles=2000"], tag=name)
+        bench.check(name, figures["cal_fail"] == 1 and figures["lock_final"] == 0 and figures["lock_rises"] == 0
+                    and figures["cause"] == CAUSE_EDGE_BAND,
+                    f"cal_fail {figures['cal_fail']:.0f}, lock {figures['lock_final']:.0f}, cause {figures['cause']:.0f}, "
+                    f"band {figures['band']:.0f}")
+
+
+def beside_fb_edge(offset_ps, tcq_ps=DIV_TCQ_PS, skew_ps=DIV_SKEW_PS):
+    """Whether a reference edge offset_ps before fb (fb minus reference) samples 0111 or 1111.
+
+    Johnson bit i switches tcq + i skew after its clock and fb is bit 3, so 0111 starts when bit 2 rises one
+    clock before fb's and 1111 ends when bit 0 falls one clock after it."""
+    return 3 * skew_ps - STATE_PS < offset_ps < STATE_PS + skew_ps
+
+
+def case_phase_sweep(bench, folder):
+    """At the lock frequency, the reference edge swept through the johnson and gray clock-to-q gap."""
+    rows = tables.tuning_rows()
+    params = params_file(folder, "phase")
+    tuning = tuning_file(folder, "phase", rows)
+    bad = []
+    seen = []
+    offsets_ps = list(range(-800, 401, 50))
+    for offset in offsets_ps:
+        _, figures = model.step_figures(params, tuning, 8, 12, 0.65, N * F_REF, offset * 1e-12, 64 * 6, folder,
+                                        STEP_WINDOWS + JITTER, tag=f"phase{offset}")
+        seen += [figures[key] for key in ("window_min", "window_max") if key in figures]
+        # beyond one johnson state the phase is not locked, and lock must stay low without chatter
+        if beside_fb_edge(offset):
+            lock_ok = figures["lock_final"] == 1 and figures["lock_falls"] == 0
+        else:
+            lock_ok = figures["lock_rises"] == 0
+        if not (figures["window_invalid"] == 0
+                and 511 <= figures.get("window_min", -1) <= figures.get("window_max", -1) <= 513 and lock_ok):
+            bad.append(f"{offset} ps: windows {figures.get('window_min', -1):.0f} to {figures.get('window_max', -1):.0f}, "
+                       f"invalid {figures['window_invalid']:.0f}, lock {figures['lock_final']:.0f}, "
+                       f"falls {figures['lock_falls']:.0f}")
+    inside = [offset for offset in offsets_ps if beside_fb_edge(offset)]
+    bench.check("phase_sweep", not bad, f"{len(offsets_ps)} offsets from {offsets_ps[0]} to {offsets_ps[-1]} ps, "
+                f"lock expected from {inside[0]} to {inside[-1]} ps" +
+                f", windows {min(seen, default=-1):.0f} to {max(seen, default=-1):.0f}" +
+                (f", {'; '.join(bad)}" if bad else ", no lock change"))
+
+
+def case_off_frequency(bench, folder):
+    rows = tables.tuning_rows()
+    params = params_file(folder, "offf")
+    tuning = tuning_file(folder, "offf", rows)
+    for offset in (-75e6, 75e6):
+        f0 = N * F_REF + offset
+        expected = 512 * f0 / (N * F_REF)
+        _, figures = model.step_figures(params, tuning, 8, 12, 0.65, f0, 0.0, 64 * 5, folder, STEP_WINDOWS,
+                                        tag=f"off{offset / 1e6:+.0f}")
+        bench.check(f"off_frequency {offset / 1e6:+.0f} MHz",
+                    figures["window_invalid"] == 0 and figures["windows"] >= 2
+                    and abs(figures.get("window_min", -1) - expected) <= 1
+                    and abs(figures.get("window_max", -1) - expected) <= 1
+                    and figures["lock_rises"] == 0,
+                    f"{figures['windows']:.0f} windows, invalid {figures['window_invalid']:.0f}, counts "
+                    f"{figures.get('window_min', -1):.0f} to {figures.get('window_max', -1):.0f}, expected {expected:.1f}")
+
+
+def case_out_of_reach(bench, folder):
+    """The chosen band runs out of vtune a few MHz short of the target: the loop slips and must never lock.
+
+    Every band is held flat 13.5 MHz above its mid-vtune frequency and the target sits above band 8's
+    ceiling, inside half a band step, so the search still chooses band 8. A short miss keeps the phase beside the fb edge for 8/miss
+    us, which the lock rule's 256-cycle run rejects above 6.25 MHz. The 11.5 MHz miss once gave a false
+    lock that held for 120 us."""
+    rows = tables.capped_rows(tables.tuning_rows(), 13.5e6)
+    tuning = tuning_file(folder, "reach", rows)
+    ceiling = max(frequency for band, _, frequency in rows if band == 8)
+    half_step = (mid_frequency(rows, 7) - mid_frequency(rows, 8)) / 2
+    for name, miss in (("out_of_reach_8mhz", 8e6), ("out_of_reach_11mhz", 11.5e6)):
+        target = ceiling + miss
+        if not ceiling + miss < mid_frequency(rows, 8) + half_step:
+            raise model.ModelError(f"the {name} target is not inside half a step of band 8")
+        figures = model.lock_time(params_file(folder, name, f_ref=target / N), tuning, folder,
+                                  ["+step_ps=100", "+max_cycles=24000", "+hold_cycles=24000"], tag=name)
+        bench.check(name, figures["band"] == 8 and figures["cal_fail"] == 1 and figures["lock_final"] == 0
+                    and figures["lock_rises"] == 0 and figures["restarts"] == 3 and figures["cause"] == CAUSE_NO_LOCK,
+                    f"miss {miss / 1e6:.1f} MHz, band {figures['band']:.0f}, lock rises {figures['lock_rises']:.0f}, "
+                    f"restarts {figures['restarts']:.0f}, cause {figures['cause']:.0f}, cal_fail {figures['cal_fail']:.0f}, "
+                    f"lock {figures['lock_final']:.0f}")
+
+
+def case_stopping_divider(bench, folder):
+    rows = tables.tuning_rows()
+    params = params_file(folder, "stops")
+    tuning = tuning_file(folder, "stops", rows)
+    # stops of 0.2 us every 3 us: each one costs lock or a window, and the third restart ends it
+    figures = model.lock_time(params, tuning, folder,
+                              ["+max_cycles=8000", "+hold_cycles=8000", "+stop_every_us=3", "+stop_for_us=0.2"]
+                              + CLOCK_TO_Q, tag="stops")
+    bench.check("stopping_divider", figures["cal_fail"] == 1 and figures["lock_final"] == 0
+                and figures["restarts"] == 3 and figures["cause"] in (CAUSE_LOSS_OF_LOCK, CAUSE_STOPPED),
+                f"cal_fail {figures['cal_fail']:.0f}, lock {figures['lock_final']:.0f}, restarts {figures['restarts']:.0f}, "
+                f"cause {figures['cause']:.0f}")
+    # a divider frozen on a legal code would read exactly on frequency without the gray check
+    figures = model.lock_time(params, tuning, folder,
+                              ["+max_cycles=8000", "+hold_cycles=8000", "+stop_at_us=9"] + CLOCK_TO_Q, tag="frozen")
+    bench.check("frozen_divider", figures["cal_fail"] == 1 and figures["lock_final"] == 0
+                and figures["restarts"] == 3 and figures["cause"] == CAUSE_STOPPED,
+                f"cal_fail {figures['cal_fail']:.0f}, lock {figures['lock_final']:.0f}, restarts {figures['restarts']:.0f}, "
+                f"cause {figures['cause']:.0f}")
+
+
+def case_illegal_start(bench, folder):
+    rows = tables.tuning_rows()
+    params = params_file(folder, "illegal")
+    tuning = tuning_file(folder, "illegal", rows)
+    figures = model.lock_time(params, tuning, folder, ["+hold_cycles=320", "+div_start=0101"] + CLOCK_TO_Q,
+                              tag="illegal_corrected")
+    calibration_checks(bench, "illegal_start", rows, figures)
+    # a first stage that corrects late: the search sees illegal codes and starts again
+    figures = model.lock_time(params, tuning, folder,
+                              ["+hold_cycles=320", "+div_start=0101", "+correct_at_us=1.5"] + CLOCK_TO_Q,
+                              tag="illegal_late")
+    bench.check("illegal_late_correction", figures["cause"] == CAUSE_ILLEGAL and figures["cal_fail"] == 0,
+                f"cause {figures['cause']:.0f}, restarts {figures['restarts']:.0f}")
+    calibration_checks(bench, "illegal_late_correction", rows, figures, restarts=1)
+
+
+def reset_test(bench, folder):
+    image = os.path.join(folder, "reset_test.vvp")
+    sources = [os.path.join(HERE, "reset_test.sv")] + model.rtl_sources()
+    result = subprocess.run(["iverilog", "-g2012", "-s", "reset_test", "-o", image] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise model.ModelError(f"iverilog failed on the reset test:\n{result.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, cwd=folder)
+    found = re.search(r"(?m)^unknown_outputs = (\d+)$", result.stdout)
+    if result.returncode != 0 or not found:
+        raise model.ModelError(f"the reset test did not finish:\n{result.stdout}{result.stderr}")
+    for line in result.stdout.splitlines():
+        if line.startswith("unknown_") and not line.startswith("unknown_outputs"):
+            print(f"reset test: {line.replace(' = ', ' ')}")
+    return int(found.group(1))
+
+
+CASES = {
+    "normal": case_normal,
+    "gain_off": case_gain_off,
+    "band_sweep": case_band_sweep,
+    "beyond_range": case_beyond_range,
+    "phase_sweep": case_phase_sweep,
+    "off_frequency": case_off_frequency,
+    "out_of_reach": case_out_of_reach,
+    "stopping_divider": case_stopping_divider,
+    "illegal_start": case_illegal_start,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic", "bench")))
+    parser.add_argument("--only", nargs="*", choices=sorted(CASES), help="run some cases while working")
+    args = parser.parse_args()
+    folder = os.path.abspath(args.out)
+    os.makedirs(folder, exist_ok=True)
+    bench = Bench(folder)
+
+    try:
+        model.compile_model(folder)
+    except model.ModelError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name in args.only or CASES:
+        try:
+            CASES[name](bench, folder)
+        except (model.ModelError, subprocess.TimeoutExpired, KeyError) as error:
+            bench.run_error(name, error)
+
+    unknown = None
+    try:
+        unknown = reset_test(bench, folder)
+    except (model.ModelError, subprocess.TimeoutExpired) as error:
+        bench.broken += 1
+        print(f"Error: {error}", file=sys.stderr)
+
+    print(f"failures = {bench.failures}")
+    if unknown is not None:
+        print(f"unknown_outputs = {unknown}")
+    return 1 if bench.broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

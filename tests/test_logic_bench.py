@@ -1,0 +1,90 @@
+import importlib.util
+import os
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tb"))
+import tables  # noqa: E402
+
+# tb/run.py shares its module name with model/run.py, so it is loaded under its own
+spec = importlib.util.spec_from_file_location("logic_bench", os.path.join(ROOT, "tb", "run.py"))
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+class TrimRule(unittest.TestCase):
+    def test_nearest_code(self):
+        # 929 / 48 = 19.35 units of 20 uA: 19 units is code 11
+        self.assertEqual(bench.nearest_trim(48), 11)
+        # 929 / 47 = 19.77: 20 units is code 12
+        self.assertEqual(bench.nearest_trim(47), 12)
+
+    def test_ends(self):
+        self.assertEqual(bench.nearest_trim(200), 0)
+        self.assertEqual(bench.nearest_trim(10), 31)
+
+    def test_pump_current(self):
+        self.assertAlmostEqual(bench.icp(0), 160e-6)
+        self.assertAlmostEqual(bench.icp(31), 780e-6)
+        self.assertAlmostEqual(bench.icp(11), 380e-6)
+
+
+class Tables(unittest.TestCase):
+    rows = [(3, 0.0, 6.0e9), (3, 1.0, 7.0e9), (3, 0.5, 6.4e9), (4, 0.0, 5.0e9), (4, 1.0, 5.5e9)]
+
+    def test_interpolation(self):
+        self.assertAlmostEqual(bench.interpolate(self.rows, 3, 0.25), 6.2e9)
+        self.assertAlmostEqual(bench.interpolate(self.rows, 3, 0.75), 6.7e9)
+        self.assertAlmostEqual(bench.table_slope(self.rows, 3, 0.75), 1.2e9)
+        self.assertAlmostEqual(bench.interpolate(self.rows, 4, 0.5), 5.25e9)
+
+    def test_outside_fails(self):
+        with self.assertRaises(ValueError):
+            bench.interpolate(self.rows, 3, 1.5)
+        with self.assertRaises(ValueError):
+            bench.table_slope(self.rows, 5, 0.5)
+
+    def test_generated_table_shape(self):
+        rows = tables.tuning_rows()
+        centres = [bench.mid_frequency(rows, band) for band in range(16)]
+        self.assertTrue(all(a > b for a, b in zip(centres, centres[1:])))
+        self.assertAlmostEqual(centres[0], tables.TOP_BAND_HZ)
+        # the gain at mid vtune is the nominal gain scaled by the cube of the frequency
+        slope = (bench.interpolate(rows, 7, 0.68) - bench.interpolate(rows, 7, 0.46)) / 0.22
+        self.assertAlmostEqual(slope / (tables.KVCO_HZ_PER_V * (centres[7] / 6.4e9) ** 3), 1.0, delta=0.01)
+        low, high = bench.interpolate(rows, 8, 0.35), bench.interpolate(rows, 8, 0.79)
+        self.assertGreater(high, low)
+
+
+class PhaseWindow(unittest.TestCase):
+    def test_edges_of_the_two_states(self):
+        # bits 300 ps after the clock and 20 ps apart: 1111 ends 565 ps after fb, 0111 starts 645 ps before it
+        self.assertTrue(bench.beside_fb_edge(0))
+        self.assertTrue(bench.beside_fb_edge(-560))
+        self.assertFalse(bench.beside_fb_edge(-570))
+        self.assertTrue(bench.beside_fb_edge(640))
+        self.assertFalse(bench.beside_fb_edge(650))
+
+    def test_skew_moves_the_edges(self):
+        # fb is the last bit, so a larger skew brings the end of 1111 closer to it
+        self.assertTrue(bench.beside_fb_edge(-590, skew_ps=10))
+        self.assertFalse(bench.beside_fb_edge(-590, skew_ps=20))
+
+
+class CappedTables(unittest.TestCase):
+    def test_held_above_the_ceiling(self):
+        rows = tables.capped_rows(tables.tuning_rows(), 13.5e6)
+        mid = bench.mid_frequency(rows, 8)
+        self.assertAlmostEqual(max(f for b, _, f in rows if b == 8), mid + 13.5e6)
+        self.assertAlmostEqual(bench.interpolate(rows, 8, 1.0), mid + 13.5e6)
+        # below the ceiling the table is untouched
+        self.assertAlmostEqual(bench.interpolate(rows, 8, 0.35), bench.interpolate(tables.tuning_rows(), 8, 0.35))
+
+    def test_missing_mid_point_fails(self):
+        with self.assertRaises(ValueError):
+            tables.capped_rows([(0, 0.15, 6.0e9), (0, 1.0, 6.5e9)], 10e6)
+
+
+if __name__ == "__main__":
+    unittest.main()

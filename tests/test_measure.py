@@ -1,0 +1,207 @@
+import math
+import os
+import sys
+import unittest
+
+import numpy
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+class Figures(unittest.TestCase):
+    def test_reads_names_and_values(self):
+        found = measure.figures("Doing analysis\nr1_kohm = 7.98329\nc1_pf = 3.0e+01\nnote = text\n")
+        self.assertEqual(found, {"r1_kohm": 7.98329, "c1_pf": 30.0})
+
+    def test_filter_needs_every_element(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.filter_elements({"r1_kohm": 8, "c1_pf": 30, "c2_pf": 0.2, "r3_kohm": 1})
+        with self.assertRaises(measure.MeasureError):
+            measure.filter_elements({"r1_kohm": 8, "c1_pf": 30, "c2_pf": 0.2, "r3_kohm": 1, "c3_pf": 0})
+
+    def test_filter_units(self):
+        elements = measure.filter_elements({"r1_kohm": 8, "c1_pf": 30, "c2_pf": 0.2, "r3_kohm": 1, "c3_pf": 0.6})
+        self.assertAlmostEqual(elements["r1"], 8e3)
+        self.assertAlmostEqual(elements["c3"], 0.6e-12)
+
+    def test_table_of_wrong_width_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_columns(os.path.join(CASES, "wrdata_two.txt"), 3)
+        with self.assertRaises(measure.MeasureError):
+            measure.read_columns(os.path.join(CASES, "wrdata_garbled.txt"), 2)
+        with self.assertRaises(measure.MeasureError):
+            measure.read_columns(os.path.join(CASES, "no_such_table.txt"), 1)
+
+
+class Pump(unittest.TestCase):
+    def test_currents_and_worst_mismatch_in_both_orders(self):
+        icp0, icp31, mismatch = measure.pump_currents(180e-6, 170e-6, 790e-6, 792e-6)
+        self.assertAlmostEqual(icp0, 175e-6)
+        self.assertAlmostEqual(icp31, 791e-6)
+        self.assertAlmostEqual(mismatch, 10 / 175, places=6)
+        _, _, mismatch = measure.pump_currents(170e-6, 180e-6, 792e-6, 790e-6)
+        self.assertAlmostEqual(mismatch, -10 / 175, places=6)
+        _, _, mismatch = measure.pump_currents(175e-6, 175e-6, 770e-6, 810e-6)
+        self.assertAlmostEqual(mismatch, -40 / 790, places=6)
+
+    def test_zero_current_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.pump_currents(0, 170e-6, 790e-6, 792e-6)
+
+    def test_trim_picks_nearest_gain(self):
+        # 20 uA a code over 160 uA: 343 MHz/V wants 385 uA, code 11.25
+        self.assertEqual(measure.trim_choice(343e6, 600e-6 * 220e6), 11)
+        self.assertEqual(measure.trim_choice(220e6, 600e-6 * 220e6), 22)
+        self.assertEqual(measure.trim_choice(2e9, 600e-6 * 220e6), 0)
+        self.assertEqual(measure.trim_choice(50e6, 600e-6 * 220e6), 31)
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_choice(0, 1)
+
+
+class Waveforms(unittest.TestCase):
+    def test_overlap_of_known_pulses(self):
+        time = numpy.arange(0, 50e-9, 1e-12)
+        phase = numpy.mod(time, 5e-9)
+        up = numpy.where(phase < 300e-12, 1.2, 0.0)
+        down = numpy.where((phase > 100e-12) & (phase < 400e-12), 1.2, 0.0)
+        self.assertAlmostEqual(measure.overlap(time, up, down, 0.6, 10e-9) * 1e12, 200, delta=2)
+        self.assertAlmostEqual(measure.overlap(time, down, up, 0.6, 10e-9) * 1e12, 200, delta=2)
+
+    def test_tone_amplitude_on_a_ramp(self):
+        time = numpy.linspace(0, 100e-9, 20001)
+        value = 0.57 + 1e5 * time + 2e-3 * numpy.sin(2 * math.pi * 200e6 * time + 0.3) + 1e-3 * numpy.sin(2 * math.pi * 400e6 * time)
+        self.assertAlmostEqual(measure.tone(time, value, 200e6, 20e-9), 2e-3, delta=2e-5)
+
+    def test_spur_of_known_fm(self):
+        # beta = 343e6 * 1e-3 / 200e6, sideband beta / 2
+        self.assertAlmostEqual(measure.spur_dbc(343e6, 1e-3), 20 * math.log10(343e3 / 400e6), places=9)
+        self.assertAlmostEqual(measure.spur_dbc(343e6, 1e-3), -61.335, delta=0.001)
+        with self.assertRaises(measure.MeasureError):
+            measure.spur_dbc(343e6, 0)
+
+    def test_settling_of_an_exponential(self):
+        time = numpy.linspace(0, 1e-6, 5001)
+        value = 0.37 + 0.4 * numpy.exp(-time / 60e-9)
+        self.assertAlmostEqual(measure.settling(time, value, 0.37) * 1e9, 60, delta=0.5)
+        rising = 0.77 - 0.4 * numpy.exp(-time / 60e-9)
+        self.assertAlmostEqual(measure.settling(time, rising, 0.77) * 1e9, 60, delta=0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.settling(time, 0.37 + 0.4 * numpy.exp(-time / 5e-6), 0.37)
+
+    def test_frequency_and_delay(self):
+        time = numpy.linspace(0, 10e-9, 100001)
+        drive = numpy.sin(2 * math.pi * 6.4e9 * time)
+        self.assertAlmostEqual(measure.frequency(time, drive, 1e-9) / 6.4e9, 1, places=5)
+        late = numpy.sin(2 * math.pi * 6.4e9 * (time - 30e-12))
+        self.assertAlmostEqual(measure.edge_delay(time, drive, late, 0.0, 1e-9) * 1e12, 30, delta=0.1)
+        with self.assertRaises(measure.MeasureError):
+            measure.frequency(time, 0 * drive - 1, 1e-9)
+
+    def test_slope(self):
+        self.assertAlmostEqual(measure.slope([1.15, 1.25], [10e-12, 8e-12]), -20e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.slope([1.2, 1.2], [1, 2])
+
+
+class SupplyJitter(unittest.TestCase):
+    def test_open_loop_vco_alone(self):
+        # no loop: time error amplitude kvdd A / (2 pi fm f0), largest at the lowest fm
+        vco, total = measure.supply_jitter(15e6, 0.0, 10e-3, lambda f: 0.0)
+        self.assertAlmostEqual(vco, 2 * 15e6 * 10e-3 / (2 * math.pi * 1e6 * 6.4e9), delta=1e-16)
+        self.assertAlmostEqual(total, vco)
+
+    def test_buffer_adds_and_sign_matters_through_the_loop(self):
+        strong = lambda f: 1e6 / (1j * f) * 100
+        vco, total = measure.supply_jitter(15e6, 100e-12, 10e-3, strong)
+        self.assertLess(vco, 1e-13)
+        self.assertAlmostEqual(total, 2e-12, delta=1e-13)
+        # without a loop the vco's error lags the ripple by 90 degrees, so either buffer sign gives the same pp
+        _, plus = measure.supply_jitter(15e6, 100e-12, 10e-3, lambda f: 0.0, low=1e6, high=1e6, points=1)
+        _, minus = measure.supply_jitter(15e6, -100e-12, 10e-3, lambda f: 0.0, low=1e6, high=1e6, points=1)
+        self.assertAlmostEqual(plus, minus)
+        vco_only = 15e6 * 10e-3 / (2 * math.pi * 1e6 * 6.4e9)
+        self.assertAlmostEqual(plus, 2 * math.hypot(vco_only, 1e-12), delta=1e-16)
+
+
+class Tuning(unittest.TestCase):
+    def test_band_search_finds_nearest(self):
+        table = {band: 7.0e9 - band * 75e6 for band in range(16)}
+        band, probed = measure.band_search(table.get)
+        self.assertEqual(band, 8)
+        self.assertIn(8, probed)
+        table = {band: 7.0e9 - band * 75e6 - 50e6 for band in range(16)}
+        self.assertEqual(measure.band_search(table.get)[0], 7)
+
+    def test_band_search_over_targets_across_every_band(self):
+        for offset in range(-40, 41):
+            centre = 6.4e9 * (1 + 0.011 * 7.5) * (1 + offset * 0.0025)
+            table = {band: centre * (1 - 0.011 * band) for band in range(16)}
+            band, probed = measure.band_search(table.get)
+            self.assertEqual(band, min(range(16), key=lambda code: abs(table[code] - 6.4e9)))
+            self.assertLessEqual(len(probed), 6)
+
+    def test_band_search_clamps_at_the_edges(self):
+        self.assertEqual(measure.band_search(lambda code: 7e9 - code * 1e6)[0], 15)
+        self.assertEqual(measure.band_search(lambda code: 5e9 - code * 1e6)[0], 0)
+
+    def test_lock_point_of_a_parabola(self):
+        curve = lambda v: 6.2e9 + 400e6 * v - 50e6 * v * v
+        points = [(v, curve(v)) for v in (0.37, 0.57, 0.77)]
+        vtune, gain = measure.lock_point(points[::-1])
+        self.assertAlmostEqual(curve(vtune) / 6.4e9, 1, places=9)
+        self.assertAlmostEqual(gain, 400e6 - 100e6 * vtune, delta=1)
+
+    def test_lock_point_out_of_reach_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_point([(0.37, 6.0e9), (0.57, 6.05e9), (0.77, 6.1e9)])
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_point([(0.37, 6.0e9), (0.37, 6.05e9), (0.77, 6.1e9)])
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+class CompleteTable(unittest.TestCase):
+    points = [(0.35, 6.30e9), (0.57, 6.40e9), (0.79, 6.46e9)]
+
+    def test_lock_band_kept_and_others_scaled(self):
+        mids = {7: 6.40e9, 3: 6.80e9, 5: 6.60e9, 6: 6.50e9}
+        table, estimated = measure.complete_table(mids, 0.57, 7, self.points)
+        rows = {(band, v): f for band, v, f in table}
+        self.assertEqual(len(table), 48)
+        self.assertEqual(rows[7, 0.35], 6.30e9)
+        self.assertAlmostEqual(rows[3, 0.57], 6.80e9, delta=1)
+        self.assertAlmostEqual(rows[3, 0.79] / rows[3, 0.57], 6.46 / 6.40, places=9)
+        self.assertNotIn(3, estimated)
+
+    def test_bands_off_the_path_interpolate_and_extrapolate(self):
+        mids = {7: 6.40e9, 3: 6.80e9}
+        table, estimated = measure.complete_table(mids, 0.57, 7, self.points)
+        rows = {(band, v): f for band, v, f in table}
+        self.assertAlmostEqual(rows[5, 0.57], 6.60e9, delta=1)
+        self.assertAlmostEqual(rows[9, 0.57], 6.20e9, delta=1)
+        self.assertAlmostEqual(rows[0, 0.57], 7.10e9, delta=1)
+        self.assertEqual(estimated, [0, 1, 2, 4, 5, 6, 8, 9, 10, 11, 12, 13, 14, 15])
+
+    def test_missing_lock_band_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.complete_table({3: 6.8e9, 5: 6.6e9}, 0.57, 7, self.points)
+        with self.assertRaises(measure.MeasureError):
+            measure.complete_table({7: 6.4e9}, 0.57, 7, self.points)
+
+
+class ResponseDifference(unittest.TestCase):
+    def test_known_difference_in_either_cycle(self):
+        transistor = [50e-12, 30e-12, 10e-12]
+        self.assertAlmostEqual(measure.response_difference(transistor, [50e-12, 20e-12, 10e-12]), 0.2)
+        self.assertAlmostEqual(measure.response_difference(transistor, [50e-12, 30e-12, 15e-12]), 0.1)
+        self.assertAlmostEqual(measure.response_difference([-50e-12, -30e-12], [-50e-12, -40e-12]), 0.2)
+
+    def test_unequal_or_empty_fails(self):
+        for transistor, model in (([], []), ([50e-12], [50e-12, 1e-12]), ([0.0, 1e-12], [0.0, 1e-12])):
+            with self.assertRaises(measure.MeasureError):
+                measure.response_difference(transistor, model)

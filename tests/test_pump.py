@@ -1,0 +1,107 @@
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import pump  # noqa: E402
+
+
+def charge(delay, zero, up=420e-6, down=380e-6):
+    """Net charge of a cycle with fb late by delay: slope up above the zero, down below it."""
+    return (delay - zero) * (up if delay > zero else down)
+
+
+class Secant(unittest.TestCase):
+    def test_known_zero_and_slope(self):
+        zero = -2e-12
+        first, second = (-3e-12, charge(-3e-12, zero)), (-5e-12, charge(-5e-12, zero))
+        delay, slope = pump.secant(first, second)
+        self.assertAlmostEqual(delay, zero, delta=0.01e-12)
+        self.assertAlmostEqual(slope, 380e-6, delta=1e-6)
+
+    def test_order_of_points(self):
+        zero = 4e-12
+        points = [(5e-12, charge(5e-12, zero)), (9e-12, charge(9e-12, zero))]
+        forward = pump.secant(*points)
+        backward = pump.secant(*points[::-1])
+        self.assertAlmostEqual(forward[0], zero, delta=0.01e-12)
+        self.assertAlmostEqual(backward[0], zero, delta=0.01e-12)
+        self.assertAlmostEqual(forward[1], 420e-6, delta=1e-6)
+
+    def test_correction_from_third_point(self):
+        # a secant across the kink lands off the zero, and the third run's charge corrects it
+        zero = -1e-12
+        points = [(2e-12, charge(2e-12, zero)), (-3e-12, charge(-3e-12, zero))]
+        estimate, slope = pump.secant(*points)
+        corrected = estimate - charge(estimate, zero) / slope
+        self.assertLess(abs(corrected - zero), abs(estimate - zero))
+        self.assertAlmostEqual(corrected, zero, delta=0.05e-12)
+
+    def test_falling_charge_fails(self):
+        with self.assertRaises(pump.PumpError):
+            pump.secant((0.0, 1e-15), (3e-12, -1e-15))
+
+    def test_same_delay_fails(self):
+        with self.assertRaises(pump.PumpError):
+            pump.secant((1e-12, 1e-15), (1e-12, 2e-15))
+
+
+class Probe(unittest.TestCase):
+    def test_cancels_charge(self):
+        self.assertAlmostEqual(pump.first_probe(-2e-15, 400e-6), 5e-12, delta=1e-16)
+        self.assertAlmostEqual(pump.first_probe(4e-15, 400e-6), -10e-12, delta=1e-16)
+
+    def test_small_charge_keeps_minimum_step(self):
+        self.assertAlmostEqual(pump.first_probe(0.4e-15, 400e-6), -pump.MIN_PROBE_STEP)
+        self.assertAlmostEqual(pump.first_probe(-0.4e-15, 400e-6), pump.MIN_PROBE_STEP)
+
+    def test_no_current_fails(self):
+        with self.assertRaises(pump.PumpError):
+            pump.first_probe(1e-15, 0.0)
+
+
+class Mismatch(unittest.TestCase):
+    def test_sign_and_scale(self):
+        self.assertAlmostEqual(pump.mismatch_pct(103, 97), 6.0)
+        self.assertAlmostEqual(pump.mismatch_pct(97, 103), -6.0)
+
+    def test_worst_over_codes_and_vout(self):
+        vout = [0.35, 0.6, 0.85]
+        low_code = (vout, [180, 180, 181], [170, 179, 181])
+        high_code = (vout, [790, 791, 780], [790, 791, 800])
+        for sweeps in ({0: low_code, 31: high_code}, {31: high_code, 0: low_code}):
+            value, code, level = pump.worst_mismatch(sweeps)
+            self.assertEqual((code, level), (0, 0.35))
+            self.assertAlmostEqual(value, 200 * 10 / 350)
+        down_worse = {0: (vout, [100, 100, 100], [101, 100, 100]), 11: (vout, [100, 100, 100], [100, 100, 104])}
+        value, code, level = pump.worst_mismatch(down_worse)
+        self.assertEqual((code, level), (11, 0.85))
+        self.assertLess(value, 0)
+
+    def test_bad_sweeps_fail(self):
+        with self.assertRaises(pump.PumpError):
+            pump.worst_mismatch({})
+        with self.assertRaises(pump.PumpError):
+            pump.worst_mismatch({0: ([0.35, 0.6], [100, 100], [100])})
+        with self.assertRaises(pump.PumpError):
+            pump.worst_mismatch({0: ([0.35], [100], [-100])})
+
+    def test_level_must_be_in_sweep(self):
+        self.assertEqual(pump.at_vout([0.35, 0.57, 0.59], [1, 2, 3], 0.57), 2)
+        with self.assertRaises(pump.PumpError):
+            pump.at_vout([0.35, 0.55, 0.6], [1, 2, 3], 0.57)
+
+
+class Printed(unittest.TestCase):
+    def test_value(self):
+        log = "charge_out = 1e-15 from= 1 to= 2\ncharge_fc = -0.4337\n"
+        self.assertAlmostEqual(pump.printed(log, "charge_fc"), -0.4337)
+
+    def test_missing_repeated_or_garbled_fails(self):
+        for log in ("charge_out = 1e-15\n", "charge_fc = 1\ncharge_fc = 2\n", "charge_fc = nan-ish\n"):
+            with self.assertRaises(pump.PumpError):
+                pump.printed(log, "charge_fc")
+
+
+if __name__ == "__main__":
+    unittest.main()

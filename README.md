@@ -8,34 +8,43 @@ floqtx is an integer-N charge-pump PLL IP in IHP SG13G2 1.2 V CMOS that makes th
                      │      │                          │     ├─ I ─► CML ÷2 ─► c2c ─► TSPC Johnson ÷16 ─┐
                      │      │                          │     └─ Q ─► CML ÷2 ─► c2c (matched load)      │
                      └──────┼──────── fb 200 MHz ◄─────┼─────────────────────────────────────────────────┘
-                          bias: bandgap, V/R currents, vforce ladder
+                          bias: bandgap, V/R currents, buffered vforce levels
+  logic at 50 MHz (ref/4): start-up sequencer, band search, pump trim, lock detector, registers ◄── fb_phase[3:0], fb
 ```
 
-The divide ratio is fixed at 32. The Q tank drives a second instance of the ÷2 and of the CML-to-CMOS slice, so both tanks see the same load.
+The divide ratio is fixed at 32. The Q tank drives a second instance of the ÷2 and of the CML-to-CMOS slice, so both tanks see the same load. The ÷16 is the slice, one TSPC toggle stage and a four-stage self-correcting Johnson counter, whose four phases the logic samples at every reference edge to count the VCO in units of four cycles.
+
+The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands with vtune forced to mid, measures the VCO gain between the low and high force levels and trims the pump current to it, then releases the force and waits for lock. Lock needs two 64-cycle windows within one count of 512 and 256 reference samples on the two Johnson states beside the fb edge. A third restart of any cause sets cal_fail. The real-number model (`model/`) puts the same logic inside block models of the QVCO, dividers, PFD, pump, filter and force switches, whose parameters come from block runs at the same corner.
 
 ## Results
 
-The figures below come from `signoff run signoff/floqtx.toml` in CI on a clean clone, on schematics with estimated wire loads (nothing is drawn or extracted yet). Rows marked own are the project's own rows in `signoff/floqtx.toml`.
+Every figure below comes from schematics with estimated wire loads (nothing is drawn or extracted yet), from `signoff sim signoff/floqtx.toml BENCH --corner CORNER` runs of the bench named, or from the model where the row says so. Rows marked own are the project's own rows in `signoff/floqtx.toml`. Rows that are not met are listed in `signoff/pending` with their reasons.
 
-| row | figure | limit | corner | source and run |
+| row | figure | limit | corners | source and run |
 |---|---|---|---|---|
-| lock_typical | 2.3 ps | at most 25 ps | tt | schematic, loop bench: every block on transistors, 45 reference cycles from a 50 ps error |
-| power | 28.4 mW | at most 36 mW | tt | schematic, loop bench, whole loop with the I/Q buffers over cycles 40 to 45 |
-| lock | 2.3 ps at tt; no fb at slow; no operating point at fast | at most 25 ps | every corner | schematic, loop bench (open, see `signoff/pending`) |
-| own: divider_chain_ratio | 32 (tt, fast), no fb edge (slow) | 32 | every corner | schematic, divider_chain bench (a listed miss at slow) |
-| tank_mode_low (own: tank_mode_low_passive) | 0.34 to 0.37 % | at most 10 % | every corner | coil model and kit capacitors, tank bench |
-| tank_mode_high (own: tank_mode_high_passive) | 1.04 to 2.16 % | at most 10 % | every corner | coil model and kit capacitors, tank bench |
-| tank_q_gain (own: tank_q_gain_passive) | 0.09 to 0.32 % | at most 10 % | every corner | coil model and kit capacitors, tank bench |
-| own: pfd_overlap | 158 to 229 ps | 150 to 250 ps | every corner | schematic, pump bench |
-| own: qvco_order | 89.99 to 90.00° | 80 to 100° | every corner | schematic, vco_start bench from rest |
-| own: div16_recovery | 13 clocks (tt, fast), 21 clocks (slow) | at most 16 | every corner | schematic, div16_illegal bench (a listed miss at slow) |
-| own: div2_ratio, div16_ratio | 2 and 16 | exact | every corner | schematic, div2 and div16 benches |
-| own: iqbuf_duty | 50.0 to 51.2 % | 45 to 55 % | every corner | schematic, iqbuf bench into 40 fF |
-| own: bias_start, lpf_r1 | started, 7.12 to 8.95 kΩ | | every corner | schematic, bias and lpf benches |
+| range_low, range_high, band_overlap | 5.60 and 6.78 GHz, 44.8 MHz (slow); 6.14 and 7.42 GHz, 85.6 MHz (fast) | at most 6.24 GHz, at least 6.56 GHz, at least 0 | every corner | schematic, bench vco, loop-loaded |
+| tank_mode_low, tank_mode_high, tank_q_gain | 0.34 to 0.37 %, 1.04 to 2.16 %, 0.09 to 0.32 % | at most 10 % | every corner | coil model and kit capacitors, bench tank |
+| iq_phase | 0.23 to 2.07° (tt), up to 1.15° (slow, 6 of 8 samples), up to 0.67° (fast) | at most 2°, 8 samples | every corner | schematic, bench iq, a listed miss at tt |
+| static_phase_error | 19.2 ps (tt), 16.8 ps (slow), 33.7 ps (fast, 6 of 8 samples) | at most 25 ps, 8 samples | every corner | schematic, bench pump, a listed miss at fast |
+| supply_jitter | 0.64 ps (tt, 6.8 MHz/V of pushing), 8.0 ps (slow, -86 MHz/V), 1.68 ps (fast, 18.8 MHz/V) | at most 4 ps | every corner | model with the pushing measured by the blocks command, a listed miss at slow |
+| loop_bandwidth, phase_margin | 5.46 MHz and 68.3° (tt, trim 13, 447 µA, 316 MHz/V), 5.43 MHz and 67.5° (slow, trim 11, 350 µA, 361 MHz/V), 5.82 MHz and 68.2° (fast, trim 11, 477 µA, 351 MHz/V) | 4 to 6 MHz, at least 50° | every corner | model with the measured pump, VCO gain and filter, blocks command |
+| ref_spur | -71.5 dBc (tt, 0.34 mV of vtune ripple at 200 MHz), -65.7 dBc (slow), -56.8 dBc (fast, 1.65 mV) | at most -42 dBc | every corner | blocks command |
+| lock_time | 8.84 µs at every corner (tt band 7 trim 13, slow band 3 trim 11, fast band 12 trim 11) | at most 10 µs | every corner | model around the real logic on the tables that the blocks command measures at that corner |
+| jitter | not computed; the pump's share is 0.48 ps and the filter's 0.05 ps (tt) | at most 1.5 ps | every corner | estimates from .noise and the measured loop, blocks command; the VCO noise runs are not built (listed) |
+| logic_failures, logic_reset | 0 and 0 | 0 | tt | logic bench around the model, Icarus reset test |
+| lock_typical, lock, model_agreement, power | see the sign-off report | 25 ps, 25 ps, 20 %, 36 mW | tt, every corner | schematic, bench loop |
+| own: force_settle | 91 to 187 ns | at most 300 ns | every corner and both crossings | schematic, bench force |
+| own: divider_chain_ratio, divider_chain_ratio_top | 32 at 5.5 and 7.2 GHz, 32 at 7.6 GHz (fast) | 32 | every corner | schematic, bench divider_chain |
+| own: div16_recovery | 3 clocks | at most 16 | every corner | schematic, bench div16_illegal |
+| own: iqbuf_duty | 47.1 to 51.0 % at -40 and 125 °C | 45 to 55 % | every corner | schematic, bench iqbuf into 40 fF |
+| own: qvco_settling | 0.48 MHz (tt), 0.17 MHz (slow), 1.29 MHz (fast) | at most 1 MHz | every corner | schematic, bench vco_start, a listed miss at fast |
+| own: pfd_overlap | 194.7 ps (tt), 230.2 ps (slow), 154 to 166 ps (fast samples) | 150 to 250 ps | every corner | schematic, bench pump |
+| own: pump_mismatch | 13.9 to 50 % at trim 0 and vout 0.35 V | at most 3 % | every corner | schematic, bench pump, a listed miss |
+| own: qvco_order, div2_ratio, div16_ratio, bias_start, lpf_r1 | 89.997 to 89.998°, 2, 16, started, 7.12 to 8.95 kΩ | | every corner | schematic, benches vco_start, div2, div16, bias, lpf |
 
-At tt the QVCO tunes from 5.84 to 7.10 GHz over its sixteen bands and 0.35 to 0.79 V of vtune, with adjacent bands overlapping by at least 60 MHz (`make tuning`, schematic, 20 fF loads, `doc/plots/tuning_tt.png`). This is not yet the range row, which needs the loop-loaded bench at every corner. The lock transient at tt is in `doc/plots/lock_tt.png` (loop bench in the same CI run). The loop bench, with its band search and forced runs, took 22 CPU minutes at tt.
+The blocks figures come from one run of the blocks command at each corner (about 22 CPU minutes each). The pump gives 408/406 µA (up/down) at trim 11 at tt, 354/353 µA at slow, and 180 to 795 µA from trim 0 to 31 at tt. The I/Q buffers take 6.5 mA at tt and have a delay slope of -104 ps/V.
 
-signoff refuses the locked tank rows themselves, because the tank bench has no supply and those rows give no reason for that, so they stay open with a reason that starts with 'tool:' while the three own rows hold the same figures to the same limits. Every other row of the specification is listed in `signoff/pending` with the reason it is open.
+At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V) the PFD overlap is 282 and 148 ps, which is listed. The divider chain (32 from 5.5 to 7.2 GHz), the I/Q buffers, the force levels and the bias cell hold there.
 
 ## Use
 
@@ -46,7 +55,7 @@ make loop          # signoff sim signoff/floqtx.toml loop --corner tt
 make test          # python3 tests/run.py
 ```
 
-The two plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run. `make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests and then `signoff run` on every configuration in `signoff/`.
+`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make pump-crossings` and `make divider-crossings` run those benches at the specification's crossings, outside CI. The two plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run. CI (`.ci/run`) runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench alone takes 90 to 110 CPU minutes a corner, so CI runs well over its 30-minute aim.
 
 ## Tools
 
@@ -55,16 +64,20 @@ The two plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which ne
 | signoff | the project's sign-off: runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 | every simulation, with the kit's OSDI models |
 | IHP SG13G2 kit | devices, standard cells and models, under `$PDK_ROOT/ihp-sg13g2` |
-| python3 | the loop bench's driver, its measurements and the tests (standard library only) |
+| Icarus Verilog (iverilog, vvp) | the logic bench, the reset test and the real-number model |
+| Yosys | `make logic-synth`, the latch check of the logic |
+| python3 with numpy | the command benches, their measurements, the model's driver, the phase-noise budget and the tests |
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | one block a file, the coil model and the top level `floqtx.sp` |
-| benches/ | ngspice decks, the loop bench driver `loop.py`, its measurements `waves.py`, and the behavioural stand-ins used to bring the loop up |
-| model/ | the loop-gain calculation |
+| benches/ | ngspice decks, the command benches (`loop.py`, `blocks.py`, `vco_range.py`, `pump.py`), their measurements (`waves.py`, `measure.py`), and the behavioural stand-ins used to bring the loop up |
+| rtl/ | the logic, one module a file |
+| model/ | the real-number SystemVerilog model and its driver `run.py`, the loop-gain calculation and the phase-noise budget |
+| tb/ | the logic bench around the model, the reset test and the tables they use |
 | tools/ | the generator of the ÷16 illegal-state bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the project's own tests, with their inputs in tests/cases |
+| tests/ | the project's own tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | design review, design failures and plots |
