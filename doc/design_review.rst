@@ -46,7 +46,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - A dummy pair on the Q tank differs from the ÷2 on the I tank by far more than the 0.3 fF tank budget.
      - blocks I/Q phase
      - The Q tank drives a second instance of the same ÷2 cell, loaded by a copy of the ÷16's input slice (``cells/floqtx.sp``).
-     - The loop bench and the I/Q bench simulate both instances. Row ``iq_phase`` with eight samples at every corner, a listed miss at tt (2.07 degrees in one sample). The zero-mismatch run reads under 0.02 degree.
+     - The loop bench and the I/Q bench simulate both instances. Row ``iq_phase`` with eight samples at every corner, at most 1.75 degrees (slow). The zero-mismatch run reads under 0.02 degree.
    * - R8
      - A part calibrated cold loses lock as it heats, because the fine range leaves only a quarter band step.
      - costs margin

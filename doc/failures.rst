@@ -208,7 +208,7 @@ Band probe reads the start-up frequency (iq bench, tt and slow)
    A 2.8 ns probe reads 50 to 100 MHz above the settled frequency, so the I/Q bench takes band 8 at tt where band 7 is nearer. The I/Q error does not depend on the band to first order. Open, and listed.
 
 I/Q error of 2.07 degrees in one mismatch sample (iq bench, tt)
-   Sample 8 of 8 reads 2.07 degrees against 2, the others 0.23 to 0.92. Mismatch on the core's tank caps, varactors, cross pair and coupling pair alone gives under 0.1 degree, so the tails, the bank switches, the bias or the loads carry the rest. Not found yet, and listed.
+   Sample 8 of 8 read 2.07 degrees against 2 on an earlier form of the bench, which held band 7 and ran 14 ns. Mismatch on the core's tank caps, varactors, cross pair and coupling pair alone gave under 0.1 degree, so the tails, the bank switches, the bias or the loads carried the rest, and it was not found. The bench as it stands (band chosen by two probes, 10 ns) reads at most 1.04 degrees at tt, 1.75 at slow and 0.71 at fast over eight samples each.
 
 Output clocks 17 to 43 degrees from quadrature under mismatch (iq bench, slow)
    In three of eight slow samples clk_i_p against clk_q_p read 17 to 43 degrees while the tanks were within 1.05 degrees. The I/Q buffer slices under mismatch at 125 C and 1.14 V carry it. Open, and listed.

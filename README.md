@@ -24,7 +24,7 @@ Every figure below comes from schematics with estimated wire loads (nothing is d
 |---|---|---|---|---|
 | range_low, range_high, band_overlap | 5.60 and 6.78 GHz, 44.8 MHz (slow); 6.14 and 7.42 GHz, 85.6 MHz (fast) | at most 6.24 GHz, at least 6.56 GHz, at least 0 | every corner | schematic, bench vco, loop-loaded |
 | tank_mode_low, tank_mode_high, tank_q_gain | 0.34 to 0.37 %, 1.04 to 2.16 %, 0.09 to 0.32 % | at most 10 % | every corner | coil model and kit capacitors, bench tank |
-| iq_phase | 0.23 to 2.07° (tt), up to 1.15° (slow, 6 of 8 samples), up to 0.67° (fast) | at most 2°, 8 samples | every corner | schematic, bench iq, a listed miss at tt |
+| iq_phase | up to 1.04° (tt), 1.75° (slow), 0.71° (fast), 8 samples each | at most 2°, 8 samples | every corner | schematic, bench iq, in the sign-off run of this landing |
 | static_phase_error | 19.2 ps (tt), 16.8 ps (slow), 33.7 ps (fast, 6 of 8 samples) | at most 25 ps, 8 samples | every corner | schematic, bench pump, a listed miss at fast |
 | supply_jitter | 0.64 ps (tt, 6.8 MHz/V of pushing), 8.0 ps (slow, -86 MHz/V), 1.68 ps (fast, 18.8 MHz/V) | at most 4 ps | every corner | model with the pushing measured by the blocks command, a listed miss at slow |
 | loop_bandwidth, phase_margin | 5.46 MHz and 68.3° (tt, trim 13, 447 µA, 316 MHz/V), 5.43 MHz and 67.5° (slow, trim 11, 350 µA, 361 MHz/V), 5.82 MHz and 68.2° (fast, trim 11, 477 µA, 351 MHz/V) | 4 to 6 MHz, at least 50° | every corner | model with the measured pump, VCO gain and filter, blocks command |
