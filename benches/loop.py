@@ -203,19 +203,23 @@ def characterise(setup, band, force_select, run):
     return frequency(table, count_from), vtune
 
 
-def compare(setup, band, trim, vtune, counts, points, overlap, errors):
+def compare(setup, band, trim, vtune, vtune_end, counts, points, overlap, errors):
     """The model's response to the same start, and the largest cycle-by-cycle difference over the initial error.
 
     The pump and the filter are measured at this corner and the tuning comes from the forced runs, which ran
-    on this deck at this step after the tank had settled. The model starts at their curve's frequency at the
-    preset vtune. Only the lock band acts in this run.
+    on this deck at this step. The loop settles where the VCO runs at the target, so the curve's frequency at
+    the settled vtune, less the target, is the VCO's own offset in this run, and the model starts at the
+    preset vtune with that offset taken out. Only the lock band acts in this run.
     """
     elements = blocks.filter_values(setup)
     force_levels = blocks.levels(setup)
     currents = {(direction, code): blocks.pump_dc(setup, code, direction, vtune)
                 for code in (0, 31) for direction in ("up", "down")}
-    icp0, icp31, mismatch = measure.pump_currents(currents["up", 0], currents["down", 0],
-                                                  currents["up", 31], currents["down", 31])
+    icp0, icp31, _ = measure.pump_currents(currents["up", 0], currents["down", 0],
+                                           currents["up", 31], currents["down", 31])
+    # the mismatch that sets the static offset is the one at the preset code, not the worst of the end codes
+    up, down = (blocks.pump_dc(setup, trim, direction, vtune) for direction in ("up", "down"))
+    mismatch = 2 * (up - down) / (up + down)
     params = {"f_ref": 1 / T_REF, "vdd": setup["vdd"], "vdd_nominal": setup["vdd"], "kvdd": 0.0,
               "icp0": icp0, "icp31": icp31, "cp_mismatch": mismatch, "pfd_reset": overlap,
               **elements, **force_levels, "force_r": FORCE_R_UNUSED}
@@ -223,7 +227,7 @@ def compare(setup, band, trim, vtune, counts, points, overlap, errors):
     low, high = min(points)[0], max(points)[0]
     sampled = [(v, float(numpy.polyval(curve, v))) for v in numpy.linspace(low, high, TABLE_POINTS)]
     tuning, _ = measure.complete_table(counts, sorted(points)[1][0], band, sampled)
-    f0 = float(numpy.polyval(curve, vtune))
+    f0 = F_TARGET + float(numpy.polyval(curve, vtune) - numpy.polyval(curve, vtune_end))
     model = model_run.step_response(params, tuning, band, trim, vtune, f0, errors[0], len(errors),
                                     os.path.join(setup["folder"], "model"))
     return model, measure.response_difference(errors, model)
@@ -287,7 +291,8 @@ def main():
     free = [edge for edge in tank_edges if ref_edges[0] - START_WINDOW <= edge <= ref_edges[0]]
     f_free = 1 / waves.mean_period(free)
     overlap = measure.overlap(run["time"], run["up"], run["down"], half, ref_edges[first - 1])
-    model_errors, model_error = compare(setup, band, trim, vtune, counts, points, overlap, errors[:CYCLES])
+    vtune_end = waves.average(run["time"], run["vtune"], *window)
+    model_errors, model_error = compare(setup, band, trim, vtune, vtune_end, counts, points, overlap, errors[:CYCLES])
 
     with open(os.path.join(setup["folder"], "phase_error.csv"), "w") as handle:
         handle.write("cycle,time_s,error_ps,model_error_ps\n")
@@ -306,7 +311,7 @@ def main():
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"lock_error_ps = {abs(lock_error) * 1e12:.3f}")
     print(f"lock_error_signed_ps = {lock_error * 1e12:.3f}")
-    print(f"vtune_end_v = {waves.average(run['time'], run['vtune'], *window):.4f}")
+    print(f"vtune_end_v = {vtune_end:.4f}")
     print(f"vco_start_offset_mhz = {(f_free - F_TARGET) / 1e6:.2f}")
     print(f"pfd_overlap_ps = {overlap * 1e12:.1f}")
     print(f"model_error_pct = {model_error * 100:.2f}")

@@ -269,6 +269,9 @@ Feedback divider dead at the slow corner (loop bench and divider_chain bench, sl
 Ideal bias currents in two block benches (vco and div2 benches)
    The first QVCO bench fed its ibias pin from an ideal 100 uA source and the first ÷2 bench from an ideal 50 uA source, which stood in for the bias cell. Both benches now take their current from the bias cell, and the ÷2 bench is loaded by a real c2c slice in place of a capacitor estimate.
 
+Model 24 to 56 % off the transistor loop (loop bench, tt and slow)
+   The model settled near -20 ps at slow while the transistors settled near +5 ps. It took the pump mismatch as the worst of trim 0 and 31 (8 to 12 %, from trim 0) where the loop runs at trim 10 or 11. It also started at the forced runs' frequency at the preset vtune, while in the loop run the VCO ran about 3 MHz slower there, as the loop's settled vtune (9 mV higher at slow) shows. The model now takes the mismatch at the preset code and starts with the curve's offset between the preset and the settled vtune taken out. Recomputed on the same transistor runs, the model is within 8.5 % (tt) and 9.5 % (slow) of the initial error.
+
 Logic and model
 ---------------
 
