@@ -210,13 +210,14 @@ else
   echo "error: the tanks did not give 24 whole cycles in quadrature order"
 end
 
-* the output clocks are judged apart, so a buffer fault leaves the tank figure standing
+* the output clocks hold no row, so a buffer fault is printed as a figure and leaves the tank figure standing
 if valid = 1
   if valid_out = 1
+    echo "out_quadrature_order = 1"
     echo "out_phase_error_deg = $&out_phase_error_deg"
     echo "out_phase_lag_deg = $&out_phase_lag_deg"
   else
-    echo "error: the output clocks did not come in quadrature order"
+    echo "out_quadrature_order = 0"
   end
 end
 .endc

@@ -213,6 +213,9 @@ I/Q error of 2.07 degrees in one mismatch sample (iq bench, tt)
 Output clocks 17 to 43 degrees from quadrature under mismatch (iq bench, slow)
    In three of eight slow samples clk_i_p against clk_q_p read 17 to 43 degrees while the tanks were within 1.05 degrees. The I/Q buffer slices under mismatch at 125 C and 1.14 V carry it. Open, and listed.
 
+Output-clock check voided the tank figure (iq bench, slow, sample 4)
+   In one sign-off run the output clocks of sample 4 did not come in quadrature order, and the deck reported that as an error, so the row had no figure there although the tanks read 1.75 degrees. The output clocks hold no row, so the deck now prints out_quadrature_order = 0 for them and keeps the tank figure.
+
 Closed loop
 -----------
 
