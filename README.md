@@ -18,7 +18,7 @@ The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands
 
 ## Results
 
-Every figure below comes from schematics with estimated wire loads (nothing is drawn or extracted yet), from `signoff run` or `signoff sim signoff/floqtx.toml BENCH --corner CORNER` runs of the bench named, or from the model where the row says so. The loop figures come from the sign-off run of this landing's first commit, whose model comparison read 24 to 56 %; the model figures above were recomputed on the same transistor runs after the comparison was mended (see the failure notes). Rows marked own are the project's own rows in `signoff/floqtx.toml`. Rows that are not met are listed in `signoff/pending` with their reasons.
+Every figure below comes from schematics with estimated wire loads (nothing is drawn or extracted yet), from `signoff run` or `signoff sim signoff/floqtx.toml BENCH --corner CORNER` runs of the bench named, or from the model where the row says so. The loop and model-comparison figures come from the clean-clone CI run of commit 5b522bc. Rows marked own are the project's own rows in `signoff/floqtx.toml`. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 | row | figure | limit | corners | source and run |
 |---|---|---|---|---|
@@ -32,9 +32,9 @@ Every figure below comes from schematics with estimated wire loads (nothing is d
 | lock_time | 8.84 µs at every corner (tt band 7 trim 13, slow band 3 trim 11, fast band 12 trim 11) | at most 10 µs | every corner | model around the real logic on the tables that the blocks command measures at that corner |
 | jitter | not computed; the pump's share is 0.48 ps and the filter's 0.05 ps (tt) | at most 1.5 ps | every corner | estimates from .noise and the measured loop, blocks command; the VCO noise runs are not built (listed) |
 | logic_failures, logic_reset | 0 and 0 | 0 | tt | logic bench around the model, Icarus reset test |
-| lock_typical, lock | 4.48 ps (tt, band 7, trim 11), 5.51 ps (slow, band 3, trim 10), largest offset over cycles 40 to 45 | at most 25 ps | tt, every corner | schematic, bench loop: every block on transistors, 45 reference cycles from a 50 ps error |
-| power | 30.95 mW | at most 36 mW | tt | schematic, bench loop, whole loop with the I/Q buffers over cycles 40 to 45 |
-| model_agreement | 8.5 % (tt), 9.5 % (slow) | at most 20 % | every corner | the model's response against the transistor runs above |
+| lock_typical, lock | 4.48 ps (tt, band 7, trim 11), 5.51 ps (slow, band 3, trim 10), 16.6 ps (fast), largest offset over cycles 40 to 45 | at most 25 ps | tt, every corner | schematic, bench loop: every block on transistors, 45 reference cycles from a 50 ps error |
+| power | 30.95 mW (38.0 mW at fast, where the row does not bind) | at most 36 mW | tt | schematic, bench loop, whole loop with the I/Q buffers over cycles 40 to 45 |
+| model_agreement | 8.3 % (tt), 9.5 % (slow), 17.1 % (fast) | at most 20 % | every corner | the model's response against the transistor runs above |
 | own: force_settle | 91 to 187 ns | at most 300 ns | every corner and both crossings | schematic, bench force |
 | own: divider_chain_ratio, divider_chain_ratio_top | 32 at 5.5 and 7.2 GHz, 32 at 7.6 GHz (fast) | 32 | every corner | schematic, bench divider_chain |
 | own: div16_recovery | 3 clocks | at most 16 | every corner | schematic, bench div16_illegal |
@@ -57,7 +57,7 @@ make loop          # signoff sim signoff/floqtx.toml loop --corner tt
 make test          # python3 tests/run.py
 ```
 
-`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make pump-crossings` and `make divider-crossings` run those benches at the specification's crossings, outside CI. The two plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run. CI (`.ci/run`) runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench alone takes 90 to 110 CPU minutes a corner, so CI runs well over its 30-minute aim.
+`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make pump-crossings` and `make divider-crossings` run those benches at the specification's crossings, outside CI. The two plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run. CI (`.ci/run`) runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench alone takes 62 to 71 CPU minutes a corner, so CI runs well over its 30-minute aim.
 
 ## Tools
 
