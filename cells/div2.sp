@@ -3,10 +3,6 @@
 * the coupling cap is about three times the gate-side load, which leaves 75 % of the tank swing on the gates for 16 fF at the tank node
 xcouple_p in_p clock_p cap_cmim w=6u l=6u
 xcouple_n in_n clock_n cap_cmim w=6u l=6u
-xwire_in_p in_p vss cparasitic c=2f
-xwire_in_n in_n vss cparasitic c=2f
-xwire_clock_p clock_p vss cparasitic c=3f
-xwire_clock_n clock_n vss cparasitic c=3f
 
 * clock bias
 * the clock common mode sits at 0.91 vdd because any lower starves the tails at the slow corner
@@ -20,8 +16,6 @@ xrbias_n clock_bias clock_n vss rppd w=0.5u l=10u
 xmdiode ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u
 xmtail_master master_tail ibias vss vss sg13_lv_nmos w=120u l=0.5u ng=30
 xmtail_slave slave_tail ibias vss vss sg13_lv_nmos w=120u l=0.5u ng=30
-xwire_master_tail master_tail vss cparasitic c=3f
-xwire_slave_tail slave_tail vss cparasitic c=3f
 
 * master latch, transparent while clock_p is high
 * clock devices are held to 4 um by the input capacitance
@@ -34,10 +28,6 @@ xmhold_master_n master_p master_n master_hold vss sg13_lv_nmos w=16u l=0.13u ng=
 * about 600 ohm loads
 xrload_master_p vdd master_p vss rppd w=2u l=4.5u
 xrload_master_n vdd master_n vss rppd w=2u l=4.5u
-xwire_master_p master_p vss cparasitic c=4f
-xwire_master_n master_n vss cparasitic c=4f
-xwire_master_track master_track vss cparasitic c=3f
-xwire_master_hold master_hold vss cparasitic c=3f
 
 * slave latch, transparent while clock_n is high
 xmclock_slave_track slave_track clock_n slave_tail vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -48,8 +38,4 @@ xmhold_slave_p out_n out_p slave_hold vss sg13_lv_nmos w=16u l=0.13u ng=4
 xmhold_slave_n out_p out_n slave_hold vss sg13_lv_nmos w=16u l=0.13u ng=4
 xrload_slave_p vdd out_p vss rppd w=2u l=4.5u
 xrload_slave_n vdd out_n vss rppd w=2u l=4.5u
-xwire_out_p out_p vss cparasitic c=4f
-xwire_out_n out_n vss cparasitic c=4f
-xwire_slave_track slave_track vss cparasitic c=3f
-xwire_slave_hold slave_hold vss cparasitic c=3f
 .ends div2

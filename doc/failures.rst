@@ -60,6 +60,21 @@ Lost 7.1 GHz at the slow corner with wider pairs (div2 bench, slow)
 Output swing collapsed with 3 um clock devices (div2 bench, slow)
    Narrower clock devices cut the input capacitance to 15.3 fF but the slow swing fell to 0.19 V, so they stay at 4 um.
 
+Divide-by-2 layout
+------------------
+
+LVS refused the schematic (div2 configuration, LVS)
+   The schematic held the estimated wire loads as cparasitic elements, which no layout can draw. They were removed from cells/div2.sp, since the extraction now gives the wiring of both instances. The wires outside the cell keep their estimates in cells/floqtx.sp.
+
+Metal1 notch at the mirror diode (div2 configuration, DRC)
+   The diode's gate contact pad and its drain stripe left a 0.16 um notch in Metal1 against 0.18 um (M1.b). The diode's Metal1 strap now covers the whole pad.
+
+Outputs at 17 to 19 fF (extraction of the first drawing)
+   With the data lanes 1 um apart and the M4 tracks 0.6 um apart, each latch output carried 16.7 to 18.8 fF against the 4 fF estimated, and the slow f_max fell from 9.02 GHz (schematic) to 7.77 GHz. Lanes 2 um apart and tracks 1.3 um apart, with each output pair in like places, give 14.0 to 15.4 fF and 7.86 GHz.
+
+Clock shorted to vss (div2 configuration, LVS)
+   Moving the clock lanes out to 5.6 um put the slave's clock_n lane on the M3 lane that ties rbottom to vss, and the master's clock_n lane on the stack of rbias_p. LVS reported clock_p, clock_n and clock_bias unmatched. The vss lane moved out to 16.6 um and the bias resistors in to 3 um.
+
 I/Q buffers
 -----------
 

@@ -1,0 +1,79 @@
+Divide-by-2 layout
+==================
+
+The CML divide-by-2 is the one drawn block of floqtx. ``layout/div2.py`` places the kit's PCells (nmos, rppd, cmim, ptap1) at its own coordinates and draws every wire, and ``make layout`` writes ``build/layout/div2.gds``. The I and Q dividers are two instances of this one cell. ``signoff/div2.toml`` signs it off alone (DRC in the kit's KLayout deck, LVS by Magic and netgen, extraction, and the row div2_max_frequency on the extracted netlist), and ``signoff/floqtx.toml`` gives the cell its layout, so every floqtx bench simulates the extracted divider in both instances.
+
+.. image:: plots/div2_layout.png
+
+The plot is drawn by ``make layout-plot`` (``layout/plot.py``) from the GDS of the commit it belongs to.
+
+Floorplan
+---------
+
+The cell is 36.0 by 51.8 um (1866 um² as signoff measures it). The master latch is the left column and the slave latch the right, drawn once as ``div2_latch`` and mirrored, so the cell is symmetric about its vertical axis. Each column holds, from the bottom, the tail (two rows of 15 fingers under one shared gate strap), the clock pair, the track pair, the hold pair and the two 600 ohm loads, inside its own substrate ring. The mirror diode sits on the axis between the columns, on the same gate strap as both tails. The coupling capacitors sit under the columns, with the clock bias resistors between them and rbottom across the bottom.
+
+Inside a column the devices carry M2 tracks across their fingers, and M3 lanes join the tracks of one net from row to row. M4 tracks join the columns. The two clock tracks run under the columns and have the same length (20.6 um), and each reaches one clock device of each latch. The four data tracks run over the loads, 1.3 um apart, with out_n and out_p at the outer edges and master_n and master_p between them.
+
+Matching
+--------
+
+The track and hold pairs have four fingers a side in the order ABBA, so each pair has a common centroid on the column's axis. Each clock pair is one unit a side, mirrored about its shared source. The loads, the tails and the coupling capacitors are mirrored about the column or cell axis. The inversion that closes the divider loop crosses one pair of data tracks, so the p and n wires of one output are not exact mirror images. Their extracted capacitances differ by 1.4 fF (out_n against out_p). This skews the two phases of one divider a little, but it is the same in the I and Q instances, so it does not enter the I/Q phase.
+
+Extracted wiring
+----------------
+
+Capacitance only is extracted, as the kit notes advise. The table compares the extracted total of each net (to ground and to other nets) with the cparasitic estimates that the schematic held before drawing. The extraction is from ``signoff extract signoff/div2.toml`` of the committed layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - estimate (fF)
+     - extracted (fF)
+   * - out_p, out_n
+     - 4, 4
+     - 14.0, 15.4
+   * - master_p, master_n
+     - 4, 4
+     - 15.0, 14.8
+   * - master_tail, slave_tail
+     - 3, 3
+     - 15.3, 15.3
+   * - track and hold nodes
+     - 3 each
+     - 7.0 to 7.2
+   * - clock_p, clock_n
+     - 3, 3
+     - 9.2, 9.2
+   * - in_p, in_n
+     - 2, 2
+     - 1.1, 1.1
+
+The outputs carry three to four times the estimate. For out_n, 3.7 fF is to ground, 5.5 fF to the slave's own track and hold nodes (mostly between neighbouring source and drain wires inside the pairs), 2.0 fF to out_p and 3.3 fF to the master's outputs along the lanes and tracks that join the latches. The first drawing had the data lanes 1 um apart and the M4 tracks 0.6 um apart, which gave 16.7 to 18.8 fF. Spacing the lanes 2 um apart and the tracks 1.3 um apart brought this to 14.0 to 15.4 fF.
+
+Effect on the rows
+------------------
+
+The highest input frequency that divides by exactly 2 from a 0.3 V swing a side, loaded by the c2c slice, fell as follows (bench div2, ``signoff run signoff/div2.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - schematic with estimates (GHz)
+     - extracted (GHz)
+     - limit (GHz)
+   * - tt
+     - 10.30
+     - 9.06
+     - at least 7.2
+   * - slow
+     - 9.02
+     - 7.86
+     - at least 7.2
+   * - fast
+     - 11.00
+     - 9.81
+     - at least 7.2
+
+At the slow corner the schematic had 1.8 GHz above the limit and the extraction takes 1.2 GHz of it, which leaves 0.66 GHz (9 %). The loop, I/Q, range, divider chain and model rows with the extracted divider are in the README's results table, each marked with its source.

@@ -18,7 +18,7 @@ The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands
 
 ## Results
 
-Every figure below comes from schematics with estimated wire loads (nothing is drawn or extracted yet), from `signoff run` or `signoff sim signoff/floqtx.toml BENCH --corner CORNER` runs of the bench named, or from the model where the row says so. The loop and model-comparison figures come from the clean-clone CI run of commit 5b522bc. Rows marked own are the project's own rows in `signoff/floqtx.toml`. Rows that are not met are listed in `signoff/pending` with their reasons.
+The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, whose rows below come from its extracted netlist. Every floqtx bench now simulates the extracted ÷2 in both instances. The other figures below come from schematics with estimated wire loads, in runs made before the ÷2 was drawn, from `signoff run` or `signoff sim signoff/floqtx.toml BENCH --corner CORNER` runs of the bench named, or from the model where the row says so. The loop and model-comparison figures come from the clean-clone CI run of commit 5b522bc. Rows marked own are the project's own rows in `signoff/floqtx.toml`. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 | row | figure | limit | corners | source and run |
 |---|---|---|---|---|
@@ -35,6 +35,8 @@ Every figure below comes from schematics with estimated wire loads (nothing is d
 | lock_typical, lock | 4.48 ps (tt, band 7, trim 11), 5.51 ps (slow, band 3, trim 10), 16.6 ps (fast), largest offset over cycles 40 to 45 | at most 25 ps | tt, every corner | schematic, bench loop: every block on transistors, 45 reference cycles from a 50 ps error |
 | power | 30.95 mW (38.0 mW at fast, where the row does not bind) | at most 36 mW | tt | schematic, bench loop, whole loop with the I/Q buffers over cycles 40 to 45 |
 | model_agreement | 8.3 % (tt), 9.5 % (slow), 17.1 % (fast) | at most 20 % | every corner | the model's response against the transistor runs above |
+| div2_max_frequency | 9.06 GHz (tt), 7.86 GHz (slow), 9.81 GHz (fast) | at least 7.2 GHz | every corner | extracted ÷2, bench div2 of `signoff/div2.toml`, from a 0.3 V swing a side into the c2c slice |
+| ÷2 area (not bound) | 1866 µm² (36.0 × 51.8 µm) | | | drawn layout, `signoff run signoff/div2.toml` |
 | own: force_settle | 91 to 187 ns | at most 300 ns | every corner and both crossings | schematic, bench force |
 | own: divider_chain_ratio, divider_chain_ratio_top | 32 at 5.5 and 7.2 GHz, 32 at 7.6 GHz (fast) | 32 | every corner | schematic, bench divider_chain |
 | own: div16_recovery | 3 clocks | at most 16 | every corner | schematic, bench div16_illegal |
@@ -57,7 +59,7 @@ make loop          # signoff sim signoff/floqtx.toml loop --corner tt
 make test          # python3 tests/run.py
 ```
 
-`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make pump-crossings` and `make divider-crossings` run those benches at the specification's crossings, outside CI. The two plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run. CI (`.ci/run`) runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench alone takes 62 to 71 CPU minutes a corner, so CI runs well over its 30-minute aim.
+`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make pump-crossings` and `make divider-crossings` run those benches at the specification's crossings, outside CI. `make layout` draws the ÷2 into `build/layout/div2.gds` with `$PYTHON_EXE` (a Python with the klayout module), which every floqtx bench needs. The tuning and lock plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run, and the layout plot by `make layout-plot`. CI (`.ci/run`) draws the ÷2, runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench alone takes 62 to 71 CPU minutes a corner, so CI runs well over its 30-minute aim.
 
 ## Tools
 
@@ -68,6 +70,7 @@ make test          # python3 tests/run.py
 | IHP SG13G2 kit | devices, standard cells and models, under `$PDK_ROOT/ihp-sg13g2` |
 | Icarus Verilog (iverilog, vvp) | the logic bench, the reset test and the real-number model |
 | Yosys | `make logic-synth`, the latch check of the logic |
+| KLayout (klayout module in `$PYTHON_EXE`) | draws the ÷2 from the kit's PCells and renders its plot |
 | python3 with numpy | the command benches, their measurements, the model's driver, the phase-noise budget and the tests |
 
 ## Files
@@ -79,7 +82,8 @@ make test          # python3 tests/run.py
 | rtl/ | the logic, one module a file |
 | model/ | the real-number SystemVerilog model and its driver `run.py`, the loop-gain calculation and the phase-noise budget |
 | tb/ | the logic bench around the model, the reset test and the tables they use |
+| layout/ | the ÷2's layout script and the plot script |
 | tools/ | the generator of the ÷16 illegal-state bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (floqtx and the drawn ÷2), the locked limits and the pending list |
 | tests/ | the project's own tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | design review, design failures and plots |
+| doc/ | design review, design failures, the ÷2 layout and plots |
