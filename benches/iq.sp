@@ -93,7 +93,7 @@ set num_threads=1
 * band nearest 6.4 GHz, from a short run at band 7 and one at the band its frequency points to
 * a band step is near 1.4 %, and the two runs give the local step for the last move
 * vectors stay in the plot of their run, so the runs pass their results on in variables
-tran 3.125p 2.8n 0 3.125p
+tran 3.125p 3.2n 0 3.125p
 let vi = v(i_p)-v(i_n)
 meas tran p_first when vi=0 rise=1 from=1.5n
 meas tran p_last when vi=0 rise=8 from=1.5n
@@ -112,7 +112,7 @@ let chosen = 7
 if band_next <> 7
   alterparam band = $band_b
   reset
-  tran 3.125p 2.8n 0 3.125p
+  tran 3.125p 3.2n 0 3.125p
   let vi = v(i_p)-v(i_n)
   meas tran p_first when vi=0 rise=1 from=1.5n
   meas tran p_last when vi=0 rise=8 from=1.5n
@@ -135,12 +135,12 @@ echo "probes: band 7 at $ghz_a GHz, band $band_b at $ghz_b GHz"
 alterparam band = $band_final
 reset
 
-tran 3.125p 10n 0 3.125p
+tran 3.125p 15n 0 3.125p
 let vi = v(i_p)-v(i_n)
 let vq = v(q_p)-v(q_n)
 let half = 0.5*mean(v(vdd))
 
-* phase over 24 cycles after 5.5 ns, the first and last 12 apart to show that it has settled
+* phase over 24 cycles after 9.5 ns, the first and last 12 apart to show that it has settled
 let cycles = 24
 let lag_tank = vector(cycles)
 let lag_out = vector(cycles)
@@ -151,7 +151,7 @@ if length(vi) < 1000
 end
 let n = 1
 while n <= cycles
-  meas tran t_i when vi=0 rise=$&n from=5.5n
+  meas tran t_i when vi=0 rise=$&n from=9.5n
   let t_after = t_i + 1p
   meas tran t_i_next when vi=0 rise=1 from=$&t_after
   meas tran t_q when vq=0 rise=1 from=$&t_i
@@ -161,7 +161,7 @@ while n <= cycles
   end
   let lag_tank[n-1] = 360*(t_q-t_i)/period
 
-  meas tran t_ci when v(clk_i_p)=$&half rise=$&n from=5.5n
+  meas tran t_ci when v(clk_i_p)=$&half rise=$&n from=9.5n
   let t_after = t_ci + 1p
   meas tran t_ci_next when v(clk_i_p)=$&half rise=1 from=$&t_after
   meas tran t_cq when v(clk_q_p)=$&half rise=1 from=$&t_ci
@@ -174,8 +174,8 @@ end
 
 * a failed measure keeps its old value, so a window that is not 24 whole cycles voids the run
 let span = 0
-meas tran t_first when vi=0 rise=1 from=5.5n
-meas tran t_last when vi=0 rise=$&cycles from=5.5n
+meas tran t_first when vi=0 rise=1 from=9.5n
+meas tran t_last when vi=0 rise=$&cycles from=9.5n
 let span = t_last-t_first
 if span < 23/7.5e9
   let valid = 0
@@ -191,10 +191,10 @@ let out_phase_error_deg = abs(out_phase_lag_deg-90)
 let settle_drift_deg = mean(lag_tank[12,23])-mean(lag_tank[0,11])
 let f_ghz = (cycles-1)/span/1e9
 
-meas tran i_max max vi from=5.5n to=10n
-meas tran i_min min vi from=5.5n to=10n
-meas tran q_max max vq from=5.5n to=10n
-meas tran q_min min vq from=5.5n to=10n
+meas tran i_max max vi from=9.5n to=15n
+meas tran i_min min vi from=9.5n to=15n
+meas tran q_max max vq from=9.5n to=15n
+meas tran q_min min vq from=9.5n to=15n
 let amp_i_v = (i_max-i_min)/2
 let amp_q_v = (q_max-q_min)/2
 

@@ -231,6 +231,9 @@ Output clocks 17 to 43 degrees from quadrature under mismatch (iq bench, slow)
 Output-clock check voided the tank figure (iq bench, slow, sample 4)
    In one sign-off run the output clocks of sample 4 did not come in quadrature order, and the deck reported that as an error, so the row had no figure there although the tanks read 1.75 degrees. The output clocks hold no row, so the deck now prints out_quadrature_order = 0 for them and keeps the tank figure.
 
+Tank phase read before it settled (iq bench, slow, with the extracted divide-by-2)
+   With the extracted divide-by-2 the slow corner's band 7 runs at 6.15 GHz, and the 2.8 ns probe no longer held eight rising edges after 1.5 ns, so seven of eight slow samples skipped the probes and ran band 7. Their tank phase still drifted 1.7 to 10 degrees between the two halves of the 5.5 to 10 ns window, and two samples read 2.29 and 2.47 degrees against 2. The probes now run 3.2 ns and the phase is read from 9.5 ns in a 15 ns run. The eight slow samples then drift at most 0.22 degree and read 0.22 to 1.29 degrees (``signoff sim signoff/floqtx.toml iq --corner slow``).
+
 Closed loop
 -----------
 
