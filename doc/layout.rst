@@ -76,4 +76,60 @@ The highest input frequency that divides by exactly 2 from a 0.3 V swing a side,
      - 9.81
      - at least 7.2
 
-At the slow corner the schematic had 1.8 GHz above the limit and the extraction takes 1.2 GHz of it, which leaves 0.66 GHz (9 %). The loop, I/Q, range, divider chain and model rows with the extracted divider are in the README's results table, each marked with its source.
+At the slow corner the schematic had 1.8 GHz above the limit and the extraction takes 1.2 GHz of it, which leaves 0.66 GHz (9 %).
+
+The floqtx rows moved little. The table compares the clean-clone sign-off run of commit 5b522bc (schematic divider with estimated wires) with that of commit bbfeab3 (extracted divider in both instances). Between the two, the I/Q bench's probes were lengthened and its phase window moved to 9.5 ns, so the slow I/Q figure reflects that change as well as the extraction (see the design failures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - schematic divider
+     - extracted divider
+   * - range_low, range_high, band_overlap
+     - slow
+     - 5.60 GHz, 6.78 GHz, 44.8 MHz
+     - 5.60 GHz, 6.78 GHz, 44.7 MHz
+   * - range_low, range_high, band_overlap
+     - fast
+     - 6.14 GHz, 7.42 GHz, 85.7 MHz
+     - 6.14 GHz, 7.41 GHz, 85.6 MHz
+   * - iq_phase (worst of 8 samples)
+     - tt, slow, fast
+     - 1.04, 1.75, 0.71 degrees
+     - 1.05, 1.29, 0.72 degrees
+   * - lock
+     - tt, slow, fast
+     - 4.48, 5.51, 16.63 ps
+     - 4.57, 5.02, 16.77 ps
+   * - power
+     - tt
+     - 30.95 mW
+     - 30.89 mW
+   * - model_agreement
+     - tt, slow, fast
+     - 8.3, 9.5, 17.1 %
+     - 9.9, 10.3, 17.1 %
+   * - loop_bandwidth, phase_margin
+     - tt
+     - 5.47 MHz, 68.3 degrees
+     - 5.46 MHz, 68.3 degrees
+   * - ref_spur
+     - tt, slow, fast
+     - -71.5, -65.7, -56.8 dBc
+     - -71.8, -65.6, -56.9 dBc
+   * - supply_jitter
+     - tt, slow, fast
+     - 0.36, 8.3, 1.70 ps
+     - 0.53, 8.07, 1.75 ps
+   * - lock_time
+     - every corner
+     - 8.84 us
+     - 8.84 us
+   * - divider_chain_ratio
+     - every corner
+     - 32
+     - 32
+
+The divider's clock inputs load the tanks through 54 fF coupling capacitors, so the 6 fF of extra clock wiring reaches the tanks only in part, and the range figures change by at most 0.01 GHz. The divider chain still counts 32 up to 7.2 GHz at every corner and 7.6 GHz at fast.

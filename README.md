@@ -18,32 +18,32 @@ The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands
 
 ## Results
 
-The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, whose rows below come from its extracted netlist. Every floqtx bench now simulates the extracted ÷2 in both instances. The other figures below come from schematics with estimated wire loads, in runs made before the ÷2 was drawn, from `signoff run` or `signoff sim signoff/floqtx.toml BENCH --corner CORNER` runs of the bench named, or from the model where the row says so. The loop and model-comparison figures come from the clean-clone CI run of commit 5b522bc. Rows marked own are the project's own rows in `signoff/floqtx.toml`. Rows that are not met are listed in `signoff/pending` with their reasons.
+The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, whose rows below come from its extracted netlist. The other blocks are schematics with estimated wire loads. Figures come from `signoff run` or `signoff sim signoff/floqtx.toml BENCH --corner CORNER` runs of the bench named, or from the model where the row says so. The rows marked extracted ÷2 come from the clean-clone CI run of commit bbfeab3, in which every floqtx bench simulated the extracted ÷2 in both instances. Rows marked own are the project's own rows in `signoff/floqtx.toml`. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 | row | figure | limit | corners | source and run |
 |---|---|---|---|---|
-| range_low, range_high, band_overlap | 5.60 and 6.78 GHz, 44.8 MHz (slow); 6.14 and 7.42 GHz, 85.6 MHz (fast) | at most 6.24 GHz, at least 6.56 GHz, at least 0 | every corner | schematic, bench vco, loop-loaded |
+| range_low, range_high, band_overlap | 5.60 and 6.78 GHz, 44.7 MHz (slow); 5.84 and 7.10 GHz, 57.2 MHz (tt); 6.14 and 7.41 GHz, 85.6 MHz (fast) | at most 6.24 GHz, at least 6.56 GHz, at least 0 | every corner | extracted ÷2, bench vco, loop-loaded |
 | tank_mode_low, tank_mode_high, tank_q_gain | 0.34 to 0.37 %, 1.04 to 2.16 %, 0.09 to 0.32 % | at most 10 % | every corner | coil model and kit capacitors, bench tank |
-| iq_phase | up to 1.04° (tt), 1.75° (slow), 0.71° (fast), 8 samples each | at most 2°, 8 samples | every corner | schematic, bench iq, in the sign-off run of this landing |
-| static_phase_error | 19.2 ps (tt), 16.8 ps (slow), 33.7 ps (fast, 6 of 8 samples) | at most 25 ps, 8 samples | every corner | schematic, bench pump, a listed miss at fast |
-| supply_jitter | 0.64 ps (tt, 6.8 MHz/V of pushing), 8.0 ps (slow, -86 MHz/V), 1.68 ps (fast, 18.8 MHz/V) | at most 4 ps | every corner | model with the pushing measured by the blocks command, a listed miss at slow |
-| loop_bandwidth, phase_margin | 5.46 MHz and 68.3° (tt, trim 13, 447 µA, 316 MHz/V), 5.43 MHz and 67.5° (slow, trim 11, 350 µA, 361 MHz/V), 5.82 MHz and 68.2° (fast, trim 11, 477 µA, 351 MHz/V) | 4 to 6 MHz, at least 50° | every corner | model with the measured pump, VCO gain and filter, blocks command |
-| ref_spur | -71.5 dBc (tt, 0.34 mV of vtune ripple at 200 MHz), -65.7 dBc (slow), -56.8 dBc (fast, 1.65 mV) | at most -42 dBc | every corner | blocks command |
-| lock_time | 8.84 µs at every corner (tt band 7 trim 13, slow band 3 trim 11, fast band 12 trim 11) | at most 10 µs | every corner | model around the real logic on the tables that the blocks command measures at that corner |
+| iq_phase | up to 1.05° (tt), 1.29° (slow), 0.72° (fast), 8 samples each | at most 2°, 8 samples | every corner | extracted ÷2, bench iq, phase read from 9.5 ns |
+| static_phase_error | 19.2 ps (tt), 16.8 ps (slow), 33.7 ps (fast, two of eight samples over) | at most 25 ps, 8 samples | every corner | schematic, bench pump, a listed miss at fast |
+| supply_jitter | 0.53 ps (tt), 8.07 ps (slow, -86 MHz/V of pushing), 1.75 ps (fast) | at most 4 ps | every corner | model with the pushing measured by the blocks command on the extracted ÷2, a listed miss at slow |
+| loop_bandwidth, phase_margin | 5.46 MHz and 68.3° (tt, trim 11, 407 µA, 347 MHz/V), 5.44 MHz and 67.4° (slow, trim 11, 350 µA, 362 MHz/V), 5.81 MHz and 68.2° (fast, trim 11, 478 µA, 351 MHz/V) | 4 to 6 MHz, at least 50° | every corner | model with the measured pump, VCO gain and filter, blocks command |
+| ref_spur | -71.8 dBc (tt), -65.6 dBc (slow, 0.58 mV of vtune ripple at 200 MHz), -56.9 dBc (fast) | at most -42 dBc | every corner | blocks command, extracted ÷2 |
+| lock_time | 8.84 µs at every corner (tt band 7 trim 11, slow band 3 trim 11, fast band 12 trim 11) | at most 10 µs | every corner | model around the real logic on the tables that the blocks command measures at that corner |
 | jitter | not computed; the pump's share is 0.48 ps and the filter's 0.05 ps (tt) | at most 1.5 ps | every corner | estimates from .noise and the measured loop, blocks command; the VCO noise runs are not built (listed) |
 | logic_failures, logic_reset | 0 and 0 | 0 | tt | logic bench around the model, Icarus reset test |
-| lock_typical, lock | 4.48 ps (tt, band 7, trim 11), 5.51 ps (slow, band 3, trim 10), 16.6 ps (fast), largest offset over cycles 40 to 45 | at most 25 ps | tt, every corner | schematic, bench loop: every block on transistors, 45 reference cycles from a 50 ps error |
-| power | 30.95 mW (38.0 mW at fast, where the row does not bind) | at most 36 mW | tt | schematic, bench loop, whole loop with the I/Q buffers over cycles 40 to 45 |
-| model_agreement | 8.3 % (tt), 9.5 % (slow), 17.1 % (fast) | at most 20 % | every corner | the model's response against the transistor runs above |
+| lock_typical, lock | 4.57 ps (tt, band 7, trim 11), 5.02 ps (slow, band 3, trim 10), 16.77 ps (fast, band 12, trim 11), largest offset over cycles 40 to 45 | at most 25 ps | tt, every corner | extracted ÷2, bench loop: every block on transistors, 45 reference cycles from a 50 ps error |
+| power | 30.89 mW (38.0 mW at fast, where the row does not bind) | at most 36 mW | tt | extracted ÷2, bench loop, whole loop with the I/Q buffers over cycles 40 to 45 |
+| model_agreement | 9.9 % (tt), 10.3 % (slow), 17.1 % (fast) | at most 20 % | every corner | the model's response against the transistor runs above |
 | div2_max_frequency | 9.06 GHz (tt), 7.86 GHz (slow), 9.81 GHz (fast) | at least 7.2 GHz | every corner | extracted ÷2, bench div2 of `signoff/div2.toml`, from a 0.3 V swing a side into the c2c slice |
 | ÷2 area (not bound) | 1866 µm² (36.0 × 51.8 µm) | | | drawn layout, `signoff run signoff/div2.toml` |
 | own: force_settle | 91 to 187 ns | at most 300 ns | every corner and both crossings | schematic, bench force |
-| own: divider_chain_ratio, divider_chain_ratio_top | 32 at 5.5 and 7.2 GHz, 32 at 7.6 GHz (fast) | 32 | every corner | schematic, bench divider_chain |
+| own: divider_chain_ratio, divider_chain_ratio_top | 32 at 5.5 and 7.2 GHz, 32 at 7.6 GHz (fast) | 32 | every corner | extracted ÷2, bench divider_chain |
 | own: div16_recovery | 3 clocks | at most 16 | every corner | schematic, bench div16_illegal |
 | own: iqbuf_duty | 47.1 to 51.0 % at -40 and 125 °C | 45 to 55 % | every corner | schematic, bench iqbuf into 40 fF |
-| own: qvco_settling | 0.48 MHz (tt), 0.17 MHz (slow), 1.29 MHz (fast) | at most 1 MHz | every corner | schematic, bench vco_start, a listed miss at fast |
-| own: pfd_overlap | 194.7 ps (tt), 230.2 ps (slow), 154 to 166 ps (fast samples) | 150 to 250 ps | every corner | schematic, bench pump |
-| own: pump_mismatch | 13.9 to 50 % at trim 0 and vout 0.35 V | at most 3 % | every corner | schematic, bench pump, a listed miss |
+| own: qvco_settling | 0.48 MHz (tt), 0.16 MHz (slow), 1.28 MHz (fast) | at most 1 MHz | every corner | schematic, bench vco_start, a listed miss at fast |
+| own: pfd_overlap | 194.7 ps (tt), 230.2 ps (slow), 158.0 ps (fast) | 150 to 250 ps | every corner | schematic, bench pump |
+| own: pump_mismatch | 22.5 % (tt), 13.9 % (slow), 32.7 % (fast) at trim 0 and vout 0.35 V | at most 3 % | every corner | schematic, bench pump, a listed miss |
 | own: qvco_order, div2_ratio, div16_ratio, bias_start, lpf_r1 | 89.997 to 89.998°, 2, 16, started, 7.12 to 8.95 kΩ | | every corner | schematic, benches vco_start, div2, div16, bias, lpf |
 
 The blocks figures come from one run of the blocks command at each corner (about 22 CPU minutes each). The pump gives 408/406 µA (up/down) at trim 11 at tt, 354/353 µA at slow, and 180 to 795 µA from trim 0 to 31 at tt. The I/Q buffers take 6.5 mA at tt and have a delay slope of -104 ps/V.
