@@ -158,7 +158,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - Lock also needs 256 consecutive reference samples on the two Johnson states beside the fb edge, and eight samples away from them are a loss of lock. This costs 0.38 us of lock time.
      - Logic bench case ``out_of_reach`` at 8 and 11.5 MHz (cal_fail with cause 3). A miss under 6.25 MHz locks briefly and falls on the slip rule; no case covers it yet.
    * - X1
-     - The divide-by-2's wire estimate of 4 fF a latch output is a quarter of the 14.0 to 15.4 fF that extraction finds, so the slow corner's f_max falls from 9.02 GHz on the schematic to 7.86 GHz against 7.2 GHz.
+     - The divide-by-2's wire estimate of 4 fF a latch output is a quarter of the 14.0 to 15.4 fF that extraction finds, so the slow corner's f_max falls from 9.02 GHz on the schematic to 7.86 GHz extracted (clean-clone CI run of commit bbfeab3) against 7.2 GHz.
      - costs margin
      - Lanes and tracks spaced out (from 7.77 GHz in the first drawing). The remaining 9 % is kept. A narrower latch would shorten the lanes further.
      - Row ``div2_max_frequency`` on the extracted netlist at every corner, and every floqtx bench on the extracted divider.

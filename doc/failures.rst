@@ -69,7 +69,7 @@ LVS refused the schematic (div2 configuration, LVS)
 Metal1 notch at the mirror diode (div2 configuration, DRC)
    The diode's gate contact pad and its drain stripe left a 0.16 um notch in Metal1 against 0.18 um (M1.b). The diode's Metal1 strap now covers the whole pad.
 
-Outputs at 17 to 19 fF (extraction of the first drawing)
+Outputs at 17 to 19 fF (div2 configuration, extraction and bench div2 at every corner, first drawing)
    With the data lanes 1 um apart and the M4 tracks 0.6 um apart, each latch output carried 16.7 to 18.8 fF against the 4 fF estimated, and the slow f_max fell from 9.02 GHz (schematic) to 7.77 GHz. Lanes 2 um apart and tracks 1.3 um apart, with each output pair in like places, give 14.0 to 15.4 fF and 7.86 GHz.
 
 Clock shorted to vss (div2 configuration, LVS)

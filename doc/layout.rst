@@ -22,7 +22,7 @@ The track and hold pairs have four fingers a side in the order ABBA, so each pai
 Extracted wiring
 ----------------
 
-Capacitance only is extracted, as the kit notes advise. The table compares the extracted total of each net (to ground and to other nets) with the cparasitic estimates that the schematic held before drawing. The extraction is from ``signoff extract signoff/div2.toml`` of the committed layout.
+Capacitance only is extracted, as the kit notes advise. The table compares the extracted total of each net (to ground and to other nets) with the cparasitic estimates that the schematic held before drawing. The extracted figures come from ``signoff extract signoff/div2.toml`` on the committed layout, and the estimates from the schematic before drawing.
 
 .. list-table::
    :header-rows: 1
@@ -49,12 +49,12 @@ Capacitance only is extracted, as the kit notes advise. The table compares the e
      - 2, 2
      - 1.1, 1.1
 
-The outputs carry three to four times the estimate. For out_n, 3.7 fF is to ground, 5.5 fF to the slave's own track and hold nodes (mostly between neighbouring source and drain wires inside the pairs), 2.0 fF to out_p and 3.3 fF to the master's outputs along the lanes and tracks that join the latches. The first drawing had the data lanes 1 um apart and the M4 tracks 0.6 um apart, which gave 16.7 to 18.8 fF. Spacing the lanes 2 um apart and the tracks 1.3 um apart brought this to 14.0 to 15.4 fF.
+The outputs carry three to four times the estimate. For out_n, 3.7 fF is to ground, 5.5 fF to the slave's own track and hold nodes (mostly between neighbouring source and drain wires inside the pairs), 2.0 fF to out_p and 3.3 fF to the master's outputs along the lanes and tracks that join the latches. The first drawing, extracted in a working run that was not committed, had the data lanes 1 um apart and the M4 tracks 0.6 um apart, which gave 16.7 to 18.8 fF. Spacing the lanes 2 um apart and the tracks 1.3 um apart brought this to 14.0 to 15.4 fF.
 
 Effect on the rows
 ------------------
 
-The highest input frequency that divides by exactly 2 from a 0.3 V swing a side, loaded by the c2c slice, fell as follows (bench div2, ``signoff run signoff/div2.toml``).
+The highest input frequency that divides by exactly 2 from a 0.3 V swing a side, loaded by the c2c slice, fell as follows. The schematic column comes from ``signoff sim signoff/div2.toml div2 --schematic`` at each corner with the wire estimates still in the schematic, and the extracted column from ``signoff run signoff/div2.toml`` in the clean-clone CI run of commit bbfeab3.
 
 .. list-table::
    :header-rows: 1

@@ -29,9 +29,8 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
 
-def layer(name, purpose=None):
-    number, datatype = LAYERS[name]
-    return ly.layer(number, purpose if purpose is not None else datatype)
+def layer(name):
+    return ly.layer(*LAYERS[name])
 
 
 def um(value):
@@ -42,22 +41,14 @@ def box(cell, name, x1, y1, x2, y2):
     cell.shapes(layer(name)).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
 
 
-def via(cell, x, y, bottom, top, rows=1, columns=1):
-    """A stack of 0.19 um vias from metal `bottom` to metal `top` at (x, y)."""
+def via(cell, x, y, bottom, top):
+    """A stack of single 0.19 um vias from metal `bottom` to metal `top` at (x, y)."""
     first, last = METALS.index(bottom), METALS.index(top)
-    span_x = (columns - 1) * 0.41
-    span_y = (rows - 1) * 0.41
     for level in range(first, last):
-        for row in range(rows):
-            for column in range(columns):
-                cx = x - span_x / 2 + column * 0.41
-                cy = y - span_y / 2 + row * 0.41
-                box(cell, VIAS[level], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+        box(cell, VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     for level in range(first, last + 1):
         # pads of 0.4 um meet the metal area rule where a stack passes a level alone
-        half_x = max(0.2, span_x / 2 + 0.145)
-        half_y = max(0.2, span_y / 2 + 0.145)
-        box(cell, METALS[level], x - half_x, y - half_y, x + half_x, y + half_y)
+        box(cell, METALS[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def label(cell, metal, name, x, y):
@@ -284,7 +275,7 @@ label(top, "Metal4", "out_p", 0.0, 34.0)
 
 # clock tracks on M4, one length each
 clocks = (("clock_p", at(-1, "c_t"), at(1, "c_h"), -1.0), ("clock_n", at(-1, "c_h"), at(1, "c_t"), -2.0))
-for net, left, right, y in clocks:
+for _, left, right, y in clocks:
     box(top, "Metal4", min(left, right) - 0.3, y - 0.2, max(left, right) + 0.3, y + 0.2)
     via(top, left, y, "Metal3", "Metal4")
     via(top, right, y, "Metal3", "Metal4")
@@ -298,7 +289,6 @@ label(top, "Metal1", "vss", 0.0, 0.39)
 # mirror diode in the channel, on the tail strap
 diode = Fingers(top, 0.0, 1.78, 4.0, 0.5, ["ibias"])
 box(top, "GatPoly", diode.gate(0)[0], diode.top, diode.gate(0)[1], 6.50)
-box(top, "GatPoly", diode.gate(0)[0], 6.18, diode.gate(0)[1], 6.50)
 box(top, "Cont", -0.08, 6.26, 0.08, 6.42)
 box(top, "Metal1", -0.25, 6.14, diode.stripe(1) + 0.08, 6.54)
 box(top, "Metal1", diode.stripe(1) - 0.08, diode.top, diode.stripe(1) + 0.08, 6.47)
@@ -308,7 +298,7 @@ via(top, 0.0, 6.34, "Metal1", "Metal2")
 label(top, "Metal2", "ibias", -1.5, 6.34)
 
 # coupling capacitors under the latches, top plate to the tank
-for net, side, y in (("clock_p", -1, -1.0), ("clock_n", 1, -2.0)):
+for side, y in ((-1, -1.0), (1, -2.0)):
     xc = side * X
     pcell(top, "cmim", {"w": "6u", "l": "6u"}, xc - 3.0, -10.2)
     box(top, "Metal5", xc - 0.5, -3.6, xc + 0.5, -0.6)
@@ -322,7 +312,7 @@ for side, y in ((-1, -1.0), (1, -2.0)):
     box(top, "Metal1", xc - 0.2, -3.6, xc + 0.2, y)
     via(top, xc, y, "Metal1", "Metal4")
     box(top, "Metal1", xc - 0.2, -14.0, xc + 0.2, -13.6)
-box(top, "Metal2", -4.7, -14.2, 4.7, -13.8)
+box(top, "Metal2", -3.2, -14.2, 3.2, -13.8)
 for xc in (-3.0, 3.0):
     via(top, xc, -14.0, "Metal1", "Metal2")
 pcell(top, "rppd", {"w": "0.5u", "l": "3u"}, -0.25, -13.0)
