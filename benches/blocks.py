@@ -21,6 +21,8 @@ TRIM_GUESS = 11
 STEPS_PER_CYCLE = 50
 # the slow corner's tank takes over 14 ns to start, so every vco run counts from 20 ns
 VCO_RUN = (30e-9, 20e-9)
+# the search's rounds and the runs at the picked band go out together
+WORKERS = 3
 TANK_STARTED = 0.1
 RIPPLE_AMPLITUDE = 10e-3
 SUPPLY_STEP = 0.05
@@ -311,7 +313,7 @@ def main():
         raise measure.MeasureError(f"{missing} is not set; run through signoff") from None
     stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     extra = f'.include "{stdcells}"' if "sg13g2_buf_4" not in open(setup["netlist"]).read().lower() else ""
-    setup.update(extra=extra, cpu=0.0, trim_guess=TRIM_GUESS)
+    setup.update(extra=extra, trim_guess=TRIM_GUESS)
 
     # filter, force levels, pump
     elements = filter_values(setup)
@@ -324,12 +326,12 @@ def main():
     force_r = tau / forced_capacitance
 
     # vco near the lock point and its pushing
-    band, counts = measure.band_search(lambda band: vco_frequency(setup, band, 1)[0])
-    points = [vco_frequency(setup, band, select)[::-1] for select in (0, 1, 2)]
+    band, counts = measure.band_search(lambda band: vco_frequency(setup, band, 1)[0], workers=WORKERS)
+    supplies = [setup["vdd"] - SUPPLY_STEP, setup["vdd"]]
+    runs = [lambda select=select: vco_frequency(setup, band, select)[::-1] for select in (0, 1, 2)]
+    *points, (low_vtune, low_f) = measure.run_together(runs + [lambda: vco_frequency(setup, band, 1, supplies[0])[::-1]], WORKERS)
     vtune, kvco = measure.lock_point(points)
     # the force ladder moves vtune a little with the supply, which the loop would take out, so that part is removed
-    supplies = [setup["vdd"] - SUPPLY_STEP, setup["vdd"]]
-    low_f, low_vtune = vco_frequency(setup, band, 1, supplies[0])
     pushed = [low_f - kvco * (low_vtune - points[1][0]), points[1][1]]
     kvdd = measure.slope(supplies, pushed)
     slope, delays = buffer_slope(setup)
@@ -398,7 +400,7 @@ def main():
     print(f"pump_noise_at_1mhz_pa = {math.sqrt(pump_psd(1e6) / on_time) * 1e12:.3f}")
     for name, value in each.items():
         print(f"jitter_{name}_estimate_ps = {value * 1e12:.4f}")
-    print(f"cpu_minutes = {setup['cpu'] / 60:.2f}")
+    print(f"cpu_minutes = {measure.cpu_minutes():.2f}")
     sys.stdout.flush()
 
     print(f"# bands off the search path, estimated in the model's table: {estimated}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner: presets from the loop-loaded VCO, then 45 reference cycles from a 50 ps error.
+"""Closed loop on transistors at one corner: presets from the loop-loaded VCO, then 40 reference cycles from a 50 ps error.
 
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
 --standin names blocks to replace by the behavioural models of benches/standins.sp, for loop bring-up only.
@@ -8,7 +8,6 @@ Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_D
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -28,13 +27,15 @@ PHASES = 4
 
 F_TARGET = 6.4e9
 T_REF = 5e-9
-CYCLES = 45
-LOCK_WINDOW = (40, 45)
+CYCLES = 40
+LOCK_WINDOW = (35, 40)
 START_ERROR = 50e-12
 STEPS_PER_CYCLE = 50
 # the band search needs only the band, the lock point needs the tank settled after its start
 SEARCH_RUN = (14e-9, 6e-9)
-LOCK_POINT_RUN = (30e-9, 20e-9)
+LOCK_POINT_RUN = (22e-9, 12e-9)
+# the search's rounds and the three forced runs go out together
+WORKERS = 3
 
 # the free-running vco before the first reference edge, printed as its offset from the target
 START_WINDOW = 2e-9
@@ -172,8 +173,6 @@ def simulate(setup, name, text):
     output = os.path.join(folder, f"{name}.txt")
     with open(path, "w") as handle:
         handle.write(text.replace("OUTPUT", output))
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    begun = time.time()
     done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
@@ -181,8 +180,6 @@ def simulate(setup, name, text):
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
         lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted", line)]
         raise LoopError(f"ngspice failed in {name}: {lines[:3]}")
-    setup["cpu"] += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    setup["wall"] += time.time() - begun
     return waves.read_table(output, COLUMNS)
 
 
@@ -252,11 +249,12 @@ def main():
     extra = [f'.include "{stdcells}"'] if "sg13g2_buf_4" not in open(setup["netlist"]).read().lower() else []
     if standins:
         extra.append(f'.include "{os.path.join(ROOT, "benches", "standins.sp")}"')
-    setup.update(standins=standins, top=top, extra="\n".join(extra), cpu=0.0, wall=0.0, trim_guess=measure.trim_choice(220e6, blocks.TARGET_GAIN))
+    setup.update(standins=standins, top=top, extra="\n".join(extra), begun=time.time(), trim_guess=measure.trim_choice(220e6, blocks.TARGET_GAIN))
 
     setup["tank_level"] = tank_level(setup)
-    band, counts = measure.band_search(lambda band: characterise(setup, band, 1, SEARCH_RUN)[0])
-    points = [characterise(setup, band, select, LOCK_POINT_RUN)[::-1] for select in (0, 1, 2)]
+    band, counts = measure.band_search(lambda band: characterise(setup, band, 1, SEARCH_RUN)[0], workers=WORKERS)
+    forced = [lambda select=select: characterise(setup, band, select, LOCK_POINT_RUN)[::-1] for select in (0, 1, 2)]
+    points = measure.run_together(forced, WORKERS)
     vtune, kvco = measure.lock_point(points)
     trim = measure.trim_choice(kvco, blocks.TARGET_GAIN)
 
@@ -316,8 +314,8 @@ def main():
     print(f"pfd_overlap_ps = {overlap * 1e12:.1f}")
     print(f"model_error_pct = {model_error * 100:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_minutes = {setup['cpu'] / 60:.2f}")
-    print(f"wall_minutes = {setup['wall'] / 60:.2f}")
+    print(f"cpu_minutes = {measure.cpu_minutes():.2f}")
+    print(f"wall_minutes = {(time.time() - setup['begun']) / 60:.2f}")
 
 
 if __name__ == "__main__":

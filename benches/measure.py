@@ -1,6 +1,7 @@
 """Block measurements at one corner, shared by the blocks command and the loop bench."""
 
 import cmath
+import concurrent.futures
 import math
 import os
 import re
@@ -35,9 +36,7 @@ def run(setup, name, text, wanted=()):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text.replace("OUTPUT", os.path.join(folder, f"{name}.txt")))
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    setup["cpu"] = setup.get("cpu", 0.0) + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
@@ -204,25 +203,42 @@ def phase_of(value):
 
 # tuning
 
-def band_search(frequency_of, target=F_TARGET):
+def band_search(frequency_of, target=F_TARGET, workers=1):
     """Binary search of the band as the logic does it, then the nearer of the last band above the target and the one below.
 
-    frequency_of(band) gives the frequency, which falls as the band code rises.
+    frequency_of(band) gives the frequency, which falls as the band code rises. With workers above 1, each unknown
+    step is run together with both steps that could follow it, so the search takes two or three rounds of runs.
     """
     found = {}
+
+    def need(bands):
+        missing = [band for band in dict.fromkeys(bands) if band not in found]
+        if workers > 1 and len(missing) > 1:
+            with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+                found.update(zip(missing, pool.map(frequency_of, missing)))
+        else:
+            found.update((band, frequency_of(band)) for band in missing)
+
     low, high = 0, 15
     while low <= high:
         middle = (low + high) // 2
-        found[middle] = frequency_of(middle)
+        if middle not in found:
+            following = [(low + middle - 1) // 2] if low <= middle - 1 else []
+            following += [(middle + 1 + high) // 2] if middle + 1 <= high else []
+            need([middle] + (following if workers > 1 else []))
         if found[middle] > target:
             low = middle + 1
         else:
             high = middle - 1
     candidates = [band for band in (high, high + 1) if 0 <= band <= 15]
-    for band in candidates:
-        if band not in found:
-            found[band] = frequency_of(band)
+    need(candidates)
     return min(candidates, key=lambda band: abs(found[band] - target)), found
+
+
+def run_together(calls, workers):
+    """Results of calls (functions of no argument) in order, run on up to workers threads."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        return list(pool.map(lambda call: call(), calls))
 
 
 def lock_point(points, target=F_TARGET):
@@ -286,3 +302,9 @@ def response_difference(transistor, model):
     if transistor[0] == 0:
         raise MeasureError("the transistor run starts with no phase error")
     return max(abs(a - b) for a, b in zip(transistor, model)) / abs(transistor[0])
+
+
+def cpu_minutes():
+    """Processor time of every finished child process, which counts runs that overlapped once each."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60

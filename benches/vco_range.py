@@ -5,6 +5,7 @@ Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_D
 measure_frequency() and measure_sweep() are for other benches to import.
 """
 
+import concurrent.futures
 import os
 import re
 import resource
@@ -19,6 +20,8 @@ CONTROL_MARGIN = 0.35
 F_NOMINAL = 6.4e9
 STEPS_PER_CYCLE = 50
 EDGE = 50e-12
+# bands run four at a time
+WORKERS = 4
 
 # every band starts the tank from its own operating point, because a bank bit that turns on
 # waits for its switch nodes to fall through 10 to 50 kohm, which takes tens of nanoseconds
@@ -45,7 +48,6 @@ def setup_from_environment():
                             "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     netlist = open(setup["netlist"]).read().lower()
     setup["extra"] = "" if ".subckt sg13g2_inv_1" in netlist else f'.include "{stdcells}"'
-    setup["cpu"] = 0.0
     return setup
 
 
@@ -160,12 +162,10 @@ def simulate(setup, name, text):
         os.remove(output)
     with open(path, "w") as handle:
         handle.write(text.replace("OUTPUT", output))
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    setup["cpu"] = setup.get("cpu", 0.0) + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
         lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted", line)]
         raise RangeError(f"ngspice failed in {name}: {lines[:3]}")
@@ -220,10 +220,9 @@ def summarize(table):
 def main():
     setup = setup_from_environment()
     low, high = CONTROL_MARGIN, setup["vdd"] - CONTROL_MARGIN
-    table = {}
-    for band in range(BANDS):
-        high_frequency, low_frequency = measure_sweep(setup, [(band, high), (band, low)], f"band{band}")
-        table[band] = (low_frequency, high_frequency)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        ends = pool.map(lambda band: measure_sweep(setup, [(band, high), (band, low)], f"band{band}"), range(BANDS))
+        table = {band: (low_frequency, high_frequency) for band, (high_frequency, low_frequency) in enumerate(ends)}
     f_low, f_high, overlap = summarize(table)
     for band in range(BANDS):
         print(f"f_band{band}_low_ghz = {table[band][0] / 1e9:.5f}")
@@ -231,7 +230,8 @@ def main():
     print(f"f_low_ghz = {f_low / 1e9:.5f}")
     print(f"f_high_ghz = {f_high / 1e9:.5f}")
     print(f"band_overlap_mhz = {overlap / 1e6:.2f}")
-    print(f"cpu_minutes = {setup['cpu'] / 60:.2f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

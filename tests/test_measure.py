@@ -143,6 +143,28 @@ class Tuning(unittest.TestCase):
             self.assertEqual(band, min(range(16), key=lambda code: abs(table[code] - 6.4e9)))
             self.assertLessEqual(len(probed), 6)
 
+    def test_band_search_in_rounds_picks_as_the_serial_search(self):
+        for offset in range(-40, 41, 3):
+            centre = 6.4e9 * (1 + 0.011 * 7.5) * (1 + offset * 0.0025)
+            table = {band: centre * (1 - 0.011 * band) for band in range(16)}
+            serial, _ = measure.band_search(table.get)
+            together, probed = measure.band_search(table.get, workers=3)
+            self.assertEqual(together, serial)
+            self.assertLessEqual(len(probed), 8)
+        self.assertEqual(measure.band_search(lambda code: 7e9 - code * 1e6, workers=3)[0], 15)
+        self.assertEqual(measure.band_search(lambda code: 5e9 - code * 1e6, workers=3)[0], 0)
+
+    def test_band_search_in_rounds_passes_a_failed_run_on(self):
+        def frequency_of(band):
+            if band == 3:
+                raise measure.MeasureError("no oscillation")
+            return 7e9 - band * 75e6
+        with self.assertRaises(measure.MeasureError):
+            measure.band_search(frequency_of, target=6.9e9, workers=3)
+
+    def test_run_together_keeps_the_order(self):
+        self.assertEqual(measure.run_together([lambda: 3, lambda: 1, lambda: 2], 2), [3, 1, 2])
+
     def test_band_search_clamps_at_the_edges(self):
         self.assertEqual(measure.band_search(lambda code: 7e9 - code * 1e6)[0], 15)
         self.assertEqual(measure.band_search(lambda code: 5e9 - code * 1e6)[0], 0)
