@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy
@@ -19,8 +20,9 @@ import run as model_run  # noqa: E402
 TARGET_GAIN = 600e-6 * 220e6
 TRIM_GUESS = 11
 STEPS_PER_CYCLE = 50
-# the slow corner's tank takes over 14 ns to start, so every vco run counts from 20 ns
-VCO_RUN = (30e-9, 20e-9)
+# the tank starts from a kick off its operating point and counts once the varactor bias has settled
+VCO_RUN = (22e-9, 12e-9)
+TANK_KICK = 5e-3
 # the search's rounds and the runs at the picked band go out together
 WORKERS = 3
 TANK_STARTED = 0.1
@@ -244,8 +246,17 @@ def buffer_slope(setup):
 
 
 def vco_deck(setup, band, select, vdd, stop):
-    """The QVCO with its real loads (both /2 cells, their slices, the I/Q buffers), vtune forced by the pump."""
+    """The QVCO with its real loads (both /2 cells, their slices, the I/Q buffers), vtune forced by the pump.
+
+    stop=None gives the operating point, with the i tank's common level printed.
+    """
     step = 1 / (measure.F_TARGET * STEPS_PER_CYCLE)
+    if stop is None:
+        kick, analysis = "", "op\nprint v(i_p) v(i_n)"
+    else:
+        level = setup["tank_levels"][round(vdd, 4)]
+        kick = f".ic v(i_p)={level + TANK_KICK:.5f} v(i_n)={level - TANK_KICK:.5f}"
+        analysis = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrdata OUTPUT v(i_p)-v(i_n) v(vtune)"
     return head(setup, f"loop-loaded qvco at band {band}") + f"""vsupply vdd 0 {vdd:.4f}
 xtiehi tie_high vdd 0 sg13g2_tiehi
 xtielo tie_low vdd 0 sg13g2_tielo
@@ -277,16 +288,25 @@ xwdn div_n 0 cparasitic c=4f
 xwqdp divq_p 0 cparasitic c=4f
 xwqdn divq_n 0 cparasitic c=4f
 
-* a noiseless run holds a symmetric tank at its balanced point, so both tanks get the same small offset
-xkick_ip i_p 0 cparasitic c=0.1f
-xkick_qp q_p 0 cparasitic c=0.1f
+* a noiseless run holds a symmetric tank at its balanced point, so the i tank starts a few mV off it
+{kick}
 .control
 set num_threads=1
-tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata OUTPUT v(i_p)-v(i_n) v(vtune)
+{analysis}
 .endc
 .end
 """
+
+
+def tank_level(setup, vdd):
+    """Common level of the i tank at the operating point of band 7, where both of its nodes sit, kept for each supply."""
+    name = f"vco_operating_point_{vdd:.3f}v"
+    measure.run(setup, name, vco_deck(setup, 7, 1, vdd, None))
+    log = open(os.path.join(setup["folder"], f"{name}.log")).read()
+    nodes = re.findall(r"(?m)^v\(i_[pn]\)\s*=\s*(\S+)", log)
+    if len(nodes) != 2:
+        raise measure.MeasureError(f"the operating point printed {len(nodes)} tank nodes; see {name}.log")
+    setup.setdefault("tank_levels", {})[round(vdd, 4)] = sum(float(node) for node in nodes) / 2
 
 
 def vco_frequency(setup, band, select, vdd=None, run=VCO_RUN):
@@ -326,8 +346,10 @@ def main():
     force_r = tau / forced_capacitance
 
     # vco near the lock point and its pushing
-    band, counts = measure.band_search(lambda band: vco_frequency(setup, band, 1)[0], workers=WORKERS)
     supplies = [setup["vdd"] - SUPPLY_STEP, setup["vdd"]]
+    for vdd in supplies:
+        tank_level(setup, vdd)
+    band, counts = measure.band_search(lambda band: vco_frequency(setup, band, 1)[0], workers=WORKERS)
     runs = [lambda select=select: vco_frequency(setup, band, select)[::-1] for select in (0, 1, 2)]
     *points, (low_vtune, low_f) = measure.run_together(runs + [lambda: vco_frequency(setup, band, 1, supplies[0])[::-1]], WORKERS)
     vtune, kvco = measure.lock_point(points)

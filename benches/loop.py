@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner: presets from the loop-loaded VCO, then 40 reference cycles from a 50 ps error.
+"""Closed loop on transistors at one corner: presets from the loop-loaded VCO, then 45 reference cycles from a 50 ps error.
 
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
 --standin names blocks to replace by the behavioural models of benches/standins.sp, for loop bring-up only.
@@ -27,13 +27,14 @@ PHASES = 4
 
 F_TARGET = 6.4e9
 T_REF = 5e-9
-CYCLES = 40
-LOCK_WINDOW = (35, 40)
+CYCLES = 45
+LOCK_WINDOW = (40, 45)
 START_ERROR = 50e-12
 STEPS_PER_CYCLE = 50
-# the band search needs only the band, the lock point needs the tank settled after its start
-SEARCH_RUN = (14e-9, 6e-9)
-LOCK_POINT_RUN = (22e-9, 12e-9)
+# the band search needs only the band
+# the lock point needs the tank settled, since a preset 1 MHz off leaves a filter tail of 3 to 6 ps at cycle 40
+SEARCH_RUN = (10e-9, 4e-9)
+LOCK_POINT_RUN = (30e-9, 20e-9)
 # the search's rounds and the three forced runs go out together
 WORKERS = 3
 

@@ -293,6 +293,12 @@ Ideal bias currents in two block benches (vco and div2 benches)
 Model 24 to 56 % off the transistor loop (loop bench, tt and slow)
    The model settled near -20 ps at slow while the transistors settled near +5 ps. It took the pump mismatch as the worst of trim 0 and 31 (8 to 12 %, from trim 0) where the loop runs at trim 10 or 11. It also started at the forced runs' frequency at the preset vtune, while in the loop run the VCO ran about 3 MHz slower there, as the loop's settled vtune (9 mV higher at slow) shows. The model now takes the mismatch at the preset code and starts with the curve's offset between the preset and the settled vtune taken out. Recomputed on the same transistor runs, the model is within 8.5 % (tt) and 9.5 % (slow) of the initial error.
 
+CI over its two-hour limit (clean-clone CI)
+   The floqtx sign-off took 8822 s, so CI did not finish within its 7200 s. Every command bench ran its simulations one after another, and the loop bench spent 62 to 70 minutes a corner, 10 in a band search of four to five 14 ns runs, 15 in three 30 ns forced runs and 35 in the 45-cycle transient. The loop bench only starts once the range, I/Q and pump mismatch benches ahead of it have taken their share of the cores, which took 24 minutes. The band searches now run each step together with the two steps that could follow it (two rounds of three runs), the loop's search runs last 10 ns, the forced runs and the range bench's bands run side by side, the blocks command's VCO runs start from a kick and last 22 ns, and CI runs the two configurations side by side with half as many jobs again as cores. The blocks command then took 10.4 minutes of wall time at slow in place of 21 (signoff sim blocks --corner slow, with three workers).
+
+Lock point from 22 ns forced runs (loop bench, tt and fast)
+   Forced runs of 22 ns counted from 12 ns put the preset 3 to 6 mV above the settled lock point, because the QVCO still drifts by about 1 MHz after that. With 40 cycles the filter's tail then left 7.55 ps at tt (40 points a tank cycle) and 20.45 ps at fast (50 points), against 4.57 and 16.77 ps with 30 ns runs and 45 cycles. The forced runs are back at 30 ns counted from 20 ns, run side by side, and the loop runs 45 cycles at 50 points a tank cycle.
+
 Logic and model
 ---------------
 
@@ -319,4 +325,7 @@ Supply pushing of -86 to -99 MHz/V at the slow corner (blocks command, slow)
 
 QVCO not started by 14 ns at the slow corner (blocks command, slow)
    At band 7 the tank swing was 38 mV at 14 ns, and under 3 mV in bands 11 to 15, so the band search read ringing as the frequency and ran to band 15. Every VCO run of the command now lasts 30 ns, counts from 20 ns, and fails when the swing is under 0.1 V.
+
+Supply pushing read on a tank still starting (blocks command, slow)
+   The runs at 1.14 and 1.09 V started from rest and counted from 20 to 30 ns. At the slow corner the tank reached full swing only at about 12 and 16 ns, and the run at the lower supply was still falling by 5 MHz over its counting window, so the pushing read -83 MHz/V. Every VCO run of the command now starts from a 5 mV kick off the i tank's operating point at its own supply, lasts 22 ns and counts from 12 ns. Band 3 then holds within 0.2 MHz between 12 to 17 ns and 17 to 22 ns at both supplies, the pushing at slow reads -50 MHz/V, and supply_jitter reads 4.70 ps in place of 7.80 ps (signoff sim blocks --corner slow). The row is still missed at slow, and listed.
 
