@@ -5,7 +5,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all loop test tank tuning signoff plots clean layout layout-plot
+.PHONY: all loop test tank tuning signoff plots clean layout layout-plot flow
 
 all: test signoff
 
@@ -70,10 +70,15 @@ tuning: layout
 	signoff sim $(SIGNOFF_CONFIG) vco_start --corner tt --at band=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
 	  --at vt=0.35,0.57,0.79 -j $(JOBS) --out build/tuning | tee build/tuning.txt
 
-# plots from make tuning and the loop bench of make signoff; needs matplotlib
+# plots from make tuning and the vco and loop benches of make signoff; needs matplotlib
 LOCK_CSV ?= build/signoff/floqtx/spec/loop/tt/phase_error.csv
+VCO_RUNS ?= build/signoff/floqtx/spec/vco
 plots:
-	python3 doc/plots.py --tuning build/tuning.txt --lock $(LOCK_CSV)
+	python3 doc/plots.py --tuning build/tuning.txt --lock $(LOCK_CSV) --ranges $(VCO_RUNS)
+
+# the logic through the kit's stock OpenROAD flow on two cores, in build/flow
+flow:
+	python3 benches/flow.py
 
 clean:
 	rm -rf build

@@ -11,11 +11,12 @@ xinv3 bb3 b3 vdd vss sg13g2_inv_1
 xmref ibias ibias vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3
 
 * cascode gate
-* 50 uA here because it slews the cascode gates at power-up
-xmcopy ncopy ibias vdd vdd sg13_lv_pmos w=4.5u l=0.26u ng=1
-xmcdiode ncopy ncopy nen vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmcsink pcas ncopy nen vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmcasdiode pcas pcas vdd vdd sg13_lv_pmos w=0.7u l=0.26u ng=1
+* 200 uA here because it charges the gates of every cascode after the start,
+* and at 50 uA the tank's frequency still crept 1.3 MHz between 10 and 20 ns
+xmcopy ncopy ibias vdd vdd sg13_lv_pmos w=18u l=0.26u ng=4
+xmcdiode ncopy ncopy nen vss sg13_lv_nmos w=8u l=0.5u ng=4
+xmcsink pcas ncopy nen vss sg13_lv_nmos w=8u l=0.5u ng=4
+xmcasdiode pcas pcas vdd vdd sg13_lv_pmos w=2.8u l=0.26u ng=4
 
 * enable
 * pulling the cascode gates to vdd stops the tails and the varactor bias while ibias stays at its diode level

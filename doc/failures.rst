@@ -216,6 +216,9 @@ Frequency drift after start, second round (vco_start bench, tt)
 Settling offset of 1.29 MHz at the fast corner (vco_start bench, fast)
    The varactor bias undershoots by 4 mV and creeps back with about 8 ns, and the bit-3 switch nodes recover with about 4 ns. Open, and listed with the row qvco_settling.
 
+Cascode gate still charging 20 ns after the start (vco_start bench, fast)
+   A probed run of the fast deck showed the cascode gate bias pcas at 0.19 V at 8 ns, 0.25 V at 12 ns and 0.287 V only at 20 ns, because 50 uA charges the gates of both 176-finger cascodes and of the varactor bias cascodes. As pcas rose, the varactor bias current rose with it and vvar_i dipped 22 mV and came back, which is the creep above. The cascode bias now runs at 200 uA with its diodes four times as wide, so pcas holds its level within 1 mV from 12 ns and the frequency from 14 to 20 ns lies within 0.5 MHz of its level at 55 ns. The row reads 0.59 MHz at tt, 0.47 MHz at slow and 0.37 MHz at fast (signoff sim vco_start at each corner), for about 0.19 mW more.
+
 Range bench counted bank bits before they switched on (vco bench, tt)
    The first range bench stepped through all bands in one transient with 3 ns after each change. A bit that turns on waits more than 10 ns for its switch nodes, so bands 4, 8 and 12 read 100 to 600 MHz high and the overlap read -48 MHz. Each band now starts from its own operating point with a kick on the tank.
 
@@ -328,4 +331,7 @@ QVCO not started by 14 ns at the slow corner (blocks command, slow)
 
 Supply pushing read on a tank still starting (blocks command, slow)
    The runs at 1.14 and 1.09 V started from rest and counted from 20 to 30 ns. At the slow corner the tank reached full swing only at about 12 and 16 ns, and the run at the lower supply was still falling by 5 MHz over its counting window, so the pushing read -83 MHz/V. Every VCO run of the command now starts from a 5 mV kick off the i tank's operating point at its own supply, lasts 22 ns and counts from 12 ns. Band 3 then holds within 0.2 MHz between 12 to 17 ns and 17 to 22 ns at both supplies, the pushing at slow reads -50 MHz/V, and supply_jitter reads 4.70 ps in place of 7.80 ps (signoff sim blocks --corner slow). The row is still missed at slow, and listed.
+
+Supply pushing at the slow corner, varactor bias headroom (vco_start deck, slow, probed at 1.14 and 1.09 V)
+   With vtune held the band-7 tank rose 3.87 MHz when vdd fell from 1.14 to 1.09 V (-77 MHz/V). The tails' current fell 2.7 %, but vvar_i fell 19 mV, because the varactor bias source hangs from vdd with only 0.28 V across its copy and cascode at 1.14 V and 125 C, so it sits in triode and its 400 uA follows the supply. A vvar drop acts on the varactors as a vtune rise. With the cascode bias at 200 uA (above) the blocks command reads -48 MHz/V and 4.54 ps at slow. The source without its cascode, a trial on the probed deck only, dropped 16 mV in place of 19 mV (-63 MHz/V) and moved the band by -6 MHz, so it was not kept. A varactor bias that does not hang from vdd, such as one from a regulated rail, is the fix left. The row stays listed with 4.54 ps at slow after these three attempts.
 

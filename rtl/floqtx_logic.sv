@@ -39,7 +39,16 @@ module floqtx_logic (
     else        div_q <= div_q + 2'd1;
   end
 
+  // the layout flow takes the divided clock through a named kit buffer, where the sdc creates cfg_clk,
+  // because a generated clock on the register's own output stops the tree builder
+`ifdef KIT_CELLS
+  sg13g2_buf_2 u_cfg_clk_root (
+    .A (div_q[1]),
+    .X (cfg_clk)
+  );
+`else
   assign cfg_clk = div_q[1];
+`endif
 
   // frequency meter, shared by the search, the trim and the lock detector
   logic        meas_start, meas_done, illegal, stopped, settled, slipped;
