@@ -302,6 +302,9 @@ CI over its two-hour limit (clean-clone CI)
 Lock point from 22 ns forced runs (loop bench, tt and fast)
    Forced runs of 22 ns counted from 12 ns put the preset 3 to 6 mV above the settled lock point, because the QVCO still drifts by about 1 MHz after that. With 40 cycles the filter's tail then left 7.55 ps at tt (40 points a tank cycle) and 20.45 ps at fast (50 points), against 4.57 and 16.77 ps with 30 ns runs and 45 cycles. The forced runs are back at 30 ns counted from 20 ns, run side by side, and the loop runs 45 cycles at 50 points a tank cycle.
 
+Loop bench still late in the sign-off (clean-clone CI of commit aa242a5)
+   With the changes above the run was stopped after 63 minutes, because it could not finish within the working session. The loop bench's jobs start only after the range, I/Q and pump mismatch benches ahead of it in the row order, about 214 CPU minutes, and they started at 43 minutes. With 12 jobs and the range bench's four workers a corner, the machine ran at a load of 20 to 30 on 8 cores, and each 30 ns forced run took 10 minutes in place of 5. The divide-by-2's configuration now runs at a lower priority, so that floqtx takes the cores first. A loop bench at 40 points a tank cycle took 42.6 minutes at tt in place of about 47, but gave 6.0 ps and 14.8 % of model error where 50 points gave 4.6 ps and 9.9 % (signoff sim loop --corner tt, with the 200 uA cascode bias), which leaves too little of the 20 % at fast, where 50 points gave 17.1 %. The loop bench stays at 50 points. No whole sign-off run of these settings has finished yet.
+
 Logic and model
 ---------------
 
@@ -322,6 +325,9 @@ Lock declared on a loop 11.5 MHz off (logic bench)
 
 Model table had one point in most bands (blocks command)
    The model needs three control voltages in every band, and the blocks command measures only the bands of its search path at the mid level and the lock band at three levels. Each other band now takes the lock band's curve scaled to its own mid frequency, and bands off the search path take their mid frequency by straight lines in band code. The command prints which bands are estimates.
+
+No integrated jitter from the blocks command (blocks command, every corner)
+   The budget had no VCO share, so jitter_rms_ps was not printed. The VCO's share was built in a separate working copy: one kicked transient of the loop-loaded QVCO (trap, 200 points a cycle) for the impulse sensitivity, and .noise of the QVCO held at bias points along its cycle for the noise current into the tank. Its runs gave 0.49 ps at tt, 0.56 ps at slow and 0.39 ps at fast, with a free-running L(1 MHz) of -118.1, -117.0 and -118.6 dBc/Hz and a VCO share near 0.03 ps inside the 5.5 MHz loop (signoff sim blocks at each corner, estimates). They cost 9 to 13 CPU minutes a corner on top of the command's 21, and the blocks command runs again under the pump-trim fault, so the build is not part of the command yet. The row stays not measured and listed.
 
 Supply pushing of -86 to -99 MHz/V at the slow corner (blocks command, slow)
    With vtune held, band 3 rose 4.96 MHz when vdd fell from 1.14 to 1.09 V, against 7 to 13 MHz/V at tt and a budget of 15 MHz/V. Through the loop that is 8.0 to 9.8 ps peak to peak for a 10 mV ripple (two runs, the later one with the current QVCO). The cause is not traced (the tail or the varactor bias following the supply at ss and 125 C). Open, and listed with the row supply_jitter.

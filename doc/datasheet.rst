@@ -1,0 +1,215 @@
+floqtx datasheet
+================
+
+floqtx is an integer-N charge-pump PLL that makes the 6.4 GHz quadrature write clock of a DRAM interface PHY from a 200 MHz reference, in IHP SG13G2 1.2 V CMOS. It runs from 1.2 V ±5 % over -40 to 125 °C. The oscillator is a quadrature VCO of two transformer-coupled LC cores with drain-to-gate feedback, linked by direct modulation of their cross-coupled pairs' current. Sixteen switched-capacitor bands and MOS varactors tune it. A CML ÷2, a CML-to-CMOS slice and a TSPC Johnson ÷16 close the loop at a fixed ratio of 32 through a tri-state PFD, a current-matched charge pump and a third-order passive filter. A 50 MHz control block searches the band, trims the pump current to the measured VCO gain and watches lock. The analog blocks are transistor-level SPICE subcircuits, the control block is synthesisable SystemVerilog, and a real-number model of the whole loop is delivered with it.
+
+Block diagram
+-------------
+
+::
+
+   ref_clk 200 MHz ─► PFD ─► CP ─► loop filter ─vtune─► QVCO ─┬─ I ─► I/Q buffers ─► clk_i_p/n
+                       ▲      ▲ trim, force         band ▲     ├─ Q ─►            ─► clk_q_p/n
+                       │      │                          │     ├─ I ─► CML ÷2 ─► c2c ─► TSPC Johnson ÷16 ─┐
+                       │      │                          │     └─ Q ─► CML ÷2 ─► c2c (matched load)      │
+                       └──────┼──────── fb 200 MHz ◄─────┼─────────────────────────────────────────────────┘
+                            bias: bandgap, V/R currents, buffered vforce levels
+    control at 50 MHz (ref/4): start-up sequencer, band search, pump trim, lock detector, registers ◄── fb_phase[3:0], fb
+
+The Q tank drives a second ÷2 and slice that go nowhere, so that both tanks carry the same load. The ÷16's four Johnson phases (fb_phase) are sampled on every reference edge, so the control block counts the VCO in units of four cycles.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.2 V ±5 %, one domain for the analog blocks and the control block
+   * - ref_clk
+     - in
+     - 200 MHz reference, CMOS levels
+   * - rst_n
+     - in
+     - asynchronous reset of the control block, active low, released on ref_clk
+   * - clk_i_p, clk_i_n, clk_q_p, clk_q_n
+     - out
+     - 6.4 GHz quadrature clock, CMOS levels, each into up to 40 fF
+   * - lock
+     - out
+     - high while the loop is locked
+   * - cfg_clk
+     - out
+     - the 50 MHz control clock (ref_clk ÷4), which times the register port
+   * - reg_addr[2:0], reg_wdata[7:0], reg_we
+     - in
+     - register write port, sampled on the rising edge of cfg_clk
+   * - reg_rdata[7:0]
+     - out
+     - register read data, one cfg_clk cycle after the address
+
+Inside the IP the control block drives the analog part through en, band[3:0], trim[4:0], force and force_sel[1:0], and reads fb and fb_phase[3:0] from the ÷16.
+
+Register map
+------------
+
+Every register is eight bits wide. Bits not named read 0 and are ignored on a write.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - access
+     - reset
+     - bits
+   * - 0
+     - control
+     - read/write
+     - 0x01
+     - 0 enable, 1 restart (write 1, reads 0), 2 manual
+   * - 1
+     - band
+     - read/write
+     - 0x08
+     - 3:0 band used in manual mode
+   * - 2
+     - trim
+     - read/write
+     - 0x0c
+     - 4:0 pump trim used in manual mode
+   * - 3
+     - status
+     - read
+     - 0x00
+     - 0 lock, 1 loss_of_lock, 2 cal_fail, 5:3 cause, 7:6 restarts
+   * - 4
+     - band result
+     - read
+     - 
+     - 3:0 band found by the search, 7:4 sequencer state
+   * - 5
+     - trim result
+     - read
+     - 
+     - 4:0 trim chosen by the calibration
+   * - 6, 7
+     - count
+     - read
+     - 
+     - 11:0 last window's count of the frequency meter, low byte at 6
+
+The cause field reads 1 for a target beyond the end bands, 2 for a saturated trim, 3 for no lock before the time-out, 4 for loss of lock, 5 for a stopped divider and 6 for an illegal divider state.
+
+Start-up and calibration
+------------------------
+
+After reset the sequencer enables the bias and the VCO and waits 20 cfg_clk cycles (400 ns). It then forces vtune to the mid level (vforce_mid, 0.57 V at tt) for 15 cycles (300 ns). The band search is a binary search over the sixteen bands, with one window of 128 reference cycles a step, that keeps the band whose count lies nearest to 1024 (6.4 GHz in units of four VCO cycles). The pump trim then forces vtune to the low and then the high level, counts 256 reference cycles at each after 15 cycles of settling, and sets the 5-bit trim so that the product of the pump current and the measured gain gives the 5 MHz bandwidth of the design. Finally the force is released and the lock detector counts 64-cycle windows. Lock is asserted after two windows in a row within one count of 512, with the sampled Johnson phases steady beside the fb edge for 256 reference cycles.
+
+The model runs this sequence with the real control block at 8.84 µs from reset to lock at every corner (row lock_time). A restart from any cause repeats the sequence from the forced mid level. A third restart sets cal_fail and leaves lock low.
+
+Performance
+-----------
+
+The table holds every row of the specification and the project's own rows, with the worst figure at each corner over its mismatch samples and swept conditions. The corners are tt (1.2 V, 27 °C), slow (slow process, 1.14 V, 125 °C) and fast (fast process, 1.26 V, -40 °C). Rows held at tt alone show one figure. The source column says whether a figure comes from the model, from schematics or from the extracted ÷2. Every floqtx bench simulates both ÷2 instances as extracted from the drawn layout, and the other blocks as schematics with estimated wire loads. Jitter, supply jitter, spur, lock time, bandwidth and phase margin are model figures on parameters that the blocks command measures at the same corner. The integrated jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+.. include:: results_table.rst
+
+Since that run the following changed, each with the run named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - run
+   * - flow_violations, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast
+     - 0 violations, setup slack 0.698 ns (slow) and 2.304 ns (fast), hold slack 0.217 ns (slow) and 0.059 ns (fast), 5 % derate, all met
+     - ``python3 benches/flow.py``, the stock OpenROAD flow on the routed logic
+   * - qvco_settling
+     - 0.59 MHz (tt), 0.47 MHz (slow), 0.37 MHz (fast), met, after the QVCO's cascode bias went from 50 to 200 µA
+     - ``signoff sim signoff/floqtx.toml vco_start`` at each corner, schematic QVCO
+   * - supply_jitter
+     - 4.54 ps at slow, missed, from -48 MHz/V of pushing read on settled runs (was 8.07 ps on runs still starting up)
+     - ``signoff sim signoff/floqtx.toml blocks --corner slow``, model with the extracted ÷2
+   * - supply_jitter_total
+     - 2.73 ps at slow, met
+     - the same run
+
+A row marked missed is listed in the project's pending list with its best figure and the attempts made. The stretch rows gate nothing.
+
+Area
+----
+
+The drawn ÷2 is 36.0 × 51.8 µm (1866 µm²) a copy, and the IP holds two copies. The routed control block takes a core of 142,084 µm², of which its 4834 standard cells cover 65,043 µm² (``python3 benches/flow.py``, run outside the sign-off). The other analog blocks are estimated from their devices by ``python3 doc/area.py --div2-um2 1866.2``: each MOSFET as its finger width plus 0.6 µm by its fingers at the gate length plus 0.46 µm, capacitors and resistors by their bodies plus 1 µm a side, and the sum doubled for wiring, wells and spacing. The transformers lie outside the drawn area and are not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - copies
+     - area a copy (µm²)
+     - source
+   * - QVCO without its transformers
+     - 1
+     - 59,247
+     - estimate
+   * - CML ÷2
+     - 2
+     - 1,866
+     - drawn layout
+   * - c2c slice (Q side)
+     - 1
+     - 791
+     - estimate
+   * - ÷16 with its slice
+     - 1
+     - 1,105
+     - estimate
+   * - PFD
+     - 1
+     - 398
+     - estimate
+   * - charge pump
+     - 1
+     - 7,137
+     - estimate
+   * - loop filter
+     - 1
+     - 42,724
+     - estimate
+   * - bias cell
+     - 1
+     - 19,595
+     - estimate
+   * - I/Q buffers
+     - 1
+     - 6,927
+     - estimate
+   * - control block
+     - 1
+     - 142,084
+     - routed core
+
+The analog blocks add up to about 0.14 mm² and the IP to about 0.28 mm² with the control block.
+
+Plots
+-----
+
+.. figure:: plots/tuning_corners.png
+
+   Every band at both ends of the usable vtune at slow, tt and fast, with the QVCO loaded as in the loop and the ÷2 extracted (vco bench of the clean-clone sign-off run of commit bbfeab3).
+
+.. figure:: plots/lock_tt.png
+
+   Phase error at the PFD from a 50 ps start at tt, every block on transistors (loop bench of the clean-clone sign-off run of commit bbfeab3, 50 points a tank cycle).
+
+.. figure:: plots/div2_layout.png
+
+   The drawn ÷2 (``make layout-plot``).
+
+Phase noise by source is not plotted yet, because the VCO's noise runs are not part of the blocks command (see the jitter row).

@@ -18,7 +18,7 @@ The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands
 
 ## Results
 
-The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, whose rows below come from its extracted netlist. The other blocks are schematics with estimated wire loads. Figures come from `signoff run` or `signoff sim signoff/floqtx.toml BENCH --corner CORNER` runs of the bench named, or from the model where the row says so. The rows marked extracted ÷2 come from the clean-clone CI run of commit bbfeab3, in which every floqtx bench simulated the extracted ÷2 in both instances. Rows marked own are the project's own rows in `signoff/floqtx.toml`. Rows that are not met are listed in `signoff/pending` with their reasons.
+The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, whose rows below come from its extracted netlist. The other blocks are schematics with estimated wire loads. Figures come from `signoff run` or `signoff sim signoff/floqtx.toml BENCH --corner CORNER` runs of the bench named, or from the model where the row says so. The rows marked extracted ÷2 come from the clean-clone CI run of commit bbfeab3, in which every floqtx bench simulated the extracted ÷2 in both instances. The rows whose figures changed after it name their own runs. The datasheet (`doc/datasheet.rst`) holds every row at every corner, the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 | row | figure | limit | corners | source and run |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alo
 | tank_mode_low, tank_mode_high, tank_q_gain | 0.34 to 0.37 %, 1.04 to 2.16 %, 0.09 to 0.32 % | at most 10 % | every corner | coil model and kit capacitors, bench tank |
 | iq_phase | up to 1.05° (tt), 1.29° (slow), 0.72° (fast), 8 samples each | at most 2°, 8 samples | every corner | extracted ÷2, bench iq, phase read from 9.5 ns |
 | static_phase_error | 19.2 ps (tt), 16.8 ps (slow), 33.7 ps (fast, two of eight samples over) | at most 25 ps, 8 samples | every corner | schematic, bench pump, a listed miss at fast |
-| supply_jitter | 0.53 ps (tt), 8.07 ps (slow, -86 MHz/V of pushing), 1.75 ps (fast) | at most 4 ps | every corner | model with the pushing measured by the blocks command on the extracted ÷2, a listed miss at slow |
+| supply_jitter | 0.53 ps (tt), 1.75 ps (fast) in the run above; 4.54 ps (slow, -48 MHz/V of pushing) in a later run of the blocks command on settled VCO runs | at most 4 ps | every corner | model with the pushing measured by the blocks command on the extracted ÷2, a listed miss at slow |
 | loop_bandwidth, phase_margin | 5.46 MHz and 68.3° (tt, trim 11, 407 µA, 347 MHz/V), 5.44 MHz and 67.4° (slow, trim 11, 350 µA, 362 MHz/V), 5.81 MHz and 68.2° (fast, trim 11, 478 µA, 351 MHz/V) | 4 to 6 MHz, at least 50° | every corner | model with the measured pump, VCO gain and filter, blocks command |
 | ref_spur | -71.8 dBc (tt), -65.6 dBc (slow, 0.58 mV of vtune ripple at 200 MHz), -56.9 dBc (fast) | at most -42 dBc | every corner | blocks command, extracted ÷2 |
 | lock_time | 8.84 µs at every corner (tt band 7 trim 11, slow band 3 trim 11, fast band 12 trim 11) | at most 10 µs | every corner | model around the real logic on the tables that the blocks command measures at that corner |
@@ -36,12 +36,13 @@ The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alo
 | power | 30.89 mW (38.0 mW at fast, where the row does not bind) | at most 36 mW | tt | extracted ÷2, bench loop, whole loop with the I/Q buffers over cycles 40 to 45 |
 | model_agreement | 9.9 % (tt), 10.3 % (slow), 17.1 % (fast) | at most 20 % | every corner | the model's response against the transistor runs above |
 | div2_max_frequency | 9.06 GHz (tt), 7.86 GHz (slow), 9.81 GHz (fast) | at least 7.2 GHz | every corner | extracted ÷2, bench div2 of `signoff/div2.toml`, from a 0.3 V swing a side into the c2c slice |
+| flow_violations, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | 0; setup 0.698 ns (slow), 2.304 ns (fast); hold 0.217 ns (slow), 0.059 ns (fast), 5 % derate | 0, at least 0 ns | slow and fast Liberty in one run | bench flow (`python3 benches/flow.py`), the kit's stock OpenROAD flow, 4834 cells in a 142,084 µm² core |
 | ÷2 area (not bound) | 1866 µm² (36.0 × 51.8 µm) | | | drawn layout, `signoff run signoff/div2.toml` |
 | own: force_settle | 91 to 187 ns | at most 300 ns | every corner and both crossings | schematic, bench force |
 | own: divider_chain_ratio, divider_chain_ratio_top | 32 at 5.5 and 7.2 GHz, 32 at 7.6 GHz (fast) | 32 | every corner | extracted ÷2, bench divider_chain |
 | own: div16_recovery | 3 clocks | at most 16 | every corner | schematic, bench div16_illegal |
 | own: iqbuf_duty | 47.1 to 51.0 % at -40 and 125 °C | 45 to 55 % | every corner | schematic, bench iqbuf into 40 fF |
-| own: qvco_settling | 0.48 MHz (tt), 0.16 MHz (slow), 1.28 MHz (fast) | at most 1 MHz | every corner | schematic, bench vco_start, a listed miss at fast |
+| own: qvco_settling | 0.59 MHz (tt), 0.47 MHz (slow), 0.37 MHz (fast) with the cascode bias at 200 µA | at most 1 MHz | every corner | schematic, `signoff sim` of bench vco_start at each corner |
 | own: pfd_overlap | 194.7 ps (tt), 230.2 ps (slow), 158.0 ps (fast) | 150 to 250 ps | every corner | schematic, bench pump |
 | own: pump_mismatch | 22.5 % (tt), 13.9 % (slow), 32.7 % (fast) at trim 0 and vout 0.35 V | at most 3 % | every corner | schematic, bench pump, a listed miss |
 | own: qvco_order, div2_ratio, div16_ratio, bias_start, lpf_r1 | 89.997 to 89.998°, 2, 16, started, 7.12 to 8.95 kΩ | | every corner | schematic, benches vco_start, div2, div16, bias, lpf |
@@ -70,6 +71,7 @@ make test          # python3 tests/run.py
 | IHP SG13G2 kit | devices, standard cells and models, under `$PDK_ROOT/ihp-sg13g2` |
 | Icarus Verilog (iverilog, vvp) | the logic bench, the reset test and the real-number model |
 | Yosys | `make logic-synth`, the latch check of the logic |
+| OpenROAD-flow-scripts (OpenROAD, Yosys with read_slang, KLayout) | the logic from RTL to a routed layout at the kit's slow and fast Liberty corners (`flow/`, bench flow, `make flow`) |
 | KLayout (klayout module in `$PYTHON_EXE`) | draws the ÷2 from the kit's PCells and renders its plot |
 | python3 with numpy | the command benches, their measurements, the model's driver, the phase-noise budget and the tests |
 
@@ -84,6 +86,7 @@ make test          # python3 tests/run.py
 | tb/ | the logic bench around the model, the reset test and the tables they use |
 | layout/ | the ÷2's layout script and the plot script |
 | tools/ | the generator of the ÷16 illegal-state bench |
+| flow/ | the logic's OpenROAD flow: script, configuration, constraints and the flow's hooks |
 | signoff/ | the sign-off configurations (floqtx and the drawn ÷2), the locked limits and the pending list |
 | tests/ | the project's own tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | design review, design failures, the ÷2 layout and plots |
+| doc/ | the datasheet, design review, design failures, the ÷2 layout, plots and the generators of the datasheet's results table and area estimate |
