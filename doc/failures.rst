@@ -303,7 +303,7 @@ Lock point from 22 ns forced runs (loop bench, tt and fast)
    Forced runs of 22 ns counted from 12 ns put the preset 3 to 6 mV above the settled lock point, because the QVCO still drifts by about 1 MHz after that. With 40 cycles the filter's tail then left 7.55 ps at tt (40 points a tank cycle) and 20.45 ps at fast (50 points), against 4.57 and 16.77 ps with 30 ns runs and 45 cycles. The forced runs are back at 30 ns counted from 20 ns, run side by side, and the loop runs 45 cycles at 50 points a tank cycle.
 
 Loop bench still late in the sign-off (clean-clone CI of commit aa242a5)
-   With the changes above the run was stopped after 63 minutes, because it could not finish within the working session. The loop bench's jobs start only after the range, I/Q and pump mismatch benches ahead of it in the row order, about 214 CPU minutes, and they started at 43 minutes. With 12 jobs and the range bench's four workers a corner, the machine ran at a load of 20 to 30 on 8 cores, and each 30 ns forced run took 10 minutes in place of 5. The divide-by-2's configuration now runs at a lower priority, so that floqtx takes the cores first. A loop bench at 40 points a tank cycle took 42.6 minutes at tt in place of about 47, but gave 6.0 ps and 14.8 % of model error where 50 points gave 4.6 ps and 9.9 % (signoff sim loop --corner tt, with the 200 uA cascode bias), which leaves too little of the 20 % at fast, where 50 points gave 17.1 %. The loop bench stays at 50 points. No whole sign-off run of these settings has finished yet.
+   With the changes above the run was stopped after 63 minutes, because it could not finish within the working session. The loop bench's jobs start only after the range, I/Q and pump mismatch benches ahead of it in the row order, about 214 CPU minutes, and they started at 43 minutes. With 12 jobs and the range bench's four workers a corner, the machine ran at a load of 20 to 30 on 8 cores, and each 30 ns forced run took 10 minutes in place of 5. The divide-by-2's configuration now runs at a lower priority, so that floqtx takes the cores first. A loop bench at 40 points a tank cycle took 42.6 minutes at tt in place of about 47, but gave 6.0 ps and 14.8 % of model error where 50 points gave 4.6 ps and 9.9 % (signoff sim loop --corner tt, with the 200 uA cascode bias), and at fast 17.5 ps and 18.8 % against 16.8 ps and 17.1 % (48.3 minutes), which leaves too little of the 20 %. The loop bench stays at 50 points. No whole sign-off run of these settings has finished yet.
 
 Logic and model
 ---------------
