@@ -71,10 +71,10 @@ tuning: layout
 	  --at vt=0.35,0.57,0.79 -j $(JOBS) --out build/tuning | tee build/tuning.txt
 
 # plots from make tuning and the vco and loop benches of make signoff; needs matplotlib
-LOCK_CSV ?= build/signoff/floqtx/spec/loop/tt/phase_error.csv
+LOCK_RUN ?= build/signoff/floqtx/spec/loop/tt
 VCO_RUNS ?= build/signoff/floqtx/spec/vco
 plots:
-	python3 doc/plots.py --tuning build/tuning.txt --lock $(LOCK_CSV) --ranges $(VCO_RUNS)
+	python3 doc/plots.py --tuning build/tuning.txt --lock $(LOCK_RUN) --ranges $(VCO_RUNS)
 
 # the logic through the kit's stock OpenROAD flow on two cores, in build/flow
 flow:

@@ -14,7 +14,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import budget  # noqa: E402
 import loop_gain  # noqa: E402
 import measure  # noqa: E402
+import pump  # noqa: E402
 import run as model_run  # noqa: E402
+import vco_noise  # noqa: E402
 
 # pump current times vco gain that gives 5 MHz and 66 degrees with the loop filter
 TARGET_GAIN = 600e-6 * 220e6
@@ -31,6 +33,22 @@ SUPPLY_STEP = 0.05
 RIPPLE_CYCLES = 16
 FORCE_RUN = 1.5e-6
 TANK_DRIVE = (0.6, 0.4)
+
+# kick runs at 200 steps a cycle, and the held points of .noise
+KICK_STEPS = 200
+KICK_CHARGE = 16e-15
+KICK_PULSE = (1e-12, 2e-12)
+KICK_EVENTS = 10
+KICK_FIRST = 4e-9
+# the phase rings for about 1.5 ns after a kick while the amplitude and the i/q coupling settle
+KICK_SETTLE = 1.4e-9
+KICK_WINDOW = 0.4e-9
+KICK_QUIET = 0.8e-9
+KICK_LINEARITY = 0.1
+HELD_POINTS = 16
+CORES = 2
+# fb delay of the pump's second charge run, a few percent of the overlap
+PUMP_PROBE = 10e-12
 
 
 def head(setup, title):
@@ -136,6 +154,21 @@ echo "current = $&current"
 .end
 """
     return measure.run(setup, f"pump_{direction}_{trim}", text, ["current"])["current"]
+
+
+def pump_charge(setup, trim, vout, current):
+    """Net charge a reference cycle at zero fb delay and its slope against the delay, from two runs of the pump bench's deck.
+
+    The slope is the current that the loop sees, below the static current where the servo settles after each pulse.
+    """
+    runs = {}
+    for name, delay in ((f"charge_{trim}_zero", 0.0), (f"charge_{trim}_probe", PUMP_PROBE)):
+        text = pump.charge_deck(setup, delay, False, trim, vout)
+        runs[delay] = measure.run(setup, name, text, ["charge_fc"])["charge_fc"] * 1e-15
+    slope = (runs[PUMP_PROBE] - runs[0.0]) / PUMP_PROBE
+    if not 0.5 * current < slope < 1.5 * current:
+        raise measure.MeasureError(f"the pump's charge slope {slope * 1e6:.1f} uA is far from its static {current * 1e6:.1f} uA")
+    return slope, runs[0.0]
 
 
 def pump_noise(setup, trim, vout):
@@ -245,6 +278,22 @@ def buffer_slope(setup):
     return change / (supplies[1] - supplies[0]), delays
 
 
+def qvco_loads(dividers=True):
+    """The QVCO's loads in the loop: both /2 cells with the slices that follow them, the I/Q buffers and wiring."""
+    lines = ["", "* dividers with the slices that follow them, and the output buffers into 40 fF" if dividers
+             else "* output buffers into 40 fF"]
+    if dividers:
+        lines += ["xdivi vdd 0 i_p i_n icml_i div_p div_n div2", "xslicei vdd 0 div_p div_n slicei_out c2c",
+                  "xdivq vdd 0 q_p q_n icml_q divq_p divq_n div2", "xsliceq vdd 0 divq_p divq_n sliceq_out c2c"]
+    lines += ["xiqbuf vdd 0 i_p i_n q_p q_n clk_i_p clk_i_n clk_q_p clk_q_n iqbuf"]
+    lines += [f"xload{index} clk_{node} 0 cap_cmim w=5.16u l=5.16u" for index, node in enumerate(("i_p", "i_n", "q_p", "q_n"), 1)]
+    lines += ["", "* wiring estimates"] + [f"xw{node.replace('_', '')} {node} 0 cparasitic c=6f" for node in ("i_p", "i_n", "q_p", "q_n")]
+    if dividers:
+        lines += [f"xw{name} {node} 0 cparasitic c=4f" for name, node in
+                  (("dp", "div_p"), ("dn", "div_n"), ("qdp", "divq_p"), ("qdn", "divq_n"))]
+    return "\n".join(lines + [""])
+
+
 def vco_deck(setup, band, select, vdd, stop):
     """The QVCO with its real loads (both /2 cells, their slices, the I/Q buffers), vtune forced by the pump.
 
@@ -266,28 +315,7 @@ xcp vdd 0 tie_low tie_high tie_low tie_high icp {pins(setup['trim_guess'], 5)} t
 xlpf cpout c1 vtune 0 lpf
 xwvt vtune 0 cparasitic c=10f
 xqvco vdd 0 vtune {pins(band, 4)} tie_high iqvco i_p i_n q_p q_n qvco
-
-* dividers with the slices that follow them, and the output buffers into 40 fF
-xdivi vdd 0 i_p i_n icml_i div_p div_n div2
-xslicei vdd 0 div_p div_n slicei_out c2c
-xdivq vdd 0 q_p q_n icml_q divq_p divq_n div2
-xsliceq vdd 0 divq_p divq_n sliceq_out c2c
-xiqbuf vdd 0 i_p i_n q_p q_n clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
-xload1 clk_i_p 0 cap_cmim w=5.16u l=5.16u
-xload2 clk_i_n 0 cap_cmim w=5.16u l=5.16u
-xload3 clk_q_p 0 cap_cmim w=5.16u l=5.16u
-xload4 clk_q_n 0 cap_cmim w=5.16u l=5.16u
-
-* wiring estimates
-xwip i_p 0 cparasitic c=6f
-xwin i_n 0 cparasitic c=6f
-xwqp q_p 0 cparasitic c=6f
-xwqn q_n 0 cparasitic c=6f
-xwdp div_p 0 cparasitic c=4f
-xwdn div_n 0 cparasitic c=4f
-xwqdp divq_p 0 cparasitic c=4f
-xwqdn divq_n 0 cparasitic c=4f
-
+""" + qvco_loads() + f"""
 * a noiseless run holds a symmetric tank at its balanced point, so the i tank starts a few mV off it
 {kick}
 .control
@@ -309,6 +337,97 @@ def tank_level(setup, vdd):
     setup.setdefault("tank_levels", {})[round(vdd, 4)] = sum(float(node) for node in nodes) / 2
 
 
+def held_qvco(setup, band, vtune, dividers):
+    """The QVCO at a held vtune with its loads, biased by the bias cell as in the loop.
+
+    The kick runs leave out the dividers, whose extracted netlists cost more than the QVCO and the buffers for about
+    1 % of the tank's capacitance, and the bias cell's divider outputs then go into diodes like the dividers' inputs.
+    vtune comes from a source, so the filter's noise, which the budget counts on its own, stays out of .noise.
+    """
+    diodes = "" if dividers else """xdiv2_i_diode icml_i icml_i 0 0 sg13_lv_nmos w=4u l=0.5u
+xdiv2_q_diode icml_q icml_q 0 0 sg13_lv_nmos w=4u l=0.5u
+"""
+    return f"""vsupply vdd 0 {setup['vdd']:.4f}
+xtiehi tie_high vdd 0 sg13g2_tiehi
+xtielo tie_low vdd 0 sg13g2_tielo
+xbias vdd 0 tie_high iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+{diodes}vtune vtune 0 {vtune:.5f}
+xwvt vtune 0 cparasitic c=10f
+xqvco vdd 0 vtune {pins(band, 4)} tie_high iqvco i_p i_n q_p q_n qvco
+""" + qvco_loads(dividers)
+
+
+def kick_times(period):
+    """Centre of each i kick, a tenth of a cycle later at every kick, then one at the last kick's phase, and the run's end."""
+    cycles = round((KICK_SETTLE + KICK_WINDOW) / period)
+    spacing = (cycles + 1 / KICK_EVENTS) * period
+    times = [KICK_FIRST + index * spacing for index in range(KICK_EVENTS)]
+    times.append(times[-1] + cycles * period)
+    return times, times[-1] + spacing
+
+
+def kick_pulses(times, charges, delay):
+    """One pwl current of short trapezoids, each of its charge, centred at times plus delay."""
+    edge, flat = KICK_PULSE
+    points = ["0 0"]
+    for time, charge in zip(times, charges):
+        centre, current = time + delay, charge / (edge + flat)
+        points += [f"{centre - flat / 2 - edge:.6e} 0", f"{centre - flat / 2:.6e} {current:.6e}",
+                   f"{centre + flat / 2:.6e} {current:.6e}", f"{centre + flat / 2 + edge:.6e} 0"]
+    return "pwl(" + "\n+ ".join(points) + ")"
+
+
+def kick_run(setup, band, vtune, name, kicks, stop, period=None):
+    """The QVCO at vtune, started by one strong kick, then kicked in i and a quarter cycle later in q.
+
+    kicks holds (time, charge) pairs. The tanks and gate windings are written from 1 ns before the first kick.
+    """
+    step = 1 / (measure.F_TARGET * KICK_STEPS)
+    sources = ""
+    if kicks:
+        times, charges = zip(*kicks)
+        sources = f"""ikick_i i_n i_p {kick_pulses(times, charges, 0.0)}
+ikick_q q_n q_p {kick_pulses(times, charges, period / 4)}
+"""
+    text = head(setup, f"qvco kicks at band {band}") + held_qvco(setup, band, vtune, dividers=False) + f"""
+* the start kick leaves the tanks near their full swing, which saves the 5 to 15 ns of a start from noise
+istart i_n i_p pwl(0 0 0.2n 0 0.205n 20m 0.215n 20m 0.22n 0)
+{sources}.control
+set num_threads=1
+tran {step:.4e} {stop:.4e} {KICK_FIRST - 1e-9:.4e} {step:.4e}
+wrdata OUTPUT v(i_p) v(i_n) v(q_p) v(q_n) v(xqvco.gi_p) v(xqvco.gi_n) v(xqvco.gq_p) v(xqvco.gq_n)
+.endc
+.end
+"""
+    measure.run(setup, name, text)
+    return measure.read_columns(os.path.join(setup["folder"], f"{name}.txt"), 8)
+
+
+def held_noise(setup, band, vtune, points, ratio):
+    """Noise current at the carrier into the i tank, with both tanks and gate windings held at each point of the cycle.
+
+    The currents into the held nodes add up as (i_p - i_n + ratio (gi_p - gi_n)) / 2, one differential current
+    into the i tank, the gate winding's weighted by its share of the swing.
+    """
+    holds = ["i_p", "i_n", "q_p", "q_n", "xqvco.gi_p", "xqvco.gi_n", "xqvco.gq_p", "xqvco.gq_n"]
+    names = ["vhold_" + node.replace("xqvco.", "") for node in holds]
+    lines = [head(setup, f"qvco noise at held points, band {band}") + held_qvco(setup, band, vtune, dividers=True),
+             "* tanks and gate windings held at the first point"]
+    lines += [f"{name} {node} 0 dc {points[0][index]:.5f}" + (" ac 1" if index == 0 else "")
+              for index, (name, node) in enumerate(zip(names, holds))]
+    lines += ["hsense_p sense_p 0 vhold_i_p 0.5", "hsense_n sense_n sense_p vhold_i_n -0.5",
+              f"hsense_gp sense_gp sense_n vhold_gi_p {ratio / 2:.5f}", f"hsense_gn sense sense_gp vhold_gi_n {-ratio / 2:.5f}",
+              ".control", "set num_threads=1"]
+    for point, values in enumerate(points):
+        lines += [f"alter {name} dc = {value:.5f}" for name, value in zip(names, values)]
+        lines += [f"noise v(sense) vhold_i_p lin 1 {measure.F_TARGET:.4e} {measure.F_TARGET:.4e}",
+                  f'echo "density_{point} = $&onoise_spectrum"', "destroy all"]
+    lines += [".endc", ".end", ""]
+    wanted = [f"density_{point}" for point in range(len(points))]
+    found = measure.run(setup, "held_noise", "\n".join(lines), wanted)
+    return [found[name] ** 2 for name in wanted]
+
+
 def vco_frequency(setup, band, select, vdd=None, run=VCO_RUN):
     """Loop-loaded VCO frequency and vtune with the pump forcing one level; a point already run in this command is reused."""
     vdd = setup["vdd"] if vdd is None else vdd
@@ -323,6 +442,61 @@ def vco_frequency(setup, band, select, vdd=None, run=VCO_RUN):
         raise measure.MeasureError(f"the tank at band {band} swings under {TANK_STARTED} V after {count_from:g} s; the oscillator did not start")
     setup["vco_runs"][name] = measure.frequency(time, tank, count_from), float(numpy.mean(vtune[keep]))
     return setup["vco_runs"][name]
+
+
+def vco_sensitivity(setup, band, vtune):
+    """Impulse sensitivity of the QVCO from two runs kicked with opposite charges, and its noise at held points.
+
+    A run up to the first kick gives the period that spaces the kicks, and the quiet cycle for the held points.
+    Returns the effective Gamma and the mean noise density over the cycle of one core, and the figures behind them.
+    """
+    time, nodes = kick_run(setup, band, vtune, "kicks_start", [], KICK_FIRST)
+    drain = nodes[0] - nodes[1]
+    edges = vco_noise.crossings(time, drain, nodes[2] - nodes[3])
+    lag = vco_noise.quadrature(edges, KICK_FIRST - KICK_QUIET, KICK_FIRST)
+    if not 0.15 < lag < 0.35:
+        raise measure.MeasureError(f"q follows i by {lag:.3f} of a cycle, so the QVCO runs in its reversed mode")
+    _, period = vco_noise.kick_phase(edges, KICK_FIRST)
+
+    # bias points over the last whole cycle, and the gate winding's share
+    quiet = time >= KICK_FIRST - KICK_QUIET
+    swing = (numpy.max(drain[quiet]) - numpy.min(drain[quiet])) / 2
+    ratio = vco_noise.in_phase_ratio(time, nodes[4] - nodes[5], drain, KICK_FIRST - KICK_QUIET, KICK_FIRST, 1 / period)
+    origin = edges[0.0][edges[0.0] < KICK_FIRST - period][-1]
+    points = vco_noise.samples(time, nodes, origin, period, HELD_POINTS)
+
+    # both kicked runs, the last kick at half the charge
+    times, stop = kick_times(period)
+    charges = [KICK_CHARGE] * KICK_EVENTS + [KICK_CHARGE / 2]
+    runs = [lambda sign=sign, name=name: kick_run(setup, band, vtune, name,
+                                                  [(time, sign * charge) for time, charge in zip(times, charges)], stop, period)
+            for sign, name in ((1, "kicks_plus"), (-1, "kicks_minus"))]
+    (time, plus), (time_minus, minus) = measure.run_together(runs, 2)
+    edges = vco_noise.crossings(time, plus[0] - plus[1], plus[2] - plus[3])
+    pairs = vco_noise.matched(edges, vco_noise.crossings(time_minus, minus[0] - minus[1], minus[2] - minus[3]), period)
+    phases, shifts = [], []
+    for kick in times:
+        phases.append(vco_noise.kick_phase(edges, kick)[0])
+        shifts.append(vco_noise.phase_step(pairs, kick, KICK_SETTLE, KICK_WINDOW, period))
+    *phases, half_phase = phases
+    *shifts, half_shift = shifts
+    linearity = vco_noise.linearity(phases, shifts, half_phase, half_shift, 2)
+
+    # tank charge from the step of each full i kick
+    edge, flat = KICK_PULSE
+    capacitance = float(numpy.median([vco_noise.step_capacitance(time, plus[0] - plus[1], kick - flat / 2 - edge,
+                                                                 kick + flat / 2 + edge, KICK_CHARGE) for kick in times[:-1]]))
+    q_max = capacitance * swing
+    # a kick into each tank moves the phase as two kicks into one would
+    gammas, _ = budget.impulse_sensitivity(numpy.array(shifts) / 2, KICK_CHARGE, q_max)
+    at = 2 * math.pi * numpy.arange(HELD_POINTS) / HELD_POINTS
+    curve = vco_noise.fourier(phases, gammas, at)
+
+    densities = held_noise(setup, band, vtune, points, ratio)
+    gamma_effective, density = budget.cyclostationary(curve, densities)
+    return {"gamma_effective": gamma_effective, "density": density, "gamma_rms": math.sqrt(numpy.mean(curve ** 2)),
+            "q_max": q_max,
+            "capacitance": capacitance, "swing": swing, "linearity": linearity, "ratio": ratio}
 
 
 def main():
@@ -340,7 +514,7 @@ def main():
     force_levels = levels(setup)
     vmid = force_levels["vforce_mid"]
     currents = {(direction, trim): pump_dc(setup, trim, direction, vmid) for trim in (0, 31) for direction in ("up", "down")}
-    icp0, icp31, mismatch = measure.pump_currents(currents["up", 0], currents["down", 0], currents["up", 31], currents["down", 31])
+    icp0, icp31, _ = measure.pump_currents(currents["up", 0], currents["down", 0], currents["up", 31], currents["down", 31])
     tau, _, _ = force_settling(setup, force_levels)
     forced_capacitance = elements["c1"] + elements["c2"] + elements["c3"]
     force_r = tau / forced_capacitance
@@ -356,15 +530,22 @@ def main():
     # the force ladder moves vtune a little with the supply, which the loop would take out, so that part is removed
     pushed = [low_f - kvco * (low_vtune - points[1][0]), points[1][1]]
     kvdd = measure.slope(supplies, pushed)
-    slope, delays = buffer_slope(setup)
 
-    # the pfd's overlap and the vtune ripple, at the trim that the nominal pump table gives for this gain
+    # the qvco's kick runs and held points beside the buffers, the pfd's overlap and the vtune ripple,
+    # at the trim that the nominal pump table gives for this gain
     trim_nominal = measure.trim_choice(kvco, TARGET_GAIN)
-    overlap, tone = ripple(setup, trim_nominal, vtune)
+    line = measure.icp_at(icp0, icp31, trim_nominal)
+    later = [lambda: vco_sensitivity(setup, band, vtune), lambda: (buffer_slope(setup), ripple(setup, trim_nominal, vtune)),
+             lambda: pump_charge(setup, trim_nominal, vtune, line)]
+    vco, ((slope, delays), (overlap, tone)), (charge_slope, charge) = measure.run_together(later, WORKERS)
+
+    # the model's pump takes the charge slope as its current and the charge at zero delay as its mismatch
+    scale = charge_slope / line
+    mismatch = charge / (charge_slope * overlap)
 
     # the model's calibration around the real logic gives the lock time and the trim code
     params = {"f_ref": measure.F_REF, "vdd": setup["vdd"], "vdd_nominal": setup["vdd"], "kvdd": kvdd,
-              "icp0": icp0, "icp31": icp31, "cp_mismatch": mismatch, "pfd_reset": overlap,
+              "icp0": icp0 * scale, "icp31": icp31 * scale, "cp_mismatch": mismatch, "pfd_reset": overlap,
               **elements, **force_levels, "force_r": force_r}
     tuning, estimated = measure.complete_table(counts, vmid, band, points)
     calibration = model_run.lock_time(params, tuning, os.path.join(setup["folder"], "model"))
@@ -372,7 +553,7 @@ def main():
 
     # loop after the trim
     trim = int(calibration["trim"]) if locked else trim_nominal
-    icp = (pump_dc(setup, trim, "up", vtune) + pump_dc(setup, trim, "down", vtune)) / 2
+    icp = scale * (pump_dc(setup, trim, "up", vtune) + pump_dc(setup, trim, "down", vtune)) / 2
     parts = (elements["r1"], elements["c1"], elements["c2"], elements["r3"], elements["c3"])
     f_unity, margin = loop_gain.crossover(icp, kvco, measure.DIVIDE, *parts, 1 / measure.F_REF)
     spur = measure.spur_dbc(kvco, tone)
@@ -385,9 +566,13 @@ def main():
     pump_psd = lambda f: float(numpy.interp(f, noise_frequencies, noise_psd)) * on_time
     offsets = budget.offsets()
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    sources = {"pump": budget.pump_noise(offsets, pump_psd, icp, measure.DIVIDE, gain),
+    vco_terms = (vco["gamma_effective"], CORES * vco["density"], vco["q_max"])
+    vco_free = budget.vco_noise(offsets, *vco_terms, lambda f: 0.0)
+    sources = {"vco": budget.vco_noise(offsets, *vco_terms, gain),
+               "pump": budget.pump_noise(offsets, pump_psd, icp, measure.DIVIDE, gain),
                "filter": budget.filter_noise(offsets, elements, kvco, temperature, gain)}
-    each, _ = budget.shares(sources, measure.F_TARGET, offsets)
+    each, total = budget.shares(sources, measure.F_TARGET, offsets)
+    budget.write_spectra(os.path.join(setup["folder"], "phase_noise.csv"), offsets, sources, {"vco_free": vco_free})
 
     for probed, f in sorted(counts.items()):
         print(f"# band {probed} at vforce_mid: {f / 1e9:.5f} GHz")
@@ -402,6 +587,8 @@ def main():
         print(f"{key} = {value:.4f}")
     print(f"icp0_ua = {icp0 * 1e6:.2f}")
     print(f"icp31_ua = {icp31 * 1e6:.2f}")
+    print(f"charge_slope_ua = {charge_slope * 1e6:.1f}")
+    print(f"charge_at_zero_delay_fc = {charge * 1e15:.3f}")
     print(f"cp_mismatch_pct = {mismatch * 100:.2f}")
     print(f"force_tau_ns = {tau * 1e9:.1f}")
     print(f"force_r_kohm = {force_r / 1e3:.3f}")
@@ -422,6 +609,24 @@ def main():
     print(f"pump_noise_at_1mhz_pa = {math.sqrt(pump_psd(1e6) / on_time) * 1e12:.3f}")
     for name, value in each.items():
         print(f"jitter_{name}_estimate_ps = {value * 1e12:.4f}")
+    print(f"vco_free_noise_1mhz_dbc = {budget.dbc(budget.vco_noise([1e6], *vco_terms, lambda f: 0.0))[0]:.2f}")
+    print(f"isf_rms = {vco['gamma_rms']:.4f}")
+    print(f"isf_effective_rms = {vco['gamma_effective']:.4f}")
+    print(f"isf_linearity_pct = {vco['linearity'] * 100:.2f}")
+    print(f"kick_charge_fc = {KICK_CHARGE * 1e15:.1f}")
+    print(f"tank_charge_fc = {vco['q_max'] * 1e15:.1f}")
+    print(f"tank_capacitance_ff = {vco['capacitance'] * 1e15:.1f}")
+    print(f"tank_swing_v = {vco['swing']:.4f}")
+    print(f"gate_winding_ratio = {vco['ratio']:.4f}")
+    print(f"tank_noise_pa = {math.sqrt(vco['density']) * 1e12:.3f}")
+    print("# the jitter and its shares are estimates: ngspice has no periodic noise analysis and its devices are silent"
+          " in transient, so the VCO share comes from the sensitivity of noiseless kicked runs and .noise at held bias points")
+    print("# the VCO share leaves out flicker noise turned into 1/f^3 phase noise and tail noise that enters through the common mode")
+    if vco["linearity"] <= KICK_LINEARITY:
+        print(f"jitter_rms_ps = {total * 1e12:.4f}")
+    else:
+        print(f"# jitter_rms_ps is not printed: the half kick is {vco['linearity'] * 100:.1f} % off the full kicks, over the"
+              f" {KICK_LINEARITY * 100:.0f} % that keeps the sensitivity linear")
     print(f"cpu_minutes = {measure.cpu_minutes():.2f}")
     sys.stdout.flush()
 
@@ -435,8 +640,6 @@ def main():
         print(f"lock_time_us = {calibration['lock_time_us']:.3f}")
     else:
         print("# the model did not lock, so lock_time_us is not printed")
-    print("# jitter_rms_ps is not printed: the QVCO's impulse-sensitivity and device-noise runs are not built,"
-          " so the budget has no VCO share")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner: presets from the loop-loaded VCO, then 45 reference cycles from a 50 ps error.
+"""Closed loop at one corner in two runs: ten reference cycles on transistors and a 45-cycle settling run.
 
+Both start from the presets that the loop-loaded VCO gives and a 50 ps phase error. The transistor run shows
+the count and the sign of the correction and gives the model comparison, the power and the PFD overlap. The
+settling run has the oscillator and dividers behavioural, fitted to the forced runs and to the transistor run's
+own VCO offset, with every other block on transistors, and gives the lock error.
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
---standin names blocks to replace by the behavioural models of benches/standins.sp, for loop bring-up only.
 """
 
-import argparse
 import os
 import re
 import subprocess
@@ -22,15 +24,19 @@ import measure  # noqa: E402
 import run as model_run  # noqa: E402
 import waves  # noqa: E402
 
-BLOCKS = ["qvco", "div2", "c2c", "div16", "pfd", "cp", "lpf", "bias", "iqbuf"]
 PHASES = 4
 
 F_TARGET = 6.4e9
 T_REF = 5e-9
-CYCLES = 45
+RATIO = 32
+CYCLES = 10
+TAIL = 5
+SETTLING_CYCLES = 45
 LOCK_WINDOW = (40, 45)
 START_ERROR = 50e-12
 STEPS_PER_CYCLE = 50
+SETTLING_STEP = 10e-12
+SETTLING_PROBE = 4e-9
 # the band search needs only the band
 # the lock point needs the tank settled, since a preset 1 MHz off leaves a filter tail of 3 to 6 ps at cycle 40
 SEARCH_RUN = (10e-9, 4e-9)
@@ -38,8 +44,6 @@ LOCK_POINT_RUN = (30e-9, 20e-9)
 # the search's rounds and the three forced runs go out together
 WORKERS = 3
 
-# the free-running vco before the first reference edge, printed as its offset from the target
-START_WINDOW = 2e-9
 # the lock band reaches the model as the quadratic through the forced runs, sampled this finely
 TABLE_POINTS = 9
 # the force path is open through the whole run, so its resistance never acts in the model
@@ -54,22 +58,53 @@ class LoopError(Exception):
     pass
 
 
-def top_netlist(standins):
+# the settling run drops the oscillator, the dividers, the slices, the buffers and their wires
+SETTLING_DROPPED = ["xqvco", "xdivi", "xdiv16", "xdivq", "xsliceq", "xiqbuf",
+                    "xwip", "xwin", "xwqp", "xwqn", "xwdp", "xwdn", "xwqdp", "xwqdn", "xwsl"]
+SETTLING_ADDED = """xosc vdd vss vtune fb fb_phase0 fb_phase1 fb_phase2 fb_phase3 oscillator_dividers a0={a0:.9e} a1={a1:.9e} a2={a2:.9e} ratio={ratio}
+* bias outputs into diodes like the inputs they feed
+xqvco_load iqvco iqvco vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3
+xcml_i_load icml_i icml_i vss vss sg13_lv_nmos w=4u l=0.5u
+xcml_q_load icml_q icml_q vss vss sg13_lv_nmos w=4u l=0.5u
+* idle clock outputs
+rclk_ip clk_i_p vss 1meg
+rclk_in clk_i_n vss 1meg
+rclk_qp clk_q_p vss 1meg
+rclk_qn clk_q_n vss 1meg
+"""
+
+
+def top_netlist(curve=None):
+    """The IP's top level, or with curve (a2, a1, a0 in Hz) the settling run's top level."""
     text = open(os.path.join(ROOT, "cells", "floqtx.sp")).read()
-    for block in standins:
-        text, count = re.subn(rf"(?m)^([x+].*\s){block}$", rf"\g<1>{block}_standin", text)
-        if count == 0:
-            raise LoopError(f"no instance of {block} in cells/floqtx.sp")
-    return text
+    if curve is None:
+        return text
+    lines, dropping = [], False
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                lines.append(line)
+            continue
+        dropping = line.split(" ")[0] in SETTLING_DROPPED
+        if not dropping:
+            lines.append(line)
+    missing = [name for name in SETTLING_DROPPED if not re.search(rf"(?m)^{name}\s", text)]
+    if missing:
+        raise LoopError(f"cells/floqtx.sp has no {missing}")
+    end = lines.index(".ends floqtx")
+    a2, a1, a0 = curve
+    lines[end:end] = SETTLING_ADDED.format(a0=a0, a1=a1, a2=a2, ratio=RATIO).splitlines()
+    return "\n".join(lines) + "\n"
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck(setup, band, trim, force, force_select, vtune, ref_start, stop):
+def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, settling=False):
     """One run of the whole IP. ref_start=None keeps the reference low throughout, stop=None asks for the operating point.
 
+    settling=True gives the settling run's deck, with the oscillator and dividers behavioural.
     The transient writes its table to OUTPUT, which simulate() replaces by the run's own file.
     """
     vdd = setup["vdd"]
@@ -97,18 +132,23 @@ def deck(setup, band, trim, force, force_select, vtune, ref_start, stop):
     for stage in range(PHASES):
         preset.append(f".ic v(fb_phase{stage})=0 v({div16}.q{stage})={vdd} v({div16}.xs{stage}.y)={vdd}"
                       f" v({div16}.xs{stage}.x)={0 if stage == 0 else vdd}")
-    if "div16" in setup["standins"]:
+    if settling:
         preset = []
     if vtune is not None:
         preset.append(f".ic v(xpll.vtune)={vtune:.5f} v(xpll.c1)={vtune:.5f} v(xpll.cpout)={vtune:.5f}")
     # a noiseless run holds a symmetric tank at its balanced point, so the i tank starts with a small offset
-    if stop is not None and "tank_level" in setup:
+    if stop is not None and "tank_level" in setup and not settling:
         level = setup["tank_level"]
         preset.append(f".ic v(xpll.i_p)={level + TANK_KICK:.5f} v(xpll.i_n)={level - TANK_KICK:.5f}")
     preset = "\n".join(preset)
     step = 1 / (F_TARGET * STEPS_PER_CYCLE)
     if stop is None:
         analysis = "op\nprint v(xpll.i_p) v(xpll.i_n)"
+    elif settling:
+        analysis = f"""tran {SETTLING_STEP:.4e} {stop:.6e} 0 {SETTLING_STEP:.4e}
+let tank = v(xpll.xosc.count)
+let supply = -i(vip)
+wrdata OUTPUT v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source) v(xpll.up) v(xpll.dn)"""
     else:
         analysis = f"""tran {step:.4e} {stop:.6e} 0 {step:.4e}
 let tank = v(xpll.i_p) - v(xpll.i_n)
@@ -119,8 +159,9 @@ wrdata OUTPUT v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source) v(xpll.up
     return f"""floqtx loop run
 .include "{setup['header']}"
 .include "{setup['netlist']}"
-.include "{setup['top']}"
+.include "{setup['settling_top'] if settling else setup['top']}"
 {setup['extra']}
+{setup['standins'] if settling else ''}
 .options method=trap
 vip vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
@@ -201,13 +242,12 @@ def characterise(setup, band, force_select, run):
     return frequency(table, count_from), vtune
 
 
-def compare(setup, band, trim, vtune, vtune_end, counts, points, overlap, errors):
+def compare(setup, band, trim, vtune, offset, counts, points, overlap, errors):
     """The model's response to the same start, and the largest cycle-by-cycle difference over the initial error.
 
     The pump and the filter are measured at this corner and the tuning comes from the forced runs, which ran
-    on this deck at this step. The loop settles where the VCO runs at the target, so the curve's frequency at
-    the settled vtune, less the target, is the VCO's own offset in this run, and the model starts at the
-    preset vtune with that offset taken out. Only the lock band acts in this run.
+    on this deck at this step. The model's VCO runs offset (Hz) off the forced runs' curve, as the transistor
+    run's VCO did. Only the lock band acts in this run.
     """
     elements = blocks.filter_values(setup)
     force_levels = blocks.levels(setup)
@@ -215,29 +255,63 @@ def compare(setup, band, trim, vtune, vtune_end, counts, points, overlap, errors
                 for code in (0, 31) for direction in ("up", "down")}
     icp0, icp31, _ = measure.pump_currents(currents["up", 0], currents["down", 0],
                                            currents["up", 31], currents["down", 31])
-    # the mismatch that sets the static offset is the one at the preset code, not the worst of the end codes
+    # the pump's charge against the fb delay at the preset code: its slope is the current that the loop sees and
+    # its value at zero delay the offset, both of which the static currents miss while the servo settles after each pulse
     up, down = (blocks.pump_dc(setup, trim, direction, vtune) for direction in ("up", "down"))
-    mismatch = 2 * (up - down) / (up + down)
+    slope, charge = blocks.pump_charge(setup, trim, vtune, (up + down) / 2)
+    scale = slope / measure.icp_at(icp0, icp31, trim)
+    mismatch = charge / (slope * overlap)
     params = {"f_ref": 1 / T_REF, "vdd": setup["vdd"], "vdd_nominal": setup["vdd"], "kvdd": 0.0,
-              "icp0": icp0, "icp31": icp31, "cp_mismatch": mismatch, "pfd_reset": overlap,
+              "icp0": icp0 * scale, "icp31": icp31 * scale, "cp_mismatch": mismatch, "pfd_reset": overlap,
               **elements, **force_levels, "force_r": FORCE_R_UNUSED}
     curve = numpy.polyfit(*zip(*points), 2)
     low, high = min(points)[0], max(points)[0]
     sampled = [(v, float(numpy.polyval(curve, v))) for v in numpy.linspace(low, high, TABLE_POINTS)]
     tuning, _ = measure.complete_table(counts, sorted(points)[1][0], band, sampled)
-    f0 = F_TARGET + float(numpy.polyval(curve, vtune) - numpy.polyval(curve, vtune_end))
+    f0 = float(numpy.polyval(curve, vtune)) + offset
     model = model_run.step_response(params, tuning, band, trim, vtune, f0, errors[0], len(errors),
                                     os.path.join(setup["folder"], "model"))
     return model, measure.response_difference(errors, model)
 
 
+def vco_offset(table, points, start, stop):
+    """The tank's frequency over [start, stop] less the forced runs' curve at vtune averaged over the same time."""
+    edges = [edge for edge in waves.rising_edges(table["time"], table["tank"], 0.0, 0.05) if start <= edge <= stop]
+    curve = numpy.polyfit(*zip(*points), 2)
+    vtune = waves.average(table["time"], table["vtune"], start, stop)
+    return 1 / waves.mean_period(edges) - float(numpy.polyval(curve, vtune))
+
+
+def phase_errors(table, cycles, half):
+    ref_edges = waves.rising_edges(table["time"], table["ref"], half, 0.1)
+    fb_edges = waves.rising_edges(table["time"], table["fb"], half, 0.1)
+    if len(ref_edges) < cycles:
+        raise LoopError(f"only {len(ref_edges)} reference edges")
+    return ref_edges, fb_edges, waves.offsets(ref_edges[:cycles], fb_edges)
+
+
+def settle(setup, band, trim, vtune, points, offset, buffer_delay):
+    """The settling run: the reference placed START_ERROR ahead of the behavioural feedback, SETTLING_CYCLES long."""
+    a2, a1, a0 = numpy.polyfit(*zip(*points), 2)
+    top = os.path.join(setup["folder"], "floqtx_settling.sp")
+    with open(top, "w") as handle:
+        handle.write(top_netlist((a2, a1, a0 + offset)))
+    setup["settling_top"] = top
+    half = setup["vdd"] / 2
+    probe = simulate(setup, "settling_probe", deck(setup, band, trim, 0, 1, vtune, None, SETTLING_PROBE, settling=True))
+    fb_edges = waves.rising_edges(probe["time"], probe["fb"], half, 0.1)
+    if not fb_edges:
+        raise LoopError(f"no behavioural feedback edge before {SETTLING_PROBE:g} s")
+    ref_start = fb_edges[0] - START_ERROR - buffer_delay - REF_EDGE / 2
+    if ref_start < 0.1e-9:
+        raise LoopError(f"the first behavioural feedback edge comes at {fb_edges[0]:.3e} s, too early for the reference")
+    stop = ref_start + (SETTLING_CYCLES + 0.6) * T_REF
+    run = simulate(setup, "settling", deck(setup, band, trim, 0, 1, vtune, ref_start, stop, settling=True))
+    ref_edges, _, errors = phase_errors(run, SETTLING_CYCLES, half)
+    return ref_edges, errors
+
+
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--standin", default="", help="blocks to replace by behavioural models, with commas")
-    arguments = parser.parse_args()
-    standins = [block for block in arguments.standin.split(",") if block]
-    if unknown := [block for block in standins if block not in BLOCKS]:
-        raise LoopError(f"unknown block {unknown}")
     try:
         setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
                  "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"])}
@@ -245,13 +319,14 @@ def main():
         raise LoopError(f"{missing} is not set; run through signoff") from None
     top = os.path.join(setup["folder"], "floqtx_top.sp")
     with open(top, "w") as handle:
-        handle.write(top_netlist(standins))
+        handle.write(top_netlist())
     stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     extra = [f'.include "{stdcells}"'] if "sg13g2_buf_4" not in open(setup["netlist"]).read().lower() else []
-    if standins:
-        extra.append(f'.include "{os.path.join(ROOT, "benches", "standins.sp")}"')
-    setup.update(standins=standins, top=top, extra="\n".join(extra), begun=time.time(), trim_guess=measure.trim_choice(220e6, blocks.TARGET_GAIN))
+    setup.update(top=top, extra="\n".join(extra), begun=time.time(),
+                 standins=f'.include "{os.path.join(ROOT, "benches", "standins.sp")}"',
+                 trim_guess=measure.trim_choice(220e6, blocks.TARGET_GAIN))
 
+    # presets
     setup["tank_level"] = tank_level(setup)
     band, counts = measure.band_search(lambda band: characterise(setup, band, 1, SEARCH_RUN)[0], workers=WORKERS)
     forced = [lambda select=select: characterise(setup, band, select, LOCK_POINT_RUN)[::-1] for select in (0, 1, 2)]
@@ -274,29 +349,35 @@ def main():
     if ref_start < 0.1e-9:
         raise LoopError(f"the first feedback edge comes at {fb_edges[0]:.3e} s, too early to place the reference before it")
 
+    # ten cycles on transistors
     stop = ref_start + (CYCLES + 0.6) * T_REF
     run = simulate(setup, "loop", deck(setup, band, trim, 0, 1, vtune, ref_start, stop))
-    ref_edges = waves.rising_edges(run["time"], run["ref"], half, 0.1)
-    fb_edges = waves.rising_edges(run["time"], run["fb"], half, 0.1)
-    if len(ref_edges) < CYCLES:
-        raise LoopError(f"only {len(ref_edges)} reference edges")
-    errors = waves.offsets(ref_edges[:CYCLES], fb_edges)
-    first, last = LOCK_WINDOW
-    lock_error = waves.worst(errors[first - 1:last])
-    window = (ref_edges[first - 1], ref_edges[last - 1])
-    power = setup["vdd"] * waves.average(run["time"], run["supply"], *window)
-
+    ref_edges, fb_edges, errors = phase_errors(run, CYCLES, half)
     tank_edges = waves.rising_edges(run["time"], run["tank"], 0.0, 0.05)
-    free = [edge for edge in tank_edges if ref_edges[0] - START_WINDOW <= edge <= ref_edges[0]]
-    f_free = 1 / waves.mean_period(free)
-    overlap = measure.overlap(run["time"], run["up"], run["down"], half, ref_edges[first - 1])
-    vtune_end = waves.average(run["time"], run["vtune"], *window)
-    model_errors, model_error = compare(setup, band, trim, vtune, vtune_end, counts, points, overlap, errors[:CYCLES])
+    counted = [edge for edge in fb_edges if edge >= ref_edges[0] - T_REF / 2]
+    vco_cycles = waves.counts_between(counted, tank_edges)
+    if len(vco_cycles) < CYCLES - 1:
+        raise LoopError(f"{len(counted)} feedback edges in {CYCLES} reference cycles")
+    correction = measure.correction(errors, TAIL)
+    window = (ref_edges[CYCLES - TAIL], ref_edges[CYCLES - 1])
+    power = setup["vdd"] * waves.average(run["time"], run["supply"], *window)
+    offset = vco_offset(run, points, *window)
+    overlap = measure.overlap(run["time"], run["up"], run["down"], half, window[0])
+    model_errors, model_error = compare(setup, band, trim, vtune, offset, counts, points, overlap, errors)
+
+    # settling run, behavioural oscillator and dividers
+    settling_edges, settling_errors = settle(setup, band, trim, vtune, points, offset, buffer_delay)
+    first, last = LOCK_WINDOW
+    lock_error = waves.worst(settling_errors[first - 1:last])
 
     with open(os.path.join(setup["folder"], "phase_error.csv"), "w") as handle:
         handle.write("cycle,time_s,error_ps,model_error_ps\n")
         for cycle, (edge, error, model) in enumerate(zip(ref_edges, errors, model_errors), 1):
             handle.write(f"{cycle},{edge:.6e},{error * 1e12:.3f},{model * 1e12:.3f}\n")
+    with open(os.path.join(setup["folder"], "settling.csv"), "w") as handle:
+        handle.write("cycle,time_s,error_ps\n")
+        for cycle, (edge, error) in enumerate(zip(settling_edges, settling_errors), 1):
+            handle.write(f"{cycle},{edge:.6e},{error * 1e12:.3f}\n")
 
     for band_probed, f in sorted(counts.items()):
         print(f"f_band{band_probed}_ghz = {f / 1e9:.5f}")
@@ -307,14 +388,20 @@ def main():
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.2f}")
+    print("# transistor run, ten reference cycles")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"lock_error_ps = {abs(lock_error) * 1e12:.3f}")
-    print(f"lock_error_signed_ps = {lock_error * 1e12:.3f}")
-    print(f"vtune_end_v = {vtune_end:.4f}")
-    print(f"vco_start_offset_mhz = {(f_free - F_TARGET) / 1e6:.2f}")
+    print(f"vco_cycles_per_fb_min = {min(vco_cycles)}")
+    print(f"vco_cycles_per_fb_max = {max(vco_cycles)}")
+    print(f"correction_ps = {correction * 1e12:.3f}")
+    print(f"transistor_tail_error_ps = {abs(waves.worst(errors[CYCLES - TAIL:])) * 1e12:.3f}")
+    print(f"vco_offset_mhz = {offset / 1e6:.3f}")
     print(f"pfd_overlap_ps = {overlap * 1e12:.1f}")
     print(f"model_error_pct = {model_error * 100:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"# settling run, {SETTLING_CYCLES} reference cycles, behavioural oscillator and dividers")
+    print(f"settling_start_error_ps = {settling_errors[0] * 1e12:.2f}")
+    print(f"lock_error_ps = {abs(lock_error) * 1e12:.3f}")
+    print(f"lock_error_signed_ps = {lock_error * 1e12:.3f}")
     print(f"cpu_minutes = {measure.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - setup['begun']) / 60:.2f}")
 

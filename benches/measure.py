@@ -84,6 +84,13 @@ def pump_currents(up0, down0, up31, down31):
     return (sum(pairs[0]) / 2, sum(pairs[1]) / 2, mismatch)
 
 
+def icp_at(icp0, icp31, trim):
+    """The model's pump current at a trim code, on the line through codes 0 and 31."""
+    if not 0 <= trim <= 31:
+        raise MeasureError(f"trim code {trim} is outside 0 to 31")
+    return icp0 + (icp31 - icp0) * trim / 31
+
+
 def trim_choice(kvco, target, unit=20e-6, fixed=8):
     """The code whose nominal pump current, unit times (fixed + code), times the VCO gain is nearest the target (A Hz/V).
 
@@ -302,6 +309,13 @@ def response_difference(transistor, model):
     if transistor[0] == 0:
         raise MeasureError("the transistor run starts with no phase error")
     return max(abs(a - b) for a, b in zip(transistor, model)) / abs(transistor[0])
+
+
+def correction(errors, tail):
+    """The initial error's magnitude less the largest magnitude of the last tail errors; positive where the loop corrects."""
+    if tail < 1 or len(errors) <= tail:
+        raise MeasureError(f"{len(errors)} errors leave no start ahead of a tail of {tail}")
+    return abs(errors[0]) - max(abs(error) for error in errors[-tail:])
 
 
 def cpu_minutes():

@@ -107,12 +107,12 @@ set num_threads=1
 """
 
 
-def charge_deck(setup, delay, overlap):
-    """PFD, pump and filter at the lock vtune, ref and fb through kit buffers, fb later than ref by delay."""
+def charge_deck(setup, delay, overlap, code=LOCK_CODE, vout=VTUNE_LOCK):
+    """PFD, pump and filter at vout, ref and fb through kit buffers, fb later than ref by delay."""
     vdd = setup["vdd"]
     high = T_REF / 2 - SOURCE_EDGE
     ties = "\n".join(f"xtrim{index} trim{index} vdd 0 {'sg13g2_tiehi' if bit else 'sg13g2_tielo'}"
-                     for index, bit in enumerate(bits(LOCK_CODE, 5)))
+                     for index, bit in enumerate(bits(code, 5)))
     step = T_REF / STEPS_PER_CYCLE
     start, stop = WINDOW
     half = vdd / 2
@@ -128,7 +128,7 @@ def charge_deck(setup, delay, overlap):
         measures.append("let overlap_ps=(min(up_fall,dn_fall)-max(up_rise,dn_rise))*1e12")
         measures.append('echo "pfd_overlap_ps = $&overlap_ps"')
     measures = "\n".join(measures)
-    return f"""pfd, pump and filter at the lock vtune
+    return f"""pfd, pump and filter near lock
 {includes(setup)}
 {bias_part(setup)}
 
@@ -140,7 +140,7 @@ vfb fb_source 0 pulse(0 {vdd} {FIRST_EDGE + delay:.6e} {SOURCE_EDGE:.3e} {SOURCE
 rfb fb_source fb_in 50
 xfb_buffer fb fb_in vdd 0 sg13g2_buf_4
 
-* trim code near 385 ua
+* trim code of the lock
 {ties}
 
 xpfd vdd 0 ref fb up upb dn dnb pfd
@@ -160,7 +160,7 @@ xwire_dn dn 0 cparasitic c=3f
 xwire_dnb dnb 0 cparasitic c=3f
 xwire_out filter_in 0 cparasitic c=10f
 
-.ic v(out)={VTUNE_LOCK} v(filter_in)={VTUNE_LOCK} v(c1)={VTUNE_LOCK} v(filter_c1)={VTUNE_LOCK} v(vtune)={VTUNE_LOCK}
+.ic v(out)={vout} v(filter_in)={vout} v(c1)={vout} v(filter_c1)={vout} v(vtune)={vout}
 
 .control
 set num_threads=1

@@ -83,6 +83,15 @@ def offsets(reference, feedback):
     return result
 
 
+def counts_between(marks, edges):
+    """Edges in each interval [marks[k], marks[k + 1]), one count per interval."""
+    if len(marks) < 2:
+        raise WaveError(f"need two marks for an interval, have {len(marks)}")
+    if any(later <= earlier for earlier, later in zip(marks, marks[1:])):
+        raise WaveError("marks out of order")
+    return [sum(1 for edge in edges if start <= edge < stop) for start, stop in zip(marks, marks[1:])]
+
+
 def worst(values):
     """The value of largest magnitude, sign kept."""
     if not values:

@@ -22,15 +22,17 @@ xdac_4_on dac trim4 dac_4 vss sg13_lv_nmos w=16u l=0.13u ng=16
 xdac_load dac dac vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xsink_feed vbn dac vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xsink_cascode vbn vcn sink_low vss sg13_lv_nmos w=5u l=0.13u ng=1
-xsink_diode sink_low vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xsink_diode sink_low vbn vss vss sg13_lv_nmos w=20u l=2u ng=4
 
 * cascode gate bias at a quarter of the dac current
+* the 6 um diode holds the sinks 0.15 to 0.35 v above vss, in saturation, because with the sinks in triode the 0.13 um replica cascode set most of the up/down mismatch
 xcascn_feed vcn dac vdd vdd sg13_lv_pmos w=5u l=1u ng=1
-xcascn_diode vcn vcn vss vss sg13_lv_nmos w=1u l=2u
-xcascp_feed vcp vbn vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1
-xcascp_diode vcp vcp vdd vdd sg13_lv_pmos w=4u l=1u
+xcascn_diode vcn vcn vss vss sg13_lv_nmos w=1u l=6u
+xcascp_feed vcp vbn vss vss sg13_lv_nmos w=5u l=2u ng=1
+xcascp_diode vcp vcp vdd vdd sg13_lv_pmos w=2u l=1u
 
 * main pump, eight times the replica
+* 2 um sinks, because the nmos threshold spread of the replica sink is the next largest term
 xup_source up_drain vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
 xup_cascode up_node vcp up_drain vdd sg13_lv_pmos w=120u l=0.13u ng=24
 xup_out out upb up_node vdd sg13_lv_pmos w=40u l=0.13u ng=8
@@ -38,7 +40,7 @@ xup_dump dump up up_node vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xdn_out out dn dn_node vss sg13_lv_nmos w=40u l=0.13u ng=8
 xdn_dump dump dnb dn_node vss sg13_lv_nmos w=40u l=0.13u ng=8
 xdn_cascode dn_node vcn dn_drain vss sg13_lv_nmos w=40u l=0.13u ng=8
-xdn_sink dn_drain vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+xdn_sink dn_drain vbn vss vss sg13_lv_nmos w=160u l=2u ng=32
 
 * replica at one eighth with both switches on
 xrep_source rep_up_drain vbp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
@@ -46,29 +48,58 @@ xrep_up_cascode rep_up_node vcp rep_up_drain vdd sg13_lv_pmos w=15u l=0.13u ng=3
 xrep_up_on replica vss rep_up_node vdd sg13_lv_pmos w=5u l=0.13u ng=1
 xrep_dn_on replica vdd rep_dn_node vss sg13_lv_nmos w=5u l=0.13u ng=1
 xrep_dn_cascode rep_dn_node vcn rep_dn_drain vss sg13_lv_nmos w=5u l=0.13u ng=1
-xrep_sink rep_dn_drain vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xrep_sink rep_dn_drain vbn vss vss sg13_lv_nmos w=20u l=2u ng=4
 
 * servo amplifier drives the source gate until the replica sits at out
-* the inputs are shifted down into a pmos pair, because an nmos pair cannot pull vbp low enough for the source at out = 0.85 v and vdd = 1.14 v
-xservo_follow1 vdd replica replica_low vss sg13_lv_nmos w=5u l=0.5u
-xservo_sink1 replica_low ibias vss vss sg13_lv_nmos w=2u l=2u ng=2
-xservo_follow2 vdd out out_low vss sg13_lv_nmos w=5u l=0.5u
-xservo_sink2 out_low ibias vss vss sg13_lv_nmos w=2u l=2u ng=2
-xservo_tail servo_tail dac vdd vdd sg13_lv_pmos w=5u l=1u ng=1
-xservo_in1 servo_mirror replica_low servo_tail servo_tail sg13_lv_pmos w=20u l=0.5u ng=4
-xservo_in2 vbp out_low servo_tail servo_tail sg13_lv_pmos w=20u l=0.5u ng=4
-xservo_load1 servo_mirror servo_mirror vss vss sg13_lv_nmos w=2u l=1u ng=2
-xservo_load2 vbp servo_mirror vss vss sg13_lv_nmos w=2u l=1u ng=2
+* an nmos and a pmos pair in parallel, because neither pair alone conducts from 0.35 to 0.85 v at 1.14 v
+xservo_ntail servo_ntail vbn vss vss sg13_lv_nmos w=2.5u l=2u
+xservo_nrep servo_pa replica servo_ntail vss sg13_lv_nmos w=10u l=0.5u ng=2
+xservo_nout servo_pb out_slow servo_ntail vss sg13_lv_nmos w=10u l=0.5u ng=2
+xservo_ptail servo_ptail dac vdd vdd sg13_lv_pmos w=2.5u l=1u
+xservo_prep servo_na replica servo_ptail servo_ptail sg13_lv_pmos w=10u l=0.5u ng=2
+xservo_pout servo_nb out_slow servo_ptail servo_ptail sg13_lv_pmos w=10u l=0.5u ng=2
+
+* out reaches the servo through about 50 ns, so that the ripple of each pulse does not move vbp
+xservo_filter out out_slow vss rhigh w=0.5u l=18u
+xservo_filter_cap out_slow vss cap_cmim w=26u l=26u
+
+* both pairs summed into one output that swings to either rail
+xservo_pa_diode servo_pa servo_pa vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xservo_pb_diode servo_pb servo_pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xservo_pb_copy servo_na servo_pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xservo_na_diode servo_na servo_na vss vss sg13_lv_nmos w=4u l=1u
+xservo_nb_diode servo_nb servo_nb vss vss sg13_lv_nmos w=4u l=1u
+xservo_nb_copy servo_pa servo_nb vss vss sg13_lv_nmos w=4u l=1u
+xservo_source vbp servo_pa vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xservo_sink vbp servo_na vss vss sg13_lv_nmos w=4u l=1u
 
 * miller cap from vbp to the replica splits the two high-impedance poles of the servo loop
-xservo_comp vbp replica cap_cmim w=26u l=26u
+* the series rppd moves the right-half-plane zero out, for at least 60 degrees at every code and corner
+xservo_comp vbp servo_zero cap_cmim w=36u l=36u
+xservo_null servo_zero replica vss rppd w=0.5u l=4u
 
-* dump held at out by a follower
-xdump_tail dump_tail ibias vss vss sg13_lv_nmos w=16u l=2u ng=16
-xdump_in1 dump_mirror out dump_tail vss sg13_lv_nmos w=40u l=0.5u ng=8
-xdump_in2 dump dump dump_tail vss sg13_lv_nmos w=40u l=0.5u ng=8
-xdump_load1 dump_mirror dump_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=4
-xdump_load2 dump dump_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+* dump held at out by the same pair arrangement and a class a output
+* the idle pump's up/down difference lands on dump, and the former follower let it move dump 20 to 30 mv off out, which came back as charge sharing on every pulse
+xdump_ntail dump_ntail vbn vss vss sg13_lv_nmos w=2.5u l=2u
+xdump_nin dump_pa dump dump_ntail vss sg13_lv_nmos w=10u l=0.5u ng=2
+xdump_nref dump_pb out dump_ntail vss sg13_lv_nmos w=10u l=0.5u ng=2
+xdump_ptail dump_ptail dac vdd vdd sg13_lv_pmos w=2.5u l=1u
+xdump_pin dump_na dump dump_ptail dump_ptail sg13_lv_pmos w=10u l=0.5u ng=2
+xdump_pref dump_nb out dump_ptail dump_ptail sg13_lv_pmos w=10u l=0.5u ng=2
+xdump_pa_diode dump_pa dump_pa vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xdump_pb_diode dump_pb dump_pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xdump_pb_copy dump_na dump_pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xdump_na_diode dump_na dump_na vss vss sg13_lv_nmos w=4u l=1u
+xdump_nb_diode dump_nb dump_nb vss vss sg13_lv_nmos w=4u l=1u
+xdump_nb_copy dump_pa dump_nb vss vss sg13_lv_nmos w=4u l=1u
+xdump_drive_source dump_gate dump_pa vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xdump_drive_sink dump_gate dump_na vss vss sg13_lv_nmos w=4u l=1u
+
+* output stage, the dac current in and a driven sink out
+xdump_source dump dac vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xdump_sink dump dump_gate vss vss sg13_lv_nmos w=4u l=0.5u
+xdump_comp dump_gate dump_zero cap_cmim w=26u l=26u
+xdump_null dump_zero dump vss rppd w=0.5u l=16u
 xdump_cap dump vss cap_cmim w=36u l=36u
 
 * force decode

@@ -176,7 +176,7 @@ The drawn ÷2 is 36.0 × 51.8 µm (1866 µm²) a copy, and the IP holds two copi
      - estimate
    * - charge pump
      - 1
-     - 7,137
+     - 13,006
      - estimate
    * - loop filter
      - 1
@@ -195,7 +195,7 @@ The drawn ÷2 is 36.0 × 51.8 µm (1866 µm²) a copy, and the IP holds two copi
      - 142,084
      - routed core
 
-The analog blocks add up to about 0.14 mm² and the IP to about 0.28 mm² with the control block.
+The analog blocks add up to about 0.15 mm² and the IP to about 0.29 mm² with the control block.
 
 Plots
 -----
@@ -212,4 +212,6 @@ Plots
 
    The drawn ÷2 (``make layout-plot``).
 
-Phase noise by source is not plotted yet, because the VCO's noise runs are not part of the blocks command (see the jitter row).
+.. figure:: plots/phase_noise.png
+
+   Phase noise by source at slow, the corner with the most jitter, an estimate from simulated sensitivities and device noise (``signoff sim signoff/floqtx.toml blocks --corner slow``, schematic blocks with the extracted ÷2, drawn by ``doc/plots.py --phase-noise``).

@@ -25,7 +25,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
    * - R3
      - With a 100 ps start error the linear loop still holds 12 to 18 ps in cycles 36 to 40, and the static offset brings the lock row to its limit.
      - false failure
-     - The loop bench starts from a 50 ps error, runs 45 cycles and takes the lock error over cycles 40 to 45, with the trim code chosen from the measured VCO gain.
+     - The loop bench starts from a 50 ps error and takes the lock error over cycles 40 to 45 of its 45-cycle settling run, with the trim code chosen from the measured VCO gain.
      - Rows ``lock_typical`` and ``lock``, bench ``loop``.
    * - R4
      - A 64-cycle trim window measures the VCO gain to ±14 %.
@@ -60,13 +60,13 @@ The plan was reviewed twice before design work, by readers who had no part in it
    * - R10
      - The CI budget did not close against 30 minutes.
      - CI time-out
-     - The loop bench measures only what the comparison needs, and prints its own CPU and wall time.
-     - Bench ``loop`` prints ``cpu_minutes`` and ``wall_minutes``.
+     - The loop bench makes the specification's two runs: ten reference cycles on transistors and a 45-cycle settling run with the oscillator and dividers behavioural. It prints its own CPU and wall time.
+     - Bench ``loop`` prints ``cpu_minutes`` and ``wall_minutes``, own rows ``loop_count_low``, ``loop_count_high`` and ``loop_correction``.
    * - R11
      - At 50 steps a cycle, trap lowers the LC oscillator's frequency by about 8 MHz.
      - false failure
      - The preset vtune comes from the loop-loaded VCO at the loop's own time step, in the same run.
-     - The preset vtune comes from the loop-loaded VCO at the loop's own step, and the model starts at the frequency that the transistor VCO shows over its first two reference cycles (bench ``loop``, row ``model_agreement``).
+     - The preset vtune comes from the loop-loaded VCO at the loop's own step, and the model starts with the offset from the forced runs' curve that the transistor VCO shows over cycles 6 to 10 (bench ``loop``, row ``model_agreement``).
    * - S1
      - A stopped VCO, ÷2 or slice freezes fb_phase on a legal code, which the unwrapping reads as exactly on frequency, so lock stays high.
      - lock held with no clock
@@ -106,7 +106,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The VCO is not settled when the loop starts, so the loop's transient is a drift and not a phase step.
      - blocks model agreement
      - The varactor bias follows each core's drain tap, and the gate and bank resistors are smaller, so the frequency from 10 to 20 ns is within 1 MHz of its settled value at tt and slow (1.29 MHz at fast, listed).
-     - Row ``qvco_settling``. The loop bench prints ``vco_start_offset_mhz``. The run from the opposite start sign is not made.
+     - Row ``qvco_settling``. The loop bench prints ``vco_offset_mhz``, the VCO offset over cycles 6 to 10 of its transistor run. The run from the opposite start sign is not made.
    * - F5
      - The I/Q buffers stop at the slow process and -40 C.
      - blocks the product
@@ -141,7 +141,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The measured fine range may not cover a band step plus twice the temperature drift.
      - costs margin
      - Measure the drift, then a fifth bank bit or a larger varactor if needed.
-     - Not measured yet (listed as ``fine_range_drift``). The slow corner gives about 140 MHz of fine range against steps of 85 to 95 MHz.
+     - Measured on the vco_start bench at -40 and 125 C at each process's lock band: 11.6 MHz (tt), 9.3 MHz (slow) and 23.1 MHz (fast). Every band's fine range holds the larger step beside it plus twice the worst drift by at least 7 MHz.
    * - G4
      - The force path must settle 0.22 V to 5 mV in 0.3 us into 30.8 pF.
      - blocks lock time

@@ -166,16 +166,19 @@ Pump bench on the bias cell (pump bench, every corner)
    The bench is now a command that runs a static-current deck and a charge deck, each with one bias cell as in the IP. With rshunt both converge at every corner and at both crossings. Zero net charge comes from three runs of feedback delay (zero, a probe at -q/Icp, then a secant step).
 
 Static phase error of 33.7 ps under mismatch (pump bench, fast)
-   Fast samples 5 and 6 needed fb 30.5 and 33.7 ps early for zero net charge. The pump's up/down mismatch at trim 11 spreads with a sigma of 2.7 to 3.8 % against its 3 % budget, because the replica, sink diode and sources are 2.5 to 60 um2 at 0.5 um length. Open, and listed.
+   Fast samples 5 and 6 needed fb 30.5 and 33.7 ps early for zero net charge. The pump's up/down mismatch at trim 11 spread with a sigma of 2.7 to 3.8 % against its 3 % budget, because the replica, sink diode and sources were 2.5 to 60 um2 at 0.5 um length. Fixed by the rail-to-rail servo and the 2 um sinks (entry below).
 
 Up and down mismatch at low vout and trim 0 (pump bench, every corner)
-   Trim 0 at vout 0.35 V gives 22.6 % at tt. Below about 0.6 V the up current stays flat while the down current falls, because the servo's level-shifted inputs sit near ground and it stops tracking. Open, and listed with the row pump_mismatch.
+   Trim 0 at vout 0.35 V gave 22.6 % at tt. Below about 0.6 V the up current stayed flat while the down current fell, because the servo's level-shifted inputs sat near ground and it stopped tracking. Fixed by the rail-to-rail servo (entry below).
 
 PFD overlap outside 150 to 250 ps at the crossings (pump bench, slow at -40 C and fast at 125 C and 1.14 V)
    The overlap is 282.0 and 148.4 ps. The gate delay alone spans about 128 to 242 ps over these two points, a ratio above the window's 1.67, and both resistor-delay extremes are cold, so no resistor tempco pulls both in. Open, and listed. The static phase error at the two crossings is 8.6 and 2.4 ps.
 
 Trim code 0 current at the slow process and -40 C (pump bench, slow at -40 C)
-   Code 0 gives 72 uA against about 160 uA at the other points, while codes 11 and 31 are in line. The cause is not found, and it is listed.
+   Code 0 gave 72 uA against about 160 uA at the other points, while codes 11 and 31 were in line. The cause was not traced. With the rail-to-rail servo below, code 0 gives 157.9 uA there (make pump-crossings settings).
+
+Rail-to-rail servo for the up/down mismatch (pump bench, every corner and both crossings)
+   The servo now sums an NMOS and a PMOS input pair into one output and sees out through a 50 ns RC, the dump node is held by the same arrangement with a class A output, and the sinks, the replica sink and the sink diode are 2 um long. The worst mismatch over vout 0.35 to 0.85 V reads 0.25 % at tt, 0.53 % at slow and 0.09 % at fast in place of 22.5, 13.9 and 32.7 %, and the eight fast samples give a static phase error of 0.4 to 14.7 ps in place of up to 33.7 ps (signoff sim pump at each corner, and with samples at fast). The nominal static phase error rises from -0.9 to 9.9 ps at tt and from 4.4 to 11.3 ps at slow, because the pump now delivers 3.3 to 4.1 fC less each cycle at zero fb delay while its static mismatch is under 0.1 %. That dynamic term is not traced. The pump's area estimate grows from 7,137 to 13,006 um2. At the crossings the mismatch is 0.15 % (slow, -40 C) and 0.78 % (fast, 125 C, 1.14 V), with 18.0 and 3.8 ps of static phase error.
 
 Quadrature VCO
 --------------
@@ -237,10 +240,16 @@ Output-clock check voided the tank figure (iq bench, slow, sample 4)
 Tank phase read before it settled (iq bench, slow, with the extracted divide-by-2)
    With the extracted divide-by-2 the slow corner's band 7 runs at 6.15 GHz, and the 2.8 ns probe no longer held eight rising edges after 1.5 ns, so seven of eight slow samples skipped the probes and ran band 7. Their tank phase still drifted 1.7 to 10 degrees between the two halves of the 5.5 to 10 ns window, and two samples read 2.29 and 2.47 degrees against 2. The probes now run 3.2 ns and the phase is read from 9.5 ns in a 15 ns run. The eight slow samples then drift at most 0.22 degree and read 0.22 to 1.29 degrees (``signoff sim signoff/floqtx.toml iq --corner slow``).
 
+Lock-point drift from -40 to 125 C (vco_start bench, each process at its lock band, vtune 0.57 V)
+   The QVCO runs 11.6 MHz slower at 125 C than at -40 C at tt (band 7), 9.3 MHz at slow (band 3) and 23.1 MHz at fast (band 12). With the worst drift taken at every band, the fine range of each band in the range bench of the clean-clone sign-off run of commit bbfeab3 (99.5 to 214.9 MHz) holds the larger step beside it plus twice the drift by at least 7 MHz, at slow band 2. The fine range therefore needs no fifth bank bit.
+
+No start at the slow process and -40 C in a noiseless run (vco_start bench, slow at -40 C, band 3)
+   The deck starts the tanks from rest and relies on 0.1 fF of capacitive asymmetry, which acts only while nodes move. At this crossing nothing moved, and at the bench's 2.857 ps step the tank stayed at its balanced point (6.6 nV) for 80 ns, so every measure failed. At a 5 ps step the same deck started by 15 ns and held 0.77 V of differential peak, and with a 5 mV initial kick on both tanks it started in 0.5 ns and ran at 6.4634 GHz with 0.38 V of amplitude (a copy of the generated deck, run by hand). The loop bench and the blocks command start every VCO run from such a kick. The vco_start deck keeps its start from rest, because its own rows at the three corners are read from it.
+
 Closed loop
 -----------
 
-The loop was closed first with every block behavioural (``benches/standins.sp``), then one block at a time was swapped for its transistors, each step a run of ``benches/loop.py --standin`` at tt on schematics. Every step locked.
+The loop was closed first with every block behavioural, then one block at a time was swapped for its transistors, each step a run of the loop bench at tt on schematics with the remaining blocks as stand-ins. Every step locked. Those stand-ins have since been replaced by the settling run's oscillator and dividers.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +314,15 @@ Lock point from 22 ns forced runs (loop bench, tt and fast)
 Loop bench still late in the sign-off (clean-clone CI of commit aa242a5)
    With the changes above the run was stopped after 63 minutes, because it could not finish within the working session. The loop bench's jobs start only after the range, I/Q and pump mismatch benches ahead of it in the row order, about 214 CPU minutes, and they started at 43 minutes. With 12 jobs and the range bench's four workers a corner, the machine ran at a load of 20 to 30 on 8 cores, and each 30 ns forced run took 10 minutes in place of 5. The divide-by-2's configuration now runs at a lower priority, so that floqtx takes the cores first. A loop bench at 40 points a tank cycle took 42.6 minutes at tt in place of about 47, but gave 6.0 ps and 14.8 % of model error where 50 points gave 4.6 ps and 9.9 % (signoff sim loop --corner tt, with the 200 uA cascode bias), and at fast 17.5 ps and 18.8 % against 16.8 ps and 17.1 % (48.3 minutes), which leaves too little of the 20 %. The loop bench stays at 50 points. No whole sign-off run of these settings has finished yet.
 
+CI failed at 7024 s (clean-clone CI of commit 0cb0bbb)
+   The floqtx sign-off took 7017 s, and its loop bench's 45-cycle transients and the fault's reruns of the blocks command filled its last hour. The divide-by-2's configuration ran beside it at the lower priority, where its DRC took 599 s (8 to 24 s in earlier runs) and its f_max search at tt had not finished at the 30-minute time-out, so its spec check failed and CI with it. Both configurations now run at the same priority, and the loop bench runs as two runs (the entry below).
+
+Loop bench as two runs (loop bench, tt)
+   The 45-cycle transient on transistors took about 35 minutes a corner, and ten transistor cycles alone cannot show lock at slow, where cycles 6 to 10 of the earlier run still read up to 32.2 ps from the 50 ps start. The bench now makes the specification's two runs from the same presets and the same 50 ps error. Ten reference cycles on transistors must count 32 tank cycles in every fb period (own rows loop_count_low and loop_count_high) and correct towards zero (own row loop_correction), and they give the model comparison, the power and the PFD overlap. A 45-cycle settling run then has the oscillator and dividers behavioural, a ÷32 phase integrator on the forced runs' quadratic plus the VCO offset that the transistor run shows over cycles 6 to 10, with kit buffers on its outputs and every other block on transistors, and its cycles 40 to 45 give the lock error. At tt the bench took 25.3 minutes of wall time and 43.6 CPU minutes on three cores and gave 32 cycles in every period, a correction of 34.2 ps, 7.35 % of model error, 31.17 mW and a lock error of 0.42 ps (signoff sim loop --corner tt). A settling run with a 25 ps step limit in place of 10 ps took 285 s against 293 s and moved its errors by up to 0.4 ps, so the step stays at 10 ps. The bring-up stand-ins of the loop's first closing were replaced by the settling run's oscillator and dividers.
+
+Model 19.4 % off the transistor run at fast with the rail-to-rail pump (loop bench, fast)
+   With the new pump the transistor run fell from 50 to 7.9 ps in ten cycles while the model reached -0.6 ps, because the model took its pump current and mismatch from static currents. The pump's charge against the fb delay rises by less than its static current (407 against 475 uA at fast, 369 against 408 uA at tt), and at zero delay it leaves 3.3 to 4.1 fC a cycle, which the static mismatch of under 0.1 % does not show. The loop bench and the blocks command now run the pump bench's charge deck at the preset code at zero and 10 ps of fb delay, and the model takes the slope as its current and the charge at zero delay as its mismatch. Recomputed on the same transistor run, the model is within 5.3 % of the initial error at fast.
+
 Logic and model
 ---------------
 
@@ -327,7 +345,13 @@ Model table had one point in most bands (blocks command)
    The model needs three control voltages in every band, and the blocks command measures only the bands of its search path at the mid level and the lock band at three levels. Each other band now takes the lock band's curve scaled to its own mid frequency, and bands off the search path take their mid frequency by straight lines in band code. The command prints which bands are estimates.
 
 No integrated jitter from the blocks command (blocks command, every corner)
-   The budget had no VCO share, so jitter_rms_ps was not printed. The VCO's share was built in a separate working copy: one kicked transient of the loop-loaded QVCO (trap, 200 points a cycle) for the impulse sensitivity, and .noise of the QVCO held at bias points along its cycle for the noise current into the tank. Its runs gave 0.49 ps at tt, 0.56 ps at slow and 0.39 ps at fast, with a free-running L(1 MHz) of -118.1, -117.0 and -118.6 dBc/Hz and a VCO share near 0.03 ps inside the 5.5 MHz loop (signoff sim blocks at each corner, estimates). They cost 9 to 13 CPU minutes a corner on top of the command's 21, and the blocks command runs again under the pump-trim fault, so the build is not part of the command yet. The row stays not measured and listed.
+   The budget had no VCO share, so jitter_rms_ps was not printed. The VCO's share was built in a separate working copy: one kicked transient of the loop-loaded QVCO (trap, 200 points a cycle) for the impulse sensitivity, and .noise of the QVCO held at bias points along its cycle for the noise current into the tank. Its runs gave 0.49 ps at tt, 0.56 ps at slow and 0.39 ps at fast, with a free-running L(1 MHz) of -118.1, -117.0 and -118.6 dBc/Hz and a VCO share near 0.03 ps inside the 5.5 MHz loop (signoff sim blocks at each corner, estimates). They cost 9 to 13 CPU minutes a corner on top of the command's 21, and the blocks command runs again under the pump-trim fault, so the build was kept out of the command at first.
+
+QVCO kick runs biased by ideal currents (blocks command, slow)
+   In that working copy the kicked runs and the held-point noise of the QVCO took the bias cell's outputs as ideal currents read from a separate operating point. They now include the bias cell as the other VCO runs of the command do, and in the kicked runs the dividers' bias outputs go into diodes. A kicked run then takes 203 s in place of 104 s and the held-point noise 27 s in place of 6 s, while the noise density at the held points is unchanged to five digits. vtune in these decks stays a source at the lock point, because .noise needs a dc path there and the filter's noise is counted on its own in the budget.
+
+Cost of the QVCO noise runs (blocks command, slow)
+   With the bias cell in place the noise runs cost about 7 CPU minutes a corner. They run beside the buffer and ripple runs, and the command took 32.6 CPU minutes and 12.9 minutes of wall time at slow under a load average of 5 to 7, against about 21 CPU minutes without them. The VCO's share is now part of the command, which prints jitter_rms_ps of 0.564 ps at slow (an estimate from simulated sensitivities and device noise, signoff sim blocks --corner slow), with every other figure unchanged.
 
 Supply pushing of -86 to -99 MHz/V at the slow corner (blocks command, slow)
    With vtune held, band 3 rose 4.96 MHz when vdd fell from 1.14 to 1.09 V, against 7 to 13 MHz/V at tt and a budget of 15 MHz/V. Through the loop that is 8.0 to 9.8 ps peak to peak for a 10 mV ripple (two runs, the later one with the current QVCO). The cause is not traced (the tail or the varactor bias following the supply at ss and 125 C). Open, and listed with the row supply_jitter.

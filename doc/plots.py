@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Draws doc/plots/*.png from the printed results of runs (make tuning, the vco and loop benches); needs matplotlib."""
+"""Draws doc/plots/*.png from the results of runs (make tuning, the vco, loop and blocks benches); needs matplotlib."""
 
 import argparse
 import csv
 import os
 import re
+import sys
 
 import matplotlib
 
@@ -12,6 +13,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import budget  # noqa: E402
+
+CARRIER = 6.4e9
+SOURCES = {"vco": "VCO", "pump": "pump", "filter": "filter", "total": "total"}
 
 
 def tuning(log, output):
@@ -59,18 +65,53 @@ def ranges(folder, output):
     figure.savefig(output)
 
 
-def lock(table, output):
-    with open(table) as handle:
-        rows = list(csv.DictReader(handle))
-    if len(rows) < 45:
-        raise SystemExit(f"{table}: {len(rows)} cycles, expected 45")
+def lock(folder, output):
+    """The settling run's 45 cycles with the transistor run's ten and the model's, from a loop bench folder."""
+    with open(os.path.join(folder, "settling.csv")) as handle:
+        settling = list(csv.DictReader(handle))
+    with open(os.path.join(folder, "phase_error.csv")) as handle:
+        transistor = list(csv.DictReader(handle))
+    if len(settling) < 45 or len(transistor) < 10:
+        raise SystemExit(f"{folder}: {len(settling)} settling and {len(transistor)} transistor cycles, expected 45 and 10")
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.plot([int(row["cycle"]) for row in rows], [float(row["error_ps"]) for row in rows], marker=".")
+    axes.plot([int(row["cycle"]) for row in settling], [float(row["error_ps"]) for row in settling], marker=".",
+              label="settling run, behavioural oscillator and dividers")
+    axes.plot([int(row["cycle"]) for row in transistor], [float(row["error_ps"]) for row in transistor], marker="o",
+              markersize=3, label="transistor run")
+    axes.plot([int(row["cycle"]) for row in transistor], [float(row["model_error_ps"]) for row in transistor],
+              linestyle="--", label="model")
     axes.axvspan(40, 45, color="0.9", zorder=0)
     axes.axhline(0, color="0.5", linewidth=0.8)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("fb minus ref at the PFD (ps)")
-    axes.set_title("Lock from a 50 ps error, tt, schematic (loop bench, signoff run)", fontsize=9)
+    axes.set_title("Lock from a 50 ps error, tt, schematic with the extracted ÷2 (loop bench, signoff run)", fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def phase_noise(tables, output):
+    """Phase noise by source from the phase_noise.csv of the blocks command at the corner with the most jitter."""
+    try:
+        table, _ = budget.worst(tables, CARRIER)
+        frequencies, spectra = budget.read_spectra(table)
+    except budget.BudgetError as error:
+        raise SystemExit(str(error)) from None
+    if missing := [name for name in [*SOURCES, "vco_free"] if name not in spectra]:
+        raise SystemExit(f"{table}: no {', '.join(missing)}")
+    corner = os.path.basename(os.path.dirname(os.path.abspath(table)))
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for name, label in SOURCES.items():
+        share = budget.jitter(frequencies, spectra[name], CARRIER) * 1e12
+        style = {"linewidth": 4, "color": "0.75", "zorder": 1} if name == "total" else {"linewidth": 1.2}
+        axes.semilogx(frequencies, budget.dbc(spectra[name]), label=f"{label}, {share:.3f} ps", **style)
+    axes.semilogx(frequencies, budget.dbc(spectra["vco_free"]), linestyle="--", color="0.5", label="VCO free running")
+    axes.set_ylim(bottom=float(min(budget.dbc(spectra["total"]))) - 50)
+    axes.set_xlabel("offset from 6.4 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise by source, {corner}, an estimate (blocks command)", fontsize=9)
+    axes.grid(True, which="both", color="0.9")
+    axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(output)
 
@@ -78,8 +119,9 @@ def lock(table, output):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tuning", help="printed output of make tuning")
-    parser.add_argument("--lock", help="phase_error.csv of a loop bench run")
+    parser.add_argument("--lock", help="the loop bench's folder of a signoff run at tt")
     parser.add_argument("--ranges", help="the vco bench's folder of a signoff run, with one folder a corner")
+    parser.add_argument("--phase-noise", nargs="+", help="phase_noise.csv of the blocks command, one for each corner")
     arguments = parser.parse_args()
     os.makedirs(os.path.join(HERE, "plots"), exist_ok=True)
     if arguments.tuning:
@@ -88,6 +130,8 @@ def main():
         ranges(arguments.ranges, os.path.join(HERE, "plots", "tuning_corners.png"))
     if arguments.lock:
         lock(arguments.lock, os.path.join(HERE, "plots", "lock_tt.png"))
+    if arguments.phase_noise:
+        phase_noise(arguments.phase_noise, os.path.join(HERE, "plots", "phase_noise.png"))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ Every spectrum is single-sided phase noise at the VCO output in rad^2/Hz, so L(f
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate.
 """
 
+import csv
 import math
 
 import numpy
@@ -98,6 +99,29 @@ def vco_noise(frequencies, gamma_rms, current_psd, q_max, open_loop):
             for f in frequencies]
 
 
+def cyclostationary(gammas, densities):
+    """Effective Gamma and mean density of a noise current whose density follows the cycle, for vco_noise.
+
+    Both are sampled at equal steps of phase over one cycle. The effective Gamma squared times the mean density
+    is the mean of Gamma(x)^2 i^2(x) over the cycle.
+    """
+    g, s = numpy.asarray(gammas, float), numpy.asarray(densities, float)
+    if len(g) < 4 or len(g) != len(s):
+        raise BudgetError("the cycle needs four points or more, with a Gamma and a density at each")
+    if numpy.any(~numpy.isfinite(g)) or numpy.any(~numpy.isfinite(s)) or numpy.any(s < 0) or not numpy.mean(s) > 0:
+        raise BudgetError("a Gamma or a density is missing or negative")
+    mean = float(numpy.mean(s))
+    return math.sqrt(float(numpy.mean(g ** 2 * s)) / mean), mean
+
+
+def dbc(spectrum):
+    """L(f) in dBc/Hz of single-sided phase spectra in rad^2/Hz."""
+    values = numpy.asarray(spectrum, float)
+    if numpy.any(~(values > 0)):
+        raise BudgetError("a phase spectrum must be positive to read in dBc/Hz")
+    return 10 * numpy.log10(values / 2)
+
+
 def impulse_sensitivity(phase_shifts, charge, q_max):
     """Gamma at each kick from the phase shift it left (rad), the kick's charge and the tank's charge swing."""
     if not (charge > 0 and q_max > 0) or len(phase_shifts) < 2:
@@ -110,3 +134,46 @@ def shares(sources, carrier, frequencies):
     """Jitter of each source and their root sum of squares, in seconds."""
     each = {name: jitter(frequencies, spectrum, carrier) for name, spectrum in sources.items()}
     return each, math.sqrt(sum(value ** 2 for value in each.values()))
+
+
+def write_spectra(path, frequencies, sources, others=None):
+    """A CSV of L(f) in dBc/Hz by source at each offset, their sum as total, then other spectra left out of it."""
+    names, others = list(sources), others or {}
+    total = numpy.sum([numpy.asarray(sources[name], float) for name in names], axis=0)
+    columns = [dbc(sources[name]) for name in names] + [dbc(total)] + [dbc(others[name]) for name in others]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_hz"] + names + ["total"] + list(others))
+        for index, f in enumerate(frequencies):
+            writer.writerow([f"{f:.6e}"] + [f"{column[index]:.3f}" for column in columns])
+
+
+def read_spectra(path):
+    """Offsets and each source's phase spectrum (rad^2/Hz) from a CSV of write_spectra."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise BudgetError(f"cannot read {path}: {error}") from None
+    if len(rows) < 3 or rows[0][:1] != ["offset_hz"] or "total" not in rows[0]:
+        raise BudgetError(f"{path} is not a table of offset_hz, the sources and total")
+    try:
+        values = numpy.array([[float(value) for value in row] for row in rows[1:]])
+    except ValueError as error:
+        raise BudgetError(f"{path}: {error}") from None
+    if values.shape[1] != len(rows[0]):
+        raise BudgetError(f"{path} has rows of another width than its header")
+    return values[:, 0], {name: 2 * 10 ** (values[:, index] / 10) for index, name in enumerate(rows[0][1:], 1)}
+
+
+def worst(paths, carrier):
+    """The CSV of write_spectra whose total gives the most jitter, and that jitter in seconds."""
+    if not paths:
+        raise BudgetError("no spectra to compare")
+    found = []
+    for path in paths:
+        frequencies, spectra = read_spectra(path)
+        found.append((jitter(frequencies, spectra["total"], carrier), path))
+    value, path = max(found)
+    return path, value
+

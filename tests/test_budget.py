@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy
@@ -10,6 +11,7 @@ import budget  # noqa: E402
 import loop_gain  # noqa: E402
 
 FILTER = {"r1": 8e3, "c1": 30e-12, "c2": 0.2e-12, "r3": 1e3, "c3": 0.6e-12}
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 class Integration(unittest.TestCase):
@@ -90,6 +92,65 @@ class Sources(unittest.TestCase):
         self.assertGreater(each["b"], each["a"])
         self.assertAlmostEqual(total, math.hypot(each["a"], each["b"]))
         self.assertAlmostEqual(each["b"] / each["a"], 1.5)
+
+
+class Cyclostationary(unittest.TestCase):
+    def test_noise_where_gamma_is(self):
+        # noise only where Gamma is 1 counts fully, noise only where it is 0 not at all
+        self.assertEqual(budget.cyclostationary([1, 0, -1, 0], [2, 0, 2, 0]), (1.0, 1.0))
+        gamma, density = budget.cyclostationary([0, 1, 0, -1], [2, 0, 2, 0])
+        self.assertEqual((gamma, density), (0.0, 1.0))
+
+    def test_stationary_noise_gives_gamma_rms(self):
+        phases = numpy.linspace(0, 2 * math.pi, 64, endpoint=False)
+        gamma, density = budget.cyclostationary(0.6 * numpy.sin(phases), [3e-22] * 64)
+        self.assertAlmostEqual(gamma, 0.6 / math.sqrt(2))
+        self.assertAlmostEqual(density / 3e-22, 1)
+
+    def test_bad_cycle_fails(self):
+        with self.assertRaises(budget.BudgetError):
+            budget.cyclostationary([1, 0, 1], [1, 1, 1])
+        with self.assertRaises(budget.BudgetError):
+            budget.cyclostationary([1, 0, 1, 0], [1, -1, 1, 1])
+        with self.assertRaises(budget.BudgetError):
+            budget.cyclostationary([1, 0, 1, 0], [0, 0, 0, 0])
+
+
+class Spectra(unittest.TestCase):
+    def test_dbc(self):
+        self.assertAlmostEqual(float(budget.dbc([2e-11])[0]), -110)
+        with self.assertRaises(budget.BudgetError):
+            budget.dbc([1e-12, 0])
+
+    def write(self, folder, name, scale):
+        f = budget.offsets(1e4, 1e8, 30)
+        path = os.path.join(folder, name)
+        budget.write_spectra(path, f, {"vco": [scale * 1e-15] * 30, "pump": [scale * 3e-15] * 30}, {"vco_free": [1e-12] * 30})
+        return path
+
+    def test_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            f, spectra = budget.read_spectra(self.write(folder, "a.csv", 1))
+        self.assertEqual(list(spectra), ["vco", "pump", "total", "vco_free"])
+        self.assertAlmostEqual(spectra["total"][5] / 4e-15, 1, places=3)
+        self.assertAlmostEqual(f[-1], 1e8, places=0)
+
+    def test_worst_in_either_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            low, high = self.write(folder, "low.csv", 1), self.write(folder, "high.csv", 4)
+            self.assertEqual(budget.worst([low, high], 6.4e9)[0], high)
+            path, value = budget.worst([high, low], 6.4e9)
+        self.assertEqual(path, high)
+        f = budget.offsets(1e4, 1e8, 30)
+        self.assertAlmostEqual(value / budget.jitter(f, [16e-15] * 30, 6.4e9), 1, places=3)
+
+    def test_garbled_or_missing_table_fails(self):
+        with self.assertRaises(budget.BudgetError):
+            budget.read_spectra(os.path.join(CASES, "phase_noise_garbled.csv"))
+        with self.assertRaises(budget.BudgetError):
+            budget.read_spectra(os.path.join(CASES, "no_such_table.csv"))
+        with self.assertRaises(budget.BudgetError):
+            budget.worst([], 6.4e9)
 
 
 if __name__ == "__main__":

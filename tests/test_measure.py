@@ -216,6 +216,34 @@ class CompleteTable(unittest.TestCase):
             measure.complete_table({7: 6.4e9}, 0.57, 7, self.points)
 
 
+class PumpLine(unittest.TestCase):
+    def test_ends_and_middle(self):
+        self.assertAlmostEqual(measure.icp_at(180e-6, 800e-6, 0), 180e-6)
+        self.assertAlmostEqual(measure.icp_at(180e-6, 800e-6, 31), 800e-6)
+        self.assertAlmostEqual(measure.icp_at(180e-6, 800e-6, 11), 400e-6)
+
+    def test_code_outside_fails(self):
+        for code in (-1, 32):
+            with self.assertRaises(measure.MeasureError):
+                measure.icp_at(180e-6, 800e-6, code)
+
+
+class Correction(unittest.TestCase):
+    def test_sign_of_the_correction(self):
+        self.assertAlmostEqual(measure.correction([50e-12, 40e-12, 20e-12, -10e-12, 5e-12], 2), 40e-12)
+        self.assertAlmostEqual(measure.correction([-50e-12, -30e-12, -20e-12], 1), 30e-12)
+        self.assertAlmostEqual(measure.correction([50e-12, 60e-12, 70e-12], 2), -20e-12)
+
+    def test_largest_tail_error_in_either_order(self):
+        self.assertAlmostEqual(measure.correction([50e-12, 0.0, 5e-12, -15e-12], 2), 35e-12)
+        self.assertAlmostEqual(measure.correction([50e-12, 0.0, -15e-12, 5e-12], 2), 35e-12)
+
+    def test_no_start_ahead_of_the_tail_fails(self):
+        for errors, tail in (([50e-12, 1e-12], 2), ([], 1), ([50e-12, 1e-12], 0)):
+            with self.assertRaises(measure.MeasureError):
+                measure.correction(errors, tail)
+
+
 class ResponseDifference(unittest.TestCase):
     def test_known_difference_in_either_cycle(self):
         transistor = [50e-12, 30e-12, 10e-12]

@@ -60,6 +60,23 @@ class Offsets(unittest.TestCase):
             waves.mean_period([1.0])
 
 
+class Counts(unittest.TestCase):
+    def test_tank_cycles_per_feedback_period(self):
+        tank = [(index + 0.5) / 6.4e9 for index in range(200)]
+        feedback = [index * 32 / 6.4e9 for index in range(6)]
+        self.assertEqual(waves.counts_between(feedback, tank), [32] * 5)
+
+    def test_slip_shows_in_its_own_period(self):
+        tank = [(index + 0.5) / 6.4e9 for index in range(200)]
+        feedback = [0.0, 32 / 6.4e9, 65 / 6.4e9, 97 / 6.4e9]
+        self.assertEqual(waves.counts_between(feedback, tank), [32, 33, 32])
+
+    def test_short_or_unordered_marks_fail(self):
+        for marks in ([1.0], [], [2.0, 1.0]):
+            with self.assertRaises(waves.WaveError):
+                waves.counts_between(marks, [0.5, 1.5])
+
+
 class Average(unittest.TestCase):
     def test_ramp_mean(self):
         time = [0.0, 0.1, 0.5, 1.0, 2.0]

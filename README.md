@@ -60,7 +60,7 @@ make loop          # signoff sim signoff/floqtx.toml loop --corner tt
 make test          # python3 tests/run.py
 ```
 
-`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make pump-crossings` and `make divider-crossings` run those benches at the specification's crossings, outside CI. `make layout` draws the ÷2 into `build/layout/div2.gds` with `$PYTHON_EXE` (a Python with the klayout module), which every floqtx bench needs. The tuning and lock plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run, and the layout plot by `make layout-plot`. CI (`.ci/run`) draws the ÷2, runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench takes about 60 CPU minutes a corner, 45 to 50 minutes of wall time, so CI runs well over its 30-minute aim.
+`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make pump-crossings` and `make divider-crossings` run those benches at the specification's crossings, outside CI. `make layout` draws the ÷2 into `build/layout/div2.gds` with `$PYTHON_EXE` (a Python with the klayout module), which every floqtx bench needs. The tuning and lock plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run, and the layout plot by `make layout-plot`. CI (`.ci/run`) draws the ÷2, runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench makes two runs a corner, ten reference cycles on transistors and a 45-cycle settling run with the oscillator and dividers behavioural, in about 25 minutes of wall time, and CI takes over an hour against its 30-minute aim (listed in `signoff/pending`).
 
 ## Tools
 
