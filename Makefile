@@ -73,8 +73,10 @@ tuning: layout
 # plots from make tuning and the vco and loop benches of make signoff; needs matplotlib
 LOCK_RUN ?= build/signoff/floqtx/spec/loop/tt
 VCO_RUNS ?= build/signoff/floqtx/spec/vco
+BLOCKS_RUNS ?= build/signoff/floqtx/spec/blocks
 plots:
-	python3 doc/plots.py --tuning build/tuning.txt --lock $(LOCK_RUN) --ranges $(VCO_RUNS)
+	python3 doc/plots.py --tuning build/tuning.txt --lock $(LOCK_RUN) --ranges $(VCO_RUNS) \
+	  --phase-noise $(BLOCKS_RUNS)/tt/phase_noise.csv $(BLOCKS_RUNS)/slow/phase_noise.csv $(BLOCKS_RUNS)/fast/phase_noise.csv
 
 # the logic through the kit's stock OpenROAD flow on two cores, in build/flow
 flow:

@@ -115,30 +115,9 @@ The model runs this sequence with the real control block at 8.84 µs from reset 
 Performance
 -----------
 
-The table holds every row of the specification and the project's own rows, with the worst figure at each corner over its mismatch samples and swept conditions. The corners are tt (1.2 V, 27 °C), slow (slow process, 1.14 V, 125 °C) and fast (fast process, 1.26 V, -40 °C). Rows held at tt alone show one figure. The source column says whether a figure comes from the model, from schematics or from the extracted ÷2. Every floqtx bench simulates both ÷2 instances as extracted from the drawn layout, and the other blocks as schematics with estimated wire loads. Jitter, supply jitter, spur, lock time, bandwidth and phase margin are model figures on parameters that the blocks command measures at the same corner. The integrated jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The table holds every row of the specification and the project's own rows, with the worst figure at each corner over its mismatch samples and swept conditions. The corners are tt (1.2 V, 27 °C), slow (slow process, 1.14 V, 125 °C) and fast (fast process, 1.26 V, -40 °C). Rows held at tt alone show one figure. The source column says whether a figure comes from the model, from schematics or from the extracted ÷2. Every floqtx bench simulates both ÷2 instances as extracted from the drawn layout, and the other blocks as schematics with estimated wire loads. Jitter, supply jitter, spur, lock time, bandwidth and phase margin are model figures on parameters that the blocks command measures at the same corner. The closed loop is simulated in two runs from the same presets and a 50 ps phase error: ten reference cycles with every block on transistors, which give the cycle count, the correction, the power and the model comparison, and a 45-cycle settling run with the oscillator and dividers behavioural and fitted at that corner, which gives the lock error. The integrated jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. include:: results_table.rst
-
-Since that run the following changed, each with the run named.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - figure
-     - run
-   * - flow_violations, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast
-     - 0 violations, setup slack 0.698 ns (slow) and 2.304 ns (fast), hold slack 0.217 ns (slow) and 0.059 ns (fast), 5 % derate, all met
-     - ``python3 benches/flow.py``, the stock OpenROAD flow on the routed logic
-   * - qvco_settling
-     - 0.59 MHz (tt), 0.47 MHz (slow), 0.37 MHz (fast), met, after the QVCO's cascode bias went from 50 to 200 µA
-     - ``signoff sim signoff/floqtx.toml vco_start`` at each corner, schematic QVCO
-   * - supply_jitter
-     - 4.54 ps at slow, missed, from -48 MHz/V of pushing read on settled runs (was 8.07 ps on runs still starting up)
-     - ``signoff sim signoff/floqtx.toml blocks --corner slow``, model with the extracted ÷2
-   * - supply_jitter_total
-     - 2.73 ps at slow, met
-     - the same run
 
 A row marked missed is listed in the project's pending list with its best figure and the attempts made. The stretch rows gate nothing.
 
@@ -202,11 +181,11 @@ Plots
 
 .. figure:: plots/tuning_corners.png
 
-   Every band at both ends of the usable vtune at slow, tt and fast, with the QVCO loaded as in the loop and the ÷2 extracted (vco bench of the clean-clone sign-off run of commit bbfeab3).
+   Every band at both ends of the usable vtune at slow, tt and fast, with the QVCO loaded as in the loop and the ÷2 extracted (vco bench of the clean-clone sign-off run of commit a64529b).
 
 .. figure:: plots/lock_tt.png
 
-   Phase error at the PFD from a 50 ps start at tt, every block on transistors (loop bench of the clean-clone sign-off run of commit bbfeab3, 50 points a tank cycle).
+   Phase error at the PFD from a 50 ps start at tt: the ten transistor cycles, the model from the same start, and the settling run with the oscillator and dividers behavioural, whose cycles 40 to 45 (shaded) give the lock row (loop bench of the clean-clone sign-off run of commit a64529b, schematic blocks with the extracted ÷2).
 
 .. figure:: plots/div2_layout.png
 
@@ -214,4 +193,4 @@ Plots
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at slow, the corner with the most jitter, an estimate from simulated sensitivities and device noise (``signoff sim signoff/floqtx.toml blocks --corner slow``, schematic blocks with the extracted ÷2, drawn by ``doc/plots.py --phase-noise``).
+   Phase noise by source at slow, the corner with the most jitter, an estimate from simulated sensitivities and device noise (blocks command of the clean-clone sign-off run of commit a64529b, schematic blocks with the extracted ÷2, drawn by ``doc/plots.py --phase-noise``).

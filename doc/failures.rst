@@ -317,11 +317,17 @@ Loop bench still late in the sign-off (clean-clone CI of commit aa242a5)
 CI failed at 7024 s (clean-clone CI of commit 0cb0bbb)
    The floqtx sign-off took 7017 s, and its loop bench's 45-cycle transients and the fault's reruns of the blocks command filled its last hour. The divide-by-2's configuration ran beside it at the lower priority, where its DRC took 599 s (8 to 24 s in earlier runs) and its f_max search at tt had not finished at the 30-minute time-out, so its spec check failed and CI with it. Both configurations now run at the same priority, and the loop bench runs as two runs (the entry below).
 
+CI of 6633 s with the loop in two runs (clean-clone CI of commit a64529b)
+   The floqtx sign-off took 6622 s, 5358 s of them in its rows and 1263 s in its faults, and the divide-by-2's 1729 s ran beside it. The loop bench's jobs started 31 minutes in and took 46 to 52 minutes each under a load of 15 to 24 on 8 cores, against 25 to 31 minutes alone, and the fault reruns of the blocks command took 21 minutes with most cores idle. CI now finishes within its two-hour limit, with about 9 minutes to spare, and stays well over its 30-minute aim (listed).
+
 Loop bench as two runs (loop bench, tt)
    The 45-cycle transient on transistors took about 35 minutes a corner, and ten transistor cycles alone cannot show lock at slow, where cycles 6 to 10 of the earlier run still read up to 32.2 ps from the 50 ps start. The bench now makes the specification's two runs from the same presets and the same 50 ps error. Ten reference cycles on transistors must count 32 tank cycles in every fb period (own rows loop_count_low and loop_count_high) and correct towards zero (own row loop_correction), and they give the model comparison, the power and the PFD overlap. A 45-cycle settling run then has the oscillator and dividers behavioural, a ÷32 phase integrator on the forced runs' quadratic plus the VCO offset that the transistor run shows over cycles 6 to 10, with kit buffers on its outputs and every other block on transistors, and its cycles 40 to 45 give the lock error. At tt the bench took 25.3 minutes of wall time and 43.6 CPU minutes on three cores and gave 32 cycles in every period, a correction of 34.2 ps, 7.35 % of model error, 31.17 mW and a lock error of 0.42 ps (signoff sim loop --corner tt). A settling run with a 25 ps step limit in place of 10 ps took 285 s against 293 s and moved its errors by up to 0.4 ps, so the step stays at 10 ps. The bring-up stand-ins of the loop's first closing were replaced by the settling run's oscillator and dividers.
 
 Model 19.4 % off the transistor run at fast with the rail-to-rail pump (loop bench, fast)
    With the new pump the transistor run fell from 50 to 7.9 ps in ten cycles while the model reached -0.6 ps, because the model took its pump current and mismatch from static currents. The pump's charge against the fb delay rises by less than its static current (407 against 475 uA at fast, 369 against 408 uA at tt), and at zero delay it leaves 3.3 to 4.1 fC a cycle, which the static mismatch of under 0.1 % does not show. The loop bench and the blocks command now run the pump bench's charge deck at the preset code at zero and 10 ps of fb delay, and the model takes the slope as its current and the charge at zero delay as its mismatch. Recomputed on the same transistor run, the model is within 5.3 % of the initial error at fast.
+
+Lock error of 21.6 ps at slow with the rail-to-rail pump (loop bench, slow)
+   The settling run holds 21.6 ps over cycles 40 to 45 at slow (band 3, trim 10, vtune 0.49 V) and 12.4 ps at tt (clean-clone sign-off run of commit a64529b), against 5.0 and 4.6 ps in the 45-cycle transistor runs with the former pump (clean-clone sign-off run of commit bbfeab3). The new pump leaves 3.3 to 4.1 fC a cycle at zero fb delay, which the loop cancels with a static phase error of this size. The row is met with 3.4 ps to spare at slow, and the source of the charge is not traced.
 
 Logic and model
 ---------------

@@ -21,7 +21,7 @@ SOURCES = {
     "iq": "extracted ÷2, QVCO with its loads, 8 mismatch samples",
     "pump": "schematic PFD and pump on the bias cell",
     "blocks": "model, from blocks measured with the extracted ÷2",
-    "loop": "extracted ÷2, every block on transistors",
+    "loop": "extracted ÷2, ten reference cycles with every block on transistors",
     "logic": "logic bench around the model, Icarus",
     "flow": "routed logic, stock OpenROAD flow",
     "div2": "extracted ÷2",
@@ -32,6 +32,11 @@ SOURCES = {
     "force": "schematic",
     "iqbuf": "schematic",
     "lpf": "schematic",
+}
+
+# figures of a bench that come from another of its runs
+FIGURE_SOURCES = {
+    "loop.lock_error_ps": "settling run, behavioural oscillator and dividers, the other blocks on transistors",
 }
 
 
@@ -98,7 +103,7 @@ def table(specs, found, run):
             status = "met" if met(spec, every) else "missed"
         if spec.get("stretch"):
             status += " (stretch)"
-        cells = [name, limit_text(spec), spec.get("unit", ""), *cells, status, SOURCES.get(bench, "schematic")]
+        cells = [name, limit_text(spec), spec.get("unit", ""), *cells, status, FIGURE_SOURCES.get(spec["figure"], SOURCES.get(bench, "schematic"))]
         lines.append("   * - " + "\n     - ".join(cell if cell else " " for cell in cells))
     lines.append("")
     lines.append(f"Figures from {run}.")

@@ -29,6 +29,14 @@ class Results(unittest.TestCase):
         self.assertIn("met", rows["window"])
         self.assertIn("not measured", rows["absent"])
 
+    def test_source_of_a_figure_from_another_run(self):
+        specs = {"lock": {"figure": "loop.lock_error_ps", "max": 25},
+                 "model_agreement": {"figure": "loop.model_error_pct", "max": 20}}
+        text = results.table(specs, {}, "a test run")
+        rows = {block.split("\n")[0].strip(): block for block in text.split("   * - ")[1:]}
+        self.assertIn("settling run", rows["lock"])
+        self.assertNotIn("settling run", rows["model_agreement"])
+
     def test_garbled_value_fails(self):
         with self.assertRaises(results.ResultsError):
             results.values([os.path.join(CASES, "garbled.csv")])

@@ -18,38 +18,42 @@ The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands
 
 ## Results
 
-The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, whose rows below come from its extracted netlist. The other blocks are schematics with estimated wire loads. Figures come from `signoff run` or `signoff sim signoff/floqtx.toml BENCH --corner CORNER` runs of the bench named, or from the model where the row says so. The rows marked extracted ÷2 come from the clean-clone CI run of commit bbfeab3, in which every floqtx bench simulated the extracted ÷2 in both instances. The rows whose figures changed after it name their own runs. The datasheet (`doc/datasheet.rst`) holds every row at every corner, the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. Rows that are not met are listed in `signoff/pending` with their reasons.
+The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, on its extracted netlist. Every floqtx bench simulates both ÷2 instances as extracted, and the other blocks as schematics with estimated wire loads. Unless a row names another run, the figures come from the clean-clone CI run of commit a64529b (`signoff run` on both configurations). The datasheet (`doc/datasheet.rst`) holds every row at every corner, generated from that run, with the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. The row that is not met is listed in `signoff/pending` with its reason and attempts.
+
+The closed loop is simulated in two runs a corner from the same presets and a 50 ps phase error, as the specification allows where one run would take over 30 minutes: ten reference cycles with every block on transistors, and a 45-cycle settling run with the oscillator and dividers behavioural (a ÷32 phase integrator on the QVCO's forced-run tuning curve and the transistor run's own VCO offset) and every other block on transistors.
 
 | row | figure | limit | corners | source and run |
 |---|---|---|---|---|
-| range_low, range_high, band_overlap | 5.60 and 6.78 GHz, 44.7 MHz (slow); 5.84 and 7.10 GHz, 57.2 MHz (tt); 6.14 and 7.41 GHz, 85.6 MHz (fast) | at most 6.24 GHz, at least 6.56 GHz, at least 0 | every corner | extracted ÷2, bench vco, loop-loaded |
+| range_low, range_high, band_overlap | 5.60 and 6.78 GHz, 44.8 MHz (slow); 5.84 and 7.10 GHz, 58.0 MHz (tt); 6.14 and 7.42 GHz, 87.6 MHz (fast) | at most 6.24 GHz, at least 6.56 GHz, at least 0 | every corner | extracted ÷2, bench vco, loop-loaded |
 | tank_mode_low, tank_mode_high, tank_q_gain | 0.34 to 0.37 %, 1.04 to 2.16 %, 0.09 to 0.32 % | at most 10 % | every corner | coil model and kit capacitors, bench tank |
-| iq_phase | up to 1.05° (tt), 1.29° (slow), 0.72° (fast), 8 samples each | at most 2°, 8 samples | every corner | extracted ÷2, bench iq, phase read from 9.5 ns |
-| static_phase_error | 19.2 ps (tt), 16.8 ps (slow), 33.7 ps (fast, two of eight samples over) | at most 25 ps, 8 samples | every corner | schematic, bench pump, a listed miss at fast |
-| supply_jitter | 0.53 ps (tt), 1.75 ps (fast) in the run above; 4.54 ps (slow, -48 MHz/V of pushing) in a later run of the blocks command on settled VCO runs | at most 4 ps | every corner | model with the pushing measured by the blocks command on the extracted ÷2, a listed miss at slow |
-| loop_bandwidth, phase_margin | 5.46 MHz and 68.3° (tt, trim 11, 407 µA, 347 MHz/V), 5.44 MHz and 67.4° (slow, trim 11, 350 µA, 362 MHz/V), 5.81 MHz and 68.2° (fast, trim 11, 478 µA, 351 MHz/V) | 4 to 6 MHz, at least 50° | every corner | model with the measured pump, VCO gain and filter, blocks command |
-| ref_spur | -71.8 dBc (tt), -65.6 dBc (slow, 0.58 mV of vtune ripple at 200 MHz), -56.9 dBc (fast) | at most -42 dBc | every corner | blocks command, extracted ÷2 |
-| lock_time | 8.84 µs at every corner (tt band 7 trim 11, slow band 3 trim 11, fast band 12 trim 11) | at most 10 µs | every corner | model around the real logic on the tables that the blocks command measures at that corner |
-| jitter | not computed; the pump's share is 0.48 ps and the filter's 0.05 ps (tt) | at most 1.5 ps | every corner | estimates from .noise and the measured loop, blocks command; the VCO noise runs are not built (listed) |
-| logic_failures, logic_reset | 0 and 0 | 0 | tt | logic bench around the model, Icarus reset test |
-| lock_typical, lock | 4.57 ps (tt, band 7, trim 11), 5.02 ps (slow, band 3, trim 10), 16.77 ps (fast, band 12, trim 11), largest offset over cycles 40 to 45 | at most 25 ps | tt, every corner | extracted ÷2, bench loop: every block on transistors, 45 reference cycles from a 50 ps error |
-| power | 30.89 mW (38.0 mW at fast, where the row does not bind) | at most 36 mW | tt | extracted ÷2, bench loop, whole loop with the I/Q buffers over cycles 40 to 45 |
-| model_agreement | 9.9 % (tt), 10.3 % (slow), 17.1 % (fast) | at most 20 % | every corner | the model's response against the transistor runs above |
+| iq_phase | up to 1.05° (tt), 1.32° (slow), 0.72° (fast), 8 samples each | at most 2°, 8 samples | every corner | extracted ÷2, bench iq |
+| static_phase_error | 17.7 ps (tt), 19.3 ps (slow), 14.7 ps (fast), worst of 8 samples | at most 25 ps, 8 samples | every corner | schematic PFD and pump on the bias cell, bench pump |
+| jitter, jitter_stretch | 0.55 ps (tt), 0.58 ps (slow), 0.48 ps (fast), an estimate; the pump gives nearly all of it, the QVCO 0.03 ps | at most 1.5 ps, stretch 1.2 ps | every corner | model with the pump's and filter's .noise and the QVCO's kicked and held-bias runs, blocks command |
+| supply_jitter | 0.82 ps (tt), 4.42 ps (slow, -48 MHz/V of pushing), 2.01 ps (fast) | at most 4 ps | every corner | model with the pushing measured by the blocks command, a listed miss at slow |
+| supply_jitter_total (stretch) | 2.93 ps (tt), 2.61 ps (slow), 3.86 ps (fast) | at most 4 ps | every corner | the same, with the I/Q buffers' delay slope |
+| loop_bandwidth, phase_margin | 5.05 MHz and 68.9° (tt), 5.56 MHz and 67.2° (slow), 5.11 MHz and 68.8° (fast), trim 11 | 4 to 6 MHz, at least 50° | every corner | model with the pump's charge slope (368, 333 and 413 µA), the VCO gain and the filter, blocks command |
+| ref_spur | -56.1 dBc (tt), -55.6 dBc (slow), -57.5 dBc (fast) | at most -42 dBc | every corner | blocks command, vtune ripple of the PFD, pump and filter |
+| lock_time | 8.84 µs at every corner | at most 10 µs | every corner | model around the real logic on the tables that the blocks command measures at that corner |
+| logic_failures, logic_reset | 0 and 0 | 0 | once | logic bench around the model, Icarus reset test |
+| lock_typical, lock | 12.4 ps (tt, band 7, trim 11), 21.6 ps (slow, band 3, trim 10), 6.6 ps (fast, band 12, trim 11), largest offset over cycles 40 to 45 | at most 25 ps | tt, every corner | settling run of bench loop: behavioural oscillator and dividers, the other blocks on transistors |
+| own: loop_count_low, loop_count_high, loop_correction | 32 tank cycles in every fb period; the error falls by 25.3 ps (tt), 12.6 ps (slow) and 26.8 ps (fast) from its 50 ps start to the worst of cycles 6 to 10 | 32, at least 0 | every corner | extracted ÷2, transistor run of bench loop, ten cycles |
+| power | 31.2 mW (38.4 mW at fast, where the row does not bind) | at most 36 mW | tt | extracted ÷2, transistor run of bench loop, whole loop with the I/Q buffers over cycles 6 to 10 |
+| model_agreement | 6.9 % (tt), 3.5 % (slow), 5.4 % (fast) | at most 20 % | every corner | the model's response against the transistor run, ten cycles |
 | div2_max_frequency | 9.06 GHz (tt), 7.86 GHz (slow), 9.81 GHz (fast) | at least 7.2 GHz | every corner | extracted ÷2, bench div2 of `signoff/div2.toml`, from a 0.3 V swing a side into the c2c slice |
 | flow_violations, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | 0; setup 0.698 ns (slow), 2.304 ns (fast); hold 0.217 ns (slow), 0.059 ns (fast), 5 % derate | 0, at least 0 ns | slow and fast Liberty in one run | bench flow (`python3 benches/flow.py`), the kit's stock OpenROAD flow, 4834 cells in a 142,084 µm² core |
 | ÷2 area (not bound) | 1866 µm² (36.0 × 51.8 µm) | | | drawn layout, `signoff run signoff/div2.toml` |
-| own: force_settle | 91 to 187 ns | at most 300 ns | every corner and both crossings | schematic, bench force |
+| own: pump_mismatch | 0.25 % (tt), 0.53 % (slow), 0.09 % (fast), worst over vout 0.35 to 0.85 V at trim 0, 11 and 31 | at most 3 % | every corner | schematic, bench pump |
+| own: pfd_overlap | 195.0 ps (tt), 231.4 ps (slow), 158.0 ps (fast) | 150 to 250 ps | every corner | schematic, bench pump |
+| own: force_settle | 98 to 172 ns | at most 300 ns | every corner | schematic, bench force |
 | own: divider_chain_ratio, divider_chain_ratio_top | 32 at 5.5 and 7.2 GHz, 32 at 7.6 GHz (fast) | 32 | every corner | extracted ÷2, bench divider_chain |
 | own: div16_recovery | 3 clocks | at most 16 | every corner | schematic, bench div16_illegal |
-| own: iqbuf_duty | 47.1 to 51.0 % at -40 and 125 °C | 45 to 55 % | every corner | schematic, bench iqbuf into 40 fF |
-| own: qvco_settling | 0.59 MHz (tt), 0.47 MHz (slow), 0.37 MHz (fast) with the cascode bias at 200 µA | at most 1 MHz | every corner | schematic, `signoff sim` of bench vco_start at each corner |
-| own: pfd_overlap | 194.7 ps (tt), 230.2 ps (slow), 158.0 ps (fast) | 150 to 250 ps | every corner | schematic, bench pump |
-| own: pump_mismatch | 22.5 % (tt), 13.9 % (slow), 32.7 % (fast) at trim 0 and vout 0.35 V | at most 3 % | every corner | schematic, bench pump, a listed miss |
-| own: qvco_order, div2_ratio, div16_ratio, bias_start, lpf_r1 | 89.997 to 89.998°, 2, 16, started, 7.12 to 8.95 kΩ | | every corner | schematic, benches vco_start, div2, div16, bias, lpf |
+| own: iqbuf_duty | 47.1 to 50.9 % at -40 and 125 °C | 45 to 55 % | every corner | schematic, bench iqbuf into 40 fF |
+| own: qvco_settling | 0.59 MHz (tt), 0.47 MHz (slow), 0.37 MHz (fast) | at most 1 MHz | every corner | schematic, bench vco_start |
+| own: qvco_order, div2_ratio, div16_ratio, bias_start, lpf_r1 | 90.0°, 2, 16, started, 7.12 to 8.95 kΩ | | every corner | schematic, benches vco_start, div2, div16, bias, lpf |
 
-The blocks figures come from one run of the blocks command at each corner (about 22 CPU minutes each). The pump gives 408/406 µA (up/down) at trim 11 at tt, 354/353 µA at slow, and 180 to 795 µA from trim 0 to 31 at tt. The I/Q buffers take 6.5 mA at tt and have a delay slope of -104 ps/V.
+The blocks command takes 36 to 45 CPU minutes a corner and the loop bench 46 to 50. The pump gives 475/475 µA (up/down) at trim 11 at fast in its static sweep, while its charge against the fb delay rises by 407 µA, and that slope is what the model takes as the pump current. The I/Q buffers take 6.5 mA at tt and have a delay slope of -105 ps/V.
 
-At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V) the PFD overlap is 282 and 148 ps, which is listed. The divider chain (32 from 5.5 to 7.2 GHz), the I/Q buffers, the force levels and the bias cell hold there.
+At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V) the PFD overlap is 282 and 150 ps, which is listed. The divider chain (32 from 5.5 to 7.2 GHz), the I/Q buffers, the force levels, the bias cell and the pump (0.15 and 0.78 % of mismatch, 18.0 and 3.8 ps of static phase error) hold there. The QVCO's lock point moves by 9 to 23 MHz from -40 to 125 °C, well inside each band's fine range.
 
 ## Use
 
@@ -80,7 +84,7 @@ make test          # python3 tests/run.py
 | folder | contents |
 |---|---|
 | cells/ | one block a file, the coil model and the top level `floqtx.sp` |
-| benches/ | ngspice decks, the command benches (`loop.py`, `blocks.py`, `vco_range.py`, `pump.py`), their measurements (`waves.py`, `measure.py`), and the behavioural stand-ins used to bring the loop up |
+| benches/ | ngspice decks, the command benches (`loop.py`, `blocks.py`, `vco_range.py`, `pump.py`, `flow.py`), their measurements (`waves.py`, `measure.py`, `vco_noise.py`), and the behavioural oscillator and dividers of the loop's settling run (`standins.sp`) |
 | rtl/ | the logic, one module a file |
 | model/ | the real-number SystemVerilog model and its driver `run.py`, the loop-gain calculation and the phase-noise budget |
 | tb/ | the logic bench around the model, the reset test and the tables they use |
