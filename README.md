@@ -51,9 +51,9 @@ The closed loop is simulated in two runs a corner from the same presets and a 50
 | own: qvco_settling | 0.59 MHz (tt), 0.47 MHz (slow), 0.37 MHz (fast) | at most 1 MHz | every corner | schematic, bench vco_start |
 | own: qvco_order, div2_ratio, div16_ratio, bias_start, lpf_r1 | 90.0°, 2, 16, started, 7.12 to 8.95 kΩ | | every corner | schematic, benches vco_start, div2, div16, bias, lpf |
 
-The blocks command takes 36 to 45 CPU minutes a corner and the loop bench 46 to 50. The pump gives 475/475 µA (up/down) at trim 11 at fast in its static sweep, while its charge against the fb delay rises by 407 µA, and that slope is what the model takes as the pump current. The I/Q buffers take 6.5 mA at tt and have a delay slope of -105 ps/V.
+In the same run the blocks command took 36 to 45 CPU minutes a corner and the loop bench 46 to 50. The schematic pump gives 475/475 µA (up/down) at trim 11 at fast in its static sweep, while its charge against the fb delay rises by 407 µA (bench pump), and that slope is what the model takes as the pump current. The I/Q buffers have a delay slope of -105 ps/V at tt (blocks command, schematic buffers).
 
-At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V) the PFD overlap is 282 and 150 ps, which is listed. The divider chain (32 from 5.5 to 7.2 GHz), the I/Q buffers, the force levels, the bias cell and the pump (0.15 and 0.78 % of mismatch, 18.0 and 3.8 ps of static phase error) hold there. The QVCO's lock point moves by 9 to 23 MHz from -40 to 125 °C, well inside each band's fine range.
+At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V) the PFD overlap is 281.7 and 149.5 ps, which is listed. The divider chain (32 from 5.5 to 7.2 GHz), the I/Q buffers, the force levels, the bias cell and the pump (0.15 and 0.78 % of mismatch, 18.0 and 3.8 ps of static phase error) hold there (`make pump-crossings` and `make divider-crossings` settings, schematics, with the rail-to-rail pump for the pump figures). The QVCO's lock point moves by 11.6 MHz (tt), 9.3 MHz (slow) and 23.1 MHz (fast) from -40 to 125 °C at vtune 0.57 V (`signoff sim signoff/floqtx.toml vco_start --at temp=-40,125` at each process's lock band, schematic QVCO), well inside each band's fine range.
 
 ## Use
 
