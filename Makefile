@@ -5,7 +5,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all loop test tank tuning signoff plots clean layout layout-plot flow
+.PHONY: all loop loop-late test tank tuning signoff plots clean layout layout-plot flow
 
 all: test signoff
 
@@ -22,6 +22,10 @@ layout-plot: build/layout/div2.gds
 loop: layout
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
+# the loop from a reference 50 ps behind the feedback, outside CI
+loop-late: layout
+	LOOP_START_ERROR_PS=-50 signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) -j 1 --out build/loop_late/$(CORNER)
+
 tank: layout
 	signoff sim $(SIGNOFF_CONFIG) tank --corner $(CORNER)
 
@@ -33,9 +37,31 @@ bench-%: layout
 logic:
 	python3 tb/run.py --out build/logic/bench
 
-# temperature ramp on the model: lock on the cold table, move to the hot one, lock must hold
+# temperature ramp on the model: lock on the -40 C table, move to the 125 C one, lock must hold
+RAMP_CORNERS ?= tt
 logic-ramp:
-	python3 tb/ramp.py --out build/logic/ramp | tee build/logic/ramp.txt
+	mkdir -p build/logic
+	python3 tb/ramp.py --out build/logic/ramp --corners $(RAMP_CORNERS) > build/logic/ramp.txt; \
+	  status=$$?; cat build/logic/ramp.txt; exit $$status
+
+# the ramp's tables in tb/tuning from the range bench at -40 and 125 C with a third control voltage, about
+# 25 minutes a table with BENCH_WORKERS=2. tables.py judges the bench's output, so a row that fails does not stop it
+.PHONY: ramp-tables
+ramp-tables: layout
+	mkdir -p build/ramp_tables tb/tuning
+	for corner in $(RAMP_CORNERS); do for point in cold:-40 hot:125; do \
+	  end=$${point%:*}; run="signoff sim $(SIGNOFF_CONFIG) vco --corner $$corner --at temp=$${point#*:} --at vtune_mid=0.6"; \
+	  $$run -j 1 --out build/ramp_tables/$${corner}_$$end > build/ramp_tables/$${corner}_$$end.txt; \
+	  python3 tb/tables.py --measured build/ramp_tables/$${corner}_$$end/spec/vco/*/command.log \
+	    --tuning tb/tuning/$${corner}_$$end.txt --run "$$run (schematic QVCO, extracted divide-by-2)" || exit 1; \
+	done; done
+
+# the ramp and the divider's illegal start, kept as text in doc/records
+.PHONY: records
+records:
+	mkdir -p doc/records build/logic
+	{ echo "# made by make records: python3 tb/ramp.py --out build/logic/ramp"; python3 tb/ramp.py --out build/logic/ramp; } > doc/records/logic_ramp.txt
+	{ echo "# made by make records: python3 tb/run.py --only illegal_start --out build/logic/illegal"; python3 tb/run.py --only illegal_start --out build/logic/illegal; } > doc/records/logic_illegal_start.txt
 
 # synthesis of the logic, which must infer no latch
 logic-synth:
@@ -43,19 +69,47 @@ logic-synth:
 	yosys -q -l build/logic/synth.log -p "read_slang rtl/*.sv --top floqtx_logic; synth -top floqtx_logic; \
 	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat"
 
-# the pump bench once at the specification's crossings, outside CI
-.PHONY: pump-crossings
-pump-crossings: layout
-	signoff sim $(SIGNOFF_CONFIG) pump --corner slow --at temp=-40 --samples 0 -j 1 --out build/pump_crossings/slow_cold
-	signoff sim $(SIGNOFF_CONFIG) pump --corner fast --at temp=125 --at vdd=1.14 --samples 0 -j 1 --out build/pump_crossings/fast_hot
+# the pump's static phase error at the ends of the fine range, outside CI
+.PHONY: pump-vout
+pump-vout: layout
+	PUMP_VOUT=0.35 signoff sim $(SIGNOFF_CONFIG) pump --corner $(CORNER) --samples 0 -j 1 --out build/pump_vout/$(CORNER)_0.35
+	PUMP_VOUT=0.79 signoff sim $(SIGNOFF_CONFIG) pump --corner $(CORNER) --samples 0 -j 1 --out build/pump_vout/$(CORNER)_0.79
 
-# the divider benches once at the specification's crossings, outside CI
-.PHONY: divider-crossings
-divider-crossings: layout
-	signoff sim $(SIGNOFF_CONFIG) div16 --corner slow --at temp=-40 -j 1 --out build/divider_crossings/div16_slow_cold
-	signoff sim $(SIGNOFF_CONFIG) div16 --corner fast --at temp=125 --at vdd=1.14 -j 1 --out build/divider_crossings/div16_fast_hot
-	signoff sim $(SIGNOFF_CONFIG) divider_chain --corner slow --at temp=-40 --at fin=5.5g,7.2g -j 1 --out build/divider_crossings/chain_slow_cold
-	signoff sim $(SIGNOFF_CONFIG) divider_chain --corner fast --at temp=125 --at vdd=1.14 --at fin=5.5g,7.2g,7.6g -j 1 --out build/divider_crossings/chain_fast_hot
+# every block's shortest bench once at the specification's crossings, outside CI, with doc/crossings.rst from the runs
+# make -j2 crossings takes two runs at a time, the cheap benches first
+CROSSINGS := build/crossings
+CROSSINGS_BENCHES := bias force lpf tank div2 iqbuf div16 div16_illegal divider_chain div2_fmax vco_start vco_start_lock pump iq
+CROSSING_slow_cold := --corner slow --at temp=-40
+CROSSING_fast_hot := --corner fast --at temp=125
+CROSSING_VDD_fast_hot := --at vdd=1.14
+CROSSING_FIN_slow_cold := 5.5g,7.2g
+CROSSING_FIN_fast_hot := 5.5g,7.2g,7.6g
+# vco_start_lock starts the QVCO at each process's lock band in place of the deck's band 7
+CROSSING_BAND_slow_cold := 3
+CROSSING_BAND_fast_hot := 12
+CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS)/slow_cold/$(bench).out $(CROSSINGS)/fast_hot/$(bench).out)
+
+# div2_fmax is the divide-by-2's own bench in signoff/div2.toml
+crossing_config = $(if $(filter div2_fmax,$(1)),signoff/div2.toml,$(SIGNOFF_CONFIG))
+crossing_bench = $(if $(filter div2_fmax,$(1)),div2,$(if $(filter vco_start_lock,$(1)),vco_start,$(1)))
+# the filter and tank decks have no supply, and signoff refuses a vdd that a deck never uses
+crossing_at = $(CROSSING_$(1)) $(if $(filter lpf tank,$(2)),,$(CROSSING_VDD_$(1)))
+crossing_sweep = $(if $(filter divider_chain,$(2)),--at fin=$(CROSSING_FIN_$(1)))$(if $(filter vco_start_lock,$(2)),--at band=$(CROSSING_BAND_$(1)))
+
+.PHONY: crossings pump-crossings divider-crossings
+crossings: $(CROSSINGS_RUNS)
+	python3 doc/crossings.py $(CROSSINGS) doc/crossings.rst
+
+pump-crossings: $(CROSSINGS)/slow_cold/pump.out $(CROSSINGS)/fast_hot/pump.out
+
+divider-crossings: $(foreach bench,div2 div2_fmax div16 divider_chain,$(CROSSINGS)/slow_cold/$(bench).out $(CROSSINGS)/fast_hot/$(bench).out)
+
+# a failed run must not stop the others, so its exit status goes to the end of its log for the table
+$(CROSSINGS)/%.out: layout
+	rm -rf $(CROSSINGS)/$*
+	mkdir -p $(@D)
+	( signoff sim $(call crossing_config,$(*F)) $(call crossing_bench,$(*F)) $(call crossing_at,$(*D),$(*F)) \
+	  $(call crossing_sweep,$(*D),$(*F)) --samples 0 -j 1 --out $(CROSSINGS)/$*; echo "exit status $$?" ) > $@ 2>&1
 
 test:
 	python3 tests/run.py

@@ -25,8 +25,8 @@ STEPS_PER_CYCLE = 50
 # the tank starts from a kick off its operating point and counts once the varactor bias has settled
 VCO_RUN = (22e-9, 12e-9)
 TANK_KICK = 5e-3
-# the search's rounds and the runs at the picked band go out together
-WORKERS = 3
+# the search's rounds and the runs at the picked band go out together, BENCH_WORKERS at a time where the machine is shared
+WORKERS = int(os.environ.get("BENCH_WORKERS", "3"))
 TANK_STARTED = 0.1
 RIPPLE_AMPLITUDE = 10e-3
 SUPPLY_STEP = 0.05
@@ -46,6 +46,12 @@ KICK_WINDOW = 0.4e-9
 KICK_QUIET = 0.8e-9
 KICK_LINEARITY = 0.1
 HELD_POINTS = 16
+# vtune held, then up, down and up by LOAD_STEP in LOAD_RAMP each; the varactor charge still rings for about
+# 4 ns after the start kick, so the ramps begin at 5 ns
+LOAD_HOLD = 5e-9
+LOAD_RAMP = 1e-9
+LOAD_STEP = 20e-3
+LOAD_GUARD = 0.1e-9
 CORES = 2
 # fb delay of the pump's second charge run, a few percent of the overlap
 PUMP_PROBE = 10e-12
@@ -337,7 +343,7 @@ def tank_level(setup, vdd):
     setup.setdefault("tank_levels", {})[round(vdd, 4)] = sum(float(node) for node in nodes) / 2
 
 
-def held_qvco(setup, band, vtune, dividers):
+def held_qvco(setup, band, vtune, dividers, control=None):
     """The QVCO at a held vtune with its loads, biased by the bias cell as in the loop.
 
     The kick runs leave out the dividers, whose extracted netlists cost more than the QVCO and the buffers for about
@@ -351,7 +357,7 @@ xdiv2_q_diode icml_q icml_q 0 0 sg13_lv_nmos w=4u l=0.5u
 xtiehi tie_high vdd 0 sg13g2_tiehi
 xtielo tie_low vdd 0 sg13g2_tielo
 xbias vdd 0 tie_high iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
-{diodes}vtune vtune 0 {vtune:.5f}
+{diodes}vtune vtune 0 {control or f"{vtune:.5f}"}
 xwvt vtune 0 cparasitic c=10f
 xqvco vdd 0 vtune {pins(band, 4)} tie_high iqvco i_p i_n q_p q_n qvco
 """ + qvco_loads(dividers)
@@ -426,6 +432,36 @@ def held_noise(setup, band, vtune, points, ratio):
     wanted = [f"density_{point}" for point in range(len(points))]
     found = measure.run(setup, "held_noise", "\n".join(lines), wanted)
     return [found[name] ** 2 for name in wanted]
+
+
+def vtune_load(setup, band, vtune):
+    """Capacitance that the running QVCO and the vtune wire put on vtune, from the held source's current while vtune
+    ramps a few mV around the lock point.
+
+    The varactors' charge follows the tank swing, so this load differs from the one at the operating point.
+    The dividers are left out as in the kick runs.
+    """
+    corners = [0.0, LOAD_HOLD] + [LOAD_HOLD + LOAD_RAMP * index for index in (1, 2, 3)]
+    levels = [vtune, vtune, vtune + LOAD_STEP, vtune, vtune + LOAD_STEP]
+    control = "pwl(" + " ".join(f"{time:.4e} {level:.5f}" for time, level in zip(corners, levels)) + ")"
+    stop = corners[-1] + 2 * LOAD_GUARD
+    # the varactors' ripple current is hundreds of times the load's, so the cycles are cut at KICK_STEPS points
+    step = 1 / (measure.F_TARGET * KICK_STEPS)
+    text = head(setup, f"qvco load on vtune at band {band}") + held_qvco(setup, band, vtune, False, control) + f"""
+istart i_n i_p pwl(0 0 0.2n 0 0.205n 20m 0.215n 20m 0.22n 0)
+.control
+set num_threads=1
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+let load = -i(vtune)
+wrdata OUTPUT v(i_p)-v(i_n) load
+.endc
+.end
+"""
+    measure.run(setup, "vtune_load", text)
+    time, (tank, current) = measure.read_columns(os.path.join(setup["folder"], "vtune_load.txt"), 2)
+    edges = measure.crossings(time, tank, 0.0, LOAD_HOLD)
+    windows = [(begin + LOAD_GUARD, begin + LOAD_RAMP - LOAD_GUARD, sign) for begin, sign in zip(corners[1:4], (1, -1, 1))]
+    return measure.ramp_capacitance(time, current, edges, windows, LOAD_STEP / LOAD_RAMP)
 
 
 def vco_frequency(setup, band, select, vdd=None, run=VCO_RUN):
@@ -536,8 +572,12 @@ def main():
     trim_nominal = measure.trim_choice(kvco, TARGET_GAIN)
     line = measure.icp_at(icp0, icp31, trim_nominal)
     later = [lambda: vco_sensitivity(setup, band, vtune), lambda: (buffer_slope(setup), ripple(setup, trim_nominal, vtune)),
-             lambda: pump_charge(setup, trim_nominal, vtune, line)]
-    vco, ((slope, delays), (overlap, tone)), (charge_slope, charge) = measure.run_together(later, WORKERS)
+             lambda: (pump_charge(setup, trim_nominal, vtune, line), vtune_load(setup, band, vtune))]
+    vco, ((slope, delays), (overlap, filter_tone)), ((charge_slope, charge), load) = measure.run_together(later, WORKERS)
+
+    # the model's c3 carries the running QVCO's load, which the ripple run, with the filter alone, lacks
+    loaded = dict(elements, c3=elements["c3"] + load)
+    tone = filter_tone * loop_gain.load_ratio(measure.F_REF, load, *(elements[name] for name in ("r1", "c1", "c2", "r3", "c3")))
 
     # the model's pump takes the charge slope as its current and the charge at zero delay as its mismatch
     scale = charge_slope / line
@@ -546,7 +586,7 @@ def main():
     # the model's calibration around the real logic gives the lock time and the trim code
     params = {"f_ref": measure.F_REF, "vdd": setup["vdd"], "vdd_nominal": setup["vdd"], "kvdd": kvdd,
               "icp0": icp0 * scale, "icp31": icp31 * scale, "cp_mismatch": mismatch, "pfd_reset": overlap,
-              **elements, **force_levels, "force_r": force_r}
+              **loaded, **force_levels, "force_r": force_r}
     tuning, estimated = measure.complete_table(counts, vmid, band, points)
     calibration = model_run.lock_time(params, tuning, os.path.join(setup["folder"], "model"))
     locked = not calibration["cal_fail"] and calibration["lock_time_us"] > 0
@@ -554,7 +594,7 @@ def main():
     # loop after the trim
     trim = int(calibration["trim"]) if locked else trim_nominal
     icp = scale * (pump_dc(setup, trim, "up", vtune) + pump_dc(setup, trim, "down", vtune)) / 2
-    parts = (elements["r1"], elements["c1"], elements["c2"], elements["r3"], elements["c3"])
+    parts = (loaded["r1"], loaded["c1"], loaded["c2"], loaded["r3"], loaded["c3"])
     f_unity, margin = loop_gain.crossover(icp, kvco, measure.DIVIDE, *parts, 1 / measure.F_REF)
     spur = measure.spur_dbc(kvco, tone)
     gain = lambda f: loop_gain.open_loop(f, icp, kvco, measure.DIVIDE, *parts, 1 / measure.F_REF)
@@ -570,7 +610,7 @@ def main():
     vco_free = budget.vco_noise(offsets, *vco_terms, lambda f: 0.0)
     sources = {"vco": budget.vco_noise(offsets, *vco_terms, gain),
                "pump": budget.pump_noise(offsets, pump_psd, icp, measure.DIVIDE, gain),
-               "filter": budget.filter_noise(offsets, elements, kvco, temperature, gain)}
+               "filter": budget.filter_noise(offsets, loaded, kvco, temperature, gain)}
     each, total = budget.shares(sources, measure.F_TARGET, offsets)
     budget.write_spectra(os.path.join(setup["folder"], "phase_noise.csv"), offsets, sources, {"vco_free": vco_free})
 
@@ -583,6 +623,8 @@ def main():
     print(f"c2_pf = {elements['c2'] * 1e12:.4f}")
     print(f"r3_kohm = {elements['r3'] / 1e3:.3f}")
     print(f"c3_pf = {elements['c3'] * 1e12:.4f}")
+    print(f"vtune_load_pf = {load * 1e12:.4f}")
+    print(f"c3_loop_pf = {loaded['c3'] * 1e12:.4f}")
     for key, value in force_levels.items():
         print(f"{key} = {value:.4f}")
     print(f"icp0_ua = {icp0 * 1e6:.2f}")
@@ -600,6 +642,7 @@ def main():
     print(f"trim = {trim}")
     print(f"icp_ua = {icp * 1e6:.1f}")
     print(f"pfd_overlap_ps = {overlap * 1e12:.1f}")
+    print(f"vtune_ripple_filter_mv = {filter_tone * 1e3:.4f}")
     print(f"vtune_ripple_mv = {tone * 1e3:.4f}")
     print(f"loop_bandwidth_mhz = {f_unity / 1e6:.3f}")
     print(f"phase_margin_deg = {margin:.2f}")

@@ -33,7 +33,8 @@ CYCLES = 10
 TAIL = 5
 SETTLING_CYCLES = 45
 LOCK_WINDOW = (40, 45)
-START_ERROR = 50e-12
+# reference ahead of the feedback at the start; make loop-late runs it 50 ps behind
+START_ERROR = float(os.environ.get("LOOP_START_ERROR_PS", "50")) * 1e-12
 STEPS_PER_CYCLE = 50
 SETTLING_STEP = 10e-12
 SETTLING_PROBE = 4e-9
@@ -245,11 +246,13 @@ def characterise(setup, band, force_select, run):
 def compare(setup, band, trim, vtune, offset, counts, points, overlap, errors):
     """The model's response to the same start, and the largest cycle-by-cycle difference over the initial error.
 
-    The pump and the filter are measured at this corner and the tuning comes from the forced runs, which ran
-    on this deck at this step. The model's VCO runs offset (Hz) off the forced runs' curve, as the transistor
-    run's VCO did. Only the lock band acts in this run.
+    The pump, the filter and the QVCO's load on vtune are measured at this corner and the tuning comes from the
+    forced runs, which ran on this deck at this step. The model's VCO runs offset (Hz) off the forced runs' curve,
+    as the transistor run's VCO did. Only the lock band acts in this run.
     """
     elements = blocks.filter_values(setup)
+    # c3 with the running QVCO's load on vtune, as in the blocks command
+    elements["c3"] += blocks.vtune_load(setup, band, vtune)
     force_levels = blocks.levels(setup)
     currents = {(direction, code): blocks.pump_dc(setup, code, direction, vtune)
                 for code in (0, 31) for direction in ("up", "down")}
@@ -362,6 +365,7 @@ def main():
     window = (ref_edges[CYCLES - TAIL], ref_edges[CYCLES - 1])
     power = setup["vdd"] * waves.average(run["time"], run["supply"], *window)
     offset = vco_offset(run, points, *window)
+    offset_first = vco_offset(run, points, ref_edges[0], ref_edges[TAIL])
     overlap = measure.overlap(run["time"], run["up"], run["down"], half, window[0])
     model_errors, model_error = compare(setup, band, trim, vtune, offset, counts, points, overlap, errors)
 
@@ -395,6 +399,8 @@ def main():
     print(f"correction_ps = {correction * 1e12:.3f}")
     print(f"transistor_tail_error_ps = {abs(waves.worst(errors[CYCLES - TAIL:])) * 1e12:.3f}")
     print(f"vco_offset_mhz = {offset / 1e6:.3f}")
+    print(f"vco_offset_first_mhz = {abs(offset_first) / 1e6:.3f}")
+    print(f"vco_offset_first_signed_mhz = {offset_first / 1e6:.3f}")
     print(f"pfd_overlap_ps = {overlap * 1e12:.1f}")
     print(f"model_error_pct = {model_error * 100:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")

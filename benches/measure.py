@@ -72,6 +72,35 @@ def filter_elements(values):
             "r3": values["r3_kohm"] * 1e3, "c3": values["c3_pf"] * 1e-12}
 
 
+def ramp_capacitance(time, current, edges, windows, rate):
+    """Capacitance on a node from the current into it while it ramps, as C rate plus leakage and a linear drift.
+
+    windows holds (begin, end, sign), the node ramping at sign times rate (V/s) inside each, three or more with
+    both signs. The current is averaged over the whole tank cycles between edges inside each window, which takes
+    out the tank's ripple.
+    """
+    time, current, edges = (numpy.asarray(values, float) for values in (time, current, edges))
+    if len(time) != len(current) or len(time) < 10 or not numpy.all(numpy.isfinite(current)):
+        raise MeasureError("the current trace is short, of another length than its time, or not finite")
+    if not rate > 0 or len(windows) < 3 or {sign for _, _, sign in windows} != {1, -1}:
+        raise MeasureError("three ramps or more of both signs at a positive rate are needed")
+    charge = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (current[1:] + current[:-1]) / 2)])
+    rows, means = [], []
+    for begin, end, sign in windows:
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if len(inside) < 4:
+            raise MeasureError(f"fewer than three tank cycles from {begin:.4g} to {end:.4g} s")
+        first, last = numpy.interp([inside[0], inside[-1]], time, charge)
+        means.append((last - first) / (inside[-1] - inside[0]))
+        rows.append([sign, 1.0, (inside[0] + inside[-1]) / 2])
+    rows = numpy.array(rows)
+    rows[:, 2] = (rows[:, 2] - rows[:, 2].mean()) / (numpy.ptp(rows[:, 2]) or 1.0)
+    capacitance = numpy.linalg.lstsq(rows, numpy.array(means), rcond=None)[0][0] / rate
+    if not capacitance > 0:
+        raise MeasureError(f"the ramps drew no current of their own sign ({capacitance * 1e12:.3g} pF)")
+    return float(capacitance)
+
+
 # pump
 
 def pump_currents(up0, down0, up31, down31):

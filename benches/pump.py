@@ -16,7 +16,8 @@ import waves  # noqa: E402
 T_REF = 5e-9
 FIRST_EDGE = 1e-9
 SOURCE_EDGE = 50e-12
-VTUNE_LOCK = 0.57
+# make pump-vout moves the lock point to the ends of the fine range
+VTUNE_LOCK = float(os.environ.get("PUMP_VOUT", "0.57"))
 LOCK_CODE = 11
 CODES = (0, 11, 31)
 VOUT_RANGE = (0.35, 0.85, 0.02)

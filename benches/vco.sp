@@ -60,10 +60,14 @@ xwq_n q_n 0 cparasitic c=5f
 
 * start-up asymmetry, the same in both cores so the tanks stay matched
 * kick=-1 moves it to the other side
-xkick_ip i_p 0 cparasitic c={0.05f*(1+kick)}
-xkick_in i_n 0 cparasitic c={0.05f*(1-kick)}
-xkick_qp q_p 0 cparasitic c={0.05f*(1+kick)}
-xkick_qn q_n 0 cparasitic c={0.05f*(1-kick)}
+* the asymmetry acts only while its nodes move, so its far side takes one kit inverter edge at 100 ps (about 0.1 fC),
+* because with a still far side the tanks stayed balanced for 80 ns at the slow process, -40 C and band 3
+vstart nstart 0 pwl(0 {vdd} 100p {vdd} 150p 0)
+xdrvstart start nstart vdd_bias 0 sg13g2_inv_1
+xkick_ip i_p start cparasitic c={0.05f*(1+kick)}
+xkick_in i_n start cparasitic c={0.05f*(1-kick)}
+xkick_qp q_p start cparasitic c={0.05f*(1+kick)}
+xkick_qn q_n start cparasitic c={0.05f*(1-kick)}
 
 .options method=trap
 

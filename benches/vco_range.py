@@ -20,8 +20,8 @@ CONTROL_MARGIN = 0.35
 F_NOMINAL = 6.4e9
 STEPS_PER_CYCLE = 50
 EDGE = 50e-12
-# bands run four at a time
-WORKERS = 4
+# bands run four at a time, or BENCH_WORKERS at a time where the machine is shared
+WORKERS = int(os.environ.get("BENCH_WORKERS", "4"))
 
 # every band starts the tank from its own operating point, because a bank bit that turns on
 # waits for its switch nodes to fall through 10 to 50 kohm, which takes tens of nanoseconds
@@ -220,12 +220,27 @@ def summarize(table):
 def main():
     setup = setup_from_environment()
     low, high = CONTROL_MARGIN, setup["vdd"] - CONTROL_MARGIN
+
+    # a third point for the model's tuning tables, only when asked (--at vtune_mid=V)
+    middle = [float(os.environ["SIGNOFF_VTUNE_MID"])] if os.environ.get("SIGNOFF_VTUNE_MID") else []
+    if middle and not low < middle[0] < high:
+        raise RangeError(f"vtune_mid {middle[0]} V is not between {low} and {high} V")
+
+    def sweep(band):
+        return measure_sweep(setup, [(band, high)] + [(band, vtune) for vtune in middle] + [(band, low)], f"band{band}")
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        ends = pool.map(lambda band: measure_sweep(setup, [(band, high), (band, low)], f"band{band}"), range(BANDS))
-        table = {band: (low_frequency, high_frequency) for band, (high_frequency, low_frequency) in enumerate(ends)}
+        counts = list(pool.map(sweep, range(BANDS)))
+    table = {band: (frequencies[-1], frequencies[0]) for band, frequencies in enumerate(counts)}
     f_low, f_high, overlap = summarize(table)
+    if middle:
+        print(f"vtune_low_v = {low:.4f}")
+        print(f"vtune_mid_v = {middle[0]:.4f}")
+        print(f"vtune_high_v = {high:.4f}")
     for band in range(BANDS):
         print(f"f_band{band}_low_ghz = {table[band][0] / 1e9:.5f}")
+        if middle:
+            print(f"f_band{band}_mid_ghz = {counts[band][1] / 1e9:.5f}")
         print(f"f_band{band}_high_ghz = {table[band][1] / 1e9:.5f}")
     print(f"f_low_ghz = {f_low / 1e9:.5f}")
     print(f"f_high_ghz = {f_high / 1e9:.5f}")

@@ -4,34 +4,36 @@ xref vdd vss ref reset ref_active up upb pfd_stage
 xfb vdd vss fb reset fb_active dn dnb pfd_stage comp_n=3.5u comp_p=9u
 
 * reset when both stages hold an edge
-xboth_n1 request_b ref_active both_stack vss sg13_lv_nmos w=4u l=0.13u
-xboth_n2 both_stack fb_active vss vss sg13_lv_nmos w=4u l=0.13u
+* the reset loop's gates are sized up to keep their share of the overlap small, because gate delay spreads most over the corners
+xboth_n1 request_b ref_active both_stack vss sg13_lv_nmos w=8u l=0.13u
+xboth_n2 both_stack fb_active vss vss sg13_lv_nmos w=8u l=0.13u
 xboth_p1 request_b ref_active vdd vdd sg13_lv_pmos w=1u l=0.13u
 xboth_p2 request_b fb_active vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * reset delay
-* most of the delay is an rhigh rc into a mos gate, because the negative tempco of rhigh offsets part of the gate delay spread over the corners
-xdelay_r request_b delayed vss rhigh w=0.5u l=0.9u
+* an rppd rc into the reset inverter carries most of the delay, because rppd moves only about 10 % over the corners
+* rhigh was dropped here, since its negative tempco and wide corners stretched the delay at the slow process and -40 c
+xdelay_r request_b delayed vss rppd w=0.5u l=5.9u
 xdelay_c vss delayed vss vss sg13_lv_nmos w=0.5u l=1u
-xdelay_n reset delayed vss vss sg13_lv_nmos w=3u l=0.13u
-xdelay_p reset delayed vdd vdd sg13_lv_pmos w=6u l=0.13u
+xdelay_n reset delayed vss vss sg13_lv_nmos w=5.5u l=0.13u
+xdelay_p reset delayed vdd vdd sg13_lv_pmos w=8u l=0.13u
 .ends pfd
 
 .subckt pfd_stage vdd vss clock reset request out outb comp_n=4u comp_p=8u
 * armed while the clock is low and reset is released, floats while the clock is high
 xarm_p1 arm_stack reset vdd vdd sg13_lv_pmos w=1u l=0.13u
 xarm_p2 armed clock arm_stack vdd sg13_lv_pmos w=1u l=0.13u
-xarm_n armed reset vss vss sg13_lv_nmos w=3u l=0.13u
+xarm_n armed reset vss vss sg13_lv_nmos w=6u l=0.13u
 
 * held goes low on a rising clock edge when armed
 xhold_p1 held clock vdd vdd sg13_lv_pmos w=4u l=0.13u
-xhold_p2 held armed vdd vdd sg13_lv_pmos w=4u l=0.13u
+xhold_p2 held armed vdd vdd sg13_lv_pmos w=8u l=0.13u
 xhold_n1 held clock hold_stack vss sg13_lv_nmos w=2u l=0.13u
 xhold_n2 hold_stack armed vss vss sg13_lv_nmos w=2u l=0.13u
 
 * own inverter for the reset request, off the output path
 xrequest_n request held vss vss sg13_lv_nmos w=2u l=0.13u
-xrequest_p request held vdd vdd sg13_lv_pmos w=4u l=0.13u
+xrequest_p request held vdd vdd sg13_lv_pmos w=8u l=0.13u
 
 * split into out and outb
 xsplit_n active held vss vss sg13_lv_nmos w=2u l=0.13u

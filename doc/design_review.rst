@@ -105,8 +105,8 @@ The plan was reviewed twice before design work, by readers who had no part in it
    * - F4
      - The VCO is not settled when the loop starts, so the loop's transient is a drift and not a phase step.
      - blocks model agreement
-     - The varactor bias follows each core's drain tap, and the gate and bank resistors are smaller, so the frequency from 10 to 20 ns is within 1 MHz of its settled value at tt and slow (1.29 MHz at fast, listed).
-     - Row ``qvco_settling``. The loop bench prints ``vco_offset_mhz``, the VCO offset over cycles 6 to 10 of its transistor run. The run from the opposite start sign is not made.
+     - The varactor bias follows each core's drain tap, the gate and bank resistors are smaller and the cascode bias runs at 200 uA, so at a held vtune the frequency from 10 ns is within 0.6 MHz of its settled value at every corner. In the closed loop the reference still starts 3 to 4 ns after the tank.
+     - Row ``qvco_settling`` (0.37 to 0.59 MHz). Row ``loop_vco_offset``, the offset over the transistor run's first five cycles, is not met (1.58 to 1.85 MHz) and is listed. ``make loop-late`` runs the loop from a reference 50 ps behind.
    * - F5
      - The I/Q buffers stop at the slow process and -40 C.
      - blocks the product

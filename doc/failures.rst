@@ -138,6 +138,9 @@ Eight-stage ring replaced (div16 and divider_chain benches)
 Slice cross pair holds its state at the slow corner (divider_chain bench, slow, 7.2 GHz)
    The ÷2 gave 0.31 V peak to peak, the slice's cp swung 0.06 to 0.57 V and fb had no edge. The cross pair was stronger than the second inverters at that swing, and a 0.3/0.26 um pair still held. The first inverters are now twice as wide and the cross pair is minimum width at 0.5 um length. With no cross pair at all the slice ran at 30 % duty and the toggle stage stopped, so a weak pair stays.
 
+Divider chain stops at 7.2 GHz with the extracted divide-by-2 (divider_chain bench, slow at -40 C)
+   fb rose once in 22 ns, so every later measure failed. A probed copy of the generated deck showed the extracted divide-by-2 and the ÷16's clock running throughout, while the ÷16's TSPC toggle stage rose only 9 times in the 13 ns after its clock started. The chain counts 32 at 6.8 and 7.0 GHz there and the divide-by-2 alone divides up to 8.73 GHz, so the toggle stage runs out of speed between 3.5 and 3.6 GHz of clock at this crossing (make crossings). The QVCO reaches at most 6.78 GHz at slow. Open, and listed.
+
 Slice start-up stretches the first fb periods (divider_chain bench, slow, 7.2 GHz)
    The first period read 32.09 input cycles and the third 32.00, because the slice's coupling settles with a time constant of 2 to 3 ns. The bench now rounds each period to whole input cycles, prints the leftover as drift, and fails any drift over 0.25.
 
@@ -172,7 +175,7 @@ Up and down mismatch at low vout and trim 0 (pump bench, every corner)
    Trim 0 at vout 0.35 V gave 22.6 % at tt. Below about 0.6 V the up current stayed flat while the down current fell, because the servo's level-shifted inputs sat near ground and it stopped tracking. Fixed by the rail-to-rail servo (entry below).
 
 PFD overlap outside 150 to 250 ps at the crossings (pump bench, slow at -40 C and fast at 125 C and 1.14 V)
-   The overlap is 282.0 and 148.4 ps. The gate delay alone spans about 128 to 242 ps over these two points, a ratio above the window's 1.67, and both resistor-delay extremes are cold, so no resistor tempco pulls both in. Open, and listed. The static phase error at the two crossings is 8.6 and 2.4 ps.
+   The overlap was 281.7 and 149.5 ps. A copy of the charge deck with the reset resistor shorted showed that the gates give only 61 to 106 ps, and that the rhigh RC spread from 73 to 195 ps with its negative tempco and wide corners (the first entry of this section took it as about 32 ps). The delay is now an rppd RC (0.5/5.9 um) into a larger reset inverter, and the reset loop's gates are twice as wide. This gives 188.6 ps (tt), 224.7 (slow), 157.9 (fast), 240.0 (slow, -40 C) and 166.1 ps (fast, 125 C, 1.14 V) with the pump mismatch unchanged (signoff sim pump with --samples 0 at each point), and 17.7, 19.0 and 15.0 ps of static phase error over eight samples at tt, slow and fast (signoff sim pump at each corner).
 
 Trim code 0 current at the slow process and -40 C (pump bench, slow at -40 C)
    Code 0 gave 72 uA against about 160 uA at the other points, while codes 11 and 31 were in line. The cause was not traced. With the rail-to-rail servo below, code 0 gives 157.9 uA there (make pump-crossings settings).
@@ -234,6 +237,12 @@ I/Q error of 2.07 degrees in one mismatch sample (iq bench, tt)
 Output clocks 17 to 43 degrees from quadrature under mismatch (iq bench, slow)
    In three of eight slow samples clk_i_p against clk_q_p read 17 to 43 degrees while the tanks were within 1.05 degrees. The I/Q buffer slices under mismatch at 125 C and 1.14 V carry it. Open, and listed.
 
+Output I/Q phase spread from threshold mismatch (iq bench, slow)
+   Over eight slow mismatch samples at a band near 6.4 GHz the output clocks were 1.7 to 10.6 degrees from quadrature while the tanks were within 1.8 degrees. Runs with mismatch in one stage at a time (iqbuf bench, slow, four seeds) put most of the spread on the split-gate second stage, the DC-coupled third stage and the output stage, where NMOS threshold offsets act on the slowest edges. Stages 2 and 3 at twice the width with 7 um coupling capacitors gave 0.7 to 7.5 degrees (0.7 to 3.9 degrees between differential crossings) for 1.0 mA more at tt, and an AC-coupled, self-biased third stage gave 83.0 to 95.2 degrees and 59 % duty. Neither was kept, since the first still misses 2 degrees and takes the buffers further over their power budget. The static current is mostly the output stage's bias overlap (0.56 mA a slice) and the first stage (0.34 mA a slice).
+
+Band re-pick from the main run (iq bench, slow)
+   Repeating a main run that lands more than half a band step from 6.4 GHz at the band its own frequency points to put every slow sample at 6.36 to 6.44 GHz, but made a repeated sample take about 70 % longer, about 90 CPU minutes more over the sign-off's 24 samples. It was not kept while CI runs over its aim, and the band probe stays listed.
+
 Output-clock check voided the tank figure (iq bench, slow, sample 4)
    In one sign-off run the output clocks of sample 4 did not come in quadrature order, and the deck reported that as an error, so the row had no figure there although the tanks read 1.75 degrees. The output clocks hold no row, so the deck now prints out_quadrature_order = 0 for them and keeps the tank figure.
 
@@ -244,7 +253,10 @@ Lock-point drift from -40 to 125 C (vco_start bench, each process at its lock ba
    The QVCO runs 11.6 MHz slower at 125 C than at -40 C at tt (band 7), 9.3 MHz at slow (band 3) and 23.1 MHz at fast (band 12). With the worst drift taken at every band, the fine range of each band in the range bench of the clean-clone sign-off run of commit bbfeab3 (99.5 to 214.9 MHz) holds the larger step beside it plus twice the drift by at least 7 MHz, at slow band 2. The fine range therefore needs no fifth bank bit.
 
 No start at the slow process and -40 C in a noiseless run (vco_start bench, slow at -40 C, band 3)
-   The deck starts the tanks from rest and relies on 0.1 fF of capacitive asymmetry, which acts only while nodes move. At this crossing nothing moved, and at the bench's 2.857 ps step the tank stayed at its balanced point (6.6 nV) for 80 ns, so every measure failed. At a 5 ps step the same deck started by 15 ns and held 0.77 V of differential peak, and with a 5 mV initial kick on both tanks it started in 0.5 ns and ran at 6.4634 GHz with 0.38 V of amplitude (a copy of the generated deck, run by hand). The loop bench and the blocks command start every VCO run from such a kick. The vco_start deck keeps its start from rest, because its own rows at the three corners are read from it.
+   The deck starts the tanks from rest on 0.1 fF of capacitive asymmetry, which acts only while its nodes move, so at this crossing band 3 stayed balanced for 80 ns and every measure failed, while band 7 started in 13.4 ns. The asymmetry's far side now takes one kit inverter edge at 100 ps, about 0.1 fC into each tank, and band 3 starts in 3.8 ns. Copies with the asymmetry either way grew alike and settled with q lagging i. The rows read 89.996, 89.999 and 89.996 degrees and 0.614, 0.466 and 0.382 MHz at tt, slow and fast (signoff sim vco_start at each corner), against 90 degrees and 0.593, 0.4725 and 0.3743 MHz with the still far side in the clean-clone sign-off run of commit a64529b.
+
+Settling offset of 1.09 MHz at the slow lock band (vco_start bench, slow at -40 C, band 3)
+   With the start edge, band 3 starts 3.8 ns into the run and reads 1.093 MHz against the 1 MHz of the row. Band 7 at the same crossing reads 0.833 MHz, and band 12 at the fast process, 125 C and 1.14 V reads 0.362 MHz (make crossings). The cause is not traced. Open, and listed.
 
 Closed loop
 -----------
@@ -328,6 +340,9 @@ Model 19.4 % off the transistor run at fast with the rail-to-rail pump (loop ben
 
 Lock error of 21.6 ps at slow with the rail-to-rail pump (loop bench, slow)
    The settling run holds 21.6 ps over cycles 40 to 45 at slow (band 3, trim 10, vtune 0.49 V) and 12.4 ps at tt (clean-clone sign-off run of commit a64529b), against 5.0 and 4.6 ps in the 45-cycle transistor runs with the former pump (clean-clone sign-off run of commit bbfeab3). The new pump leaves 3.3 to 4.1 fC a cycle at zero fb delay, which the loop cancels with a static phase error of this size. The row is met with 3.4 ps to spare at slow, and the source of the charge is not traced.
+
+VCO offset of 1.6 to 1.9 MHz over the first five cycles (loop bench, every corner)
+   Against the forced runs' curve at its mean vtune, the tank in the transistor run falls cycle by cycle from 4.1 to 0.25 MHz at tt and from 2.6 to 1.1 MHz at fast, because the reference starts 3 to 4 ns after the tank while the forced runs count from 20 ns. At slow it holds near -2.6 MHz from the second cycle. There the preset vtune (0.488 V) lies between the forced points at 0.35 and 0.57 V, where the three-point quadratic can be off by that much. The figures come from the bench's own offset measure applied to the stored transistor runs of the clean-clone sign-off run of commit a64529b. A reference started about 15 ns later would bring tt under 1 MHz but not slow or fast, so the row is listed with no design attempt yet.
 
 Logic and model
 ---------------

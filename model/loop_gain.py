@@ -13,6 +13,12 @@ def filter_impedance(s, r1, c1, c2, r3, c3):
     return divider / y_node
 
 
+def load_ratio(f, load, r1, c1, c2, r3, c3):
+    """Magnitude of vtune's response to pump current at f with load added to c3, over the filter's own."""
+    s = 2j * math.pi * f
+    return abs(filter_impedance(s, r1, c1, c2, r3, c3 + load) / filter_impedance(s, r1, c1, c2, r3, c3))
+
+
 def open_loop(f, icp, kvco, n, r1, c1, c2, r3, c3, t_ref):
     """Pump current over 2 pi, filter, VCO integrator, divider, and half a reference period of sampling lag."""
     s = 2j * math.pi * f

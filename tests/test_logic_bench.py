@@ -11,6 +11,8 @@ import tables  # noqa: E402
 spec = importlib.util.spec_from_file_location("logic_bench", os.path.join(ROOT, "tb", "run.py"))
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import ramp  # noqa: E402
 
 
 class TrimRule(unittest.TestCase):
@@ -88,3 +90,53 @@ class CappedTables(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def range_output(swap_band=None, drop=None):
+    """The range bench's lines with its mid point: band b from 7.0 - 0.07 b GHz at 0.35 V, 50 and 100 MHz up at 0.6 and 0.85 V."""
+    lines = ["vtune_low_v = 0.3500", "vtune_mid_v = 0.6000", "vtune_high_v = 0.8500"]
+    for band in range(16):
+        low, mid, high = (7.0 - 0.07 * band + step for step in (0.0, 0.05, 0.1))
+        if band == swap_band:
+            low, high = high, low
+        lines += [f"f_band{band}_low_ghz = {low:.5f}", f"f_band{band}_mid_ghz = {mid:.5f}", f"f_band{band}_high_ghz = {high:.5f}"]
+    return "\n".join(line for line in lines if line.split(" =")[0] != drop) + "\nf_low_ghz = 5.95\n"
+
+
+class MeasuredTables(unittest.TestCase):
+    def test_rows(self):
+        rows = tables.measured_rows(range_output())
+        self.assertEqual(len(rows), 48)
+        self.assertEqual(rows[0][:2], (0, 0.35))
+        self.assertAlmostEqual(rows[0][2], 7.0e9)
+        self.assertAlmostEqual(rows[3 * 5 + 2][2], 6.75e9)
+        self.assertAlmostEqual(tables.frequency_at(rows, 5, 0.475), 6.675e9)
+
+    def test_missing_or_garbled_output_fails(self):
+        for text in (range_output(drop="f_band9_mid_ghz"), range_output(drop="vtune_mid_v"), range_output(swap_band=4),
+                     range_output().replace("f_band3_low_ghz = 6.79000", "f_band3_low_ghz = nan?"), ""):
+            with self.assertRaises(ValueError):
+                tables.measured_rows(text)
+
+    def test_outside_the_points_fails(self):
+        with self.assertRaises(ValueError):
+            tables.frequency_at(tables.measured_rows(range_output()), 5, 0.9)
+
+    def test_read_tuning(self):
+        rows = tables.read_tuning(os.path.join(ROOT, "tests", "cases", "model_tuning_tt.txt"))
+        self.assertEqual({band for band, _, _ in rows}, set(range(16)))
+        with self.assertRaises(ValueError):
+            tables.read_tuning(os.path.join(ROOT, "tests", "cases", "wrdata_short_row.txt"))
+
+
+class RampTargets(unittest.TestCase):
+    def test_half_step_above_the_band_below_nominal(self):
+        # centres at 0.57 V are 7.044 - 0.07 b GHz, so band 10 (6.344 GHz) is the nearest below 6.4 GHz
+        found = ramp.targets(tables.measured_rows(range_output()))
+        self.assertAlmostEqual(found["nominal"], 6.4e9)
+        self.assertAlmostEqual(found["half_step"] / (6.344e9 + 0.45 * 0.07e9), 1, places=6)
+
+    def test_no_band_below_nominal_fails(self):
+        high = [(band, vtune, frequency + 2e9) for band, vtune, frequency in tables.measured_rows(range_output())]
+        with self.assertRaises(ValueError):
+            ramp.targets(high)

@@ -42,3 +42,16 @@ class Crossover(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Load(unittest.TestCase):
+    def test_no_load_is_unity(self):
+        self.assertAlmostEqual(loop_gain.load_ratio(200e6, 0.0, 8e3, 30e-12, 0.2e-12, 1e3, 0.6e-12), 1.0)
+
+    def test_held_node_leaves_the_r3_c3_pole(self):
+        # a large c2 holds the pump node, so only r3 into c3 shapes vtune: 1 + j 0.754 against 1 + j 1.508
+        ratio = loop_gain.load_ratio(200e6, 0.6e-12, 8e3, 30e-12, 1e-6, 1e3, 0.6e-12)
+        omega = 2 * math.pi * 200e6
+        expected = abs(1 + 1j * omega * 1e3 * 0.6e-12) / abs(1 + 1j * omega * 1e3 * 1.2e-12)
+        self.assertAlmostEqual(ratio / expected, 1, places=4)
+        self.assertLess(ratio, 0.75)

@@ -255,3 +255,44 @@ class ResponseDifference(unittest.TestCase):
         for transistor, model in (([], []), ([50e-12], [50e-12, 1e-12]), ([0.0, 1e-12], [0.0, 1e-12])):
             with self.assertRaises(measure.MeasureError):
                 measure.response_difference(transistor, model)
+
+
+class RampCapacitance(unittest.TestCase):
+    F0 = 6.4e9
+    RATE = 20e-3 / 1e-9
+    CORNERS = (3.5e-9, 4.5e-9, 5.5e-9, 6.5e-9)
+
+    def trace(self, capacitance, ripple=4e-3):
+        step = 1 / (self.F0 * 200)
+        time = numpy.arange(0, 6.7e-9, step)
+        slope = numpy.select([(time >= a) & (time < b) for a, b in zip(self.CORNERS, self.CORNERS[1:])],
+                             [self.RATE, -self.RATE, self.RATE], 0.0)
+        phase = 2 * math.pi * self.F0 * time
+        # the varactors' ripple at twice the tank frequency, some fundamental, leakage and a drift
+        current = (capacitance * slope + ripple * numpy.sin(2 * phase + 0.7) + 0.1 * ripple * numpy.sin(phase)
+                   + 1e-6 + 2e-6 * time / 1e-9)
+        edges = measure.crossings(time, numpy.sin(phase), 0.0, 3.5e-9)
+        windows = [(a + 0.1e-9, b - 0.1e-9, sign) for a, b, sign in zip(self.CORNERS, self.CORNERS[1:], (1, -1, 1))]
+        return time, current, edges, windows
+
+    def test_known_load(self):
+        time, current, edges, windows = self.trace(0.5e-12)
+        found = measure.ramp_capacitance(time, current, edges, windows, self.RATE)
+        self.assertAlmostEqual(found / 0.5e-12, 1, delta=0.02)
+
+    def test_swapped_sign_fails(self):
+        time, current, edges, windows = self.trace(0.5e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp_capacitance(time, -current, edges, windows, self.RATE)
+
+    def test_short_or_broken_input_fails(self):
+        time, current, edges, windows = self.trace(0.5e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp_capacitance(time, current, edges[:5], windows, self.RATE)
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp_capacitance(time, current[:-1], edges, windows, self.RATE)
+        current[100] = numpy.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp_capacitance(time, current, edges, windows, self.RATE)
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp_capacitance(time, current, edges, windows[:2], self.RATE)
