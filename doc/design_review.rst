@@ -51,7 +51,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - A part calibrated cold loses lock as it heats, because the fine range leaves only a quarter band step.
      - costs margin
      - Fine range of at least 1.7 band steps plus twice the lock-point drift, and the coarse bank split between both windings.
-     - A model case calibrates on a cold table and moves to a hot one (``make logic-ramp``), with tables written for it. The drift of the measured lock point is not measured yet (listed).
+     - A model case calibrates on the tuning table measured at -40 °C and moves to the one measured at 125 °C (``make logic-ramp``, tables from ``make ramp-tables``). At tt band 7 moves by -2.0, -7.5 and +4.3 MHz at 0.35, 0.6 and 0.85 V, and lock holds at both targets. The slow and fast tables are not measured yet (listed).
    * - R9
      - The kit's shortest driver gives about 2.6 ps peak-to-peak of supply jitter alone.
      - would block a row
@@ -85,7 +85,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
    * - S4
      - The plan treated R3 and C3 as an isolated pole. With C3 loading R1, the plan's values give 4.1 MHz and 41° (``model/loop_gain.py``).
      - blocks phase margin
-     - Re-solved as one network: R1 8 kΩ, C1 30 pF, C2 0.2 pF, R3 1 kΩ, C3 0.6 pF with the varactor load, 600 µA at 220 MHz/V. This gives 5.05 MHz and 65.8° including the sampling lag. The trim scales the pump current with the measured gain. The varactors' share of C3 is not measured yet.
+     - Re-solved as one network: R1 8 kΩ, C1 30 pF, C2 0.2 pF, R3 1 kΩ, C3 0.6 pF with the varactor load, 600 µA at 220 MHz/V. This gives 5.05 MHz and 65.8° including the sampling lag. The trim scales the pump current with the measured gain. In oscillation the QVCO puts 0.366 pF on vtune at tt (signoff sim blocks --corner tt, schematic QVCO), which the model adds to the filter's 0.388 pF of C3. This gives 4.90 MHz and 63.7°.
      - ``tests/test_loop_gain.py`` holds both results. The blocks command prints ``loop_bandwidth_mhz`` and ``phase_margin_deg`` from the measured pump, VCO gain and filter at every corner.
    * - F1
      - The eight-stage Johnson ÷16 counts 17 at the slow process at -40 C, 18 at 3.55 GHz at the slow corner, and takes 21 clocks to leave an illegal state.
@@ -106,7 +106,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The VCO is not settled when the loop starts, so the loop's transient is a drift and not a phase step.
      - blocks model agreement
      - The varactor bias follows each core's drain tap, the gate and bank resistors are smaller and the cascode bias runs at 200 uA, so at a held vtune the frequency from 10 ns is within 0.6 MHz of its settled value at every corner. In the closed loop the reference still starts 3 to 4 ns after the tank.
-     - Row ``qvco_settling`` (0.37 to 0.59 MHz). Row ``loop_vco_offset``, the offset over the transistor run's first five cycles, is not met (1.58 to 1.85 MHz) and is listed. ``make loop-late`` runs the loop from a reference 50 ps behind.
+     - Row ``qvco_settling`` (0.37 to 0.59 MHz). Row ``loop_vco_offset``, the offset over the transistor run's first five cycles, is not met (1.58 to 1.85 MHz) and is listed. ``make loop-late`` runs the loop from a reference 50 ps behind, where the lock error reads 29.8 ps at slow and the model is 24 to 26 % off at tt and slow (listed as ``loop_late_reference``).
    * - F5
      - The I/Q buffers stop at the slow process and -40 C.
      - blocks the product
@@ -115,8 +115,8 @@ The plan was reviewed twice before design work, by readers who had no part in it
    * - F6
      - The PFD overlap leaves 150 to 250 ps at the crossings (281 and 147 ps).
      - costs static phase error margin
-     - None yet. The gate delay alone spans more than the window's ratio over the two crossings.
-     - Bench ``pump`` at the crossings (``make pump-crossings``), listed as ``pfd_overlap_crossings``.
+     - The reset delay is an rppd RC into a larger reset inverter, with the reset loop's gates twice as wide, so the RC carries most of the delay and rppd spreads little over corners and temperature.
+     - Row ``pfd_overlap`` at every corner (157.9 to 224.7 ps) and the pump bench at the crossings (240.0 and 166.1 ps, ``make crossings``, doc/crossings.rst).
    * - F7
      - The passive force ladder takes 0.9 us, which brings the lock time over 10 us.
      - blocks lock time

@@ -344,6 +344,9 @@ Lock error of 21.6 ps at slow with the rail-to-rail pump (loop bench, slow)
 VCO offset of 1.6 to 1.9 MHz over the first five cycles (loop bench, every corner)
    Against the forced runs' curve at its mean vtune, the tank in the transistor run falls cycle by cycle from 4.1 to 0.25 MHz at tt and from 2.6 to 1.1 MHz at fast, because the reference starts 3 to 4 ns after the tank while the forced runs count from 20 ns. At slow it holds near -2.6 MHz from the second cycle. There the preset vtune (0.488 V) lies between the forced points at 0.35 and 0.57 V, where the three-point quadratic can be off by that much. The figures come from the bench's own offset measure applied to the stored transistor runs of the clean-clone sign-off run of commit a64529b. A reference started about 15 ns later would bring tt under 1 MHz but not slow or fast, so the row is listed with no design attempt yet.
 
+Lock error of 29.8 ps from a late reference (loop bench, slow, make loop-late)
+   From a reference 50 ps behind the feedback the settling run holds 22.4 ps (tt), 29.8 ps (slow) and 16.3 ps (fast) over cycles 40 to 45, against 12.4, 21.6 and 6.6 ps from 50 ps ahead in the clean-clone sign-off run of commit a64529b. The pump's 3.3 to 4.1 fC a cycle at zero fb delay pulls the lock point the same way as a late start, so the two add here where they cancel in part from an early start. The model is 25.6 %, 24.4 % and 18.5 % off the transistor run, because its VCO runs at a constant offset while the tank in the first cycles still runs up to 4 MHz fast, which helps an early start and slows a late one. These runs had the rhigh reset delay and the filter's c3 alone in the model. Open, and listed.
+
 Logic and model
 ---------------
 
@@ -386,3 +389,8 @@ Supply pushing read on a tank still starting (blocks command, slow)
 Supply pushing at the slow corner, varactor bias headroom (vco_start deck, slow, probed at 1.14 and 1.09 V)
    With vtune held the band-7 tank rose 3.87 MHz when vdd fell from 1.14 to 1.09 V (-77 MHz/V). The tails' current fell 2.7 %, but vvar_i fell 19 mV, because the varactor bias source hangs from vdd with only 0.28 V across its copy and cascode at 1.14 V and 125 C, so it sits in triode and its 400 uA follows the supply. A vvar drop acts on the varactors as a vtune rise. With the cascode bias at 200 uA (above) the blocks command reads -48 MHz/V and 4.54 ps at slow. The source without its cascode, a trial on the probed deck only, dropped 16 mV in place of 19 mV (-63 MHz/V) and moved the band by -6 MHz, so it was not kept. A varactor bias that does not hang from vdd, such as one from a regulated rail, is the fix left. The row stays listed with 4.54 ps at slow after these three attempts.
 
+Model C3 without the QVCO's load (blocks command, tt)
+   The model took C3 from the filter alone, while the oscillating varactors put 0.366 pF on vtune beside the filter's 0.388 pF. The blocks command now measures that load from the held vtune source's current over three 20 mV ramps, averaged over whole tank cycles, and adds it to c3 wherever c3 is used, and the loop bench's model comparison does the same. At tt the loop bandwidth fell from 5.045 to 4.901 MHz, the phase margin from 68.85 to 63.71 degrees and the reference spur from -56.12 to -60.45 dBc (signoff sim blocks --corner tt, against the clean-clone sign-off run of commit a64529b).
+
+Temperature ramp on tables written for it (make logic-ramp)
+   The ramp case moved the typical table by 15 MHz up cold and 15 MHz down hot. The range bench now measures band tables at -40 and 125 C with a third control voltage (make ramp-tables), and at tt band 7 moves by -2.0, -7.5 and +4.3 MHz at 0.35, 0.6 and 0.85 V, far less than the 30 MHz assumed. The ramp holds lock at both targets on the measured tt tables. The slow and fast tables are not measured yet.
