@@ -54,7 +54,7 @@ The closed loop is simulated in two runs a corner from the same presets and a 50
 
 In the same run the blocks command took 36 to 45 CPU minutes a corner and the loop bench 46 to 50. The schematic pump gives 475/475 µA (up/down) at trim 11 at fast in its static sweep, while its charge against the fb delay rises by 407 µA (bench pump), and that slope is what the model takes as the pump current. The I/Q buffers have a delay slope of -105 ps/V at tt (blocks command, schematic buffers).
 
-At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V) every block bench runs once with the extracted ÷2 (`make -j2 crossings`, table in `doc/crossings.rst`). The PFD overlap is 240.0 and 166.1 ps with the rppd reset delay. Two rows miss at the slow process and -40 °C and are listed: the divider chain at 7.2 GHz, above what the QVCO reaches at slow, and the QVCO's settling at the slow lock band (1.09 MHz). The QVCO's lock point moves by 11.6 MHz (tt), 9.3 MHz (slow) and 23.1 MHz (fast) from -40 to 125 °C at vtune 0.57 V (`signoff sim signoff/floqtx.toml vco_start --at temp=-40,125` at each process's lock band, schematic QVCO), well inside each band's fine range. From a reference 50 ps behind the feedback the lock error is 22.4 ps (tt), 29.8 ps (slow) and 16.3 ps (fast) (`make loop-late`, before the rppd reset delay), which is listed.
+At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V) every block bench runs once with the extracted ÷2 (`make -j2 crossings`, table in `doc/crossings.rst`). The PFD overlap is 240.0 and 166.1 ps with the rppd reset delay. Two rows miss at the slow process and -40 °C and are listed: the divider chain at 7.2 GHz, above what the QVCO reaches at slow, and the QVCO's settling at the slow lock band (1.09 MHz). The QVCO's lock point moves by 11.6 MHz (tt), 9.3 MHz (slow) and 23.1 MHz (fast) from -40 to 125 °C at vtune 0.57 V (`signoff sim signoff/floqtx.toml vco_start --at temp=-40,125` at each process's lock band, schematic QVCO), well inside each band's fine range. At vtune 0.35 and 0.79 V the nominal pump at tt gives 12.1 and 4.4 ps of static phase error and 189.3 and 186.8 ps of PFD overlap, against 9.6 ps and 188.6 ps at 0.57 V (`make pump-vout`, schematic, rppd reset delay). From a reference 50 ps behind the feedback the lock error is 22.4 ps (tt), 29.8 ps (slow) and 16.3 ps (fast) (`make loop-late`, before the rppd reset delay), which is listed.
 
 ## Use
 
