@@ -116,7 +116,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The PFD overlap leaves 150 to 250 ps at the crossings (281 and 147 ps).
      - costs static phase error margin
      - The reset delay is an rppd RC into a larger reset inverter, with the reset loop's gates twice as wide, so the RC carries most of the delay and rppd spreads little over corners and temperature.
-     - Row ``pfd_overlap`` at every corner (157.9 to 224.7 ps) and the pump bench at the crossings (240.0 and 166.1 ps, ``make crossings``, doc/crossings.rst).
+     - Row ``pfd_overlap`` at every corner (157.9 to 224.7 ps, schematic, clean-clone sign-off run of commit 74416a6) and the pump bench at the crossings (240.0 and 166.1 ps, ``make crossings``, doc/crossings.rst).
    * - F7
      - The passive force ladder takes 0.9 us, which brings the lock time over 10 us.
      - blocks lock time
