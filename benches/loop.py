@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner in two runs: ten reference cycles on transistors and a 45-cycle settling run.
+"""Closed loop at one corner: ten reference cycles on transistors and two settling runs side by side.
 
-Both start from the presets that the loop-loaded VCO gives and a 50 ps phase error. The transistor run shows
+The transistor run starts from the presets that the loop-loaded VCO gives and a 50 ps phase error. It shows
 the count and the sign of the correction and gives the model comparison, the power and the PFD overlap. The
-settling run has the oscillator and dividers behavioural, fitted to the forced runs and to the transistor run's
-own VCO offset, with every other block on transistors, and gives the lock error.
+settling runs have the oscillator and dividers behavioural, fitted to the forced runs and to the transistor run's
+own VCO offset, with every other block on transistors. They start at the model's settled state from a reference
+20 ps early and 20 ps late, and run until the model's own transient is under 1 ps; they give the lock error.
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
 """
 
+import math
 import os
 import re
 import subprocess
@@ -31,10 +33,14 @@ T_REF = 5e-9
 RATIO = 32
 CYCLES = 10
 TAIL = 5
-SETTLING_CYCLES = 45
-LOCK_WINDOW = (40, 45)
-# reference ahead of the feedback at the start; make loop-late runs it 50 ps behind
+# reference ahead of the transistor run's feedback at the start; make loop-late runs it 50 ps behind
 START_ERROR = float(os.environ.get("LOOP_START_ERROR_PS", "50")) * 1e-12
+# the settling runs start this far either side and stop once the model's transient is under SETTLED_LIMIT
+SETTLING_START = 20e-12
+SETTLED_LIMIT = 1e-12
+# the model's runs that set the settling runs' length, about eight slow-corner time constants
+MODEL_CYCLES = 400
+SETTLED_SPREAD = 0.1e-12
 STEPS_PER_CYCLE = 50
 SETTLING_STEP = 10e-12
 SETTLING_PROBE = 4e-9
@@ -61,8 +67,9 @@ class LoopError(Exception):
 
 # the settling run drops the oscillator, the dividers, the slices, the buffers and their wires
 SETTLING_DROPPED = ["xqvco", "xdivi", "xdiv16", "xdivq", "xsliceq", "xiqbuf",
-                    "xwip", "xwin", "xwqp", "xwqn", "xwdp", "xwdn", "xwqdp", "xwqdn", "xwsl"]
-SETTLING_ADDED = """xosc vdd vss vtune fb fb_phase0 fb_phase1 fb_phase2 fb_phase3 oscillator_dividers a0={a0:.9e} a1={a1:.9e} a2={a2:.9e} ratio={ratio}
+                    "xwip", "xwin", "xwqp", "xwqn", "xwdp", "xwdn", "xwqdp", "xwqdn", "xwsl", "xwvt"]
+# the stand-in's load on vtune was measured with the vtune wire, so that wire goes too
+SETTLING_ADDED = """xosc vdd vss vtune fb fb_phase0 fb_phase1 fb_phase2 fb_phase3 oscillator_dividers a0={a0:.9e} a1={a1:.9e} a2={a2:.9e} ratio={ratio} cload={cload:.6e}
 * bias outputs into diodes like the inputs they feed
 xqvco_load iqvco iqvco vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3
 xcml_i_load icml_i icml_i vss vss sg13_lv_nmos w=4u l=0.5u
@@ -75,8 +82,8 @@ rclk_qn clk_q_n vss 1meg
 """
 
 
-def top_netlist(curve=None):
-    """The IP's top level, or with curve (a2, a1, a0 in Hz) the settling run's top level."""
+def top_netlist(curve=None, load=0.0):
+    """The IP's top level, or with curve (a2, a1, a0 in Hz) and load (F on vtune) the settling run's top level."""
     text = open(os.path.join(ROOT, "cells", "floqtx.sp")).read()
     if curve is None:
         return text
@@ -94,7 +101,7 @@ def top_netlist(curve=None):
         raise LoopError(f"cells/floqtx.sp has no {missing}")
     end = lines.index(".ends floqtx")
     a2, a1, a0 = curve
-    lines[end:end] = SETTLING_ADDED.format(a0=a0, a1=a1, a2=a2, ratio=RATIO).splitlines()
+    lines[end:end] = SETTLING_ADDED.format(a0=a0, a1=a1, a2=a2, ratio=RATIO, cload=load).splitlines()
     return "\n".join(lines) + "\n"
 
 
@@ -211,18 +218,25 @@ def tank_level(setup):
 
 
 def simulate(setup, name, text):
+    """Runs one deck and returns its table; its CPU and wall seconds go into setup["times"][name]."""
     folder = setup["folder"]
     path = os.path.join(folder, f"{name}.sp")
     output = os.path.join(folder, f"{name}.txt")
+    log_path = os.path.join(folder, f"{name}.log")
     with open(path, "w") as handle:
         handle.write(text.replace("OUTPUT", output))
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
+    # wait4 gives this run's own CPU time, which the children's total cannot while runs overlap
+    begun = time.time()
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    setup.setdefault("times", {})[name] = (usage.ru_utime + usage.ru_stime, time.time() - begun)
+    with open(log_path) as handle:
+        log = handle.read()
+    if process.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
         lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted", line)]
-        raise LoopError(f"ngspice failed in {name}: {lines[:3]}")
+        raise LoopError(f"ngspice failed in {name} (exit {process.returncode}): {lines[:3]}")
     return waves.read_table(output, COLUMNS)
 
 
@@ -243,16 +257,9 @@ def characterise(setup, band, force_select, run):
     return frequency(table, count_from), vtune
 
 
-def compare(setup, band, trim, vtune, offset, counts, points, overlap, errors):
-    """The model's response to the same start, and the largest cycle-by-cycle difference over the initial error.
-
-    The pump, the filter and the QVCO's load on vtune are measured at this corner and the tuning comes from the
-    forced runs, which ran on this deck at this step. The model's VCO runs offset (Hz) off the forced runs' curve,
-    as the transistor run's VCO did. Only the lock band acts in this run.
-    """
+def pump_and_filter(setup, trim, vtune):
+    """The filter, the force levels and the pump as the model takes them, measured at this corner."""
     elements = blocks.filter_values(setup)
-    # c3 with the running QVCO's load on vtune, as in the blocks command
-    elements["c3"] += blocks.vtune_load(setup, band, vtune)
     force_levels = blocks.levels(setup)
     currents = {(direction, code): blocks.pump_dc(setup, code, direction, vtune)
                 for code in (0, 31) for direction in ("up", "down")}
@@ -262,19 +269,96 @@ def compare(setup, band, trim, vtune, offset, counts, points, overlap, errors):
     # its value at zero delay the offset, both of which the static currents miss while the servo settles after each pulse
     up, down = (blocks.pump_dc(setup, trim, direction, vtune) for direction in ("up", "down"))
     slope, charge = blocks.pump_charge(setup, trim, vtune, (up + down) / 2)
-    scale = slope / measure.icp_at(icp0, icp31, trim)
-    mismatch = charge / (slope * overlap)
+    return {"elements": elements, "levels": force_levels, "icp0": icp0, "icp31": icp31, "slope": slope, "charge": charge}
+
+
+def model_setup(setup, pump, load, trim, overlap, band, counts, points):
+    """The model's parameters and tuning table. c3 carries the running QVCO's load on vtune, as in the blocks command.
+
+    The tuning comes from the forced runs, which ran on this deck at this step. Only the lock band acts.
+    """
+    elements = dict(pump["elements"])
+    elements["c3"] += load
+    scale = pump["slope"] / measure.icp_at(pump["icp0"], pump["icp31"], trim)
+    mismatch = pump["charge"] / (pump["slope"] * overlap)
     params = {"f_ref": 1 / T_REF, "vdd": setup["vdd"], "vdd_nominal": setup["vdd"], "kvdd": 0.0,
-              "icp0": icp0 * scale, "icp31": icp31 * scale, "cp_mismatch": mismatch, "pfd_reset": overlap,
-              **elements, **force_levels, "force_r": FORCE_R_UNUSED}
+              "icp0": pump["icp0"] * scale, "icp31": pump["icp31"] * scale, "cp_mismatch": mismatch,
+              "pfd_reset": overlap, **elements, **pump["levels"], "force_r": FORCE_R_UNUSED}
     curve = numpy.polyfit(*zip(*points), 2)
     low, high = min(points)[0], max(points)[0]
     sampled = [(v, float(numpy.polyval(curve, v))) for v in numpy.linspace(low, high, TABLE_POINTS)]
     tuning, _ = measure.complete_table(counts, sorted(points)[1][0], band, sampled)
-    f0 = float(numpy.polyval(curve, vtune)) + offset
-    model = model_run.step_response(params, tuning, band, trim, vtune, f0, errors[0], len(errors),
-                                    os.path.join(setup["folder"], "model"))
-    return model, measure.response_difference(errors, model)
+    return params, tuning
+
+
+def compare(setup, model, band, trim, vtune, offset, points, errors):
+    """The model's response to the same start, and the largest cycle-by-cycle difference over the initial error.
+
+    The model's VCO runs offset (Hz) off the forced runs' curve, as the transistor run's VCO did.
+    """
+    params, tuning = model
+    f0 = float(numpy.polyval(numpy.polyfit(*zip(*points), 2), vtune)) + offset
+    response = model_run.step_response(params, tuning, band, trim, vtune, f0, errors[0], len(errors),
+                                       os.path.join(setup["folder"], "model"))
+    return response, measure.response_difference(errors, response)
+
+
+def settled_mean(errors, tail, spread):
+    """Mean of the last tail errors, which must lie within spread of each other."""
+    last = list(errors[-tail:])
+    if len(last) < tail or not all(math.isfinite(error) for error in last):
+        raise LoopError(f"the model gave {len(errors)} cycles, not {tail} finite ones to settle on")
+    if max(last) - min(last) > spread:
+        raise LoopError(f"the model still moves {(max(last) - min(last)) * 1e12:.3f} ps over its last {tail} cycles")
+    return sum(last) / tail
+
+
+def settling_count(responses, settled, tail, limit):
+    """Fewest cycles after which each response's last tail cycles, and every cycle it gives later, are within
+    limit of settled."""
+    if not responses or any(len(response) < tail for response in responses):
+        raise LoopError(f"a model response has fewer than {tail} cycles")
+    count = tail
+    for response in responses:
+        if not all(math.isfinite(error) for error in response):
+            raise LoopError("a model response has a value that is not a number")
+        outside = [cycle for cycle, error in enumerate(response, 1) if abs(error - settled) >= limit]
+        if outside:
+            count = max(count, outside[-1] + tail)
+    if count > min(len(response) for response in responses):
+        raise LoopError(f"the model's transient is not under {limit * 1e12:g} ps for {tail} cycles "
+                        f"within its {min(len(response) for response in responses)} cycles")
+    return count
+
+
+def lock_errors(runs, tail):
+    """The error of largest magnitude over each run's last tail cycles, and the worst of those, signs kept."""
+    if not runs or any(len(run) < tail for run in runs):
+        raise LoopError(f"a settling run has fewer than {tail} cycles")
+    each = [waves.worst(run[-tail:]) for run in runs]
+    return each, waves.worst(each)
+
+
+def model_settling(setup, model, band, trim, vtune, offset, points):
+    """The model's settled vtune and error from the preset, and the cycle count after which the model's response
+    from either start sign stays within SETTLED_LIMIT of that error."""
+    params, tuning = model
+    curve = numpy.polyfit(*zip(*points), 2)
+    folder = os.path.join(setup["folder"], "model")
+    errors, figures = model_run.step_figures(params, tuning, band, trim, vtune,
+                                             float(numpy.polyval(curve, vtune)) + offset, 0.0, MODEL_CYCLES,
+                                             folder, tag="settled")
+    if "vtune_v" not in figures or not math.isfinite(figures["vtune_v"]):
+        raise LoopError("the model's settled run printed no vtune")
+    settled_vtune = figures["vtune_v"]
+    settled = settled_mean(errors, TAIL, SETTLED_SPREAD)
+    f0 = float(numpy.polyval(curve, settled_vtune)) + offset
+    starts = [lambda sign=sign, name=name: model_run.step_response(params, tuning, band, trim, settled_vtune, f0,
+                                                        sign * SETTLING_START, MODEL_CYCLES, folder,
+                                                        tag=f"settling_{name}")
+              for sign, name in ((1, "early"), (-1, "late"))]
+    responses = measure.run_together(starts, 2)
+    return settled_vtune, settled, settling_count(responses, settled, TAIL, SETTLED_LIMIT)
 
 
 def vco_offset(table, points, start, stop):
@@ -293,25 +377,60 @@ def phase_errors(table, cycles, half):
     return ref_edges, fb_edges, waves.offsets(ref_edges[:cycles], fb_edges)
 
 
-def settle(setup, band, trim, vtune, points, offset, buffer_delay):
-    """The settling run: the reference placed START_ERROR ahead of the behavioural feedback, SETTLING_CYCLES long."""
+def settle(setup, band, trim, vtune, points, offset, load, buffer_delay, cycles):
+    """The two settling runs side by side, cycles long, from vtune and C1 at vtune and a reference SETTLING_START
+    ahead of (early) and behind (late) the behavioural feedback. Returns each run's reference edges and errors."""
     a2, a1, a0 = numpy.polyfit(*zip(*points), 2)
     top = os.path.join(setup["folder"], "floqtx_settling.sp")
     with open(top, "w") as handle:
-        handle.write(top_netlist((a2, a1, a0 + offset)))
+        handle.write(top_netlist((a2, a1, a0 + offset), load))
     setup["settling_top"] = top
     half = setup["vdd"] / 2
     probe = simulate(setup, "settling_probe", deck(setup, band, trim, 0, 1, vtune, None, SETTLING_PROBE, settling=True))
     fb_edges = waves.rising_edges(probe["time"], probe["fb"], half, 0.1)
     if not fb_edges:
         raise LoopError(f"no behavioural feedback edge before {SETTLING_PROBE:g} s")
+
+    def run(name, start_error):
+        ref_start = fb_edges[0] - start_error - buffer_delay - REF_EDGE / 2
+        if ref_start < 0.1e-9:
+            raise LoopError(f"the first behavioural feedback edge comes at {fb_edges[0]:.3e} s, too early for the reference")
+        stop = ref_start + (cycles + 0.6) * T_REF
+        table = simulate(setup, name, deck(setup, band, trim, 0, 1, vtune, ref_start, stop, settling=True))
+        ref_edges, _, errors = phase_errors(table, cycles, half)
+        return ref_edges[:cycles], errors
+
+    runs = measure.run_together([lambda: run("settling_early", SETTLING_START),
+                                 lambda: run("settling_late", -SETTLING_START)], WORKERS)
+    return dict(zip(("early", "late"), runs))
+
+
+def transistor_run(setup, band, trim, vtune):
+    """Ten reference cycles on transistors from START_ERROR, after a start run that gives the buffer delay."""
+    # the start run matches the loop run up to the first feedback edge; a late reference edge then gives the buffer delay
+    start = simulate(setup, "start", deck(setup, band, trim, 0, 1, vtune, REF_PROBE, START_RUN))
+    half = setup["vdd"] / 2
+    fb_edges = waves.rising_edges(start["time"], start["fb"], half, 0.1)
+    probe = waves.rising_edges(start["time"], start["ref"], half, 0.1)
+    source = waves.rising_edges(start["time"], start["source"], half, 0.1)
+    if not fb_edges or fb_edges[0] > REF_PROBE - 0.5e-9:
+        raise LoopError(f"no feedback edge before {REF_PROBE - 0.5e-9:g} s")
+    if not probe or not source:
+        raise LoopError("the reference buffer did not switch")
+    buffer_delay = probe[0] - source[0]
     ref_start = fb_edges[0] - START_ERROR - buffer_delay - REF_EDGE / 2
     if ref_start < 0.1e-9:
-        raise LoopError(f"the first behavioural feedback edge comes at {fb_edges[0]:.3e} s, too early for the reference")
-    stop = ref_start + (SETTLING_CYCLES + 0.6) * T_REF
-    run = simulate(setup, "settling", deck(setup, band, trim, 0, 1, vtune, ref_start, stop, settling=True))
-    ref_edges, _, errors = phase_errors(run, SETTLING_CYCLES, half)
-    return ref_edges, errors
+        raise LoopError(f"the first feedback edge comes at {fb_edges[0]:.3e} s, too early to place the reference before it")
+
+    stop = ref_start + (CYCLES + 0.6) * T_REF
+    run = simulate(setup, "loop", deck(setup, band, trim, 0, 1, vtune, ref_start, stop))
+    ref_edges, fb_edges, errors = phase_errors(run, CYCLES, half)
+    tank_edges = waves.rising_edges(run["time"], run["tank"], 0.0, 0.05)
+    counted = [edge for edge in fb_edges if edge >= ref_edges[0] - T_REF / 2]
+    vco_cycles = waves.counts_between(counted, tank_edges)
+    if len(vco_cycles) < CYCLES - 1:
+        raise LoopError(f"{len(counted)} feedback edges in {CYCLES} reference cycles")
+    return run, ref_edges, errors, vco_cycles, buffer_delay
 
 
 def main():
@@ -337,51 +456,36 @@ def main():
     vtune, kvco = measure.lock_point(points)
     trim = measure.trim_choice(kvco, blocks.TARGET_GAIN)
 
-    # the start run matches the loop run up to the first feedback edge; a late reference edge then gives the buffer delay
-    start = simulate(setup, "start", deck(setup, band, trim, 0, 1, vtune, REF_PROBE, START_RUN))
-    half = setup["vdd"] / 2
-    fb_edges = waves.rising_edges(start["time"], start["fb"], half, 0.1)
-    probe = waves.rising_edges(start["time"], start["ref"], half, 0.1)
-    source = waves.rising_edges(start["time"], start["source"], half, 0.1)
-    if not fb_edges or fb_edges[0] > REF_PROBE - 0.5e-9:
-        raise LoopError(f"no feedback edge before {REF_PROBE - 0.5e-9:g} s")
-    if not probe or not source:
-        raise LoopError("the reference buffer did not switch")
-    buffer_delay = probe[0] - source[0]
-    ref_start = fb_edges[0] - START_ERROR - buffer_delay - REF_EDGE / 2
-    if ref_start < 0.1e-9:
-        raise LoopError(f"the first feedback edge comes at {fb_edges[0]:.3e} s, too early to place the reference before it")
-
-    # ten cycles on transistors
-    stop = ref_start + (CYCLES + 0.6) * T_REF
-    run = simulate(setup, "loop", deck(setup, band, trim, 0, 1, vtune, ref_start, stop))
-    ref_edges, fb_edges, errors = phase_errors(run, CYCLES, half)
-    tank_edges = waves.rising_edges(run["time"], run["tank"], 0.0, 0.05)
-    counted = [edge for edge in fb_edges if edge >= ref_edges[0] - T_REF / 2]
-    vco_cycles = waves.counts_between(counted, tank_edges)
-    if len(vco_cycles) < CYCLES - 1:
-        raise LoopError(f"{len(counted)} feedback edges in {CYCLES} reference cycles")
+    # the transistor run, with the QVCO's load on vtune and the pump measured beside it
+    transistors, load, pump = measure.run_together([lambda: transistor_run(setup, band, trim, vtune),
+                                                    lambda: blocks.vtune_load(setup, band, vtune),
+                                                    lambda: pump_and_filter(setup, trim, vtune)], WORKERS)
+    if not load > 0:
+        raise LoopError(f"the QVCO's load on vtune measured {load:.3e} F")
+    run, ref_edges, errors, vco_cycles, buffer_delay = transistors
     correction = measure.correction(errors, TAIL)
     window = (ref_edges[CYCLES - TAIL], ref_edges[CYCLES - 1])
+    half = setup["vdd"] / 2
     power = setup["vdd"] * waves.average(run["time"], run["supply"], *window)
     offset = vco_offset(run, points, *window)
     offset_first = vco_offset(run, points, ref_edges[0], ref_edges[TAIL])
     overlap = measure.overlap(run["time"], run["up"], run["down"], half, window[0])
-    model_errors, model_error = compare(setup, band, trim, vtune, offset, counts, points, overlap, errors)
+    model = model_setup(setup, pump, load, trim, overlap, band, counts, points)
+    model_errors, model_error = compare(setup, model, band, trim, vtune, offset, points, errors)
 
-    # settling run, behavioural oscillator and dividers
-    settling_edges, settling_errors = settle(setup, band, trim, vtune, points, offset, buffer_delay)
-    first, last = LOCK_WINDOW
-    lock_error = waves.worst(settling_errors[first - 1:last])
+    # settling runs, behavioural oscillator and dividers, as long as the model's transient asks
+    settled_vtune, settled_error, cycles = model_settling(setup, model, band, trim, vtune, offset, points)
+    settling = settle(setup, band, trim, settled_vtune, points, offset, load, buffer_delay, cycles)
+    (early_error, late_error), lock_error = lock_errors([settling["early"][1], settling["late"][1]], TAIL)
 
     with open(os.path.join(setup["folder"], "phase_error.csv"), "w") as handle:
         handle.write("cycle,time_s,error_ps,model_error_ps\n")
-        for cycle, (edge, error, model) in enumerate(zip(ref_edges, errors, model_errors), 1):
-            handle.write(f"{cycle},{edge:.6e},{error * 1e12:.3f},{model * 1e12:.3f}\n")
+        for cycle, (edge, error, model_value) in enumerate(zip(ref_edges, errors, model_errors), 1):
+            handle.write(f"{cycle},{edge:.6e},{error * 1e12:.3f},{model_value * 1e12:.3f}\n")
     with open(os.path.join(setup["folder"], "settling.csv"), "w") as handle:
-        handle.write("cycle,time_s,error_ps\n")
-        for cycle, (edge, error) in enumerate(zip(settling_edges, settling_errors), 1):
-            handle.write(f"{cycle},{edge:.6e},{error * 1e12:.3f}\n")
+        handle.write("cycle,early_time_s,early_error_ps,late_time_s,late_error_ps\n")
+        for cycle, (early, late) in enumerate(zip(zip(*settling["early"]), zip(*settling["late"])), 1):
+            handle.write(f"{cycle},{early[0]:.6e},{early[1] * 1e12:.3f},{late[0]:.6e},{late[1] * 1e12:.3f}\n")
 
     for band_probed, f in sorted(counts.items()):
         print(f"f_band{band_probed}_ghz = {f / 1e9:.5f}")
@@ -391,6 +495,7 @@ def main():
     print(f"trim = {trim}")
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"vtune_load_pf = {load * 1e12:.4f}")
     print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.2f}")
     print("# transistor run, ten reference cycles")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
@@ -404,8 +509,18 @@ def main():
     print(f"pfd_overlap_ps = {overlap * 1e12:.1f}")
     print(f"model_error_pct = {model_error * 100:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"# settling run, {SETTLING_CYCLES} reference cycles, behavioural oscillator and dividers")
-    print(f"settling_start_error_ps = {settling_errors[0] * 1e12:.2f}")
+    print(f"transistor_cpu_minutes = {setup['times']['loop'][0] / 60:.2f}")
+    print(f"transistor_wall_minutes = {setup['times']['loop'][1] / 60:.2f}")
+    print(f"# settling runs, {cycles} reference cycles each, behavioural oscillator and dividers")
+    print(f"settling_cycles = {cycles}")
+    print(f"settling_vtune_v = {settled_vtune:.5f}")
+    print(f"model_settled_error_ps = {settled_error * 1e12:.3f}")
+    for name, worst in (("early", early_error), ("late", late_error)):
+        cpu, wall = setup["times"][f"settling_{name}"]
+        print(f"settling_{name}_start_error_ps = {settling[name][1][0] * 1e12:.2f}")
+        print(f"lock_error_{name}_ps = {worst * 1e12:.3f}")
+        print(f"settling_{name}_cpu_minutes = {cpu / 60:.2f}")
+        print(f"settling_{name}_wall_minutes = {wall / 60:.2f}")
     print(f"lock_error_ps = {abs(lock_error) * 1e12:.3f}")
     print(f"lock_error_signed_ps = {lock_error * 1e12:.3f}")
     print(f"cpu_minutes = {measure.cpu_minutes():.2f}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""PFD and charge pump on the bias cell: pump currents over vout and trim, PFD overlap, and the static phase error.
+"""PFD and charge pump on the bias cell: pump currents over vout and trim, PFD overlap, the static phase error and the pump's noise.
 
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
 """
@@ -173,6 +173,41 @@ tran 1p {stop:.4e} 0 {step:.4e}
 """
 
 
+def noise_deck(setup, code=LOCK_CODE, vout=VTUNE_LOCK):
+    """Output current noise at 1 MHz with up and down both on, as in the overlap at lock, the output held at vout."""
+    ties = "\n".join(f"xtrim{index} trim{index} vdd 0 {'sg13g2_tiehi' if bit else 'sg13g2_tielo'}"
+                     for index, bit in enumerate(bits(code, 5)))
+    return f"""pump noise with both switches on
+{includes(setup)}
+{bias_part(setup)}
+
+* both switch pairs on
+xup_tie up vdd 0 sg13g2_tiehi
+xupb_tie upb vdd 0 sg13g2_tielo
+xdn_tie dn vdd 0 sg13g2_tiehi
+xdnb_tie dnb vdd 0 sg13g2_tielo
+
+* trim code of the lock
+{ties}
+
+xcp vdd 0 up upb dn dnb icp trim0 trim1 trim2 trim3 trim4 force force_sel0 force_sel1 vforce_lo vforce_mid vforce_hi out c1 cp
+xlpf out c1 vtune 0 lpf
+vout out 0 dc {vout} ac 1
+
+* the current into the held output read as a voltage, for .noise
+hsense sense 0 vout 1
+
+.control
+set num_threads=1
+noise v(sense) vout lin 1 1e6 1e6
+setplot noise1
+let noise_pa=onoise_spectrum*1e12
+echo "noise_pa = $&noise_pa"
+.endc
+.end
+"""
+
+
 def run(setup, name, text):
     folder = setup["folder"]
     path = os.path.join(folder, f"{name}.sp")
@@ -291,6 +326,7 @@ def main():
     estimate, slope = secant(*points)
     points.append((estimate, printed(run(setup, "charge_2", charge_deck(setup, estimate, False)), "charge_fc") * 1e-15))
     delay = estimate - points[2][1] / slope
+    noise = printed(run(setup, "noise", noise_deck(setup)), "noise_pa")
 
     for code in CODES:
         vout, up, down = sweeps[code]
@@ -305,9 +341,12 @@ def main():
     print(f"pfd_overlap_ps = {overlap:.2f}")
     for (d, q) in points:
         print(f"# fb delay {d * 1e12:+.3f} ps gives {q * 1e15:+.4f} fC a cycle")
+    print(f"charge_at_zero_delay_fc = {abs(points[0][1]) * 1e15:.3f}")
+    print(f"charge_at_zero_delay_signed_fc = {points[0][1] * 1e15:.3f}")
     print(f"charge_slope_ua = {slope * 1e6:.1f}")
     print(f"static_phase_error_ps = {abs(delay) * 1e12:.3f}")
     print(f"static_phase_error_signed_ps = {delay * 1e12:.3f}")
+    print(f"pump_noise_1mhz_pa = {noise:.2f}")
     print(f"cpu_seconds = {setup['cpu']:.1f}")
 
 

@@ -2,8 +2,10 @@
 
 * tuning a0 + a1 v + a2 v^2 from the forced runs of the lock band, in Hz
 * the feedback rises each time the count of fb cycles passes a whole number
+* cload is the running QVCO's load on vtune with the vtune wire, measured in the same bench
 .subckt oscillator_dividers vdd vss vtune fb fb_phase0 fb_phase1 fb_phase2 fb_phase3
-.param a0=6.4g a1=0 a2=0 ratio=32 phase0=0.5 edge=0.05
+.param a0=6.4g a1=0 a2=0 ratio=32 phase0=0.5 edge=0.05 cload=0
+cload vtune vss {cload}
 .model fb_count int(gain=1 out_lower_limit=-1e6 out_upper_limit=1e6 limit_range=1e-6 out_ic=0)
 brate rate vss v = ({a0} + {a1}*v(vtune) + {a2}*v(vtune)*v(vtune))/{ratio}
 acount rate count fb_count

@@ -31,24 +31,26 @@ xcascn_diode vcn vcn vss vss sg13_lv_nmos w=1u l=6u
 xcascp_feed vcp vbn vss vss sg13_lv_nmos w=5u l=2u ng=1
 xcascp_diode vcp vcp vdd vdd sg13_lv_pmos w=2u l=1u
 
-* main pump, eight times the replica
+* main pump, twice the replica
 * 2 um sinks, because the nmos threshold spread of the replica sink is the next largest term
-xup_source up_drain vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
+* the servo copies the replica's noise into the main pump with the mirror ratio, so the ratio is 2 and the sources are 1 um long to cut their flicker
+xup_source up_drain vbp vdd vdd sg13_lv_pmos w=130u l=1u ng=26
 xup_cascode up_node vcp up_drain vdd sg13_lv_pmos w=120u l=0.13u ng=24
 xup_out out upb up_node vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xup_dump dump up up_node vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xdn_out out dn dn_node vss sg13_lv_nmos w=40u l=0.13u ng=8
 xdn_dump dump dnb dn_node vss sg13_lv_nmos w=40u l=0.13u ng=8
 xdn_cascode dn_node vcn dn_drain vss sg13_lv_nmos w=40u l=0.13u ng=8
-xdn_sink dn_drain vbn vss vss sg13_lv_nmos w=160u l=2u ng=32
+* 8.5 times the sink diode, because the switch edges leave the charge slope near 10 % under the static current
+xdn_sink dn_drain vbn vss vss sg13_lv_nmos w=170u l=2u ng=34
 
-* replica at one eighth with both switches on
-xrep_source rep_up_drain vbp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
-xrep_up_cascode rep_up_node vcp rep_up_drain vdd sg13_lv_pmos w=15u l=0.13u ng=3
-xrep_up_on replica vss rep_up_node vdd sg13_lv_pmos w=5u l=0.13u ng=1
-xrep_dn_on replica vdd rep_dn_node vss sg13_lv_nmos w=5u l=0.13u ng=1
-xrep_dn_cascode rep_dn_node vcn rep_dn_drain vss sg13_lv_nmos w=5u l=0.13u ng=1
-xrep_sink rep_dn_drain vbn vss vss sg13_lv_nmos w=20u l=2u ng=4
+* replica at one half with both switches on
+xrep_source rep_up_drain vbp vdd vdd sg13_lv_pmos w=65u l=1u ng=13
+xrep_up_cascode rep_up_node vcp rep_up_drain vdd sg13_lv_pmos w=60u l=0.13u ng=12
+xrep_up_on replica vss rep_up_node vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xrep_dn_on replica vdd rep_dn_node vss sg13_lv_nmos w=20u l=0.13u ng=4
+xrep_dn_cascode rep_dn_node vcn rep_dn_drain vss sg13_lv_nmos w=20u l=0.13u ng=4
+xrep_sink rep_dn_drain vbn vss vss sg13_lv_nmos w=85u l=2u ng=17
 
 * servo amplifier drives the source gate until the replica sits at out
 * an nmos and a pmos pair in parallel, because neither pair alone conducts from 0.35 to 0.85 v at 1.14 v

@@ -1,7 +1,9 @@
 .subckt pfd vdd vss ref fb up upb dn dnb
-xref vdd vss ref reset ref_active up upb pfd_stage
-* dn and dnb drive nmos switch gates, so the complement driver of this stage is resized to keep dnb on dn
-xfb vdd vss fb reset fb_active dn dnb pfd_stage comp_n=3.5u comp_p=9u
+* make-before-break drives
+* the last inverters are skewed so that up and upb cross under the pmos switches' threshold and dn and dnb over the nmos one, because both switches of a pair are off where their gates cross near mid-rail
+* the two skews tilt the zero-delay charge differently at slow and fast, and were balanced against each other
+xref vdd vss ref reset ref_active up upb pfd_stage true_n=5.6u true_p=4.9u comp_n=5.6u comp_p=4.9u
+xfb vdd vss fb reset fb_active dn dnb pfd_stage true_n=3.6u true_p=8.8u comp_n=3.1u comp_p=9.8u
 
 * reset when both stages hold an edge
 * the reset loop's gates are sized up to keep their share of the overlap small, because gate delay spreads most over the corners
@@ -13,13 +15,14 @@ xboth_p2 request_b fb_active vdd vdd sg13_lv_pmos w=1u l=0.13u
 * reset delay
 * an rppd rc into the reset inverter carries most of the delay, because rppd moves only about 10 % over the corners
 * rhigh was dropped here, since its negative tempco and wide corners stretched the delay at the slow process and -40 c
-xdelay_r request_b delayed vss rppd w=0.5u l=5.9u
+* 6.8 um keeps the overlap over 150 ps at fast, since the skewed up edges narrow it
+xdelay_r request_b delayed vss rppd w=0.5u l=6.8u
 xdelay_c vss delayed vss vss sg13_lv_nmos w=0.5u l=1u
 xdelay_n reset delayed vss vss sg13_lv_nmos w=5.5u l=0.13u
 xdelay_p reset delayed vdd vdd sg13_lv_pmos w=8u l=0.13u
 .ends pfd
 
-.subckt pfd_stage vdd vss clock reset request out outb comp_n=4u comp_p=8u
+.subckt pfd_stage vdd vss clock reset request out outb true_n=4u true_p=8u comp_n=4u comp_p=8u
 * armed while the clock is low and reset is released, floats while the clock is high
 xarm_p1 arm_stack reset vdd vdd sg13_lv_pmos w=1u l=0.13u
 xarm_p2 armed clock arm_stack vdd sg13_lv_pmos w=1u l=0.13u
@@ -42,8 +45,8 @@ xsplit_p active held vdd vdd sg13_lv_pmos w=4u l=0.13u
 * true path, two inverters
 xtrue_n1 true_mid active vss vss sg13_lv_nmos w=1.5u l=0.13u
 xtrue_p1 true_mid active vdd vdd sg13_lv_pmos w=3u l=0.13u
-xtrue_n2 out true_mid vss vss sg13_lv_nmos w=4u l=0.13u
-xtrue_p2 out true_mid vdd vdd sg13_lv_pmos w=8u l=0.13u
+xtrue_n2 out true_mid vss vss sg13_lv_nmos w={true_n} l=0.13u
+xtrue_p2 out true_mid vdd vdd sg13_lv_pmos w={true_p} l=0.13u
 
 * complement path, a pass gate in place of the first inverter
 xpass_n comp_mid vdd active vss sg13_lv_nmos w=1.5u l=0.13u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had no part in it and worked from the specification and the plan alone. The first review found R1 to R11, the second found S1 to S4. After the first closed loop, its netlists, waveforms and block benches at the crossings were read again, which found F1 to F8, and a reading of the amended plan found G1 to G5. The logic bench found L1, and the extraction of the drawn divide-by-2 found X1. Each finding is a case that fails, worked through by hand. The table gives the fix taken and the test or run that now covers it. Where the covering part is not built yet, the finding stays open and the part is listed in ``signoff/pending``.
+The plan was reviewed twice before design work, by readers who had no part in it and worked from the specification and the plan alone. The first review found R1 to R11, the second found S1 to S4. After the first closed loop, its netlists, waveforms and block benches at the crossings were read again, which found F1 to F8, and a reading of the amended plan found G1 to G5. The logic bench found L1, and the extraction of the drawn divide-by-2 found X1. A reading of the built design found H1 to H7 on the analog side, and a reading of the plan as then amended found K1 to K6. The table holds those on the pump, the QVCO's supply rejection and the settling runs. The findings on the output clocks, the lock detector and the flow's port bounds are not answered yet. Each finding is a case that fails, worked through by hand. The table gives the fix taken and the test or run that now covers it. Where the covering part is not built yet, the finding stays open and the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
    * - R3
      - With a 100 ps start error the linear loop still holds 12 to 18 ps in cycles 36 to 40, and the static offset brings the lock row to its limit.
      - false failure
-     - The loop bench starts from a 50 ps error and takes the lock error over cycles 40 to 45 of its 45-cycle settling run, with the trim code chosen from the measured VCO gain.
+     - The loop bench takes the lock error over the last five cycles of its settling runs, with the trim code chosen from the measured VCO gain. Those runs start 20 ps early and 20 ps late and run until the model's own transient is under 1 ps (H2).
      - Rows ``lock_typical`` and ``lock``, bench ``loop``.
    * - R4
      - A 64-cycle trim window measures the VCO gain to ±14 %.
@@ -60,7 +60,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
    * - R10
      - The CI budget did not close against 30 minutes.
      - CI time-out
-     - The loop bench makes the specification's two runs: ten reference cycles on transistors and a 45-cycle settling run with the oscillator and dividers behavioural. It prints its own CPU and wall time.
+     - The loop bench makes the specification's two runs: ten reference cycles on transistors, and settling runs with the oscillator and dividers behavioural, early and late side by side. It prints the CPU and wall time of the bench and of each run.
      - Bench ``loop`` prints ``cpu_minutes`` and ``wall_minutes``, own rows ``loop_count_low``, ``loop_count_high`` and ``loop_correction``.
    * - R11
      - At 50 steps a cycle, trap lowers the LC oscillator's frequency by about 8 MHz.
@@ -157,6 +157,36 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - false lock
      - Lock also needs 256 consecutive reference samples on the two Johnson states beside the fb edge, and eight samples away from them are a loss of lock. This costs 0.38 us of lock time.
      - Logic bench case ``out_of_reach`` at 8 and 11.5 MHz (cal_fail with cause 3). A miss under 6.25 MHz locks briefly and falls on the slip rule; no case covers it yet.
+   * - H1
+     - The pump delivers about 3.5 fC a cycle at zero phase offset, because both switches of a pair are off where their gates cross near mid-rail. This is 9.6 ps of nominal static phase error at tt and most of the lock error.
+     - costs margin
+     - The last inverters of each PFD stage are skewed so that each pair's gates cross beyond that pair's own threshold. The drives are make-before-break only in part and the two pairs are not driven alike (listed).
+     - Own row ``pump_zero_delay_charge`` (at most 0.5 fC at every corner, -0.05 to +0.09 fC in single runs at each corner) and ``static_phase_error`` with eight samples.
+   * - H2
+     - The 45-cycle settling run ends after about one closed-loop time constant, so the lock figure is half transient (21.6 ps early and 29.8 ps late at slow).
+     - false pass of lock
+     - Settling runs from the model's settled state, 20 ps early and 20 ps late side by side, as many cycles as the model needs for its transient to stay under 1 ps. The lock error is the worse of the two.
+     - Rows ``lock_typical`` and ``lock``. The bench prints both starts' errors and the cycle count (85 at tt and 101 at slow in single runs). ``tests/test_loop_settling.py`` holds the stop rule and the pick.
+   * - H3, K1, K3
+     - The varactor bias hangs from vdd with 0.28 V of headroom at slow, so pushing is -48 MHz/V and supply_jitter 4.42 to 4.78 ps. The off bank switches at vdd and the tail current add terms of the other sign.
+     - blocks supply_jitter at slow
+     - Not fixed. The terms were measured apart (-125, +30 and +47 MHz/V at slow). A QVCO that met 15 MHz/V at every corner crept 1.1 to 1.7 MHz after its start and was not kept.
+     - Row ``supply_jitter``, a listed miss at slow.
+   * - H5
+     - The settling run's behavioural oscillator leaves the QVCO's load off vtune.
+     - costs agreement
+     - The stand-in carries the load that the loop bench measures at its lock band, with the vtune wire inside it.
+     - Bench ``loop`` prints ``vtune_load_pf``.
+   * - H7
+     - The pump's noise is 50 pA/rtHz at 1 MHz, mostly the replica's, which the servo copies with the mirror ratio of 8.
+     - costs jitter margin
+     - The replica is half the main pump and the sources are 1 um long.
+     - Own row ``pump_noise`` (at most 25 pA/rtHz at every corner), row ``jitter`` from the blocks command.
+   * - K5
+     - Two 120-cycle settling runs a corner in series would put loaded CI over its limit.
+     - CI time-out
+     - The two settling runs go side by side and stop by the model's count.
+     - The loop bench prints the CPU and wall minutes of each run.
    * - X1
      - The divide-by-2's wire estimate of 4 fF a latch output is a quarter of the 14.0 to 15.4 fF that extraction finds, so the slow corner's f_max falls from 9.02 GHz on the schematic to 7.86 GHz extracted (clean-clone CI run of commit bbfeab3) against 7.2 GHz.
      - costs margin

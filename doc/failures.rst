@@ -183,6 +183,21 @@ Trim code 0 current at the slow process and -40 C (pump bench, slow at -40 C)
 Rail-to-rail servo for the up/down mismatch (pump bench, every corner and both crossings)
    The servo now sums an NMOS and a PMOS input pair into one output and sees out through a 50 ns RC, the dump node is held by the same arrangement with a class A output, and the sinks, the replica sink and the sink diode are 2 um long. The worst mismatch over vout 0.35 to 0.85 V reads 0.25 % at tt, 0.53 % at slow and 0.09 % at fast in place of 22.5, 13.9 and 32.7 %, and the eight fast samples give a static phase error of 0.4 to 14.7 ps in place of up to 33.7 ps (signoff sim pump at each corner, and with samples at fast). The nominal static phase error rises from -0.9 to 9.9 ps at tt and from 4.4 to 11.3 ps at slow, because the pump now delivers 3.3 to 4.1 fC less each cycle at zero fb delay while its static mismatch is under 0.1 %. That dynamic term is not traced. The pump's area estimate grows from 7,137 to 13,006 um2. At the crossings the mismatch is 0.15 % (slow, -40 C) and 0.78 % (fast, 125 C, 1.14 V), with 18.0 and 3.8 ps of static phase error.
 
+Charge of 3.1 to 3.9 fC a cycle at zero fb delay (pump bench, every corner)
+   At vout 0.57 V the switch pairs have little overdrive, so where the complementary gates crossed near mid-rail both switches of a pair were off, and the source and sink nodes jumped at every edge. The last inverters of each PFD stage now have their own sizes, skewed so that up and upb cross under the PMOS switches' threshold and dn and dnb over the NMOS one. The two skews tilt the charge in opposite ways at slow and fast and are balanced against each other, so the drives are make-before-break only in part (at tt the up pair crosses at 0.30 V on the start edge but 0.47 V on the end edge, against a threshold near 0.33 V). With the sinks as scaled below, the charge at zero delay reads -0.05, +0.09 and -0.19 fC, and the nominal static phase error 0.13, 0.28 and 0.49 ps at tt, slow and fast, in place of -3.53, -3.94 and -3.14 fC and 9.6, 11.1 and 8.3 ps (signoff sim pump --samples 0 at each corner). Before that scaling the worst of eight samples was 12.95, 15.69 and 9.37 ps in place of 17.7, 19.0 and 15.0 ps. At the slow process and -40 C the charge is -0.63 fC and the static phase error 1.9 ps, and at the fast process, 125 C and 1.14 V +1.41 fC and 4.0 ps (signoff sim pump --samples 0 with --at, before the scaling). Under mismatch the charge at zero delay still reaches 3.4 to 4.9 fC, worst in sample 6 at every corner, which is not traced.
+
+Switch drivers as one shared cell (pump bench, tt)
+   The output stages were moved into one driver cell for both pairs, with each output switch on its true path, so that the up and down pairs had identical drivers. The larger skewed drivers loaded the held node and the split inverter, their edges slowed to 60 to 75 ps, and the down window came out 36 to 46 ps longer than the up window, which gave -20 to -25 fC at zero delay. Skewing each stage's own last inverters was kept instead, so the up pair's output switch is still driven from the complement path and the down pair's from the true path.
+
+Switch drivers skewed too far (pump bench, tt)
+   Last inverters at 6/4 um for the up pair and 2/12 um for the down pair moved the crossings to 0.25 and 1.0 V and gave +4.7 fC at zero delay with 155 ps of overlap. The crossings only need to clear each pair's own threshold, and more skew stretches the two windows unevenly.
+
+Reset delay against the charge slope (pump bench, tt and fast)
+   The skewed up edge narrowed the overlap to under 150 ps at fast, so the reset rppd was lengthened. At 7.1 um the charge slope at tt fell from 362 to 332 uA, and 6.8 um was kept, which gives 181.8, 215.3 and 153.7 ps at tt, slow and fast. The charge slope still fell to 339.8, 312.3 and 370.2 uA from 367.9, 356.3 and 387.7 uA, and falls with the driver skew too. The cause is not traced. At tt the blocks command then read 4.41 MHz of loop bandwidth, so the main and replica sinks are now 8.5 and 4.25 times the sink diode in place of 8 and 4, with the sources widened alike, which gives 356.2, 331.2 and 392.8 uA (signoff sim pump --samples 0 at each corner).
+
+Pump noise of 50 pA/rtHz at 1 MHz, mostly the replica's (pump noise deck, tt)
+   .noise with both switches on put 41 pA/rtHz on the replica's source and 23 on its sink, which the servo copied into the main pump with the mirror ratio of 8, and 14 on the up source, mostly flicker at 0.5 um. The replica is now half the main pump and both sources are 1 um long. With the sinks as scaled above, the noise at 1 MHz reads 23.4, 23.0 and 23.9 pA/rtHz at tt, slow and fast, and 24.9 pA/rtHz at the fast process, 125 C and 1.14 V before the scaling. The replica's source gives 13.9, its sink 11.3 and the up source 9.8 pA/rtHz at tt. The pump takes 134 to 178 uA more before the scaling. The worst mismatch over vout 0.35 to 0.85 V rises at slow from 0.53 to 1.47 %, and read 2.76 % in one sample before the scaling, probably from the longer sources' headroom at 1.14 V, which is not traced. It is 0.12 % at tt and 0.05 % at fast.
+
 Quadrature VCO
 --------------
 
@@ -257,6 +272,21 @@ No start at the slow process and -40 C in a noiseless run (vco_start bench, slow
 
 Settling offset of 1.09 MHz at the slow lock band (vco_start bench, slow at -40 C, band 3)
    With the start edge, band 3 starts 3.8 ns into the run and reads 1.093 MHz against the 1 MHz of the row. Band 7 at the same crossing reads 0.833 MHz, and band 12 at the fast process, 125 C and 1.14 V reads 0.362 MHz (make crossings). The cause is not traced. Open, and listed.
+
+Supply pushing split into its terms (pushing deck, slow, band 3)
+   A scratch deck of the blocks command's pushing measure (frequency at vdd and 50 mV under, with the force ladder's vtune shift removed) read -45.0 MHz/V at slow, +8.1 at tt and +19.7 at fast. Copies with one node held by a source showed the terms at slow: vvar -125 MHz/V, the bank's off level (bitb at vdd) +30 MHz/V and the tail current +47 MHz/V. They cancel in part, so fixing one term alone shows the others. The tail term has two causes. The bias cell's iqvco sink moves 0.83 % for 50 mV on its drain, which follows vdd through the QVCO's reference diode, and the cascode gate pcas sits near 0.19 V at slow with its sink in triode, so it follows vdd at only 0.39 V/V.
+
+Varactor bias from an NMOS diode on the drain tap (pushing deck, slow and tt)
+   A long NMOS diode from vvar to the drain tap, fed from a low-density PMOS copy, with the band inverters on the drain tap, cut vvar's supply slope from 0.38 to 0.05 V/V and removed the bank term. Pushing went from -45 to +27 MHz/V at slow and from +8 to +50 MHz/V at tt, because the varactor term had been cancelling the tail term. The diode also set the gates 20 to 60 mV lower, which moved the lock band 15 to 21 MHz down. Not kept.
+
+Weak-inversion sink for the cascode gate (pushing deck, every corner)
+   A long weak-inversion sink for pcas from its own low-density diode raised its supply tracking to about 0.65 V/V and brought slow to +16 MHz/V, but tt and fast read +33 and +48 MHz/V. With the tail gates held against vdd fast read +2 MHz/V, so the tail current was the main term left. Not kept.
+
+Longer or wider iqvco sink (bias cell operating points, slow)
+   The sink and its diode at four times the width moved 1.1 % for 50 mV, and at twice the length 0.70 %. At slow the QVCO's pin sits at 0.44 V at 1.09 V, which leaves little room for a cascode under the reference diode. Not kept.
+
+Pushing within 15 MHz/V but a creeping start (pushing deck and vco_start bench, every corner)
+   The combination of a cascoded iqvco sink with its gate lifted by a resistor, the weak-inversion pcas sink at half the density, a varactor bias of an NMOS diode and a series rppd above the drain tap, the band inverters on vvar and the fixed tank capacitors trimmed by 1.2 % read -5.2, +9.6 and +13.6 MHz/V at slow, tt and fast, with the band within 5 MHz, Kvco within 7.4 % and the swing within 4 % of the committed cell. The frequency then crept 1.14 to 1.71 MHz after the start against the 1 MHz of qvco_settling (signoff sim vco_start at each corner), and twice the cascode-gate current gave 1.41 MHz at tt. The cause is not traced, and the diode-resistor node on vvar and the new sink cascode are the first suspects. The change was not kept, so supply_jitter stays a listed miss at slow. The pin current still moved 0.57 % for 50 mV, and pcas followed vdd at 0.73 V/V.
 
 Closed loop
 -----------
@@ -346,6 +376,12 @@ VCO offset of 1.6 to 1.9 MHz over the first five cycles (loop bench, every corne
 
 Lock error of 29.8 ps from a late reference (loop bench, slow, make loop-late)
    From a reference 50 ps behind the feedback the settling run holds 22.4 ps (tt), 29.8 ps (slow) and 16.3 ps (fast) over cycles 40 to 45, against 12.4, 21.6 and 6.6 ps from 50 ps ahead in the clean-clone sign-off run of commit a64529b. The pump's 3.3 to 4.1 fC a cycle at zero fb delay pulls the lock point the same way as a late start, so the two add here where they cancel in part from an early start. The model is 25.6 %, 24.4 % and 18.5 % off the transistor run, because its VCO runs at a constant offset while the tank in the first cycles still runs up to 4 MHz fast, which helps an early start and slows a late one. These runs had the rhigh reset delay and the filter's c3 alone in the model. Open, and listed.
+
+Lock read from a loop still settling (loop bench, every corner)
+   The slowest closed-loop pole has a time constant of about 200 ns at tt, 260 ns at slow and 150 ns at fast, so the 45-cycle settling run ended after about one time constant, and its lock figure at slow (21.6 ps from an early start, 29.8 ps from a late one) was half transient. The settling runs now start from the model's settled vtune and C1, with the reference 20 ps early and 20 ps late side by side, and run as many cycles as the model needs for its own transient to stay under 1 ps from both starts. The behavioural oscillator carries the QVCO's load on vtune measured in the same bench. With the pump as it stood during the change, tt took 85 cycles and read 15.8 ps early and 16.8 ps late, and slow took 101 cycles and read 20.5 and 21.4 ps (signoff sim loop at each corner). Each settling run took 5.6 to 6.2 CPU minutes.
+
+Both start signs' model runs under one name (loop bench, tt model parameters)
+   The early and late model runs wrote their parameters, tuning and log under one tag, because the tag was taken from the loop variable after the list of calls was built. The two runs overwrote each other's files while they ran side by side. Each call now binds its own name.
 
 Logic and model
 ---------------

@@ -66,25 +66,28 @@ def ranges(folder, output):
 
 
 def lock(folder, output):
-    """The settling run's 45 cycles with the transistor run's ten and the model's, from a loop bench folder."""
+    """The two settling runs with the transistor run's ten cycles and the model's, from a loop bench folder."""
     with open(os.path.join(folder, "settling.csv")) as handle:
         settling = list(csv.DictReader(handle))
     with open(os.path.join(folder, "phase_error.csv")) as handle:
         transistor = list(csv.DictReader(handle))
-    if len(settling) < 45 or len(transistor) < 10:
-        raise SystemExit(f"{folder}: {len(settling)} settling and {len(transistor)} transistor cycles, expected 45 and 10")
+    if len(settling) < 10 or len(transistor) < 10:
+        raise SystemExit(f"{folder}: {len(settling)} settling and {len(transistor)} transistor cycles, expected 10 or more")
+    cycles = [int(row["cycle"]) for row in settling]
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.plot([int(row["cycle"]) for row in settling], [float(row["error_ps"]) for row in settling], marker=".",
-              label="settling run, behavioural oscillator and dividers")
+    for name in ("early", "late"):
+        axes.plot(cycles, [float(row[f"{name}_error_ps"]) for row in settling], marker=".",
+                  label=f"settling run, reference {name}, behavioural oscillator and dividers")
     axes.plot([int(row["cycle"]) for row in transistor], [float(row["error_ps"]) for row in transistor], marker="o",
               markersize=3, label="transistor run")
     axes.plot([int(row["cycle"]) for row in transistor], [float(row["model_error_ps"]) for row in transistor],
               linestyle="--", label="model")
-    axes.axvspan(40, 45, color="0.9", zorder=0)
+    axes.axvspan(cycles[-1] - 5, cycles[-1], color="0.9", zorder=0)
     axes.axhline(0, color="0.5", linewidth=0.8)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("fb minus ref at the PFD (ps)")
-    axes.set_title("Lock from a 50 ps error, tt, schematic with the extracted ÷2 (loop bench, signoff run)", fontsize=9)
+    axes.set_title("Lock at tt from 50 ps on transistors and ±20 ps in the settling runs, schematic with the extracted ÷2"
+                   " (loop bench, signoff run)", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output)

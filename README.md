@@ -20,7 +20,7 @@ The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands
 
 The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, on its extracted netlist. Every floqtx bench simulates both ÷2 instances as extracted, and the other blocks as schematics with estimated wire loads. Unless a row names another run, the figures come from the clean-clone CI run of commit a64529b (`signoff run` on both configurations). The datasheet (`doc/datasheet.rst`) holds every row at every corner, generated from that run, with the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. The rows that are not met are listed in `signoff/pending` with their reasons and attempts. The rppd reset delay of the PFD and the QVCO's load on vtune in the model came after that run, so the pump and blocks rows name their own later runs, and the other rows of the loop, blocks and pump benches will move a little with them.
 
-The closed loop is simulated in two runs a corner from the same presets and a 50 ps phase error, as the specification allows where one run would take over 30 minutes: ten reference cycles with every block on transistors, and a 45-cycle settling run with the oscillator and dividers behavioural (a ÷32 phase integrator on the QVCO's forced-run tuning curve and the transistor run's own VCO offset) and every other block on transistors.
+The closed loop is simulated in two kinds of run a corner from the same presets, as the specification allows where one run would take over 30 minutes: ten reference cycles with every block on transistors from a 50 ps phase error, and settling runs with the oscillator and dividers behavioural (a ÷32 phase integrator on the QVCO's forced-run tuning curve, the transistor run's own VCO offset and the QVCO's measured load on vtune) and every other block on transistors. The settling runs start from the model's settled vtune and C1 with the reference 20 ps early and 20 ps late, side by side, and run as many cycles as the model needs for its own transient to stay under 1 ps. The lock figure is the worse of the two over their last five cycles.
 
 | row | figure | limit | corners | source and run |
 |---|---|---|---|---|
@@ -65,7 +65,7 @@ make loop          # signoff sim signoff/floqtx.toml loop --corner tt
 make test          # python3 tests/run.py
 ```
 
-`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make -j2 crossings` runs every block bench at the specification's crossings and writes `doc/crossings.rst`, `make loop-late` runs the loop from a reference 50 ps behind, `make pump-vout` runs the pump bench at vtune 0.35 and 0.79 V, `make ramp-tables` measures the QVCO's tuning at -40 and 125 °C into `tb/tuning` for `make logic-ramp`, and `make records` writes the ramp and the divider's illegal start into `doc/records`, all outside CI. `make layout` draws the ÷2 into `build/layout/div2.gds` with `$PYTHON_EXE` (a Python with the klayout module), which every floqtx bench needs. The tuning and lock plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run, and the layout plot by `make layout-plot`. CI (`.ci/run`) draws the ÷2, runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench makes two runs a corner, ten reference cycles on transistors and a 45-cycle settling run with the oscillator and dividers behavioural, in about 25 minutes of wall time, and CI takes over an hour against its 30-minute aim (listed in `signoff/pending`).
+`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make -j2 crossings` runs every block bench at the specification's crossings and writes `doc/crossings.rst`, `make loop-late` starts the ten transistor cycles from a reference 50 ps behind, `make pump-vout` runs the pump bench at vtune 0.35 and 0.79 V, `make ramp-tables` measures the QVCO's tuning at -40 and 125 °C into `tb/tuning` for `make logic-ramp`, and `make records` writes the ramp and the divider's illegal start into `doc/records`, all outside CI. `make layout` draws the ÷2 into `build/layout/div2.gds` with `$PYTHON_EXE` (a Python with the klayout module), which every floqtx bench needs. The tuning and lock plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run, and the layout plot by `make layout-plot`. CI (`.ci/run`) draws the ÷2, runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench makes two runs a corner, ten reference cycles on transistors and a 45-cycle settling run with the oscillator and dividers behavioural, in about 25 minutes of wall time, and CI takes over an hour against its 30-minute aim (listed in `signoff/pending`).
 
 ## Tools
 
