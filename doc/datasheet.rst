@@ -151,11 +151,11 @@ The drawn ÷2 is 36.0 × 51.8 µm (1866 µm²) a copy, and the IP holds two copi
      - estimate
    * - PFD
      - 1
-     - 398
+     - 496
      - estimate
    * - charge pump
      - 1
-     - 13,006
+     - 13,886
      - estimate
    * - loop filter
      - 1
@@ -181,11 +181,11 @@ Plots
 
 .. figure:: plots/tuning_corners.png
 
-   Every band at both ends of the usable vtune at slow, tt and fast, with the QVCO loaded as in the loop and the ÷2 extracted (vco bench of the clean-clone sign-off run of commit a64529b).
+   Every band at both ends of the usable vtune at slow, tt and fast, with the QVCO loaded as in the loop and the ÷2 extracted (vco bench of the clean-clone sign-off run of commit d77c98e).
 
 .. figure:: plots/lock_tt.png
 
-   Phase error at the PFD from a 50 ps start at tt: the ten transistor cycles, the model from the same start, and the settling run with the oscillator and dividers behavioural, whose cycles 40 to 45 (shaded) give the lock row (loop bench of the clean-clone sign-off run of commit a64529b, schematic blocks with the extracted ÷2).
+   Phase error at the PFD at tt: the ten transistor cycles and the model from a 50 ps start, and the two settling runs with the oscillator and dividers behavioural from 20 ps either side, whose last five cycles (shaded) give the lock row (loop bench of the clean-clone sign-off run of commit d77c98e, schematic blocks with the extracted ÷2).
 
 .. figure:: plots/div2_layout.png
 
@@ -193,4 +193,4 @@ Plots
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at slow, the corner with the most jitter, an estimate from simulated sensitivities and device noise (blocks command of the clean-clone sign-off run of commit a64529b, schematic blocks with the extracted ÷2, drawn by ``doc/plots.py --phase-noise``).
+   Phase noise by source at slow, the corner with the most jitter, an estimate from simulated sensitivities and device noise (blocks command of the clean-clone sign-off run of commit d77c98e, schematic blocks with the extracted ÷2, drawn by ``doc/plots.py --phase-noise``).

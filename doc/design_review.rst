@@ -161,17 +161,17 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The pump delivers about 3.5 fC a cycle at zero phase offset, because both switches of a pair are off where their gates cross near mid-rail. This is 9.6 ps of nominal static phase error at tt and most of the lock error.
      - costs margin
      - The last inverters of each PFD stage are skewed so that each pair's gates cross beyond that pair's own threshold. The drives are make-before-break only in part and the two pairs are not driven alike (listed).
-     - Own row ``pump_zero_delay_charge`` (at most 0.5 fC at every corner, -0.05 to +0.09 fC in single runs at each corner) and ``static_phase_error`` with eight samples.
+     - Own row ``pump_zero_delay_charge`` (at most 0.5 fC at every corner, 0.05 to 0.19 fC) and ``static_phase_error`` with eight samples (12.5, 15.2 and 9.0 ps at tt, slow and fast), clean-clone sign-off run of commit d77c98e.
    * - H2
      - The 45-cycle settling run ends after about one closed-loop time constant, so the lock figure is half transient (21.6 ps early and 29.8 ps late at slow).
      - false pass of lock
      - Settling runs from the model's settled state, 20 ps early and 20 ps late side by side, as many cycles as the model needs for its transient to stay under 1 ps. The lock error is the worse of the two.
-     - Rows ``lock_typical`` and ``lock``. The bench prints both starts' errors and the cycle count (85 at tt and 101 at slow in single runs). ``tests/test_loop_settling.py`` holds the stop rule and the pick.
+     - Rows ``lock_typical`` and ``lock``. The bench prints both starts' errors and the cycle count (68, 69 and 67 cycles and 6.8, 6.6 and 5.2 ps at tt, slow and fast, clean-clone sign-off run of commit d77c98e). ``tests/test_loop_settling.py`` holds the stop rule and the pick.
    * - H3, K1, K3
      - The varactor bias hangs from vdd with 0.28 V of headroom at slow, so pushing is -48 MHz/V and supply_jitter 4.42 to 4.78 ps. The off bank switches at vdd and the tail current add terms of the other sign.
      - blocks supply_jitter at slow
      - Not fixed. The terms were measured apart (-125, +30 and +47 MHz/V at slow). A QVCO that met 15 MHz/V at every corner crept 1.1 to 1.7 MHz after its start and was not kept.
-     - Row ``supply_jitter``, a listed miss at slow.
+     - Row ``supply_jitter``, a listed miss at slow (5.07 ps, clean-clone sign-off run of commit d77c98e).
    * - H5
      - The settling run's behavioural oscillator leaves the QVCO's load off vtune.
      - costs agreement
@@ -181,7 +181,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The pump's noise is 50 pA/rtHz at 1 MHz, mostly the replica's, which the servo copies with the mirror ratio of 8.
      - costs jitter margin
      - The replica is half the main pump and the sources are 1 um long.
-     - Own row ``pump_noise`` (at most 25 pA/rtHz at every corner), row ``jitter`` from the blocks command.
+     - Own row ``pump_noise`` (at most 25 pA/rtHz at every corner, 23.0 to 23.9), row ``jitter`` from the blocks command (0.21 to 0.26 ps, an estimate), clean-clone sign-off run of commit d77c98e.
    * - K5
      - Two 120-cycle settling runs a corner in series would put loaded CI over its limit.
      - CI time-out

@@ -288,6 +288,9 @@ Longer or wider iqvco sink (bias cell operating points, slow)
 Pushing within 15 MHz/V but a creeping start (pushing deck and vco_start bench, every corner)
    The combination of a cascoded iqvco sink with its gate lifted by a resistor, the weak-inversion pcas sink at half the density, a varactor bias of an NMOS diode and a series rppd above the drain tap, the band inverters on vvar and the fixed tank capacitors trimmed by 1.2 % read -5.2, +9.6 and +13.6 MHz/V at slow, tt and fast, with the band within 5 MHz, Kvco within 7.4 % and the swing within 4 % of the committed cell. The frequency then crept 1.14 to 1.71 MHz after the start against the 1 MHz of qvco_settling (signoff sim vco_start at each corner), and twice the cascode-gate current gave 1.41 MHz at tt. The cause is not traced, and the diode-resistor node on vvar and the new sink cascode are the first suspects. The change was not kept, so supply_jitter stays a listed miss at slow. The pin current still moved 0.57 % for 50 mV, and pcas followed vdd at 0.73 V/V.
 
+Supply jitter of 5.07 ps at slow with the quieter pump (blocks command, slow)
+   The pushing is unchanged at -48.3 MHz/V, while the loop at slow now runs at 4.90 MHz and 61.0 degrees in place of 5.56 MHz and 67.2 degrees, with the pump's lower charge slope and the QVCO's load in c3. The row takes only the pushing and the loop gain, so it reads 5.07 ps in place of 4.42 ps (clean-clone sign-off run of commit d77c98e against that of commit a64529b). It stays listed, with the QVCO's pushing as its cause.
+
 Closed loop
 -----------
 
@@ -378,7 +381,7 @@ Lock error of 29.8 ps from a late reference (loop bench, slow, make loop-late)
    From a reference 50 ps behind the feedback the settling run holds 22.4 ps (tt), 29.8 ps (slow) and 16.3 ps (fast) over cycles 40 to 45, against 12.4, 21.6 and 6.6 ps from 50 ps ahead in the clean-clone sign-off run of commit a64529b. The pump's 3.3 to 4.1 fC a cycle at zero fb delay pulls the lock point the same way as a late start, so the two add here where they cancel in part from an early start. The model is 25.6 %, 24.4 % and 18.5 % off the transistor run, because its VCO runs at a constant offset while the tank in the first cycles still runs up to 4 MHz fast, which helps an early start and slows a late one. These runs had the rhigh reset delay and the filter's c3 alone in the model. Open, and listed.
 
 Lock read from a loop still settling (loop bench, every corner)
-   The slowest closed-loop pole has a time constant of about 200 ns at tt, 260 ns at slow and 150 ns at fast, so the 45-cycle settling run ended after about one time constant, and its lock figure at slow (21.6 ps from an early start, 29.8 ps from a late one) was half transient. The settling runs now start from the model's settled vtune and C1, with the reference 20 ps early and 20 ps late side by side, and run as many cycles as the model needs for its own transient to stay under 1 ps from both starts. The behavioural oscillator carries the QVCO's load on vtune measured in the same bench. With the pump as it stood during the change, tt took 85 cycles and read 15.8 ps early and 16.8 ps late, and slow took 101 cycles and read 20.5 and 21.4 ps (signoff sim loop at each corner). Each settling run took 5.6 to 6.2 CPU minutes.
+   The slowest closed-loop pole has a time constant of about 200 ns at tt, 260 ns at slow and 150 ns at fast, so the 45-cycle settling run ended after about one time constant, and its lock figure at slow (21.6 ps from an early start, 29.8 ps from a late one) was half transient. The settling runs now start from the model's settled vtune and C1, with the reference 20 ps early and 20 ps late side by side, and run as many cycles as the model needs for its own transient to stay under 1 ps from both starts. The behavioural oscillator carries the QVCO's load on vtune measured in the same bench. With the pump as it stood during the change, tt took 85 cycles and read 15.8 ps early and 16.8 ps late, and slow took 101 cycles and read 20.5 and 21.4 ps (signoff sim loop at each corner). With the make-before-break drives and the scaled sinks the model asks for 68, 69 and 67 cycles, and the lock error reads 6.8, 6.6 and 5.2 ps at tt, slow and fast, the late start being the worse at every corner (loop bench of the clean-clone sign-off run of commit d77c98e). Each settling run took 3.4 to 3.6 CPU minutes there.
 
 Both start signs' model runs under one name (loop bench, tt model parameters)
    The early and late model runs wrote their parameters, tuning and log under one tag, because the tag was taken from the loop variable after the list of calls was built. The two runs overwrote each other's files while they ran side by side. Each call now binds its own name.

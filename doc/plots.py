@@ -86,8 +86,8 @@ def lock(folder, output):
     axes.axhline(0, color="0.5", linewidth=0.8)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("fb minus ref at the PFD (ps)")
-    axes.set_title("Lock at tt from 50 ps on transistors and ±20 ps in the settling runs, schematic with the extracted ÷2"
-                   " (loop bench, signoff run)", fontsize=9)
+    axes.set_title("Lock at tt from 50 ps on transistors and ±20 ps in the settling runs\n"
+                   "schematic blocks with the extracted ÷2 (loop bench, signoff run)", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
