@@ -41,7 +41,7 @@ xup_dump dump up up_node vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xdn_out out dn dn_node vss sg13_lv_nmos w=40u l=0.13u ng=8
 xdn_dump dump dnb dn_node vss sg13_lv_nmos w=40u l=0.13u ng=8
 xdn_cascode dn_node vcn dn_drain vss sg13_lv_nmos w=40u l=0.13u ng=8
-* 8.5 times the sink diode, because the switch edges leave the charge slope near 10 % under the static current
+* 8.5 times the sink diode, because the skewed switch drives took 5 to 12 % off the charge slope
 xdn_sink dn_drain vbn vss vss sg13_lv_nmos w=170u l=2u ng=34
 
 * replica at one half with both switches on
