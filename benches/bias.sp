@@ -4,7 +4,7 @@ bias cell start-up, currents and force voltages
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 .param vdd=1.2
 
 * supply ramp, en raised with the supply, dropped at 4.5 us and raised again at 5.5 us

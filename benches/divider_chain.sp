@@ -8,7 +8,7 @@ divide-by-32 chain from a tank node pair
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 * vdd and fin come from the corner and the row
 .param amp=0.34 tank_cm=0.5
 .csparam fin={fin}

@@ -6,7 +6,7 @@ forced filter settling from the buffered force levels through the pump's pass ga
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 
 * supply ramp with en
 vsupply vdd 0 pwl(0 0 1u {vdd})

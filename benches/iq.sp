@@ -11,7 +11,7 @@ qvco quadrature phase with the closed loop's tank loads
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 
 .param vdd=1.2
 .param coil_q=11

@@ -99,7 +99,7 @@ def deck(starts):
         ".lib cornerMOSlv.lib mos_tt",
         ".lib cornerRES.lib res_typ",
         ".lib cornerCAP.lib cap_typ",
-        ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        ".include sg13g2_stdcell.spice",
         ".include ../cells/c2c.sp",
         ".include ../cells/div16.sp",
         ".include ../cells/pfd.sp",
