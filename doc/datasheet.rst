@@ -86,7 +86,7 @@ Every register is eight bits wide. Bits not named read 0 and are ignored on a wr
      - status
      - read
      - 0x00
-     - 0 lock, 1 loss_of_lock, 2 cal_fail, 5:3 cause, 7:6 restarts
+     - 0 lock, 1 loss_of_lock, 2 cal_fail, 5:3 cause, 7:6 restarts (cleared once lock has held for 64 windows)
    * - 4
      - band result
      - read
@@ -96,14 +96,14 @@ Every register is eight bits wide. Bits not named read 0 and are ignored on a wr
      - trim result
      - read
      - 
-     - 4:0 trim chosen by the calibration
+     - 4:0 trim chosen by the calibration, 7 ref_stopped (the reference has stopped since reset or the last restart through the control register)
    * - 6, 7
      - count
      - read
      - 
      - 11:0 last window's count of the frequency meter, low byte at 6
 
-The cause field reads 1 for a target beyond the end bands, 2 for a saturated trim, 3 for no lock before the time-out, 4 for loss of lock, 5 for a stopped divider and 6 for an illegal divider state.
+The cause field reads 1 for a target beyond the end bands, 2 for a trim that leaves the loop outside 4 to 6 MHz, 3 for no lock before the time-out, 4 for loss of lock, 5 for a stopped divider, 6 for an illegal divider state and 7 for a stopped reference, whose restart is not counted.
 
 Start-up and calibration
 ------------------------

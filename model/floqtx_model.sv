@@ -74,6 +74,14 @@ module floqtx_model;
   real   stop_for_ns   = 0.0;
   real   correct_at_ns = 0.0;
   real   stop_at_ns    = 0.0;
+  int    stop_band     = -1;
+  bit    stop_locked   = 1'b0;
+  int    stop_delay    = 0;
+  string ref_stop_from = "";
+  real   ref_stop_after_ns = 0.0;
+  real   ref_stop_for_ns   = 0.0;
+  real   ref_stop_every_ns = 0.0;
+  int    ref_stops         = 1;
   real   jitter_ns     = 0.0;
   int    seed          = 1;
   int    div_start     = 0;
@@ -469,17 +477,78 @@ module floqtx_model;
   end
 
   // divider stops
+  real stop_began_ns = -1.0;
+  real stop_lock_fall_ns = -1.0;
+
+  always @(negedge lock) if (stop_began_ns >= 0 && stop_lock_fall_ns < 0) stop_lock_fall_ns = $realtime;
+
   initial begin
     #0.001;
     if (stop_at_ns > 0) begin
       #(stop_at_ns);
       div_stop = 1'b1;
+    end else if (stop_band >= 0 || stop_locked) begin
+      // one stop, a number of reference cycles into the first window on a search band or after lock
+      if (stop_locked) wait (t_lock >= 0);
+      forever begin
+        @(posedge u_logic.u_freq_meter.busy_q);
+        if (stop_locked || (u_logic.search_run === 1'b1 && band_code == stop_band)) break;
+      end
+      repeat (stop_delay) @(posedge ref_clk);
+      if (lock !== 1'b1 && stop_locked) fail("lock fell before the divider stop");
+      stop_began_ns = $realtime;
+      div_stop = 1'b1;
+      #(stop_for_ns);
+      div_stop = 1'b0;
     end else if (stop_every_ns > 0) begin
       forever begin
         #(stop_every_ns - stop_for_ns);
         div_stop = 1'b1;
         #(stop_for_ns);
         div_stop = 1'b0;
+      end
+    end
+  end
+
+  // reference stops: the reference holds low for ref_stop_for from a trigger, ref_stops times
+  bit  ref_held = 1'b0;
+  real last_ref_edge = 0.0;
+  int  ref_gaps = 0, gaps_locked = 0, gap_lock_rises = 0;
+  real gap_lock_ns = 0.0;
+  real gap_lock_from = -1.0;
+
+  always @(posedge ref_clk) last_ref_edge = $realtime;
+
+  always @(posedge lock) if (ref_held) gap_lock_rises++;
+
+  always @(negedge lock) begin
+    if (gap_lock_from >= 0 && $realtime - gap_lock_from > gap_lock_ns) gap_lock_ns = $realtime - gap_lock_from;
+    gap_lock_from = -1.0;
+  end
+
+  initial begin
+    #0.001;
+    if (ref_stop_from != "") begin
+      if (ref_stop_from == "lock")        wait (t_lock >= 0);
+      else if (ref_stop_from == "search") wait (u_logic.search_run === 1'b1);
+      else if (ref_stop_from != "release") fail($sformatf("unknown +ref_stop_from=%s", ref_stop_from));
+      wait (t_release >= 0);
+      #(ref_stop_after_ns);
+      for (int stop = 0; stop < ref_stops; stop++) begin
+        ref_held = 1'b1;
+        ref_gaps++;
+        if (lock === 1'b1) begin
+          gaps_locked++;
+          gap_lock_from = last_ref_edge;
+        end
+        #(ref_stop_for_ns);
+        ref_held = 1'b0;
+        // lock still high when the reference returns counts the whole gap
+        if (gap_lock_from >= 0) begin
+          if ($realtime - gap_lock_from > gap_lock_ns) gap_lock_ns = $realtime - gap_lock_from;
+          gap_lock_from = -1.0;
+        end
+        if (stop + 1 < ref_stops) #(ref_stop_every_ns - ref_stop_for_ns);
       end
     end
   end
@@ -491,6 +560,10 @@ module floqtx_model;
     forever begin
       if (jitter_ns > 0) #(edge_ns + jitter_ns * $dist_normal(seed, 0, 1000) * 1e-3 - $realtime);
       else               #(edge_ns - $realtime);
+      if (ref_held) begin
+        edge_ns += period_ns;
+        continue;
+      end
       ref_clk = 1'b1;
       #(period_ns / 2);
       ref_clk = 1'b0;
@@ -507,6 +580,14 @@ module floqtx_model;
     reg_we = 1'b0;
   endtask
 
+  task automatic read_register(logic [2:0] addr, output logic [7:0] data);
+    @(negedge cfg_clk);
+    reg_addr = addr;
+    @(posedge cfg_clk);
+    @(negedge cfg_clk);
+    data = reg_rdata;
+  endtask
+
   function automatic string number(real value);
     return $sformatf("%.6g", value);
   endfunction
@@ -521,6 +602,24 @@ module floqtx_model;
     $display("lock_rises = %0d", lock_rises);
     $display("lock_falls = %0d", lock_falls);
     $display("lock_final = %0d", lock === 1'b1);
+  endtask
+
+  task automatic report_stops();
+    logic [7:0] data;
+    if (stop_began_ns >= 0) begin
+      if (stop_lock_fall_ns >= 0) $display("stop_to_lock_fall_us = %s", number((stop_lock_fall_ns - stop_began_ns) * 1e-3));
+      else                        $display("stop_to_lock_fall_us = nan");
+    end
+    if (ref_stop_from != "") begin
+      $display("ref_gaps = %0d", ref_gaps);
+      $display("gaps_locked = %0d", gaps_locked);
+      $display("gap_lock_ns = %s", number(gap_lock_ns));
+      $display("gap_lock_rises = %0d", gap_lock_rises);
+    end
+    for (int addr = 3; addr < 6; addr += 2) begin
+      read_register(3'(addr), data);
+      $display("register%0d = %0d", addr, data);
+    end
   endtask
 
   task automatic run_reset();
@@ -569,6 +668,7 @@ module floqtx_model;
     $display("cause = %0d", u_logic.cause);
     $display("cycles = %0d", cycles);
     report_windows();
+    report_stops();
   endtask
 
   task automatic run_step();
@@ -666,6 +766,14 @@ module floqtx_model;
     if ($value$plusargs("correct_at_us=%f", value))  correct_at_ns = value * 1e3;
     if ($value$plusargs("stop_at_us=%f", value))     stop_at_ns    = value * 1e3;
     if ($value$plusargs("ref_jitter_ps=%f", value))  jitter_ns     = value * 1e-3;
+    if ($value$plusargs("ref_stop_after_us=%f", value)) ref_stop_after_ns = value * 1e3;
+    if ($value$plusargs("ref_stop_for_us=%f", value))   ref_stop_for_ns   = value * 1e3;
+    if ($value$plusargs("ref_stop_every_us=%f", value)) ref_stop_every_ns = value * 1e3;
+    void'($value$plusargs("ref_stop_from=%s", ref_stop_from));
+    void'($value$plusargs("ref_stops=%d", ref_stops));
+    void'($value$plusargs("stop_band=%d", stop_band));
+    void'($value$plusargs("stop_delay_cycles=%d", stop_delay));
+    stop_locked = $test$plusargs("stop_locked");
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("div_start=%b", div_start));
     void'($value$plusargs("max_cycles=%d", max_cycles));
@@ -674,6 +782,9 @@ module floqtx_model;
     search_only = $test$plusargs("search_only");
     if (stop_every_ns > 0 && !(stop_for_ns > 0 && stop_for_ns < stop_every_ns))
       fail("+stop_for_us must lie between 0 and +stop_every_us");
+    if ((stop_band >= 0 || stop_locked) && !(stop_for_ns > 0)) fail("+stop_band and +stop_locked need +stop_for_us");
+    if (ref_stop_from != "" && !(ref_stop_for_ns > 0 && (ref_stops == 1 || ref_stop_every_ns > ref_stop_for_ns)))
+      fail("+ref_stop_for_us must be positive and shorter than +ref_stop_every_us");
     u_pfd.reset_ns      = pfd_reset * 1e9;
     u_div16.tcq_ns      = div_tcq_ns;
     u_div16.skew_ns     = div_skew_ns;

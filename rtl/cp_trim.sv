@@ -1,6 +1,9 @@
 module cp_trim #(
   // icp x kvco of 600 uA x 220 MHz/V in 20 uA steps times counts over the 0.44 V forced span
   parameter int unsigned TargetProduct = 929,
+  // the products that give a 4 and a 6 MHz loop on the design's filter
+  parameter int unsigned ProductLow    = 727,
+  parameter int unsigned ProductHigh   = 1117,
   parameter int unsigned Settle        = 15
 ) (
   input  logic        clk_i,
@@ -44,6 +47,18 @@ module cp_trim #(
 
   logic unusable;
   assign unusable = gain[12] || gain == '0 || gain > 13'd255;
+
+  // code_q leaves the target above or on it, unless even code 0 overshoots
+  logic [4:0]  chosen;
+  logic [17:0] end_product;
+
+  always_comb begin
+    if (18'(gain) * 18'd8 > 18'(TargetProduct)) chosen = '0;
+    else if (code_q != 5'd31 && above < below)  chosen = code_q + 5'd1;
+    else                                        chosen = code_q;
+  end
+
+  assign end_product = 18'(gain) * 18'(8 + 32'(chosen));
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -125,20 +140,13 @@ module cp_trim #(
             end
           end
 
-          // code_q leaves the target above or on it, unless even code 0 overshoots
+          // an end code saturates only where it leaves the loop outside 4 to 6 MHz
           Round: begin
-            gain_o  <= gain[7:0];
-            done_o  <= 1'b1;
-            state_q <= Done;
-            if (18'(gain) * 18'd8 > 18'(TargetProduct)) begin
-              trim_o      <= '0;
-              saturated_o <= 18'(gain) * 18'd8 - 18'(TargetProduct) > 18'(gain[12:1]);
-            end else if (code_q == 5'd31) begin
-              trim_o      <= code_q;
-              saturated_o <= 18'(gain) * 18'd39 < 18'(TargetProduct) && below > 18'(gain[12:1]);
-            end else begin
-              trim_o <= above < below ? code_q + 5'd1 : code_q;
-            end
+            gain_o      <= gain[7:0];
+            done_o      <= 1'b1;
+            state_q     <= Done;
+            trim_o      <= chosen;
+            saturated_o <= end_product < 18'(ProductLow) || end_product > 18'(ProductHigh);
           end
 
           Done: ;

@@ -31,6 +31,19 @@ module floqtx_logic (
     end
   end
 
+  // fb side reset, asserted with the reference side's and released on fb
+  logic fb_rst_meta_q, fb_rst_q;
+
+  always_ff @(posedge fb or negedge rst_q) begin
+    if (!rst_q) begin
+      fb_rst_meta_q <= 1'b0;
+      fb_rst_q      <= 1'b0;
+    end else begin
+      fb_rst_meta_q <= 1'b1;
+      fb_rst_q      <= fb_rst_meta_q;
+    end
+  end
+
   // 50 MHz logic clock
   logic [1:0] div_q;
 
@@ -50,32 +63,48 @@ module floqtx_logic (
   assign cfg_clk = div_q[1];
 `endif
 
+  // reference watchdog on fb
+  logic lock_held, ref_missing, stop_toggle;
+
+  ref_watchdog u_ref_watchdog (
+    .ref_clk       (ref_clk),
+    .rst_ni        (rst_q),
+    .fb            (fb),
+    .fb_rst_ni     (fb_rst_q),
+    .lock_i        (lock_held),
+    .stopped_o     (ref_missing),
+    .stop_toggle_o (stop_toggle)
+  );
+
   // frequency meter, shared by the search, the trim and the lock detector
-  logic        meas_start, meas_done, illegal, stopped, settled, slipped;
+  logic        meas_start, meas_done, illegal, stopped, settled, slipped, ref_return;
   logic [1:0]  meas_length;
   logic [11:0] count;
 
   freq_meter u_freq_meter (
-    .ref_clk      (ref_clk),
-    .cfg_clk      (cfg_clk),
-    .rst_ni       (rst_q),
-    .publish_ok_i (div_q != 2'd1),
-    .fb           (fb),
-    .fb_phase     (fb_phase),
-    .start_i      (meas_start),
-    .length_i     (meas_length),
-    .done_o       (meas_done),
-    .count_o      (count),
-    .illegal_o    (illegal),
-    .stopped_o    (stopped),
-    .settled_o    (settled),
-    .slipped_o    (slipped)
+    .ref_clk       (ref_clk),
+    .cfg_clk       (cfg_clk),
+    .rst_ni        (rst_q),
+    .publish_ok_i  (div_q != 2'd1),
+    .fb            (fb),
+    .fb_rst_ni     (fb_rst_q),
+    .fb_phase      (fb_phase),
+    .stop_toggle_i (stop_toggle),
+    .start_i       (meas_start),
+    .length_i      (meas_length),
+    .done_o        (meas_done),
+    .count_o       (count),
+    .illegal_o     (illegal),
+    .stopped_o     (stopped),
+    .settled_o     (settled),
+    .slipped_o     (slipped),
+    .ref_return_o  (ref_return)
   );
 
   // calibrations and lock detection
   logic       search_run, search_start, search_done, edge_fail, search_invalid;
   logic       trim_run, trim_start, trim_done, saturated, trim_invalid;
-  logic       lock_run, lock_start, locked, lost, lock_invalid, timeout;
+  logic       lock_run, lock_start, locked, lost, lock_invalid, timeout, lock_kept;
   logic [3:0] search_band;
   logic [4:0] trim_code;
   logic [1:0] trim_force_sel;
@@ -127,14 +156,15 @@ module floqtx_logic (
     .lock_o       (locked),
     .lost_o       (lost),
     .invalid_o    (lock_invalid),
-    .timeout_o    (timeout)
+    .timeout_o    (timeout),
+    .kept_o       (lock_kept)
   );
 
   assign meas_start  = search_start | trim_start | lock_start;
   assign meas_length = search_run ? 2'd1 : trim_run ? 2'd2 : 2'd0;
 
   // sequencer and registers
-  logic       enable, restart, manual, manual_mode, force_mid, cal_fail, loss_of_lock;
+  logic       enable, restart, manual, manual_mode, force_mid, cal_fail, loss_of_lock, ref_stopped;
   logic [3:0] band_override, state;
   logic [4:0] trim_override;
   logic [2:0] cause;
@@ -159,14 +189,17 @@ module floqtx_logic (
     .lost_i             (lost),
     .lock_invalid_i     (lock_invalid),
     .timeout_i          (timeout),
+    .lock_kept_i        (lock_kept),
     .illegal_i          (illegal),
+    .ref_return_i       (ref_return),
     .en_o               (en),
     .force_o            (force_en),
     .force_mid_o        (force_mid),
     .manual_o           (manual_mode),
-    .lock_o             (lock),
+    .lock_o             (lock_held),
     .cal_fail_o         (cal_fail),
     .loss_of_lock_o     (loss_of_lock),
+    .ref_stopped_o      (ref_stopped),
     .cause_o            (cause),
     .restarts_o         (restarts),
     .state_o            (state)
@@ -184,9 +217,10 @@ module floqtx_logic (
     .manual_o       (manual),
     .band_o         (band_override),
     .trim_o         (trim_override),
-    .lock_i         (lock),
+    .lock_i         (lock_held),
     .loss_of_lock_i (loss_of_lock),
     .cal_fail_i     (cal_fail),
+    .ref_stopped_i  (ref_stopped),
     .cause_i        (cause),
     .restarts_i     (restarts),
     .state_i        (state),
@@ -195,6 +229,8 @@ module floqtx_logic (
     .count_i        (count)
   );
 
+  // the watchdog gates lock itself, because the 50 MHz logic runs from the reference and stops with it
+  assign lock      = lock_held && !ref_missing;
   assign band      = manual_mode ? band_override : search_band;
   assign trim      = manual_mode ? trim_override : trim_code;
   assign force_sel = force_mid ? ForceMid : trim_force_sel;

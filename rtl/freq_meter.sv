@@ -7,7 +7,9 @@ module freq_meter #(
   input  logic        rst_ni,
   input  logic        publish_ok_i,
   input  logic        fb,
+  input  logic        fb_rst_ni,
   input  logic [3:0]  fb_phase,
+  input  logic        stop_toggle_i,
   input  logic        start_i,
   input  logic [1:0]  length_i,
   output logic        done_o,
@@ -15,7 +17,8 @@ module freq_meter #(
   output logic        illegal_o,
   output logic        stopped_o,
   output logic        settled_o,
-  output logic        slipped_o
+  output logic        slipped_o,
+  output logic        ref_return_o
 );
 
   // window request and answer, numbered so that a late answer is never taken for a new window
@@ -41,14 +44,18 @@ module freq_meter #(
   // gray count of fb, only a check for a stopped divider
   logic [1:0] gray_q;
 
-  always_ff @(posedge fb or negedge rst_ni) begin
-    if (!rst_ni) gray_q <= 2'b00;
-    else         gray_q <= {gray_q[0], ~gray_q[1]};
+  always_ff @(posedge fb or negedge fb_rst_ni) begin
+    if (!fb_rst_ni) gray_q <= 2'b00;
+    else            gray_q <= {gray_q[0], ~gray_q[1]};
   end
 
-  // two flops against metastability
+  // two flops against metastability. fb_phase is a johnson code and changes one bit at a time, so a
+  // sample taken while a bit switches reads the state before or after it, one state (four vco cycles)
+  // apart. At lock the reference edge sits on the fb edge, where bit 3 switches, and either value of
+  // that bit reads one of the two states beside the edge.
   logic [3:0] phase_meta_q, phase_q;
   logic [1:0] gray_meta_q, gray_sync_q, gray_prev_q;
+  logic       stop_meta_q, stop_sync_q;
 
   always_ff @(posedge ref_clk or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -57,14 +64,35 @@ module freq_meter #(
       gray_meta_q  <= '0;
       gray_sync_q  <= '0;
       gray_prev_q  <= '0;
+      stop_meta_q  <= 1'b0;
+      stop_sync_q  <= 1'b0;
     end else begin
       phase_meta_q <= fb_phase;
       phase_q      <= phase_meta_q;
       gray_meta_q  <= gray_q;
       gray_sync_q  <= gray_meta_q;
       gray_prev_q  <= gray_sync_q;
+      stop_meta_q  <= stop_toggle_i;
+      stop_sync_q  <= stop_meta_q;
     end
   end
+
+  // reference stops, passed on where a window's answer is published. The sample taken across a stop
+  // reaches the window sum two edges after the return, when this toggle has already passed both
+  // flops, so the sequencer sees the stop no later than any answer that holds that sample.
+  logic stop_ref_q, stop_seen_q;
+
+  always_ff @(posedge ref_clk or negedge rst_ni) begin
+    if (!rst_ni)           stop_ref_q <= 1'b0;
+    else if (publish_ok_i) stop_ref_q <= stop_sync_q;
+  end
+
+  always_ff @(posedge cfg_clk or negedge rst_ni) begin
+    if (!rst_ni) stop_seen_q <= 1'b0;
+    else         stop_seen_q <= stop_ref_q;
+  end
+
+  assign ref_return_o = stop_ref_q != stop_seen_q;
 
   // johnson code to state
   logic [2:0] state;
@@ -124,13 +152,27 @@ module freq_meter #(
     end
   end
 
+  // cycles in a row without a gray advance, kept across windows. A frozen johnson code reads as exactly
+  // on frequency, and a vco within 50% of the target never holds the count for three cycles.
+  logic [1:0] still_q;
+  logic       advanced, stalled;
+
+  assign advanced = gray_sync_q != gray_prev_q;
+  assign stalled  = !advanced && still_q >= 2'd2;
+
+  always_ff @(posedge ref_clk or negedge rst_ni) begin
+    if (!rst_ni)       still_q <= '0;
+    else if (advanced) still_q <= '0;
+    else if (!stalled) still_q <= still_q + 2'd1;
+  end
+
   // window
   logic        busy_q, pending_q;
   logic [1:0]  id_q;
   logic [8:0]  left_q, moved_q;
   logic [7:0]  half_q;
   logic [11:0] sum_q;
-  logic        bad_code_q, slip_q;
+  logic        bad_code_q, slip_q, stall_q;
   logic [8:0]  cycles;
 
   always_comb begin
@@ -152,6 +194,7 @@ module freq_meter #(
       sum_q      <= '0;
       bad_code_q <= 1'b0;
       slip_q     <= 1'b0;
+      stall_q    <= 1'b0;
       ack_id_q   <= '0;
       count_o    <= '0;
       illegal_o  <= 1'b0;
@@ -162,7 +205,8 @@ module freq_meter #(
       sum_q      <= sum_q + {8'd0, advance};
       bad_code_q <= bad_code_q | ~legal;
       slip_q     <= slip_q | away_run_q == 4'(SlipCycles);
-      moved_q    <= moved_q + {8'd0, gray_sync_q != gray_prev_q};
+      stall_q    <= stall_q | stalled;
+      moved_q    <= moved_q + {8'd0, advanced};
       left_q     <= left_q - 9'd1;
       if (left_q == 9'd1) begin
         busy_q    <= 1'b0;
@@ -174,7 +218,7 @@ module freq_meter #(
         pending_q <= 1'b0;
         count_o   <= sum_q;
         illegal_o <= bad_code_q;
-        stopped_o <= moved_q < {1'b0, half_q};
+        stopped_o <= moved_q < {1'b0, half_q} || stall_q;
         settled_o <= near_run_q == 9'(SettleCycles);
         slipped_o <= slip_q;
         ack_id_q  <= id_q;
@@ -188,6 +232,7 @@ module freq_meter #(
       sum_q      <= '0;
       bad_code_q <= 1'b0;
       slip_q     <= 1'b0;
+      stall_q    <= 1'b0;
     end
   end
 

@@ -15,7 +15,8 @@ module lock_detect #(
   output logic        lock_o,
   output logic        lost_o,
   output logic        invalid_o,
-  output logic        timeout_o
+  output logic        timeout_o,
+  output logic        kept_o
 );
 
   typedef enum logic [1:0] {
@@ -24,7 +25,7 @@ module lock_detect #(
 
   state_e      state_q;
   logic [1:0]  good_q;
-  logic [6:0]  windows_q;
+  logic [6:0]  windows_q, held_q;
   logic [11:0] count_q;
   logic        bad_q, settled_q, slipped_q;
 
@@ -39,6 +40,7 @@ module lock_detect #(
       state_q      <= Idle;
       good_q       <= '0;
       windows_q    <= '0;
+      held_q       <= '0;
       count_q      <= '0;
       bad_q        <= 1'b0;
       settled_q    <= 1'b0;
@@ -47,16 +49,19 @@ module lock_detect #(
       lost_o       <= 1'b0;
       invalid_o    <= 1'b0;
       timeout_o    <= 1'b0;
+      kept_o       <= 1'b0;
       meas_start_o <= 1'b0;
     end else begin
       meas_start_o <= 1'b0;
       lost_o       <= 1'b0;
       invalid_o    <= 1'b0;
       timeout_o    <= 1'b0;
+      kept_o       <= 1'b0;
       if (!run_i) begin
         state_q   <= Idle;
         good_q    <= '0;
         windows_q <= '0;
+        held_q    <= '0;
         lock_o    <= 1'b0;
       end else begin
         unique case (state_q)
@@ -98,6 +103,14 @@ module lock_detect #(
             if (!lock_o && windows_q != 7'(Patience)) begin
               windows_q <= windows_q + 7'd1;
               timeout_o <= windows_q == 7'(Patience - 1);
+            end
+
+            // lock held for Patience windows in a row
+            if (!lock_o || bad_q || far || slipped_q) begin
+              held_q <= '0;
+            end else if (held_q != 7'(Patience)) begin
+              held_q <= held_q + 7'd1;
+              kept_o <= held_q == 7'(Patience - 1);
             end
           end
 

@@ -15,6 +15,7 @@ module regs (
   input  logic        lock_i,
   input  logic        loss_of_lock_i,
   input  logic        cal_fail_i,
+  input  logic        ref_stopped_i,
   input  logic [2:0]  cause_i,
   input  logic [1:0]  restarts_i,
   input  logic [3:0]  state_i,
@@ -68,7 +69,7 @@ module regs (
       AddrTrim:     rdata = {3'd0, trim_o};
       AddrStatus:   rdata = {restarts_i, cause_i, cal_fail_i, loss_of_lock_i, lock_i};
       AddrBandOut:  rdata = {state_i, band_i};
-      AddrTrimOut:  rdata = {3'd0, trim_i};
+      AddrTrimOut:  rdata = {ref_stopped_i, 2'd0, trim_i};
       AddrCountLow: rdata = count_i[7:0];
       AddrCountHi:  rdata = {4'd0, count_i[11:8]};
       default:      rdata = '0;

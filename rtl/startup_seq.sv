@@ -23,8 +23,11 @@ module startup_seq #(
   input  logic       lost_i,
   input  logic       lock_invalid_i,
   input  logic       timeout_i,
+  input  logic       lock_kept_i,
   // window flags of the last answer
   input  logic       illegal_i,
+  // the reference watchdog
+  input  logic       ref_return_i,
   // analog controls
   output logic       en_o,
   output logic       force_o,
@@ -33,6 +36,7 @@ module startup_seq #(
   output logic       lock_o,
   output logic       cal_fail_o,
   output logic       loss_of_lock_o,
+  output logic       ref_stopped_o,
   output logic [2:0] cause_o,
   output logic [1:0] restarts_o,
   output logic [3:0] state_o
@@ -50,6 +54,7 @@ module startup_seq #(
   localparam logic [2:0] CauseLossLock  = 3'd4;
   localparam logic [2:0] CauseStopped   = 3'd5;
   localparam logic [2:0] CauseIllegal   = 3'd6;
+  localparam logic [2:0] CauseReference = 3'd7;
 
   state_e     state_q;
   logic [4:0] wait_q;
@@ -105,6 +110,14 @@ module startup_seq #(
       restarts_o     <= '0;
       wait_q         <= 5'(StartCycles);
       state_q        <= Start;
+    end else if (ref_return_i) begin
+      // a reference stop restarts the calibration without counting, and waits out a start or a failure
+      if (state_q == ForceMid || state_q == Search || state_q == Trim || state_q == Track) begin
+        cause_o        <= CauseReference;
+        loss_of_lock_o <= loss_of_lock_o | lock_o;
+        wait_q         <= 5'(ForceCycles);
+        state_q        <= ForceMid;
+      end
     end else if (restart) begin
       cause_o        <= cause;
       loss_of_lock_o <= loss_of_lock_o | lost_i;
@@ -162,11 +175,20 @@ module startup_seq #(
           end
         end
 
-        Track, Fail: ;
+        Track: if (lock_kept_i) restarts_o <= '0;
+
+        Fail: ;
 
         default: state_q <= Idle;
       endcase
     end
+  end
+
+  // stop flag, kept until a restart from the register
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni)                                 ref_stopped_o <= 1'b0;
+    else if (ref_return_i)                       ref_stopped_o <= 1'b1;
+    else if (enable_i && !manual_i && restart_i) ref_stopped_o <= 1'b0;
   end
 
   assign en_o         = state_q != Idle;
@@ -174,7 +196,8 @@ module startup_seq #(
   assign force_mid_o  = state_q == ForceMid || state_q == Search;
   assign search_run_o = state_q == Search;
   assign trim_run_o   = state_q == Trim;
-  assign lock_run_o   = state_q == Track || state_q == Manual;
+  // a manual loop starts its lock detection again after a reference stop
+  assign lock_run_o   = (state_q == Track || state_q == Manual) && !ref_return_i;
   assign manual_o     = state_q == Manual;
   assign lock_o       = lock_i && lock_run_o && !cal_fail_o;
   assign state_o      = state_q;

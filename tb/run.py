@@ -26,10 +26,18 @@ LOCK_LIMIT_US = 10.0
 TRIM_TARGET = 929
 BANDWIDTH_MHZ = (4.0, 6.0)
 CAUSE_EDGE_BAND = 1
+CAUSE_TRIM = 2
 CAUSE_NO_LOCK = 3
 CAUSE_LOSS_OF_LOCK = 4
 CAUSE_STOPPED = 5
 CAUSE_ILLEGAL = 6
+CAUSE_REFERENCE = 7
+# the reference watchdog's flag: bit 7 of the trim result register
+REFERENCE_FLAG = 0x80
+# lock low this long after the last reference edge before a gap: the watchdog's fb edges and its synchroniser
+GAP_LOCK_NS = 40
+# a divider stop while locked drops lock within its own window and the judgement
+STOP_LOCK_FALL_US = 0.5
 # real clock-to-q: johnson bits 300 ps after the clock, 20 ps apart, the gray count 400 ps after fb
 DIV_TCQ_PS = 300
 DIV_SKEW_PS = 20
@@ -38,6 +46,8 @@ STATE_PS = 4 / (N * 200e6) * 1e12
 # the search alone, vtune forced throughout, so a coarse step is exact enough
 SEARCH_ONLY = ["+step_ps=200", "+max_cycles=2000", "+search_only"]
 STEP_WINDOWS = ["+open_loop"] + CLOCK_TO_Q
+# long runs at twice the step
+LONG_RUN = ["+step_ps=100"] + CLOCK_TO_Q[1:]
 # reference jitter of 3 ps rms, fixed seed, so that an edge on a sampling boundary lands on either side
 JITTER = ["+ref_jitter_ps=3", "+seed=7"]
 
@@ -121,11 +131,12 @@ def calibration_checks(bench, case, rows, figures, restarts=0):
                     f"{bandwidth:.2f} MHz at the lock point")
     except ValueError as error:
         bench.check(f"{case} bandwidth", False, f"no bandwidth: {error}")
+    flag = int(figures.get("register5", REFERENCE_FLAG)) & REFERENCE_FLAG
     bench.check(f"{case} steady", figures["lock_falls"] == 0 and figures["restarts"] == restarts
-                and figures["window_invalid"] == 0
+                and figures["window_invalid"] == 0 and flag == 0
                 and 511 <= figures.get("window_min", -1) <= figures.get("window_max", -1) <= 513,
                 f"lock_falls {figures['lock_falls']:.0f}, restarts {figures['restarts']:.0f}, windows "
-                f"{figures.get('window_min', -1):.0f} to {figures.get('window_max', -1):.0f}")
+                f"{figures.get('window_min', -1):.0f} to {figures.get('window_max', -1):.0f}, reference flag {flag >> 7}")
 
 
 def interpolate(rows, band, vtune):
@@ -177,8 +188,10 @@ def case_band_sweep(bench, folder):
         allowed = step / 2 + f_ref / 32
         error = abs(centres[band] - target)
         worst = max(worst, error / allowed)
-        if error > allowed or figures["cal_fail"] != 0:
-            misses.append(f"{target / 1e6:.1f} MHz chose {band}, cal_fail {figures['cal_fail']:.0f}")
+        flag = int(figures.get("register5", REFERENCE_FLAG)) & REFERENCE_FLAG
+        if error > allowed or figures["cal_fail"] != 0 or flag:
+            misses.append(f"{target / 1e6:.1f} MHz chose {band}, cal_fail {figures['cal_fail']:.0f}, "
+                          f"reference flag {flag >> 7}")
     bench.check("band_sweep", not misses,
                 f"{len(targets)} targets, worst {worst:.2f} of half a step plus a count" +
                 (f", missed: {'; '.join(misses)}" if misses else ""))
@@ -314,6 +327,109 @@ def case_illegal_start(bench, folder):
     calibration_checks(bench, "illegal_late_correction", rows, figures, restarts=1)
 
 
+def reference_checks(bench, case, figures, gaps, locked_gaps):
+    """Lock low within the watchdog's time in every gap that began locked, a restart of the watchdog's own
+    cause that is not counted, its flag set, and lock again at the end."""
+    bench.check(f"{case} gaps", figures.get("ref_gaps") == gaps and figures.get("gaps_locked") == locked_gaps
+                and figures.get("gap_lock_ns", 1e9) <= GAP_LOCK_NS and figures.get("gap_lock_rises") == 0,
+                f"{figures.get('ref_gaps', -1):.0f} gaps, {figures.get('gaps_locked', -1):.0f} of them locked, "
+                f"lock high {figures.get('gap_lock_ns', -1):.0f} ns after the last edge, "
+                f"{figures.get('gap_lock_rises', -1):.0f} rises in a gap")
+    flag = int(figures.get("register5", 0)) & REFERENCE_FLAG
+    bench.check(f"{case} restart", figures["cause"] == CAUSE_REFERENCE and figures["restarts"] == 0
+                and figures["cal_fail"] == 0 and figures["lock_final"] == 1 and flag != 0
+                and figures["lock_falls"] == locked_gaps,
+                f"cause {figures['cause']:.0f}, restarts {figures['restarts']:.0f}, cal_fail {figures['cal_fail']:.0f}, "
+                f"lock {figures['lock_final']:.0f}, falls {figures['lock_falls']:.0f}, flag {flag >> 7}")
+
+
+def case_reference_stop(bench, folder):
+    """The reference held low after lock, three times within fewer than 64 held windows, and in the search."""
+    rows = tables.tuning_rows()
+    params = params_file(folder, "refstop")
+    tuning = tuning_file(folder, "refstop", rows)
+    for gap_us in (2, 5):
+        name = f"reference_stop_{gap_us}us"
+        figures = model.lock_time(params, tuning, folder,
+                                  ["+max_cycles=8000", "+hold_cycles=6000", "+ref_stop_from=lock", "+ref_stop_after_us=2",
+                                   f"+ref_stop_for_us={gap_us}"] + CLOCK_TO_Q, tag=name)
+        reference_checks(bench, name, figures, 1, 1)
+    figures = model.lock_time(params, tuning, folder,
+                              ["+max_cycles=20000", "+hold_cycles=18000", "+ref_stop_from=lock", "+ref_stop_after_us=2",
+                               "+ref_stop_for_us=2", "+ref_stop_every_us=25", "+ref_stops=3"] + LONG_RUN,
+                              tag="reference_gaps")
+    reference_checks(bench, "reference_gaps", figures, 3, 3)
+    figures = model.lock_time(params, tuning, folder,
+                              ["+max_cycles=6000", "+hold_cycles=640", "+ref_stop_from=search", "+ref_stop_after_us=1",
+                               "+ref_stop_for_us=1"] + CLOCK_TO_Q, tag="reference_search")
+    reference_checks(bench, "reference_search", figures, 1, 0)
+    nearest = min(range(16), key=lambda band: abs(mid_frequency(rows, band) - N * F_REF))
+    bench.check("reference_search band", figures["band"] == nearest and figures["trim"] == nearest_trim(int(figures["gain_counts"])),
+                f"band {figures['band']:.0f}, nearest {nearest}, trim {figures['trim']:.0f}")
+
+
+def case_short_stop(bench, folder):
+    """Divider stops too short for the half-window rule: inside band 7's search window, and across a
+    lock window's end. Band 7 is 39 MHz above the target and band 8 28 MHz below it."""
+    rows = tables.tuning_rows()
+    params = params_file(folder, "short")
+    tuning = tuning_file(folder, "short", rows)
+    nearest = min(range(16), key=lambda band: abs(mid_frequency(rows, band) - N * F_REF))
+    figures = model.lock_time(params, tuning, folder,
+                              ["+max_cycles=6000", "+hold_cycles=640", "+stop_band=7", "+stop_delay_cycles=40",
+                               "+stop_for_us=0.25"] + CLOCK_TO_Q, tag="short_stop_search")
+    bench.check("short_stop_search", figures["band"] == nearest and figures["cal_fail"] == 0 and figures["lock_final"] == 1
+                and figures["restarts"] == 1 and figures["cause"] == CAUSE_STOPPED,
+                f"band {figures['band']:.0f}, nearest {nearest}, restarts {figures['restarts']:.0f}, "
+                f"cause {figures['cause']:.0f}, lock {figures['lock_final']:.0f}")
+    # 0.2 us from 20 cycles before the end of a 64-cycle window
+    figures = model.lock_time(params, tuning, folder,
+                              ["+max_cycles=8000", "+hold_cycles=6000", "+stop_locked", "+stop_delay_cycles=44",
+                               "+stop_for_us=0.2"] + CLOCK_TO_Q, tag="short_stop_locked")
+    fall = figures.get("stop_to_lock_fall_us", math.nan)
+    bench.check("short_stop_locked", math.isfinite(fall) and fall <= STOP_LOCK_FALL_US and figures["cal_fail"] == 0
+                and figures["lock_final"] == 1 and figures["restarts"] == 1 and figures["cause"] == CAUSE_STOPPED,
+                f"lock fell {fall:.3f} us after the stop, restarts {figures['restarts']:.0f}, cause {figures['cause']:.0f}, "
+                f"lock {figures['lock_final']:.0f}")
+
+
+def case_restart_count(bench, folder):
+    """Three divider stops of 0.4 us, 40 us apart and each after more than 64 held windows: every one restarts, none
+    is the third. A stop longer than a window is seen by the half-window rule as well."""
+    rows = tables.tuning_rows()
+    figures = model.lock_time(params_file(folder, "recover"), tuning_file(folder, "recover", rows), folder,
+                              ["+max_cycles=26000", "+hold_cycles=26000", "+stop_every_us=40", "+stop_for_us=0.4"]
+                              + LONG_RUN, tag="restart_count")
+    bench.check("restart_count", figures["cal_fail"] == 0 and figures["lock_final"] == 1 and figures["lock_falls"] == 3
+                and figures["restarts"] == 1 and figures["cause"] in (CAUSE_LOSS_OF_LOCK, CAUSE_STOPPED),
+                f"lock falls {figures['lock_falls']:.0f}, restarts {figures['restarts']:.0f}, cause {figures['cause']:.0f}, "
+                f"cal_fail {figures['cal_fail']:.0f}, lock {figures['lock_final']:.0f}")
+
+
+def case_trim_ends(bench, folder):
+    """The VCO gain at half the table (code 31) and at 2.8 times it (code 0), both still 4 to 6 MHz, and at 0.35
+    times it, where code 31 leaves the loop under 4 MHz."""
+    for name, scale in (("trim_top", 0.5), ("trim_bottom", 2.8)):
+        rows = tables.tuning_rows(kvco_scale=scale)
+        figures = model.lock_time(params_file(folder, name), tuning_file(folder, name, rows), folder,
+                                  ["+hold_cycles=320"] + CLOCK_TO_Q, tag=name)
+        code = 31 if scale < 1 else 0
+        bench.check(f"{name} code", figures["trim"] == code, f"trim {figures['trim']:.0f}, end {code}")
+        calibration_checks(bench, name, rows, figures)
+    rows = tables.tuning_rows(kvco_scale=0.35)
+    figures = model.lock_time(params_file(folder, "trim_short"), tuning_file(folder, "trim_short", rows), folder,
+                              ["+max_cycles=3000"] + CLOCK_TO_Q, tag="trim_short")
+    figures["vtune_v"] = tables.VTUNE_MID
+    try:
+        bandwidth = bandwidth_mhz(rows, figures)
+    except ValueError:
+        bandwidth = math.nan
+    bench.check("trim_short", figures["cal_fail"] == 1 and figures["cause"] == CAUSE_TRIM and figures["trim"] == 31
+                and figures["lock_rises"] == 0 and bandwidth < BANDWIDTH_MHZ[0],
+                f"cal_fail {figures['cal_fail']:.0f}, cause {figures['cause']:.0f}, trim {figures['trim']:.0f}, "
+                f"{bandwidth:.2f} MHz at code 31 and mid vtune")
+
+
 def reset_test(bench, folder):
     image = os.path.join(folder, "reset_test.vvp")
     sources = [os.path.join(HERE, "reset_test.sv")] + model.rtl_sources()
@@ -341,6 +457,10 @@ CASES = {
     "out_of_reach": case_out_of_reach,
     "stopping_divider": case_stopping_divider,
     "illegal_start": case_illegal_start,
+    "reference_stop": case_reference_stop,
+    "short_stop": case_short_stop,
+    "restart_count": case_restart_count,
+    "trim_ends": case_trim_ends,
 }
 
 

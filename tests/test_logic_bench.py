@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import sys
 import unittest
 
@@ -13,6 +14,7 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import ramp  # noqa: E402
+import loop_gain  # noqa: E402
 
 
 class TrimRule(unittest.TestCase):
@@ -30,6 +32,83 @@ class TrimRule(unittest.TestCase):
         self.assertAlmostEqual(bench.icp(0), 160e-6)
         self.assertAlmostEqual(bench.icp(31), 780e-6)
         self.assertAlmostEqual(bench.icp(11), 380e-6)
+
+
+class TrimLimits(unittest.TestCase):
+    """The trim's saturation products in the RTL give a 4 and a 6 MHz loop on the design's filter."""
+
+    @staticmethod
+    def parameter(name):
+        with open(os.path.join(ROOT, "rtl", "cp_trim.sv")) as handle:
+            found = re.search(rf"parameter int unsigned {name}\s*=\s*(\d+)", handle.read())
+        if not found:
+            raise ValueError(f"no parameter {name} in cp_trim.sv")
+        return int(found.group(1))
+
+    @staticmethod
+    def bandwidth_mhz(product):
+        # product = (8 + code) x gain counts: 20 uA a unit, 3.125 MHz a count over the 0.44 V forced span
+        p = tables.NOMINAL
+        kvco = product / 8 * (p["f_ref"] / 64) / (p["vforce_hi"] - p["vforce_lo"])
+        f_unity, _ = loop_gain.crossover(8 * 20e-6, kvco, 32, p["r1"], p["c1"], p["c2"], p["r3"], p["c3"], 1 / p["f_ref"])
+        return f_unity / 1e6
+
+    def test_known_products(self):
+        self.assertAlmostEqual(self.bandwidth_mhz(929), 5.05, delta=0.01)
+        self.assertAlmostEqual(self.bandwidth_mhz(2 * 929), 9.6, delta=0.2)
+
+    def test_limits_in_the_rtl(self):
+        low, high = self.parameter("ProductLow"), self.parameter("ProductHigh")
+        self.assertTrue(4.0 <= self.bandwidth_mhz(low) < 4.01)
+        self.assertLess(self.bandwidth_mhz(low - 1), 4.0)
+        self.assertTrue(5.99 < self.bandwidth_mhz(high) <= 6.0)
+        self.assertGreater(self.bandwidth_mhz(high + 1), 6.0)
+
+    def test_missing_parameter_fails(self):
+        with self.assertRaises(ValueError):
+            self.parameter("ProductMiddle")
+
+
+class Recorder:
+    def __init__(self):
+        self.results = {}
+
+    def check(self, case, passed, detail):
+        self.results[case] = passed
+
+
+def gap_figures(**changes):
+    figures = {"ref_gaps": 3, "gaps_locked": 3, "gap_lock_ns": 26, "gap_lock_rises": 0, "register5": 0x8C,
+               "cause": 7, "restarts": 0, "cal_fail": 0, "lock_final": 1, "lock_falls": 3}
+    figures.update(changes)
+    return {name: value for name, value in figures.items() if value is not None}
+
+
+class ReferenceChecks(unittest.TestCase):
+    def judge(self, **changes):
+        recorder = Recorder()
+        bench.reference_checks(recorder, "gaps", gap_figures(**changes), 3, 3)
+        return recorder.results
+
+    def test_passes(self):
+        self.assertEqual(self.judge(), {"gaps gaps": True, "gaps restart": True})
+
+    def test_lock_kept_in_a_gap_fails(self):
+        self.assertFalse(self.judge(gap_lock_ns=bench.GAP_LOCK_NS + 1)["gaps gaps"])
+        self.assertTrue(self.judge(gap_lock_ns=bench.GAP_LOCK_NS)["gaps gaps"])
+        self.assertFalse(self.judge(gap_lock_rises=1)["gaps gaps"])
+        self.assertFalse(self.judge(ref_gaps=2)["gaps gaps"])
+
+    def test_counted_or_unflagged_restart_fails(self):
+        self.assertFalse(self.judge(restarts=1)["gaps restart"])
+        self.assertFalse(self.judge(cause=5)["gaps restart"])
+        self.assertFalse(self.judge(register5=0x0C)["gaps restart"])
+        self.assertFalse(self.judge(cal_fail=1)["gaps restart"])
+
+    def test_missing_figures_fail(self):
+        for name in ("ref_gaps", "gaps_locked", "gap_lock_ns", "gap_lock_rises"):
+            self.assertFalse(self.judge(**{name: None})["gaps gaps"], name)
+        self.assertFalse(self.judge(register5=None)["gaps restart"])
 
 
 class Tables(unittest.TestCase):
