@@ -185,10 +185,17 @@ module startup_seq #(
   end
 
   // stop flag, kept until a restart from the register
+  logic rearm_q;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni)                                 ref_stopped_o <= 1'b0;
-    else if (ref_return_i)                       ref_stopped_o <= 1'b1;
-    else if (enable_i && !manual_i && restart_i) ref_stopped_o <= 1'b0;
+    if (!rst_ni) begin
+      ref_stopped_o <= 1'b0;
+      rearm_q       <= 1'b0;
+    end else begin
+      rearm_q <= ref_return_i;
+      if (ref_return_i)                            ref_stopped_o <= 1'b1;
+      else if (enable_i && !manual_i && restart_i) ref_stopped_o <= 1'b0;
+    end
   end
 
   assign en_o         = state_q != Idle;
@@ -197,7 +204,7 @@ module startup_seq #(
   assign search_run_o = state_q == Search;
   assign trim_run_o   = state_q == Trim;
   // a manual loop starts its lock detection again after a reference stop
-  assign lock_run_o   = (state_q == Track || state_q == Manual) && !ref_return_i;
+  assign lock_run_o   = (state_q == Track || state_q == Manual) && !rearm_q;
   assign manual_o     = state_q == Manual;
   assign lock_o       = lock_i && lock_run_o && !cal_fail_o;
   assign state_o      = state_q;

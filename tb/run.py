@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
 """Logic bench: the real logic closed around the model in each case below, then the Icarus reset test.
 
-Prints one line a case and the figures failures and unknown_outputs. Exits non-zero when a compile or a
-simulation fails, so that a case that could not run is never read as passed.
+Prints one line a case and the figures failures and unknown_outputs, and its cpu and wall minutes on stderr.
+Exits non-zero when a compile or a simulation fails, so that a case that could not run is never read as passed.
 """
 
 import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -469,6 +471,7 @@ def main():
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic", "bench")))
     parser.add_argument("--only", nargs="*", choices=sorted(CASES), help="run some cases while working")
     args = parser.parse_args()
+    begun = time.time()
     folder = os.path.abspath(args.out)
     os.makedirs(folder, exist_ok=True)
     bench = Bench(folder)
@@ -494,6 +497,10 @@ def main():
     print(f"failures = {bench.failures}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
+    # times go to stderr, which keeps the records in doc/records the same from run to run
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_minutes = {sum(use.ru_utime + use.ru_stime for use in usage) / 60:.2f}", file=sys.stderr)
+    print(f"wall_minutes = {(time.time() - begun) / 60:.2f}", file=sys.stderr)
     return 1 if bench.broken else 0
 
 
