@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -65,6 +66,68 @@ def corner_slacks(text):
     return {corner: found[corner] for corner in CORNERS}
 
 
+def section(text, title):
+    """Body lines of the one section 'finish TITLE', up to the next ruled line."""
+    lines = [line.strip() for line in text.splitlines()]
+    starts = [index for index, line in enumerate(lines) if line == f"finish {title}"]
+    if not starts:
+        raise FlowError(f"no section '{title}'")
+    if len(starts) > 1:
+        raise FlowError(f"section '{title}' is reported {len(starts)} times")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.startswith("=="):
+            break
+        if line and not line.startswith("--"):
+            body.append(line)
+    return body
+
+
+def phase_spread(text, corner):
+    """Spread in ps of the four fb_phase arrivals at their first flops, each counted from its flop's clock.
+
+    Rises and falls are pooled, and the worse of the late (max) and early (min) timing is returned.
+    """
+    offsets = {"max": {}, "min": {}}
+    for line in section(text, f"fb_phase arrival {corner}"):
+        found = re.fullmatch(r"fb_phase\[(\d)\] (max|min) rise (\S+) fall (\S+) clock (\S+) at \S+", line)
+        if not found:
+            raise FlowError(f"fb_phase at {corner}: unread line '{line}'")
+        bit, side = int(found.group(1)), found.group(2)
+        if bit in offsets[side]:
+            raise FlowError(f"fb_phase[{bit}] at {corner}: {side} given twice")
+        what = f"fb_phase[{bit}] {side} at {corner}"
+        clock = number(found.group(5), f"{what} clock")
+        offsets[side][bit] = [number(found.group(group), what) - clock for group in (3, 4)]
+    spreads = []
+    for side, bits in offsets.items():
+        missing = sorted(set(range(4)) - set(bits))
+        if missing or len(bits) != 4:
+            raise FlowError(f"fb_phase at {corner}: no {side} arrival for bits {missing}")
+        pooled = [value for values in bits.values() for value in values]
+        spreads.append(max(pooled) - min(pooled))
+    return 1000 * max(spreads)
+
+
+def antenna_violations(text):
+    body = section(text, "check_antennas")
+    found = re.fullmatch(r"antenna violating nets (\d+)", body[0]) if len(body) == 1 else None
+    if not found:
+        raise FlowError(f"antenna check: unread lines {body}")
+    return int(found.group(1))
+
+
+def unconstrained_endpoints(text):
+    body = section(text, "check_setup -unconstrained_endpoints")
+    found = re.fullmatch(r"unconstrained endpoints (\d+)", body[0]) if body else None
+    if not found:
+        raise FlowError(f"unconstrained endpoints: unread lines {body}")
+    count = int(found.group(1))
+    if len(body) - 1 != count:
+        raise FlowError(f"unconstrained endpoints: {count} given, {len(body) - 1} listed")
+    return count, body[1:]
+
+
 def metric(metrics, key):
     if key not in metrics:
         raise FlowError(f"metric {key} is missing")
@@ -114,23 +177,36 @@ def main():
     start = time.monotonic()
     result = subprocess.run(["sh", os.path.join(ROOT, "flow", "run.sh"), WORK])
     minutes = (time.monotonic() - start) / 60
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (children.ru_utime + children.ru_stime) / 60
     if result.returncode != 0:
         raise FlowError(f"the flow script exited with {result.returncode}")
 
     logs = os.path.join(WORK, "logs", RUN)
     reports = os.path.join(WORK, "reports", RUN)
     violations = route_violations(read_json(os.path.join(logs, "5_2_route.json")))
-    slacks = corner_slacks(read_text(os.path.join(reports, "6_finish.rpt")))
+    finish = read_text(os.path.join(reports, "6_finish.rpt"))
+    slacks = corner_slacks(finish)
+    spreads = {corner: phase_spread(finish, corner) for corner in CORNERS}
+    antennas = antenna_violations(finish)
+    unconstrained, endpoints = unconstrained_endpoints(finish)
     area, cells = design_size(read_json(os.path.join(logs, "6_report.json")))
 
+    for endpoint in endpoints:
+        print(f"flow: unconstrained endpoint {endpoint}", file=sys.stderr)
     print(f"route_violations = {violations}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slacks[corner][0]:.4f}")
     for corner in CORNERS:
         print(f"hold_slack_{corner}_ns = {slacks[corner][1]:.4f}")
+    for corner in CORNERS:
+        print(f"fb_phase_spread_{corner}_ps = {spreads[corner]:.1f}")
+    print(f"antenna_violations = {antennas}")
+    print(f"unconstrained_endpoints = {unconstrained}")
     print(f"core_area_um2 = {area:.1f}")
     print(f"cell_count = {cells}")
     print(f"flow_minutes = {minutes:.2f}")
+    print(f"flow_cpu_minutes = {cpu_minutes:.2f}")
 
 
 if __name__ == "__main__":

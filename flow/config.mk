@@ -19,6 +19,7 @@ export CORE_AREA = 20 20 400 400
 export MAKE_TRACKS   = $(DESIGN_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 export PLACE_DENSITY = 0.6
+export PRE_IO_PLACEMENT_TCL = $(DESIGN_DIR)/io_pins.tcl
 # a free site beside each cell keeps the pin vias on Metal2 apart
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

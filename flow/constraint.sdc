@@ -18,11 +18,16 @@ set_timing_derate -late 1.05
 set_multicycle_path -hold 1 -from [get_clocks ref_clk] -to [get_clocks cfg_clk]
 
 # fb crossings
-# fb has no phase relation to ref_clk, but clock groups would drop the bound on the gray count's path
-# to its synchroniser, and the two bits could then arrive a count apart. Half a period keeps them
-# together. The reverse path is the reset release of the gray counter.
+# gray_q counts fb edges in a two-bit Gray code, so exactly one bit changes on each edge and a
+# ref_clk sample taken during the change reads the old count or the new one. That holds only while
+# the two bits reach their synchronisers within a fraction of an fb period. Clock groups would drop
+# that bound, so the crossing keeps a max delay of half a period and loses only its hold check.
 set_max_delay 2.5 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref_clk]
+
+# The reverse path is the reset of the gray counter, released on ref_clk and out of step with fb. From
+# reset only bit 0 changes on the first fb edge, so a release that reaches the two flops on different
+# edges still counts in Gray code. One fb period bounds the path, and removal is not checked.
 set_max_delay 5 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
 
@@ -41,10 +46,21 @@ set_input_delay {*}$cfg_outside -min 0 $register_inputs
 set_output_delay {*}$cfg_outside -max 4 $control_outputs
 set_output_delay {*}$cfg_outside -min 0 $control_outputs
 
-# asynchronous inputs
-# The reset and the divider phases each meet a two-flop synchroniser. Their setup check bounds the
-# wire to the first stage, and a hold check has no meaning for them.
-set async_inputs [get_ports {rst_n fb_phase[*]}]
+# asynchronous reset
+# rst_n meets a two-flop synchroniser. Its setup check bounds the wire to the first stage, and a
+# hold check has no meaning for it.
 set ref_outside [at_mean_arrival ref_clk]
-set_input_delay {*}$ref_outside 0 $async_inputs
-set_false_path -hold -from $async_inputs
+set_input_delay {*}$ref_outside 0 [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# divider phases
+# fb_phase is the divider's Johnson state, sampled bit by bit through two-flop synchronisers on
+# ref_clk. The Johnson code changes one bit at a time, so a sample taken while a bit switches is
+# wrong by one state at most. That is true only while the four bits reach their first flops
+# together, because at lock the sample sits on the fb edge. A max and a min delay hold every bit's
+# path from its pin, setup and hold of the flop included, in one window at both corners. The input
+# delay has no reference pin, so that the window counts from the pin and not from the clock tree.
+set phase_inputs [get_ports {fb_phase[*]}]
+set_input_delay -clock ref_clk 0 $phase_inputs
+set_max_delay 0.4 -ignore_clock_latency -from $phase_inputs
+set_min_delay 0.02 -ignore_clock_latency -from $phase_inputs

@@ -3,6 +3,7 @@ set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$root/build/flow}
+cores=${FLOW_CORES:-2}
 
 for name in FLOW_HOME PDK_ROOT; do
   eval value=\${$name:-}
@@ -26,7 +27,7 @@ cd "$work"
 TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \
-  NUM_CORES=2 \
+  NUM_CORES="$cores" \
   OPENROAD_EXE="$(command -v openroad)" \
   YOSYS_EXE="$(command -v yosys)" \
   finish > "$work/flow.log" 2>&1 || {

@@ -1,0 +1,2 @@
+# divider phases side by side, in bit order
+set_io_pin_constraint -group -order -pin_names {fb_phase[0] fb_phase[1] fb_phase[2] fb_phase[3]}
