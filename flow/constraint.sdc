@@ -21,15 +21,24 @@ set_multicycle_path -hold 1 -from [get_clocks ref_clk] -to [get_clocks cfg_clk]
 # gray_q counts fb edges in a two-bit Gray code, so exactly one bit changes on each edge and a
 # ref_clk sample taken during the change reads the old count or the new one. That holds only while
 # the two bits reach their synchronisers within a fraction of an fb period. Clock groups would drop
-# that bound, so the crossing keeps a max delay of half a period and loses only its hold check.
+# that bound, so the crossing keeps a max delay of half a period and loses only its hold check. The
+# watchdog's stop toggle crosses the same way, a single bit into two flops on ref_clk.
 set_max_delay 2.5 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref_clk]
 
-# The reverse path is the reset of the gray counter, released on ref_clk and out of step with fb. From
-# reset only bit 0 changes on the first fb edge, so a release that reaches the two flops on different
-# edges still counts in Gray code. One fb period bounds the path, and removal is not checked.
+# The reverse paths are single bits, each into two flops on fb: the reset of the fb side, asserted at
+# once and released through its synchroniser, and the watchdog's ref_clk toggle and lock. A sample
+# taken while one of them switches reads its old or its new value one fb edge late at most, which the
+# watchdog's limit of three quiet edges allows for. One fb period bounds each path, and neither hold
+# nor removal is checked.
 set_max_delay 5 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
+
+# The watchdog clears lock at once when the reference stops, and cfg_clk stops with the reference, so
+# the lock pin also hangs from a flop on fb. One fb period bounds that path with the pin's output
+# budget inside it, and hold is not checked.
+set_max_delay 5 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks cfg_clk]
+set_false_path -hold -from [get_clocks fb] -to [get_clocks cfg_clk]
 
 # port drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
@@ -60,6 +69,7 @@ set_false_path -hold -from [get_ports rst_n]
 # together, because at lock the sample sits on the fb edge. A max and a min delay hold every bit's
 # path from its pin, setup and hold of the flop included, in one window at both corners. The input
 # delay has no reference pin, so that the window counts from the pin and not from the clock tree.
+# One window spans both corners' delays, so the flow bench reads the spread itself from the layout.
 set phase_inputs [get_ports {fb_phase[*]}]
 set_input_delay -clock ref_clk 0 $phase_inputs
 set_max_delay 0.4 -ignore_clock_latency -from $phase_inputs
