@@ -18,13 +18,27 @@ set_timing_derate -late 1.05
 set_multicycle_path -hold 1 -from [get_clocks ref_clk] -to [get_clocks cfg_clk]
 
 # fb crossings
-# fb has no phase relation to ref_clk, but clock groups would drop the bound on the gray count's path
-# to its synchroniser, and the two bits could then arrive a count apart. Half a period keeps them
-# together. The reverse path is the reset release of the gray counter.
+# gray_q counts fb edges in a two-bit Gray code, so exactly one bit changes on each edge and a
+# ref_clk sample taken during the change reads the old count or the new one. That holds only while
+# the two bits reach their synchronisers within a fraction of an fb period. Clock groups would drop
+# that bound, so the crossing keeps a max delay of half a period and loses only its hold check. The
+# watchdog's stop toggle crosses the same way, a single bit into two flops on ref_clk.
 set_max_delay 2.5 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref_clk]
+
+# The reverse paths are single bits, each into two flops on fb: the reset of the fb side, asserted at
+# once and released through its synchroniser, and the watchdog's ref_clk toggle and lock. A sample
+# taken while one of them switches reads its old or its new value one fb edge late at most, which the
+# watchdog's limit of three quiet edges allows for. One fb period bounds each path, and neither hold
+# nor removal is checked.
 set_max_delay 5 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
+
+# The watchdog clears lock at once when the reference stops, and cfg_clk stops with the reference, so
+# the lock pin also hangs from a flop on fb. One fb period bounds that path with the pin's output
+# budget inside it, and hold is not checked.
+set_max_delay 5 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks cfg_clk]
+set_false_path -hold -from [get_clocks fb] -to [get_clocks cfg_clk]
 
 # port drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
@@ -41,10 +55,22 @@ set_input_delay {*}$cfg_outside -min 0 $register_inputs
 set_output_delay {*}$cfg_outside -max 4 $control_outputs
 set_output_delay {*}$cfg_outside -min 0 $control_outputs
 
-# asynchronous inputs
-# The reset and the divider phases each meet a two-flop synchroniser. Their setup check bounds the
-# wire to the first stage, and a hold check has no meaning for them.
-set async_inputs [get_ports {rst_n fb_phase[*]}]
+# asynchronous reset
+# rst_n meets a two-flop synchroniser. Its setup check bounds the wire to the first stage, and a
+# hold check has no meaning for it.
 set ref_outside [at_mean_arrival ref_clk]
-set_input_delay {*}$ref_outside 0 $async_inputs
-set_false_path -hold -from $async_inputs
+set_input_delay {*}$ref_outside 0 [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# divider phases
+# fb_phase is the divider's Johnson state, sampled bit by bit through two-flop synchronisers on
+# ref_clk. The Johnson code changes one bit at a time, so a sample taken while a bit switches is
+# wrong by one state at most. That is true only while the four bits reach their first flops
+# together, because at lock the sample sits on the fb edge. A max and a min delay hold every bit's
+# path from its pin, setup and hold of the flop included, in one window at both corners. The input
+# delay has no reference pin, so that the window counts from the pin and not from the clock tree.
+# One window spans both corners' delays, so the flow bench reads the spread itself from the layout.
+set phase_inputs [get_ports {fb_phase[*]}]
+set_input_delay -clock ref_clk 0 $phase_inputs
+set_max_delay 0.4 -ignore_clock_latency -from $phase_inputs
+set_min_delay 0.02 -ignore_clock_latency -from $phase_inputs
