@@ -110,7 +110,9 @@ Start-up and calibration
 
 After reset the sequencer enables the bias and the VCO and waits 20 cfg_clk cycles (400 ns). It then forces vtune to the mid level (vforce_mid, 0.57 V at tt) for 15 cycles (300 ns). The band search is a binary search over the sixteen bands, with one window of 128 reference cycles a step, that keeps the band whose count lies nearest to 1024 (6.4 GHz in units of four VCO cycles). The pump trim then forces vtune to the low and then the high level, counts 256 reference cycles at each after 15 cycles of settling, and sets the 5-bit trim so that the product of the pump current and the measured gain gives the 5 MHz bandwidth of the design. Finally the force is released and the lock detector counts 64-cycle windows. Lock is asserted after two windows in a row within one count of 512, with the sampled Johnson phases steady beside the fb edge for 256 reference cycles.
 
-The model runs this sequence with the real control block at 8.84 µs from reset to lock at every corner (row lock_time). A restart from any cause repeats the sequence from the forced mid level. A third restart sets cal_fail and leaves lock low.
+The model runs this sequence with the real control block at 8.84 µs from reset to lock at every corner (row lock_time). A restart repeats the sequence from the forced mid level. A window is invalid, and restarts the search, when it holds an illegal Johnson code, when the Gray count of fb advanced in fewer than half of its reference cycles, or after three reference cycles in a row with no Gray advance, counted across windows, which catches a divider stop that a frozen Johnson code would read as exactly on frequency. A third counted restart sets cal_fail and leaves lock low. The count clears once lock has held for 64 windows, and the last cause stays readable.
+
+A watchdog clocked by fb counts fb edges between moves of a Gray count of the reference. When three fb edges pass with no move, lock is cleared at once through a gate on the lock port, because the 50 MHz logic runs from the reference and stops with it, and the sticky ref_stopped bit is set. In the logic bench lock falls 26 ns after the last reference edge. When the reference returns, the sequencer restarts with cause 7, and that restart is not counted towards cal_fail.
 
 Performance
 -----------

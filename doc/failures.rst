@@ -399,10 +399,31 @@ Phase sweep could not catch a Gray-count unwrap (logic bench)
    At a fixed phase every sample falls inside the Gray counter's clock-to-Q gap alike, so the windows still summed to 512. The reference now carries 3 ps rms of jitter from a fixed seed, and a meter that unwraps from the Gray count then reads 504 to 520 at -400 ps.
 
 Short divider stops end on loss of lock (logic bench)
-   Stops of 0.2 us leave more than half of a window advancing, so the window is valid but far off and the restart cause is loss of lock. The case accepts loss of lock or a stopped divider as its last cause, and a frozen-divider case requires the stopped cause.
+   Stops of 0.2 us leave more than half of a window advancing, so the window was valid but far off and the restart cause was loss of lock. Since the rule on three reference cycles without a Gray advance, such a stop ends with the stopped cause, and the case requires it.
+
+Short divider stop read as on frequency (logic bench, short_stop cases)
+   A frozen Johnson code reads as exactly on frequency, so a 0.25 us stop inside band 7's search window counted 1027 in place of 1031 and the search kept band 7 (39 MHz off) over band 8. A 0.2 us stop across a window boundary while locked left both windows near 512 and lock high. A window is now also invalid after three reference cycles in a row with no Gray advance, counted across window boundaries. The search then picks band 8 after one restart, and lock falls 0.135 us after the locked stop.
+
+Lock held through a reference stop (logic bench, reference_stop cases)
+   Every flop ran on ref_clk or the 50 MHz clock made from it, so with the reference stopped 2 us after lock, lock stayed high for the whole gap while vtune fell. A watchdog clocked by fb now gates the lock port at once, sets the sticky ref_stopped bit and restarts the sequencer with cause 7 when the reference returns. Lock falls 26 ns after the last reference edge.
+
+Watchdog on a single reference toggle tripped at lock (logic bench, phase_sweep)
+   The first watchdog synchronised one ref_clk toggle into the fb domain. At -400 ps of phase the reference edge sits on the fb edge, samples fall before and after the toggle's change in turn and read advances of 0 and 2, and the toggle seemed to stand still, so lock dropped. It also tripped at start-up before the first reference edge was seen. The watchdog now synchronises a two-bit Gray count of the reference, which can miss at most one edge in a row, and arms only after its first move.
+
+Reference gaps and recovered events ended in cal_fail (logic bench, reference_gaps and restart_count)
+   The restart count was never cleared, so three reference gaps 25 us apart, or three 0.4 us divider stops 40 us apart, left cal_fail set and lock low for good. The count now clears after lock has held for 64 windows, and a restart caused by the watchdog is not counted.
+
+Trim saturation failed a working part (logic bench, trim_top and trim_bottom)
+   Saturation was judged at half a code step, so with the VCO gain at half the table code 31, which gives 4.89 MHz, set cal_fail. Saturation now sets cal_fail only when the end code leaves the loop outside 4 to 6 MHz, and a gain of 0.35 times the table still fails.
 
 Lock declared on a loop 11.5 MHz off (logic bench)
    A VCO that could not tune within 11.5 MHz of the target gave 64-cycle windows of 511 and 512 counts, so lock rose and held for 120 us while the loop slipped a cycle every 2.8 us. The count rule alone accepts any loop within about 12.5 MHz, and such a false lock also defeats the restart after no lock.
+
+Divider phases without a bound between their bits (flow bench)
+   fb_phase had an input delay of 0 and no bound between its bits, so 0.6 ns of skew at the sampler would read an illegal code at lock. The four ports now have a max and a min delay to their first flops and sit together on the core's edge. The first window of 0.35 and 0.04 ns left 37 ps of setup slack at slow and 18 ps of hold slack at fast, and it is now 0.4 and 0.02 ns.
+
+Hold violation on the lock port (flow bench, slow and fast)
+   With the watchdog gating the lock port from a flop on fb, the flow timed that path as a cfg_clk hold path and reported -1.34 ns at slow and -1.39 ns at fast. The path is now bounded by a 5 ns max delay from fb with no hold check, because the lock port is asynchronous to cfg_clk once the reference can stop.
 
 Model table had one point in most bands (blocks command)
    The model needs three control voltages in every band, and the blocks command measures only the bands of its search path at the mid level and the lock band at three levels. Each other band now takes the lock band's curve scaled to its own mid frequency, and bands off the search path take their mid frequency by straight lines in band code. The command prints which bands are estimates.

@@ -14,7 +14,7 @@ floqtx is an integer-N charge-pump PLL IP in IHP SG13G2 1.2 V CMOS that makes th
 
 The divide ratio is fixed at 32. The Q tank drives a second instance of the ÷2 and of the CML-to-CMOS slice, so both tanks see the same load. The ÷16 is the slice, one TSPC toggle stage and a four-stage self-correcting Johnson counter, whose four phases the logic samples at every reference edge to count the VCO in units of four cycles.
 
-The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands with vtune forced to mid, measures the VCO gain between the low and high force levels and trims the pump current to it, then releases the force and waits for lock. Lock needs two 64-cycle windows within one count of 512 and 256 reference samples on the two Johnson states beside the fb edge. A third restart of any cause sets cal_fail. The real-number model (`model/`) puts the same logic inside block models of the QVCO, dividers, PFD, pump, filter and force switches, whose parameters come from block runs at the same corner.
+The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands with vtune forced to mid, measures the VCO gain between the low and high force levels and trims the pump current to it, then releases the force and waits for lock. Lock needs two 64-cycle windows within one count of 512 and 256 reference samples on the two Johnson states beside the fb edge. A third restart sets cal_fail, and the count clears once lock has held for 64 windows. A watchdog clocked by fb clears lock at once when the reference stops, and the restart that follows is not counted. The real-number model (`model/`) puts the same logic inside block models of the QVCO, dividers, PFD, pump, filter and force switches, whose parameters come from block runs at the same corner.
 
 ## Results
 
