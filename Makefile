@@ -75,41 +75,62 @@ pump-vout: layout
 	PUMP_VOUT=0.35 signoff sim $(SIGNOFF_CONFIG) pump --corner $(CORNER) --samples 0 -j 1 --out build/pump_vout/$(CORNER)_0.35
 	PUMP_VOUT=0.79 signoff sim $(SIGNOFF_CONFIG) pump --corner $(CORNER) --samples 0 -j 1 --out build/pump_vout/$(CORNER)_0.79
 
-# every block's shortest bench once at the specification's crossings, outside CI, with doc/crossings.rst from the runs
-# make -j2 crossings takes two runs at a time, the cheap benches first
+# every block's shortest bench once at the specification's crossings and at transistors against the opposite
+# passive corner, outside CI, with doc/crossings.rst from the runs
+# make -j2 crossings takes two runs at a time; the range bench runs its bands on BENCH_WORKERS threads
 CROSSINGS := build/crossings
-CROSSINGS_BENCHES := bias force lpf tank div2 iqbuf div16 div16_illegal divider_chain div2_fmax vco_start vco_start_lock pump iq
+CROSSINGS_BENCHES := bias force lpf tank div2 iqbuf div16 div16_illegal divider_chain div2_fmax vco_start vco_start_lock pump iq vco
+CROSSINGS_POINTS := slow_cold fast_hot ss_bcs_cold ff_wcs_hot
 CROSSING_slow_cold := --corner slow --at temp=-40
 CROSSING_fast_hot := --corner fast --at temp=125
 CROSSING_VDD_fast_hot := --at vdd=1.14
-CROSSING_FIN_slow_cold := 5.5g,7.2g
-CROSSING_FIN_fast_hot := 5.5g,7.2g,7.6g
+# the mixed corners are corners of their own in a copy of the limits, so they take no --at
+CROSSING_ss_bcs_cold := --corner ss_bcs
+CROSSING_ff_wcs_hot := --corner ff_wcs
+CROSSINGS_MIXED := ss_bcs_cold ff_wcs_hot
 # vco_start_lock starts the QVCO at each process's lock band in place of the deck's band 7
 CROSSING_BAND_slow_cold := 3
 CROSSING_BAND_fast_hot := 12
-CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS)/slow_cold/$(bench).out $(CROSSINGS)/fast_hot/$(bench).out)
+CROSSINGS_RUNS := $(foreach point,$(CROSSINGS_POINTS),$(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS)/$(point)/$(bench).out))
+BENCH_WORKERS ?= 2
+export BENCH_WORKERS
 
 # div2_fmax is the divide-by-2's own bench in signoff/div2.toml
-crossing_config = $(if $(filter div2_fmax,$(1)),signoff/div2.toml,$(SIGNOFF_CONFIG))
+crossing_toml = $(if $(filter div2_fmax,$(2)),div2.toml,floqtx.toml)
+crossing_config = $(if $(filter $(CROSSINGS_MIXED),$(1)),$(CROSSINGS)/config/$(call crossing_toml,$(1),$(2)),signoff/$(call crossing_toml,$(1),$(2)))
 crossing_bench = $(if $(filter div2_fmax,$(1)),div2,$(if $(filter vco_start_lock,$(1)),vco_start,$(1)))
 # the filter and tank decks have no supply, and signoff refuses a vdd that a deck never uses
 crossing_at = $(CROSSING_$(1)) $(if $(filter lpf tank,$(2)),,$(CROSSING_VDD_$(1)))
-crossing_sweep = $(if $(filter divider_chain,$(2)),--at fin=$(CROSSING_FIN_$(1)))$(if $(filter vco_start_lock,$(2)),--at band=$(CROSSING_BAND_$(1)))
+# the divider chain runs at its rows' points and at the QVCO's top there plus 5 %, and the lock band comes from
+# the range bench where the crossing has no band of its own
+crossing_sweep = $(if $(filter divider_chain,$(2)),--at fin=$$(python3 doc/crossings.py $(CROSSINGS)/$(1) --fin))$(if \
+  $(filter vco_start_lock,$(2)),--at band=$(or $(CROSSING_BAND_$(1)),$$(python3 doc/crossings.py $(CROSSINGS)/$(1) --lock-band)))
 
-.PHONY: crossings pump-crossings divider-crossings
+.PHONY: crossings crossings-config pump-crossings divider-crossings
 crossings: $(CROSSINGS_RUNS)
 	python3 doc/crossings.py $(CROSSINGS) doc/crossings.rst
 
+crossings-config: $(CROSSINGS)/config/floqtx.toml
+
+$(CROSSINGS)/config/floqtx.toml: signoff/floqtx.toml signoff/floqtx.limits.toml signoff/div2.toml signoff/div2.limits.toml doc/crossings.py
+	python3 doc/crossings.py $(CROSSINGS)/config --config signoff/floqtx.toml --config signoff/div2.toml
+
 pump-crossings: $(CROSSINGS)/slow_cold/pump.out $(CROSSINGS)/fast_hot/pump.out
 
-divider-crossings: $(foreach bench,div2 div2_fmax div16 divider_chain,$(CROSSINGS)/slow_cold/$(bench).out $(CROSSINGS)/fast_hot/$(bench).out)
+divider-crossings: $(foreach point,$(CROSSINGS_POINTS),$(foreach bench,div2 div2_fmax div16 div16_illegal divider_chain, \
+  $(CROSSINGS)/$(point)/$(bench).out))
+
+# the divider chain's top point and the lock band are read from the range bench of the same crossing
+$(foreach point,$(CROSSINGS_POINTS),$(eval $(CROSSINGS)/$(point)/divider_chain.out: $(CROSSINGS)/$(point)/vco.out))
+$(foreach point,ss_bcs_cold ff_wcs_hot,$(eval $(CROSSINGS)/$(point)/vco_start_lock.out: $(CROSSINGS)/$(point)/vco.out))
 
 # a failed run must not stop the others, so its exit status goes to the end of its log for the table
-$(CROSSINGS)/%.out: layout
+$(CROSSINGS)/%.out: build/layout/div2.gds | $(CROSSINGS)/config/floqtx.toml
 	rm -rf $(CROSSINGS)/$*
 	mkdir -p $(@D)
-	( signoff sim $(call crossing_config,$(*F)) $(call crossing_bench,$(*F)) $(call crossing_at,$(*D),$(*F)) \
-	  $(call crossing_sweep,$(*D),$(*F)) --samples 0 -j 1 --out $(CROSSINGS)/$*; echo "exit status $$?" ) > $@ 2>&1
+	( start=$$(date +%s); signoff sim $(call crossing_config,$(*D),$(*F)) $(call crossing_bench,$(*F)) \
+	  $(call crossing_at,$(*D),$(*F)) $(call crossing_sweep,$(*D),$(*F)) --samples 0 -j 1 --out $(CROSSINGS)/$*; \
+	  status=$$?; echo "wall minutes $$(( ($$(date +%s) - start + 30) / 60 ))"; echo "exit status $$status" ) > $@ 2>&1
 
 test:
 	python3 tests/run.py

@@ -1,0 +1,7 @@
+kind = "models"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
