@@ -25,7 +25,7 @@ MIXED_CORNERS = (
      "params": {"coil_q": 10}},
 )
 BENCHES = ("bias", "force", "lpf", "tank", "div2", "iqbuf", "div16", "div16_illegal", "divider_chain", "div2_fmax",
-           "vco_start", "vco_start_lock", "pump", "iq")
+           "vco_start", "vco_start_lock", "pump", "iq", "vco")
 # run folders and labels of each bench, the divide-by-2's own bench beside floqtx's div2
 CONFIGS = (
     ("signoff/floqtx.toml", {"vco_start": [("vco_start", None), ("vco_start_lock", "lock band")]}),
@@ -327,7 +327,7 @@ def lines_for(crossings_dir, configs=CONFIGS, benches=BENCHES, root=ROOT, previo
                                  for value in printed_figures.get(spec["figure"].split(".")[1], [])]
                         note = " (console)"
                     if not found:
-                        cells.append("failed")
+                        cells.append("failed" + at)
                         verdicts.append(False)
                         continue
                     numbers = [value for value, _ in found]
@@ -338,7 +338,7 @@ def lines_for(crossings_dir, configs=CONFIGS, benches=BENCHES, root=ROOT, previo
                         extracted = figures[2] and netlist == "schematic"
                         sources.add(NETLISTS.get(netlist, netlist) + (", extracted divide-by-2" if extracted else ""))
                 verdict = "yes" if all(verdicts) else "no"
-                if "failed" in cells:
+                if any(cell.startswith("failed") for cell in cells):
                     verdict = "no (failed run)"
                 if spec.get("stretch"):
                     verdict += " (stretch)"

@@ -41,7 +41,7 @@ class Crossings(unittest.TestCase):
 
     def test_top_point_per_crossing(self):
         # slow_cold has no range run, ss_bcs_cold's chain gave nothing at its top, fast_hot's range log is garbled
-        self.assertEqual(self.rows[TOP][1:6], ["failed", "failed", "failed", "failed", "no (failed run)"])
+        self.assertEqual(self.rows[TOP][1:6], ["failed", "failed", "failed at 7.74 GHz", "failed", "no (failed run)"])
         self.assertNotIn("chain_top (fin at the QVCO's top plus 5 %)", self.rows)
 
     def test_rows_of_other_benches_left_out(self):
