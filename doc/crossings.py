@@ -350,6 +350,8 @@ def lines_for(crossings_dir, configs=CONFIGS, benches=BENCHES, root=ROOT, previo
 
 def describe_tree():
     try:
+        # stale stat data in the index reads as a dirty tree
+        subprocess.run(["git", "update-index", "-q", "--refresh"], cwd=ROOT, capture_output=True)
         return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
@@ -443,8 +445,9 @@ def main():
     if not table:
         print(f"crossings: no row has a run in {arguments.runs}", file=sys.stderr)
         return 1
+    text = document(table, sampled, describe_tree(), previous and previous[1])
     with open(arguments.output, "w") as handle:
-        handle.write(document(table, sampled, describe_tree(), previous and previous[1]))
+        handle.write(text)
     missed = [cells[0] for cells in table if cells[-2].startswith("no")]
     for name in missed:
         print(f"crossings: {name} does not hold", file=sys.stderr)
