@@ -17,6 +17,7 @@ CROSSINGS = (
     ("ss_bcs_cold", "ss_bcs", "ss with bcs passives, -40 °C, 1.14 V"),
     ("ff_wcs_hot", "ff_wcs", "ff with wcs passives, 125 °C, 1.14 V"),
 )
+CI_CORNERS = ("tt", "slow", "fast")
 # transistors against the opposite passive corner, which the locked limits do not hold, so they go into copies
 MIXED_CORNERS = (
     {"name": "ss_bcs", "process": "ss", "vdd": 1.14, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs",
@@ -280,7 +281,10 @@ def lines_for(crossings_dir, configs=CONFIGS, benches=BENCHES, root=ROOT, previo
     for config, folders in configs:
         for spec in rows(config, root):
             bench = spec["figure"].split(".")[0]
-            required = [corner for _, corner, _ in CROSSINGS if corner in spec.get("corners", [corner])]
+            # a row held at every CI corner is held at the mixed corners too
+            corners = spec.get("corners", [])
+            required = [corner for _, corner, _ in CROSSINGS
+                        if not corners or corner in corners or set(CI_CORNERS) <= set(corners)]
             if not required:
                 continue
             runs = [(folder, label) for folder, label in folders.get(bench, [(bench, None)]) if folder in benches]

@@ -33,6 +33,8 @@ class Crossings(unittest.TestCase):
     def test_negative_figure_against_a_lone_maximum(self):
         self.assertEqual(self.rows["offset"][1], "-3.2 (console)")
         self.assertEqual(self.rows["offset"][5], "no (failed run)")
+        # held at every CI corner, so at the mixed corners too
+        self.assertEqual(self.rows["offset"][3:5], ["failed", "failed"])
         self.assertFalse(crossings.holds({"max": 25}, -3.2))
 
     def test_failed_exit_and_missing_point(self):

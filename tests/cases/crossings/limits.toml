@@ -11,3 +11,4 @@ figure = "pump.static_phase_error_ps"
 max = 25
 unit = "ps"
 samples = 8
+corners = ["tt", "slow", "fast"]
