@@ -77,7 +77,8 @@ pump-vout: layout
 
 # every block's shortest bench once at the specification's crossings and at transistors against the opposite
 # passive corner, outside CI, with doc/crossings.rst from the runs
-# make -j2 crossings takes two runs at a time; the range bench runs its bands on BENCH_WORKERS threads
+# make -j2 crossings takes two runs at a time, and the range bench runs its bands on BENCH_WORKERS threads (2 unless
+# set), so two range runs side by side take four cores
 CROSSINGS := build/crossings
 CROSSINGS_BENCHES := bias force lpf tank div2 iqbuf div16 div16_illegal divider_chain div2_fmax vco_start vco_start_lock pump iq vco
 CROSSINGS_POINTS := slow_cold fast_hot ss_bcs_cold ff_wcs_hot
