@@ -139,13 +139,16 @@ Slice cross pair holds its state at the slow corner (divider_chain bench, slow, 
    The ÷2 gave 0.31 V peak to peak, the slice's cp swung 0.06 to 0.57 V and fb had no edge. The cross pair was stronger than the second inverters at that swing, and a 0.3/0.26 um pair still held. The first inverters are now twice as wide and the cross pair is minimum width at 0.5 um length. With no cross pair at all the slice ran at 30 % duty and the toggle stage stopped, so a weak pair stays.
 
 Divider chain stops at 7.2 GHz with the extracted divide-by-2 (divider_chain bench, slow at -40 C)
-   fb rose once in 22 ns, so every later measure failed. A probed copy of the generated deck showed the extracted divide-by-2 and the ÷16's clock running throughout, while the ÷16's TSPC toggle stage rose only 9 times in the 13 ns after its clock started. The chain counts 32 at 6.8 and 7.0 GHz there and the divide-by-2 alone divides up to 8.73 GHz, so the toggle stage runs out of speed between 3.5 and 3.6 GHz of clock at this crossing (make crossings). The QVCO reaches at most 6.78 GHz at slow. Open, and listed.
+   fb rose once in 22 ns, so every later measure failed. A probed copy of the generated deck showed the extracted divide-by-2 and the ÷16's clock running throughout, while the ÷16's TSPC toggle stage rose only 9 times in the 13 ns after its clock started. The chain counts 32 at 6.8 and 7.0 GHz there and the divide-by-2 alone divides up to 8.73 GHz, which first pointed at the toggle stage (make crossings). The QVCO reaches at most 6.77 GHz at slow and -40 C. The next entry traces the cause to the slice.
 
 Slice start-up stretches the first fb periods (divider_chain bench, slow, 7.2 GHz)
    The first period read 32.09 input cycles and the third 32.00, because the slice's coupling settles with a time constant of 2 to 3 ns. The bench now rounds each period to whole input cycles, prints the leftover as drift, and fails any drift over 0.25.
 
 No gain in the slice at the slow process and -40 C (divider_chain bench, slow at -40 C, 6.4 and 7.2 GHz)
    The slice's inputs swung 0.28 V and it never flipped, so fb had no edge, while 5.5 GHz still counted 32. With Vtn+Vtp near 1.14 V the self-biased inverters sat near threshold with a gain of about one at 3.6 GHz. A 0.15/1 um cross pair with 1.5/3 um second inverters let the latch toggle at 6 % duty, and the counter did not run. An NMOS differential preamp now drives the coupling capacitors, DC-coupled to the ÷2 outputs, with 4 kohm rppd loads and a tail from an rppd-fed diode. The chain counts 32 at 5.5, 6.4 and 7.2 GHz at slow and -40 C, at 5.5 and 7.2 GHz at every corner, and at 7.6 GHz at fast and at fast, 125 C and 1.14 V. The slice draws about 0.37 mA more at fast, and its input capacitance rises from 6.3 to 8.1 fF a side.
+
+Divider chain below the QVCO's top with ss transistors and bcs passives (divider_chain bench, ss with bcs at -40 C and 1.14 V)
+   The QVCO reaches 7.37 GHz in band 0 there, while the chain counts 32 at 7.0 GHz and gives no fb edge at 7.2 and 7.74 GHz. The earlier entry blamed the toggle stage, but the toggle stage and its two clock inverters, fed from a clean 50 % clock with 30 ps edges at that point, divide correctly at 3.9, 4.5 and 5 GHz and hold for an input duty of 40 to 60 %. The limit is the slice: its second inverters have a gain under one at 3.7 to 3.9 GHz, clk_slice never swings rail to rail and settles at 58 to 71 % duty, the clock inverters turn that into 77 to 94 % or a runt, and the weak cross pair drifts for 20 to 30 ns from its start. Clock inverter sizes from 0.6/3 and 3/3 um to 1.5/3 and 3/6 um, a wider toggle input latch and a toggle at 0.5 to 0.6 of its size, slice output ratios from 1.1 to 4, 1.5/3 um second inverters, the cross pair at 1 um length or removed, and the preamp at 1.5 and 2 times its current with lower loads each moved the duty between 20 and 90 % and none passed at 7.8 GHz. A rebalanced clock pair (0.8/2.5 and 2.5/3.5 um) counted 32 at 7.2 GHz at the slow process and -40 C but not at 7.4 GHz with bcs passives. None was kept. A second CML gain stage or a CML first divide-by-2 inside the divide-by-16 would change the divider's input load and every run that holds it, and is not built. Listed.
 
 PFD and charge pump
 -------------------
