@@ -7,12 +7,17 @@ import os
 import re
 import resource
 import subprocess
+import threading
 
 import numpy
 
 F_REF = 200e6
 F_TARGET = 6.4e9
 DIVIDE = 32
+
+
+# every ngspice process of one bench takes a slot, so nested groups of runs never exceed the bench's share
+SLOTS = threading.BoundedSemaphore(int(os.environ.get("BENCH_WORKERS", "3")))
 
 
 class MeasureError(Exception):
@@ -36,7 +41,8 @@ def run(setup, name, text, wanted=()):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text.replace("OUTPUT", os.path.join(folder, f"{name}.txt")))
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with SLOTS:
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
@@ -118,6 +124,20 @@ def icp_at(icp0, icp31, trim):
     if not 0 <= trim <= 31:
         raise MeasureError(f"trim code {trim} is outside 0 to 31")
     return icp0 + (icp31 - icp0) * trim / 31
+
+
+def trim_line_error(currents):
+    """Worst deviation of the pump current from the line through codes 0 and 31, over that line's value.
+
+    currents maps every code 0 to 31 to its current. Returns the signed deviation and its code.
+    """
+    if set(currents) != set(range(32)):
+        raise MeasureError(f"the trim table has codes {sorted(map(str, currents))}, not 0 to 31")
+    if any(not (current > 0 and math.isfinite(current)) for current in currents.values()):
+        raise MeasureError("a trim current is zero or not a number")
+    deviations = {code: current / icp_at(currents[0], currents[31], code) - 1 for code, current in currents.items()}
+    code = max(deviations, key=lambda code: abs(deviations[code]))
+    return deviations[code], code
 
 
 def trim_choice(kvco, target, unit=20e-6, fixed=8):

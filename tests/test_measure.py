@@ -60,6 +60,39 @@ class Pump(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.trim_choice(0, 1)
 
+    def test_trim_line_error_in_both_orders(self):
+        line = {code: 160e-6 + 20e-6 * code for code in range(32)}
+        bumped = dict(line)
+        bumped[5] *= 1.03
+        bumped[20] *= 0.96
+        error, code = measure.trim_line_error(bumped)
+        self.assertAlmostEqual(error, -0.04)
+        self.assertEqual(code, 20)
+        bumped = dict(line)
+        bumped[5] *= 0.97
+        bumped[20] *= 1.04
+        self.assertEqual(measure.trim_line_error(bumped)[1], 20)
+        self.assertAlmostEqual(measure.trim_line_error(bumped)[0], 0.04)
+
+    def test_trim_bit_of_a_quarter_width(self):
+        # bit 3 at two units in place of eight takes 120 uA off every code that uses it, code 31 among them
+        short = {code: 20e-6 * (8 + code - (6 if code & 8 else 0)) for code in range(32)}
+        error, code = measure.trim_line_error(short)
+        self.assertEqual(code, 8)
+        self.assertAlmostEqual(error, 200 / (160 + 500 * 8 / 31) - 1)
+        self.assertLess(error, -0.25)
+
+    def test_trim_table_must_be_whole(self):
+        line = {code: 160e-6 + 20e-6 * code for code in range(32)}
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_line_error({code: value for code, value in line.items() if code != 13})
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_line_error({**line, "7": 1e-6})
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_line_error({**line, 13: 0.0})
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_line_error({**line, 13: float("nan")})
+
 
 class Waveforms(unittest.TestCase):
     def test_overlap_of_known_pulses(self):
