@@ -3,9 +3,9 @@
 
 The transistor run starts from the presets that the loop-loaded VCO gives and a 50 ps phase error. It shows
 the count and the sign of the correction and gives the model comparison, the power and the PFD overlap. The
-settling runs have the oscillator and dividers behavioural, fitted to the forced runs and to the transistor run's
-own VCO offset, with every other block on transistors. They start at the model's settled state from a reference
-20 ps early and 20 ps late, and run until the model's own transient is under 1 ps; they give the lock error.
+settling runs have the oscillator and dividers behavioural, fitted to the forced runs, with every other block on
+transistors, and run beside the transistor run. They start at the model's settled state from a reference 20 ps
+early and 20 ps late, and run until the model's own transient is under 1 ps; they give the lock error.
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
 """
 
@@ -48,8 +48,9 @@ SETTLING_PROBE = 4e-9
 # the lock point needs the tank settled, since a preset 1 MHz off leaves a filter tail of 3 to 6 ps at cycle 40
 SEARCH_RUN = (10e-9, 4e-9)
 LOCK_POINT_RUN = (30e-9, 20e-9)
-# the search's rounds and the three forced runs go out together
+# the search's rounds and the three forced runs go out together, and measure.SLOTS holds every group to the bench's share
 WORKERS = 3
+SETTLING_REF_PROBE = 3.5e-9
 
 # the lock band reaches the model as the quadratic through the forced runs, sampled this finely
 TABLE_POINTS = 9
@@ -227,7 +228,7 @@ def simulate(setup, name, text):
         handle.write(text.replace("OUTPUT", output))
     # wait4 gives this run's own CPU time, which the children's total cannot while runs overlap
     begun = time.time()
-    with open(log_path, "w") as log_file:
+    with measure.SLOTS, open(log_path, "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
@@ -259,16 +260,16 @@ def characterise(setup, band, force_select, run):
 
 def pump_and_filter(setup, trim, vtune):
     """The filter, the force levels and the pump as the model takes them, measured at this corner."""
-    elements = blocks.filter_values(setup)
-    force_levels = blocks.levels(setup)
-    currents = {(direction, code): blocks.pump_dc(setup, code, direction, vtune)
-                for code in (0, 31) for direction in ("up", "down")}
+    keys = [(direction, code) for code in dict.fromkeys((0, 31, trim)) for direction in ("up", "down")]
+    calls = [lambda: blocks.filter_values(setup), lambda: blocks.levels(setup)]
+    calls += [lambda direction=direction, code=code: blocks.pump_dc(setup, code, direction, vtune) for direction, code in keys]
+    elements, force_levels, *found = measure.run_together(calls, len(calls))
+    currents = dict(zip(keys, found))
     icp0, icp31, _ = measure.pump_currents(currents["up", 0], currents["down", 0],
                                            currents["up", 31], currents["down", 31])
     # the pump's charge against the fb delay at the preset code: its slope is the current that the loop sees and
     # its value at zero delay the offset, both of which the static currents miss while the servo settles after each pulse
-    up, down = (blocks.pump_dc(setup, trim, direction, vtune) for direction in ("up", "down"))
-    slope, charge = blocks.pump_charge(setup, trim, vtune, (up + down) / 2)
+    slope, charge = blocks.pump_charge(setup, trim, vtune, (currents["up", trim] + currents["down", trim]) / 2)
     return {"elements": elements, "levels": force_levels, "icp0": icp0, "icp31": icp31, "slope": slope, "charge": charge}
 
 
@@ -377,19 +378,29 @@ def phase_errors(table, cycles, half):
     return ref_edges, fb_edges, waves.offsets(ref_edges[:cycles], fb_edges)
 
 
-def settle(setup, band, trim, vtune, points, offset, load, buffer_delay, cycles):
+def settle(setup, band, trim, vtune, points, offset, load, cycles):
     """The two settling runs side by side, cycles long, from vtune and C1 at vtune and a reference SETTLING_START
-    ahead of (early) and behind (late) the behavioural feedback. Returns each run's reference edges and errors."""
+    ahead of (early) and behind (late) the behavioural feedback. Returns each run's reference edges and errors, and
+    the reference buffer's delay.
+
+    A probe up to the first feedback edge gives that edge, and a reference edge after it gives the buffer's delay.
+    """
     a2, a1, a0 = numpy.polyfit(*zip(*points), 2)
     top = os.path.join(setup["folder"], "floqtx_settling.sp")
     with open(top, "w") as handle:
         handle.write(top_netlist((a2, a1, a0 + offset), load))
     setup["settling_top"] = top
     half = setup["vdd"] / 2
-    probe = simulate(setup, "settling_probe", deck(setup, band, trim, 0, 1, vtune, None, SETTLING_PROBE, settling=True))
+    probe = simulate(setup, "settling_probe", deck(setup, band, trim, 0, 1, vtune, SETTLING_REF_PROBE, SETTLING_PROBE,
+                                                   settling=True))
     fb_edges = waves.rising_edges(probe["time"], probe["fb"], half, 0.1)
-    if not fb_edges:
-        raise LoopError(f"no behavioural feedback edge before {SETTLING_PROBE:g} s")
+    if not fb_edges or fb_edges[0] > SETTLING_REF_PROBE - 0.5e-9:
+        raise LoopError(f"no behavioural feedback edge before {SETTLING_REF_PROBE - 0.5e-9:g} s")
+    ref_edges = waves.rising_edges(probe["time"], probe["ref"], half, 0.1)
+    source = waves.rising_edges(probe["time"], probe["source"], half, 0.1)
+    if not ref_edges or not source:
+        raise LoopError("the reference buffer did not switch in the settling probe")
+    buffer_delay = ref_edges[0] - source[0]
 
     def run(name, start_error):
         ref_start = fb_edges[0] - start_error - buffer_delay - REF_EDGE / 2
@@ -402,7 +413,7 @@ def settle(setup, band, trim, vtune, points, offset, load, buffer_delay, cycles)
 
     runs = measure.run_together([lambda: run("settling_early", SETTLING_START),
                                  lambda: run("settling_late", -SETTLING_START)], WORKERS)
-    return dict(zip(("early", "late"), runs))
+    return dict(zip(("early", "late"), runs)), buffer_delay
 
 
 def transistor_run(setup, band, trim, vtune):
@@ -456,12 +467,21 @@ def main():
     vtune, kvco = measure.lock_point(points)
     trim = measure.trim_choice(kvco, blocks.TARGET_GAIN)
 
-    # the transistor run, with the QVCO's load on vtune and the pump measured beside it
-    transistors, load, pump = measure.run_together([lambda: transistor_run(setup, band, trim, vtune),
-                                                    lambda: blocks.vtune_load(setup, band, vtune),
-                                                    lambda: pump_and_filter(setup, trim, vtune)], WORKERS)
-    if not load > 0:
-        raise LoopError(f"the QVCO's load on vtune measured {load:.3e} F")
+    # the settling runs take the forced runs' curve, the pump, the QVCO's load on vtune and the PFD's overlap from
+    # the PFD and pump deck of the blocks command, so they run beside the transistor run
+    def settling_side():
+        load, pump, (ripple_overlap, _) = measure.run_together(
+            [lambda: blocks.vtune_load(setup, band, vtune), lambda: pump_and_filter(setup, trim, vtune),
+             lambda: blocks.ripple(setup, trim, vtune)], WORKERS)
+        if not load > 0:
+            raise LoopError(f"the QVCO's load on vtune measured {load:.3e} F")
+        model = model_setup(setup, pump, load, trim, ripple_overlap, band, counts, points)
+        settled_vtune, settled_error, cycles = model_settling(setup, model, band, trim, vtune, 0.0, points)
+        settling, delay = settle(setup, band, trim, settled_vtune, points, 0.0, load, cycles)
+        return load, pump, ripple_overlap, settled_vtune, settled_error, cycles, settling, delay
+
+    transistors, side = measure.run_together([lambda: transistor_run(setup, band, trim, vtune), settling_side], 2)
+    load, pump, ripple_overlap, settled_vtune, settled_error, cycles, settling, settling_delay = side
     run, ref_edges, errors, vco_cycles, buffer_delay = transistors
     correction = measure.correction(errors, TAIL)
     window = (ref_edges[CYCLES - TAIL], ref_edges[CYCLES - 1])
@@ -472,10 +492,6 @@ def main():
     overlap = measure.overlap(run["time"], run["up"], run["down"], half, window[0])
     model = model_setup(setup, pump, load, trim, overlap, band, counts, points)
     model_errors, model_error = compare(setup, model, band, trim, vtune, offset, points, errors)
-
-    # settling runs, behavioural oscillator and dividers, as long as the model's transient asks
-    settled_vtune, settled_error, cycles = model_settling(setup, model, band, trim, vtune, offset, points)
-    settling = settle(setup, band, trim, settled_vtune, points, offset, load, buffer_delay, cycles)
     (early_error, late_error), lock_error = lock_errors([settling["early"][1], settling["late"][1]], TAIL)
 
     with open(os.path.join(setup["folder"], "phase_error.csv"), "w") as handle:
@@ -497,6 +513,7 @@ def main():
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"vtune_load_pf = {load * 1e12:.4f}")
     print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.2f}")
+    print(f"settling_ref_buffer_delay_ps = {settling_delay * 1e12:.2f}")
     print("# transistor run, ten reference cycles")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"vco_cycles_per_fb_min = {min(vco_cycles)}")
@@ -513,6 +530,7 @@ def main():
     print(f"transistor_wall_minutes = {setup['times']['loop'][1] / 60:.2f}")
     print(f"# settling runs, {cycles} reference cycles each, behavioural oscillator and dividers")
     print(f"settling_cycles = {cycles}")
+    print(f"settling_pfd_overlap_ps = {ripple_overlap * 1e12:.1f}")
     print(f"settling_vtune_v = {settled_vtune:.5f}")
     print(f"model_settled_error_ps = {settled_error * 1e12:.3f}")
     for name, worst in (("early", early_error), ("late", late_error)):
