@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+import time
 
 import numpy
 
@@ -167,10 +168,11 @@ def pump_charge(setup, trim, vout, current):
 
     The slope is the current that the loop sees, below the static current where the servo settles after each pulse.
     """
-    runs = {}
-    for name, delay in ((f"charge_{trim}_zero", 0.0), (f"charge_{trim}_probe", PUMP_PROBE)):
-        text = pump.charge_deck(setup, delay, False, trim, vout)
-        runs[delay] = measure.run(setup, name, text, ["charge_fc"])["charge_fc"] * 1e-15
+    calls = [lambda name=name, delay=delay: measure.run(setup, name, pump.charge_deck(setup, delay, False, trim, vout),
+                                                        ["charge_fc"])["charge_fc"] * 1e-15
+             for name, delay in ((f"charge_{trim}_zero", 0.0), (f"charge_{trim}_probe", PUMP_PROBE))]
+    zero, probe = measure.run_together(calls, 2)
+    runs = {0.0: zero, PUMP_PROBE: probe}
     slope = (runs[PUMP_PROBE] - runs[0.0]) / PUMP_PROBE
     if not 0.5 * current < slope < 1.5 * current:
         raise measure.MeasureError(f"the pump's charge slope {slope * 1e6:.1f} uA is far from its static {current * 1e6:.1f} uA")
@@ -501,13 +503,14 @@ def vco_sensitivity(setup, band, vtune):
     origin = edges[0.0][edges[0.0] < KICK_FIRST - period][-1]
     points = vco_noise.samples(time, nodes, origin, period, HELD_POINTS)
 
-    # both kicked runs, the last kick at half the charge
+    # both kicked runs, the last kick at half the charge, beside the noise at the held points
     times, stop = kick_times(period)
     charges = [KICK_CHARGE] * KICK_EVENTS + [KICK_CHARGE / 2]
     runs = [lambda sign=sign, name=name: kick_run(setup, band, vtune, name,
                                                   [(time, sign * charge) for time, charge in zip(times, charges)], stop, period)
             for sign, name in ((1, "kicks_plus"), (-1, "kicks_minus"))]
-    (time, plus), (time_minus, minus) = measure.run_together(runs, 2)
+    (time, plus), (time_minus, minus), densities = measure.run_together(
+        runs + [lambda: held_noise(setup, band, vtune, points, ratio)], 3)
     edges = vco_noise.crossings(time, plus[0] - plus[1], plus[2] - plus[3])
     pairs = vco_noise.matched(edges, vco_noise.crossings(time_minus, minus[0] - minus[1], minus[2] - minus[3]), period)
     phases, shifts = [], []
@@ -528,7 +531,6 @@ def vco_sensitivity(setup, band, vtune):
     at = 2 * math.pi * numpy.arange(HELD_POINTS) / HELD_POINTS
     curve = vco_noise.fourier(phases, gammas, at)
 
-    densities = held_noise(setup, band, vtune, points, ratio)
     gamma_effective, density = budget.cyclostationary(curve, densities)
     return {"gamma_effective": gamma_effective, "density": density, "gamma_rms": math.sqrt(numpy.mean(curve ** 2)),
             "q_max": q_max,
@@ -543,22 +545,27 @@ def main():
         raise measure.MeasureError(f"{missing} is not set; run through signoff") from None
     stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     extra = f'.include "{stdcells}"' if "sg13g2_buf_4" not in open(setup["netlist"]).read().lower() else ""
-    setup.update(extra=extra, trim_guess=TRIM_GUESS)
+    setup.update(extra=extra, trim_guess=TRIM_GUESS, begun=time.time())
 
-    # filter, force levels, pump
-    elements = filter_values(setup)
-    force_levels = levels(setup)
+    # filter, force levels, pump, force settling and the tank's operating points side by side
+    supplies = [setup["vdd"] - SUPPLY_STEP, setup["vdd"]]
+
+    def pump_side():
+        force_levels = levels(setup)
+        vmid = force_levels["vforce_mid"]
+        calls = [lambda trim=trim, direction=direction: pump_dc(setup, trim, direction, vmid)
+                 for trim in (0, 31) for direction in ("up", "down")]
+        *found, (tau, _, _) = measure.run_together(calls + [lambda: force_settling(setup, force_levels)], WORKERS)
+        return force_levels, dict(zip([(trim, direction) for trim in (0, 31) for direction in ("up", "down")], found)), tau
+
+    first = [lambda: filter_values(setup), pump_side] + [lambda vdd=vdd: tank_level(setup, vdd) for vdd in supplies]
+    elements, (force_levels, currents, tau), *_ = measure.run_together(first, len(first))
     vmid = force_levels["vforce_mid"]
-    currents = {(direction, trim): pump_dc(setup, trim, direction, vmid) for trim in (0, 31) for direction in ("up", "down")}
-    icp0, icp31, _ = measure.pump_currents(currents["up", 0], currents["down", 0], currents["up", 31], currents["down", 31])
-    tau, _, _ = force_settling(setup, force_levels)
+    icp0, icp31, _ = measure.pump_currents(currents[0, "up"], currents[0, "down"], currents[31, "up"], currents[31, "down"])
     forced_capacitance = elements["c1"] + elements["c2"] + elements["c3"]
     force_r = tau / forced_capacitance
 
     # vco near the lock point and its pushing
-    supplies = [setup["vdd"] - SUPPLY_STEP, setup["vdd"]]
-    for vdd in supplies:
-        tank_level(setup, vdd)
     band, counts = measure.band_search(lambda band: vco_frequency(setup, band, 1)[0], workers=WORKERS)
     runs = [lambda select=select: vco_frequency(setup, band, select)[::-1] for select in (0, 1, 2)]
     *points, (low_vtune, low_f) = measure.run_together(runs + [lambda: vco_frequency(setup, band, 1, supplies[0])[::-1]], WORKERS)
@@ -571,9 +578,10 @@ def main():
     # at the trim that the nominal pump table gives for this gain
     trim_nominal = measure.trim_choice(kvco, TARGET_GAIN)
     line = measure.icp_at(icp0, icp31, trim_nominal)
-    later = [lambda: vco_sensitivity(setup, band, vtune), lambda: (buffer_slope(setup), ripple(setup, trim_nominal, vtune)),
-             lambda: (pump_charge(setup, trim_nominal, vtune, line), vtune_load(setup, band, vtune))]
-    vco, ((slope, delays), (overlap, filter_tone)), ((charge_slope, charge), load) = measure.run_together(later, WORKERS)
+    # the kick runs and the held points take the longest, so they go first for a free slot
+    later = [measure.urgent(lambda: vco_sensitivity(setup, band, vtune)), lambda: buffer_slope(setup), lambda: ripple(setup, trim_nominal, vtune),
+             lambda: pump_charge(setup, trim_nominal, vtune, line), lambda: vtune_load(setup, band, vtune)]
+    vco, (slope, delays), (overlap, filter_tone), (charge_slope, charge), load = measure.run_together(later, len(later))
 
     # the model's c3 carries the running QVCO's load, which the ripple run, with the filter alone, lacks
     loaded = dict(elements, c3=elements["c3"] + load)
@@ -593,7 +601,10 @@ def main():
 
     # loop after the trim
     trim = int(calibration["trim"]) if locked else trim_nominal
-    icp = scale * (pump_dc(setup, trim, "up", vtune) + pump_dc(setup, trim, "down", vtune)) / 2
+    up, down, (noise_frequencies, noise_psd) = measure.run_together(
+        [lambda: pump_dc(setup, trim, "up", vtune), lambda: pump_dc(setup, trim, "down", vtune),
+         lambda: pump_noise(setup, trim, vtune)], WORKERS)
+    icp = scale * (up + down) / 2
     parts = (loaded["r1"], loaded["c1"], loaded["c2"], loaded["r3"], loaded["c3"])
     f_unity, margin = loop_gain.crossover(icp, kvco, measure.DIVIDE, *parts, 1 / measure.F_REF)
     spur = measure.spur_dbc(kvco, tone)
@@ -601,7 +612,6 @@ def main():
     vco_pp, total_pp = measure.supply_jitter(kvdd, slope, RIPPLE_AMPLITUDE, gain)
 
     # noise budget, estimates from .noise and the measured loop
-    noise_frequencies, noise_psd = pump_noise(setup, trim, vtune)
     on_time = overlap * measure.F_REF
     pump_psd = lambda f: float(numpy.interp(f, noise_frequencies, noise_psd)) * on_time
     offsets = budget.offsets()
@@ -671,6 +681,7 @@ def main():
         print(f"# jitter_rms_ps is not printed: the half kick is {vco['linearity'] * 100:.1f} % off the full kicks, over the"
               f" {KICK_LINEARITY * 100:.0f} % that keeps the sensitivity linear")
     print(f"cpu_minutes = {measure.cpu_minutes():.2f}")
+    print(f"wall_minutes = {(time.time() - setup['begun']) / 60:.2f}")
     sys.stdout.flush()
 
     print(f"# bands off the search path, estimated in the model's table: {estimated}")

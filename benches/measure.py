@@ -2,6 +2,8 @@
 
 import cmath
 import concurrent.futures
+import heapq
+import itertools
 import math
 import os
 import re
@@ -16,8 +18,45 @@ F_TARGET = 6.4e9
 DIVIDE = 32
 
 
+class Slots:
+    """Up to count runs at a time. A free slot goes to the waiting run of lowest rank, and among equal ranks to the
+    one that asked first; a thread takes its rank from the group of runs that started it."""
+
+    def __init__(self, count):
+        self.free = count
+        self.condition = threading.Condition()
+        self.queue = []
+        self.tickets = itertools.count()
+        self.local = threading.local()
+
+    def rank(self):
+        return getattr(self.local, "rank", 1)
+
+    def ranked(self, rank, call):
+        before, self.local.rank = self.rank(), rank
+        try:
+            return call()
+        finally:
+            self.local.rank = before
+
+    def __enter__(self):
+        ticket = (self.rank(), next(self.tickets))
+        with self.condition:
+            heapq.heappush(self.queue, ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self.queue[0] == ticket)
+            heapq.heappop(self.queue)
+            self.free -= 1
+            self.condition.notify_all()
+        return self
+
+    def __exit__(self, *error):
+        with self.condition:
+            self.free += 1
+            self.condition.notify_all()
+
+
 # every ngspice process of one bench takes a slot, so nested groups of runs never exceed the bench's share
-SLOTS = threading.BoundedSemaphore(int(os.environ.get("BENCH_WORKERS", "3")))
+SLOTS = Slots(int(os.environ.get("BENCH_WORKERS", "3")))
 
 
 class MeasureError(Exception):
@@ -292,9 +331,15 @@ def band_search(frequency_of, target=F_TARGET, workers=1):
 
 
 def run_together(calls, workers):
-    """Results of calls (functions of no argument) in order, run on up to workers threads."""
+    """Results of calls (functions of no argument) in order, run on up to workers threads at the caller's rank."""
+    rank = SLOTS.rank()
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        return list(pool.map(lambda call: call(), calls))
+        return list(pool.map(lambda call: SLOTS.ranked(rank, call), calls))
+
+
+def urgent(call):
+    """call, with its runs and every run that it starts ahead of the others for a free slot."""
+    return lambda: SLOTS.ranked(0, call)
 
 
 def lock_point(points, target=F_TARGET):

@@ -1,6 +1,8 @@
 import math
 import os
 import sys
+import threading
+import time
 import unittest
 
 import numpy
@@ -92,6 +94,54 @@ class Pump(unittest.TestCase):
             measure.trim_line_error({**line, 13: 0.0})
         with self.assertRaises(measure.MeasureError):
             measure.trim_line_error({**line, 13: float("nan")})
+
+
+class Slots(unittest.TestCase):
+    def test_urgent_run_takes_the_next_free_slot(self):
+        slots = measure.Slots(1)
+        order, started = [], threading.Event()
+
+        def hold():
+            with slots:
+                started.set()
+                time.sleep(0.2)
+
+        def take(name):
+            with slots:
+                order.append(name)
+
+        holder = threading.Thread(target=hold)
+        holder.start()
+        started.wait()
+        waiting = [threading.Thread(target=take, args=("first",)),
+                   threading.Thread(target=lambda: slots.ranked(0, lambda: take("urgent"))),
+                   threading.Thread(target=take, args=("second",))]
+        for thread in waiting:
+            thread.start()
+            time.sleep(0.03)
+        for thread in [holder] + waiting:
+            thread.join()
+        self.assertEqual(order, ["urgent", "first", "second"])
+
+    def test_never_more_than_its_count(self):
+        slots = measure.Slots(2)
+        lock, running, most = threading.Lock(), [0], [0]
+
+        def run():
+            with slots:
+                with lock:
+                    running[0] += 1
+                    most[0] = max(most[0], running[0])
+                time.sleep(0.02)
+                with lock:
+                    running[0] -= 1
+
+        threads = [threading.Thread(target=run) for _ in range(6)]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        self.assertEqual(most[0], 2)
 
 
 class Waveforms(unittest.TestCase):
