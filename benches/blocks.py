@@ -556,7 +556,8 @@ def main():
         calls = [lambda trim=trim, direction=direction: pump_dc(setup, trim, direction, vmid)
                  for trim in (0, 31) for direction in ("up", "down")]
         *found, (tau, _, _) = measure.run_together(calls + [lambda: force_settling(setup, force_levels)], WORKERS)
-        return force_levels, dict(zip([(trim, direction) for trim in (0, 31) for direction in ("up", "down")], found)), tau
+        keys = [(trim, direction) for trim in (0, 31) for direction in ("up", "down")]
+        return force_levels, dict(zip(keys, found)), tau
 
     first = [lambda: filter_values(setup), pump_side] + [lambda vdd=vdd: tank_level(setup, vdd) for vdd in supplies]
     elements, (force_levels, currents, tau), *_ = measure.run_together(first, len(first))
@@ -579,8 +580,9 @@ def main():
     trim_nominal = measure.trim_choice(kvco, TARGET_GAIN)
     line = measure.icp_at(icp0, icp31, trim_nominal)
     # the kick runs and the held points take the longest, so they go first for a free slot
-    later = [measure.urgent(lambda: vco_sensitivity(setup, band, vtune)), lambda: buffer_slope(setup), lambda: ripple(setup, trim_nominal, vtune),
-             lambda: pump_charge(setup, trim_nominal, vtune, line), lambda: vtune_load(setup, band, vtune)]
+    later = [measure.urgent(lambda: vco_sensitivity(setup, band, vtune)), lambda: buffer_slope(setup),
+             lambda: ripple(setup, trim_nominal, vtune), lambda: pump_charge(setup, trim_nominal, vtune, line),
+             lambda: vtune_load(setup, band, vtune)]
     vco, (slope, delays), (overlap, filter_tone), (charge_slope, charge), load = measure.run_together(later, len(later))
 
     # the model's c3 carries the running QVCO's load, which the ripple run, with the filter alone, lacks

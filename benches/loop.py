@@ -480,7 +480,8 @@ def main():
         settling, delay = settle(setup, band, trim, settled_vtune, points, 0.0, load, cycles)
         return load, pump, ripple_overlap, settled_vtune, settled_error, cycles, settling, delay
 
-    transistors, side = measure.run_together([measure.urgent(lambda: transistor_run(setup, band, trim, vtune)), settling_side], 2)
+    transistor = measure.urgent(lambda: transistor_run(setup, band, trim, vtune))
+    transistors, side = measure.run_together([transistor, settling_side], 2)
     load, pump, ripple_overlap, settled_vtune, settled_error, cycles, settling, settling_delay = side
     run, ref_edges, errors, vco_cycles, buffer_delay = transistors
     correction = measure.correction(errors, TAIL)
