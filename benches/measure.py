@@ -2,17 +2,61 @@
 
 import cmath
 import concurrent.futures
+import heapq
+import itertools
 import math
 import os
 import re
 import resource
 import subprocess
+import threading
 
 import numpy
 
 F_REF = 200e6
 F_TARGET = 6.4e9
 DIVIDE = 32
+
+
+class Slots:
+    """Up to count runs at a time. A free slot goes to the waiting run of lowest rank, and among equal ranks to the
+    one that asked first; a thread takes its rank from the group of runs that started it."""
+
+    def __init__(self, count):
+        self.free = count
+        self.condition = threading.Condition()
+        self.queue = []
+        self.tickets = itertools.count()
+        self.local = threading.local()
+
+    def rank(self):
+        return getattr(self.local, "rank", 1)
+
+    def ranked(self, rank, call):
+        before, self.local.rank = self.rank(), rank
+        try:
+            return call()
+        finally:
+            self.local.rank = before
+
+    def __enter__(self):
+        ticket = (self.rank(), next(self.tickets))
+        with self.condition:
+            heapq.heappush(self.queue, ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self.queue[0] == ticket)
+            heapq.heappop(self.queue)
+            self.free -= 1
+            self.condition.notify_all()
+        return self
+
+    def __exit__(self, *error):
+        with self.condition:
+            self.free += 1
+            self.condition.notify_all()
+
+
+# every ngspice process of one bench takes a slot, so nested groups of runs never exceed the bench's share
+SLOTS = Slots(int(os.environ.get("BENCH_WORKERS", "3")))
 
 
 class MeasureError(Exception):
@@ -36,7 +80,8 @@ def run(setup, name, text, wanted=()):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text.replace("OUTPUT", os.path.join(folder, f"{name}.txt")))
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with SLOTS:
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
@@ -118,6 +163,20 @@ def icp_at(icp0, icp31, trim):
     if not 0 <= trim <= 31:
         raise MeasureError(f"trim code {trim} is outside 0 to 31")
     return icp0 + (icp31 - icp0) * trim / 31
+
+
+def trim_line_error(currents):
+    """Worst deviation of the pump current from the line through codes 0 and 31, over that line's value.
+
+    currents maps every code 0 to 31 to its current. Returns the signed deviation and its code.
+    """
+    if set(currents) != set(range(32)):
+        raise MeasureError(f"the trim table has codes {sorted(map(str, currents))}, not 0 to 31")
+    if any(not (current > 0 and math.isfinite(current)) for current in currents.values()):
+        raise MeasureError("a trim current is zero or not a number")
+    deviations = {code: current / icp_at(currents[0], currents[31], code) - 1 for code, current in currents.items()}
+    code = max(deviations, key=lambda code: abs(deviations[code]))
+    return deviations[code], code
 
 
 def trim_choice(kvco, target, unit=20e-6, fixed=8):
@@ -272,9 +331,15 @@ def band_search(frequency_of, target=F_TARGET, workers=1):
 
 
 def run_together(calls, workers):
-    """Results of calls (functions of no argument) in order, run on up to workers threads."""
+    """Results of calls (functions of no argument) in order, run on up to workers threads at the caller's rank."""
+    rank = SLOTS.rank()
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        return list(pool.map(lambda call: call(), calls))
+        return list(pool.map(lambda call: SLOTS.ranked(rank, call), calls))
+
+
+def urgent(call):
+    """call, with its runs and every run that it starts ahead of the others for a free slot."""
+    return lambda: SLOTS.ranked(0, call)
 
 
 def lock_point(points, target=F_TARGET):

@@ -1,6 +1,8 @@
 import math
 import os
 import sys
+import threading
+import time
 import unittest
 
 import numpy
@@ -59,6 +61,87 @@ class Pump(unittest.TestCase):
         self.assertEqual(measure.trim_choice(50e6, 600e-6 * 220e6), 31)
         with self.assertRaises(measure.MeasureError):
             measure.trim_choice(0, 1)
+
+    def test_trim_line_error_in_both_orders(self):
+        line = {code: 160e-6 + 20e-6 * code for code in range(32)}
+        bumped = dict(line)
+        bumped[5] *= 1.03
+        bumped[20] *= 0.96
+        error, code = measure.trim_line_error(bumped)
+        self.assertAlmostEqual(error, -0.04)
+        self.assertEqual(code, 20)
+        bumped = dict(line)
+        bumped[5] *= 0.97
+        bumped[20] *= 1.04
+        self.assertEqual(measure.trim_line_error(bumped)[1], 20)
+        self.assertAlmostEqual(measure.trim_line_error(bumped)[0], 0.04)
+
+    def test_trim_bit_of_a_quarter_width(self):
+        # bit 3 at two units in place of eight takes 120 uA off every code that uses it, code 31 among them
+        short = {code: 20e-6 * (8 + code - (6 if code & 8 else 0)) for code in range(32)}
+        error, code = measure.trim_line_error(short)
+        self.assertEqual(code, 8)
+        self.assertAlmostEqual(error, 200 / (160 + 500 * 8 / 31) - 1)
+        self.assertLess(error, -0.25)
+
+    def test_trim_table_must_be_whole(self):
+        line = {code: 160e-6 + 20e-6 * code for code in range(32)}
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_line_error({code: value for code, value in line.items() if code != 13})
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_line_error({**line, "7": 1e-6})
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_line_error({**line, 13: 0.0})
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_line_error({**line, 13: float("nan")})
+
+
+class Slots(unittest.TestCase):
+    def test_urgent_run_takes_the_next_free_slot(self):
+        slots = measure.Slots(1)
+        order, started = [], threading.Event()
+
+        def hold():
+            with slots:
+                started.set()
+                time.sleep(0.2)
+
+        def take(name):
+            with slots:
+                order.append(name)
+
+        holder = threading.Thread(target=hold)
+        holder.start()
+        started.wait()
+        waiting = [threading.Thread(target=take, args=("first",)),
+                   threading.Thread(target=lambda: slots.ranked(0, lambda: take("urgent"))),
+                   threading.Thread(target=take, args=("second",))]
+        for thread in waiting:
+            thread.start()
+            time.sleep(0.03)
+        for thread in [holder] + waiting:
+            thread.join()
+        self.assertEqual(order, ["urgent", "first", "second"])
+
+    def test_never_more_than_its_count(self):
+        slots = measure.Slots(2)
+        lock, running, most = threading.Lock(), [0], [0]
+
+        def run():
+            with slots:
+                with lock:
+                    running[0] += 1
+                    most[0] = max(most[0], running[0])
+                time.sleep(0.02)
+                with lock:
+                    running[0] -= 1
+
+        threads = [threading.Thread(target=run) for _ in range(6)]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        self.assertEqual(most[0], 2)
 
 
 class Waveforms(unittest.TestCase):
