@@ -378,7 +378,10 @@ Lock error of 21.6 ps at slow with the rail-to-rail pump (loop bench, slow)
    The settling run holds 21.6 ps over cycles 40 to 45 at slow (band 3, trim 10, vtune 0.49 V) and 12.4 ps at tt (clean-clone sign-off run of commit a64529b), against 5.0 and 4.6 ps in the 45-cycle transistor runs with the former pump (clean-clone sign-off run of commit bbfeab3). The new pump leaves 3.3 to 4.1 fC a cycle at zero fb delay, which the loop cancels with a static phase error of this size. The row is met with 3.4 ps to spare at slow, and the source of the charge is not traced.
 
 VCO offset of 1.6 to 1.9 MHz over the first five cycles (loop bench, every corner)
-   Against the forced runs' curve at its mean vtune, the tank in the transistor run falls cycle by cycle from 4.1 to 0.25 MHz at tt and from 2.6 to 1.1 MHz at fast, because the reference starts 3 to 4 ns after the tank while the forced runs count from 20 ns. At slow it holds near -2.6 MHz from the second cycle. There the preset vtune (0.488 V) lies between the forced points at 0.35 and 0.57 V, where the three-point quadratic can be off by that much. The figures come from the bench's own offset measure applied to the stored transistor runs of the clean-clone sign-off run of commit a64529b. A reference started about 15 ns later would bring tt under 1 MHz but not slow or fast, so the row is listed with no design attempt yet.
+   Against the forced runs' curve at its mean vtune, the tank in the transistor run falls cycle by cycle from 4.1 to 0.25 MHz at tt and from 2.6 to 1.1 MHz at fast, because the reference starts 3 to 4 ns after the tank while the forced runs count from 20 ns. At slow it holds near -2.6 MHz from the second cycle. There the preset vtune (0.488 V) lies between the forced points at 0.35 and 0.57 V, where the three-point quadratic can be off by that much. The figures come from the bench's own offset measure applied to the stored transistor runs of the clean-clone sign-off run of commit a64529b. A reference started about 15 ns later would bring tt under 1 MHz but not slow or fast, so the row is listed. The next entry records the first attempt.
+
+QVCO started at its running levels (loop bench forced-run deck, tt, band 7)
+   To shorten the 30 ns forced runs and take out the start drift, the slow nodes were preset. Against a 30 ns run that settles at 6.39978 GHz, the 5 to 10 ns window read +2.6 MHz from the operating point as now, +3.4 MHz with the slow nodes at their 25 to 30 ns means and a small kick (vtune pushed +30 mV), +2.9 MHz with the tanks kicked to full swing (+21 mV), and -7.3 MHz with the varactor gates at their rest level. The loop deck with the presets gave 2.40 MHz over its first five cycles against 1.70 MHz. The varactors hold a different average charge at full swing than at rest for the same gate voltage, so a start from rest pushes vtune, and the start from the operating point partly cancels this because the tank's common-mode drop pulls the gates down at the same time. The largest slow node is the varactor gate bias, which rises 6.7 mV from 5 to 30 ns as it follows the drain tap while the bank switch nodes recover (5 to 8 ns), which at -346 MHz/V is 2.3 of the 2.6 MHz. Not kept, and the forced runs stay 30 ns. A bank bias that recovers faster, or a varactor bias that does not follow the slow part of the drain tap, needs the QVCO cell.
 
 Lock error of 29.8 ps from a late reference (loop bench, slow, make loop-late)
    From a reference 50 ps behind the feedback the settling run holds 22.4 ps (tt), 29.8 ps (slow) and 16.3 ps (fast) over cycles 40 to 45, against 12.4, 21.6 and 6.6 ps from 50 ps ahead in the clean-clone sign-off run of commit a64529b. The pump's 3.3 to 4.1 fC a cycle at zero fb delay pulls the lock point the same way as a late start, so the two add here where they cancel in part from an early start. The model is 25.6 %, 24.4 % and 18.5 % off the transistor run, because its VCO runs at a constant offset while the tank in the first cycles still runs up to 4 MHz fast, which helps an early start and slows a late one. These runs had the rhigh reset delay and the filter's c3 alone in the model. Open, and listed.
