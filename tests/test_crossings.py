@@ -10,7 +10,20 @@ sys.path.insert(0, os.path.join(ROOT, "doc"))
 import crossings  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "crossings")
-RUNS = os.path.join(CASES, "runs")
+
+
+def runs_copy():
+    """The case runs in a scratch folder, each command.txt under the command.log name that signoff writes."""
+    folder = os.path.join(tempfile.mkdtemp(), "runs")
+    shutil.copytree(os.path.join(CASES, "runs"), folder)
+    for parent, _, names in os.walk(folder):
+        if "command.txt" in names:
+            os.rename(os.path.join(parent, "command.txt"), os.path.join(parent, "command.log"))
+    return folder
+
+
+# logs are kept out of git, so the range bench's command logs are stored as text
+RUNS = runs_copy()
 CONFIGS = (("tests/cases/crossings/config.toml", {}),)
 BENCHES = ("div16", "divider_chain", "pump")
 TOP = "chain (fin at the QVCO's top plus 5 %)"
