@@ -4,11 +4,13 @@
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
 """
 
+import concurrent.futures
 import os
 import re
 import resource
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
@@ -27,6 +29,9 @@ MIN_PROBE_STEP = 3e-12
 WINDOW = (FIRST_EDGE + 1.5 * T_REF, FIRST_EDGE + 2.5 * T_REF)
 # the net charge near lock is the small difference of two pulses of about 80 fC, and 200 steps a cycle leave 0.3 fC of step noise on it
 STEPS_PER_CYCLE = 1000
+# at the fast corner plain Newton and then both gmin steppings fail at most points of the current sweeps,
+# so every deck goes straight to source stepping, which took those sweeps from 51 to 14 CPU seconds
+CONVERGENCE = "option gminsteps=0"
 
 
 class PumpError(Exception):
@@ -102,6 +107,7 @@ vout out 0 {VTUNE_LOCK}
 
 .control
 set num_threads=1
+{CONVERGENCE}
 {sweeps}
 .endc
 .end
@@ -165,6 +171,7 @@ xwire_out filter_in 0 cparasitic c=10f
 
 .control
 set num_threads=1
+{CONVERGENCE}
 option method=trap
 tran 1p {stop:.4e} 0 {step:.4e}
 {measures}
@@ -199,6 +206,7 @@ hsense sense 0 vout 1
 
 .control
 set num_threads=1
+{CONVERGENCE}
 noise v(sense) vout lin 1 1e6 1e6
 setplot noise1
 let noise_pa=onoise_spectrum*1e12
@@ -213,12 +221,10 @@ def run(setup, name, text):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    setup["cpu"] += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     failed = re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|meas\S* failed|failed!", log)
     if done.returncode != 0 or failed:
         lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted|failed", line)]
@@ -293,18 +299,23 @@ def at_vout(vout, current, level):
 
 
 def main():
+    started = time.time()
     try:
         setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                 "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]), "cpu": 0.0}
+                 "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"])}
     except KeyError as missing:
         raise PumpError(f"{missing} is not set; run through signoff") from None
     stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     netlist = open(setup["netlist"]).read().lower()
     setup["extra"] = f'.include "{stdcells}"' if ".subckt sg13g2_nor3_1" not in netlist else ""
 
-    # static currents
+    # two runs at a time: the static currents and the run at zero delay, then the probe and the noise,
+    # then the correction, since the probe needs the static current and the correction needs the probe
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
     output = os.path.join(setup["folder"], "currents")
-    run(setup, "currents", currents_deck(setup, output))
+    currents = pool.submit(run, setup, "currents", currents_deck(setup, output))
+    zero = pool.submit(run, setup, "charge_0", charge_deck(setup, 0.0, True))
+    currents.result()
     sweeps = {}
     for code in CODES:
         tables = {side: waves.read_table(f"{output}_{code}_{side}.txt", ["current"]) for side in ("up", "dn")}
@@ -318,15 +329,17 @@ def main():
     # net charge against fb delay: a run at zero, a probe from the static current, then a secant and one correction
     vout, up, down = sweeps[LOCK_CODE]
     i_lock = (at_vout(vout, up, VTUNE_LOCK) + at_vout(vout, down, VTUNE_LOCK)) / 2
-    log = run(setup, "charge_0", charge_deck(setup, 0.0, True))
+    log = zero.result()
     overlap = printed(log, "pfd_overlap_ps")
     points = [(0.0, printed(log, "charge_fc") * 1e-15)]
     probe = first_probe(points[0][1], i_lock * 1e-6)
+    noise_run = pool.submit(run, setup, "noise", noise_deck(setup))
     points.append((probe, printed(run(setup, "charge_1", charge_deck(setup, probe, False)), "charge_fc") * 1e-15))
     estimate, slope = secant(*points)
     points.append((estimate, printed(run(setup, "charge_2", charge_deck(setup, estimate, False)), "charge_fc") * 1e-15))
     delay = estimate - points[2][1] / slope
-    noise = printed(run(setup, "noise", noise_deck(setup)), "noise_pa")
+    noise = printed(noise_run.result(), "noise_pa")
+    pool.shutdown()
 
     for code in CODES:
         vout, up, down = sweeps[code]
@@ -347,7 +360,9 @@ def main():
     print(f"static_phase_error_ps = {abs(delay) * 1e12:.3f}")
     print(f"static_phase_error_signed_ps = {delay * 1e12:.3f}")
     print(f"pump_noise_1mhz_pa = {noise:.2f}")
-    print(f"cpu_seconds = {setup['cpu']:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":
