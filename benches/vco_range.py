@@ -2,7 +2,7 @@
 """QVCO frequency over every band at both ends of the usable control range, with the closed loop's loads.
 
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
-measure_frequency() and measure_sweep() are for other benches to import.
+measure_frequency() and measure_levels() are for other benches to import.
 """
 
 import concurrent.futures
@@ -11,6 +11,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
@@ -19,19 +20,21 @@ BANDS = 16
 CONTROL_MARGIN = 0.35
 F_NOMINAL = 6.4e9
 STEPS_PER_CYCLE = 50
-EDGE = 50e-12
-# bands run four at a time, or BENCH_WORKERS at a time where the machine is shared
-WORKERS = int(os.environ.get("BENCH_WORKERS", "4"))
+# points run two at a time, since sign-off runs many benches side by side, or BENCH_WORKERS at a time
+WORKERS = int(os.environ.get("BENCH_WORKERS", "2"))
 
-# every band starts the tank from its own operating point, because a bank bit that turns on
-# waits for its switch nodes to fall through 10 to 50 kohm, which takes tens of nanoseconds
-START = 12e-9
-SETTLE = 2e-9
+# every point is its own run from its own operating point, because a bank bit that turns on waits for its
+# switch nodes to fall through 10 to 50 kohm, and a vtune step moves the varactor gates and settles for over 4 ns
+# the count starts 6 ns in, since the frequency rings by up to 10 MHz while the tanks pull into quadrature
+SETTLE = 6e-9
 COUNT = 2e-9
 
-# the i tank starts from a differential kick near its common level, which reaches full swing in a few cycles
-TANK_LEVEL = 0.55
-TANK_KICK = 0.1
+# the tank starts at its running common level with the i pair 2*TANK_KICK apart, which is about its running coil
+# current, and the nodes fed through large resistors start at their running levels, which a first run reads
+TANK_KICK = 0.04
+LEVELS_RUN = 6e-9
+LEVELS_BAND = 7
+DEFAULT_LEVELS = {"tank": 0.46, "vvar": 0.86}
 
 
 class RangeError(Exception):
@@ -51,37 +54,31 @@ def setup_from_environment():
     return setup
 
 
-def windows(count):
-    """Counting window of each of count segments, and the time at which each later segment begins."""
-    spans, changes = [], []
-    begin = 0.0
-    for index in range(count):
-        settle = START if index == 0 else SETTLE
-        if index:
-            changes.append(begin)
-        spans.append((begin + settle, begin + settle + COUNT))
-        begin += settle + COUNT
-    return spans, changes, begin
+def start_conditions(band, levels, vdd):
+    """.ic lines that start the QVCO at its running levels in one band."""
+    tank, vvar = levels["tank"], levels["vvar"]
+    lines = [f".ic v(i_p)={tank + TANK_KICK:.4f} v(i_n)={tank - TANK_KICK:.4f} v(q_p)={tank:.4f} v(q_n)={tank:.4f}"]
+    for core in ("i", "q"):
+        lines.append(f".ic v(xqvco.g{core}_p)={tank:.4f} v(xqvco.g{core}_n)={tank:.4f}"
+                     f" v(xqvco.ct_{core})={tank:.4f} v(xqvco.xcore_{core}.cts)={tank:.4f}")
+        lines.append(f".ic v(xqvco.vvar_{core})={vvar:.4f}"
+                     f" v(xqvco.xcore_{core}.vp)={vvar:.4f} v(xqvco.xcore_{core}.vn)={vvar:.4f}")
+        for winding in ("d", "g"):
+            nodes = []
+            for bit in range(4):
+                level = vdd * (1 - ((band >> bit) & 1))
+                nodes.append(f"v(xqvco.xcore_{core}.xb{winding}{bit}.na)={level:.4f}")
+                nodes.append(f"v(xqvco.xcore_{core}.xb{winding}{bit}.nb)={level:.4f}")
+            lines.append(".ic " + " ".join(nodes))
+    return "\n".join(lines)
 
 
-def pwl(levels, changes):
-    """Piecewise-linear source text that holds levels[0] and moves to levels[k] at changes[k-1] with a real edge."""
-    points = [f"0 {levels[0]:.5f}"]
-    for level, previous, time in zip(levels[1:], levels, changes):
-        points.append(f"{time:.5e} {previous:.5f}")
-        points.append(f"{time + EDGE:.5e} {level:.5f}")
-    return "pwl(" + " ".join(points) + ")"
-
-
-def sweep_deck(setup, points):
-    """One transient through (band, vtune) points in turn, from the operating point of the first."""
+def point_deck(setup, band, vtune, levels, stop):
+    """One transient of the loaded QVCO at one band and control voltage, from the given running levels."""
     vdd = setup["vdd"]
-    spans, changes, stop = windows(len(points))
-    control = pwl([vtune for _, vtune in points], changes)
     band_sources = []
     for bit in range(4):
-        levels = [vdd * (1 - ((band >> bit) & 1)) for band, _ in points]
-        band_sources.append(f"vband{bit} nb{bit} 0 {pwl(levels, changes)}")
+        band_sources.append(f"vband{bit} nb{bit} 0 {vdd * (1 - ((band >> bit) & 1)):.4f}")
         band_sources.append(f"xdrv{bit} b{bit} nb{bit} vdd 0 sg13g2_inv_1")
     step = 1 / (F_NOMINAL * STEPS_PER_CYCLE)
     half = vdd / 2
@@ -102,7 +99,7 @@ xdrven en nen vdd 0 sg13g2_inv_1
 {chr(10).join(band_sources)}
 
 * control voltage through the loop filter, with c1 held by r1
-vcontrol cpout 0 {control}
+vcontrol cpout 0 {vtune:.5f}
 xlpf cpout c1 vtune 0 lpf
 
 xqvco vdd 0 vtune b0 b1 b2 b3 en iqvco i_p i_n q_p q_n qvco
@@ -142,16 +139,18 @@ xwsl sliceq_out 0 cparasitic c=2f
 .ic v(xdiv.clk_slice)=0 v(xdiv.clkb)={vdd} v(xdiv.clk)=0
 .ic v(xsliceq.ap)={half - 0.02:.4f} v(xsliceq.an)={half + 0.02:.4f}
 .ic v(xsliceq.cp)=0 v(xsliceq.cn)={vdd}
-.ic v(i_p)={TANK_LEVEL + TANK_KICK:.4f} v(i_n)={TANK_LEVEL - TANK_KICK:.4f}
+
+* tank, tap filters, varactor gates and bank switch nodes at their running levels
+{start_conditions(band, levels, vdd)}
 
 .control
 set num_threads=1
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
 let tank = v(i_p) - v(i_n)
-wrdata OUTPUT tank v(vtune)
+wrdata OUTPUT tank v(xqvco.ct_i) v(xqvco.vvar_i)
 .endc
 .end
-""", spans
+"""
 
 
 def simulate(setup, name, text):
@@ -169,7 +168,7 @@ def simulate(setup, name, text):
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
         lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted", line)]
         raise RangeError(f"ngspice failed in {name}: {lines[:3]}")
-    return waves.read_table(output, ["tank", "vtune"])
+    return waves.read_table(output, ["tank", "tank_level", "vvar"])
 
 
 def count_frequency(time, tank, span, minimum_cycles=10):
@@ -181,24 +180,49 @@ def count_frequency(time, tank, span, minimum_cycles=10):
     return 1 / waves.mean_period(edges)
 
 
-def measure_sweep(setup, points, name="sweep"):
-    """Frequency in Hz at each (band, vtune) point, counted in one transient after the settling of each step.
-
-    Keep to one band a call; see START.
-    """
-    if not points:
-        raise RangeError("no points to measure")
-    for band, vtune in points:
-        if not 0 <= band < BANDS or not 0 <= vtune <= setup["vdd"]:
-            raise RangeError(f"point out of range: band {band}, vtune {vtune}")
-    text, spans = sweep_deck(setup, points)
-    table = simulate(setup, name, text)
-    return [count_frequency(table["time"], table["tank"], span) for span in spans]
+def cycle_mean(time, value, edges):
+    """Mean of value from the first to the last of edges, over whole cycles."""
+    first, last = edges[0], edges[-1]
+    total = 0.0
+    for index in range(1, len(time)):
+        begin, end = max(time[index - 1], first), min(time[index], last)
+        if end > begin:
+            mid = (begin + end) / 2
+            share = (mid - time[index - 1]) / (time[index] - time[index - 1])
+            total += (end - begin) * (value[index - 1] + share * (value[index] - value[index - 1]))
+    return total / (last - first)
 
 
-def measure_frequency(setup, band, vtune):
-    """Frequency in Hz of the loaded QVCO in one band at one control voltage, counted after its start-up."""
-    return measure_sweep(setup, [(band, vtune)], f"band{band}_vtune{vtune * 1e3:.0f}mv")[0]
+def running_levels(table, span):
+    """Tank common level and varactor bias averaged over the whole cycles inside span."""
+    begin, end = span
+    edges = [edge for edge in waves.rising_edges(table["time"], table["tank"], 0.0, 0.05) if begin <= edge <= end]
+    if len(edges) < 2:
+        raise RangeError(f"no whole tank cycle from {begin:.3e} to {end:.3e} s")
+    return {"tank": cycle_mean(table["time"], table["tank_level"], edges),
+            "vvar": cycle_mean(table["time"], table["vvar"], edges)}
+
+
+def check_point(setup, band, vtune):
+    if not 0 <= band < BANDS or not 0 <= vtune <= setup["vdd"]:
+        raise RangeError(f"point out of range: band {band}, vtune {vtune}")
+
+
+def measure_levels(setup, band=LEVELS_BAND, vtune=None):
+    """Running levels of the tank and the varactor bias, read over the last ns of a run from the default levels."""
+    vtune = setup["vdd"] / 2 if vtune is None else vtune
+    check_point(setup, band, vtune)
+    text = point_deck(setup, band, vtune, DEFAULT_LEVELS, LEVELS_RUN)
+    table = simulate(setup, "levels", text)
+    return running_levels(table, (LEVELS_RUN - 1e-9, LEVELS_RUN))
+
+
+def measure_frequency(setup, band, vtune, levels, name=None):
+    """Frequency in Hz of the loaded QVCO in one band at one control voltage, counted after SETTLE."""
+    check_point(setup, band, vtune)
+    name = name or f"band{band}_vtune{vtune * 1e3:.0f}mv"
+    table = simulate(setup, name, point_deck(setup, band, vtune, levels, SETTLE + COUNT))
+    return count_frequency(table["time"], table["tank"], (SETTLE, SETTLE + COUNT))
 
 
 def summarize(table):
@@ -218,6 +242,7 @@ def summarize(table):
 
 
 def main():
+    started = time.time()
     setup = setup_from_environment()
     low, high = CONTROL_MARGIN, setup["vdd"] - CONTROL_MARGIN
 
@@ -226,11 +251,16 @@ def main():
     if middle and not low < middle[0] < high:
         raise RangeError(f"vtune_mid {middle[0]} V is not between {low} and {high} V")
 
-    def sweep(band):
-        return measure_sweep(setup, [(band, high)] + [(band, vtune) for vtune in middle] + [(band, low)], f"band{band}")
+    levels = measure_levels(setup)
+    points = [(band, vtune) for band in range(BANDS) for vtune in [high] + middle + [low]]
+
+    def frequency(point):
+        band, vtune = point
+        return measure_frequency(setup, band, vtune, levels, f"band{band}_vtune{vtune * 1e3:.0f}mv")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        counts = list(pool.map(sweep, range(BANDS)))
+        found = dict(zip(points, pool.map(frequency, points)))
+    counts = [[found[(band, vtune)] for vtune in [high] + middle + [low]] for band in range(BANDS)]
     table = {band: (frequencies[-1], frequencies[0]) for band, frequencies in enumerate(counts)}
     f_low, f_high, overlap = summarize(table)
     if middle:
@@ -245,8 +275,11 @@ def main():
     print(f"f_low_ghz = {f_low / 1e9:.5f}")
     print(f"f_high_ghz = {f_high / 1e9:.5f}")
     print(f"band_overlap_mhz = {overlap / 1e6:.2f}")
+    print(f"tank_level_v = {levels['tank']:.4f}")
+    print(f"vvar_level_v = {levels['vvar']:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":

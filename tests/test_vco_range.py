@@ -71,31 +71,51 @@ class Summary(unittest.TestCase):
             vco_range.summarize({0: (6.6e9, 6.7e9)})
 
 
-class Stimulus(unittest.TestCase):
-    def test_windows_follow_the_changes(self):
-        spans, changes, stop = vco_range.windows(3)
-        self.assertEqual(len(changes), 2)
-        self.assertAlmostEqual(spans[0][0], vco_range.START)
-        for span, change in zip(spans[1:], changes):
-            self.assertAlmostEqual(span[0] - change, vco_range.SETTLE)
-            self.assertAlmostEqual(span[1] - span[0], vco_range.COUNT)
-        self.assertAlmostEqual(stop, spans[-1][1])
+class Levels(unittest.TestCase):
+    def test_mean_over_whole_cycles(self):
+        time, value = tank(6.4e9, 4e-9)
+        level = [0.47 + 0.2 * v for v in value]
+        table = {"time": time, "tank": value, "tank_level": level, "vvar": [0.86 - 0.3 * v for v in value]}
+        found = vco_range.running_levels(table, (1e-9, 3.9e-9))
+        self.assertAlmostEqual(found["tank"], 0.47, delta=2e-4)
+        self.assertAlmostEqual(found["vvar"], 0.86, delta=2e-4)
 
-    def test_pwl_holds_then_moves(self):
-        text = vco_range.pwl([0.35, 0.85], [18e-9])
-        numbers = [float(word) for word in text[4:-1].split()]
-        self.assertEqual(numbers[:2], [0, 0.35])
-        self.assertEqual(numbers[2:4], [18e-9, 0.35])
-        self.assertAlmostEqual(numbers[4], 18e-9 + vco_range.EDGE)
-        self.assertEqual(numbers[5], 0.85)
+    def test_ramp_mean_is_its_middle(self):
+        time = [index * 1e-12 for index in range(2001)]
+        ramp = [0.4 + 50e6 * t for t in time]
+        self.assertAlmostEqual(vco_range.cycle_mean(time, ramp, [0.5e-9, 1.5e-9]), 0.4 + 50e6 * 1e-9, delta=1e-9)
+
+    def test_no_cycle_fails(self):
+        time, value = tank(6.4e9, 4e-9, amplitude=0.01)
+        table = {"time": time, "tank": value, "tank_level": value, "vvar": value}
+        with self.assertRaises(vco_range.RangeError):
+            vco_range.running_levels(table, (1e-9, 3.9e-9))
+
+
+class Start(unittest.TestCase):
+    def test_bank_nodes_follow_the_band(self):
+        text = vco_range.start_conditions(5, {"tank": 0.47, "vvar": 0.85}, 1.2)
+        for core in "iq":
+            for winding in "dg":
+                for bit, level in ((0, 0.0), (1, 1.2), (2, 0.0), (3, 1.2)):
+                    for node in ("na", "nb"):
+                        self.assertIn(f"v(xqvco.xcore_{core}.xb{winding}{bit}.{node})={level:.4f}", text)
+
+    def test_tank_and_varactor_levels(self):
+        text = vco_range.start_conditions(0, {"tank": 0.47, "vvar": 0.85}, 1.2)
+        self.assertIn(f"v(i_p)={0.47 + vco_range.TANK_KICK:.4f} v(i_n)={0.47 - vco_range.TANK_KICK:.4f}", text)
+        self.assertIn("v(xqvco.ct_q)=0.4700", text)
+        self.assertIn("v(xqvco.xcore_i.vp)=0.8500", text)
+        self.assertNotIn("v(i_p)=0.4700", text)
 
     def test_point_out_of_range_fails(self):
         setup = {"vdd": 1.2}
-        for point in [(16, 0.5), (-1, 0.5), (3, 1.5)]:
+        levels = {"tank": 0.47, "vvar": 0.85}
+        for band, vtune in [(16, 0.5), (-1, 0.5), (3, 1.5), (3, -0.1)]:
             with self.assertRaises(vco_range.RangeError):
-                vco_range.measure_sweep(setup, [point])
-        with self.assertRaises(vco_range.RangeError):
-            vco_range.measure_sweep(setup, [])
+                vco_range.measure_frequency(setup, band, vtune, levels)
+            with self.assertRaises(vco_range.RangeError):
+                vco_range.measure_levels(setup, band, vtune)
 
 
 if __name__ == "__main__":
