@@ -103,5 +103,21 @@ class Printed(unittest.TestCase):
                 pump.printed(log, "charge_fc")
 
 
+class Decks(unittest.TestCase):
+    setup = {"vdd": 1.2, "header": "header.spice", "netlist": "cells.spice", "extra": ""}
+
+    def test_every_deck_skips_gmin_stepping(self):
+        for text in (pump.currents_deck(self.setup, "currents"), pump.charge_deck(self.setup, 0.0, True),
+                     pump.noise_deck(self.setup)):
+            control = text[text.index(".control"):]
+            self.assertEqual(control.count(pump.CONVERGENCE), 1)
+            self.assertLess(control.index("set num_threads=1"), control.index(pump.CONVERGENCE))
+
+    def test_fb_delay_in_source(self):
+        text = pump.charge_deck(self.setup, 12.5e-12, False)
+        self.assertIn(f"{pump.FIRST_EDGE + 12.5e-12:.6e}", text)
+        self.assertNotIn("pfd_overlap_ps", text)
+
+
 if __name__ == "__main__":
     unittest.main()
