@@ -17,6 +17,9 @@ qvco quadrature phase with the closed loop's tank loads
 .param coil_q=11
 .param band=7
 .param vt=0.57
+.param tank_level=0.46
+.param vvar_level=0.86
+.param kick=0.02
 .param bit0={band-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)}
@@ -76,29 +79,46 @@ xwfb fb 0 cparasitic c=8f
 xwvt vtune 0 cparasitic c=10f
 xwsl sliceq_out 0 cparasitic c=2f
 
-* start-up asymmetry, the same in both cores so the tanks stay matched
-xkick_ip i_p 0 cparasitic c=0.1f
-xkick_qp q_p 0 cparasitic c=0.1f
-
 * the latches and the slices have no stable dc state, so they start off it
 .ic v(div_p)={vdd} v(div_n)={vdd-0.4} v(divq_p)={vdd} v(divq_n)={vdd-0.4}
 .ic v(xdiv16.xslice.ap)={0.5*vdd-0.02} v(xdiv16.xslice.an)={0.5*vdd+0.02} v(xdiv16.xslice.cp)=0 v(xdiv16.xslice.cn)={vdd}
 .ic v(xdiv16.clk_slice)=0 v(xdiv16.clkb)={vdd} v(xdiv16.clk)=0
 .ic v(xsliceq.ap)={0.5*vdd-0.02} v(xsliceq.an)={0.5*vdd+0.02} v(xsliceq.cp)=0 v(xsliceq.cn)={vdd}
 
+* tanks at their running common level, the i pair 2*kick apart, which starts it with about half its running coil current
+* the bank switch nodes and varactor gates charge through 2.5 to 50 kohm, so they start at their running levels
+* and the tank's drop of about 0.15 V to its running level does not step them off for tens of ns
+.ic v(i_p)={tank_level+kick} v(i_n)={tank_level-kick} v(q_p)={tank_level} v(q_n)={tank_level}
+.ic v(xqvco.gi_p)={tank_level} v(xqvco.gi_n)={tank_level} v(xqvco.gq_p)={tank_level} v(xqvco.gq_n)={tank_level}
+.ic v(xqvco.ct_i)={tank_level} v(xqvco.ct_q)={tank_level} v(xqvco.xcore_i.cts)={tank_level} v(xqvco.xcore_q.cts)={tank_level}
+.ic v(xqvco.vvar_i)={vvar_level} v(xqvco.vvar_q)={vvar_level}
+.ic v(xqvco.xcore_i.vp)={vvar_level} v(xqvco.xcore_i.vn)={vvar_level} v(xqvco.xcore_q.vp)={vvar_level} v(xqvco.xcore_q.vn)={vvar_level}
+.ic v(xqvco.xcore_i.xbd0.na)={vdd*(1-bit0)} v(xqvco.xcore_i.xbd0.nb)={vdd*(1-bit0)} v(xqvco.xcore_i.xbd1.na)={vdd*(1-bit1)} v(xqvco.xcore_i.xbd1.nb)={vdd*(1-bit1)}
+.ic v(xqvco.xcore_i.xbd2.na)={vdd*(1-bit2)} v(xqvco.xcore_i.xbd2.nb)={vdd*(1-bit2)} v(xqvco.xcore_i.xbd3.na)={vdd*(1-bit3)} v(xqvco.xcore_i.xbd3.nb)={vdd*(1-bit3)}
+.ic v(xqvco.xcore_i.xbg0.na)={vdd*(1-bit0)} v(xqvco.xcore_i.xbg0.nb)={vdd*(1-bit0)} v(xqvco.xcore_i.xbg1.na)={vdd*(1-bit1)} v(xqvco.xcore_i.xbg1.nb)={vdd*(1-bit1)}
+.ic v(xqvco.xcore_i.xbg2.na)={vdd*(1-bit2)} v(xqvco.xcore_i.xbg2.nb)={vdd*(1-bit2)} v(xqvco.xcore_i.xbg3.na)={vdd*(1-bit3)} v(xqvco.xcore_i.xbg3.nb)={vdd*(1-bit3)}
+.ic v(xqvco.xcore_q.xbd0.na)={vdd*(1-bit0)} v(xqvco.xcore_q.xbd0.nb)={vdd*(1-bit0)} v(xqvco.xcore_q.xbd1.na)={vdd*(1-bit1)} v(xqvco.xcore_q.xbd1.nb)={vdd*(1-bit1)}
+.ic v(xqvco.xcore_q.xbd2.na)={vdd*(1-bit2)} v(xqvco.xcore_q.xbd2.nb)={vdd*(1-bit2)} v(xqvco.xcore_q.xbd3.na)={vdd*(1-bit3)} v(xqvco.xcore_q.xbd3.nb)={vdd*(1-bit3)}
+.ic v(xqvco.xcore_q.xbg0.na)={vdd*(1-bit0)} v(xqvco.xcore_q.xbg0.nb)={vdd*(1-bit0)} v(xqvco.xcore_q.xbg1.na)={vdd*(1-bit1)} v(xqvco.xcore_q.xbg1.nb)={vdd*(1-bit1)}
+.ic v(xqvco.xcore_q.xbg2.na)={vdd*(1-bit2)} v(xqvco.xcore_q.xbg2.nb)={vdd*(1-bit2)} v(xqvco.xcore_q.xbg3.na)={vdd*(1-bit3)} v(xqvco.xcore_q.xbg3.nb)={vdd*(1-bit3)}
+
 .options method=trap
 .control
 set num_threads=1
 
-* band nearest 6.4 GHz, from a short run at band 7 and one at the band its frequency points to
-* a band step is near 1.4 %, and the two runs give the local step for the last move
+* band nearest 6.4 GHz, from a run at band 7 and one at the band its frequency points to, each stopped at 4.5 ns
+* a band step is near 1.1 %, and the two runs give the local step for the last move
+* the run at the chosen band goes on to the end, and a new run starts at the levels that the run before it read
 * vectors stay in the plot of their run, so the runs pass their results on in variables
-tran 3.125p 3.2n 0 3.125p
+stop when time > 4.5n
+tran 3.125p 12.7n 0 3.125p
 let vi = v(i_p)-v(i_n)
-meas tran p_first when vi=0 rise=1 from=1.5n
-meas tran p_last when vi=0 rise=8 from=1.5n
+meas tran p_first when vi=0 rise=1 from=3n
+meas tran p_last when vi=0 rise=8 from=3n
+meas tran tank_read avg v(xqvco.ct_i) from=3n to=4.5n
+meas tran vvar_read avg v(xqvco.vvar_i) from=3n to=4.5n
 let f_probe = 7/(p_last-p_first)/1e9
-let band_next = 7+floor(ln(f_probe/6.4)/0.014+0.5)
+let band_next = 7+floor(ln(f_probe/6.4)/0.011+0.5)
 if band_next > 15
   let band_next = 15
 end
@@ -107,17 +127,27 @@ if band_next < 0
 end
 set ghz_a = "$&f_probe"
 set band_b = "$&band_next"
+set tank_a = "$&tank_read"
+set vvar_a = "$&vvar_read"
 set ghz_b = 0
 let chosen = 7
 if band_next <> 7
   alterparam band = $band_b
+  alterparam tank_level = $tank_a
+  alterparam vvar_level = $vvar_a
   reset
-  tran 3.125p 3.2n 0 3.125p
+  delete all
+  stop when time > 4.5n
+  tran 3.125p 12.7n 0 3.125p
   let vi = v(i_p)-v(i_n)
-  meas tran p_first when vi=0 rise=1 from=1.5n
-  meas tran p_last when vi=0 rise=8 from=1.5n
+  meas tran p_first when vi=0 rise=1 from=3n
+  meas tran p_last when vi=0 rise=8 from=3n
+  meas tran tank_read avg v(xqvco.ct_i) from=3n to=4.5n
+  meas tran vvar_read avg v(xqvco.vvar_i) from=3n to=4.5n
   let f_probe = 7/(p_last-p_first)/1e9
   set ghz_b = "$&f_probe"
+  set tank_b = "$&tank_read"
+  set vvar_b = "$&vvar_read"
   let band_step = ln($ghz_a / $ghz_b)/($band_b - 7)
   let chosen = $band_b
   if band_step > 0.003
@@ -132,15 +162,22 @@ if band_next <> 7
 end
 set band_final = "$&chosen"
 echo "probes: band 7 at $ghz_a GHz, band $band_b at $ghz_b GHz"
-alterparam band = $band_final
-reset
+delete all
+if $band_final = $band_b
+  resume
+else
+  alterparam band = $band_final
+  alterparam tank_level = $tank_b
+  alterparam vvar_level = $vvar_b
+  reset
+  tran 3.125p 12.7n 0 3.125p
+end
 
-tran 3.125p 15n 0 3.125p
 let vi = v(i_p)-v(i_n)
 let vq = v(q_p)-v(q_n)
 let half = 0.5*mean(v(vdd))
 
-* phase over 24 cycles after 9.5 ns, the first and last 12 apart to show that it has settled
+* phase over 24 cycles after 8 ns, the first and last 12 apart to show that it has settled
 let cycles = 24
 let lag_tank = vector(cycles)
 let lag_out = vector(cycles)
@@ -151,7 +188,7 @@ if length(vi) < 1000
 end
 let n = 1
 while n <= cycles
-  meas tran t_i when vi=0 rise=$&n from=9.5n
+  meas tran t_i when vi=0 rise=$&n from=8n
   let t_after = t_i + 1p
   meas tran t_i_next when vi=0 rise=1 from=$&t_after
   meas tran t_q when vq=0 rise=1 from=$&t_i
@@ -161,7 +198,7 @@ while n <= cycles
   end
   let lag_tank[n-1] = 360*(t_q-t_i)/period
 
-  meas tran t_ci when v(clk_i_p)=$&half rise=$&n from=9.5n
+  meas tran t_ci when v(clk_i_p)=$&half rise=$&n from=8n
   let t_after = t_ci + 1p
   meas tran t_ci_next when v(clk_i_p)=$&half rise=1 from=$&t_after
   meas tran t_cq when v(clk_q_p)=$&half rise=1 from=$&t_ci
@@ -174,8 +211,8 @@ end
 
 * a failed measure keeps its old value, so a window that is not 24 whole cycles voids the run
 let span = 0
-meas tran t_first when vi=0 rise=1 from=9.5n
-meas tran t_last when vi=0 rise=$&cycles from=9.5n
+meas tran t_first when vi=0 rise=1 from=8n
+meas tran t_last when vi=0 rise=$&cycles from=8n
 let span = t_last-t_first
 if span < 23/7.5e9
   let valid = 0
@@ -191,10 +228,10 @@ let out_phase_error_deg = abs(out_phase_lag_deg-90)
 let settle_drift_deg = mean(lag_tank[12,23])-mean(lag_tank[0,11])
 let f_ghz = (cycles-1)/span/1e9
 
-meas tran i_max max vi from=9.5n to=15n
-meas tran i_min min vi from=9.5n to=15n
-meas tran q_max max vq from=9.5n to=15n
-meas tran q_min min vq from=9.5n to=15n
+meas tran i_max max vi from=8n to=12.7n
+meas tran i_min min vi from=8n to=12.7n
+meas tran q_max max vq from=8n to=12.7n
+meas tran q_min min vq from=8n to=12.7n
 let amp_i_v = (i_max-i_min)/2
 let amp_q_v = (q_max-q_min)/2
 
