@@ -102,7 +102,9 @@ xwsl sliceq_out 0 cparasitic c=2f
 .ic v(xqvco.xcore_q.xbg0.na)={vdd*(1-bit0)} v(xqvco.xcore_q.xbg0.nb)={vdd*(1-bit0)} v(xqvco.xcore_q.xbg1.na)={vdd*(1-bit1)} v(xqvco.xcore_q.xbg1.nb)={vdd*(1-bit1)}
 .ic v(xqvco.xcore_q.xbg2.na)={vdd*(1-bit2)} v(xqvco.xcore_q.xbg2.nb)={vdd*(1-bit2)} v(xqvco.xcore_q.xbg3.na)={vdd*(1-bit3)} v(xqvco.xcore_q.xbg3.nb)={vdd*(1-bit3)}
 
-.options method=trap
+* each operating point goes straight to source stepping, because at the slow corner plain newton and both
+* gmin steppings fail first and take four fifths of its time
+.options method=trap gminsteps=0
 .control
 set num_threads=1
 

@@ -36,6 +36,10 @@ LEVELS_RUN = 6e-9
 LEVELS_BAND = 7
 DEFAULT_LEVELS = {"tank": 0.46, "vvar": 0.86}
 
+# the operating point goes straight to source stepping, because at the slow corner plain Newton and both
+# gmin steppings fail first, which took 24 of its 30 CPU seconds
+CONVERGENCE = "gminsteps=0"
+
 
 class RangeError(Exception):
     pass
@@ -86,7 +90,7 @@ def point_deck(setup, band, vtune, levels, stop):
 .include "{setup['header']}"
 .include "{setup['netlist']}"
 {setup['extra']}
-.options method=trap
+.options method=trap {CONVERGENCE}
 vsupply vdd 0 {vdd}
 
 * bias cell, with the pump's output into a diode like its consumer's
