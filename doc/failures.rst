@@ -247,7 +247,7 @@ Range bench counted bank bits before they switched on (vco bench, tt)
    The first range bench stepped through all bands in one transient with 3 ns after each change. A bit that turns on waits more than 10 ns for its switch nodes, so bands 4, 8 and 12 read 100 to 600 MHz high and the overlap read -48 MHz. Each band now starts from its own operating point with a kick on the tank.
 
 Band probe reads the start-up frequency (iq bench, tt and slow)
-   A 2.8 ns probe reads 50 to 100 MHz above the settled frequency, so the I/Q bench takes band 8 at tt where band 7 is nearer. The I/Q error does not depend on the band to first order. Open, and listed.
+   A 2.8 ns probe reads 50 to 100 MHz above the settled frequency, so the I/Q bench took band 8 at tt where band 7 is nearer, and at slow ran at 6.28 to 6.61 GHz in bands 1, 2 and 5. Each run now starts the tanks, tap filters, varactor gates and bank switch nodes at their running levels through initial conditions, with the tank and varactor levels read from the run before, and the probes read from 3 to 4.5 ns. The settled probe at slow reads band 3 at 6.4327 GHz against 6.4330 GHz in the main run, and every sample at every corner now runs in the band nearest 6.4 GHz (tt 6.391 to 6.410 GHz, slow 6.427 to 6.435 GHz, fast 6.378 to 6.399 GHz, schematic QVCO, extracted divide-by-2). Moving to band 3 raised the worst slow sample from 1.320 to 1.539 degrees, and where the band did not change the figures agree within 0.02 degree. A tank kick of 0.04 V made the slow probes read 11 MHz high and pick band 4, so the kick stays 0.02 V.
 
 I/Q error of 2.07 degrees in one mismatch sample (iq bench, tt)
    Sample 8 of 8 read 2.07 degrees against 2 on an earlier form of the bench, which held band 7 and ran 14 ns. Mismatch on the core's tank caps, varactors, cross pair and coupling pair alone gave under 0.1 degree, so the tails, the bank switches, the bias or the loads carried the rest, and it was not found. The bench as it stands (band chosen by two probes, 10 ns) reads at most 1.04 degrees at tt, 1.75 at slow and 0.71 at fast over eight samples each.
@@ -265,7 +265,13 @@ Output-clock check voided the tank figure (iq bench, slow, sample 4)
    In one sign-off run the output clocks of sample 4 did not come in quadrature order, and the deck reported that as an error, so the row had no figure there although the tanks read 1.75 degrees. The output clocks hold no row, so the deck now prints out_quadrature_order = 0 for them and keeps the tank figure.
 
 Tank phase read before it settled (iq bench, slow, with the extracted divide-by-2)
-   With the extracted divide-by-2 the slow corner's band 7 runs at 6.15 GHz, and the 2.8 ns probe no longer held eight rising edges after 1.5 ns, so seven of eight slow samples skipped the probes and ran band 7. Their tank phase still drifted 1.7 to 10 degrees between the two halves of the 5.5 to 10 ns window, and two samples read 2.29 and 2.47 degrees against 2. The probes now run 3.2 ns and the phase is read from 9.5 ns in a 15 ns run. The eight slow samples then drift at most 0.22 degree and read 0.22 to 1.29 degrees (``signoff sim signoff/floqtx.toml iq --corner slow``).
+   With the extracted divide-by-2 the slow corner's band 7 runs at 6.15 GHz, and the 2.8 ns probe no longer held eight rising edges after 1.5 ns, so seven of eight slow samples skipped the probes and ran band 7. Their tank phase still drifted 1.7 to 10 degrees between the two halves of the 5.5 to 10 ns window, and two samples read 2.29 and 2.47 degrees against 2. The probes then ran 3.2 ns and the phase was read from 9.5 ns in a 15 ns run. The eight slow samples then drift at most 0.22 degree and read 0.22 to 1.29 degrees (``signoff sim signoff/floqtx.toml iq --corner slow``).
+
+Tanks ring into quadrature for 6 to 8 ns (iq and vco benches, every corner)
+   A start at the running levels removes the frequency creep (2 MHz from 10 to 30 ns at tt) but not the tanks' pull into quadrature, which rings with a period near 2 ns for 6 to 8 ns whatever the start. The I/Q bench reads phase from 8 ns, within 0.005 degree of the settled phase at tt, and the range bench counts from 6 ns, within 1 MHz. At slow the output clocks still ring by 0.5 degree between 8 and 12 ns.
+
+Operating points spent in failing gmin steps (vco, iq and pump benches, slow and fast)
+   At slow, Newton and both gmin steppings failed before source stepping converged, which took 24 of the 30 CPU seconds of each range-bench operating point, and at fast and -40 C 51 of the 90 s of the pump's current sweeps. These decks now go straight to source stepping (gminsteps=0), with the same figures.
 
 Lock-point drift from -40 to 125 C (vco_start bench, each process at its lock band, vtune 0.57 V)
    The QVCO runs 11.6 MHz slower at 125 C than at -40 C at tt (band 7), 9.3 MHz at slow (band 3) and 23.1 MHz at fast (band 12). With the worst drift taken at every band, the fine range of each band in the range bench of the clean-clone sign-off run of commit bbfeab3 (99.5 to 214.9 MHz) holds the larger step beside it plus twice the drift by at least 7 MHz, at slow band 2. The fine range therefore needs no fifth bank bit.
