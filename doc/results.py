@@ -20,6 +20,7 @@ SOURCES = {
     "vco_start": "schematic QVCO",
     "iq": "extracted ÷2, QVCO with its loads, 8 mismatch samples",
     "pump": "schematic PFD and pump on the bias cell",
+    "pump_trim": "schematic pump on the bias cell, every trim code",
     "blocks": "model, from blocks measured with the extracted ÷2",
     "loop": "extracted ÷2, ten reference cycles with every block on transistors",
     "logic": "logic bench around the model, Icarus",
