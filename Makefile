@@ -44,8 +44,8 @@ logic-ramp:
 	python3 tb/ramp.py --out build/logic/ramp --corners $(RAMP_CORNERS) > build/logic/ramp.txt; \
 	  status=$$?; cat build/logic/ramp.txt; exit $$status
 
-# the ramp's tables in tb/tuning from the range bench at -40 and 125 C with a third control voltage, about
-# 25 minutes a table with BENCH_WORKERS=2. tables.py judges the bench's output, so a row that fails does not stop it
+# the ramp's tables in tb/tuning from the range bench at -40 and 125 C with a third control voltage.
+# tables.py judges the bench's output, so a row that fails does not stop it
 .PHONY: ramp-tables
 ramp-tables: layout
 	mkdir -p build/ramp_tables tb/tuning
