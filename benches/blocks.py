@@ -538,14 +538,8 @@ def vco_sensitivity(setup, band, vtune):
 
 
 def main():
-    try:
-        setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                 "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"])}
-    except KeyError as missing:
-        raise measure.MeasureError(f"{missing} is not set; run through signoff") from None
-    stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    extra = f'.include "{stdcells}"' if "sg13g2_buf_4" not in open(setup["netlist"]).read().lower() else ""
-    setup.update(extra=extra, trim_guess=TRIM_GUESS, begun=time.time())
+    setup = measure.signoff_setup("sg13g2_buf_4")
+    setup.update(trim_guess=TRIM_GUESS, begun=time.time())
 
     # filter, force levels, pump, force settling and the tank's operating points side by side
     supplies = [setup["vdd"] - SUPPLY_STEP, setup["vdd"]]

@@ -445,17 +445,11 @@ def transistor_run(setup, band, trim, vtune):
 
 
 def main():
-    try:
-        setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                 "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"])}
-    except KeyError as missing:
-        raise LoopError(f"{missing} is not set; run through signoff") from None
+    setup = measure.signoff_setup("sg13g2_buf_4", LoopError)
     top = os.path.join(setup["folder"], "floqtx_top.sp")
     with open(top, "w") as handle:
         handle.write(top_netlist())
-    stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    extra = [f'.include "{stdcells}"'] if "sg13g2_buf_4" not in open(setup["netlist"]).read().lower() else []
-    setup.update(top=top, extra="\n".join(extra), begun=time.time(),
+    setup.update(top=top, begun=time.time(),
                  standins=f'.include "{os.path.join(ROOT, "benches", "standins.sp")}"',
                  trim_guess=measure.trim_choice(220e6, blocks.TARGET_GAIN))
 

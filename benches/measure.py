@@ -63,6 +63,24 @@ class MeasureError(Exception):
     pass
 
 
+def signoff_setup(cell, error=MeasureError):
+    """The run's header, netlist, folder and supply from signoff, with an include of the kit's standard cells in
+    extra when the netlist does not define cell."""
+    try:
+        setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                 "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                 "kit": os.environ["PDK_ROOT"]}
+    except KeyError as missing:
+        raise error(f"{missing} is not set; run through signoff") from None
+    except ValueError:
+        raise error(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
+    stdcells = os.path.join(setup.pop("kit"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    with open(setup["netlist"]) as handle:
+        defined = f".subckt {cell}" in handle.read().lower()
+    setup["extra"] = "" if defined else f'.include "{stdcells}"'
+    return setup
+
+
 def figures(text):
     """Every 'name = value' line of an ngspice log, as floats."""
     found = {}

@@ -13,6 +13,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 import waves  # noqa: E402
 
 T_REF = 5e-9
@@ -300,14 +301,7 @@ def at_vout(vout, current, level):
 
 def main():
     started = time.time()
-    try:
-        setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                 "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"])}
-    except KeyError as missing:
-        raise PumpError(f"{missing} is not set; run through signoff") from None
-    stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    netlist = open(setup["netlist"]).read().lower()
-    setup["extra"] = f'.include "{stdcells}"' if ".subckt sg13g2_nor3_1" not in netlist else ""
+    setup = measure.signoff_setup("sg13g2_nor3_1", PumpError)
 
     # two runs at a time: the static currents and the run at zero delay, then the probe and the noise,
     # then the correction, since the probe needs the static current and the correction needs the probe

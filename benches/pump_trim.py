@@ -18,15 +18,8 @@ CODES = range(32)
 
 
 def main():
-    try:
-        setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                 "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"])}
-    except KeyError as missing:
-        raise measure.MeasureError(f"{missing} is not set; run through signoff") from None
     begun = time.time()
-    stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    extra = f'.include "{stdcells}"' if "sg13g2_tiehi" not in open(setup["netlist"]).read().lower() else ""
-    setup.update(extra=extra)
+    setup = measure.signoff_setup("sg13g2_tiehi")
 
     # both switch pairs at every code, the output held at the mid force level as in the blocks command
     vmid = blocks.levels(setup)["vforce_mid"]

@@ -14,6 +14,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 import waves  # noqa: E402
 
 BANDS = 16
@@ -43,19 +44,6 @@ CONVERGENCE = "gminsteps=0"
 
 class RangeError(Exception):
     pass
-
-
-def setup_from_environment():
-    try:
-        setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                 "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"])}
-    except KeyError as missing:
-        raise RangeError(f"{missing} is not set; run through signoff") from None
-    stdcells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                            "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    netlist = open(setup["netlist"]).read().lower()
-    setup["extra"] = "" if ".subckt sg13g2_inv_1" in netlist else f'.include "{stdcells}"'
-    return setup
 
 
 def start_conditions(band, levels, vdd):
@@ -247,7 +235,7 @@ def summarize(table):
 
 def main():
     started = time.time()
-    setup = setup_from_environment()
+    setup = measure.signoff_setup("sg13g2_inv_1", RangeError)
     low, high = CONTROL_MARGIN, setup["vdd"] - CONTROL_MARGIN
 
     # a third point for the model's tuning tables, only when asked (--at vtune_mid=V)

@@ -379,3 +379,39 @@ class RampCapacitance(unittest.TestCase):
             measure.ramp_capacitance(time, current, edges, windows, self.RATE)
         with self.assertRaises(measure.MeasureError):
             measure.ramp_capacitance(time, current, edges, windows[:2], self.RATE)
+
+
+class SignoffSetup(unittest.TestCase):
+    ENVIRONMENT = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": os.path.join(CASES, "netlist_cells.spice"),
+                   "SIGNOFF_DIR": "run", "SIGNOFF_VDD": "1.14", "PDK_ROOT": "/kit"}
+
+    def setup_with(self, cell, **changes):
+        saved = dict(os.environ)
+        os.environ.update(self.ENVIRONMENT)
+        for name, value in changes.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+        try:
+            return measure.signoff_setup(cell, LookupError)
+        finally:
+            os.environ.clear()
+            os.environ.update(saved)
+
+    def test_defined_cell_needs_no_include(self):
+        setup = self.setup_with("sg13g2_inv_1")
+        self.assertEqual(setup["extra"], "")
+        self.assertEqual((setup["folder"], setup["vdd"]), ("run", 1.14))
+
+    def test_cell_only_used_takes_the_kit_cells(self):
+        setup = self.setup_with("sg13g2_nor3_1")
+        self.assertEqual(setup["extra"], '.include "/kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"')
+
+    def test_missing_variable_raises_the_bench_error(self):
+        with self.assertRaises(LookupError):
+            self.setup_with("sg13g2_inv_1", PDK_ROOT=None)
+        with self.assertRaises(LookupError):
+            self.setup_with("sg13g2_inv_1", SIGNOFF_NETLIST=None)
+        with self.assertRaises(LookupError):
+            self.setup_with("sg13g2_inv_1", SIGNOFF_VDD="high")
