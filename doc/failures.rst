@@ -440,6 +440,9 @@ Divider phases without a bound between their bits (flow bench)
 Hold violation on the lock port (flow bench, slow and fast)
    With the watchdog gating the lock port from a flop on fb, the flow timed that path as a cfg_clk hold path and reported -1.34 ns at slow and -1.39 ns at fast. The path is now bounded by a 5 ns max delay from fb with no hold check, because the lock port is asynchronous to cfg_clk once the reference can stop.
 
+Unconstrained cfg_clk port (flow bench)
+   The flow reports one unconstrained endpoint, the cfg_clk output, because the register budgets count from the clock's mean arrival inside the block and nothing bounds the pin's own arrival. A zero-cycle output check against that arrival gave slacks that mixed the two corners' clock delays and timed paths launched on the falling edge, so it was not kept. Open, and listed.
+
 Model table had one point in most bands (blocks command)
    The model needs three control voltages in every band, and the blocks command measures only the bands of its search path at the mid level and the lock band at three levels. Each other band now takes the lock band's curve scaled to its own mid frequency, and bands off the search path take their mid frequency by straight lines in band code. The command prints which bands are estimates.
 
