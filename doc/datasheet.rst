@@ -112,7 +112,7 @@ After reset the sequencer enables the bias and the VCO and waits 20 cfg_clk cycl
 
 The model runs this sequence with the real control block at 8.84 µs from reset to lock at every corner (row lock_time). A restart repeats the sequence from the forced mid level. A window is invalid, and restarts the search, when it holds an illegal Johnson code, when the Gray count of fb advanced in fewer than half of its reference cycles, or after three reference cycles in a row with no Gray advance, counted across windows, which catches a divider stop that a frozen Johnson code would read as exactly on frequency. A third counted restart sets cal_fail and leaves lock low. The count clears once lock has held for 64 windows, and the last cause stays readable.
 
-A watchdog clocked by fb counts fb edges between moves of a Gray count of the reference. When three fb edges pass with no move, lock is cleared at once through a gate on the lock port, because the 50 MHz logic runs from the reference and stops with it, and the sticky ref_stopped bit is set. Lock falls 26 ns after the last reference edge (logic bench around the model, clean-clone sign-off run of commit a0d7646). When the reference returns, the sequencer restarts with cause 7, and that restart is not counted towards cal_fail.
+A watchdog clocked by fb counts fb edges between moves of a Gray count of the reference. When three fb edges pass with no move, lock is cleared at once through a gate on the lock port, because the 50 MHz logic runs from the reference and stops with it, and the sticky ref_stopped bit is set. Lock falls 26 ns after the last reference edge (logic bench around the model, clean-clone sign-off run of commit 49e8b20). When the reference returns, the sequencer restarts with cause 7, and that restart is not counted towards cal_fail.
 
 Performance
 -----------
@@ -126,7 +126,7 @@ A row marked missed is listed in the project's pending list with its best figure
 Area
 ----
 
-The drawn ÷2 is 36.0 × 51.8 µm (1866 µm²) a copy, and the IP holds two copies. The routed control block takes a core of 142,084 µm², of which its 5260 standard cells cover 70,239 µm² (flow bench of the clean-clone sign-off run of commit a0d7646). The other analog blocks are estimated from their devices by ``python3 doc/area.py --div2-um2 1866.2``: each MOSFET as its finger width plus 0.6 µm by its fingers at the gate length plus 0.46 µm, capacitors and resistors by their bodies plus 1 µm a side, and the sum doubled for wiring, wells and spacing. The transformers lie outside the drawn area and are not counted.
+The drawn ÷2 is 36.0 × 51.8 µm (1866 µm²) a copy, and the IP holds two copies. The routed control block takes a core of 142,084 µm², of which its 5260 standard cells cover 70,239 µm² (flow bench of the clean-clone sign-off run of commit 49e8b20). The other analog blocks are estimated from their devices by ``python3 doc/area.py --div2-um2 1866.2``: each MOSFET as its finger width plus 0.6 µm by its fingers at the gate length plus 0.46 µm, capacitors and resistors by their bodies plus 1 µm a side, and the sum doubled for wiring, wells and spacing. The transformers lie outside the drawn area and are not counted.
 
 .. list-table::
    :header-rows: 1
@@ -183,11 +183,11 @@ Plots
 
 .. figure:: plots/tuning_corners.png
 
-   Every band at both ends of the usable vtune at slow, tt and fast, with the QVCO loaded as in the loop and the ÷2 extracted (vco bench of the clean-clone sign-off run of commit a0d7646, each point started from the QVCO's running levels).
+   Every band at both ends of the usable vtune at slow, tt and fast, with the QVCO loaded as in the loop and the ÷2 extracted (vco bench of the clean-clone sign-off run of commit 49e8b20, each point started from the QVCO's running levels).
 
 .. figure:: plots/lock_tt.png
 
-   Phase error at the PFD at tt: the ten transistor cycles and the model from a 50 ps start, and the two settling runs with the oscillator and dividers behavioural from 20 ps either side, whose last five cycles (shaded) give the lock row (loop bench of the clean-clone sign-off run of commit a0d7646, schematic blocks with the extracted ÷2).
+   Phase error at the PFD at tt: the ten transistor cycles and the model from a 50 ps start, and the two settling runs with the oscillator and dividers behavioural from 20 ps either side, whose last five cycles (shaded) give the lock row (loop bench of the clean-clone sign-off run of commit 49e8b20, schematic blocks with the extracted ÷2).
 
 .. figure:: plots/div2_layout.png
 
@@ -195,4 +195,4 @@ Plots
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at slow, the corner with the most jitter, an estimate from simulated sensitivities and device noise (blocks command of the clean-clone sign-off run of commit a0d7646, schematic blocks with the extracted ÷2, drawn by ``doc/plots.py --phase-noise``).
+   Phase noise by source at slow, the corner with the most jitter, an estimate from simulated sensitivities and device noise (blocks command of the clean-clone sign-off run of commit 49e8b20, schematic blocks with the extracted ÷2, drawn by ``doc/plots.py --phase-noise``).

@@ -16,37 +16,37 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - An eight-stage twisted ring has 240 illegal states in 15 closed cycles. A ÷16 that powers up in one never leaves it, the band search ends at an edge and the loop never locks.
      - blocks lock
      - The first TSPC stage of the ÷16 has self-correcting feedback. The logic will flag a code outside the sixteen legal ones and restart.
-     - Row ``div16_recovery`` (at most 16 clocks) of bench ``div16_illegal``, which starts the four-stage counter in its one illegal cycle: 3 clocks at every corner (clean-clone sign-off run of commit a0d7646) and at the four crossings (``make crossings`` on commit e2c4e94). The logic flags a code outside the eight legal ones and restarts (logic bench cases ``illegal_start`` and ``illegal_late_correction``, clean-clone sign-off run of commit a0d7646).
+     - Row ``div16_recovery`` (at most 16 clocks) of bench ``div16_illegal``, which starts the four-stage counter in its one illegal cycle: 3 clocks at every corner (clean-clone sign-off run of commit 49e8b20) and at the four crossings (``make crossings`` on commit e2c4e94). The logic flags a code outside the eight legal ones and restarts (logic bench cases ``illegal_start`` and ``illegal_late_correction``, clean-clone sign-off run of commit 49e8b20).
    * - R2
      - Keeping the closer of the last two probed bands picks band 7 at 65 MHz off when band 8 is 5 MHz off.
      - blocks lock
      - Every probe's count is kept, and the choice is between the last band above the target and its neighbour below, with one more window where that neighbour was never measured.
-     - Logic bench case ``band_sweep`` (61 targets over all sixteen bands, worst 0.85 of half a step plus a count) and cases ``beyond_top`` and ``beyond_bottom`` (cal_fail with cause 1), clean-clone sign-off run of commit a0d7646. ``tests/test_measure.py`` holds the same rule for the benches' own search.
+     - Logic bench case ``band_sweep`` (61 targets over all sixteen bands, worst 0.85 of half a step plus a count) and cases ``beyond_top`` and ``beyond_bottom`` (cal_fail with cause 1), clean-clone sign-off run of commit 49e8b20. ``tests/test_measure.py`` holds the same rule for the benches' own search.
    * - R3
      - With a 100 ps start error the linear loop still holds 12 to 18 ps in cycles 36 to 40, and the static offset brings the lock row to its limit.
      - false failure
      - The loop bench takes the lock error over the last five cycles of its settling runs, with the trim code chosen from the measured VCO gain. Those runs start 20 ps early and 20 ps late and run until the model's own transient is under 1 ps (H2).
-     - Rows ``lock_typical`` and ``lock``: 6.84 ps (tt), 6.56 ps (slow) and 5.08 ps (fast), bench ``loop``, clean-clone sign-off run of commit a0d7646.
+     - Rows ``lock_typical`` and ``lock``: 6.84 ps (tt), 6.56 ps (slow) and 5.08 ps (fast), bench ``loop``, clean-clone sign-off run of commit 49e8b20.
    * - R4
      - A 64-cycle trim window measures the VCO gain to ±14 %.
      - costs margin
      - Two 256-cycle windows and a 5-bit trim of 20 µA steps.
-     - Logic bench cases ``gain_low`` and ``gain_high`` (gain counts two off either way) lock, clean-clone sign-off run of commit a0d7646. Rows ``loop_bandwidth`` (4.55 to 4.90 MHz) and ``lock_time`` (8.84 µs) from the blocks command at every corner, clean-clone sign-off run of commit a0d7646.
+     - Logic bench cases ``gain_low`` and ``gain_high`` (gain counts two off either way) lock, clean-clone sign-off run of commit 49e8b20. Rows ``loop_bandwidth`` (4.55 to 4.90 MHz) and ``lock_time`` (8.84 µs) from the blocks command at every corner, clean-clone sign-off run of commit 49e8b20.
    * - R5
      - The first loop values gave 4.2 MHz and 46.5°.
      - blocks loop rows
      - Superseded by S4, which solved the filter as one network.
-     - Bench ``lpf`` prints R1, C1, C2, R3, C3 and the zero at every corner, row ``lpf_r1`` (7.12 to 8.95 kΩ), clean-clone sign-off run of commit a0d7646.
+     - Bench ``lpf`` prints R1, C1, C2, R3, C3 and the zero at every corner, row ``lpf_r1`` (7.12 to 8.95 kΩ), clean-clone sign-off run of commit 49e8b20.
    * - R6
      - A PFD of kit flip-flops overlaps up and down by 0.35 to 0.50 ns, which is 30 ps of static phase error at 5 % pump mismatch.
      - blocks static phase error
      - A hand-written tri-state PFD with 150 to 250 ps of overlap.
-     - Row ``pfd_overlap`` of bench ``pump`` (181.8, 215.2 and 153.7 ps at tt, slow and fast) and ``static_phase_error`` with eight samples at every corner (12.5, 15.2 and 9.0 ps, met), clean-clone sign-off run of commit a0d7646.
+     - Row ``pfd_overlap`` of bench ``pump`` (181.8, 215.2 and 153.7 ps at tt, slow and fast) and ``static_phase_error`` with eight samples at every corner (12.5, 15.2 and 9.0 ps, met), clean-clone sign-off run of commit 49e8b20.
    * - R7
      - A dummy pair on the Q tank differs from the ÷2 on the I tank by far more than the 0.3 fF tank budget.
      - blocks I/Q phase
      - The Q tank drives a second instance of the same ÷2 cell, loaded by a copy of the ÷16's input slice (``cells/floqtx.sp``).
-     - The loop bench and the I/Q bench simulate both instances. Row ``iq_phase`` with eight samples at every corner, at most 1.54° (slow), every sample in the band nearest 6.4 GHz, clean-clone sign-off run of commit a0d7646.
+     - The loop bench and the I/Q bench simulate both instances. Row ``iq_phase`` with eight samples at every corner, at most 1.54° (slow), every sample in the band nearest 6.4 GHz, clean-clone sign-off run of commit 49e8b20.
    * - R8
      - A part calibrated cold loses lock as it heats, because the fine range leaves only a quarter band step.
      - costs margin
@@ -56,87 +56,87 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The kit's shortest driver gives about 2.6 ps peak-to-peak of supply jitter alone.
      - would block a row
      - The binding row counts the VCO's pushing, the buffers' share is the stretch row ``supply_jitter_total``.
-     - Bench ``iqbuf`` prints ``delay_slope_ps_per_v`` (negative, delay falls as vdd rises), and the blocks command measures -105.4 ps/V at tt and prints ``supply_jitter_total_pp_ps`` (3.00 to 4.15 ps, a stretch row missed at fast), clean-clone sign-off run of commit a0d7646.
+     - Bench ``iqbuf`` prints ``delay_slope_ps_per_v`` (negative, delay falls as vdd rises), and the blocks command measures -105.4 ps/V at tt and prints ``supply_jitter_total_pp_ps`` (3.00 to 4.15 ps, a stretch row missed at fast), clean-clone sign-off run of commit 49e8b20.
    * - R10
      - The CI budget did not close against 30 minutes.
      - CI time-out
      - The loop bench makes the specification's two runs: ten reference cycles on transistors, and settling runs with the oscillator and dividers behavioural, early and late side by side. It prints the CPU and wall time of the bench and of each run.
-     - Bench ``loop`` prints ``cpu_minutes`` and ``wall_minutes`` (31 to 34 wall minutes a corner) and own rows ``loop_count_low``, ``loop_count_high`` (32) and ``loop_correction`` (17.3 to 30.1 ps), clean-clone sign-off run of commit a0d7646. CI took 2881 s, over its 40-minute limit (listed as ``ci_time``).
+     - Bench ``loop`` prints ``cpu_minutes`` and ``wall_minutes`` (33 to 36 wall minutes a corner under CI's load) and own rows ``loop_count_low``, ``loop_count_high`` (32) and ``loop_correction`` (17.3 to 30.1 ps), clean-clone sign-off run of commit 49e8b20. CI took 3090 s, over its 40-minute limit (listed as ``ci_time``).
    * - R11
      - At 50 steps a cycle, trap lowers the LC oscillator's frequency by about 8 MHz.
      - false failure
      - The preset vtune comes from the loop-loaded VCO at the loop's own time step, in the same run.
-     - The preset vtune comes from the loop-loaded VCO at the loop's own step. Row ``model_agreement`` (6.3, 5.5 and 1.4 % at tt, slow and fast), bench ``loop``, clean-clone sign-off run of commit a0d7646.
+     - The preset vtune comes from the loop-loaded VCO at the loop's own step. Row ``model_agreement`` (6.3, 5.5 and 1.4 % at tt, slow and fast), bench ``loop``, clean-clone sign-off run of commit 49e8b20.
    * - S1
      - A stopped VCO, ÷2 or slice freezes fb_phase on a legal code, which the unwrapping reads as exactly on frequency, so lock stays high.
      - lock held with no clock
      - The logic must count fb edges on a small Gray counter and treat a window in which it does not advance about once a reference cycle as invalid and out of lock.
-     - Logic bench cases ``stopping_divider`` (cause 5, cal_fail after three) and ``frozen_divider``, clean-clone sign-off run of commit a0d7646.
+     - Logic bench cases ``stopping_divider`` (cause 5, cal_fail after three) and ``frozen_divider``, clean-clone sign-off run of commit 49e8b20.
    * - S2
      - Two symmetric cores can oscillate with Q leading or lagging I, and every row passes in either.
      - wrong clock order
      - Q lags I by design. Each core's coupling pair (0.75 of the switching pair's width) is driven in phase from the Q gate winding into I and inverted from I into Q, and the coupling devices' own lag favours the mode in which Q lags.
-     - Row ``qvco_order`` of bench ``vco_start`` (90.0° at every corner, clean-clone sign-off run of commit a0d7646) holds the order from rest. A start with the opposite asymmetry was run once at tt and gave +90° too.
+     - Row ``qvco_order`` of bench ``vco_start`` (90.0° at every corner, clean-clone sign-off run of commit 49e8b20) holds the order from rest. A start with the opposite asymmetry was run once at tt and gave +90° too.
    * - S3
      - A fixed gate bias and a PMOS tail both set the pair's current, so the drain level is undefined and the pair may not start at a corner.
      - no oscillation
      - The gate centre tap follows the drain centre tap through 300 ohm with 0.5 pF to vss, so the pair is diode-connected at DC and the drain sits one gate-source voltage up at every corner. The plan's bandgap-derived vgate is dropped.
-     - Bench ``vco_start`` starts from rest at every corner (clean-clone sign-off run of commit a0d7646) and at the four crossings (``make crossings`` on commit e2c4e94).
+     - Bench ``vco_start`` starts from rest at every corner (clean-clone sign-off run of commit 49e8b20) and at the four crossings (``make crossings`` on commit e2c4e94).
    * - S4
      - The plan treated R3 and C3 as an isolated pole. With C3 loading R1, the plan's values give 4.1 MHz and 41° (``model/loop_gain.py``).
      - blocks phase margin
      - Re-solved as one network: R1 8 kΩ, C1 30 pF, C2 0.2 pF, R3 1 kΩ, C3 0.6 pF with the varactor load, 600 µA at 220 MHz/V. This gives 5.05 MHz and 65.8° including the sampling lag. The trim scales the pump current with the measured gain. In oscillation the QVCO puts 0.366 pF on vtune at tt (signoff sim blocks --corner tt, schematic QVCO), which the model adds to the filter's 0.388 pF of C3. This gives 4.90 MHz and 63.7°.
-     - ``tests/test_loop_gain.py`` holds both results. Rows ``loop_bandwidth`` and ``phase_margin`` from the measured pump, VCO gain and filter with the QVCO's 0.33 to 0.47 pF on vtune: 4.66 MHz and 64.2° (tt), 4.90 MHz and 61.0° (slow), 4.55 MHz and 64.9° (fast), clean-clone sign-off run of commit a0d7646.
+     - ``tests/test_loop_gain.py`` holds both results. Rows ``loop_bandwidth`` and ``phase_margin`` from the measured pump, VCO gain and filter with the QVCO's 0.33 to 0.47 pF on vtune: 4.66 MHz and 64.2° (tt), 4.90 MHz and 61.0° (slow), 4.55 MHz and 64.9° (fast), clean-clone sign-off run of commit 49e8b20.
    * - F1
      - The eight-stage Johnson ÷16 counts 17 at the slow process at -40 C, 18 at 3.55 GHz at the slow corner, and takes 21 clocks to leave an illegal state.
      - blocks calibration
      - A TSPC toggle stage, then a four-stage self-correcting Johnson ÷8 at half rate with four phase outputs.
-     - Rows ``divider_chain_ratio`` (32 at 5.5 and 7.2 GHz at every corner) and ``divider_chain_ratio_top`` (32 at 7.6 and 7.8 GHz at fast), clean-clone sign-off run of commit a0d7646. At the crossings (``make crossings`` on commit e2c4e94) the chain counts 32 at 7.0 GHz at both cold points but not at 7.12 and 7.2 GHz, which misses the QVCO's 7.37 GHz with ss transistors against bcs passives (listed as ``divider_chain_crossing``, D2).
+     - Rows ``divider_chain_ratio`` (32 at 5.5 and 7.2 GHz at every corner) and ``divider_chain_ratio_top`` (32 at 7.6 and 7.8 GHz at fast), clean-clone sign-off run of commit 49e8b20. At the crossings (``make crossings`` on commit e2c4e94) the chain counts 32 at 7.0 GHz at both cold points but not at 7.12 and 7.2 GHz, which misses the QVCO's 7.37 GHz with ss transistors against bcs passives (listed as ``divider_chain_crossing``, D2).
    * - F2
      - The slice after the ÷2 does not toggle on 0.37 V a side at the slow corner, so fb has no edge.
      - blocks lock at slow
      - First inverters twice as wide, a weaker cross pair, and an NMOS differential preamp ahead of the coupling capacitors.
-     - Row ``divider_chain_ratio`` at slow (32) and row ``lock`` at slow (6.56 ps), clean-clone sign-off run of commit a0d7646.
+     - Row ``divider_chain_ratio`` at slow (32) and row ``lock`` at slow (6.56 ps), clean-clone sign-off run of commit 49e8b20.
    * - F3
      - The fast-corner loop deck has no operating point (an HBT self-heating NaN).
      - blocks lock at fast
      - rshunt=1e9 for every simulation, and the bias cell's HBTs run without self-heating (selft=0), which also cures the I/Q bench at 125 C with mismatch. The pump bench runs from the bias cell.
-     - Row ``lock`` at fast (5.08 ps) and bench ``pump`` at fast, clean-clone sign-off run of commit a0d7646.
+     - Row ``lock`` at fast (5.08 ps) and bench ``pump`` at fast, clean-clone sign-off run of commit 49e8b20.
    * - F4
      - The VCO is not settled when the loop starts, so the loop's transient is a drift and not a phase step.
      - blocks model agreement
      - The varactor bias follows each core's drain tap, the gate and bank resistors are smaller and the cascode bias runs at 200 uA, so at a held vtune the frequency from 10 ns is within 0.6 MHz of its settled value at every corner. In the closed loop the reference still starts 3 to 4 ns after the tank.
-     - Row ``qvco_settling`` (0.38 to 0.61 MHz, clean-clone sign-off run of commit a0d7646; 1.09 MHz at the slow lock band at -40 °C, ``make crossings`` on commit e2c4e94, listed). Own row ``loop_vco_offset`` (1.65 to 1.90 MHz, clean-clone sign-off run of commit a0d7646) is listed (H6). ``make loop-late`` from a reference 50 ps behind read the model 18 to 26 % off in an older design and has not run since (listed as ``model_late_reference``).
+     - Row ``qvco_settling`` (0.38 to 0.61 MHz, clean-clone sign-off run of commit 49e8b20; 1.09 MHz at the slow lock band at -40 °C, ``make crossings`` on commit e2c4e94, listed). Own row ``loop_vco_offset`` (1.65 to 1.90 MHz, clean-clone sign-off run of commit 49e8b20) is listed (H6). ``make loop-late`` from a reference 50 ps behind read the model 18 to 26 % off in an older design and has not run since (listed as ``model_late_reference``).
    * - F5
      - The I/Q buffers stop at the slow process and -40 C.
      - blocks the product
      - An rppd-loaded gain stage and replica-biased split-gate inverters.
-     - Row ``iqbuf_duty`` at -40 and 125 °C at every corner (47.1 to 50.9 %, clean-clone sign-off run of commit a0d7646).
+     - Row ``iqbuf_duty`` at -40 and 125 °C at every corner (47.1 to 50.9 %, clean-clone sign-off run of commit 49e8b20).
    * - F6
      - The PFD overlap leaves 150 to 250 ps at the crossings (281 and 147 ps).
      - costs static phase error margin
      - The reset delay is an rppd RC into a larger reset inverter, with the reset loop's gates twice as wide, so the RC carries most of the delay and rppd spreads little over corners and temperature.
-     - Row ``pfd_overlap`` at every corner (153.7 to 215.2 ps, clean-clone sign-off run of commit a0d7646) and the pump bench at the four crossings (``make crossings`` on commit e2c4e94).
+     - Row ``pfd_overlap`` at every corner (153.7 to 215.2 ps, clean-clone sign-off run of commit 49e8b20) and the pump bench at the four crossings (``make crossings`` on commit e2c4e94).
    * - F7
      - The passive force ladder takes 0.9 us, which brings the lock time over 10 us.
      - blocks lock time
      - Buffered force levels (G4).
-     - Row ``force_settle`` (at most 300 ns): 98 to 172 ns at every corner (clean-clone sign-off run of commit a0d7646) and 100 to 237 ns at the four crossings (``make crossings`` on commit e2c4e94).
+     - Row ``force_settle`` (at most 300 ns): 98 to 172 ns at every corner (clean-clone sign-off run of commit 49e8b20) and 100 to 237 ns at the four crossings (``make crossings`` on commit e2c4e94).
    * - F8
      - The locked tank rows gave no reason for a deck without a supply.
      - tank rows open
      - The locked rows now give the reason, and the project's own copies of those rows are gone.
-     - Rows ``tank_mode_low``, ``tank_mode_high`` and ``tank_q_gain`` (at most 2.2 %, clean-clone sign-off run of commit a0d7646).
+     - Rows ``tank_mode_low``, ``tank_mode_high`` and ``tank_q_gain`` (at most 2.2 %, clean-clone sign-off run of commit 49e8b20).
    * - G1
      - A Gray count of fb and the Johnson phase can disagree by a whole turn, so windows read 505, 512 or 519 at lock.
      - blocks lock on silicon
      - The count unwraps from the Johnson state alone, and the Gray count only detects a stopped divider.
-     - Logic bench case ``phase_sweep`` with real clock-to-Q and 3 ps of reference jitter (25 offsets, windows 511 to 513), and the fault ``logic_gray_turns``, caught, clean-clone sign-off run of commit a0d7646.
+     - Logic bench case ``phase_sweep`` with real clock-to-Q and 3 ps of reference jitter (25 offsets, windows 511 to 513), and the fault ``logic_gray_turns``, caught, clean-clone sign-off run of commit 49e8b20.
    * - G2
      - A Gray count that must advance by one each cycle rejects good windows off frequency.
      - blocks calibration
      - A window is invalid only when the Gray count advanced in fewer than half of its cycles.
-     - Logic bench case ``off_frequency`` (75 MHz either way, windows valid, 506 and 518 counts), clean-clone sign-off run of commit a0d7646.
+     - Logic bench case ``off_frequency`` (75 MHz either way, windows valid, 506 and 518 counts), clean-clone sign-off run of commit 49e8b20.
    * - G3
      - The measured fine range may not cover a band step plus twice the temperature drift.
      - costs margin
@@ -146,42 +146,42 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The force path must settle 0.22 V to 5 mV in 0.3 us into 30.8 pF.
      - blocks lock time
      - Unity-gain buffers off a 20 uA ladder and a transmission gate for each level.
-     - Row ``force_settle`` (98 to 172 ns), and the blocks command measures the force path's resistance for the model, clean-clone sign-off run of commit a0d7646.
+     - Row ``force_settle`` (98 to 172 ns), and the blocks command measures the force path's resistance for the model, clean-clone sign-off run of commit 49e8b20.
    * - G5
      - Restarts had no limit, so a chattering lock or a glitching stage searched forever.
      - cal_fail never fires
      - Every restart is counted and the third sets cal_fail with its cause.
-     - Logic bench cases ``stopping_divider`` and ``out_of_reach_8mhz`` (three restarts, cal_fail with cause 3), clean-clone sign-off run of commit a0d7646.
+     - Logic bench cases ``stopping_divider`` and ``out_of_reach_8mhz`` (three restarts, cal_fail with cause 3), clean-clone sign-off run of commit 49e8b20.
    * - B1
      - Two windows within one count of 512 accept a loop up to 12.5 MHz off, so a VCO that cannot reach the target locks falsely and the restart after no lock never fires.
      - false lock
      - Lock also needs 256 consecutive reference samples on the two Johnson states beside the fb edge, and eight samples away from them are a loss of lock. This costs 0.38 us of lock time.
-     - Logic bench cases ``out_of_reach_8mhz`` and ``out_of_reach_11mhz`` (cal_fail with cause 3, lock never rises), clean-clone sign-off run of commit a0d7646. A miss under 6.25 MHz locks briefly and falls on the slip rule, and no case covers it yet.
+     - Logic bench cases ``out_of_reach_8mhz`` and ``out_of_reach_11mhz`` (cal_fail with cause 3, lock never rises), clean-clone sign-off run of commit 49e8b20. A miss under 6.25 MHz locks briefly and falls on the slip rule, and no case covers it yet.
    * - H1
      - The pump delivers about 3.5 fC a cycle at zero phase offset, because both switches of a pair are off where their gates cross near mid-rail. This is 9.6 ps of nominal static phase error at tt and most of the lock error.
      - costs margin
      - The last inverters of each PFD stage are skewed so that each pair's gates cross beyond that pair's own threshold. The drives are make-before-break only in part and the two pairs are not driven alike (listed).
-     - Own row ``pump_zero_delay_charge`` (at most 0.5 fC, 0.05 to 0.19 fC at the corners, clean-clone sign-off run of commit a0d7646; 0.40 to 1.35 fC at the four crossings, ``make crossings`` on commit e2c4e94, listed as ``pump_crossings``) and ``static_phase_error`` with eight samples (12.5, 15.2 and 9.0 ps at tt, slow and fast, clean-clone sign-off run of commit a0d7646).
+     - Own row ``pump_zero_delay_charge`` (at most 0.5 fC, 0.05 to 0.19 fC at the corners, clean-clone sign-off run of commit 49e8b20; 0.40 to 1.35 fC at the four crossings, ``make crossings`` on commit e2c4e94, listed as ``pump_crossings``) and ``static_phase_error`` with eight samples (12.5, 15.2 and 9.0 ps at tt, slow and fast, clean-clone sign-off run of commit 49e8b20).
    * - H2
      - The 45-cycle settling run ends after about one closed-loop time constant, so the lock figure is half transient (21.6 ps early and 29.8 ps late at slow).
      - false pass of lock
      - Settling runs from the model's settled state, 20 ps early and 20 ps late side by side, as many cycles as the model needs for its transient to stay under 1 ps. The lock error is the worse of the two.
-     - Rows ``lock_typical`` and ``lock``. The bench prints both starts' errors and the cycle count (68, 70 and 68 cycles and 6.84, 6.56 and 5.08 ps at tt, slow and fast, clean-clone sign-off run of commit a0d7646). ``tests/test_loop_settling.py`` holds the stop rule and the pick.
+     - Rows ``lock_typical`` and ``lock``. The bench prints both starts' errors and the cycle count (68, 70 and 68 cycles and 6.84, 6.56 and 5.08 ps at tt, slow and fast, clean-clone sign-off run of commit 49e8b20). ``tests/test_loop_settling.py`` holds the stop rule and the pick.
    * - H3, K1, K3
      - The varactor bias hangs from vdd with 0.28 V of headroom at slow, so pushing is -48 MHz/V and supply_jitter 4.42 to 4.78 ps. The off bank switches at vdd and the tail current add terms of the other sign.
      - blocks supply_jitter at slow
      - Not fixed. The terms were measured apart (-125, +30 and +47 MHz/V at slow). A QVCO that met 15 MHz/V at every corner crept 1.1 to 1.7 MHz after its start and was not kept.
-     - Row ``supply_jitter``, a listed miss at slow (5.07 ps from -48.3 MHz/V, clean-clone sign-off run of commit a0d7646).
+     - Row ``supply_jitter``, a listed miss at slow (5.07 ps from -48.3 MHz/V, clean-clone sign-off run of commit 49e8b20).
    * - H5
      - The settling run's behavioural oscillator leaves the QVCO's load off vtune.
      - costs agreement
      - The stand-in carries the load that the loop bench measures at its lock band, with the vtune wire inside it.
-     - Bench ``loop`` prints ``vtune_load_pf`` (0.334, 0.470 and 0.364 pF at tt, slow and fast, clean-clone sign-off run of commit a0d7646), which the settling runs' stand-in carries.
+     - Bench ``loop`` prints ``vtune_load_pf`` (0.364, 0.470 and 0.334 pF at tt, slow and fast, clean-clone sign-off run of commit 49e8b20), which the settling runs' stand-in carries.
    * - H6
      - From vtune preset 5.2 MHz above the lock point, the transistor loop peaked at -18.9 ps at cycle 7 and the model at -13.4 ps at cycle 10, because the tank runs about twice the intended offset in its first cycles.
      - costs model agreement
      - Not fixed. Starting the QVCO's slow nodes at their running levels gave 2.40 MHz over the first five cycles against 1.70 MHz, because the varactors' charge at full swing pushes vtune from a start at rest (Design failures). The frequency-step make target is not built.
-     - Own row ``loop_vco_offset``, a listed miss, bench loop, clean-clone sign-off run of commit a0d7646.
+     - Own row ``loop_vco_offset``, a listed miss, bench loop, clean-clone sign-off run of commit 49e8b20.
    * - K2
      - The varactors' coupling caps put a vvar filter meant as 160 ns near 620 ns, so vvar is 0.3 V short when the first search window opens.
      - lock_time, a wrong band
@@ -191,42 +191,42 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The pump's noise is 50 pA/rtHz at 1 MHz, mostly the replica's, which the servo copies with the mirror ratio of 8.
      - costs jitter margin
      - The replica is half the main pump and the sources are 1 um long.
-     - Own row ``pump_noise`` (at most 25 pA/rtHz, 22.98 to 23.86 at the corners, clean-clone sign-off run of commit a0d7646; 25.67 at the fast process and 125 °C, ``make crossings`` on commit e2c4e94, listed) and row ``jitter`` from the blocks command (0.21 to 0.26 ps, an estimate, clean-clone sign-off run of commit a0d7646).
+     - Own row ``pump_noise`` (at most 25 pA/rtHz, 22.98 to 23.86 at the corners, clean-clone sign-off run of commit 49e8b20; 25.67 at the fast process and 125 °C, ``make crossings`` on commit e2c4e94, listed) and row ``jitter`` from the blocks command (0.21 to 0.26 ps, an estimate, clean-clone sign-off run of commit 49e8b20).
    * - K5
      - Two 120-cycle settling runs a corner in series would put loaded CI over its limit.
      - CI time-out
      - The two settling runs go side by side and stop by the model's count.
-     - The loop bench prints the CPU and wall minutes of each run. The settling runs took 3.8 to 4.2 CPU minutes each beside the transistor run, clean-clone sign-off run of commit a0d7646.
+     - The loop bench prints the CPU and wall minutes of each run. The settling runs took 4.5 to 4.6 CPU minutes each beside the transistor run, clean-clone sign-off run of commit 49e8b20.
    * - L1, K6
      - With the reference stopped 2 µs after lock, lock stayed high through the gap while vtune fell to 0 V, because every flop runs on ref_clk or the clock made from it. Three reference gaps, each followed by fewer than 64 held windows, left the part dead until reset.
      - false lock
      - A watchdog on fb counts fb edges between moves of a two-bit Gray count of the reference (a single toggle seemed to stand still at lock, where the reference edge sits on the fb edge). Three quiet edges gate the lock port low at once, set the sticky ref_stopped bit and restart the sequencer with cause 7 when the reference returns, and that restart is not counted.
-     - Logic bench cases ``reference_stop`` (2 and 5 µs after lock, lock low 26 ns after the last edge, cause 7, no restart counted), three gaps 25 µs apart (ends locked, cal_fail low) and a stop in the band search (band 8), clean-clone sign-off run of commit a0d7646.
+     - Logic bench cases ``reference_stop`` (2 and 5 µs after lock, lock low 26 ns after the last edge, cause 7, no restart counted), three gaps 25 µs apart (ends locked, cal_fail low) and a stop in the band search (band 8), clean-clone sign-off run of commit 49e8b20.
    * - L2
      - A frozen Johnson code reads as exactly on frequency. A 0.25 µs stop in band 7's search window read 1027 in place of 1031 and kept band 7 (39 MHz off) over band 8, and a 0.2 µs stop across a window boundary while locked left lock high.
      - false lock and wrong band
      - A window is also invalid after three reference cycles in a row with no Gray advance, counted across window boundaries.
-     - Logic bench case ``short_stop``: band 8 after one restart with cause 5, and lock falls 0.135 µs after the locked stop, clean-clone sign-off run of commit a0d7646.
+     - Logic bench case ``short_stop``: band 8 after one restart with cause 5, and lock falls 0.135 µs after the locked stop, clean-clone sign-off run of commit 49e8b20.
    * - L3
      - The restart count was never cleared, so three unrelated recovered events over the part's life ended in cal_fail.
      - blocks the product
      - The count clears once lock has held for 64 windows, and the last cause stays readable.
-     - Logic bench case ``restart_count`` (three 0.4 µs divider stops 40 µs apart end locked, one restart counted, cal_fail low), clean-clone sign-off run of commit a0d7646.
+     - Logic bench case ``restart_count`` (three 0.4 µs divider stops 40 µs apart end locked, one restart counted, cal_fail low), clean-clone sign-off run of commit 49e8b20.
    * - L4
      - Trim saturation was judged at half a code step, so a VCO gain at half the table failed a part whose code 31 gives 5.0 MHz.
      - fails a part that would work
      - Saturation sets cal_fail only when the end code leaves the loop outside 4 to 6 MHz.
-     - Logic bench cases ``trim_ends``: code 31 at half the gain gives 4.89 MHz and code 0 at 2.8 times the gain 5.72 MHz, both locked, and 0.35 times the gain ends in cal_fail with cause 2 (3.58 MHz), clean-clone sign-off run of commit a0d7646.
+     - Logic bench cases ``trim_ends``: code 31 at half the gain gives 4.89 MHz and code 0 at 2.8 times the gain 5.72 MHz, both locked, and 0.35 times the gain ends in cal_fail with cause 2 (3.58 MHz), clean-clone sign-off run of commit 49e8b20.
    * - L5
      - The Gray counter's reset was released on ref_clk, out of step with fb, and the per-bit synchronisers of fb_phase had no written reason.
      - a CDC review flags them
      - A two-flop reset synchroniser on fb for the Gray counter and the watchdog. The one-bit-change argument stands beside the sampler and in the flow's constraints, with every crossing into and out of fb bounded there.
-     - Row ``logic_reset`` (0 unknown outputs) and the flow's constraints, clean-clone sign-off run of commit a0d7646.
+     - Row ``logic_reset`` (0 unknown outputs) and the flow's constraints, clean-clone sign-off run of commit 49e8b20.
    * - D1
      - fb_phase had an input delay of 0 and no bound between its bits, so 0.6 ns of skew at the sampler would read an illegal code at lock.
      - blocks lock on silicon
      - A max delay of 0.4 ns and a min delay of 0.02 ns from the four ports to their first flops, and the four pins placed together as a group.
-     - Own rows ``flow_phase_spread_slow`` and ``flow_phase_spread_fast`` (at most 100 ps) and ``flow_antennas``, bench flow, clean-clone sign-off run of commit a0d7646.
+     - Own rows ``flow_phase_spread_slow`` and ``flow_phase_spread_fast`` (at most 100 ps) and ``flow_antennas``, bench flow, clean-clone sign-off run of commit 49e8b20.
    * - D2
      - The range bench never ran at the crossings, and with ss transistors against bcs passives the QVCO reaches 7.37 GHz while the divider chain stops above 7.0 GHz.
      - margin, may block calibration at a crossing
@@ -236,9 +236,9 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The review table held stale and unsourced figures.
      - misleads a reader
      - The covering column is rebuilt from the results and crossings tables and names the run in every cell.
-     - This table, from ``doc/results_table.rst`` (clean-clone sign-off run of commit a0d7646) and ``doc/crossings.rst`` (commit e2c4e94).
+     - This table, from ``doc/results_table.rst`` (clean-clone sign-off run of commit 49e8b20) and ``doc/crossings.rst`` (commit e2c4e94).
    * - X1
      - The divide-by-2's wire estimate of 4 fF a latch output is a quarter of the 14.0 to 15.4 fF that extraction finds, so the slow corner's f_max falls from 9.02 GHz on the schematic to 7.86 GHz extracted (clean-clone CI run of commit bbfeab3) against 7.2 GHz.
      - costs margin
      - Lanes and tracks spaced out (from 7.77 GHz in the first drawing). The remaining 9 % is kept. A narrower latch would shorten the lanes further.
-     - Row ``div2_max_frequency`` on the extracted netlist at every corner (7.86 to 9.81 GHz, clean-clone sign-off run of commit a0d7646; 7.97 to 9.73 GHz at the four crossings, ``make crossings`` on commit e2c4e94), and every floqtx bench on the extracted divider.
+     - Row ``div2_max_frequency`` on the extracted netlist at every corner (7.86 to 9.81 GHz, clean-clone sign-off run of commit 49e8b20; 7.97 to 9.73 GHz at the four crossings, ``make crossings`` on commit e2c4e94), and every floqtx bench on the extracted divider.
