@@ -322,6 +322,7 @@ module floqtx_model;
   logic [3:0] band_code;
   logic [4:0] trim_code;
   logic [1:0] force_sel;
+  logic       dcc_on;
   logic [2:0] reg_addr  = '0;
   logic [7:0] reg_wdata = '0;
   logic       reg_we    = 1'b0;
@@ -337,6 +338,7 @@ module floqtx_model;
     .trim      (trim_code),
     .force_en  (force_en),
     .force_sel (force_sel),
+    .dcc_on    (dcc_on),
     .lock      (lock),
     .cfg_clk   (cfg_clk),
     .reg_addr  (reg_addr),

@@ -8,6 +8,7 @@ module floqtx_logic (
   output logic [4:0] trim,
   output logic       force_en,
   output logic [1:0] force_sel,
+  output logic       dcc_on,
   output logic       lock,
   output logic       cfg_clk,
   input  logic [2:0] reg_addr,
@@ -17,6 +18,7 @@ module floqtx_logic (
 );
 
   localparam logic [1:0] ForceMid = 2'b01;
+  localparam logic [4:0] DccReadyCycles = 5'd16;
 
   // reset asserted at once, released on the reference clock
   logic rst_meta_q, rst_q;
@@ -165,6 +167,7 @@ module floqtx_logic (
 
   // sequencer and registers
   logic       enable, restart, manual, manual_mode, force_mid, cal_fail, loss_of_lock, ref_stopped;
+  logic       dcc_hold, dcc_ready;
   logic [3:0] band_override, state;
   logic [4:0] trim_override;
   logic [2:0] cause;
@@ -215,12 +218,14 @@ module floqtx_logic (
     .enable_o       (enable),
     .restart_o      (restart),
     .manual_o       (manual),
+    .dcc_hold_o     (dcc_hold),
     .band_o         (band_override),
     .trim_o         (trim_override),
     .lock_i         (lock_held),
     .loss_of_lock_i (loss_of_lock),
     .cal_fail_i     (cal_fail),
     .ref_stopped_i  (ref_stopped),
+    .dcc_ready_i    (dcc_ready),
     .cause_i        (cause),
     .restarts_i     (restarts),
     .state_i        (state),
@@ -228,6 +233,20 @@ module floqtx_logic (
     .trim_i         (trim_code),
     .count_i        (count)
   );
+
+  // duty-cycle correctors of the output buffers, held at their centre while the oscillator is off
+  logic [4:0] dcc_count_q;
+
+  assign dcc_on = en && !dcc_hold;
+
+  always_ff @(posedge cfg_clk or negedge rst_q) begin
+    if (!rst_q)                             dcc_count_q <= '0;
+    else if (!dcc_on)                       dcc_count_q <= '0;
+    else if (dcc_count_q != DccReadyCycles) dcc_count_q <= dcc_count_q + 5'd1;
+  end
+
+  // ready is a count of control cycles with dcc_on high, and no duty is sensed behind it
+  assign dcc_ready = dcc_on && dcc_count_q == DccReadyCycles;
 
   // the watchdog gates lock itself, because the 50 MHz logic runs from the reference and stops with it
   assign lock      = lock_held && !ref_missing;

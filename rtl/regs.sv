@@ -9,6 +9,7 @@ module regs (
   output logic        enable_o,
   output logic        restart_o,
   output logic        manual_o,
+  output logic        dcc_hold_o,
   output logic [3:0]  band_o,
   output logic [4:0]  trim_o,
   // status and results
@@ -16,6 +17,7 @@ module regs (
   input  logic        loss_of_lock_i,
   input  logic        cal_fail_i,
   input  logic        ref_stopped_i,
+  input  logic        dcc_ready_i,
   input  logic [2:0]  cause_i,
   input  logic [1:0]  restarts_i,
   input  logic [3:0]  state_i,
@@ -35,19 +37,21 @@ module regs (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      enable_o  <= 1'b1;
-      restart_o <= 1'b0;
-      manual_o  <= 1'b0;
-      band_o    <= 4'd8;
-      trim_o    <= 5'd12;
+      enable_o   <= 1'b1;
+      restart_o  <= 1'b0;
+      manual_o   <= 1'b0;
+      dcc_hold_o <= 1'b0;
+      band_o     <= 4'd8;
+      trim_o     <= 5'd12;
     end else begin
       restart_o <= 1'b0;
       if (we_i) begin
         unique case (addr_i)
           AddrControl: begin
-            enable_o  <= wdata_i[0];
-            restart_o <= wdata_i[1];
-            manual_o  <= wdata_i[2];
+            enable_o   <= wdata_i[0];
+            restart_o  <= wdata_i[1];
+            manual_o   <= wdata_i[2];
+            dcc_hold_o <= wdata_i[3];
           end
           AddrBand: band_o <= wdata_i[3:0];
           AddrTrim: trim_o <= wdata_i[4:0];
@@ -64,12 +68,12 @@ module regs (
 
   always_comb begin
     unique case (addr_i)
-      AddrControl:  rdata = {5'd0, manual_o, 1'b0, enable_o};
+      AddrControl:  rdata = {4'd0, dcc_hold_o, manual_o, 1'b0, enable_o};
       AddrBand:     rdata = {4'd0, band_o};
       AddrTrim:     rdata = {3'd0, trim_o};
       AddrStatus:   rdata = {restarts_i, cause_i, cal_fail_i, loss_of_lock_i, lock_i};
       AddrBandOut:  rdata = {state_i, band_i};
-      AddrTrimOut:  rdata = {ref_stopped_i, 2'd0, trim_i};
+      AddrTrimOut:  rdata = {ref_stopped_i, dcc_ready_i, 1'b0, trim_i};
       AddrCountLow: rdata = count_i[7:0];
       AddrCountHi:  rdata = {4'd0, count_i[11:8]};
       default:      rdata = '0;

@@ -10,7 +10,7 @@ module reset_test;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_we = 1'b0;
 
-  logic       en, force_en, lock, cfg_clk;
+  logic       en, force_en, dcc_on, lock, cfg_clk;
   logic [3:0] band;
   logic [4:0] trim;
   logic [1:0] force_sel;
@@ -26,6 +26,7 @@ module reset_test;
     .trim      (trim),
     .force_en  (force_en),
     .force_sel (force_sel),
+    .dcc_on    (dcc_on),
     .lock      (lock),
     .cfg_clk   (cfg_clk),
     .reg_addr  (reg_addr),
@@ -36,10 +37,10 @@ module reset_test;
 
   always #2.5 ref_clk = ~ref_clk;
 
-  logic [22:0] outputs;
-  assign outputs = {en, band, trim, force_en, force_sel, lock, cfg_clk, reg_rdata};
+  logic [23:0] outputs;
+  assign outputs = {en, band, trim, force_en, force_sel, dcc_on, lock, cfg_clk, reg_rdata};
 
-  function automatic int unknown_bits(logic [22:0] value);
+  function automatic int unknown_bits(logic [23:0] value);
     int count = 0;
     foreach (value[i]) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
     return count;

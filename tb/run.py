@@ -36,6 +36,8 @@ CAUSE_ILLEGAL = 6
 CAUSE_REFERENCE = 7
 # the reference watchdog's flag: bit 7 of the trim result register
 REFERENCE_FLAG = 0x80
+# control cycles from dcc_on rising to dcc_ready
+DCC_READY_CYCLES = 16
 # lock low this long after the last reference edge before a gap: the watchdog's fb edges and its synchroniser
 GAP_LOCK_NS = 40
 # a divider stop while locked drops lock within its own window and the judgement
@@ -432,6 +434,62 @@ def case_trim_ends(bench, folder):
                 f"{bandwidth:.2f} MHz at code 31 and mid vtune")
 
 
+def dcc_run(folder, params, tuning, options, tag):
+    """The model inside tb/dcc_test.sv, which writes the control register after lock and prints dcc_ figures."""
+    image = os.path.join(folder, "dcc_test.vvp")
+    sources = [os.path.join(HERE, "dcc_test.sv")] + model.SOURCES + model.rtl_sources()
+    result = subprocess.run(["iverilog", "-g2012", "-s", "dcc_test", "-o", image] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or re.search(r"(?im)^.*\berror\b", result.stderr):
+        raise model.ModelError(f"iverilog failed on the corrector test:\n{result.stderr.strip()}")
+    command = ["vvp", "-n", image, f"+params={os.path.abspath(params)}", f"+tuning={os.path.abspath(tuning)}",
+               "+mode=reset"] + options
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    text = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{tag}.log"), "w") as handle:
+        handle.write(" ".join(command) + "\n" + text)
+    failed = re.search(r"(?m)^(assertion failed: .*|FATAL.*|ERROR.*)$", text)
+    if failed or result.returncode != 0:
+        raise model.ModelError(f"the model run {tag} failed: {failed.group(1) if failed else result.returncode}")
+    if "model_done = 1" not in text:
+        raise model.ModelError(f"the model run {tag} ended without its results")
+    return model.parse(text)
+
+
+def dcc_checks(bench, figures):
+    """dcc_on and dcc_ready after lock, held, released and with the oscillator off. A missing figure fails."""
+    value = {name: figures.get(f"dcc_{name}", math.nan) for name in (
+        "locked_on", "locked_ready", "hold_on_high", "hold_ready_high", "release_on_cycles", "release_on_drops",
+        "release_ready_cycles", "release_ready_drops", "off_en_cycles", "off_on_high", "off_ready_high",
+        "on_without_en", "done")}
+    locked = (math.isfinite(figures.get("lock_time_us", math.nan)) and value["done"] == 1
+              and value["locked_on"] == 1 and value["locked_ready"] == 1)
+    bench.check("dcc_locked", locked, f"lock_time_us {figures.get('lock_time_us', math.nan):.3f}, "
+                f"dcc_on {value['locked_on']:.0f}, dcc_ready {value['locked_ready']:.0f}")
+    bench.check("dcc_hold", locked and value["hold_on_high"] == 0 and value["hold_ready_high"] == 0,
+                f"both high before the write: {'yes' if locked else 'no'}, then "
+                f"dcc_on high in {value['hold_on_high']:.0f} and dcc_ready in "
+                f"{value['hold_ready_high']:.0f} cycles after it")
+    bench.check("dcc_release", value["release_on_cycles"] == 0 and value["release_on_drops"] == 0
+                and value["release_ready_cycles"] == DCC_READY_CYCLES and value["release_ready_drops"] == 0,
+                f"from the write of dcc_hold=0, dcc_on high after {value['release_on_cycles']:.0f} cycles and dcc_ready "
+                f"after {value['release_ready_cycles']:.0f}, {DCC_READY_CYCLES} expected, drops "
+                f"{value['release_on_drops']:.0f} and {value['release_ready_drops']:.0f}")
+    bench.check("dcc_off", value["off_en_cycles"] >= 0 and value["off_on_high"] == 0 and value["off_ready_high"] == 0
+                and value["on_without_en"] == 0,
+                f"en fell in cycle {value['off_en_cycles']:.0f} after the write of enable=0, then dcc_on high in "
+                f"{value['off_on_high']:.0f} and dcc_ready in {value['off_ready_high']:.0f} cycles, "
+                f"dcc_on high without en {value['on_without_en']:.0f} times in the run")
+
+
+def case_dcc(bench, folder):
+    """The corrector's mode through the control register after lock."""
+    rows = tables.tuning_rows()
+    figures = dcc_run(folder, params_file(folder, "dcc"), tuning_file(folder, "dcc", rows),
+                      ["+hold_cycles=1000"] + CLOCK_TO_Q, "dcc")
+    dcc_checks(bench, figures)
+
+
 def reset_test(bench, folder):
     image = os.path.join(folder, "reset_test.vvp")
     sources = [os.path.join(HERE, "reset_test.sv")] + model.rtl_sources()
@@ -463,6 +521,7 @@ CASES = {
     "short_stop": case_short_stop,
     "restart_count": case_restart_count,
     "trim_ends": case_trim_ends,
+    "dcc": case_dcc,
 }
 
 

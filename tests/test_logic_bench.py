@@ -111,6 +111,55 @@ class ReferenceChecks(unittest.TestCase):
         self.assertFalse(self.judge(register5=None)["gaps restart"])
 
 
+def dcc_figures(**changes):
+    figures = {"lock_time_us": 8.839, "dcc_locked_on": 1, "dcc_locked_ready": 1, "dcc_hold_on_high": 0,
+               "dcc_hold_ready_high": 0, "dcc_release_on_cycles": 0, "dcc_release_on_drops": 0,
+               "dcc_release_ready_cycles": 16, "dcc_release_ready_drops": 0, "dcc_off_en_cycles": 1,
+               "dcc_off_on_high": 0, "dcc_off_ready_high": 0, "dcc_on_without_en": 0, "dcc_done": 1}
+    figures.update(changes)
+    return {name: value for name, value in figures.items() if value is not None}
+
+
+class DccChecks(unittest.TestCase):
+    def judge(self, **changes):
+        recorder = Recorder()
+        bench.dcc_checks(recorder, dcc_figures(**changes))
+        return recorder.results
+
+    def test_passes(self):
+        self.assertEqual(self.judge(), {"dcc_locked": True, "dcc_hold": True, "dcc_release": True, "dcc_off": True})
+
+    def test_ready_exactly_sixteen_cycles(self):
+        self.assertFalse(self.judge(dcc_release_ready_cycles=15)["dcc_release"])
+        self.assertFalse(self.judge(dcc_release_ready_cycles=17)["dcc_release"])
+        self.assertFalse(self.judge(dcc_release_ready_cycles=8)["dcc_release"])
+        self.assertFalse(self.judge(dcc_release_ready_cycles=-1)["dcc_release"])
+        self.assertFalse(self.judge(dcc_release_on_cycles=1)["dcc_release"])
+        self.assertFalse(self.judge(dcc_release_ready_drops=1)["dcc_release"])
+
+    def test_low_before_or_late_drop_fails(self):
+        results = self.judge(dcc_locked_ready=0)
+        self.assertFalse(results["dcc_locked"])
+        self.assertFalse(results["dcc_hold"])
+        self.assertFalse(self.judge(dcc_locked_on=-1)["dcc_locked"])
+        self.assertFalse(self.judge(dcc_hold_on_high=1)["dcc_hold"])
+        self.assertFalse(self.judge(dcc_hold_ready_high=1)["dcc_hold"])
+
+    def test_on_without_oscillator_fails(self):
+        self.assertFalse(self.judge(dcc_off_on_high=1)["dcc_off"])
+        self.assertFalse(self.judge(dcc_off_ready_high=1)["dcc_off"])
+        self.assertFalse(self.judge(dcc_on_without_en=1)["dcc_off"])
+        self.assertFalse(self.judge(dcc_off_en_cycles=-1)["dcc_off"])
+
+    def test_missing_figures_fail(self):
+        self.assertFalse(self.judge(lock_time_us=float("nan"))["dcc_locked"])
+        self.assertFalse(self.judge(dcc_done=None)["dcc_locked"])
+        for name, case in (("dcc_locked_on", "dcc_locked"), ("dcc_hold_on_high", "dcc_hold"),
+                           ("dcc_release_ready_cycles", "dcc_release"), ("dcc_off_on_high", "dcc_off"),
+                           ("dcc_on_without_en", "dcc_off")):
+            self.assertFalse(self.judge(**{name: None})[case], name)
+
+
 class Tables(unittest.TestCase):
     rows = [(3, 0.0, 6.0e9), (3, 1.0, 7.0e9), (3, 0.5, 6.4e9), (4, 0.0, 5.0e9), (4, 1.0, 5.5e9)]
 
