@@ -52,7 +52,7 @@ Ports
      - out
      - register read data, one cfg_clk cycle after the address
 
-Inside the IP the control block drives the analog part through en, band[3:0], trim[4:0], force and force_sel[1:0], and reads fb and fb_phase[3:0] from the ÷16.
+Inside the IP the control block drives the analog part through en, band[3:0], trim[4:0], force, force_sel[1:0] and dcc_on, and reads fb and fb_phase[3:0] from the ÷16.
 
 Register map
 ------------
@@ -71,7 +71,7 @@ Every register is eight bits wide. Bits not named read 0 and are ignored on a wr
      - control
      - read/write
      - 0x01
-     - 0 enable, 1 restart (write 1, reads 0), 2 manual
+     - 0 enable, 1 restart (write 1, reads 0), 2 manual, 3 dcc_hold (holds the duty-cycle correctors at their centre)
    * - 1
      - band
      - read/write
@@ -96,7 +96,7 @@ Every register is eight bits wide. Bits not named read 0 and are ignored on a wr
      - trim result
      - read
      - 
-     - 4:0 trim chosen by the calibration, 7 ref_stopped (the reference has stopped since reset or the last restart through the control register)
+     - 4:0 trim chosen by the calibration, 6 dcc_ready (dcc_on has been high for 16 cfg_clk cycles), 7 ref_stopped (the reference has stopped since reset or the last restart through the control register)
    * - 6, 7
      - count
      - read
@@ -104,6 +104,8 @@ Every register is eight bits wide. Bits not named read 0 and are ignored on a wr
      - 11:0 last window's count of the frequency meter, low byte at 6
 
 The cause field reads 1 for a target beyond the end bands, 2 for a trim that leaves the loop outside 4 to 6 MHz, 3 for no lock before the time-out, 4 for loss of lock, 5 for a stopped divider, 6 for an illegal divider state and 7 for a stopped reference, whose restart is not counted.
+
+The duty-cycle correctors of the output buffers run (dcc_on high) while the VCO is enabled and dcc_hold is 0 and otherwise hold their correction at the centre, and dcc_ready is a count, not a measurement of the duty cycle, that clears at once when dcc_on falls.
 
 Start-up and calibration
 ------------------------

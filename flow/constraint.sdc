@@ -48,7 +48,7 @@ set_load 0.01 [all_outputs]
 source /opt/signoff/sdc.tcl
 
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
-set control_outputs [get_ports {en band[*] trim[*] force_en force_sel[*] lock reg_rdata[*]}]
+set control_outputs [get_ports {en band[*] trim[*] force_en force_sel[*] dcc_on lock reg_rdata[*]}]
 set cfg_outside [at_mean_arrival cfg_clk]
 set_input_delay {*}$cfg_outside -max 4 $register_inputs
 set_input_delay {*}$cfg_outside -min 0 $register_inputs
