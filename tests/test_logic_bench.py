@@ -216,9 +216,6 @@ class CappedTables(unittest.TestCase):
             tables.capped_rows([(0, 0.15, 6.0e9), (0, 1.0, 6.5e9)], 10e6)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 def range_output(swap_band=None, drop=None):
     """The range bench's lines with its mid point: band b from 7.0 - 0.07 b GHz at 0.35 V, 50 and 100 MHz up at 0.6 and 0.85 V."""
@@ -268,3 +265,7 @@ class RampTargets(unittest.TestCase):
         high = [(band, vtune, frequency + 2e9) for band, vtune, frequency in tables.measured_rows(range_output())]
         with self.assertRaises(ValueError):
             ramp.targets(high)
+
+
+if __name__ == "__main__":
+    unittest.main()
