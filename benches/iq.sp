@@ -1,4 +1,4 @@
-qvco quadrature phase with the closed loop's tank loads
+qvco and output clock quadrature with the closed loop's tank loads
 .include ../cells/coil.sp
 .include ../cells/qvco.sp
 .include ../cells/div2.sp
@@ -32,9 +32,11 @@ vbench vdd_bench 0 {vdd}
 xbias vdd 0 en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
 xpump_bias icp icp 0 0 sg13_lv_nmos w=4u l=0.5u
 
-* enable and band code through kit inverters
+* enable, corrector on and band code through kit inverters
 venable nen 0 0
 xdrven en nen vdd_bench 0 sg13g2_inv_1
+vcorrect ndcc 0 0
+xdrvdcc dcc_on ndcc vdd_bench 0 sg13g2_inv_1
 vband0 nb0 0 {vdd*(1-bit0)}
 vband1 nb1 0 {vdd*(1-bit1)}
 vband2 nb2 0 {vdd*(1-bit2)}
@@ -60,7 +62,7 @@ xdivq vdd 0 q_p q_n icml_q divq_p divq_n div2
 xsliceq vdd 0 divq_p divq_n sliceq_out c2c
 
 * output buffers into the specified loads
-xiqbuf vdd 0 i_p i_n q_p q_n clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
+xiqbuf vdd 0 i_p i_n q_p q_n dcc_on clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
 xload_ip clk_i_p 0 cap_cmim w=5.16u l=5.16u
 xload_in clk_i_n 0 cap_cmim w=5.16u l=5.16u
 xload_qp clk_q_p 0 cap_cmim w=5.16u l=5.16u
@@ -182,9 +184,7 @@ let half = 0.5*mean(v(vdd))
 * phase over 24 cycles after 8 ns, the first and last 12 apart to show that it has settled
 let cycles = 24
 let lag_tank = vector(cycles)
-let lag_out = vector(cycles)
 let valid = 1
-let valid_out = 1
 if length(vi) < 1000
   let valid = 0
 end
@@ -199,15 +199,6 @@ while n <= cycles
     let valid = 0
   end
   let lag_tank[n-1] = 360*(t_q-t_i)/period
-
-  meas tran t_ci when v(clk_i_p)=$&half rise=$&n from=8n
-  let t_after = t_ci + 1p
-  meas tran t_ci_next when v(clk_i_p)=$&half rise=1 from=$&t_after
-  meas tran t_cq when v(clk_q_p)=$&half rise=1 from=$&t_ci
-  if t_cq > t_ci_next
-    let valid_out = 0
-  end
-  let lag_out[n-1] = 360*(t_cq-t_ci)/(t_ci_next-t_ci)
   let n = n + 1
 end
 
@@ -225,8 +216,6 @@ end
 
 let phase_lag_deg = mean(lag_tank)
 let phase_error_deg = abs(phase_lag_deg-90)
-let out_phase_lag_deg = mean(lag_out)
-let out_phase_error_deg = abs(out_phase_lag_deg-90)
 let settle_drift_deg = mean(lag_tank[12,23])-mean(lag_tank[0,11])
 let f_ghz = (cycles-1)/span/1e9
 
@@ -249,14 +238,148 @@ else
   echo "error: the tanks did not give 24 whole cycles in quadrature order"
 end
 
-* the output clocks hold no row, so a buffer fault is printed as a figure and leaves the tank figure standing
-if valid = 1
-  if valid_out = 1
-    echo "out_quadrature_order = 1"
-    echo "out_phase_error_deg = $&out_phase_error_deg"
-    echo "out_phase_lag_deg = $&out_phase_lag_deg"
+* output clocks, each over its own 24 cycles after 8 ns
+* an edge measure starts from 0, so an edge that is missing reads as one out of order
+let supply = mean(v(vdd))
+let tank_period = span/(cycles-1)
+let outputs_valid = 1
+let duty_out = vector(4)
+let drift_out = vector(4)
+let high_out = vector(4)
+let low_out = vector(4)
+let slot = 0
+foreach clock clk_i_p clk_i_n clk_q_p clk_q_n
+  let rise_at = vector(cycles+1)
+  let fall_at = vector(cycles)
+  let whole = 1
+  let previous = 8e-9
+  let n = 1
+  while n <= cycles+1
+    let edge_rise = 0
+    meas tran edge_rise when v($clock)=$&half rise=$&n from=8n
+    if edge_rise <= previous
+      let whole = 0
+    end
+    let rise_at[n-1] = edge_rise
+    let previous = edge_rise
+    if n <= cycles
+      let edge_fall = 0
+      meas tran edge_fall when v($clock)=$&half fall=1 from=$&edge_rise
+      if edge_fall <= previous
+        let whole = 0
+      end
+      let fall_at[n-1] = edge_fall
+      let previous = edge_fall
+    end
+    let n = n + 1
+  end
+
+  * a glitch adds edges, so the cycles must also span 24 tank cycles
+  let out_span = rise_at[cycles]-rise_at[0]
+  if abs(out_span-cycles*tank_period) > 0.5*tank_period
+    let whole = 0
+  end
+
+  if whole = 1
+    let high_at = vector(cycles)
+    let low_at = vector(cycles)
+    let n = 1
+    while n <= cycles
+      let cycle_start = rise_at[n-1]
+      let cycle_end = rise_at[n]
+      meas tran level_high max v($clock) from=$&cycle_start to=$&cycle_end
+      meas tran level_low min v($clock) from=$&cycle_start to=$&cycle_end
+      let high_at[n-1] = level_high
+      let low_at[n-1] = level_low
+      let n = n + 1
+    end
+    let width = fall_at-rise_at[0,23]
+    let duty_out[slot] = 100*mean(width)*cycles/out_span
+    let duty_first = 100*mean(width[0,11])*12/(rise_at[12]-rise_at[0])
+    let duty_last = 100*mean(width[12,23])*12/(rise_at[24]-rise_at[12])
+    let drift_out[slot] = abs(duty_last-duty_first)
+    let high_out[slot] = 100*vecmin(high_at)/supply
+    let low_out[slot] = 100*vecmax(low_at)/supply
   else
-    echo "out_quadrature_order = 0"
+    let outputs_valid = 0
+    echo "error: $clock did not give 24 whole cycles after 8 ns"
+  end
+  if slot = 0
+    let rise_i = rise_at
+    let fall_i = fall_at
+  end
+  let slot = slot + 1
+end
+
+* i/q phase on both edges, and the order of the outputs behind clk_i_p
+if outputs_valid = 1
+  let lag_rise = vector(cycles)
+  let lag_fall = vector(cycles)
+  let lag_i_n = vector(cycles)
+  let lag_q_n = vector(cycles)
+  let n = 1
+  while n <= cycles
+    let cycle_start = rise_i[n-1]
+    let fall_start = fall_i[n-1]
+    let cycle_time = rise_i[n]-rise_i[n-1]
+    let edge_q_rise = 0
+    let edge_q_fall = 0
+    let edge_i_n = 0
+    let edge_q_n = 0
+    meas tran edge_q_rise when v(clk_q_p)=$&half rise=1 from=$&cycle_start
+    meas tran edge_q_fall when v(clk_q_p)=$&half fall=1 from=$&fall_start
+    meas tran edge_i_n when v(clk_i_n)=$&half rise=1 from=$&cycle_start
+    meas tran edge_q_n when v(clk_q_n)=$&half rise=1 from=$&cycle_start
+    let lag_rise[n-1] = 360*(edge_q_rise-cycle_start)/cycle_time
+    let lag_fall[n-1] = 360*(edge_q_fall-fall_start)/cycle_time
+    let lag_i_n[n-1] = 360*(edge_i_n-cycle_start)/cycle_time
+    let lag_q_n[n-1] = 360*(edge_q_n-cycle_start)/cycle_time
+    let n = n + 1
+  end
+
+  if vecmin(lag_rise) <= 0 or vecmax(lag_rise) >= 180 or vecmin(lag_fall) <= 0 or vecmax(lag_fall) >= 180
+    let outputs_valid = 0
+    echo "error: clk_q_p is not 0 to 180 degrees behind clk_i_p on every edge"
+  end
+  if vecmin(lag_i_n) <= 90 or vecmax(lag_i_n) >= 270
+    let outputs_valid = 0
+    echo "error: clk_i_n is not 90 to 270 degrees behind clk_i_p on every rising edge"
+  end
+  if vecmin(lag_q_n) <= 180 or vecmax(lag_q_n) >= 360
+    let outputs_valid = 0
+    echo "error: clk_q_n is not 180 to 360 degrees behind clk_i_p on every rising edge"
+  end
+end
+
+if valid = 1
+  if outputs_valid = 1
+    let out_phase_lag_rise_deg = mean(lag_rise)
+    let out_phase_lag_fall_deg = mean(lag_fall)
+    let out_phase_error_deg = abs(out_phase_lag_rise_deg-90)
+    if abs(out_phase_lag_fall_deg-90) > out_phase_error_deg
+      let out_phase_error_deg = abs(out_phase_lag_fall_deg-90)
+    end
+    let out_duty_min_pct = vecmin(duty_out)
+    let out_duty_max_pct = vecmax(duty_out)
+    let out_duty_drift_pct = vecmax(drift_out)
+    let out_high_min_pct = vecmin(high_out)
+    let out_low_max_pct = vecmax(low_out)
+    echo "out_phase_error_deg = $&out_phase_error_deg"
+    echo "out_phase_lag_rise_deg = $&out_phase_lag_rise_deg"
+    echo "out_phase_lag_fall_deg = $&out_phase_lag_fall_deg"
+    echo "out_duty_min_pct = $&out_duty_min_pct"
+    echo "out_duty_max_pct = $&out_duty_max_pct"
+    echo "out_duty_drift_pct = $&out_duty_drift_pct"
+    echo "out_high_min_pct = $&out_high_min_pct"
+    echo "out_low_max_pct = $&out_low_max_pct"
+    let slot = 0
+    foreach clock clk_i_p clk_i_n clk_q_p clk_q_n
+      let duty = duty_out[slot]
+      let high = high_out[slot]
+      let low = low_out[slot]
+      echo "$clock duty $&duty %, high $&high %, low $&low % of the supply"
+      let slot = slot + 1
+    end
   end
 end
 .endc

@@ -3,6 +3,7 @@ iq output buffers, quadrature tank drive into 40 fF
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
 
 .param vdd=1.2
 .param dvdd=0
@@ -12,6 +13,11 @@ iq output buffers, quadrature tank drive into 40 fF
 
 vsupply vdd 0 {vdd+dvdd}
 vground vss 0 0
+vbench vdd_bench 0 {vdd}
+
+* corrector on through a kit inverter
+vcorrect ndcc 0 0
+xdrvdcc dcc_on ndcc vdd_bench 0 sg13g2_inv_1
 
 * quadrature tank at the smallest amplitude the qvco gives, q lagging i by 90 degrees
 vsource_i_p drive_i_p 0 sin({vcm} {amp} {freq} 0 0 0)
@@ -25,7 +31,7 @@ rtank_i_n drive_i_n i_n 200
 rtank_q_p drive_q_p q_p 200
 rtank_q_n drive_q_n q_n 200
 
-xbuffer vdd vss i_p i_n q_p q_n clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
+xbuffer vdd vss i_p i_n q_p q_n dcc_on clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
 
 * specified load, 40 fF each
 xload_i_p clk_i_p vss cap_cmim w=5.16u l=5.16u
@@ -72,6 +78,31 @@ let delay_ps = 1e12*(t_rise-t_in)
 let skew_ps = 1e12*(t_n_fall-t_rise)
 let iq_out_deg = 360*(t_q_rise-t_rise)/period
 let i_vdd_ma = -1e3*current_avg
+let power_mw = i_vdd_ma*vdd_level
+
+* swing of every output, as its lowest high and highest low level over the eight cycles
+let high_out = vector(4)
+let low_out = vector(4)
+let slot = 0
+foreach clock clk_i_p clk_i_n clk_q_p clk_q_n
+  let high_at = vector(8)
+  let low_at = vector(8)
+  let n = 0
+  while n < 8
+    let cycle_start = t_in+n*period
+    let cycle_end = cycle_start+period
+    meas tran level_high max v($clock) from=$&cycle_start to=$&cycle_end
+    meas tran level_low min v($clock) from=$&cycle_start to=$&cycle_end
+    let high_at[n] = level_high
+    let low_at[n] = level_low
+    let n = n + 1
+  end
+  let high_out[slot] = 100*vecmin(high_at)/vdd_level
+  let low_out[slot] = 100*vecmax(low_at)/vdd_level
+  let slot = slot + 1
+end
+let out_high_min_pct = vecmin(high_out)
+let out_low_max_pct = vecmax(low_out)
 
 * tank loading from the fundamentals at the i_p pin
 let omega = 2*pi/period
@@ -87,7 +118,7 @@ meas tran i_sin_int integ i_sin from=$&t_in to=$&t_end
 let admittance = (i_cos_int-j(i_sin_int))/(v_cos_int-j(v_sin_int))
 let cin_ff = 1e15*imag(admittance)/omega
 
-print cin_ff freq_ghz duty_pct delay_ps skew_ps iq_out_deg i_vdd_ma out_high_v out_low_v
+print cin_ff freq_ghz duty_pct delay_ps skew_ps iq_out_deg i_vdd_ma power_mw out_high_v out_low_v out_high_min_pct out_low_max_pct
 
 * delay slope from runs 10 mV either side of the corner's supply
 alterparam dvdd=-0.01
