@@ -258,7 +258,10 @@ wrdata OUTPUT v(up) v(dn) v(vtune)
 
 
 def buffer_slope(setup):
-    """Delay from the tank's rising crossing to clk_i_p at two buffer supplies, one driven tank for both."""
+    """Delay from the tank's rising crossing to clk_i_p at two buffer supplies, one driven tank for both.
+
+    The duty-cycle corrector is held, since it settles over tens of ns and the run is 30 cycles long.
+    """
     freq = measure.F_TARGET
     step = 1 / freq / 200
     vcm, amp = TANK_DRIVE
@@ -271,7 +274,8 @@ def buffer_slope(setup):
     for index, supply in enumerate(supplies):
         lines += [f"vbuffer{index} vbuf{index} 0 {supply:.4f}"]
         lines += [f"rtank{index}_{node} drive_{node} {node}{index} 200" for node in ("i_p", "i_n", "q_p", "q_n")]
-        lines += [f"xbuffer{index} vbuf{index} 0 i_p{index} i_n{index} q_p{index} q_n{index} clk{index}_i_p clk{index}_i_n clk{index}_q_p clk{index}_q_n iqbuf"]
+        lines += [f"xheld{index} held{index} vbuf{index} 0 sg13g2_tielo"]
+        lines += [f"xbuffer{index} vbuf{index} 0 i_p{index} i_n{index} q_p{index} q_n{index} held{index} clk{index}_i_p clk{index}_i_n clk{index}_q_p clk{index}_q_n iqbuf"]
         lines += [f"xload{index}_{node} clk{index}_{node} 0 cap_cmim w=5.16u l=5.16u" for node in ("i_p", "i_n", "q_p", "q_n")]
     lines += [".control", "set num_threads=1", f"tran {step:.4e} {30 / freq:.4e} 0 {step:.4e}",
               "wrdata OUTPUT v(i_p0)-v(i_n0) v(clk0_i_p) v(i_p1)-v(i_n1) v(clk1_i_p)", ".endc", ".end", ""]
@@ -293,7 +297,7 @@ def qvco_loads(dividers=True):
     if dividers:
         lines += ["xdivi vdd 0 i_p i_n icml_i div_p div_n div2", "xslicei vdd 0 div_p div_n slicei_out c2c",
                   "xdivq vdd 0 q_p q_n icml_q divq_p divq_n div2", "xsliceq vdd 0 divq_p divq_n sliceq_out c2c"]
-    lines += ["xiqbuf vdd 0 i_p i_n q_p q_n clk_i_p clk_i_n clk_q_p clk_q_n iqbuf"]
+    lines += ["xiqbuf vdd 0 i_p i_n q_p q_n tie_high clk_i_p clk_i_n clk_q_p clk_q_n iqbuf"]
     lines += [f"xload{index} clk_{node} 0 cap_cmim w=5.16u l=5.16u" for index, node in enumerate(("i_p", "i_n", "q_p", "q_n"), 1)]
     lines += ["", "* wiring estimates"] + [f"xw{node.replace('_', '')} {node} 0 cparasitic c=6f" for node in ("i_p", "i_n", "q_p", "q_n")]
     if dividers:

@@ -56,11 +56,10 @@ meas tran t_in_next when vdiff_i=0 rise=61
 let period = t_in_next-t_in
 
 * follow one edge stage by stage, because the total delay can exceed a period
-meas tran t_stage1 when v(xbuffer.xslice_i_p.stage1)=$&half rise=1 td=$&t_in
-meas tran t_stage2 when v(xbuffer.xslice_i_p.stage2)=$&half fall=1 td=$&t_stage1
-meas tran t_stage3 when v(xbuffer.xslice_i_p.stage3)=$&half rise=1 td=$&t_stage2
-meas tran t_stage4 when v(xbuffer.xslice_i_p.stage4)=$&half fall=1 td=$&t_stage3
-meas tran t_rise when v(clk_i_p)=$&half rise=1 td=$&t_stage4
+meas tran t_stage1 when v(xbuffer.xpair_i.s1_p)=$&half fall=1 td=$&t_in
+meas tran t_stage2 when v(xbuffer.xpair_i.s2_p)=$&half rise=1 td=$&t_stage1
+meas tran t_stage3 when v(xbuffer.xpair_i.s3_p)=$&half fall=1 td=$&t_stage2
+meas tran t_rise when v(clk_i_p)=$&half rise=1 td=$&t_stage3
 
 meas tran t_fall when v(clk_i_p)=$&half fall=1 td=$&t_rise
 meas tran t_rise_next when v(clk_i_p)=$&half rise=1 td=$&t_fall

@@ -120,7 +120,7 @@ def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, settlin
     levels = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
     levels |= {f"trim{index}": bit for index, bit in enumerate(bits(trim, 5))}
     levels |= {f"force_sel{index}": bit for index, bit in enumerate(bits(force_select, 2))}
-    levels |= {"force": force, "en": 1}
+    levels |= {"force": force, "en": 1, "dcc_on": 1}
     ties = ["xtiehi tie_high vdd_bench 0 sg13g2_tiehi", "xtielo tie_low vdd_bench 0 sg13g2_tielo"]
     pin = {node: "tie_high" if level else "tie_low" for node, level in levels.items()}
     if ref_start is None:
@@ -184,7 +184,7 @@ xrefbuf ref_clk ref_in vdd_bench 0 sg13g2_buf_4
 {chr(10).join(ties)}
 
 xpll vdd 0 ref_clk {pin['en']} {' '.join(pin[f'b{index}'] for index in range(4))} {' '.join(pin[f'trim{index}'] for index in range(5))}
-+ {pin['force']} {pin['force_sel0']} {pin['force_sel1']} clk_i_p clk_i_n clk_q_p clk_q_n fb {' '.join(f'fb_phase{index}' for index in range(PHASES))} floqtx
++ {pin['force']} {pin['force_sel0']} {pin['force_sel1']} {pin['dcc_on']} clk_i_p clk_i_n clk_q_p clk_q_n fb {' '.join(f'fb_phase{index}' for index in range(PHASES))} floqtx
 
 * specified clock loads and the logic's phase samplers
 xload1 clk_i_p 0 cap_cmim w=5.16u l=5.16u

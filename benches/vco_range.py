@@ -104,8 +104,10 @@ xdiv vdd 0 div_p div_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3 div16
 xdivq vdd 0 q_p q_n icml_q divq_p divq_n div2
 xsliceq vdd 0 divq_p divq_n sliceq_out c2c
 
-* output buffers into the specified 40 fF loads
-xiqbuf vdd 0 i_p i_n q_p q_n clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
+* output buffers into the specified 40 fF loads, their corrector on
+vdcc ndcc 0 0
+xdcc dcc_on ndcc vdd 0 sg13g2_inv_1
+xiqbuf vdd 0 i_p i_n q_p q_n dcc_on clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
 xload1 clk_i_p 0 cap_cmim w=5.16u l=5.16u
 xload2 clk_i_n 0 cap_cmim w=5.16u l=5.16u
 xload3 clk_q_p 0 cap_cmim w=5.16u l=5.16u

@@ -1,4 +1,4 @@
-.subckt floqtx vdd vss ref_clk en b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 force force_sel0 force_sel1
+.subckt floqtx vdd vss ref_clk en b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 force force_sel0 force_sel1 dcc_on
 + clk_i_p clk_i_n clk_q_p clk_q_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3
 
 * bias
@@ -22,7 +22,7 @@ xdivq vdd vss q_p q_n icml_q divq_p divq_n div2
 xsliceq vdd vss divq_p divq_n sliceq_out c2c
 
 * output buffers
-xiqbuf vdd vss i_p i_n q_p q_n clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
+xiqbuf vdd vss i_p i_n q_p q_n dcc_on clk_i_p clk_i_n clk_q_p clk_q_n iqbuf
 
 * wiring estimates
 xwip i_p vss cparasitic c=6f

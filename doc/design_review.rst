@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had no part in it and worked from the specification and the plan alone. The first review found R1 to R11, the second found S1 to S4. After the first closed loop, its netlists, waveforms and block benches at the crossings were read again, which found F1 to F8, and a reading of the amended plan found G1 to G5. The logic bench found B1, and the extraction of the drawn divide-by-2 found X1. A reading of the built design found H1 to H7 on the analog side, L1 to L5 in the logic and D1 to D3 in the flow, the crossings and this table, and a reading of the plan as then amended found K1 to K6. H4 and K4, on the output clocks, are not answered yet and are left out. Each finding is a case that fails, worked through by hand. The table gives the fix taken and the test or run that now covers it. Where the covering part is not built yet, the finding stays open and the part is listed in ``signoff/pending``.
+The plan was reviewed twice before design work, by readers who had no part in it and worked from the specification and the plan alone. The first review found R1 to R11, the second found S1 to S4. After the first closed loop, its netlists, waveforms and block benches at the crossings were read again, which found F1 to F8, and a reading of the amended plan found G1 to G5. The logic bench found B1, and the extraction of the drawn divide-by-2 found X1. A reading of the built design found H1 to H7 on the analog side, L1 to L5 in the logic and D1 to D3 in the flow, the crossings and this table, and a reading of the plan as then amended found K1 to K6. Each finding is a case that fails, worked through by hand. The table gives the fix taken and the test or run that now covers it. Where the covering part is not built yet, the finding stays open and the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,16 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - blocks supply_jitter at slow
      - Not fixed. The terms were measured apart (-125, +30 and +47 MHz/V at slow). A QVCO that met 15 MHz/V at every corner crept 1.1 to 1.7 MHz after its start and was not kept.
      - Row ``supply_jitter``, a listed miss at slow (5.07 ps from -48.3 MHz/V, clean-clone sign-off run of commit 49e8b20).
+   * - H4
+     - Each output slices one tank node through five single-ended stages with open-loop bias, and the outputs are 1.1 to 10.9° from quadrature over eight slow samples while the tanks are within 1.3°. No row reads the outputs.
+     - blocks the product
+     - Each pair's two paths take the two tank nodes into split-gate stages, a self-biased stage and a split-gate output stage, with cross-coupled inverters at the pins and a duty-cycle corrector on each pair. A CML pair front end and inverter-based converters were tried and did not swing at 6.4 GHz (Design failures). The output error that remains is delay mismatch between the I and Q chains, which the corrector cannot remove.
+     - Own rows ``iq_out_phase``, ``iq_out_duty_low``, ``iq_out_duty_high``, ``iq_out_high`` and ``iq_out_low`` on the iq bench's eight samples at every corner, and ``iqbuf_power``, ``iqbuf_out_high`` and ``iqbuf_out_low`` on the iqbuf bench, RUN. ``iq_out_phase``, the duty rows, the slow corner's swing and the power are listed misses.
+   * - K4
+     - A corrector against mid-rail settles at 53.4 % on the slow corner's swing, and a difference of 0.5 % between the I and Q corrections adds 0.9° of I/Q phase.
+     - the output rows
+     - The corrector senses each pair's two pins against each other, through matched slicers and RCs, and trims the output stage's NMOS levels in opposite directions. A common loop against a quarter of the supply was tried and settled 1.3 to 2 % off, so the pair's common duty is left to the converter. The I/Q phase is read on both edges.
+     - Own rows ``dcc_duty_low``, ``dcc_duty_high`` and ``dcc_settling`` on bench ``dcc`` at every corner, with fault ``dcc_sense_swapped`` (the sense resistors swapped between the pins) caught by ``dcc_duty_high``, RUN. ``dcc_duty_low`` is a listed miss at tt and slow.
    * - H5
      - The settling run's behavioural oscillator leaves the QVCO's load off vtune.
      - costs agreement

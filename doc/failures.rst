@@ -111,6 +111,30 @@ Duty read before the bias points settled (iqbuf bench, slow)
 Delay slope off by one period (iqbuf bench, slow)
    The delay in the runs at +-10 mV skipped a cycle and printed -7896 ps/V. The slope now takes the clk_i_p edge shift modulo one period.
 
+Output phase of 1.1 to 10.9 degrees from five single-ended stages (iq bench, slow, eight mismatch samples)
+   Each output sliced one tank node alone, and its open-loop bias and slow inner edges turned a few mV of offset into duty and phase errors. The redesign below feeds both tank nodes of a pair to its two paths, drops the resistor-loaded first stage, and adds a duty-cycle corrector on each pair. It still leaves 0.6 to 15.1 degrees over eight samples at the three corners, because the rising and falling lags move together: the error is delay mismatch between the I and Q chains of about 110 ps, which no duty loop removes. Open, and listed.
+
+CML pair as the converter's front end (dcc bench, tt and slow)
+   A differential NMOS pair with resistor or PMOS loads, 300 to 800 uA a pair, swung only 0.3 V a side at 6.4 GHz, limited by its tail current over its load capacitance, and the inverters after it have a gain near 1 there. A mirror-loaded pair left its tail in triode at slow. Both were dropped, and the tank drives AC-coupled split-gate stages directly, as its own 0.34 V a side already exceeds what a pair gives within the power budget.
+
+Inverters too slow to regenerate at the slow corner (stage deck, ss at 125 C and 1.14 V)
+   A 3/6 um inverter with a fan-out of 1.5, DC-driven by a full 6.4 GHz sine, swung 0.10 to 0.89 V; self-biased and AC-coupled it reached 0.22 to 0.89 V from a 0.6 V amplitude. Only split-gate stages biased well above threshold keep gain there, so the output stage stays split-gate class A, and the slow corner's swing stays short of 90 % (listed).
+
+Duty loop against a quarter of the supply (dcc bench, tt)
+   A common loop comparing the averaged pins with vdd/4 settled at 47.4 %, because the class-A stage's rounded edges and unequal levels move the average away from the duty at half the supply, which is the trap the plan's review gave. Through small slicers it settled at 48.0 %, from the slicers' trip 17 mV above half the supply, and at slow it moved the duty further off. The common loop was dropped; the corrector equalises the two pins of each pair, sensed through matched slicers and RCs, and the common duty is the converter's (listed).
+
+Integrator offset of 15 mV (dcc bench, tt)
+   The five-transistor integrator sat 0.23 V below its mirror diode, and the drain difference gave an input offset near 15 mV, so the loop stopped with 4.7 % between the pins. The steering pair's reference is now the mirror's own diode, so both mirror halves see the same drain level at balance.
+
+Corrector with no authority at the self-biased stage, and a sign that flips at slow (dcc bench, tt and slow)
+   Steering 10 to 40 uA into the self-biased stage's gates moved the duty by under 2 %, and at slow the loop ran away, because a level shift there reaches the AC-coupled output stage only through the shape of the edges. The steering now acts on the output stage's NMOS gates, whose 5.2 kohm bias resistors give a direct and monotonic trim.
+
+Slow corner ringing and drift (dcc bench, slow)
+   With more integrator gain or a smaller integrating capacitor the loop rang by up to 10 % at slow, and the held converter itself drifts by 5 % over 20 ns there. The integrator tail is 20 uA into 365 fF with a 14.5 kohm zero. The corrected duty at slow stays 43 to 46 % from the bench's distorted pair (listed).
+
+Power of 6.4 to 6.7 mW against 6 mW (iqbuf bench, tt)
+   The output stage's standing current, 0.55 mA an output, dominates. A smaller output stage and half-density output levels met 5.92 mW but swung only 23 to 81 % at slow and 125 C, so the full output stage was kept and the power is listed at 6.74 mW, against 7.7 mW before.
+
 CML-to-CMOS slice and divide-by-16
 ----------------------------------
 
