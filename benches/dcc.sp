@@ -59,6 +59,7 @@ let raw_max = 0
 let duty_min = 100
 let duty_max = 0
 let settle = 0
+let settled = 1
 let valid = 1
 foreach node clk_i_p clk_i_n clk_q_p clk_q_n
   let duty = vector(cycles)
@@ -139,6 +140,12 @@ foreach node clk_i_p clk_i_n clk_q_p clk_q_n
   if node_settle > settle
     let settle = node_settle
   end
+  * a pin whose last cycle is still outside the band never settled in the run
+  if count > 0
+    if abs(duty[count-1] - 50) > 1
+      let settled = 0
+    end
+  end
 end
 
 let settle_ns = 1e9*settle
@@ -147,9 +154,15 @@ if valid = 1
   echo "raw_max_pct = $&raw_max"
   echo "duty_min_pct = $&duty_min"
   echo "duty_max_pct = $&duty_max"
-  echo "settle_ns = $&settle_ns"
+  if settled = 1
+    echo "settle_ns = $&settle_ns"
+  else
+    echo "note: an output clock's last cycle is outside 49 to 51 %, so the correctors did not settle within the run and settle_ns is not given"
+  end
 else
   echo "error: a pin did not give 340 whole cycles, or too few before the corrector was turned on"
 end
+* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
+rusage time
 .endc
 .end

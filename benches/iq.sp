@@ -382,5 +382,7 @@ if valid = 1
     end
   end
 end
+* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
+rusage time
 .endc
 .end

@@ -116,6 +116,62 @@ The model runs this sequence with the real control block at 8.84 µs from reset 
 
 A watchdog clocked by fb counts fb edges between moves of a Gray count of the reference. When three fb edges pass with no move, lock is cleared at once through a gate on the lock port, because the 50 MHz logic runs from the reference and stops with it, and the sticky ref_stopped bit is set. Lock falls 26 ns after the last reference edge (logic bench around the model, clean-clone sign-off run of commit 49e8b20). When the reference returns, the sequencer restarts with cause 7, and that restart is not counted towards cal_fail.
 
+Output clocks
+-------------
+
+Each output pair comes from one I/Q buffer pair fed by both nodes of its tank: split-gate stages AC-coupled from each node, a DC inverter, a self-biased inverter and a split-gate output stage into the 40 fF load, with weak cross-coupled keepers between the two pins. A duty-cycle corrector on each pair senses both pins through matched slicers and RC filters and steers the output stage's nmos levels until the two pins' duties agree; it runs while dcc_on is high and holds its correction at the centre otherwise. It equalises the two pins of a pair, but not their common duty, which the output stage sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - slow
+     - fast
+     - source and run
+   * - frequency
+     - 6.4 GHz
+     - 6.4 GHz
+     - 6.4 GHz
+     - 32 tank cycles in every fb period, loop bench, ten reference cycles on transistors with the extracted ÷2
+   * - duty, worst of the four pins over eight mismatch samples, from 8 ns with the corrector on from the start
+     - 47.9 to 51.5 %
+     - 43.9 to 58.7 %
+     - 48.2 to 51.4 %
+     - iq bench, schematic buffers on the QVCO with its loads
+   * - duty with the corrector run 50 ns, from a tank pair with a differential second harmonic of 0.1
+     - 48.7 to 49.2 %
+     - 43.4 to 46.3 %
+     - 49.6 to 50.1 %
+     - dcc bench, schematic buffers
+   * - I/Q phase error at the pins, worse of both edges over eight mismatch samples (tanks)
+     - 7.2° (1.0°)
+     - 15.1° (1.3°)
+     - 7.9° (0.8°)
+     - iq bench
+   * - lowest high level and highest low level, of the supply, over eight mismatch samples
+     - 97.4 and 0.1 %
+     - 78.7 and 20.0 %
+     - 100.1 and -1.1 %
+     - iq bench
+   * - the same at -40 and 125 °C from the smallest tank swing, worst
+     - 95.9 and 2.3 %
+     - 85.0 and 15.8 %
+     - 99.4 and -0.2 %
+     - iqbuf bench, schematic buffers
+   * - rise and fall, 10 to 90 %, into 40 fF
+     - 39.0 and 38.1 ps
+     - 50.1 and 50.8 ps from 20 to 80 %, as the pins do not reach 10 and 90 %
+     - 27.2 and 27.4 ps
+     - read from the dcc bench's waveforms with a script outside CI, commit a0b3557
+   * - supply power of the four buffers and both correctors
+     - 6.95 mW
+     -
+     -
+     - iqbuf bench
+
+Unless a row names another, the figures come from the clean-clone sign-off run of commit a0b3557, on schematic buffers. The I/Q phase error at the pins, the duty of the output clocks, the swing at slow and the power are listed misses with their attempts in the project's pending list; the phase error is delay mismatch between the I and Q chains, which the corrector does not see.
+
 Performance
 -----------
 

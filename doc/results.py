@@ -32,6 +32,7 @@ SOURCES = {
     "bias": "schematic",
     "force": "schematic",
     "iqbuf": "schematic",
+    "dcc": "schematic I/Q buffers from a distorted tank pair",
     "lpf": "schematic",
 }
 
