@@ -170,7 +170,7 @@ Each output pair comes from one I/Q buffer pair fed by both nodes of its tank: s
      -
      - iqbuf bench
 
-Unless a row names another, the figures come from the clean-clone sign-off run of commit a0b3557, on schematic buffers. The I/Q phase error at the pins, the duty of the output clocks, the swing at slow and the power are listed misses with their attempts in the project's pending list; the phase error is delay mismatch between the I and Q chains, which the corrector does not see.
+Unless a row names another, the figures come from the clean-clone sign-off run of commit f2f0c65, on schematic buffers, the same as in that of commit a0b3557. The I/Q phase error at the pins, the duty of the output clocks, the swing at slow and the power are listed misses with their attempts in the project's pending list; the phase error is delay mismatch between the I and Q chains, which the corrector does not see.
 
 Performance
 -----------
@@ -241,11 +241,11 @@ Plots
 
 .. figure:: plots/tuning_corners.png
 
-   Every band at both ends of the usable vtune at slow, tt and fast, with the QVCO loaded as in the loop and the ÷2 extracted (vco bench of the clean-clone sign-off run of commit 49e8b20, each point started from the QVCO's running levels).
+   Every band at both ends of the usable vtune at slow, tt and fast, with the QVCO loaded as in the loop and the ÷2 extracted (vco bench of the clean-clone sign-off run of commit f2f0c65, each point started from the QVCO's running levels).
 
 .. figure:: plots/lock_tt.png
 
-   Phase error at the PFD at tt: the ten transistor cycles and the model from a 50 ps start, and the two settling runs with the oscillator and dividers behavioural from 20 ps either side, whose last five cycles (shaded) give the lock row (loop bench of the clean-clone sign-off run of commit 49e8b20, schematic blocks with the extracted ÷2).
+   Phase error at the PFD at tt: the ten transistor cycles and the model from a 50 ps start, and the two settling runs with the oscillator and dividers behavioural from 20 ps either side, whose last five cycles (shaded) give the lock row (loop bench of the clean-clone sign-off run of commit f2f0c65, schematic blocks with the extracted ÷2).
 
 .. figure:: plots/div2_layout.png
 
@@ -253,4 +253,4 @@ Plots
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at slow, the corner with the most jitter, an estimate from simulated sensitivities and device noise (blocks command of the clean-clone sign-off run of commit 49e8b20, schematic blocks with the extracted ÷2, drawn by ``doc/plots.py --phase-noise``).
+   Phase noise by source at slow, the corner with the most jitter, an estimate from simulated sensitivities and device noise (blocks command of the clean-clone sign-off run of commit f2f0c65, schematic blocks with the extracted ÷2, drawn by ``doc/plots.py --phase-noise``).

@@ -176,12 +176,12 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - Each output slices one tank node through five single-ended stages with open-loop bias, and the outputs are 1.1 to 10.9° from quadrature over eight slow samples while the tanks are within 1.3°. No row reads the outputs.
      - blocks the product
      - Each pair's two paths take the two tank nodes into split-gate stages, a self-biased stage and a split-gate output stage, with cross-coupled inverters at the pins and a duty-cycle corrector on each pair. A CML pair front end and inverter-based converters were tried and did not swing at 6.4 GHz (Design failures). The output error that remains is delay mismatch between the I and Q chains, which the corrector cannot remove.
-     - Own rows ``iq_out_phase``, ``iq_out_duty_low``, ``iq_out_duty_high``, ``iq_out_high`` and ``iq_out_low`` on the iq bench's eight samples at every corner, and ``iqbuf_power``, ``iqbuf_out_high`` and ``iqbuf_out_low`` on the iqbuf bench, clean-clone sign-off run of commit a0b3557. ``iq_out_phase``, the duty rows, the slow corner's swing and the power are listed misses.
+     - Own rows ``iq_out_phase``, ``iq_out_duty_low``, ``iq_out_duty_high``, ``iq_out_high`` and ``iq_out_low`` on the iq bench's eight samples at every corner, and ``iqbuf_power``, ``iqbuf_out_high`` and ``iqbuf_out_low`` on the iqbuf bench, clean-clone sign-off runs of commits a0b3557 and f2f0c65, and the iqbuf bench at the four crossings on commit f2f0c65. ``iq_out_phase``, the duty rows, the slow corner's swing, the swing with ss against bcs and the power are listed misses.
    * - K4
      - A corrector against mid-rail settles at 53.4 % on the slow corner's swing, and a difference of 0.5 % between the I and Q corrections adds 0.9° of I/Q phase.
      - the output rows
      - The corrector senses each pair's two pins against each other, through matched slicers and RCs, and trims the output stage's NMOS levels in opposite directions. A common loop against a quarter of the supply was tried and settled 1.3 to 2 % off, so the pair's common duty is left to the converter. The I/Q phase is read on both edges.
-     - Own rows ``dcc_duty_low``, ``dcc_duty_high`` and ``dcc_settling`` on bench ``dcc`` at every corner, with fault ``dcc_sense_swapped`` (the sense resistors swapped between the pins) caught by ``dcc_duty_high``, clean-clone sign-off run of commit a0b3557. ``dcc_duty_low`` is a listed miss at tt and slow.
+     - Own rows ``dcc_duty_low``, ``dcc_duty_high`` and ``dcc_settling`` on bench ``dcc`` at every corner, with fault ``dcc_sense_swapped`` (the sense resistors swapped between the pins) caught by ``dcc_duty_high``, clean-clone sign-off runs of commits a0b3557 and f2f0c65. ``dcc_duty_low`` and ``dcc_settling`` are listed misses at tt and slow, and the bench's raw duty falls short of the plan's 45/55 % (listed).
    * - H5
      - The settling run's behavioural oscillator leaves the QVCO's load off vtune.
      - costs agreement

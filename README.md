@@ -18,7 +18,7 @@ The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands
 
 ## Results
 
-The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, on its extracted netlist. Every floqtx bench simulates both ÷2 instances as extracted, and the other blocks as schematics with estimated wire loads. Unless a row names another run, the figures come from the clean-clone CI run of commit a0b3557 (`signoff run` on both configurations), which took 3769 s on an 8-core machine that also ran working benches for part of the time. The datasheet (`doc/datasheet.rst`) holds every row at every corner, generated from that run, with the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. The rows that are not met are listed in `signoff/pending` with their reasons and attempts.
+The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, on its extracted netlist. Every floqtx bench simulates both ÷2 instances as extracted, and the other blocks as schematics with estimated wire loads. Unless a row names another run, the figures come from the clean-clone CI run of commit f2f0c65 (`signoff run` on both configurations), which took 3335 s on a quiet 8-core machine; its figures are those of commit a0b3557, whose cells it shares. The datasheet (`doc/datasheet.rst`) holds every row at every corner, generated from that run, with the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. The rows that are not met are listed in `signoff/pending` with their reasons and attempts.
 
 The closed loop is simulated in two kinds of run a corner from the same presets, as the specification allows where one run would take over 30 minutes: ten reference cycles with every block on transistors from a 50 ps phase error, and settling runs with the oscillator and dividers behavioural (a ÷32 phase integrator on the QVCO's forced-run tuning curve and the QVCO's measured load on vtune, with the pump, the PFD overlap and the reference buffer's delay measured in the same bench) and every other block on transistors. The settling runs start from the model's settled vtune and C1 with the reference 20 ps early and 20 ps late, side by side and beside the transistor run, and run as many cycles as the model needs for its own transient to stay under 1 ps. The lock figure is the worse of the two over their last five cycles.
 
@@ -61,9 +61,9 @@ The closed loop is simulated in two kinds of run a corner from the same presets,
 | own: qvco_settling | 0.61 MHz (tt), 0.47 MHz (slow), 0.38 MHz (fast) | at most 1 MHz | every corner | schematic, bench vco_start |
 | own: qvco_order, div2_ratio, div16_ratio, bias_start, lpf_r1 | 90.0°, 2, 16, started, 7.12 to 8.95 kΩ | | every corner | schematic, benches vco_start, div2, div16, bias, lpf |
 
-In the same run, under CI's full load, the blocks command took 28 to 35 CPU and 33 to 38 wall minutes a corner, the range bench 24 to 26 CPU and 36 to 39 wall minutes, and the loop bench 44 to 54 CPU and 42 to 46 wall minutes, of which each settling run took 4.7 to 5.1 CPU minutes beside the transistor run's 7.1 to 8.0. The schematic pump gives 504/504 µA (up/down) at trim 11 at fast in its static sweep (commit 49e8b20), while its charge against the fb delay rises by 373 µA (blocks command), and that slope is what the model takes as the pump current. The I/Q buffers have a delay slope of -76 ps/V at tt (blocks command, schematic buffers).
+In the same run, under CI's full load, the blocks command took 24 to 30 CPU and 29 to 33 wall minutes a corner, the range bench 21 to 23 CPU and 31 to 35 wall minutes, and the loop bench 37 to 45 CPU and 36 to 40 wall minutes, of which each settling run took 4.5 CPU minutes beside the transistor run's 6.6 to 6.8. The schematic pump gives 504/504 µA (up/down) at trim 11 at fast in its static sweep (commit 49e8b20), while its charge against the fb delay rises by 373 µA (blocks command), and that slope is what the model takes as the pump current. The I/Q buffers have a delay slope of -76 ps/V at tt (blocks command, schematic buffers).
 
-At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V, and ss transistors against bcs passives at -40 °C and ff against wcs at 125 °C, both at 1.14 V) every block bench and the range bench run once with the extracted ÷2 (`make -j2 crossings` on commit e2c4e94, table in `doc/crossings.rst`). The QVCO spans 5.59 to 6.77 GHz at the slow process and -40 °C and 6.12 to 7.37 GHz with ss against bcs. The divider chain counts 32 at 7.0 GHz at both cold points but not at 7.12 and 7.2 GHz, so it covers the QVCO's top at the first with 3 % of margin and misses it at the second, where the ÷16's input slice runs out of gain (listed). The pump's charge at zero delay is 0.40 to 1.35 fC there against the 0.5 fC of its row at the corners, its noise 25.7 pA/√Hz at the fast process and 125 °C, and the QVCO's settling 1.09 MHz at the slow lock band at -40 °C (listed). The QVCO's lock point moves by 11.6 MHz (tt), 9.3 MHz (slow) and 23.1 MHz (fast) from -40 to 125 °C at vtune 0.57 V (`signoff sim signoff/floqtx.toml vco_start --at temp=-40,125` at each process's lock band, schematic QVCO), well inside each band's fine range. At vtune 0.35 and 0.79 V the pump at tt before the make-before-break drives gave 12.1 and 4.4 ps of static phase error and 189.3 and 186.8 ps of PFD overlap, against 9.6 ps and 188.6 ps at 0.57 V (`make pump-vout`, schematic, rppd reset delay), and it has not been run at those points since.
+At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V, and ss transistors against bcs passives at -40 °C and ff against wcs at 125 °C, both at 1.14 V) every block bench and the range bench run once with the extracted ÷2 (`make -j2 crossings` on commit e2c4e94, table in `doc/crossings.rst`). The QVCO spans 5.59 to 6.77 GHz at the slow process and -40 °C and 6.12 to 7.37 GHz with ss against bcs. The divider chain counts 32 at 7.0 GHz at both cold points but not at 7.12 and 7.2 GHz, so it covers the QVCO's top at the first with 3 % of margin and misses it at the second, where the ÷16's input slice runs out of gain (listed). The pump's charge at zero delay is 0.40 to 1.35 fC there against the 0.5 fC of its row at the corners, its noise 25.7 pA/√Hz at the fast process and 125 °C, and the QVCO's settling 1.09 MHz at the slow lock band at -40 °C (listed). The present I/Q buffers, built since, ran at the four points on their own (`make build/crossings/POINT/iqbuf.out` and `dcc.out` on commit f2f0c65, schematic): their outputs swing to within 10 % of each rail at three points and reach 89.3 % of the supply with ss against bcs at -40 °C (listed), and the corrected duty is 43.4 to 45.5 % and 42.8 to 45.1 % at the two cold points, as at slow. The QVCO's lock point moves by 11.6 MHz (tt), 9.3 MHz (slow) and 23.1 MHz (fast) from -40 to 125 °C at vtune 0.57 V (`signoff sim signoff/floqtx.toml vco_start --at temp=-40,125` at each process's lock band, schematic QVCO), well inside each band's fine range. At vtune 0.35 and 0.79 V the pump at tt before the make-before-break drives gave 12.1 and 4.4 ps of static phase error and 189.3 and 186.8 ps of PFD overlap, against 9.6 ps and 188.6 ps at 0.57 V (`make pump-vout`, schematic, rppd reset delay), and it has not been run at those points since.
 
 ## Use
 
@@ -74,7 +74,7 @@ make loop          # signoff sim signoff/floqtx.toml loop --corner tt
 make test          # python3 tests/run.py
 ```
 
-`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make -j2 crossings` runs every block bench at the specification's crossings and writes `doc/crossings.rst`, `make loop-late` starts the ten transistor cycles from a reference 50 ps behind, `make pump-vout` runs the pump bench at vtune 0.35 and 0.79 V, `make ramp-tables` measures the QVCO's tuning at -40 and 125 °C into `tb/tuning` for `make logic-ramp`, and `make records` writes the ramp and the divider's illegal start into `doc/records`, all outside CI. `make layout` draws the ÷2 into `build/layout/div2.gds` with `$PYTHON_EXE` (a Python with the klayout module), which every floqtx bench needs. The tuning and lock plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run, and the layout plot by `make layout-plot`. CI (`.ci/run`) draws the ÷2, runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench makes, at each corner, ten reference cycles on transistors with two settling runs beside them, the oscillator and dividers behavioural, in 33 to 36 minutes of wall time under CI's load, and the whole of CI took 3090 s (52 minutes) on a quiet 8-core machine for commit 49e8b20 (2881 s for commit a0d7646, which differs only in how the command benches read signoff's environment), over its 40-minute limit and 30-minute aim (listed in `signoff/pending`). A deck can also run by hand beside a copy of the kit's `.spiceinit` with `PDK_ROOT` and `PDK=ihp-sg13g2` set, since the decks find the kit's models and standard cells through the sourcepath that it sets.
+`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make -j2 crossings` runs every block bench at the specification's crossings and writes `doc/crossings.rst`, `make loop-late` starts the ten transistor cycles from a reference 50 ps behind, `make pump-vout` runs the pump bench at vtune 0.35 and 0.79 V, `make ramp-tables` measures the QVCO's tuning at -40 and 125 °C into `tb/tuning` for `make logic-ramp`, and `make records` writes the ramp and the divider's illegal start into `doc/records`, all outside CI. `make layout` draws the ÷2 into `build/layout/div2.gds` with `$PYTHON_EXE` (a Python with the klayout module), which every floqtx bench needs. The tuning and lock plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run, and the layout plot by `make layout-plot`. CI (`.ci/run`) draws the ÷2, runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench makes, at each corner, ten reference cycles on transistors with two settling runs beside them, the oscillator and dividers behavioural, in 36 to 40 minutes of wall time under CI's load, and the whole of CI took 3335 s (56 minutes) on a quiet 8-core machine for commit f2f0c65 (3090 s for commit 49e8b20, before the present I/Q buffers, the dcc bench and its fault), over its 40-minute limit and 30-minute aim (listed in `signoff/pending`). A deck can also run by hand beside a copy of the kit's `.spiceinit` with `PDK_ROOT` and `PDK=ihp-sg13g2` set, since the decks find the kit's models and standard cells through the sourcepath that it sets.
 
 ## Tools
 
