@@ -44,9 +44,9 @@ SETTLED_SPREAD = 0.1e-12
 STEPS_PER_CYCLE = 50
 SETTLING_STEP = 10e-12
 SETTLING_PROBE = 4e-9
-# the band search needs only the band: over 3 to 6 ns the bands read within 5 MHz of their frequency over 4 to
-# 10 ns at every corner, against band steps of 60 to 80 MHz (search runs of the clean-clone sign-off run of commit
-# a0b3557), and 4 ns holds the 20 tank cycles that a frequency takes
+# the band search needs only the band: over 3 to 7 ns the bands read within 2.5 MHz of their frequency over 4 to
+# 10 ns at every corner, against band steps of 60 to 80 MHz, and the same bands are kept (search runs of the
+# clean-clone sign-off runs of commits a0b3557 and f2f0c65); 4 ns holds the 20 tank cycles that a frequency takes
 # the lock point needs the tank settled, since a preset 1 MHz off leaves a filter tail of 3 to 6 ps at cycle 40
 SEARCH_RUN = (7e-9, 3e-9)
 LOCK_POINT_RUN = (30e-9, 20e-9)

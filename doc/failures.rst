@@ -141,6 +141,9 @@ Corrector's steering tail in triode (operating point with the correctors held, t
 Corrector with a saturated tail (dcc, iqbuf and iq benches, signoff sim while working)
    Five variants were run at the three corners. A 1/4 um mirror diode gave the tail 0.25 V and met 50.0 to 51.0 % at tt, settled in 21.6 ns, but left the integrator's pmos pair 0.01 V at slow, where the pins stopped 2.7 % apart, and without the lift the slow duty in the iqbuf bench rose to 56.7 % against 45 to 55 %. Steering the output pmos gates with the nmos ones, to move the stage's threshold, rang at slow (31 to 52 % between the pins). A 10 kohm degenerated mirror with a four times wider tail kept both the tail and the pair in saturation: 50.34 to 50.63 % at tt, settled in 7.2 ns, and 50.69 to 51.06 % at fast, but at slow the loop wandered between 46.7 and 51.2 % over 120 ns (dcc deck run to 120 ns, outside CI), with 0.5/0.6 um slicers a 100 ns limit cycle from 43 to 59 %, and the iqbuf bench read 58.4 % (125 C) and 57.3 % (-40 C) and the iq bench up to 64.1 % at slow. Setting the tail 27 and 30 uA below the feeds, so that the output nmos gates keep their lift, gave 48.57 to 48.66 and 48.96 to 49.07 % at tt, 42.97 to 44.59 and 43.53 to 45.91 % at slow, 53.3 and 54.8 % in the iqbuf bench at slow and 125 C, and 16.7 and 18.2 degrees of output phase over the slow samples. The pins of a pair now met, but their common duty follows the output stage's nmos level: no lift centres tt and fast and leaves the slow corner's duty at 57 to 58 % in the short iqbuf and iq runs, before the slow corrector settles, and the lift that holds those runs puts tt and slow low. None of the five improved the rows as a whole, so the cell stays as built (listed).
 
+Split-gate levels from a constant-gm reference (iqbuf and dcc benches, tt and slow)
+   The replica diode takes its current through a resistor from the supply, so at slow it runs about 27 % below tt, where the power binds (estimated from each corner's supply, diode voltage and resistor corner). With the saturated-tail corrector above and the replica fed six times a constant-gm reference's 13 uA, the buffers took 6.88 mW at tt, swung between 18.2 and 86.4 % of the supply at slow and 125 C, and the iqbuf bench read 57.5 to 58.3 % of duty at slow; the dcc bench gave 50.32 to 50.54 % at tt, 46.68 to 49.39 % at slow and 50.94 to 51.19 % at fast. Neither the power nor the slow corner improved, so it was not kept.
+
 Settling read as met while the duty never entered the band (dcc bench, tt and slow)
    The settling figure took the start of the last cycle outside 49 to 51 %, so a run that ended outside the band read the run's length, 49.95 ns, against 10 us, as met. The bench now gives no settling figure when a pin's last cycle is outside the band, and prints why.
 
