@@ -74,7 +74,7 @@ make loop          # signoff sim signoff/floqtx.toml loop --corner tt
 make test          # python3 tests/run.py
 ```
 
-`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make -j2 crossings` runs every block bench at the specification's crossings and writes `doc/crossings.rst`, `make loop-late` starts the ten transistor cycles from a reference 50 ps behind, `make pump-vout` runs the pump bench at vtune 0.35 and 0.79 V, `make ramp-tables` measures the QVCO's tuning at -40 and 125 °C into `tb/tuning` for `make logic-ramp`, and `make records` writes the ramp and the divider's illegal start into `doc/records`, all outside CI. `make layout` draws the ÷2 into `build/layout/div2.gds` with `$PYTHON_EXE` (a Python with the klayout module), which every floqtx bench needs. The tuning and lock plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run, and the layout plot by `make layout-plot`. CI (`.ci/run`) draws the ÷2, runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench makes, at each corner, ten reference cycles on transistors with two settling runs beside them, the oscillator and dividers behavioural, in 36 to 40 minutes of wall time under CI's load, and the whole of CI took 3335 s (56 minutes) on a quiet 8-core machine for commit f2f0c65 (3090 s for commit 49e8b20, before the present I/Q buffers, the dcc bench and its fault), over its 40-minute limit and 30-minute aim (listed in `signoff/pending`). A deck can also run by hand beside a copy of the kit's `.spiceinit` with `PDK_ROOT` and `PDK=ihp-sg13g2` set, since the decks find the kit's models and standard cells through the sourcepath that it sets.
+`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make -j2 crossings` runs every block bench at the specification's crossings and writes `doc/crossings.rst`, `make loop-late` starts the ten transistor cycles from a reference 50 ps behind, `make pump-vout` runs the pump bench at vtune 0.35 and 0.79 V, `make ramp-tables` measures the QVCO's tuning at -40 and 125 °C into `tb/tuning` for `make logic-ramp`, and `make records` writes the ramp and the divider's illegal start into `doc/records`, all outside CI. `make layout` draws the ÷2 into `build/layout/div2.gds` with `$PYTHON_EXE` (a Python with the klayout module), which every floqtx bench needs. The tuning and lock plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run, and the layout plot by `make layout-plot`. CI (`.ci/run`) draws the ÷2, runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench makes, at each corner, ten reference cycles on transistors with two settling runs beside them, the oscillator and dividers behavioural, in 36 to 40 minutes of wall time under CI's load, and the whole of CI took 3335 s (56 minutes) on a quiet 8-core machine for commit f2f0c65 and 3828 s (64 minutes) for commit 2947628, which differs from it only in comments and documents, its loop bench taking 44 to 54 CPU minutes a corner in place of 37 to 45 for the same runs (3090 s for commit 49e8b20, before the present I/Q buffers, the dcc bench and its fault), over its 40-minute limit and 30-minute aim (listed in `signoff/pending`). A deck can also run by hand beside a copy of the kit's `.spiceinit` with `PDK_ROOT` and `PDK=ihp-sg13g2` set, since the decks find the kit's models and standard cells through the sourcepath that it sets.
 
 ## Tools
 
