@@ -13,7 +13,7 @@ vbias_supply vdd vdd_bias 0
 ven_in en_in 0 pwl(0 0 1u {vdd} 4.5u {vdd} 4.50005u 0 5.5u 0 5.50005u {vdd})
 xen_buffer en en_in vdd 0 sg13g2_buf_1
 
-xdut vdd_bias 0 en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xdut vdd_bias 0 en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi vvar bias
 
 * consumer mirror inputs, the qvco diode wide enough to sit near vdd - 0.5 V at 100 uA
 viqvco vdd qvco_pin 0

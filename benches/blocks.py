@@ -72,7 +72,7 @@ def bias_block(vdd):
     return f"""vsupply vdd 0 {vdd}
 xtiehi tie_high vdd 0 sg13g2_tiehi
 xtielo tie_low vdd 0 sg13g2_tielo
-xbias vdd 0 tie_high iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xbias vdd 0 tie_high iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi vvar bias
 xqvco_diode iqvco iqvco vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3
 xdiv2_i_diode icml_i icml_i 0 0 sg13_lv_nmos w=4u l=0.5u
 xdiv2_q_diode icml_q icml_q 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -85,7 +85,7 @@ def pins(code, width):
 
 def pump_block(trim, force, select, up, down, vco_load=True):
     """Pump with its codes from tie cells, the filter, and the disabled QVCO's varactors and wire on vtune."""
-    load = "xvco_load vdd 0 vtune tie_low tie_low tie_low tie_low tie_low iqvco vi_p vi_n vq_p vq_n qvco\n" if vco_load else ""
+    load = "xvco_load vdd 0 vtune tie_low tie_low tie_low tie_low tie_low iqvco vvar vforce_mid vi_p vi_n vq_p vq_n qvco\n" if vco_load else ""
     return f"""xcp vdd 0 {up} {down} icp {pins(trim, 5)} {force} {pins(select, 2)}
 + vforce_lo vforce_mid vforce_hi cpout c1 cp
 xlpf cpout c1 vtune 0 lpf
@@ -321,12 +321,12 @@ def vco_deck(setup, band, select, vdd, stop):
     return head(setup, f"loop-loaded qvco at band {band}") + f"""vsupply vdd 0 {vdd:.4f}
 xtiehi tie_high vdd 0 sg13g2_tiehi
 xtielo tie_low vdd 0 sg13g2_tielo
-xbias vdd 0 tie_high iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xbias vdd 0 tie_high iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi vvar bias
 xcp vdd 0 tie_low tie_high tie_low tie_high icp {pins(setup['trim_guess'], 5)} tie_high {pins(select, 2)}
 + vforce_lo vforce_mid vforce_hi cpout c1 cp
 xlpf cpout c1 vtune 0 lpf
 xwvt vtune 0 cparasitic c=10f
-xqvco vdd 0 vtune {pins(band, 4)} tie_high iqvco i_p i_n q_p q_n qvco
+xqvco vdd 0 vtune {pins(band, 4)} tie_high iqvco vvar vforce_mid i_p i_n q_p q_n qvco
 """ + qvco_loads() + f"""
 * a noiseless run holds a symmetric tank at its balanced point, so the i tank starts a few mV off it
 {kick}
@@ -362,10 +362,10 @@ xdiv2_q_diode icml_q icml_q 0 0 sg13_lv_nmos w=4u l=0.5u
     return f"""vsupply vdd 0 {setup['vdd']:.4f}
 xtiehi tie_high vdd 0 sg13g2_tiehi
 xtielo tie_low vdd 0 sg13g2_tielo
-xbias vdd 0 tie_high iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xbias vdd 0 tie_high iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi vvar bias
 {diodes}vtune vtune 0 {control or f"{vtune:.5f}"}
 xwvt vtune 0 cparasitic c=10f
-xqvco vdd 0 vtune {pins(band, 4)} tie_high iqvco i_p i_n q_p q_n qvco
+xqvco vdd 0 vtune {pins(band, 4)} tie_high iqvco vvar vforce_mid i_p i_n q_p q_n qvco
 """ + qvco_loads(dividers)
 
 

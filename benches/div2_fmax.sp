@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
 
 * the bias cell on its own supply
-xbias bias_supply 0 bias_supply qvco_bias ibias cml_spare cp_bias vforce_lo vforce_mid vforce_hi bias
+xbias bias_supply 0 bias_supply qvco_bias ibias cml_spare cp_bias vforce_lo vforce_mid vforce_hi vvar bias
 xqvco_bias qvco_bias qvco_bias bias_supply bias_supply sg13_lv_pmos w=9u l=0.26u ng=3
 xcml_spare cml_spare cml_spare 0 0 sg13_lv_nmos w=4u l=0.5u
 xcp_bias cp_bias cp_bias 0 0 sg13_lv_nmos w=4u l=0.5u

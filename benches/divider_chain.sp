@@ -20,7 +20,7 @@ vdd vdd 0 {vdd}
 vdd_div16 vdd_div16 0 {vdd}
 
 * bias cell, its other outputs into diodes like their consumers'
-xbias vdd 0 vdd qvco_bias ibias cml_spare cp_bias vforce_lo vforce_mid vforce_hi bias
+xbias vdd 0 vdd qvco_bias ibias cml_spare cp_bias vforce_lo vforce_mid vforce_hi vvar bias
 xqvco_bias qvco_bias qvco_bias vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3
 xcml_spare cml_spare cml_spare 0 0 sg13_lv_nmos w=4u l=0.5u
 xcp_bias cp_bias cp_bias 0 0 sg13_lv_nmos w=4u l=0.5u

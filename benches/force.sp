@@ -13,7 +13,7 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 ven_in en_in 0 pwl(0 0 1u {vdd})
 xen_buffer en en_in vdd 0 sg13g2_buf_1
 
-xbias vdd 0 en iqvco icml_i icml_q icp bias_lo bias_mid bias_hi bias
+xbias vdd 0 en iqvco icml_i icml_q icp bias_lo bias_mid bias_hi vvar bias
 
 * consumer mirror inputs as in the bias bench
 xqvco_diode iqvco iqvco vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4

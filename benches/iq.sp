@@ -29,7 +29,7 @@ vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * bias, the pump's share into a diode like its mirror input
-xbias vdd 0 en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xbias vdd 0 en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi vvar bias
 xpump_bias icp icp 0 0 sg13_lv_nmos w=4u l=0.5u
 
 * enable, corrector on and band code through kit inverters
@@ -50,7 +50,7 @@ xdrv3 b3 nb3 vdd_bench 0 sg13g2_inv_1
 vcontrol cpout 0 {vt}
 xlpf cpout c1 vtune 0 lpf
 
-xqvco vdd 0 vtune b0 b1 b2 b3 en iqvco i_p i_n q_p q_n qvco
+xqvco vdd 0 vtune b0 b1 b2 b3 en iqvco vvar vforce_mid i_p i_n q_p q_n qvco
 
 * feedback divider from the i tank
 xdivi vdd 0 i_p i_n icml_i div_p div_n div2

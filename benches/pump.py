@@ -46,7 +46,7 @@ def bits(value, width):
 def bias_part(setup):
     return f"""vdd vdd 0 {setup['vdd']}
 xen_tie en vdd 0 sg13g2_tiehi
-xbias vdd 0 en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xbias vdd 0 en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi vvar bias
 
 * the other consumers of the bias cell
 xqvco_diode iqvco iqvco vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4

@@ -23,7 +23,7 @@ qvco from rest at one band and control voltage
 * the bias cell starts at its operating point and supplies the 100 uA sink, the tanks start at rest
 vsupply vdd 0 {vdd}
 vbias_supply vdd_bias 0 {vdd}
-xbias vdd_bias 0 en ibias icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xbias vdd_bias 0 en ibias icml_i icml_q icp vforce_lo vforce_mid vforce_hi vvar bias
 
 * the bias cell's other outputs into diodes like their consumers'
 xdi icml_i icml_i 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -46,7 +46,7 @@ xdrv3 b3 nb3 vdd 0 sg13g2_inv_1
 vcontrol nctl 0 {vt}
 xfilter nctl nc1 vtune 0 lpf
 
-xvco vdd 0 vtune b0 b1 b2 b3 en ibias i_p i_n q_p q_n qvco
+xvco vdd 0 vtune b0 b1 b2 b3 en ibias vvar vforce_mid i_p i_n q_p q_n qvco
 
 * div2 and iqbuf inputs, 15 fF of cmim and 5 fF of wiring each
 xli_p i_p 0 cap_cmim w=3.16u l=3.16u

@@ -82,7 +82,7 @@ def point_deck(setup, band, vtune, levels, stop):
 vsupply vdd 0 {vdd}
 
 * bias cell, with the pump's output into a diode like its consumer's
-xbias vdd 0 en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xbias vdd 0 en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi vvar bias
 xdp icp icp 0 0 sg13_lv_nmos w=4u l=0.5u
 
 * enable and band code through kit inverters
@@ -94,7 +94,7 @@ xdrven en nen vdd 0 sg13g2_inv_1
 vcontrol cpout 0 {vtune:.5f}
 xlpf cpout c1 vtune 0 lpf
 
-xqvco vdd 0 vtune b0 b1 b2 b3 en iqvco i_p i_n q_p q_n qvco
+xqvco vdd 0 vtune b0 b1 b2 b3 en iqvco vvar vforce_mid i_p i_n q_p q_n qvco
 
 * feedback divider from the i tank
 xdivi vdd 0 i_p i_n icml_i div_p div_n div2

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi
+.subckt bias vdd vss en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi vvar
 
 * enable
 xm_enb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -103,11 +103,50 @@ xm_lo_snk vforce_lo lo_snk vss vss sg13_lv_nmos w=24u l=1u ng=6
 xm_lo_src vforce_lo lo_turn vdd vdd sg13_lv_pmos w=48u l=1u ng=6
 xc_lo vforce_lo vss cap_cmim w=36u l=36u
 
-* qvco sink
-* the sink has its own diode near 0.6 V, close to the drain voltage that the qvco pin gives it
+* qvco sink, cascoded
+* the qvco pin follows vdd one pmos vgs down, so an uncascoded sink moved 0.83 % for 50 mV
+* the sink runs at a quarter of the usual density to stay saturated under its cascode at the slow corner
 xm_qfeed qbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xm_qdiode qbias qbias vss vss sg13_lv_nmos w=4u l=4u
-xm_iqvco iqvco qbias vss vss sg13_lv_nmos w=19.8u l=4u ng=5
+xm_qdiode qbias qbias vss vss sg13_lv_nmos w=16u l=4u ng=4
+xm_iqvco iqvco_d qbias vss vss sg13_lv_nmos w=79.2u l=4u ng=20
+xm_iqvco_cas iqvco qcas iqvco_d vss sg13_lv_nmos w=40u l=0.5u ng=8
+* cascode gate one narrow diode up, which leaves the cascode 0.2 V at the slow corner with the pin at 0.43 V
+xm_qcfeed qcas pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xm_qcdiode qcas qcas vss vss sg13_lv_nmos w=2u l=2u
+
+* varactor gate bias
+* one vgs of an nmos of the varactors' type above a resistor drop, so vvar tracks the varactor threshold and
+* not the supply. the force ladder follows vdd at the slow corner, so it is not used here
+* the drop carries 400 uA of the bandgap current and the diode's 40 uA, which has only 0.23 V of headroom at
+* the slow corner and follows the supply most, so the drop's share of it stays at 35 mV
+xm_vlow_feed vvar_low pbias vdd vdd sg13_lv_pmos w=320u l=2u ng=80
+xr_vlow vvar_low vss vss rppd w=4u l=15.3u
+* the diode's feed is a wide mirror of a cascoded sink of the bandgap current
+xm_vsink vmirror_s qbias vss vss sg13_lv_nmos w=32u l=4u ng=8
+xm_vsink_cas vmirror qcas vmirror_s vss sg13_lv_nmos w=8u l=1u ng=2
+xm_vmirror vmirror vmirror vdd vdd sg13_lv_pmos w=640u l=2u ng=64
+xm_vfeed vvar_src vmirror vdd vdd sg13_lv_pmos w=640u l=2u ng=64
+xm_vdiode vvar_src vvar_src vvar_low vss sg13_lv_nmos w=12u l=0.5u ng=6
+* filter pole near 0.2 MHz with the varactors' coupling caps, about 7.5 pF in all
+* the tank's common level falls about 0.17 V as it starts and the coupling caps pass that to vvar, so the filter
+* cap is large to keep the dip and its recovery inside the start-up settling
+xr_vvar vvar_src vvar vss rppd w=0.5u l=192u
+xc_vvar vvar vss cap_cmim w=54u l=54u
+* the filter resistor is shorted for about 0.4 us after en rises, so vvar is settled before the first search window
+xm_vvar_short vvar_src short_n vvar vdd sg13_lv_pmos w=4u l=0.13u
+xm_dly_p dly_in en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_dly_n dly_in en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xr_dly dly_in dly vss rppd w=0.5u l=400u
+xc_dly dly vss cap_cmim w=45u l=45u
+xm_late_p late dly vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_late_n late dly vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_early_p early late vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_early_n early late vss vss sg13_lv_nmos w=0.5u l=0.13u
+* short_n is low while en is high and its delayed copy still low
+xm_short_pa short_n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_short_pb short_n early vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_short_na short_n en short_m vss sg13_lv_nmos w=1u l=0.13u
+xm_short_nb short_m early vss vss sg13_lv_nmos w=1u l=0.13u
 
 * sources
 * output widths are centred for the drain voltage of the load against that of the reference device
@@ -120,4 +159,6 @@ xm_off_pbias pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm_off_pgate pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm_off_nbias nbias enb vss vss sg13_lv_nmos w=1u l=0.13u
 xm_off_qbias qbias enb vss vss sg13_lv_nmos w=1u l=0.13u
+xm_off_qcas qcas enb vss vss sg13_lv_nmos w=1u l=0.13u
+xm_off_vmirror vmirror en vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends bias

@@ -2,7 +2,7 @@
 + clk_i_p clk_i_n clk_q_p clk_q_n fb fb_phase0 fb_phase1 fb_phase2 fb_phase3
 
 * bias
-xbias vdd vss en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi bias
+xbias vdd vss en iqvco icml_i icml_q icp vforce_lo vforce_mid vforce_hi vvar bias
 
 * phase detector and pump
 xpfd vdd vss ref_clk fb up upb dn dnb pfd
@@ -11,7 +11,7 @@ xcp vdd vss up upb dn dnb icp trim0 trim1 trim2 trim3 trim4 force force_sel0 for
 xlpf cpout c1 vtune vss lpf
 
 * oscillator
-xqvco vdd vss vtune b0 b1 b2 b3 en iqvco i_p i_n q_p q_n qvco
+xqvco vdd vss vtune b0 b1 b2 b3 en iqvco vvar vforce_mid i_p i_n q_p q_n qvco
 
 * feedback divider from the i tank
 xdivi vdd vss i_p i_n icml_i div_p div_n div2

@@ -1,14 +1,17 @@
-.subckt qvco vdd vss vtune b0 b1 b2 b3 en ibias i_p i_n q_p q_n
+.subckt qvco vdd vss vtune b0 b1 b2 b3 en ibias vvar vbank i_p i_n q_p q_n
 * band switch drive
-xinv0 bb0 b0 vdd vss sg13g2_inv_1
-xinv1 bb1 b1 vdd vss sg13g2_inv_1
-xinv2 bb2 b2 vdd vss sg13g2_inv_1
-xinv3 bb3 b3 vdd vss sg13g2_inv_1
+* the inverters run from vbank, a ground-referenced level near the tank's common level, so the off switch nodes
+* neither follow the supply nor ride the tank's swing to 1.8 V from the grounded gates
+xinv0 bb0 b0 vbank vss sg13g2_inv_1
+xinv1 bb1 b1 vbank vss sg13g2_inv_1
+xinv2 bb2 b2 vbank vss sg13g2_inv_1
+xinv3 bb3 b3 vbank vss sg13g2_inv_1
 
-* reference diode
+* reference, a replica of one tail and its cascode
 * 3 fingers here against 176 in each tail set 5.4 mA a core
-* the extra fingers make up for the tail's shorter drain-source voltage
-xmref ibias ibias vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3
+* the reference device sees the tail's drain-source voltage whatever pcas does, so the ratio holds over the supply
+xmref nref ibias vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3
+xmrefcas ibias pcas nref vdd sg13_lv_pmos w=9u l=0.13u ng=3
 
 * cascode gate
 * 200 uA here because it charges the gates of every cascode after the start,
@@ -16,26 +19,18 @@ xmref ibias ibias vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3
 xmcopy ncopy ibias vdd vdd sg13_lv_pmos w=18u l=0.26u ng=4
 xmcdiode ncopy ncopy nen vss sg13_lv_nmos w=8u l=0.5u ng=4
 xmcsink pcas ncopy nen vss sg13_lv_nmos w=8u l=0.5u ng=4
-xmcasdiode pcas pcas vdd vdd sg13_lv_pmos w=2.8u l=0.26u ng=4
+xmcasdiode pcas pcas vdd vdd sg13_lv_pmos w=1.4u l=0.26u ng=2
 
 * enable
-* pulling the cascode gates to vdd stops the tails and the varactor bias while ibias stays at its diode level
+* pulling the cascode gates to vdd stops the tails and their reference
 xmen nen en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xmoff pcas en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* varactor gate bias, a drop above each core's drain tap
-* the drain tap falls about 0.17 V as the tank starts, and a bias that follows it
-* spares the coupling caps a slow recharge through their bias resistors
-* 400 uA into 1.1 kohm sets the gates 0.4 V above the tap
-xmvcopy_i nvar_i ibias vdd vdd sg13_lv_pmos w=36u l=0.26u ng=12
-xmvcas_i vvar_i pcas nvar_i vdd sg13_lv_pmos w=36u l=0.13u ng=12
-xrvar_i vvar_i ct_i vss rppd w=2u l=8.3u
+* varactor gate bias from the bias cell
 xcvar_i vvar_i vss cap_cmim w=8u l=8u
-
-xmvcopy_q nvar_q ibias vdd vdd sg13_lv_pmos w=36u l=0.26u ng=12
-xmvcas_q vvar_q pcas nvar_q vdd sg13_lv_pmos w=36u l=0.13u ng=12
-xrvar_q vvar_q ct_q vss rppd w=2u l=8.3u
+xrvar_i vvar vvar_i vss rppd w=0.5u l=4.8u
 xcvar_q vvar_q vss cap_cmim w=8u l=8u
+xrvar_q vvar vvar_q vss rppd w=0.5u l=4.8u
 
 * tails
 xmtail_i ntail_i ibias vdd vdd sg13_lv_pmos w=528u l=0.26u ng=176
@@ -86,8 +81,8 @@ xbg2 gp gn b2 bb2 vss qvco_bank wc=8.35u wsw=48u ngsw=24 lr=40u
 xbg3 gp gn b3 bb3 vss qvco_bank wc=11.69u wsw=96u ngsw=48 lr=20u
 
 * fine tuning, inversion-mode nmos
-* the gates are ac coupled and held 0.4 V above the drain tap, because the gate winding sits one vgs up
-* and a dc-coupled varactor would centre its edge near vtune 0.1 V
+* the gates are ac coupled and held one nmos vgs above the low force level, because the gate winding sits
+* one vgs up and a dc-coupled varactor would centre its edge near vtune 0.1 V
 xccp gp vp cap_cmim w=22u l=22u
 xccn gn vn cap_cmim w=22u l=22u
 xrvp vp vvar vss rppd w=0.5u l=4.8u
@@ -102,7 +97,7 @@ xca a na cap_cmim w={wc} l={wc}
 xsw na bit nb vss sg13_lv_nmos w={wsw} l=0.13u ng={ngsw}
 xcb nb b cap_cmim w={wc} l={wc}
 
-* off switch sits at vdd, reverse biasing its junctions
+* off switch nodes sit at vbank, reverse biasing its junctions
 xra na bitb vss rppd w=0.5u l={lr}
 xrb nb bitb vss rppd w=0.5u l={lr}
 .ends qvco_bank
