@@ -183,15 +183,19 @@ def icp_at(icp0, icp31, trim):
     return icp0 + (icp31 - icp0) * trim / 31
 
 
+def check_trim_table(currents):
+    if set(currents) != set(range(32)):
+        raise MeasureError(f"the trim table has codes {sorted(map(str, currents))}, not 0 to 31")
+    if any(not (current > 0 and math.isfinite(current)) for current in currents.values()):
+        raise MeasureError("a trim current is zero or not a number")
+
+
 def trim_line_error(currents):
     """Worst deviation of the pump current from the line through codes 0 and 31, over that line's value.
 
     currents maps every code 0 to 31 to its current. Returns the signed deviation and its code.
     """
-    if set(currents) != set(range(32)):
-        raise MeasureError(f"the trim table has codes {sorted(map(str, currents))}, not 0 to 31")
-    if any(not (current > 0 and math.isfinite(current)) for current in currents.values()):
-        raise MeasureError("a trim current is zero or not a number")
+    check_trim_table(currents)
     deviations = {code: current / icp_at(currents[0], currents[31], code) - 1 for code, current in currents.items()}
     code = max(deviations, key=lambda code: abs(deviations[code]))
     return deviations[code], code
@@ -205,6 +209,23 @@ def trim_choice(kvco, target, unit=20e-6, fixed=8):
     if not (kvco > 0 and target > 0):
         raise MeasureError("the gain and the target must be positive")
     return min(range(32), key=lambda code: abs(unit * (fixed + code) * kvco - target))
+
+
+def trim_bandwidths(currents, gains, bandwidth, target):
+    """Lowest and highest loop bandwidth over the VCO gains, each as (bandwidth, gain, code).
+
+    At each gain the code is the calibration's pick and the pump gives the current measured at that code, not the
+    line through codes 0 and 31. bandwidth(icp, kvco) is the loop's unity-gain frequency.
+    """
+    check_trim_table(currents)
+    gains = list(gains)
+    if not gains:
+        raise MeasureError("no VCO gain to trim for")
+    results = []
+    for gain in gains:
+        code = trim_choice(gain, target)
+        results.append((bandwidth(currents[code], gain), gain, code))
+    return min(results), max(results)
 
 
 # pfd and ripple

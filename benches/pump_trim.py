@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The pump's current at every trim code against the line through codes 0 and 31, which the model's trim picks from.
+"""The pump's current at every trim code against the line through codes 0 and 31 of the model's pump, and the loop
+bandwidth through the model's loop gain at the code that the calibration picks, with the pump's current at that code.
 
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
 """
@@ -12,9 +13,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import blocks  # noqa: E402
+import loop_gain  # noqa: E402
 import measure  # noqa: E402
 
 CODES = range(32)
+# the lock bands' gains at slow, tt and fast give trim codes 10 and 11 (340 to 380 MHz/V) in the blocks command, and
+# 250 to 450 MHz/V leaves room for the QVCO's redesign while the trim still holds 4.3 to 5.0 MHz at its ends
+# the grid steps 1 MHz/V, because a code spans only 10 MHz/V of gain at 260 MHz/V
+GAINS = [250e6 + 1e6 * index for index in range(201)]
+# the QVCO's load on vtune, 0.33 to 0.48 pF in the blocks command at fast, tt and slow, with the same room
+LOADS = (0.3e-12, 0.55e-12)
 
 
 def main():
@@ -25,9 +33,25 @@ def main():
     vmid = blocks.levels(setup)["vforce_mid"]
     runs = [lambda code=code, direction=direction: blocks.pump_dc(setup, code, direction, vmid)
             for code in CODES for direction in ("up", "down")]
-    found = measure.run_together(runs, blocks.WORKERS)
+    *found, elements = measure.run_together(runs + [lambda: blocks.filter_values(setup)], blocks.WORKERS)
     currents = {code: (found[2 * code] + found[2 * code + 1]) / 2 for code in CODES}
     error, code = measure.trim_line_error(currents)
+
+    # the model's pump scales the static table by the charge slope over the static current, as in the blocks command
+    charge_slope, _ = blocks.pump_charge(setup, blocks.TRIM_GUESS, vmid, currents[blocks.TRIM_GUESS])
+    scale = charge_slope / currents[blocks.TRIM_GUESS]
+    model_currents = {index: scale * current for index, current in currents.items()}
+
+    # c3 carries the QVCO's load as in the blocks command's loop row, and more load lowers the crossover,
+    # so the low row takes the heaviest load and the high row the lightest
+    r1, c1, c2, r3, c3 = (elements[name] for name in ("r1", "c1", "c2", "r3", "c3"))
+
+    def bandwidth(load):
+        return lambda icp, kvco: loop_gain.crossover(icp, kvco, measure.DIVIDE, r1, c1, c2, r3, c3 + load,
+                                                     1 / measure.F_REF)[0]
+
+    low, _ = measure.trim_bandwidths(model_currents, GAINS, bandwidth(max(LOADS)), blocks.TARGET_GAIN)
+    _, high = measure.trim_bandwidths(model_currents, GAINS, bandwidth(min(LOADS)), blocks.TARGET_GAIN)
 
     with open(os.path.join(setup["folder"], "trim.csv"), "w") as handle:
         handle.write("code,up_ua,down_ua,line_ua\n")
@@ -40,6 +64,12 @@ def main():
     print(f"trim_line_worst_code = {code}")
     print(f"trim_line_error_signed_pct = {error * 100:.3f}")
     print(f"trim_line_error_pct = {abs(error) * 100:.3f}")
+    print(f"charge_slope_ua = {charge_slope * 1e6:.1f}")
+    print(f"charge_scale = {scale:.4f}")
+    for name, (f_unity, kvco, picked) in (("low", low), ("high", high)):
+        print(f"bandwidth_{name}_mhz = {f_unity / 1e6:.3f}")
+        print(f"bandwidth_{name}_kvco_mhz_per_v = {kvco / 1e6:.1f}")
+        print(f"bandwidth_{name}_code = {picked}")
     print(f"cpu_minutes = {measure.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - begun) / 60:.2f}")
 

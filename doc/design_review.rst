@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had no part in it and worked from the specification and the plan alone. The first review found R1 to R11, the second found S1 to S4. After the first closed loop, its netlists, waveforms and block benches at the crossings were read again, which found F1 to F8, and a reading of the amended plan found G1 to G5. The logic bench found B1, and the extraction of the drawn divide-by-2 found X1. A reading of the built design found H1 to H7 on the analog side, L1 to L5 in the logic and D1 to D3 in the flow, the crossings and this table, and a reading of the plan as then amended found K1 to K6. Each finding is a case that fails, worked through by hand. The table gives the fix taken and the test or run that now covers it. Where the covering part is not built yet, the finding stays open and the part is listed in ``signoff/pending``.
+The plan was reviewed twice before design work, by readers who had no part in it and worked from the specification and the plan alone. The first review found R1 to R11, the second found S1 to S4. After the first closed loop, its netlists, waveforms and block benches at the crossings were read again, which found F1 to F8, and a reading of the amended plan found G1 to G5. The logic bench found B1, and the extraction of the drawn divide-by-2 found X1. A reading of the built design found H1 to H7 on the analog side, L1 to L5 in the logic and D1 to D3 in the flow, the crossings and this table, and a reading of the plan as then amended found K1 to K6. A review of the margins, the logic's truth and the output clocks found P1 to P5 and N1 to N5, and a reading of the plan it amended found V1 to V6, of which the table holds those already covered. Each finding is a case that fails, worked through by hand. The table gives the fix taken and the test or run that now covers it. Where the covering part is not built yet, the finding stays open and the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,8 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - costs margin
      - Lanes and tracks spaced out (from 7.77 GHz in the first drawing). The remaining 9 % is kept. A narrower latch would shorten the lanes further.
      - Row ``div2_max_frequency`` on the extracted netlist at every corner (7.86 to 9.81 GHz, clean-clone sign-off run of commit 49e8b20; 7.97 to 9.73 GHz at the four crossings, ``make crossings`` on commit e2c4e94), and every floqtx bench on the extracted divider.
+   * - P3, V3
+     - No circuit fault moved a row of the model. The fault cp_trim_bit3_width (bit 3 of the pump's trim cut from 8 units to 2) failed only ``pump_trim_line``, a row of the circuit alone. A bandwidth row through the model's pump would not move either, because that pump takes its current from the line through codes 0 and 31 and code 31 loses the same 6 units, which leaves 4.19 to 4.46 MHz under the fault.
+     - the specification's fault rule
+     - The pump_trim bench also gives the loop bandwidth through the model's trim and loop-gain equations at the code that the trim picks, for every VCO gain from 250 to 450 MHz/V. The current at that code is the pump's measured static current, scaled by the charge slope at code 11 as in the blocks command, and c3 carries 0.30 to 0.55 pF of QVCO load as in the blocks command's loop row.
+     - Model rows ``pump_trim_bandwidth_low`` and ``pump_trim_bandwidth_high`` (4 to 6 MHz) from the schematic pump: 4.39 to 4.77 MHz (tt), 4.52 to 4.95 MHz (slow), 4.31 to 4.66 MHz (fast), ``signoff sim`` of bench pump_trim on the commit that added them. Under the fault the low row reads 2.76 MHz (tt) and 2.89 MHz (slow) at 400 MHz/V and code 8, so the fault now fails ``pump_trim_bandwidth_low``.

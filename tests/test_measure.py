@@ -95,6 +95,47 @@ class Pump(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.trim_line_error({**line, 13: float("nan")})
 
+    def test_trim_bandwidths_take_the_current_at_the_pick(self):
+        line = {code: 160e-6 + 20e-6 * code for code in range(32)}
+        short = {code: 20e-6 * (8 + code - (6 if code & 8 else 0)) for code in range(32)}
+        product = lambda icp, kvco: icp * kvco
+        # 343 MHz/V picks code 11 and 220 MHz/V code 22, which has no bit 3
+        for gains in ([343e6, 220e6], [220e6, 343e6]):
+            low, high = measure.trim_bandwidths(short, gains, product, 600e-6 * 220e6)
+            self.assertEqual(low[1:], (343e6, 11))
+            self.assertAlmostEqual(low[0] / (260e-6 * 343e6), 1)
+            self.assertEqual(high[1:], (220e6, 22))
+            self.assertAlmostEqual(high[0] / (600e-6 * 220e6), 1)
+        low, _ = measure.trim_bandwidths(line, [343e6, 220e6], product, 600e-6 * 220e6)
+        self.assertAlmostEqual(low[0] / (380e-6 * 343e6), 1)
+
+    def test_trim_bandwidth_of_the_design_filter(self):
+        sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+        import loop_gain
+        line = {code: 160e-6 + 20e-6 * code for code in range(32)}
+        bandwidth = lambda icp, kvco: loop_gain.crossover(icp, kvco, 32, 8e3, 30e-12, 0.2e-12, 1e3, 0.6e-12, 5e-9)[0]
+        low, high = measure.trim_bandwidths(line, [220e6], bandwidth, 600e-6 * 220e6)
+        self.assertEqual(low, high)
+        self.assertAlmostEqual(low[0] / 1e6, 5.05, delta=0.05)
+        self.assertEqual(low[2], 22)
+
+        # the bench takes its low row at the heaviest QVCO load on c3
+        loaded = lambda icp, kvco: loop_gain.crossover(icp, kvco, 32, 8e3, 30e-12, 0.2e-12, 1e3, 0.754e-12, 5e-9)[0]
+        heavy, _ = measure.trim_bandwidths(line, [220e6], loaded, 600e-6 * 220e6)
+        self.assertAlmostEqual(heavy[0] / 1e6, 4.98, delta=0.02)
+
+    def test_trim_bandwidths_need_a_table_and_gains(self):
+        line = {code: 160e-6 + 20e-6 * code for code in range(32)}
+        product = lambda icp, kvco: icp * kvco
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_bandwidths({code: value for code, value in line.items() if code != 31}, [300e6], product, 1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_bandwidths({**line, 11: float("nan")}, [300e6], product, 1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_bandwidths(line, [], product, 1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_bandwidths(line, [300e6, float("nan")], product, 1.0)
+
 
 class Slots(unittest.TestCase):
     def test_urgent_run_takes_the_next_free_slot(self):
