@@ -65,15 +65,19 @@ def start_conditions(band, levels, vdd):
     return "\n".join(lines)
 
 
-def point_deck(setup, band, vtune, levels, stop):
-    """One transient of the loaded QVCO at one band and control voltage, from the given running levels."""
+def point_deck(setup, band, vtune, levels, stop, steps=STEPS_PER_CYCLE, probes=(), begin=0.0):
+    """One transient of the loaded QVCO at one band and control voltage, from the given running levels.
+
+    probes are nets written after the vco's own three vectors, and the table starts at begin.
+    """
     vdd = setup["vdd"]
     band_sources = []
     for bit in range(4):
         band_sources.append(f"vband{bit} nb{bit} 0 {vdd * (1 - ((band >> bit) & 1)):.4f}")
         band_sources.append(f"xdrv{bit} b{bit} nb{bit} vdd 0 sg13g2_inv_1")
-    step = 1 / (F_NOMINAL * STEPS_PER_CYCLE)
+    step = 1 / (F_NOMINAL * steps)
     half = vdd / 2
+    written = "".join(f" v({net})" for net in probes)
     return f"""qvco tuning with the loop's loads
 .include "{setup['header']}"
 .include "{setup['netlist']}"
@@ -139,15 +143,15 @@ xwsl sliceq_out 0 cparasitic c=2f
 
 .control
 set num_threads=1
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
+tran {step:.4e} {stop:.6e} {begin:.6e} {step:.4e}
 let tank = v(i_p) - v(i_n)
-wrdata OUTPUT tank v(xqvco.ct_i) v(xqvco.vvar_i)
+wrdata OUTPUT tank v(xqvco.ct_i) v(xqvco.vvar_i){written}
 .endc
 .end
 """
 
 
-def simulate(setup, name, text):
+def simulate(setup, name, text, probes=()):
     folder = setup["folder"]
     path = os.path.join(folder, f"{name}.sp")
     output = os.path.join(folder, f"{name}.txt")
@@ -162,7 +166,7 @@ def simulate(setup, name, text):
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
         lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted", line)]
         raise RangeError(f"ngspice failed in {name}: {lines[:3]}")
-    return waves.read_table(output, ["tank", "tank_level", "vvar"])
+    return waves.read_table(output, ["tank", "tank_level", "vvar", *probes])
 
 
 def count_frequency(time, tank, span, minimum_cycles=10):
