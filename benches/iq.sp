@@ -19,6 +19,7 @@ qvco and output clock quadrature with the closed loop's tank loads
 .param vt=0.57
 .param tank_level=0.46
 .param vvar_level=0.86
+.param bank_level=0.55
 .param kick=0.02
 .param bit0={band-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
@@ -95,14 +96,14 @@ xwsl sliceq_out 0 cparasitic c=2f
 .ic v(xqvco.ct_i)={tank_level} v(xqvco.ct_q)={tank_level} v(xqvco.xcore_i.cts)={tank_level} v(xqvco.xcore_q.cts)={tank_level}
 .ic v(xqvco.vvar_i)={vvar_level} v(xqvco.vvar_q)={vvar_level}
 .ic v(xqvco.xcore_i.vp)={vvar_level} v(xqvco.xcore_i.vn)={vvar_level} v(xqvco.xcore_q.vp)={vvar_level} v(xqvco.xcore_q.vn)={vvar_level}
-.ic v(xqvco.xcore_i.xbd0.na)={vdd*(1-bit0)} v(xqvco.xcore_i.xbd0.nb)={vdd*(1-bit0)} v(xqvco.xcore_i.xbd1.na)={vdd*(1-bit1)} v(xqvco.xcore_i.xbd1.nb)={vdd*(1-bit1)}
-.ic v(xqvco.xcore_i.xbd2.na)={vdd*(1-bit2)} v(xqvco.xcore_i.xbd2.nb)={vdd*(1-bit2)} v(xqvco.xcore_i.xbd3.na)={vdd*(1-bit3)} v(xqvco.xcore_i.xbd3.nb)={vdd*(1-bit3)}
-.ic v(xqvco.xcore_i.xbg0.na)={vdd*(1-bit0)} v(xqvco.xcore_i.xbg0.nb)={vdd*(1-bit0)} v(xqvco.xcore_i.xbg1.na)={vdd*(1-bit1)} v(xqvco.xcore_i.xbg1.nb)={vdd*(1-bit1)}
-.ic v(xqvco.xcore_i.xbg2.na)={vdd*(1-bit2)} v(xqvco.xcore_i.xbg2.nb)={vdd*(1-bit2)} v(xqvco.xcore_i.xbg3.na)={vdd*(1-bit3)} v(xqvco.xcore_i.xbg3.nb)={vdd*(1-bit3)}
-.ic v(xqvco.xcore_q.xbd0.na)={vdd*(1-bit0)} v(xqvco.xcore_q.xbd0.nb)={vdd*(1-bit0)} v(xqvco.xcore_q.xbd1.na)={vdd*(1-bit1)} v(xqvco.xcore_q.xbd1.nb)={vdd*(1-bit1)}
-.ic v(xqvco.xcore_q.xbd2.na)={vdd*(1-bit2)} v(xqvco.xcore_q.xbd2.nb)={vdd*(1-bit2)} v(xqvco.xcore_q.xbd3.na)={vdd*(1-bit3)} v(xqvco.xcore_q.xbd3.nb)={vdd*(1-bit3)}
-.ic v(xqvco.xcore_q.xbg0.na)={vdd*(1-bit0)} v(xqvco.xcore_q.xbg0.nb)={vdd*(1-bit0)} v(xqvco.xcore_q.xbg1.na)={vdd*(1-bit1)} v(xqvco.xcore_q.xbg1.nb)={vdd*(1-bit1)}
-.ic v(xqvco.xcore_q.xbg2.na)={vdd*(1-bit2)} v(xqvco.xcore_q.xbg2.nb)={vdd*(1-bit2)} v(xqvco.xcore_q.xbg3.na)={vdd*(1-bit3)} v(xqvco.xcore_q.xbg3.nb)={vdd*(1-bit3)}
+.ic v(xqvco.xcore_i.xbd0.na)={bank_level*(1-bit0)} v(xqvco.xcore_i.xbd0.nb)={bank_level*(1-bit0)} v(xqvco.xcore_i.xbd1.na)={bank_level*(1-bit1)} v(xqvco.xcore_i.xbd1.nb)={bank_level*(1-bit1)}
+.ic v(xqvco.xcore_i.xbd2.na)={bank_level*(1-bit2)} v(xqvco.xcore_i.xbd2.nb)={bank_level*(1-bit2)} v(xqvco.xcore_i.xbd3.na)={bank_level*(1-bit3)} v(xqvco.xcore_i.xbd3.nb)={bank_level*(1-bit3)}
+.ic v(xqvco.xcore_i.xbg0.na)={bank_level*(1-bit0)} v(xqvco.xcore_i.xbg0.nb)={bank_level*(1-bit0)} v(xqvco.xcore_i.xbg1.na)={bank_level*(1-bit1)} v(xqvco.xcore_i.xbg1.nb)={bank_level*(1-bit1)}
+.ic v(xqvco.xcore_i.xbg2.na)={bank_level*(1-bit2)} v(xqvco.xcore_i.xbg2.nb)={bank_level*(1-bit2)} v(xqvco.xcore_i.xbg3.na)={bank_level*(1-bit3)} v(xqvco.xcore_i.xbg3.nb)={bank_level*(1-bit3)}
+.ic v(xqvco.xcore_q.xbd0.na)={bank_level*(1-bit0)} v(xqvco.xcore_q.xbd0.nb)={bank_level*(1-bit0)} v(xqvco.xcore_q.xbd1.na)={bank_level*(1-bit1)} v(xqvco.xcore_q.xbd1.nb)={bank_level*(1-bit1)}
+.ic v(xqvco.xcore_q.xbd2.na)={bank_level*(1-bit2)} v(xqvco.xcore_q.xbd2.nb)={bank_level*(1-bit2)} v(xqvco.xcore_q.xbd3.na)={bank_level*(1-bit3)} v(xqvco.xcore_q.xbd3.nb)={bank_level*(1-bit3)}
+.ic v(xqvco.xcore_q.xbg0.na)={bank_level*(1-bit0)} v(xqvco.xcore_q.xbg0.nb)={bank_level*(1-bit0)} v(xqvco.xcore_q.xbg1.na)={bank_level*(1-bit1)} v(xqvco.xcore_q.xbg1.nb)={bank_level*(1-bit1)}
+.ic v(xqvco.xcore_q.xbg2.na)={bank_level*(1-bit2)} v(xqvco.xcore_q.xbg2.nb)={bank_level*(1-bit2)} v(xqvco.xcore_q.xbg3.na)={bank_level*(1-bit3)} v(xqvco.xcore_q.xbg3.nb)={bank_level*(1-bit3)}
 
 * each operating point goes straight to source stepping, because at the slow corner plain newton and both
 * gmin steppings fail first and take four fifths of its time
@@ -121,6 +122,7 @@ meas tran p_first when vi=0 rise=1 from=3n
 meas tran p_last when vi=0 rise=8 from=3n
 meas tran tank_read avg v(xqvco.ct_i) from=3n to=4.5n
 meas tran vvar_read avg v(xqvco.vvar_i) from=3n to=4.5n
+meas tran bank_read avg v(xqvco.bb3) from=3n to=4.5n
 let f_probe = 7/(p_last-p_first)/1e9
 let band_next = 7+floor(ln(f_probe/6.4)/0.011+0.5)
 if band_next > 15
@@ -133,12 +135,14 @@ set ghz_a = "$&f_probe"
 set band_b = "$&band_next"
 set tank_a = "$&tank_read"
 set vvar_a = "$&vvar_read"
+set bank_a = "$&bank_read"
 set ghz_b = 0
 let chosen = 7
 if band_next <> 7
   alterparam band = $band_b
   alterparam tank_level = $tank_a
   alterparam vvar_level = $vvar_a
+  alterparam bank_level = $bank_a
   reset
   delete all
   stop when time > 4.5n
@@ -173,6 +177,7 @@ else
   alterparam band = $band_final
   alterparam tank_level = $tank_b
   alterparam vvar_level = $vvar_b
+  alterparam bank_level = $bank_a
   reset
   tran 3.125p 12.7n 0 3.125p
 end

@@ -35,7 +35,7 @@ COUNT = 2e-9
 TANK_KICK = 0.04
 LEVELS_RUN = 6e-9
 LEVELS_BAND = 7
-DEFAULT_LEVELS = {"tank": 0.46, "vvar": 0.86}
+DEFAULT_LEVELS = {"tank": 0.46, "vvar": 0.86, "bank": 0.55}
 
 # the operating point goes straight to source stepping, because at the slow corner plain Newton and both
 # gmin steppings fail first, which took 24 of its 30 CPU seconds
@@ -48,7 +48,7 @@ class RangeError(Exception):
 
 def start_conditions(band, levels, vdd):
     """.ic lines that start the QVCO at its running levels in one band."""
-    tank, vvar = levels["tank"], levels["vvar"]
+    tank, vvar, bank = levels["tank"], levels["vvar"], levels["bank"]
     lines = [f".ic v(i_p)={tank + TANK_KICK:.4f} v(i_n)={tank - TANK_KICK:.4f} v(q_p)={tank:.4f} v(q_n)={tank:.4f}"]
     for core in ("i", "q"):
         lines.append(f".ic v(xqvco.g{core}_p)={tank:.4f} v(xqvco.g{core}_n)={tank:.4f}"
@@ -58,7 +58,7 @@ def start_conditions(band, levels, vdd):
         for winding in ("d", "g"):
             nodes = []
             for bit in range(4):
-                level = vdd * (1 - ((band >> bit) & 1))
+                level = bank * (1 - ((band >> bit) & 1))
                 nodes.append(f"v(xqvco.xcore_{core}.xb{winding}{bit}.na)={level:.4f}")
                 nodes.append(f"v(xqvco.xcore_{core}.xb{winding}{bit}.nb)={level:.4f}")
             lines.append(".ic " + " ".join(nodes))
@@ -192,13 +192,14 @@ def cycle_mean(time, value, edges):
 
 
 def running_levels(table, span):
-    """Tank common level and varactor bias averaged over the whole cycles inside span."""
+    """Tank common level, varactor bias and the bank's off level averaged over the whole cycles inside span."""
     begin, end = span
     edges = [edge for edge in waves.rising_edges(table["time"], table["tank"], 0.0, 0.05) if begin <= edge <= end]
     if len(edges) < 2:
         raise RangeError(f"no whole tank cycle from {begin:.3e} to {end:.3e} s")
     return {"tank": cycle_mean(table["time"], table["tank_level"], edges),
-            "vvar": cycle_mean(table["time"], table["vvar"], edges)}
+            "vvar": cycle_mean(table["time"], table["vvar"], edges),
+            "bank": cycle_mean(table["time"], table["bank"], edges)}
 
 
 def check_point(setup, band, vtune):
@@ -207,11 +208,17 @@ def check_point(setup, band, vtune):
 
 
 def measure_levels(setup, band=LEVELS_BAND, vtune=None):
-    """Running levels of the tank and the varactor bias, read over the last ns of a run from the default levels."""
+    """Running levels of the tank, the varactor bias and the bank's off level, read over the last ns of a run from
+    the default levels. The band must leave one bit off."""
     vtune = setup["vdd"] / 2 if vtune is None else vtune
     check_point(setup, band, vtune)
-    text = point_deck(setup, band, vtune, DEFAULT_LEVELS, LEVELS_RUN)
-    table = simulate(setup, "levels", text)
+    off = [bit for bit in range(4) if not (band >> bit) & 1]
+    if not off:
+        raise RangeError(f"band {band} has no bit off to read the bank's off level from")
+    probe = f"xqvco.bb{off[0]}"
+    text = point_deck(setup, band, vtune, DEFAULT_LEVELS, LEVELS_RUN, probes=(probe,))
+    table = simulate(setup, "levels", text, (probe,))
+    table["bank"] = table.pop(probe)
     return running_levels(table, (LEVELS_RUN - 1e-9, LEVELS_RUN))
 
 
@@ -275,6 +282,7 @@ def main():
     print(f"band_overlap_mhz = {overlap / 1e6:.2f}")
     print(f"tank_level_v = {levels['tank']:.4f}")
     print(f"vvar_level_v = {levels['vvar']:.4f}")
+    print(f"bank_level_v = {levels['bank']:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")

@@ -132,12 +132,13 @@ xm_vdiode vvar_src vvar_src vvar_low vss sg13_lv_nmos w=12u l=0.5u ng=6
 * cap is large to keep the dip and its recovery inside the start-up settling
 xr_vvar vvar_src vvar vss rppd w=0.5u l=192u
 xc_vvar vvar vss cap_cmim w=54u l=54u
-* the filter resistor is shorted for about 0.4 us after en rises, so vvar is settled before the first search window
+* the filter resistor is shorted from en rising for 0.68 to 1.05 us over the corners, so vvar is settled when the
+* first search window opens 0.7 us after en; a short into the search only leaves the filter out a little longer
 xm_vvar_short vvar_src short_n vvar vdd sg13_lv_pmos w=4u l=0.13u
 xm_dly_p dly_in en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm_dly_n dly_in en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xr_dly dly_in dly vss rppd w=0.5u l=400u
-xc_dly dly vss cap_cmim w=45u l=45u
+xr_dly dly_in dly vss rppd w=0.5u l=520u
+xc_dly dly vss cap_cmim w=54u l=54u
 xm_late_p late dly vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm_late_n late dly vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm_early_p early late vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -75,10 +75,12 @@ class Levels(unittest.TestCase):
     def test_mean_over_whole_cycles(self):
         time, value = tank(6.4e9, 4e-9)
         level = [0.47 + 0.2 * v for v in value]
-        table = {"time": time, "tank": value, "tank_level": level, "vvar": [0.86 - 0.3 * v for v in value]}
+        table = {"time": time, "tank": value, "tank_level": level, "vvar": [0.86 - 0.3 * v for v in value],
+                 "bank": [0.55 + 0.1 * v for v in value]}
         found = vco_range.running_levels(table, (1e-9, 3.9e-9))
         self.assertAlmostEqual(found["tank"], 0.47, delta=2e-4)
         self.assertAlmostEqual(found["vvar"], 0.86, delta=2e-4)
+        self.assertAlmostEqual(found["bank"], 0.55, delta=2e-4)
 
     def test_ramp_mean_is_its_middle(self):
         time = [index * 1e-12 for index in range(2001)]
@@ -87,22 +89,22 @@ class Levels(unittest.TestCase):
 
     def test_no_cycle_fails(self):
         time, value = tank(6.4e9, 4e-9, amplitude=0.01)
-        table = {"time": time, "tank": value, "tank_level": value, "vvar": value}
+        table = {"time": time, "tank": value, "tank_level": value, "vvar": value, "bank": value}
         with self.assertRaises(vco_range.RangeError):
             vco_range.running_levels(table, (1e-9, 3.9e-9))
 
 
 class Start(unittest.TestCase):
     def test_bank_nodes_follow_the_band(self):
-        text = vco_range.start_conditions(5, {"tank": 0.47, "vvar": 0.85}, 1.2)
+        text = vco_range.start_conditions(5, {"tank": 0.47, "vvar": 0.85, "bank": 0.56}, 1.2)
         for core in "iq":
             for winding in "dg":
-                for bit, level in ((0, 0.0), (1, 1.2), (2, 0.0), (3, 1.2)):
+                for bit, level in ((0, 0.0), (1, 0.56), (2, 0.0), (3, 0.56)):
                     for node in ("na", "nb"):
                         self.assertIn(f"v(xqvco.xcore_{core}.xb{winding}{bit}.{node})={level:.4f}", text)
 
     def test_tank_and_varactor_levels(self):
-        text = vco_range.start_conditions(0, {"tank": 0.47, "vvar": 0.85}, 1.2)
+        text = vco_range.start_conditions(0, {"tank": 0.47, "vvar": 0.85, "bank": 0.56}, 1.2)
         self.assertIn(f"v(i_p)={0.47 + vco_range.TANK_KICK:.4f} v(i_n)={0.47 - vco_range.TANK_KICK:.4f}", text)
         self.assertIn("v(xqvco.ct_q)=0.4700", text)
         self.assertIn("v(xqvco.xcore_i.vp)=0.8500", text)
@@ -110,12 +112,14 @@ class Start(unittest.TestCase):
 
     def test_point_out_of_range_fails(self):
         setup = {"vdd": 1.2}
-        levels = {"tank": 0.47, "vvar": 0.85}
+        levels = {"tank": 0.47, "vvar": 0.85, "bank": 0.56}
         for band, vtune in [(16, 0.5), (-1, 0.5), (3, 1.5), (3, -0.1)]:
             with self.assertRaises(vco_range.RangeError):
                 vco_range.measure_frequency(setup, band, vtune, levels)
             with self.assertRaises(vco_range.RangeError):
                 vco_range.measure_levels(setup, band, vtune)
+        with self.assertRaises(vco_range.RangeError):
+            vco_range.measure_levels(setup, 15, 0.5)
 
 
 if __name__ == "__main__":
