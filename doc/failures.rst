@@ -336,6 +336,24 @@ Pushing within 15 MHz/V but a creeping start (pushing deck and vco_start bench, 
 Supply jitter of 5.07 ps at slow with the quieter pump (blocks command, slow)
    The pushing is unchanged at -48.3 MHz/V, while the loop at slow now runs at 4.90 MHz and 61.0 degrees in place of 5.56 MHz and 67.2 degrees, with the pump's lower charge slope and the QVCO's load in c3. The row takes only the pushing and the loop gain, so it reads 5.07 ps in place of 4.42 ps (clean-clone sign-off run of commit d77c98e against that of commit a64529b). It stays listed, with the QVCO's pushing as its cause.
 
+Varactor bias on the force ladder (bias cell operating points, slow)
+   A diode of the varactors' type on the buffered low force level moved vvar 129 mV/V at slow. The ladder's reference copy sits at 0.80 V with 0.34 V across it at 1.14 V, about the 0.29 V overdrive of every copy of the bandgap's PMOS gate, so the ladder follows the supply (vforce_mid 84 mV/V at slow), and the diode's 42 uA pushed the low buffer's output from 0.35 to 0.41 V. An OTA that held the ladder's middle or low tap to a 0.57 or 0.35 V reference left its PMOS pair and tail out of saturation and the ladder moving 45 mV/V at slow and 470 mV/V at fast. The ladder was left as it was, and vvar now sits on its own drop of 400 uA of the bandgap current in about 1 kohm, which the supply cannot move.
+
+Diode feed with 0.23 V of headroom (bias cell operating points, slow)
+   vvar near 0.86 V leaves its feed 0.23 V at 1.09 V. A copy of the bandgap's PMOS gate is in triode there, and mirrors of a cascoded sink moved the diode's current 36 %/V at 80/1 um, 54 %/V at 160/4 um and 25 %/V at 640/2 um. With the drop carrying ten times the diode's current and the diode 12 um wide near threshold, vvar moves 11, -4 and -10 mV/V at slow, tt and fast (operating points) and 2, -9 and -13 mV/V in the running QVCO (pushing deck).
+
+QVCO sink cascode in triode (pushing deck, slow)
+   With its gate 0.15 V above a diode (0.78 V) the cascode under the QVCO's pin had 0.09 V across it, and the pin current still moved. With the gate at one diode (0.63 V) and the sink and its diode at a quarter of the density, the pin current moves -0.11 % for 50 mV at slow and +0.12 % at fast.
+
+Tail against its reference in triode (pushing deck, slow)
+   The reference is a replica of one tail with its cascode, so pcas drops out of the ratio, but the tail's 0.26 V at slow left both devices near triode, where the cascodes' drain-induced shift (the reference's drain follows vdd, the tail's sits at the tank's tap) moved the ratio 0.5 % for 50 mV. Cascodes of 0.26 um read 13.3 MHz/V against 11.8. A cascode-gate diode of half the width puts pcas at 0.11 V, the tails at 0.37 V, and the pushing at 9.7, 5.9 and 5.8 MHz/V at slow, tt and fast (pushing deck at band 3, 7 and 12, vforce_mid).
+
+Start dip of the ground-referenced varactor bias (vco_start bench, every corner)
+   The tank's common level falls about 0.17 V as it starts, and the varactors' coupling caps (2.9 pF in all) pass that to vvar. With a 1.9 pF filter cap and 50 kohm vvar dipped 65 mV and recovered with 0.25 us, so the frequency crept 1.21 MHz at slow against the 1 MHz of qvco_settling. With 4.4 pF and 100 kohm the dip is 47 mV and it recovers with 0.75 us, so vvar moves 0.1 mV between the two counts at slow, and the row reads 0.51, 0.77 and 0.80 MHz at slow, tt and fast (signoff sim vco_start at each corner). A probed run at slow (vvar, the sink cascode's gate and drain, pcas, the bank nodes, the tap and a tail's source, 16 to 26 ns against 60 to 70 ns) shows what still moves: the off bank level (bb3) 41 mV and a bit-3 switch node 44 mV, as the weak band inverter on the mid force level settles, and each core's varactor node 3.3 mV; the sink cascode, pcas and the tails move under 0.1 mV. Band PMOS four times as wide hold the off level at the mid force level, but the bank nodes then recharge through their resistors after the common-level drop, and the row read 0.78, 1.55 and 2.21 MHz, so the kit inverters were kept. In the product the filter is shorted by the one-shot while the tank starts, and the vvar_start bench reads vvar within 1.9 to 2.4 mV of its final level when the first window opens, with the tanks held balanced.
+
+Supply pushing split into its terms, second build (pushing deck, every corner)
+   Each term is the change of the pushing when its node is held by a source at its own level, at the lock band and vforce_mid. In MHz/V at slow, tt and fast (totals 9.7, 5.9 and 5.8): the bank's off level +3.9, +0.4 and 0; the I/Q buffers' supply -4.4, -6.1 and -7.2; the dividers' supply +1.0, +2.3 and +1.8; the QVCO pin current +2.5, -2.5 and -7.1; vvar -1.7, +3.2 and +4.8; the on bank switches' gate level -5.1, +2.7 and +6.2. What is left, +13.5, +5.9 and +7.4, is inside the QVCO's tail and reference. The buffers' term comes from their split-gate levels and gain following vdd, the on switches' term from their gate drive at vdd. The terms over 5 MHz/V are listed.
+
 Closed loop
 -----------
 
