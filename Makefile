@@ -5,7 +5,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all loop loop-late test tank tuning signoff plots clean layout layout-plot flow
+.PHONY: all loop loop-late freq-step test tank tuning signoff plots clean layout layout-plot flow
 
 all: test signoff
 
@@ -25,6 +25,12 @@ loop: layout
 # the loop from a reference 50 ps behind the feedback, outside CI
 loop-late: layout
 	LOOP_START_ERROR_PS=-50 signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) -j 1 --out build/loop_late/$(CORNER)
+
+# the loop from a 5 MHz frequency step with no phase error against the model from the same start, outside CI,
+# through a copy of the configuration that holds the bench
+freq-step: layout
+	python3 benches/freq_step.py --config build/freq_step/config/floqtx.toml
+	signoff sim build/freq_step/config/floqtx.toml freq_step --corner $(CORNER) -j 2 --out build/freq_step/$(CORNER)
 
 tank: layout
 	signoff sim $(SIGNOFF_CONFIG) tank --corner $(CORNER)

@@ -418,8 +418,8 @@ def settle(setup, band, trim, vtune, points, offset, load, cycles):
     return dict(zip(("early", "late"), runs)), buffer_delay
 
 
-def transistor_run(setup, band, trim, vtune):
-    """Ten reference cycles on transistors from START_ERROR, after a start run that gives the buffer delay."""
+def transistor_run(setup, band, trim, vtune, start_error=START_ERROR, cycles=CYCLES):
+    """cycles reference cycles on transistors from start_error, after a start run that gives the buffer delay."""
     # the start run matches the loop run up to the first feedback edge; a late reference edge then gives the buffer delay
     start = simulate(setup, "start", deck(setup, band, trim, 0, 1, vtune, REF_PROBE, START_RUN))
     half = setup["vdd"] / 2
@@ -431,22 +431,23 @@ def transistor_run(setup, band, trim, vtune):
     if not probe or not source:
         raise LoopError("the reference buffer did not switch")
     buffer_delay = probe[0] - source[0]
-    ref_start = fb_edges[0] - START_ERROR - buffer_delay - REF_EDGE / 2
+    ref_start = fb_edges[0] - start_error - buffer_delay - REF_EDGE / 2
     if ref_start < 0.1e-9:
         raise LoopError(f"the first feedback edge comes at {fb_edges[0]:.3e} s, too early to place the reference before it")
 
-    stop = ref_start + (CYCLES + 0.6) * T_REF
+    stop = ref_start + (cycles + 0.6) * T_REF
     run = simulate(setup, "loop", deck(setup, band, trim, 0, 1, vtune, ref_start, stop))
-    ref_edges, fb_edges, errors = phase_errors(run, CYCLES, half)
+    ref_edges, fb_edges, errors = phase_errors(run, cycles, half)
     tank_edges = waves.rising_edges(run["time"], run["tank"], 0.0, 0.05)
     counted = [edge for edge in fb_edges if edge >= ref_edges[0] - T_REF / 2]
     vco_cycles = waves.counts_between(counted, tank_edges)
-    if len(vco_cycles) < CYCLES - 1:
-        raise LoopError(f"{len(counted)} feedback edges in {CYCLES} reference cycles")
+    if len(vco_cycles) < cycles - 1:
+        raise LoopError(f"{len(counted)} feedback edges in {cycles} reference cycles")
     return run, ref_edges, errors, vco_cycles, buffer_delay
 
 
-def main():
+def loop_setup():
+    """signoff's setup with the IP's top level written into the run's folder."""
     setup = measure.signoff_setup("sg13g2_buf_4", LoopError)
     top = os.path.join(setup["folder"], "floqtx_top.sp")
     with open(top, "w") as handle:
@@ -454,14 +455,22 @@ def main():
     setup.update(top=top, begun=time.time(),
                  standins=f'.include "{os.path.join(ROOT, "benches", "standins.sp")}"',
                  trim_guess=measure.trim_choice(220e6, blocks.TARGET_GAIN))
+    return setup
 
-    # presets
+
+def presets(setup):
+    """The lock band by the logic's search, the forced runs' points, the lock point, the gain there and the trim code."""
     setup["tank_level"] = tank_level(setup)
     band, counts = measure.band_search(lambda band: characterise(setup, band, 1, SEARCH_RUN)[0], workers=WORKERS)
     forced = [lambda select=select: characterise(setup, band, select, LOCK_POINT_RUN)[::-1] for select in (0, 1, 2)]
     points = measure.run_together(forced, WORKERS)
     vtune, kvco = measure.lock_point(points)
-    trim = measure.trim_choice(kvco, blocks.TARGET_GAIN)
+    return band, counts, points, vtune, kvco, measure.trim_choice(kvco, blocks.TARGET_GAIN)
+
+
+def main():
+    setup = loop_setup()
+    band, counts, points, vtune, kvco, trim = presets(setup)
 
     # the settling runs take the forced runs' curve, the pump, the QVCO's load on vtune and the PFD's overlap from
     # the PFD and pump deck of the blocks command, so they run beside the transistor run

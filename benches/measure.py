@@ -423,6 +423,28 @@ def response_difference(transistor, model):
     return max(abs(a - b) for a, b in zip(transistor, model)) / abs(transistor[0])
 
 
+def peak(errors):
+    """The error of largest magnitude, sign kept, and its cycle counted from 1."""
+    if not errors or not all(math.isfinite(error) for error in errors):
+        raise MeasureError(f"a response of {len(errors)} cycles with a value that is not a number")
+    index = max(range(len(errors)), key=lambda index: abs(errors[index]))
+    return errors[index], index + 1
+
+
+def step_difference(transistor, model):
+    """Largest cycle-by-cycle difference of two phase-error responses, over the transistor run's peak error.
+
+    A frequency step starts with no phase error, so the peak takes the place of the initial error.
+    """
+    if not transistor or len(transistor) != len(model):
+        raise MeasureError(f"responses of {len(transistor)} and {len(model)} cycles")
+    largest, _ = peak(transistor)
+    peak(model)
+    if largest == 0:
+        raise MeasureError("the transistor run shows no phase error")
+    return max(abs(a - b) for a, b in zip(transistor, model)) / abs(largest)
+
+
 def correction(errors, tail):
     """The initial error's magnitude less the largest magnitude of the last tail errors; positive where the loop corrects."""
     if tail < 1 or len(errors) <= tail:

@@ -340,6 +340,25 @@ class ResponseDifference(unittest.TestCase):
                 measure.response_difference(transistor, model)
 
 
+class StepDifference(unittest.TestCase):
+    def test_known_difference_over_the_peak(self):
+        transistor = [0.0, -8e-12, -20e-12, -10e-12]
+        self.assertAlmostEqual(measure.step_difference(transistor, [0.0, -4e-12, -15e-12, -10e-12]), 0.25)
+        self.assertAlmostEqual(measure.step_difference(transistor, [0.0, -8e-12, -20e-12, -20e-12]), 0.5)
+        self.assertAlmostEqual(measure.step_difference([0.0, 10e-12], [0.0, -10e-12]), 2.0)
+
+    def test_peak_keeps_sign_and_cycle(self):
+        self.assertEqual(measure.peak([1e-12, -5e-12, 4e-12]), (-5e-12, 2))
+        self.assertEqual(measure.peak([1e-12, 4e-12, -5e-12]), (-5e-12, 3))
+        self.assertEqual(measure.peak([-4e-12, 5e-12]), (5e-12, 2))
+
+    def test_unequal_flat_or_garbled_fails(self):
+        for transistor, model in (([], []), ([0.0, 1e-12], [0.0]), ([0.0, 0.0], [0.0, 1e-12]),
+                                  ([0.0, 1e-12], [0.0, float("nan")]), ([float("nan"), 1e-12], [0.0, 1e-12])):
+            with self.assertRaises(measure.MeasureError):
+                measure.step_difference(transistor, model)
+
+
 class RampCapacitance(unittest.TestCase):
     F0 = 6.4e9
     RATE = 20e-3 / 1e-9

@@ -1,0 +1,5 @@
+include = "signoff/floqtx.limits.toml"
+
+[[bench]]
+name = "tank"
+deck = "benches/tank.sp"
