@@ -16,7 +16,14 @@ bphase0 phase0_ideal vss v = v(vdd)*(0.5 + 0.5*tanh(sin(2*pi*(v(count) + {phase0
 bphase1 phase1_ideal vss v = v(vdd)*(0.5 + 0.5*tanh(sin(2*pi*(v(count) + {phase0} - 0.125))/{edge}))
 bphase2 phase2_ideal vss v = v(vdd)*(0.5 + 0.5*tanh(sin(2*pi*(v(count) + {phase0} - 0.25))/{edge}))
 bphase3 phase3_ideal vss v = v(vdd)*(0.5 + 0.5*tanh(sin(2*pi*(v(count) + {phase0} - 0.375))/{edge}))
-xbuffb fb fb_ideal vdd vss sg13g2_buf_4
+xbuffb fb_drive fb_ideal vdd vss sg13g2_buf_4
+
+* fb through a copy of the divide-by-16's own fb inverters, because the PFD's fb stage is slower by about 6 ps on
+* their edge than on a kit buffer's, which moved the settled offset by as much
+xfb_n1 fbb fb_drive vss vss sg13_lv_nmos w=0.5u l=0.13u
+xfb_p1 fbb fb_drive vdd vdd sg13_lv_pmos w=1u l=0.13u
+xfb_n2 fb fbb vss vss sg13_lv_nmos w=1.5u l=0.13u
+xfb_p2 fb fbb vdd vdd sg13_lv_pmos w=3u l=0.13u
 xbuf0 fb_phase0 phase0_ideal vdd vss sg13g2_buf_4
 xbuf1 fb_phase1 phase1_ideal vdd vss sg13g2_buf_4
 xbuf2 fb_phase2 phase2_ideal vdd vss sg13g2_buf_4

@@ -437,6 +437,14 @@ Lock read from a loop still settling (loop bench, every corner)
 Both start signs' model runs under one name (loop bench, tt model parameters)
    The early and late model runs wrote their parameters, tuning and log under one tag, because the tag was taken from the loop variable after the list of calls was built. The two runs overwrote each other's files while they ran side by side. Each call now binds its own name.
 
+Settled offset of 5.3 and 6.8 ps from the stand-in's fb buffer (loop bench settling runs, tt)
+   The settling runs ended 5.3 ps (early start) and 6.8 ps (late start) off at tt, while the pump bench's charge deck at the loop's vout (0.580 V) and trim (11) gives -0.05 fC at zero fb delay against a slope of 348 uA, a static phase error of 0.15 ps. With a 0 V source in series with each pump output, the settling runs' pump delivered -0.18 to -0.20 fC (early) and +0.40 to +0.44 fC (late) a cycle over the last five cycles, so both runs were still closing on a point near 6.0 ps, and the lock figure, the worse of the two, carries about 0.8 ps of that transient. In those cycles dn left the PFD 9.0 to 10.5 ps ahead of up, which brackets the 10.1 ps of the pump bench's deck at its zero-charge delay, so the pump and the PFD's outputs behave alike in both decks and the difference lies in the PFD's input stages. dn followed fb by 269.3 ps in the settling run against 275.8 ps in the transistor run of the same presets, because the stand-in drove fb through a kit buffer where the ÷16 drives it through its own 1.5/3 um inverter, while up followed ref_clk by 285.1 and 284.7 ps. The settling run therefore settled about 7 ps later than the transistor loop would. The stand-in now drives fb through a copy of the ÷16's two fb inverters, and dn follows fb by 276.0 ps. The settling runs then end at -1.70 ps (early) and -0.23 ps (late), both closing on about -0.9 ps, about 1 ps from the model's 0.15 ps, and the lock figure reads 1.70 ps in place of 6.8 ps, with every other figure of the bench unchanged (signoff sim loop --corner tt, 34.9 CPU minutes). The slow and fast corners have not been run with the new stand-in.
+
+   The pump bench reads its own deck rightly, but up follows ref there by 279.3 ps, since its ref carries an 8 fF wire estimate where the loop deck's ref_clk also clocks the logic's four phase samplers. The same charge deck with the four sampler clocks on ref in place of the wire gives -2.83 fC with fb 2.26 ps ahead of ref at the pins and -0.72 fC with fb 3.75 ps behind, so its zero-charge point moves from 0.15 to 5.8 ps. In the loop deck with the former stand-in, clocking the samplers from a kit buffer of their own moved the settled point from about 6.0 to about -3.5 ps. The PFD's input stages take 270 to 285 ps to their outputs, so a few fF on an input move the settled point by picoseconds, and the loop's static offset depends on the load that the logic's clock tree puts on ref_clk. That is a matter for the top level, for example a buffer of its own for the PFD's input. Forty cycles of the charge deck hold the charge at zero delay within 0.01 fC from the third cycle on, so the deck's single-cycle window is not the cause. Runs: copies of the loop bench's settling runs with the sense sources, on the presets of ``make freq-step CORNER=tt``, and copies of the pump bench's charge deck at 0.580 V and trim 11, tt, schematic cells with the extracted ÷2.
+
+Model 28.4 % (tt) and 47.7 % (slow) off the transistor loop after a 5 MHz frequency step (make freq-step)
+   ``make freq-step`` runs the loop bench's transistor deck with vtune, C1 and the pump output 5 MHz / Kvco above the lock point (14.3 mV at tt, 13.7 mV at slow) and the reference on the first feedback edge for 20 reference cycles, and the model from the same start with the VCO offset that the transistor run shows over its last five cycles. At tt (band 7, trim 11) the error reaches -8.6 ps after one reference cycle and peaks at -27.4 ps at cycle 10, while the model reaches -4.0 ps and peaks at -23.9 ps at cycle 15. At slow (band 3, trim 10) the transistors reach -6.8 ps and peak at -13.1 ps at cycle 9, and the model -1.4 ps and -9.3 ps at cycle 15. The largest difference is 7.8 ps at tt and 6.2 ps at slow, both at cycle 5, which is 28.4 % and 47.7 % of the transistor run's peak, and the first reference cycle makes 4.5 and 5.4 ps of it. One cycle of a 5 MHz offset is 3.9 ps, so the first cycle carries the QVCO's start transient on top of the step, as the row loop_vco_offset shows (1.9 and -2.5 MHz over the first five cycles). At slow the tank runs 3.3 MHz below the forced runs' curve in the last five cycles, so the model, which takes that offset, starts only 1.7 MHz above its lock point. Each run took 27.5 (tt) and 28.1 (slow) CPU minutes, 10.8 and 10.7 of them in the transistor run (``make freq-step CORNER=tt`` with two simulations at a time and ``CORNER=slow`` with one, schematic cells with the extracted ÷2). The figures hold for the present QVCO, whose cell is being redesigned to start its slow nodes at their running levels, and must be repeated on the new cell. Open.
+
 Logic and model
 ---------------
 
