@@ -442,8 +442,8 @@ Settled offset of 5.3 and 6.8 ps from the stand-in's fb buffer (loop bench settl
 
    The pump bench reads its own deck rightly, but up follows ref there by 279.3 ps, since its ref carries an 8 fF wire estimate where the loop deck's ref_clk also clocks the logic's four phase samplers. The same charge deck with the four sampler clocks on ref in place of the wire gives -2.83 fC with fb 2.26 ps ahead of ref at the pins and -0.72 fC with fb 3.75 ps behind, so its zero-charge point moves from 0.15 to 5.8 ps. In the loop deck with the former stand-in, clocking the samplers from a kit buffer of their own moved the settled point from about 6.0 to about -3.5 ps. The PFD's input stages take 270 to 285 ps to their outputs, so a few fF on an input move the settled point by picoseconds, and the loop's static offset depends on the load that the logic's clock tree puts on ref_clk. That is a matter for the top level, for example a buffer of its own for the PFD's input. Forty cycles of the charge deck hold the charge at zero delay within 0.01 fC from the third cycle on, so the deck's single-cycle window is not the cause. Runs: copies of the loop bench's settling runs with the sense sources, on the presets of ``make freq-step CORNER=tt``, and copies of the pump bench's charge deck at 0.580 V and trim 11, tt, schematic cells with the extracted ÷2.
 
-Model 28.4 % (tt) and 47.7 % (slow) off the transistor loop after a 5 MHz frequency step (make freq-step)
-   ``make freq-step`` runs the loop bench's transistor deck with vtune, C1 and the pump output 5 MHz / Kvco above the lock point (14.3 mV at tt, 13.7 mV at slow) and the reference on the first feedback edge for 20 reference cycles, and the model from the same start with the VCO offset that the transistor run shows over its last five cycles. At tt (band 7, trim 11) the error reaches -8.6 ps after one reference cycle and peaks at -27.4 ps at cycle 10, while the model reaches -4.0 ps and peaks at -23.9 ps at cycle 15. At slow (band 3, trim 10) the transistors reach -6.8 ps and peak at -13.1 ps at cycle 9, and the model -1.4 ps and -9.3 ps at cycle 15. The largest difference is 7.8 ps at tt and 6.2 ps at slow, both at cycle 5, which is 28.4 % and 47.7 % of the transistor run's peak, and the first reference cycle makes 4.5 and 5.4 ps of it. One cycle of a 5 MHz offset is 3.9 ps, so the first cycle carries the QVCO's start transient on top of the step, as the row loop_vco_offset shows (1.9 and -2.5 MHz over the first five cycles). At slow the tank runs 3.3 MHz below the forced runs' curve in the last five cycles, so the model, which takes that offset, starts only 1.7 MHz above its lock point. Each run took 27.5 (tt) and 28.1 (slow) CPU minutes, 10.8 and 10.7 of them in the transistor run (``make freq-step CORNER=tt`` with two simulations at a time and ``CORNER=slow`` with one, schematic cells with the extracted ÷2). The figures hold for the present QVCO, whose cell is being redesigned to start its slow nodes at their running levels, and must be repeated on the new cell. Open.
+Model 28.4 % (tt), 47.7 % (slow) and 16.5 % (fast) off the transistor loop after a 5 MHz frequency step (make freq-step)
+   ``make freq-step`` runs the loop bench's transistor deck with vtune, C1 and the pump output 5 MHz / Kvco above the lock point (14.3 mV at tt, 13.7 mV at slow, 14.0 mV at fast) and the reference on the first feedback edge for 20 reference cycles, and the model from the same start with the VCO offset that the transistor run shows over its last five cycles. At tt (band 7, trim 11) the error reaches -8.6 ps after one reference cycle and peaks at -27.4 ps at cycle 10, while the model reaches -4.0 ps and peaks at -23.9 ps at cycle 15. At slow (band 3, trim 10) the transistors reach -6.8 ps and peak at -13.1 ps at cycle 9, and the model -1.4 ps and -9.3 ps at cycle 15. At fast (band 12, trim 11) the transistors reach -7.5 ps and peak at -30.1 ps at cycle 11, and the model -4.9 ps and -28.5 ps at cycle 15. The largest difference is 7.8 ps at tt and 6.2 ps at slow, both at cycle 5, and 5.0 ps at fast at cycle 6, which is 28.4 %, 47.7 % and 16.5 % of the transistor run's peak, and the first reference cycle makes 4.5, 5.4 and 2.6 ps of it. One cycle of a 5 MHz offset is 3.9 ps, so the first cycle carries the QVCO's start transient on top of the step, as the row loop_vco_offset shows (1.9, -2.5 and 2.4 MHz over the first five cycles). At slow the tank runs 3.3 MHz below the forced runs' curve in the last five cycles, so the model, which takes that offset, starts only 1.7 MHz above its lock point. Each run took 27.5 (tt), 28.1 (slow) and 38.8 (fast) CPU minutes, 10.8, 10.7 and 12.9 of them in the transistor run (``make freq-step`` at each corner, slow with one simulation at a time and the others with two, schematic cells with the extracted ÷2). The figures hold for the present QVCO, whose cell is being redesigned to start its slow nodes at their running levels, and must be repeated on the new cell. Open.
 
 Logic and model
 ---------------

@@ -38,7 +38,7 @@ The closed loop is simulated in two kinds of run a corner from the same presets,
 | lock_typical, lock | 6.8 ps (tt, band 7, trim 11, 68 cycles), 6.6 ps (slow, band 3, trim 10, 68 cycles), 4.8 ps (fast, band 12, trim 11, 67 cycles), the worse of the early and late starts over their last five cycles (5.3 and 6.8, 5.2 and 6.6, 3.3 and 4.8 ps), with fb from a kit buffer in the settling runs; with fb through a copy of the ÷16's fb inverters 1.70 ps at tt (-1.70 and -0.23 ps, `signoff sim signoff/floqtx.toml loop --corner tt`), slow and fast not yet run | at most 25 ps | tt, every corner | settling runs of bench loop: behavioural oscillator and dividers, the other blocks on transistors |
 | own: loop_count_low, loop_count_high, loop_correction | 32 tank cycles in every fb period; the error falls by 31.1 ps (tt), 16.9 ps (slow) and 32.8 ps (fast) from its 50 ps start to the worst of cycles 6 to 10 | 32, at least 0 | every corner | extracted ÷2, transistor run of bench loop, ten cycles |
 | power | 30.5 mW (37.5 mW at fast, where the row does not bind) | at most 36 mW | tt | extracted ÷2, transistor run of bench loop, whole loop with the I/Q buffers over cycles 6 to 10 |
-| model_agreement | 6.0 % (tt), 7.6 % (slow), 2.3 % (fast); from a late reference 25.6 % (tt), 24.4 % (slow), 18.5 % (fast) in an older design, listed; from a 5 MHz frequency step 28.4 % (tt) and 47.7 % (slow) of the transistor run's peak error, on the present QVCO, open | at most 20 % | every corner | the model's response against the transistor run, ten cycles; late reference from `make loop-late` before the rppd reset delay; frequency step from `make freq-step`, 20 cycles, extracted ÷2 |
+| model_agreement | 6.0 % (tt), 7.6 % (slow), 2.3 % (fast); from a late reference 25.6 % (tt), 24.4 % (slow), 18.5 % (fast) in an older design, listed; from a 5 MHz frequency step 28.4 % (tt), 47.7 % (slow) and 16.5 % (fast) of the transistor run's peak error, on the present QVCO, open | at most 20 % | every corner | the model's response against the transistor run, ten cycles; late reference from `make loop-late` before the rppd reset delay; frequency step from `make freq-step`, 20 cycles, extracted ÷2 |
 | own: loop_vco_offset | 2.06 MHz (tt), 2.32 MHz (slow), 2.43 MHz (fast), not met and listed | at most 1 MHz | every corner | the bench's offset measure on the transistor run, first five cycles |
 | div2_max_frequency | 9.06 GHz (tt), 7.86 GHz (slow), 9.81 GHz (fast) | at least 7.2 GHz | every corner | extracted ÷2, bench div2 of `signoff/div2.toml`, from a 0.3 V swing a side into the c2c slice |
 | flow_violations, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | 0; setup 0.107 ns (slow), 0.283 ns (fast); hold 0.114 ns (slow), 0.037 ns (fast), 5 % derate | 0, at least 0 ns | slow and fast Liberty in one run | bench flow (`python3 benches/flow.py`), the kit's stock OpenROAD flow, 5260 cells in a 142,084 µm² core; the fb_phase window is the worst setup path at slow |
