@@ -167,11 +167,11 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - false pass of lock
      - Settling runs from the model's settled state, 20 ps early and 20 ps late side by side, as many cycles as the model needs for its transient to stay under 1 ps. The lock error is the worse of the two.
      - Rows ``lock_typical`` and ``lock``. The bench prints both starts' errors and the cycle count (68, 70 and 68 cycles and 6.84, 6.56 and 5.08 ps at tt, slow and fast, clean-clone sign-off run of commit 49e8b20). ``tests/test_loop_settling.py`` holds the stop rule and the pick.
-   * - H3, K1, K3
-     - The varactor bias hangs from vdd with 0.28 V of headroom at slow, so pushing is -48 MHz/V and supply_jitter 4.42 to 4.78 ps. The off bank switches at vdd and the tail current add terms of the other sign.
+   * - H3, K1, K3, P1
+     - The varactor bias hung from vdd with 0.28 V of headroom at slow, so pushing was -48 to -59 MHz/V and supply_jitter 4.42 to 6.10 ps. The off bank switches at vdd and the tail current added terms of the other sign, and a variant that met 15 MHz/V was dropped for a start creep with its cause untraced, which left a row of the specification missed to hold an own row.
      - blocks supply_jitter at slow
-     - Not fixed. The terms were measured apart (-125, +30 and +47 MHz/V at slow). A QVCO that met 15 MHz/V at every corner crept 1.1 to 1.7 MHz after its start and was not kept.
-     - Row ``supply_jitter``, a listed miss at slow (5.07 ps from -48.3 MHz/V, clean-clone sign-off run of commit 49e8b20).
+     - vvar is one vgs of a 12 um NMOS of the varactors' type above a drop of 400 uA of the bandgap current, in the bias cell, through a 100 kohm filter. The off bank switches sit at the mid force level through the band inverters. The QVCO's sink is cascoded at a quarter of the density, and the tails' reference replicates a tail with its cascode, so pcas drops out of their ratio. The start creep was traced with the slow nodes probed (Design failures, section Quadrature VCO), and each term of the pushing was measured with the others held.
+     - Rows ``supply_jitter`` and own row ``qvco_pushing`` (at most 15 MHz/V), blocks command: 0.162 ps and 1.74 MHz/V at slow (``signoff sim`` of the blocks command while working). Terms over 5 MHz/V on their own remain (listed as ``qvco_pushing_terms``). ``qvco_settling`` reads 0.51, 0.77 and 0.80 MHz at slow, tt and fast (``signoff sim`` of vco_start while working).
    * - H4
      - Each output slices one tank node through five single-ended stages with open-loop bias, and the outputs are 1.1 to 10.9° from quadrature over eight slow samples while the tanks are within 1.3°. No row reads the outputs.
      - blocks the product
@@ -190,13 +190,13 @@ The plan was reviewed twice before design work, by readers who had no part in it
    * - H6
      - From vtune preset 5.2 MHz above the lock point, the transistor loop peaked at -18.9 ps at cycle 7 and the model at -13.4 ps at cycle 10, because the tank runs about twice the intended offset in its first cycles.
      - costs model agreement
-     - Not fixed. Starting the QVCO's slow nodes at their running levels gave 2.40 MHz over the first five cycles against 1.70 MHz, because the varactors' charge at full swing pushes vtune from a start at rest (Design failures). The frequency-step make target is not built.
-     - Own row ``loop_vco_offset``, a listed miss, bench loop, clean-clone sign-off run of commit 49e8b20.
+     - Not fixed. Starting the QVCO's slow nodes at their running levels gave 2.40 MHz over the first five cycles against 1.70 MHz, because the varactors' charge at full swing pushes vtune from a start at rest (Design failures). ``make freq-step CORNER=...`` runs the loop and the model from a 5 MHz step with no phase error.
+     - ``make freq-step`` on the QVCO before its supply-immune bias, outside CI: the model's largest difference is 28.4 % (tt), 47.7 % (slow) and 16.5 % (fast) of the transistor run's peak, most of it in the first reference cycle (listed as ``model_frequency_step``). Own row ``loop_vco_offset``, a listed miss, bench loop.
    * - K2
      - The varactors' coupling caps put a vvar filter meant as 160 ns near 620 ns, so vvar is 0.3 V short when the first search window opens.
      - lock_time, a wrong band
-     - Not built, because the varactor bias was not moved to a filtered ground-referenced level (H3).
-     - None yet. The vvar row at the first window is not built, listed with ``qvco_pushing``.
+     - A one-shot from en in the bias cell shorts the filter resistor for 0.68 to 1.05 us over the corners, longer than the 0.7 us to the first window, and the diode's 40 uA charges the 7.5 pF of the filter and coupling caps in about 0.2 us.
+     - Own row ``vvar_first_window`` (at most 9 mV) of bench ``vvar_start``, which starts the bias cell and the QVCO from en with the tanks held balanced: 2.38, 1.94 and 2.34 mV at tt, slow and fast (``signoff sim`` while working). The tanks' start is not in that run, and its dip recovers under the short.
    * - H7
      - The pump's noise is 50 pA/rtHz at 1 MHz, mostly the replica's, which the servo copies with the mirror ratio of 8.
      - costs jitter margin
@@ -252,6 +252,11 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - costs margin
      - Lanes and tracks spaced out (from 7.77 GHz in the first drawing). The remaining 9 % is kept. A narrower latch would shorten the lanes further.
      - Row ``div2_max_frequency`` on the extracted netlist at every corner (7.86 to 9.81 GHz, clean-clone sign-off run of commit 49e8b20; 7.97 to 9.73 GHz at the four crossings, ``make crossings`` on commit e2c4e94), and every floqtx bench on the extracted divider.
+   * - P2, V6
+     - The off bank switches, pulled to vdd, saw 1.82 V from gate to drain and source at fast in band 0, and a varactor bias near 1 V would take the varactor gates past 1.32 V.
+     - reliability over the part's life
+     - The off level is the mid force level, and vvar is 0.849 V at fast (bias cell operating point).
+     - Own rows ``qvco_gate_stress`` (at most 1.32 V) and ``qvco_drain_stress`` (at most 1.5 V) of bench ``stress``, every thin-oxide QVCO device in bands 0 and 15 at fast: 1.306 V (an on bank switch, gate to source, band 15) and 1.114 V (``signoff sim`` while working). The bench prints the ÷2 at 1.553 V gate to bulk, listed as ``div2_gate_stress``.
    * - P3, V3
      - No circuit fault moved a row of the model. The fault cp_trim_bit3_width (bit 3 of the pump's trim cut from 8 units to 2) failed only ``pump_trim_line``, a row of the circuit alone. A bandwidth row through the model's pump would not move either, because that pump takes its current from the line through codes 0 and 31 and code 31 loses the same 6 units, which leaves 4.19 to 4.46 MHz under the fault.
      - the specification's fault rule
