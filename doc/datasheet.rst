@@ -195,7 +195,7 @@ The drawn ÷2 is 36.0 × 51.8 µm (1866 µm²) a copy, and the IP holds two copi
      - source
    * - QVCO without its transformers
      - 1
-     - 59,247
+     - 58,923
      - estimate
    * - CML ÷2
      - 2
@@ -223,18 +223,18 @@ The drawn ÷2 is 36.0 × 51.8 µm (1866 µm²) a copy, and the IP holds two copi
      - estimate
    * - bias cell
      - 1
-     - 19,595
+     - 45,808
      - estimate
    * - I/Q buffers
      - 1
-     - 6,927
+     - 10,926
      - estimate
    * - control block
      - 1
      - 142,084
      - routed core
 
-The analog blocks add up to about 0.15 mm² and the IP to about 0.29 mm² with the control block.
+The analog blocks add up to about 0.18 mm² and the IP to about 0.32 mm² with the control block.
 
 Plots
 -----

@@ -38,7 +38,7 @@ The closed loop is simulated in two kinds of run a corner from the same presets,
 | lock_typical, lock | 6.8 ps (tt, band 7, trim 11, 68 cycles), 6.6 ps (slow, band 3, trim 10, 68 cycles), 4.8 ps (fast, band 12, trim 11, 67 cycles), the worse of the early and late starts over their last five cycles (5.3 and 6.8, 5.2 and 6.6, 3.3 and 4.8 ps), with fb from a kit buffer in the settling runs; with fb through a copy of the ÷16's fb inverters 1.70 ps at tt (-1.70 and -0.23 ps, `signoff sim signoff/floqtx.toml loop --corner tt`), slow and fast not yet run | at most 25 ps | tt, every corner | settling runs of bench loop: behavioural oscillator and dividers, the other blocks on transistors |
 | own: loop_count_low, loop_count_high, loop_correction | 32 tank cycles in every fb period; the error falls by 31.1 ps (tt), 16.9 ps (slow) and 32.8 ps (fast) from its 50 ps start to the worst of cycles 6 to 10 | 32, at least 0 | every corner | extracted ÷2, transistor run of bench loop, ten cycles |
 | power | 30.5 mW (37.5 mW at fast, where the row does not bind) | at most 36 mW | tt | extracted ÷2, transistor run of bench loop, whole loop with the I/Q buffers over cycles 6 to 10 |
-| model_agreement | 6.0 % (tt), 7.6 % (slow), 2.3 % (fast); from a late reference 25.6 % (tt), 24.4 % (slow), 18.5 % (fast) in an older design, listed; from a 5 MHz frequency step 28.4 % (tt), 47.7 % (slow) and 16.5 % (fast) of the transistor run's peak error, on the present QVCO, open | at most 20 % | every corner | the model's response against the transistor run, ten cycles; late reference from `make loop-late` before the rppd reset delay; frequency step from `make freq-step`, 20 cycles, extracted ÷2 |
+| model_agreement | 6.0 % (tt), 7.6 % (slow), 2.3 % (fast); from a late reference 25.6 % (tt), 24.4 % (slow), 18.5 % (fast) in an older design, listed; from a 5 MHz frequency step 28.4 % (tt), 47.7 % (slow) and 16.5 % (fast) of the transistor run's peak error (`make freq-step`, on the QVCO before its supply-immune bias), listed | at most 20 % | every corner | the model's response against the transistor run, ten cycles; late reference from `make loop-late` before the rppd reset delay; frequency step from `make freq-step`, 20 cycles, extracted ÷2 |
 | own: loop_vco_offset | 2.06 MHz (tt), 2.32 MHz (slow), 2.43 MHz (fast), not met and listed | at most 1 MHz | every corner | the bench's offset measure on the transistor run, first five cycles |
 | div2_max_frequency | 9.06 GHz (tt), 7.86 GHz (slow), 9.81 GHz (fast) | at least 7.2 GHz | every corner | extracted ÷2, bench div2 of `signoff/div2.toml`, from a 0.3 V swing a side into the c2c slice |
 | flow_violations, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | 0; setup 0.107 ns (slow), 0.283 ns (fast); hold 0.114 ns (slow), 0.037 ns (fast), 5 % derate | 0, at least 0 ns | slow and fast Liberty in one run | bench flow (`python3 benches/flow.py`), the kit's stock OpenROAD flow, 5260 cells in a 142,084 µm² core; the fb_phase window is the worst setup path at slow |
@@ -74,7 +74,7 @@ make loop          # signoff sim signoff/floqtx.toml loop --corner tt
 make test          # python3 tests/run.py
 ```
 
-`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make -j2 crossings` runs every block bench at the specification's crossings and writes `doc/crossings.rst`, `make loop-late` starts the ten transistor cycles from a reference 50 ps behind, `make freq-step` runs the transistor loop deck for 20 cycles from a 5 MHz frequency step with no phase error and compares the model from the same start, `make pump-vout` runs the pump bench at vtune 0.35 and 0.79 V, `make ramp-tables` measures the QVCO's tuning at -40 and 125 °C into `tb/tuning` for `make logic-ramp`, and `make records` writes the ramp and the divider's illegal start into `doc/records`, all outside CI. `make layout` draws the ÷2 into `build/layout/div2.gds` with `$PYTHON_EXE` (a Python with the klayout module), which every floqtx bench needs. The tuning and lock plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run, and the layout plot by `make layout-plot`. CI (`.ci/run`) draws the ÷2, runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench makes, at each corner, ten reference cycles on transistors with two settling runs beside them, the oscillator and dividers behavioural, in 36 to 40 minutes of wall time under CI's load, and the whole of CI took 3335 s (56 minutes) on a quiet 8-core machine for commit f2f0c65 and 3828 s (64 minutes) for commit 2947628, which differs from it only in comments and documents, its loop bench taking 44 to 54 CPU minutes a corner in place of 37 to 45 for the same runs (3090 s for commit 49e8b20, before the present I/Q buffers, the dcc bench and its fault), over its 40-minute limit and 30-minute aim (listed in `signoff/pending`). A deck can also run by hand beside a copy of the kit's `.spiceinit` with `PDK_ROOT` and `PDK=ihp-sg13g2` set, since the decks find the kit's models and standard cells through the sourcepath that it sets.
+`make bench-NAME CORNER=slow` runs any bench of `signoff/floqtx.toml` at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the logic bench and the reset test, `make logic-synth` checks that Yosys infers no latch, and `make logic-ramp` runs the model's temperature-ramp case. `make -j2 crossings` runs every block bench at the specification's crossings and writes `doc/crossings.rst`, `make loop-late` starts the ten transistor cycles from a reference 50 ps behind, `make freq-step CORNER=tt` runs the loop and the model from a 5 MHz frequency step with no phase error, `make freq-step` runs the transistor loop deck for 20 cycles from a 5 MHz frequency step with no phase error and compares the model from the same start, `make pump-vout` runs the pump bench at vtune 0.35 and 0.79 V, `make ramp-tables` measures the QVCO's tuning at -40 and 125 °C into `tb/tuning` for `make logic-ramp`, and `make records` writes the ramp and the divider's illegal start into `doc/records`, all outside CI. `make layout` draws the ÷2 into `build/layout/div2.gds` with `$PYTHON_EXE` (a Python with the klayout module), which every floqtx bench needs. The tuning and lock plots in `doc/plots` are drawn by `doc/plots.py` (`make plots`, which needs matplotlib) from `make tuning` and the loop bench of a sign-off run, and the layout plot by `make layout-plot`. CI (`.ci/run`) draws the ÷2, runs the tests and then `signoff run` on every configuration in `signoff/`. The loop bench makes, at each corner, ten reference cycles on transistors with two settling runs beside them, the oscillator and dividers behavioural, in 36 to 40 minutes of wall time under CI's load, and the whole of CI took 3335 s (56 minutes) on a quiet 8-core machine for commit f2f0c65 and 3828 s (64 minutes) for commit 2947628, which differs from it only in comments and documents, its loop bench taking 44 to 54 CPU minutes a corner in place of 37 to 45 for the same runs (3090 s for commit 49e8b20, before the present I/Q buffers, the dcc bench and its fault), over its 40-minute limit and 30-minute aim (listed in `signoff/pending`). A deck can also run by hand beside a copy of the kit's `.spiceinit` with `PDK_ROOT` and `PDK=ihp-sg13g2` set, since the decks find the kit's models and standard cells through the sourcepath that it sets.
 
 ## Tools
 
