@@ -100,7 +100,7 @@ echo "icp_r1_v = $&icp_r1_v"
 echo "i_off_ua = $&i_off_ua"
 echo "i_vdd_off_ua = $&i_vdd_off_ua"
 echo "restarted = $&restarted"
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

@@ -162,7 +162,7 @@ if valid = 1
 else
   echo "error: a pin did not give 340 whole cycles, or too few before the corrector was turned on"
 end
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

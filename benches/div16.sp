@@ -73,7 +73,7 @@ let i_vdd_ma = -1e3*i_div
 let i_slice_ma = -1e3*i_slice
 let power_mw = vdd_v*(i_vdd_ma + i_slice_ma)
 print fout_mhz ratio fb_duty_pct fb_low fb_high i_vdd_ma i_slice_ma power_mw
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

@@ -70,7 +70,7 @@ if t_first > 0 and t_last > t_first
 else
   echo div2 output did not toggle
 end
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

@@ -124,7 +124,7 @@ if f_fail_ghz eq 0
 else
   print f_fail_ghz
 end
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

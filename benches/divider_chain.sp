@@ -102,7 +102,7 @@ end
 meas tran i_div16 avg i(vdd_div16) from=$&edge1 to=$&edge4
 let div16_power_mw = -1e3*vdd_v*i_div16
 print ratio ratio_mean drift div16_power_mw
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

@@ -118,7 +118,7 @@ echo "vforce_hi_v = $&vforce_hi_v"
 echo "i_vdd_ua = $&i_vdd_ua"
 echo "release_step_mv = $&release_step_mv"
 echo "free_ring_mv = $&free_ring_mv"
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

@@ -387,7 +387,7 @@ if valid = 1
     end
   end
 end
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

@@ -144,7 +144,7 @@ let shift = (t_rise_up-t_in_up)-(tran2.t_rise_down-tran2.t_in_down)
 let shift = shift-tran1.period*nint(shift/tran1.period)
 let delay_slope_ps_per_v = 1e12*shift/(vdd_level_up-tran2.vdd_level_down)
 print delay_slope_ps_per_v
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

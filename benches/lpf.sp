@@ -31,7 +31,7 @@ let c1_pf = abs(imag(i(vb2))) / (2*pi*1e6) / 1e-12
 let c3_pf = abs(imag(i(vc3))) / (2*pi*1e6) / 1e-12
 let zero_mhz = 1 / (2*pi*op1.r1_kohm*1e3*c1_pf*1e-12) / 1e6
 print c1_pf c2_pf c3_pf zero_mhz
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

@@ -51,7 +51,7 @@ let q_gain = q_coupled/q_single
 let q_gain_error_pct = 100*abs(q_gain/(1+kref)-1)
 print f_low f_high f_single q_coupled q_single q_gain
 print mode_low_error_pct mode_high_error_pct q_gain_error_pct
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

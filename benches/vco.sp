@@ -124,7 +124,7 @@ echo "cm_v = $&cm_v"
 echo "startup_ns = $&startup_ns"
 echo "f_early_ghz = $&f_early_ghz"
 echo "settle_offset_mhz = $&settle_offset_mhz"
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

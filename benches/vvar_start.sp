@@ -79,7 +79,7 @@ echo "vvar_final_v = $&vvar_final_v"
 echo "vvar_window_error_mv = $&vvar_window_error_mv"
 echo "short_us = $&short_us"
 echo "tank_swing_mv = $&tank_swing_mv"
-* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list
-rusage time
+* cpu and wall minutes of this run
+shell sh $ROOT/benches/usage.sh
 .endc
 .end

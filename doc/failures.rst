@@ -431,6 +431,9 @@ CI of 6633 s with the loop in two runs (clean-clone CI of commit a64529b)
 CI of 2881 s after the faster benches (clean-clone CI of commit a0d7646)
    CI took 3354 s for commit d77c98e, with 532 s of faults spent rerunning the blocks command at every corner for the trim-width fault. That fault now fails an own row of a short pump bench (pump_trim, 1.4 to 4.1 CPU minutes a corner), and the faults take 216 s. The loop's settling runs now start beside its transistor run, taking the pump, the PFD overlap and the reference buffer's delay from their own decks, and one bench's runs share at most three slots. The iq, range and pump runs start at their running levels and go straight to source stepping. CI then took 2881 s. The loop bench still started 10 minutes in, behind the iq and pump samples of the locked row order, and ran 31 to 34 wall minutes a corner under the full load. The loop bench, the blocks command and the range bench alone took 110, 67 and 55 CPU minutes over the three corners under that load, 29 minutes of the 8 cores before any sample bench, so the 40-minute limit needs less simulation, not better packing. The run of commit 49e8b20, which differs only in how the command benches read signoff's environment, took 3090 s. Listed.
 
+Deck times that were wall time (plain decks, every corner)
+   The plain decks printed ngspice's "Total analysis time" as their CPU time and had no wall time. Two runs of one 9 s transient on a shared core each printed 9.3 s of analysis time against 3.6 s of user CPU, so that figure is wall time, and ngspice has no keyword for its own CPU time. Every plain deck now calls benches/usage.sh from its control section, which reads the ngspice process's CPU and start time from /proc and prints cpu_minutes and wall_minutes (the lpf bench at tt printed 0.003 and 0.006, signoff sim lpf --corner tt). A short test runs a 1 us transient through it against the CPU and wall time seen from the calling process.
+
 Loop bench as two runs (loop bench, tt)
    The 45-cycle transient on transistors took about 35 minutes a corner, and ten transistor cycles alone cannot show lock at slow, where cycles 6 to 10 of the earlier run still read up to 32.2 ps from the 50 ps start. The bench now makes the specification's two runs from the same presets and the same 50 ps error. Ten reference cycles on transistors must count 32 tank cycles in every fb period (own rows loop_count_low and loop_count_high) and correct towards zero (own row loop_correction), and they give the model comparison, the power and the PFD overlap. A 45-cycle settling run then has the oscillator and dividers behavioural, a ÷32 phase integrator on the forced runs' quadratic plus the VCO offset that the transistor run shows over cycles 6 to 10, with kit buffers on its outputs and every other block on transistors, and its cycles 40 to 45 give the lock error. At tt the bench took 25.3 minutes of wall time and 43.6 CPU minutes on three cores and gave 32 cycles in every period, a correction of 34.2 ps, 7.35 % of model error, 31.17 mW and a lock error of 0.42 ps (signoff sim loop --corner tt). A settling run with a 25 ps step limit in place of 10 ps took 285 s against 293 s and moved its errors by up to 0.4 ps, so the step stays at 10 ps. The bring-up stand-ins of the loop's first closing were replaced by the settling run's oscillator and dividers.
 
