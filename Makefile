@@ -44,19 +44,21 @@ logic:
 	python3 tb/run.py --out build/logic/bench
 
 # temperature ramp on the model: lock on the -40 C table, move to the 125 C one, lock must hold
-RAMP_CORNERS ?= tt
+RAMP_CORNERS ?= tt slow fast
 logic-ramp:
 	mkdir -p build/logic
 	python3 tb/ramp.py --out build/logic/ramp --corners $(RAMP_CORNERS) > build/logic/ramp.txt; \
 	  status=$$?; cat build/logic/ramp.txt; exit $$status
 
 # the ramp's tables in tb/tuning from the range bench at -40 and 125 C with a third control voltage.
-# tables.py judges the bench's output, so a row that fails does not stop it
+# tables.py judges the bench's output, so a row that fails does not stop it. Each table is removed before its run,
+# so a run that fails leaves none behind
 .PHONY: ramp-tables
 ramp-tables: layout
 	mkdir -p build/ramp_tables tb/tuning
 	for corner in $(RAMP_CORNERS); do for point in cold:-40 hot:125; do \
 	  end=$${point%:*}; run="signoff sim $(SIGNOFF_CONFIG) vco --corner $$corner --at temp=$${point#*:} --at vtune_mid=0.6"; \
+	  rm -f tb/tuning/$${corner}_$$end.txt; \
 	  $$run -j 1 --out build/ramp_tables/$${corner}_$$end > build/ramp_tables/$${corner}_$$end.txt; \
 	  python3 tb/tables.py --measured build/ramp_tables/$${corner}_$$end/spec/vco/*/command.log \
 	    --tuning tb/tuning/$${corner}_$$end.txt --run "$$run (schematic QVCO, extracted divide-by-2)" || exit 1; \
@@ -66,7 +68,8 @@ ramp-tables: layout
 .PHONY: records
 records:
 	mkdir -p doc/records build/logic
-	{ echo "# made by make records: python3 tb/ramp.py --out build/logic/ramp"; python3 tb/ramp.py --out build/logic/ramp; } > doc/records/logic_ramp.txt
+	{ echo "# made by make records: python3 tb/ramp.py --out build/logic/ramp --corners tt slow fast"; \
+	  python3 tb/ramp.py --out build/logic/ramp --corners tt slow fast; } > doc/records/logic_ramp.txt
 	{ echo "# made by make records: python3 tb/run.py --only illegal_start --out build/logic/illegal"; python3 tb/run.py --only illegal_start --out build/logic/illegal; } > doc/records/logic_illegal_start.txt
 
 # synthesis of the logic, which must infer no latch

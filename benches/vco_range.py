@@ -38,7 +38,8 @@ LEVELS_BAND = 7
 DEFAULT_LEVELS = {"tank": 0.46, "vvar": 0.86, "bank": 0.55}
 
 # the operating point goes straight to source stepping, because at the slow corner plain Newton and both
-# gmin steppings fail first, which took 24 of its 30 CPU seconds
+# gmin steppings fail first, which took 24 of its 30 CPU seconds. Where source stepping fails (tt at 125 C, band 0
+# at the top control voltage) the run is repeated once with ngspice's own order, whose gmin stepping converges there
 CONVERGENCE = "gminsteps=0"
 
 
@@ -163,6 +164,17 @@ def simulate(setup, name, text, probes=()):
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
+
+    if "Transient op failed" in log and CONVERGENCE in text:
+        name = f"{name}_gmin"
+        path = os.path.join(folder, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(text.replace(CONVERGENCE, "").replace("OUTPUT", output))
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+            handle.write(log)
+
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
         lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted", line)]
         raise RangeError(f"ngspice failed in {name}: {lines[:3]}")
