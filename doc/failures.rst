@@ -537,3 +537,6 @@ Model C3 without the QVCO's load (blocks command, tt)
 
 Temperature ramp on tables written for it (make logic-ramp)
    The ramp case moved the typical table by 15 MHz up cold and 15 MHz down hot. The range bench now measures band tables at -40 and 125 C with a third control voltage (make ramp-tables), and at tt band 7 moves by -2.0, -7.5 and +4.3 MHz at 0.35, 0.6 and 0.85 V, far less than the 30 MHz assumed. The ramp holds lock at both targets on the measured tt tables. The slow and fast tables are not measured yet.
+
+Range bench's operating point at tt and 125 C (make ramp-tables)
+   The range bench goes straight to source stepping, and at tt and 125 C source stepping failed on most points (band 0 at 0.85 V first, with the bias cell's mirror nodes at nan), so the ramp tables at tt hot and slow cold were not made. The same deck converges through ngspice's dynamic gmin stepping in 35 s. A point whose operating point fails is now repeated once with ngspice's own order, and its deck and log are kept under the name with _gmin. The tt table at 125 C then ran 48 points in 19 wall and 37 CPU minutes, and every band oscillated at its expected frequency (5.820 to 7.050 GHz, overlap 76.1 MHz), which a bias cell held off would not give. The six tables now span the three processes, and the ramp passes at every process (doc/records/logic_ramp.txt, model). The lock point moves by -1.6 MHz (tt, band 7), -5.5 MHz (slow, band 3) and -6.5 MHz (fast, band 11) from -40 to 125 C at vtune 0.6 V, against 11.6, 9.3 and 23.1 MHz with the QVCO before its supply-immune bias. Over 0.35 to 0.79 V the fine range exceeds the band step plus twice the drift by at least 44.6 MHz in every band (band 15 at slow), so the fine-range rule holds at every process.

@@ -63,7 +63,7 @@ The closed loop is simulated in two kinds of run a corner from the same presets,
 
 In the same run, under CI's full load, the blocks command took 24 to 30 CPU and 29 to 33 wall minutes a corner, the range bench 21 to 23 CPU and 31 to 35 wall minutes, and the loop bench 37 to 45 CPU and 36 to 40 wall minutes, of which each settling run took 4.5 CPU minutes beside the transistor run's 6.6 to 6.8. The schematic pump gives 504/504 µA (up/down) at trim 11 at fast in its static sweep (commit 49e8b20), while its charge against the fb delay rises by 373 µA (blocks command), and that slope is what the model takes as the pump current. The I/Q buffers have a delay slope of -76 ps/V at tt (blocks command, schematic buffers).
 
-At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V, and ss transistors against bcs passives at -40 °C and ff against wcs at 125 °C, both at 1.14 V) every block bench and the range bench run once with the extracted ÷2 (`make -j2 crossings` on commit e2c4e94, table in `doc/crossings.rst`). The QVCO spans 5.59 to 6.77 GHz at the slow process and -40 °C and 6.12 to 7.37 GHz with ss against bcs. The divider chain counts 32 at 7.0 GHz at both cold points but not at 7.12 and 7.2 GHz, so it covers the QVCO's top at the first with 3 % of margin and misses it at the second, where the ÷16's input slice runs out of gain (listed). The pump's charge at zero delay is 0.40 to 1.35 fC there against the 0.5 fC of its row at the corners, its noise 25.7 pA/√Hz at the fast process and 125 °C, and the QVCO's settling 1.09 MHz at the slow lock band at -40 °C (listed). The present I/Q buffers, built since, ran at the four points on their own (`make build/crossings/POINT/iqbuf.out` and `dcc.out` on commit f2f0c65, schematic): their outputs swing to within 10 % of each rail at three points and reach 89.3 % of the supply with ss against bcs at -40 °C (listed), and the corrected duty is 43.4 to 45.5 % and 42.8 to 45.1 % at the two cold points, as at slow. The QVCO's lock point moves by 11.6 MHz (tt), 9.3 MHz (slow) and 23.1 MHz (fast) from -40 to 125 °C at vtune 0.57 V (`signoff sim signoff/floqtx.toml vco_start --at temp=-40,125` at each process's lock band, schematic QVCO), well inside each band's fine range. At vtune 0.35 and 0.79 V the pump at tt before the make-before-break drives gave 12.1 and 4.4 ps of static phase error and 189.3 and 186.8 ps of PFD overlap, against 9.6 ps and 188.6 ps at 0.57 V (`make pump-vout`, schematic, rppd reset delay), and it has not been run at those points since.
+At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V, and ss transistors against bcs passives at -40 °C and ff against wcs at 125 °C, both at 1.14 V) every block bench and the range bench run once with the extracted ÷2 (`make -j2 crossings` on commit e2c4e94, table in `doc/crossings.rst`). The QVCO spans 5.59 to 6.77 GHz at the slow process and -40 °C and 6.12 to 7.37 GHz with ss against bcs. The divider chain counts 32 at 7.0 GHz at both cold points but not at 7.12 and 7.2 GHz, so it covers the QVCO's top at the first with 3 % of margin and misses it at the second, where the ÷16's input slice runs out of gain (listed). The pump's charge at zero delay is 0.40 to 1.35 fC there against the 0.5 fC of its row at the corners, its noise 25.7 pA/√Hz at the fast process and 125 °C, and the QVCO's settling 1.09 MHz at the slow lock band at -40 °C (listed). The present I/Q buffers, built since, ran at the four points on their own (`make build/crossings/POINT/iqbuf.out` and `dcc.out` on commit f2f0c65, schematic): their outputs swing to within 10 % of each rail at three points and reach 89.3 % of the supply with ss against bcs at -40 °C (listed), and the corrected duty is 43.4 to 45.5 % and 42.8 to 45.1 % at the two cold points, as at slow. The QVCO's lock point moves by -1.6 MHz (tt, band 7), -5.5 MHz (slow, band 3) and -6.5 MHz (fast, band 11) from -40 to 125 °C at vtune 0.6 V, and by at most 8.1 MHz in any band (the range bench at both temperatures at each process, `make ramp-tables`, schematic QVCO, extracted ÷2), so the fine range over 0.35 to 0.79 V exceeds a band step plus twice the drift by at least 44.6 MHz in every band. On those six tables the model's temperature ramp holds lock at every process (`make logic-ramp`, record in `doc/records/logic_ramp.txt`). At vtune 0.35 and 0.79 V the pump at tt before the make-before-break drives gave 12.1 and 4.4 ps of static phase error and 189.3 and 186.8 ps of PFD overlap, against 9.6 ps and 188.6 ps at 0.57 V (`make pump-vout`, schematic, rppd reset delay), and it has not been run at those points since.
 
 ## Use
 
