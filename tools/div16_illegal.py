@@ -186,8 +186,8 @@ def deck(starts):
     lines += [
         "",
         "echo div16_recovery_clocks = $&worst",
-        "* the deck's own analysis seconds, its CPU time as a single-threaded run; ngspice gives no wall clock short of its full resource list",
-        "rusage time",
+        "* cpu and wall minutes of this run",
+        "shell sh $ROOT/benches/usage.sh",
         ".endc",
         ".end",
     ]
