@@ -52,7 +52,7 @@ minutes = {MINUTES}
 
 def main():
     setup = loop.loop_setup()
-    band, counts, forced, points, vtune, kvco, trim = loop.presets(setup)
+    band, counts, points, vtune, kvco, trim = loop.presets(setup)
     start_vtune = vtune + F_STEP / kvco
 
     # the model's pump, filter and vtune load run beside the transistor run
@@ -71,8 +71,8 @@ def main():
     offset_first = loop.vco_offset(run, points, ref_edges[0], ref_edges[loop.TAIL])
     overlap = measure.overlap(run["time"], run["up"], run["down"], half, window[0])
 
-    # the model from the same start, its VCO offset from the tuning curve as the transistor run's last cycles show
-    params, tuning = loop.model_setup(setup, pump, load, trim, overlap, band, counts, points, forced)
+    # the model from the same start, its VCO offset from the forced runs' curve as the transistor run's last cycles show
+    params, tuning = loop.model_setup(setup, pump, load, trim, overlap, band, counts, points)
     f0 = float(numpy.polyval(numpy.polyfit(*zip(*points), 2), start_vtune)) + offset
     model_errors = model_run.step_response(params, tuning, band, trim, start_vtune, f0, errors[0], CYCLES,
                                                 os.path.join(setup["folder"], "model"), tag="frequency_step")

@@ -3,7 +3,7 @@
 
 The transistor run starts from the presets that the loop-loaded VCO gives and a 50 ps phase error. It shows
 the count and the sign of the correction and gives the model comparison, the power and the PFD overlap. The
-settling runs have the oscillator and dividers behavioural, fitted to the tuning curve, with every other block on
+settling runs have the oscillator and dividers behavioural, fitted to the forced runs, with every other block on
 transistors, and run beside the transistor run. They start at the model's settled state from a reference 20 ps
 early and 20 ps late, and run until the model's own transient is under 1 ps; they give the lock error.
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
@@ -50,13 +50,11 @@ SETTLING_PROBE = 4e-9
 # the lock point needs the tank settled, since a preset 1 MHz off leaves a filter tail of 3 to 6 ps at cycle 40
 SEARCH_RUN = (7e-9, 3e-9)
 LOCK_POINT_RUN = (30e-9, 20e-9)
-# the held run's vtune may drift this much over its counted window, since only the filter holds it
-HELD_DRIFT = 2e-3
 # the search's rounds and the three forced runs go out together, and measure.SLOTS holds every group to the bench's share
 WORKERS = 3
 SETTLING_REF_PROBE = 3.5e-9
 
-# the lock band reaches the model as the tuning curve's quadratic, sampled this finely
+# the lock band reaches the model as the quadratic through the forced runs, sampled this finely
 TABLE_POINTS = 9
 # the force path is open through the whole run, so its resistance never acts in the model
 FORCE_R_UNUSED = 1e3
@@ -114,11 +112,10 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, settling=False, feedback_held=False):
+def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, settling=False):
     """One run of the whole IP. ref_start=None keeps the reference low throughout, stop=None asks for the operating point.
 
-    settling=True gives the settling run's deck, with the oscillator and dividers behavioural. feedback_held=True
-    ties fb low at the pin.
+    settling=True gives the settling run's deck, with the oscillator and dividers behavioural.
     The transient writes its table to OUTPUT, which simulate() replaces by the run's own file.
     """
     vdd = setup["vdd"]
@@ -170,10 +167,6 @@ let supply = -i(vip)
 wrdata OUTPUT v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source) v(xpll.up) v(xpll.dn)"""
     samplers = "\n".join(f"xsample{index} sample{index} ref_clk fb_phase{index} tie_high vdd_bench 0 sg13g2_dfrbpq_1"
                          for index in range(PHASES))
-    # with the force path open and the reference low, the first fb edge would leave the pump draining vtune, so the
-    # held run ties fb low at the pin and the idle pump leaves vtune to the filter
-    if feedback_held:
-        samplers += "\nvfb_hold fb 0 0"
     return f"""floqtx loop run
 .include "{setup['header']}"
 .include "{setup['netlist']}"
@@ -267,28 +260,6 @@ def characterise(setup, band, force_select, run):
     return frequency(table, count_from), vtune
 
 
-def held_point(setup, band, trim, vtune):
-    """vtune and frequency from vtune, C1 and the pump output preset to vtune, with the force path open, the reference
-    low and fb held low, counted as characterise counts; and vtune's drift over the counted window."""
-    stop, count_from = LOCK_POINT_RUN
-    table = simulate(setup, f"band{band}_held_{stop * 1e9:.0f}ns",
-                     deck(setup, band, trim, 0, 1, vtune, None, stop, feedback_held=True))
-    window = [(t, v) for t, v in zip(table["time"], table["vtune"]) if t >= count_from]
-    drift = float(numpy.polyfit(*zip(*window), 1)[0]) * (stop - count_from)
-    if not abs(drift) < HELD_DRIFT:
-        raise LoopError(f"vtune drifted {drift * 1e3:.2f} mV over {count_from:g} to {stop:g} s in the held run")
-    return (waves.average(table["time"], table["vtune"], count_from, stop), frequency(table, count_from)), drift
-
-
-def bracket(forced, point):
-    """point between the forced points next to it on either side, by vtune."""
-    below = [item for item in sorted(forced) if item[0] < point[0]]
-    above = [item for item in sorted(forced) if item[0] > point[0]]
-    if not below or not above:
-        raise LoopError(f"vtune {point[0]:.4f} V lies outside the forced runs' range")
-    return [below[-1], point, above[0]]
-
-
 def pump_and_filter(setup, trim, vtune):
     """The filter, the force levels and the pump as the model takes them, measured at this corner."""
     keys = [(direction, code) for code in dict.fromkeys((0, 31, trim)) for direction in ("up", "down")]
@@ -304,11 +275,10 @@ def pump_and_filter(setup, trim, vtune):
     return {"elements": elements, "levels": force_levels, "icp0": icp0, "icp31": icp31, "slope": slope, "charge": charge}
 
 
-def model_setup(setup, pump, load, trim, overlap, band, counts, points, forced):
+def model_setup(setup, pump, load, trim, overlap, band, counts, points):
     """The model's parameters and tuning table. c3 carries the running QVCO's load on vtune, as in the blocks command.
 
-    The tuning is the quadratic through points over their range and the forced points outside it, all of which ran on
-    this deck at this step. Only the lock band acts.
+    The tuning comes from the forced runs, which ran on this deck at this step. Only the lock band acts.
     """
     elements = dict(pump["elements"])
     elements["c3"] += load
@@ -320,15 +290,14 @@ def model_setup(setup, pump, load, trim, overlap, band, counts, points, forced):
     curve = numpy.polyfit(*zip(*points), 2)
     low, high = min(points)[0], max(points)[0]
     sampled = [(v, float(numpy.polyval(curve, v))) for v in numpy.linspace(low, high, TABLE_POINTS)]
-    sampled += [(v, f) for v, f in forced if not low <= v <= high]
-    tuning, _ = measure.complete_table(counts, sorted(forced)[1][0], band, sorted(sampled))
+    tuning, _ = measure.complete_table(counts, sorted(points)[1][0], band, sampled)
     return params, tuning
 
 
 def compare(setup, model, band, trim, vtune, offset, points, errors):
     """The model's response to the same start, and the largest cycle-by-cycle difference over the initial error.
 
-    The model's VCO runs offset (Hz) off the tuning curve, as the transistor run's VCO did.
+    The model's VCO runs offset (Hz) off the forced runs' curve, as the transistor run's VCO did.
     """
     params, tuning = model
     f0 = float(numpy.polyval(numpy.polyfit(*zip(*points), 2), vtune)) + offset
@@ -396,7 +365,7 @@ def model_settling(setup, model, band, trim, vtune, offset, points):
 
 
 def vco_offset(table, points, start, stop):
-    """The tank's frequency over [start, stop] less the tuning curve at vtune averaged over the same time."""
+    """The tank's frequency over [start, stop] less the forced runs' curve at vtune averaged over the same time."""
     edges = [edge for edge in waves.rising_edges(table["time"], table["tank"], 0.0, 0.05) if start <= edge <= stop]
     curve = numpy.polyfit(*zip(*points), 2)
     vtune = waves.average(table["time"], table["vtune"], start, stop)
@@ -490,29 +459,20 @@ def loop_setup():
 
 
 def presets(setup):
-    """The lock band by the logic's search, the forced runs' points, the tuning curve's points, the lock point, the gain
-    there and the trim code.
-
-    The forced runs' quadratic misses the tank by several MHz between the force levels, so a held run at its lock point
-    and the forced points either side give the tuning curve. The held run's point and drift go into setup.
-    """
+    """The lock band by the logic's search, the forced runs' points, the lock point, the gain there and the trim code."""
     setup["tank_level"] = tank_level(setup)
     band, counts = measure.band_search(lambda band: characterise(setup, band, 1, SEARCH_RUN)[0], workers=WORKERS)
-    calls = [lambda select=select: characterise(setup, band, select, LOCK_POINT_RUN)[::-1] for select in (0, 1, 2)]
-    forced = measure.run_together(calls, WORKERS)
-    vtune, kvco = measure.lock_point(forced)
-    held, setup["held_drift"] = held_point(setup, band, measure.trim_choice(kvco, blocks.TARGET_GAIN), vtune)
-    setup.update(held=held, forced_vtune=vtune)
-    points = bracket(forced, held)
+    forced = [lambda select=select: characterise(setup, band, select, LOCK_POINT_RUN)[::-1] for select in (0, 1, 2)]
+    points = measure.run_together(forced, WORKERS)
     vtune, kvco = measure.lock_point(points)
-    return band, counts, forced, points, vtune, kvco, measure.trim_choice(kvco, blocks.TARGET_GAIN)
+    return band, counts, points, vtune, kvco, measure.trim_choice(kvco, blocks.TARGET_GAIN)
 
 
 def main():
     setup = loop_setup()
-    band, counts, forced, points, vtune, kvco, trim = presets(setup)
+    band, counts, points, vtune, kvco, trim = presets(setup)
 
-    # the settling runs take the tuning curve, the pump, the QVCO's load on vtune and the PFD's overlap from
+    # the settling runs take the forced runs' curve, the pump, the QVCO's load on vtune and the PFD's overlap from
     # the PFD and pump deck of the blocks command, so they run beside the transistor run
     def settling_side():
         load, pump, (ripple_overlap, _) = measure.run_together(
@@ -520,7 +480,7 @@ def main():
              lambda: blocks.ripple(setup, trim, vtune)], WORKERS)
         if not load > 0:
             raise LoopError(f"the QVCO's load on vtune measured {load:.3e} F")
-        model = model_setup(setup, pump, load, trim, ripple_overlap, band, counts, points, forced)
+        model = model_setup(setup, pump, load, trim, ripple_overlap, band, counts, points)
         settled_vtune, settled_error, cycles = model_settling(setup, model, band, trim, vtune, 0.0, points)
         settling, delay = settle(setup, band, trim, settled_vtune, points, 0.0, load, cycles)
         return load, pump, ripple_overlap, settled_vtune, settled_error, cycles, settling, delay
@@ -536,7 +496,7 @@ def main():
     offset = vco_offset(run, points, *window)
     offset_first = vco_offset(run, points, ref_edges[0], ref_edges[TAIL])
     overlap = measure.overlap(run["time"], run["up"], run["down"], half, window[0])
-    model = model_setup(setup, pump, load, trim, overlap, band, counts, points, forced)
+    model = model_setup(setup, pump, load, trim, overlap, band, counts, points)
     model_errors, model_error = compare(setup, model, band, trim, vtune, offset, points, errors)
     (early_error, late_error), lock_error = lock_errors([settling["early"][1], settling["late"][1]], TAIL)
 
@@ -551,12 +511,8 @@ def main():
 
     for band_probed, f in sorted(counts.items()):
         print(f"f_band{band_probed}_ghz = {f / 1e9:.5f}")
-    for v, f in forced:
+    for v, f in points:
         print(f"# forced vtune {v:.4f} V gives {f / 1e9:.5f} GHz")
-    v, f = setup["held"]
-    print(f"# held vtune {v:.4f} V gives {f / 1e9:.5f} GHz, drifting {setup['held_drift'] * 1e3:.2f} mV "
-          f"over {LOCK_POINT_RUN[1] * 1e9:.0f} to {LOCK_POINT_RUN[0] * 1e9:.0f} ns")
-    print(f"# forced quadratic's lock point {setup['forced_vtune']:.4f} V")
     print(f"band = {band}")
     print(f"trim = {trim}")
     print(f"vtune_preset_v = {vtune:.4f}")

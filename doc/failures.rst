@@ -453,7 +453,7 @@ Varactor bias started above its diode level by its start drop (loop bench, slow)
    The forced runs and the loop run started vvar, vvar_i, vvar_q and every varactor gate node 45.1 mV above their operating points, which is how far vvar falls over 20 to 30 ns of a run from rest at the lock band (band 4) and the middle force level, so that the bias network landed within 2.6 mV of its diode level after the tanks' common level fell by 115 mV. Copies of the loop bench's decks with vtune held by a source at 0.730 and 0.750 V ran 4.3 and 3.2 MHz above the quadratic through the three forced points over 20 to 30 ns, because the tuning curve flattens towards the high force level faster than a quadratic, and 0.65 and 0.46 MHz faster again over the first five cycles (4 to 29 ns). In that early window the varactor gates sit 6.1 to 6.4 mV below their later level while they share the drop with the vvar filter through their 2.5 kohm resistors, which gives +1.0 MHz at the varactor bias sensitivity of 157 MHz/V, and the off bank levels, 11 to 12 mV low, take back about 0.5 MHz. Between the two windows vvar moves 4.1 to 4.2 mV, the tanks' common level 0.9 mV, pcas 0.04 mV and the tails 0.002 mA. With the lift the lock point moved from 0.730 to 0.760 V and trim from 21 to 15, and the row read 1.39 MHz against 3.58 MHz, of which 0.91 MHz is the quadratic's error at the loop's mean vtune of 0.778 V and 0.52 MHz the same relaxation of the gates, with a lock error of 7.65 ps against 5.10 ps and the model 12.95 % against 12.11 % off (signoff sim loop at slow, schematic, 42.4 against 33.5 CPU minutes). The lift lowers the offset only by moving the lock point nearer the high force level and leaves the gates' relaxation in place, so it was not kept.
 
 Lock point preset from the forced runs' quadratic (loop bench, slow)
-   The loop started about 3 MHz off its lock point because its preset came from the quadratic through the three forced points, which runs below the tuning curve between the middle and high force levels. A held run now follows the forced runs at their quadratic's lock point, with the force path open, the reference and fb held low and vtune, C1 and the pump output preset, so that the filter alone holds vtune. fb is held because its first edge would otherwise leave the pump draining vtune, which fell from 0.73 to 0.2 V within 3 ns in the transistor run's start run. At slow (band 4) the held run read 6.40428 GHz at 0.7304 V, 4.26 MHz above the quadratic, with vtune drifting 0.74 mV over 20 to 30 ns, and the quadratic through the middle forced point, the held point and the high forced point moved the lock point from 0.730 to 0.709 V, the gain from 231.5 to 213.2 MHz/V and trim from 21 to 23. The row read 0.56 MHz against 3.58 MHz, with a lock error of 3.85 ps against 5.10 ps, the model 13.02 % against 12.11 % off and 24.89 against 24.81 mW (signoff sim loop at slow, schematic, 41.2 against 33.5 CPU minutes). What remains is close to the 0.52 MHz that the varactor gates' relaxation over the first cycles gives.
+   The loop started about 3 MHz off its lock point because its preset came from the quadratic through the three forced points, which runs below the tuning curve between the middle and high force levels. A held run now follows the forced runs at their quadratic's lock point, with the force path open, the reference and fb held low and vtune, C1 and the pump output preset, so that the filter alone holds vtune. fb is held because its first edge would otherwise leave the pump draining vtune, which fell from 0.73 to 0.2 V within 3 ns in the transistor run's start run. At slow (band 4) the held run read 6.40428 GHz at 0.7304 V, 4.26 MHz above the quadratic, with vtune drifting 0.74 mV over 20 to 30 ns, and the quadratic through the middle forced point, the held point and the high forced point moved the lock point from 0.730 to 0.709 V, the gain from 231.5 to 213.2 MHz/V and trim from 21 to 23. The row read 0.56 MHz against 3.58 MHz, with a lock error of 3.85 ps against 5.10 ps, the model 13.02 % against 12.11 % off and 24.89 against 24.81 mW (signoff sim loop at slow, schematic, 41.2 against 33.5 CPU minutes). What remains is close to the 0.52 MHz that the varactor gates' relaxation over the first cycles gives. At tt and fast the same bench read 2.26 and 2.40 MHz and 24.5 and 25.1 % of model error. The held run was not kept, because holding fb low puts an ideal source on the net between the divide-by-16 and the PFD, which no bench may do, and the forced runs stay the curve. A held point that the product's own force path or a closed loop gives is not built.
 
 Lock error of 29.8 ps from a late reference (loop bench, slow, make loop-late)
    From a reference 50 ps behind the feedback the settling run holds 22.4 ps (tt), 29.8 ps (slow) and 16.3 ps (fast) over cycles 40 to 45, against 12.4, 21.6 and 6.6 ps from 50 ps ahead in the clean-clone sign-off run of commit a64529b. The pump's 3.3 to 4.1 fC a cycle at zero fb delay pulls the lock point the same way as a late start, so the two add here where they cancel in part from an early start. The model is 25.6 %, 24.4 % and 18.5 % off the transistor run, because its VCO runs at a constant offset while the tank in the first cycles still runs up to 4 MHz fast, which helps an early start and slows a late one. These runs had the rhigh reset delay and the filter's c3 alone in the model. Open, and listed.
