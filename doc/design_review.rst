@@ -171,7 +171,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The varactor bias hung from vdd with 0.28 V of headroom at slow, so pushing was -48 to -59 MHz/V and supply_jitter 4.42 to 6.10 ps. The off bank switches at vdd and the tail current added terms of the other sign, and a variant that met 15 MHz/V was dropped for a start creep with its cause untraced, which left a row of the specification missed to hold an own row.
      - blocks supply_jitter at slow
      - vvar is one vgs of a 12 um NMOS of the varactors' type above a drop of 400 uA of the bandgap current, in the bias cell, through a 100 kohm filter. The off bank switches sit at the mid force level through the band inverters. The QVCO's sink is cascoded at a quarter of the density, and the tails' reference replicates a tail with its cascode, so pcas drops out of their ratio. The start creep was traced with the slow nodes probed (Design failures, section Quadrature VCO), and each term of the pushing was measured with the others held.
-     - Rows ``supply_jitter`` and own row ``qvco_pushing`` (at most 15 MHz/V), blocks command: 0.162 ps and 1.74 MHz/V at slow (``signoff sim`` of the blocks command while working). Terms over 5 MHz/V on their own remain (listed as ``qvco_pushing_terms``). ``qvco_settling`` reads 0.51, 0.77 and 0.80 MHz at slow, tt and fast (``signoff sim`` of vco_start while working).
+     - Rows ``supply_jitter`` and own row ``qvco_pushing`` (at most 15 MHz/V), blocks command: 0.607, 0.162 and 0.728 ps and 5.37, 1.74 and 5.80 MHz/V at tt, slow and fast (clean-clone CI run of commit 37ccf15). Terms over 5 MHz/V on their own remain (listed as ``qvco_pushing_terms``). ``qvco_settling`` reads 0.77, 0.51 and 0.80 MHz at tt, slow and fast at band 7, but exceeds 1 MHz over part of the tuning sweep and at the crossings (listed). The new QVCO's start from rest leaves the loop bench's first cycles 3.6 to 5.5 MHz off its curve, so ``model_agreement`` reads 26.0 and 26.1 % at tt and fast and ``iq_phase`` 2.16° in one slow sample, both listed misses of the specification.
    * - H4
      - Each output slices one tank node through five single-ended stages with open-loop bias, and the outputs are 1.1 to 10.9° from quadrature over eight slow samples while the tanks are within 1.3°. No row reads the outputs.
      - blocks the product
@@ -256,9 +256,9 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The off bank switches, pulled to vdd, saw 1.82 V from gate to drain and source at fast in band 0, and a varactor bias near 1 V would take the varactor gates past 1.32 V.
      - reliability over the part's life
      - The off level is the mid force level, and vvar is 0.849 V at fast (bias cell operating point).
-     - Own rows ``qvco_gate_stress`` (at most 1.32 V) and ``qvco_drain_stress`` (at most 1.5 V) of bench ``stress``, every thin-oxide QVCO device in bands 0 and 15 at fast: 1.306 V (an on bank switch, gate to source, band 15) and 1.114 V (``signoff sim`` while working). The bench prints the ÷2 at 1.553 V gate to bulk, listed as ``div2_gate_stress``.
+     - Own rows ``qvco_gate_stress`` (at most 1.32 V) and ``qvco_drain_stress`` (at most 1.5 V) of bench ``stress``, every thin-oxide QVCO device in bands 0 and 15 at fast: 1.306 V (an on bank switch, gate to source, band 15) and 1.114 V (clean-clone CI run of commit 37ccf15). The bench prints the ÷2 at 1.553 V gate to bulk, listed as ``div2_gate_stress``.
    * - P3, V3
      - No circuit fault moved a row of the model. The fault cp_trim_bit3_width (bit 3 of the pump's trim cut from 8 units to 2) failed only ``pump_trim_line``, a row of the circuit alone. A bandwidth row through the model's pump would not move either, because that pump takes its current from the line through codes 0 and 31 and code 31 loses the same 6 units, which leaves 4.19 to 4.46 MHz under the fault.
      - the specification's fault rule
      - The pump_trim bench also gives the loop bandwidth through the model's trim and loop-gain equations at the code that the trim picks, for every VCO gain from 250 to 450 MHz/V. The current at that code is the pump's measured static current, scaled by the charge slope at code 11 as in the blocks command, and c3 carries 0.30 to 0.55 pF of QVCO load as in the blocks command's loop row.
-     - Model rows ``pump_trim_bandwidth_low`` and ``pump_trim_bandwidth_high`` (4 to 6 MHz) from the schematic pump: 4.39 to 4.77 MHz (tt), 4.52 to 4.95 MHz (slow), 4.31 to 4.66 MHz (fast), ``signoff sim`` of bench pump_trim on the commit that added them. Under the fault the low row reads 2.76 MHz (tt) and 2.89 MHz (slow) at 400 MHz/V and code 8, so the fault now fails ``pump_trim_bandwidth_low``.
+     - Model rows ``pump_trim_bandwidth_low`` and ``pump_trim_bandwidth_high`` (4 to 6 MHz) from the schematic pump: 4.39 to 4.77 MHz (tt), 4.52 to 4.95 MHz (slow), 4.31 to 4.66 MHz (fast), the clean-clone CI run of commit 37ccf15, where the fault fails the low row. Under the fault the low row reads 2.76 MHz (tt) and 2.89 MHz (slow) at 400 MHz/V and code 8, so the fault now fails ``pump_trim_bandwidth_low``.

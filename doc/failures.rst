@@ -354,6 +354,9 @@ Start dip of the ground-referenced varactor bias (vco_start bench, every corner)
 Supply pushing split into its terms, second build (pushing deck, every corner)
    Each term is the change of the pushing when its node is held by a source at its own level, at the lock band and vforce_mid. In MHz/V at slow, tt and fast (totals 9.7, 5.9 and 5.8): the bank's off level +3.9, +0.4 and 0; the I/Q buffers' supply -4.4, -6.1 and -7.2; the dividers' supply +1.0, +2.3 and +1.8; the QVCO pin current +2.5, -2.5 and -7.1; vvar -1.7, +3.2 and +4.8; the on bank switches' gate level -5.1, +2.7 and +6.2. What is left, +13.5, +5.9 and +7.4, is inside the QVCO's tail and reference. The buffers' term comes from their split-gate levels and gain following vdd, the on switches' term from their gate drive at vdd. The terms over 5 MHz/V are listed.
 
+I/Q phase of 2.16 degrees in one slow sample (iq bench, slow, clean-clone CI of commit 8bf4eac)
+   With the supply-immune QVCO the tanks are 2.162 degrees from quadrature in slow mismatch sample 1, the other seven slow samples within 2 degrees, against 1.28 degrees worst at slow before. tt reads 1.80 and fast 1.46 degrees worst, against 0.99 and 0.76 before. The bias of the cores' tails, their cascode and reference, the varactor bias and the bank's off level all changed together, and which of them takes the coupling's margin against mismatch is not traced. The row is listed.
+
 Start creep over the bands and at the crossings (make tuning and vco_start at the crossings)
    The own row qvco_settling holds the QVCO's start at band 7 and vtune 0.57 V, where it reads 0.51 to 0.80 MHz at the corners. Over the tuning sweep at tt the frequency from 14 to 23 ns stands 1.24 to 1.73 MHz above that from 60 to 69 ns in bands 8 to 15 at 0.35 and 0.57 V and 1.38 to 2.28 MHz in bands 0 to 3 at 0.79 V, 20 of 48 points over 1 MHz (make tuning on commit fc74a74, schematic). At the four crossings' lock bands it reads 1.01 to 2.00 MHz, against 0.36 to 1.09 MHz with the QVCO before its supply-immune bias (make build/crossings/POINT/vco_start_lock.out). The probed start at slow shows the cause: the tanks' common level falls by 115 mV as they start, the coupling caps pass that to the varactor gates and on to the 100 kOhm filter of vvar, and the gates sit about 6 mV low in the early window while the off bank levels sit 11 to 12 mV low. No fix is built, and both findings are listed.
 
@@ -474,6 +477,9 @@ Settled offset of 5.3 and 6.8 ps from the stand-in's fb buffer (loop bench settl
 
 Model 28.4 % (tt), 47.7 % (slow) and 16.5 % (fast) off the transistor loop after a 5 MHz frequency step (make freq-step)
    ``make freq-step`` runs the loop bench's transistor deck with vtune, C1 and the pump output 5 MHz / Kvco above the lock point (14.3 mV at tt, 13.7 mV at slow, 14.0 mV at fast) and the reference on the first feedback edge for 20 reference cycles, and the model from the same start with the VCO offset that the transistor run shows over its last five cycles. At tt (band 7, trim 11) the error reaches -8.6 ps after one reference cycle and peaks at -27.4 ps at cycle 10, while the model reaches -4.0 ps and peaks at -23.9 ps at cycle 15. At slow (band 3, trim 10) the transistors reach -6.8 ps and peak at -13.1 ps at cycle 9, and the model -1.4 ps and -9.3 ps at cycle 15. At fast (band 12, trim 11) the transistors reach -7.5 ps and peak at -30.1 ps at cycle 11, and the model -4.9 ps and -28.5 ps at cycle 15. The largest difference is 7.8 ps at tt and 6.2 ps at slow, both at cycle 5, and 5.0 ps at fast at cycle 6, which is 28.4 %, 47.7 % and 16.5 % of the transistor run's peak, and the first reference cycle makes 4.5, 5.4 and 2.6 ps of it. One cycle of a 5 MHz offset is 3.9 ps, so the first cycle carries the QVCO's start transient on top of the step, as the row loop_vco_offset shows (1.9, -2.5 and 2.4 MHz over the first five cycles). At slow the tank runs 3.3 MHz below the forced runs' curve in the last five cycles, so the model, which takes that offset, starts only 1.7 MHz above its lock point. Each run took 27.5 (tt), 28.1 (slow) and 38.8 (fast) CPU minutes, 10.8, 10.7 and 12.9 of them in the transistor run (``make freq-step`` at each corner, slow with one simulation at a time and the others with two, schematic cells with the extracted ÷2). The figures hold for the present QVCO, whose cell is being redesigned to start its slow nodes at their running levels, and must be repeated on the new cell. Open.
+
+Model agreement lost with the supply-immune QVCO (loop bench, tt and fast, clean-clone CI of commit 8bf4eac)
+   With the supply-immune QVCO the model is 26.0 % (tt) and 26.1 % (fast) off the transistor run, against 6.0 and 2.3 % before, while slow reads 12.1 %. The transistor run's tank runs 3.8 and 5.5 MHz off the forced runs' curve over its first five cycles. With the curve corrected at the lock point by a held run it still ran 2.3 and 2.4 MHz off over the first five cycles and within 0.5 MHz over the last five, and the model stayed 24.5 and 25.1 % off. The model runs at the last five cycles' offset throughout, and 2.3 MHz over 25 ns moves the fb edge by about 9 ps, 18 % of the 50 ps start. The cause is the QVCO's start from rest in the loop deck: the varactor gates recover from the tanks' common-level drop through the vvar filter, and the varactors' charge pushes vtune as the tanks reach full swing. A start with the tanks at full swing and every slow node at its running charge, or a varactor bias that recovers within a reference cycle, is not built, and the row is listed.
 
 Logic and model
 ---------------
