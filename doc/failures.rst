@@ -482,7 +482,7 @@ Model agreement lost with the supply-immune QVCO (loop bench, tt and fast, clean
    With the supply-immune QVCO the model is 26.0 % (tt) and 26.1 % (fast) off the transistor run, against 6.0 and 2.3 % before, while slow reads 12.1 %. The transistor run's tank runs 3.8 and 5.5 MHz off the forced runs' curve over its first five cycles. With the curve corrected at the lock point by a held run it still ran 2.3 and 2.4 MHz off over the first five cycles and within 0.5 MHz over the last five, and the model stayed 24.5 and 25.1 % off. The model runs at the last five cycles' offset throughout, and 2.3 MHz over 25 ns moves the fb edge by about 9 ps, 18 % of the 50 ps start. The cause is the QVCO's start from rest in the loop deck: the varactor gates recover from the tanks' common-level drop through the vvar filter, and the varactors' charge pushes vtune as the tanks reach full swing. A start with the tanks at full swing and every slow node at its running charge, or a varactor bias that recovers within a reference cycle, is not built, and the row is listed.
 
 Tanks kicked to full swing at the start (loop bench, tt)
-   To shorten the QVCO's start transient for the model comparison, the loop bench's decks started the i tank 0.3 V apart a side in place of 5 mV, near its running swing. The band search's 7 ns runs then chose band 0, and the forced runs in band 0 read 6.864, 6.369 and 6.418 GHz at 0.35, 0.57 and 0.79 V, which no tuning curve gives, so the bench stopped on a negative gain (signoff sim loop at tt on commit 5961ce9 with the kick changed, schematic, not kept). A start that large does not leave the two cores in their quadrature mode within 7 ns, and the cause is not traced. The kick stays at 5 mV.
+   To shorten the QVCO's start transient for the model comparison, the loop bench's decks started the i tank 0.3 V apart a side in place of 5 mV, near its running swing. The band search's 7 ns runs then chose band 0, and the forced runs in band 0 read 6.864, 6.369 and 6.418 GHz at 0.35, 0.57 and 0.79 V, which no tuning curve gives, so the bench stopped on a negative gain (signoff sim loop at tt on commit 5961ce9 with the kick changed, schematic, not kept). Why a start that large gives those counts is not traced, and the kick stays at 5 mV.
 
 Logic and model
 ---------------
