@@ -152,30 +152,30 @@ wrdata OUTPUT tank v(xqvco.ct_i) v(xqvco.vvar_i){written}
 """
 
 
-def simulate(setup, name, text, probes=()):
-    folder = setup["folder"]
+def run_deck(folder, name, text):
+    """Writes and runs one deck, keeping its log beside it; returns its exit status and log."""
     path = os.path.join(folder, f"{name}.sp")
-    output = os.path.join(folder, f"{name}.txt")
-    if os.path.exists(output):
-        os.remove(output)
     with open(path, "w") as handle:
-        handle.write(text.replace("OUTPUT", output))
+        handle.write(text)
     done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
+    return done.returncode, log
 
+
+def simulate(setup, name, text, probes=()):
+    folder = setup["folder"]
+    output = os.path.join(folder, f"{name}.txt")
+    if os.path.exists(output):
+        os.remove(output)
+    text = text.replace("OUTPUT", output)
+    status, log = run_deck(folder, name, text)
     if "Transient op failed" in log and CONVERGENCE in text:
         name = f"{name}_gmin"
-        path = os.path.join(folder, f"{name}.sp")
-        with open(path, "w") as handle:
-            handle.write(text.replace(CONVERGENCE, "").replace("OUTPUT", output))
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-            handle.write(log)
+        status, log = run_deck(folder, name, text.replace(CONVERGENCE, ""))
 
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
+    if status != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
         lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted", line)]
         raise RangeError(f"ngspice failed in {name}: {lines[:3]}")
     return waves.read_table(output, ["tank", "tank_level", "vvar", *probes])
