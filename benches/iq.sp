@@ -93,7 +93,7 @@ xwsl sliceq_out 0 cparasitic c=2f
 * and the tank's drop of about 0.15 V to its running level does not step them off for tens of ns
 .ic v(i_p)={tank_level+kick} v(i_n)={tank_level-kick} v(q_p)={tank_level} v(q_n)={tank_level}
 .ic v(xqvco.gi_p)={tank_level} v(xqvco.gi_n)={tank_level} v(xqvco.gq_p)={tank_level} v(xqvco.gq_n)={tank_level}
-.ic v(xqvco.ct_i)={tank_level} v(xqvco.ct_q)={tank_level} v(xqvco.xcore_i.cts)={tank_level} v(xqvco.xcore_q.cts)={tank_level}
+.ic v(xqvco.ct)={tank_level} v(xqvco.xcore_i.cts)={tank_level} v(xqvco.xcore_q.cts)={tank_level}
 .ic v(xqvco.vvar_i)={vvar_level} v(xqvco.vvar_q)={vvar_level}
 .ic v(xqvco.xcore_i.vp)={vvar_level} v(xqvco.xcore_i.vn)={vvar_level} v(xqvco.xcore_q.vp)={vvar_level} v(xqvco.xcore_q.vn)={vvar_level}
 .ic v(xqvco.xcore_i.xbd0.na)={bank_level*(1-bit0)} v(xqvco.xcore_i.xbd0.nb)={bank_level*(1-bit0)} v(xqvco.xcore_i.xbd1.na)={bank_level*(1-bit1)} v(xqvco.xcore_i.xbd1.nb)={bank_level*(1-bit1)}
@@ -120,7 +120,7 @@ tran 3.125p 12.7n 0 3.125p
 let vi = v(i_p)-v(i_n)
 meas tran p_first when vi=0 rise=1 from=3n
 meas tran p_last when vi=0 rise=8 from=3n
-meas tran tank_read avg v(xqvco.ct_i) from=3n to=4.5n
+meas tran tank_read avg v(xqvco.ct) from=3n to=4.5n
 meas tran vvar_read avg v(xqvco.vvar_i) from=3n to=4.5n
 meas tran bank_read avg v(xqvco.bb3) from=3n to=4.5n
 let f_probe = 7/(p_last-p_first)/1e9
@@ -150,7 +150,7 @@ if band_next <> 7
   let vi = v(i_p)-v(i_n)
   meas tran p_first when vi=0 rise=1 from=3n
   meas tran p_last when vi=0 rise=8 from=3n
-  meas tran tank_read avg v(xqvco.ct_i) from=3n to=4.5n
+  meas tran tank_read avg v(xqvco.ct) from=3n to=4.5n
   meas tran vvar_read avg v(xqvco.vvar_i) from=3n to=4.5n
   let f_probe = 7/(p_last-p_first)/1e9
   set ghz_b = "$&f_probe"

@@ -51,9 +51,10 @@ def start_conditions(band, levels, vdd):
     """.ic lines that start the QVCO at its running levels in one band."""
     tank, vvar, bank = levels["tank"], levels["vvar"], levels["bank"]
     lines = [f".ic v(i_p)={tank + TANK_KICK:.4f} v(i_n)={tank - TANK_KICK:.4f} v(q_p)={tank:.4f} v(q_n)={tank:.4f}"]
+    lines.append(f".ic v(xqvco.ct)={tank:.4f}")
     for core in ("i", "q"):
         lines.append(f".ic v(xqvco.g{core}_p)={tank:.4f} v(xqvco.g{core}_n)={tank:.4f}"
-                     f" v(xqvco.ct_{core})={tank:.4f} v(xqvco.xcore_{core}.cts)={tank:.4f}")
+                     f" v(xqvco.xcore_{core}.cts)={tank:.4f}")
         lines.append(f".ic v(xqvco.vvar_{core})={vvar:.4f}"
                      f" v(xqvco.xcore_{core}.vp)={vvar:.4f} v(xqvco.xcore_{core}.vn)={vvar:.4f}")
         for winding in ("d", "g"):
@@ -146,7 +147,7 @@ xwsl sliceq_out 0 cparasitic c=2f
 set num_threads=1
 tran {step:.4e} {stop:.6e} {begin:.6e} {step:.4e}
 let tank = v(i_p) - v(i_n)
-wrdata OUTPUT tank v(xqvco.ct_i) v(xqvco.vvar_i){written}
+wrdata OUTPUT tank v(xqvco.ct) v(xqvco.vvar_i){written}
 .endc
 .end
 """

@@ -33,14 +33,17 @@ xcvar_q vvar_q vss cap_cmim w=8u l=8u
 xrvar_q vvar vvar_q vss rppd w=0.5u l=4.8u
 
 * tails
+* both cascodes drain into one centre-tap net, a wire between the two drain windings' taps: with a tap each,
+* the tails' current mismatch set the two tanks' common levels 10.7 mV apart in the iq bench's slow mismatch
+* sample 1, which moved the cores' device capacitances apart and gave 2.16 degrees of I/Q phase error (0.11 on one net)
 xmtail_i ntail_i ibias vdd vdd sg13_lv_pmos w=528u l=0.26u ng=176
-xmcas_i ct_i pcas ntail_i vdd sg13_lv_pmos w=528u l=0.13u ng=176
+xmcas_i ct pcas ntail_i vdd sg13_lv_pmos w=528u l=0.13u ng=176
 xmtail_q ntail_q ibias vdd vdd sg13_lv_pmos w=528u l=0.26u ng=176
-xmcas_q ct_q pcas ntail_q vdd sg13_lv_pmos w=528u l=0.13u ng=176
+xmcas_q ct pcas ntail_q vdd sg13_lv_pmos w=528u l=0.13u ng=176
 
 * cores, q couples in phase into i and i couples inverted into q
-xcore_i vss ct_i i_p i_n gi_p gi_n gq_p gq_n vtune vvar_i b0 b1 b2 b3 bb0 bb1 bb2 bb3 qvco_core
-xcore_q vss ct_q q_p q_n gq_p gq_n gi_n gi_p vtune vvar_q b0 b1 b2 b3 bb0 bb1 bb2 bb3 qvco_core
+xcore_i vss ct i_p i_n gi_p gi_n gq_p gq_n vtune vvar_i b0 b1 b2 b3 bb0 bb1 bb2 bb3 qvco_core
+xcore_q vss ct q_p q_n gq_p gq_n gi_n gi_p vtune vvar_q b0 b1 b2 b3 bb0 bb1 bb2 bb3 qvco_core
 .ends qvco
 
 .subckt qvco_core vss ct p n gp gn cp cn vtune vvar b0 b1 b2 b3 bb0 bb1 bb2 bb3

@@ -354,8 +354,8 @@ Start dip of the ground-referenced varactor bias (vco_start bench, every corner)
 Supply pushing split into its terms, second build (pushing deck, every corner)
    Each term is the change of the pushing when its node is held by a source at its own level, at the lock band and vforce_mid. In MHz/V at slow, tt and fast (totals 9.7, 5.9 and 5.8): the bank's off level +3.9, +0.4 and 0; the I/Q buffers' supply -4.4, -6.1 and -7.2; the dividers' supply +1.0, +2.3 and +1.8; the QVCO pin current +2.5, -2.5 and -7.1; vvar -1.7, +3.2 and +4.8; the on bank switches' gate level -5.1, +2.7 and +6.2. What is left, +13.5, +5.9 and +7.4, is inside the QVCO's tail and reference. The buffers' term comes from their split-gate levels and gain following vdd, the on switches' term from their gate drive at vdd. The terms over 5 MHz/V are listed.
 
-I/Q phase of 2.16 degrees in one slow sample (iq bench, slow, clean-clone CI of commit 8bf4eac)
-   With the supply-immune QVCO the tanks are 2.162 degrees from quadrature in slow mismatch sample 1, the other seven slow samples within 2 degrees, against 1.28 degrees worst at slow before. tt reads 1.80 and fast 1.46 degrees worst, against 0.99 and 0.76 before. The bias of the cores' tails, their cascode and reference, the varactor bias and the bank's off level all changed together, and which of them takes the coupling's margin against mismatch is not traced. The row is listed.
+I/Q phase of 2.16 degrees in one slow sample (iq bench, slow, clean-clone CI of commit 8bf4eac, and mismatch groups of that sample)
+   With the supply-immune QVCO the tanks are 2.162 degrees from quadrature in slow mismatch sample 1, the other seven slow samples within 2 degrees, against 1.28 degrees worst at slow before. tt reads 1.80 and fast 1.46 degrees worst, against 0.99 and 0.76 before. The cause was traced by rerunning that sample's deck with the kit's mismatch switched off (mm_ok=0) on one group of devices at a time, which leaves every other device's draw unchanged: without mismatch anywhere the tanks read 89.98 degrees, without it in the two tails and their cascodes 90.39, and without it in any one group of the cores (switch pairs, coupling pairs, varactors, bank switches, capacitors) or in the dividers and buffers 87.6 to 88.4. The tails' current mismatch set the two tanks' common levels 10.7 mV apart (0.503 and 0.492 V), which moves the cores' device capacitances apart. Both cascodes now drain into one centre-tap net, a wire between the two drain windings' taps, so the common levels are one. Sample 1 then reads 90.11 degrees, and the eight slow samples 0.01 to 0.44 degrees from quadrature (signoff sim iq --corner slow, eight samples, schematic). Longer tails (0.5 um at the same W/L) gave 1.51 degrees and longer cascodes (0.26 um) 2.17 degrees, so neither was kept.
 
 Start creep over the bands and at the crossings (make tuning and vco_start at the crossings)
    The own row qvco_settling holds the QVCO's start at band 7 and vtune 0.57 V, where it reads 0.51 to 0.80 MHz at the corners. Over the tuning sweep at tt the frequency from 14 to 23 ns stands 1.24 to 1.73 MHz above that from 60 to 69 ns in bands 8 to 15 at 0.35 and 0.57 V and 1.38 to 2.28 MHz in bands 0 to 3 at 0.79 V, 20 of 48 points over 1 MHz (make tuning on commit fc74a74, schematic). At the four crossings' lock bands it reads 1.01 to 2.00 MHz, against 0.36 to 1.09 MHz with the QVCO before its supply-immune bias (make build/crossings/POINT/vco_start_lock.out). The probed start at slow shows the cause: the tanks' common level falls by 115 mV as they start, the coupling caps pass that to the varactor gates and on to the 100 kOhm filter of vvar, and the gates sit about 6 mV low in the early window while the off bank levels sit 11 to 12 mV low. No fix is built, and both findings are listed.

@@ -106,7 +106,7 @@ class Start(unittest.TestCase):
     def test_tank_and_varactor_levels(self):
         text = vco_range.start_conditions(0, {"tank": 0.47, "vvar": 0.85, "bank": 0.56}, 1.2)
         self.assertIn(f"v(i_p)={0.47 + vco_range.TANK_KICK:.4f} v(i_n)={0.47 - vco_range.TANK_KICK:.4f}", text)
-        self.assertIn("v(xqvco.ct_q)=0.4700", text)
+        self.assertIn("v(xqvco.ct)=0.4700", text)
         self.assertIn("v(xqvco.xcore_i.vp)=0.8500", text)
         self.assertNotIn("v(i_p)=0.4700", text)
 
