@@ -62,6 +62,9 @@ START_RUN = 8e-9
 REF_PROBE = 7e-9
 REF_EDGE = 40e-12
 TANK_KICK = 5e-3
+# share of the tanks' common-level drop that reaches a bank switch node through its series cap, switch on and off
+# (forced-run deck at tt, band 7)
+BANK_SHARE = {1: 0.3, 0: 0.8}
 
 
 class LoopError(Exception):
@@ -112,8 +115,37 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, settling=False):
+def running_charge(setup, band):
+    """.ic lines that give the QVCO's coupling and bank caps the charge they hold while the tanks run.
+
+    The tanks start at their rest level, and their common level then falls by the drop that the band search's runs
+    read. The varactor gates start that much above their bias and the bank switch nodes their share of it, so the
+    drop leaves them at their running levels, and the varactor bias network starts at its level.
+    """
+    rest = setup["rest"]
+    if band not in setup.get("tank_common", {}):
+        raise LoopError(f"no run of band {band} gave the tanks' running common level")
+    drop = rest["common"] - setup["tank_common"][band]
+    if not 0 < drop < 0.5:
+        raise LoopError(f"the tanks' common level falls by {drop:.4f} V as they start, outside 0 to 0.5 V")
+    gates = rest["vvar"] + drop
+    lines = [f".ic v(xpll.vvar)={rest['vvar']:.5f} v(xpll.xqvco.vvar_i)={rest['vvar']:.5f}"
+             f" v(xpll.xqvco.vvar_q)={rest['vvar']:.5f}"]
+    for core in ("i", "q"):
+        lines.append(f".ic v(xpll.xqvco.xcore_{core}.vp)={gates:.5f} v(xpll.xqvco.xcore_{core}.vn)={gates:.5f}")
+        for winding in ("d", "g"):
+            nodes = []
+            for bit, on in enumerate(bits(band, 4)):
+                level = (0.0 if on else rest["bank"]) + BANK_SHARE[on] * drop
+                nodes += [f"v(xpll.xqvco.xcore_{core}.xb{winding}{bit}.{node})={level:.5f}" for node in ("na", "nb")]
+            lines.append(".ic " + " ".join(nodes))
+    return lines
+
+
+def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, settling=False, running=False):
     """One run of the whole IP. ref_start=None keeps the reference low throughout, stop=None asks for the operating point.
+
+    running=True starts the QVCO's slow nodes at their running charge (running_charge).
 
     settling=True gives the settling run's deck, with the oscillator and dividers behavioural.
     The transient writes its table to OUTPUT, which simulate() replaces by the run's own file.
@@ -151,10 +183,12 @@ def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, settlin
     if stop is not None and "tank_level" in setup and not settling:
         level = setup["tank_level"]
         preset.append(f".ic v(xpll.i_p)={level + TANK_KICK:.5f} v(xpll.i_n)={level - TANK_KICK:.5f}")
+    if running:
+        preset += running_charge(setup, band)
     preset = "\n".join(preset)
     step = 1 / (F_TARGET * STEPS_PER_CYCLE)
     if stop is None:
-        analysis = "op\nprint v(xpll.i_p) v(xpll.i_n)"
+        analysis = "op\nprint v(xpll.i_p) v(xpll.i_n) v(xpll.xqvco.ct) v(xpll.vvar) v(xpll.vforce_mid)"
     elif settling:
         analysis = f"""tran {SETTLING_STEP:.4e} {stop:.6e} 0 {SETTLING_STEP:.4e}
 let tank = v(xpll.xosc.count)
@@ -164,7 +198,7 @@ wrdata OUTPUT v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source) v(xpll.up
         analysis = f"""tran {step:.4e} {stop:.6e} 0 {step:.4e}
 let tank = v(xpll.i_p) - v(xpll.i_n)
 let supply = -i(vip)
-wrdata OUTPUT v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source) v(xpll.up) v(xpll.dn)"""
+wrdata OUTPUT v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source) v(xpll.up) v(xpll.dn) v(xpll.xqvco.ct)"""
     samplers = "\n".join(f"xsample{index} sample{index} ref_clk fb_phase{index} tie_high vdd_bench 0 sg13g2_dfrbpq_1"
                          for index in range(PHASES))
     return f"""floqtx loop run
@@ -204,10 +238,14 @@ set num_threads=1
 
 
 COLUMNS = ["ref", "fb", "tank", "supply", "vtune", "source", "up", "down"]
+TRANSISTOR_COLUMNS = COLUMNS + ["common"]
 
 
 def tank_level(setup):
-    """Common level of the i tank at the operating point, where both of its nodes sit."""
+    """Common level of the i tank at the operating point, where both of its nodes sit.
+
+    The tanks' centre tap, the varactor bias and the bank's off level at the operating point go into setup["rest"].
+    """
     path = os.path.join(setup["folder"], "operating_point.sp")
     with open(path, "w") as handle:
         handle.write(deck(setup, 7, setup["trim_guess"], 1, 1, None, None, None))
@@ -215,12 +253,15 @@ def tank_level(setup):
     with open(os.path.join(setup["folder"], "operating_point.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
     levels = re.findall(r"(?m)^v\(xpll\.i_[pn]\)\s*=\s*(\S+)", done.stdout)
-    if done.returncode != 0 or len(levels) != 2:
+    rest = {name: re.findall(rf"(?m)^v\(xpll\.{node}\)\s*=\s*(\S+)", done.stdout)
+            for name, node in (("common", r"xqvco\.ct"), ("vvar", "vvar"), ("bank", "vforce_mid"))}
+    if done.returncode != 0 or len(levels) != 2 or any(len(found) != 1 for found in rest.values()):
         raise LoopError("the operating point of the loop deck failed; see operating_point.log")
+    setup["rest"] = {name: float(found[0]) for name, found in rest.items()}
     return sum(float(level) for level in levels) / 2
 
 
-def simulate(setup, name, text):
+def simulate(setup, name, text, settling=False):
     """Runs one deck and returns its table; its CPU and wall seconds go into setup["times"][name]."""
     folder = setup["folder"]
     path = os.path.join(folder, f"{name}.sp")
@@ -240,7 +281,7 @@ def simulate(setup, name, text):
     if process.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
         lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted", line)]
         raise LoopError(f"ngspice failed in {name} (exit {process.returncode}): {lines[:3]}")
-    return waves.read_table(output, COLUMNS)
+    return waves.read_table(output, COLUMNS if settling else TRANSISTOR_COLUMNS)
 
 
 def frequency(table, start):
@@ -251,12 +292,18 @@ def frequency(table, start):
     return 1 / waves.mean_period(edges)
 
 
-def characterise(setup, band, force_select, run):
-    """Frequency and vtune with the pump forced to one vforce level, the reference held low."""
+def characterise(setup, band, force_select, run, running=False):
+    """Frequency and vtune with the pump forced to one vforce level, the reference held low.
+
+    The tanks' common level over the counted time goes into setup["tank_common"][band].
+    """
     stop, count_from = run
     name = f"band{band}_force{force_select}_{stop * 1e9:.0f}ns"
-    table = simulate(setup, name, deck(setup, band, setup["trim_guess"], 1, force_select, None, None, stop))
+    table = simulate(setup, name, deck(setup, band, setup["trim_guess"], 1, force_select, None, None, stop,
+                                       running=running))
     vtune = waves.average(table["time"], table["vtune"], count_from, stop)
+    if not running:
+        setup.setdefault("tank_common", {})[band] = waves.average(table["time"], table["common"], count_from, stop)
     return frequency(table, count_from), vtune
 
 
@@ -394,7 +441,7 @@ def settle(setup, band, trim, vtune, points, offset, load, cycles):
     setup["settling_top"] = top
     half = setup["vdd"] / 2
     probe = simulate(setup, "settling_probe", deck(setup, band, trim, 0, 1, vtune, SETTLING_REF_PROBE, SETTLING_PROBE,
-                                                   settling=True))
+                                                   settling=True), settling=True)
     fb_edges = waves.rising_edges(probe["time"], probe["fb"], half, 0.1)
     if not fb_edges or fb_edges[0] > SETTLING_REF_PROBE - 0.5e-9:
         raise LoopError(f"no behavioural feedback edge before {SETTLING_REF_PROBE - 0.5e-9:g} s")
@@ -409,7 +456,7 @@ def settle(setup, band, trim, vtune, points, offset, load, cycles):
         if ref_start < 0.1e-9:
             raise LoopError(f"the first behavioural feedback edge comes at {fb_edges[0]:.3e} s, too early for the reference")
         stop = ref_start + (cycles + 0.6) * T_REF
-        table = simulate(setup, name, deck(setup, band, trim, 0, 1, vtune, ref_start, stop, settling=True))
+        table = simulate(setup, name, deck(setup, band, trim, 0, 1, vtune, ref_start, stop, settling=True), settling=True)
         ref_edges, _, errors = phase_errors(table, cycles, half)
         return ref_edges[:cycles], errors
 
@@ -421,7 +468,7 @@ def settle(setup, band, trim, vtune, points, offset, load, cycles):
 def transistor_run(setup, band, trim, vtune, start_error=START_ERROR, cycles=CYCLES):
     """cycles reference cycles on transistors from start_error, after a start run that gives the buffer delay."""
     # the start run matches the loop run up to the first feedback edge; a late reference edge then gives the buffer delay
-    start = simulate(setup, "start", deck(setup, band, trim, 0, 1, vtune, REF_PROBE, START_RUN))
+    start = simulate(setup, "start", deck(setup, band, trim, 0, 1, vtune, REF_PROBE, START_RUN, running=True))
     half = setup["vdd"] / 2
     fb_edges = waves.rising_edges(start["time"], start["fb"], half, 0.1)
     probe = waves.rising_edges(start["time"], start["ref"], half, 0.1)
@@ -436,7 +483,7 @@ def transistor_run(setup, band, trim, vtune, start_error=START_ERROR, cycles=CYC
         raise LoopError(f"the first feedback edge comes at {fb_edges[0]:.3e} s, too early to place the reference before it")
 
     stop = ref_start + (cycles + 0.6) * T_REF
-    run = simulate(setup, "loop", deck(setup, band, trim, 0, 1, vtune, ref_start, stop))
+    run = simulate(setup, "loop", deck(setup, band, trim, 0, 1, vtune, ref_start, stop, running=True))
     ref_edges, fb_edges, errors = phase_errors(run, cycles, half)
     tank_edges = waves.rising_edges(run["time"], run["tank"], 0.0, 0.05)
     counted = [edge for edge in fb_edges if edge >= ref_edges[0] - T_REF / 2]
@@ -462,7 +509,8 @@ def presets(setup):
     """The lock band by the logic's search, the forced runs' points, the lock point, the gain there and the trim code."""
     setup["tank_level"] = tank_level(setup)
     band, counts = measure.band_search(lambda band: characterise(setup, band, 1, SEARCH_RUN)[0], workers=WORKERS)
-    forced = [lambda select=select: characterise(setup, band, select, LOCK_POINT_RUN)[::-1] for select in (0, 1, 2)]
+    forced = [lambda select=select: characterise(setup, band, select, LOCK_POINT_RUN, running=True)[::-1]
+              for select in (0, 1, 2)]
     points = measure.run_together(forced, WORKERS)
     vtune, kvco = measure.lock_point(points)
     return band, counts, points, vtune, kvco, measure.trim_choice(kvco, blocks.TARGET_GAIN)

@@ -357,6 +357,9 @@ Supply pushing split into its terms, second build (pushing deck, every corner)
 I/Q phase of 2.16 degrees in one slow sample (iq bench, slow, clean-clone CI of commit 8bf4eac, and mismatch groups of that sample)
    With the supply-immune QVCO the tanks are 2.162 degrees from quadrature in slow mismatch sample 1, the other seven slow samples within 2 degrees, against 1.28 degrees worst at slow before. tt reads 1.80 and fast 1.46 degrees worst, against 0.99 and 0.76 before. The cause was traced by rerunning that sample's deck with the kit's mismatch switched off (mm_ok=0) on one group of devices at a time, which leaves every other device's draw unchanged: without mismatch anywhere the tanks read 89.98 degrees, without it in the two tails and their cascodes 90.39, and without it in any one group of the cores (switch pairs, coupling pairs, varactors, bank switches, capacitors) or in the dividers and buffers 87.6 to 88.4. The tails' current mismatch set the two tanks' common levels 10.7 mV apart (0.503 and 0.492 V), which moves the cores' device capacitances apart. Both cascodes now drain into one centre-tap net, a wire between the two drain windings' taps, so the common levels are one. Sample 1 then reads 90.11 degrees, and the eight slow samples 0.01 to 0.44 degrees from quadrature (signoff sim iq --corner slow, eight samples, schematic). Longer tails (0.5 um at the same W/L) gave 1.51 degrees and longer cascodes (0.26 um) 2.17 degrees, so neither was kept.
 
+Varactor bias through a follower (vco_start bench, tt)
+   To return the varactor gates' charge faster than the vvar filter does, a five-transistor follower of the filtered level, on a 200 uA tail mirrored from the cascode-gate branch, drove vvar_i and vvar_q. With 8 um loads its input device sat at 66 mV from drain to source and the follower gave 0.807 V for 0.861 V; with 64 um loads it gave 0.852 V. The start was slower than without it: in 5 ns windows from the start the tank ran 47.4, 23.7, 13.8, 7.9 and 4.4 MHz above its settled frequency, against 26.6, 5.1, 1.3 and 0.3 MHz with the gates on the filter. The gates' charge still passes their 2.5 kOhm resistors and vvar_i's 2.5 kOhm from a source of about 0.7 kOhm, a time constant near 8 ns, where the filter's 4.4 pF takes it at once and gives it back over a microsecond. Not kept (copies of the vco bench with 5 ns probe windows, signoff sim vco_start --corner tt, schematic).
+
 Start creep over the bands and at the crossings (make tuning and vco_start at the crossings)
    The own row qvco_settling holds the QVCO's start at band 7 and vtune 0.57 V, where it reads 0.51 to 0.80 MHz at the corners. Over the tuning sweep at tt the frequency from 14 to 23 ns stands 1.24 to 1.73 MHz above that from 60 to 69 ns in bands 8 to 15 at 0.35 and 0.57 V and 1.38 to 2.28 MHz in bands 0 to 3 at 0.79 V, 20 of 48 points over 1 MHz (make tuning on commit fc74a74, schematic). At the four crossings' lock bands it reads 1.01 to 2.00 MHz, against 0.36 to 1.09 MHz with the QVCO before its supply-immune bias (make build/crossings/POINT/vco_start_lock.out). The probed start at slow shows the cause: the tanks' common level falls by 115 mV as they start, the coupling caps pass that to the varactor gates and on to the 100 kOhm filter of vvar, and the gates sit about 6 mV low in the early window while the off bank levels sit 11 to 12 mV low. No fix is built, and both findings are listed.
 
