@@ -46,6 +46,8 @@ def matched(edges, other, period):
         theirs = other[fraction]
         if len(theirs) < 2:
             raise measure.MeasureError("the other run has too few crossings to match")
+        # a run that leads gives one crossing more at an end, which the other run stopped before
+        times = times[(times > theirs[0] - period / 2) & (times < theirs[-1] + period / 2)]
         index = numpy.clip(numpy.searchsorted(theirs, times), 1, len(theirs) - 1)
         nearest = numpy.where(numpy.abs(theirs[index - 1] - times) < numpy.abs(theirs[index] - times), index - 1, index)
         difference = times - theirs[nearest]

@@ -482,10 +482,13 @@ Model 28.4 % (tt), 47.7 % (slow) and 16.5 % (fast) off the transistor loop after
    ``make freq-step`` runs the loop bench's transistor deck with vtune, C1 and the pump output 5 MHz / Kvco above the lock point (14.3 mV at tt, 13.7 mV at slow, 14.0 mV at fast) and the reference on the first feedback edge for 20 reference cycles, and the model from the same start with the VCO offset that the transistor run shows over its last five cycles. At tt (band 7, trim 11) the error reaches -8.6 ps after one reference cycle and peaks at -27.4 ps at cycle 10, while the model reaches -4.0 ps and peaks at -23.9 ps at cycle 15. At slow (band 3, trim 10) the transistors reach -6.8 ps and peak at -13.1 ps at cycle 9, and the model -1.4 ps and -9.3 ps at cycle 15. At fast (band 12, trim 11) the transistors reach -7.5 ps and peak at -30.1 ps at cycle 11, and the model -4.9 ps and -28.5 ps at cycle 15. The largest difference is 7.8 ps at tt and 6.2 ps at slow, both at cycle 5, and 5.0 ps at fast at cycle 6, which is 28.4 %, 47.7 % and 16.5 % of the transistor run's peak, and the first reference cycle makes 4.5, 5.4 and 2.6 ps of it. One cycle of a 5 MHz offset is 3.9 ps, so the first cycle carries the QVCO's start transient on top of the step, as the row loop_vco_offset shows (1.9, -2.5 and 2.4 MHz over the first five cycles). At slow the tank runs 3.3 MHz below the forced runs' curve in the last five cycles, so the model, which takes that offset, starts only 1.7 MHz above its lock point. Each run took 27.5 (tt), 28.1 (slow) and 38.8 (fast) CPU minutes, 10.8, 10.7 and 12.9 of them in the transistor run (``make freq-step`` at each corner, slow with one simulation at a time and the others with two, schematic cells with the extracted ÷2). The figures hold for the present QVCO, whose cell is being redesigned to start its slow nodes at their running levels, and must be repeated on the new cell. Open.
 
 Model agreement lost with the supply-immune QVCO (loop bench, tt and fast, clean-clone CI of commit 8bf4eac)
-   With the supply-immune QVCO the model is 26.0 % (tt) and 26.1 % (fast) off the transistor run, against 6.0 and 2.3 % before, while slow reads 12.1 %. The transistor run's tank runs 3.8 and 5.5 MHz off the forced runs' curve over its first five cycles. With the curve corrected at the lock point by a held run it still ran 2.3 and 2.4 MHz off over the first five cycles and within 0.5 MHz over the last five, and the model stayed 24.5 and 25.1 % off. The model runs at the last five cycles' offset throughout, and 2.3 MHz over 25 ns moves the fb edge by about 9 ps, 18 % of the 50 ps start. The cause is the QVCO's start from rest in the loop deck: the varactor gates recover from the tanks' common-level drop through the vvar filter, and the varactors' charge pushes vtune as the tanks reach full swing. A start with the tanks at full swing and every slow node at its running charge, or a varactor bias that recovers within a reference cycle, is not built, and the row is listed.
+   With the supply-immune QVCO the model is 26.0 % (tt) and 26.1 % (fast) off the transistor run, against 6.0 and 2.3 % before, while slow reads 12.1 %. The transistor run's tank runs 3.8 and 5.5 MHz off the forced runs' curve over its first five cycles. With the curve corrected at the lock point by a held run it still ran 2.3 and 2.4 MHz off over the first five cycles and within 0.5 MHz over the last five, and the model stayed 24.5 and 25.1 % off. The model runs at the last five cycles' offset throughout, and 2.3 MHz over 25 ns moves the fb edge by about 9 ps, 18 % of the 50 ps start. The cause is the QVCO's start from rest in the loop deck: the varactor gates recover from the tanks' common-level drop through the vvar filter, and the varactors' charge pushes vtune as the tanks reach full swing. A varactor bias that recovers within a reference cycle was not found (section Quadrature VCO, varactor bias through a follower), and the start at running charge in the entry after the next takes the row back within its limit.
 
 Tanks kicked to full swing at the start (loop bench, tt)
    To shorten the QVCO's start transient for the model comparison, the loop bench's decks started the i tank 0.3 V apart a side in place of 5 mV, near its running swing. The band search's 7 ns runs then chose band 0, and the forced runs in band 0 read 6.864, 6.369 and 6.418 GHz at 0.35, 0.57 and 0.79 V, which no tuning curve gives, so the bench stopped on a negative gain (signoff sim loop at tt on commit 5961ce9 with the kick changed, schematic, not kept). Why a start that large gives those counts is not traced, and the kick stays at 5 mV.
+
+QVCO started at its running charge (loop bench, tt and fast)
+   The loop deck's forced runs and its transistor run started the QVCO at the operating point, where the tanks' common level sits 0.150 V above its running level at tt (0.616 against 0.466 V in band 7). As the tanks start, the coupling caps pass that drop to the varactor gates and on into the vvar filter, which fell 58 mV and gives it back through 100 kOhm over about a microsecond, and the bank caps pass a share of it to the switch nodes. In a copy of the forced-run deck at the middle force level the tank ran 17.0, 11.2, 5.8, 3.8 and 1.4 MHz above its 22 to 30 ns frequency in 2.5 ns windows from 2 ns, and that frequency stood 18.7 MHz above the one with vvar at its level. The decks now start those caps at their running charge. The varactor gates start at vvar plus the drop that the band search's run of the lock band reads, vvar, vvar_i and vvar_q start at their operating point, and each bank switch node starts 0.3 (switch on) or 0.8 (off) of the drop above its operating point, the shares that the copy showed. The same copy then ran 3.0, 3.4, 2.1, 2.2 and 0.9 MHz above its late frequency, what is left being the gates' charge that leaks through their resistors while the tanks grow. A 20 mV kick in place of 5 mV gave 3.9, 1.9, 1.6, 1.4 and 0.9 MHz and was not kept. Leaving the bank nodes at rest looked flatter over the first 17 ns only because their slow rise cancels the gates' relaxation there, so it was not kept either. In the loop bench the model is then 2.36 % (tt) and 5.51 % (fast) off the transistor run, against 25.96 and 26.14 %, with lock errors of 1.885 and 2.883 ps. The tank runs 3.885 and 4.041 MHz above the forced runs' curve over the first five cycles and 3.123 and 3.547 MHz over the last five, so loop_vco_offset stays listed. The lock point is 0.635 V at tt and 0.688 V at fast, with VCO gains of 351.1 and 364.5 MHz/V and trims of 11 and 10 (signoff sim loop at tt and at fast, schematic cells with the extracted ÷2).
 
 Logic and model
 ---------------
@@ -537,6 +540,9 @@ No integrated jitter from the blocks command (blocks command, every corner)
 
 QVCO kick runs biased by ideal currents (blocks command, slow)
    In that working copy the kicked runs and the held-point noise of the QVCO took the bias cell's outputs as ideal currents read from a separate operating point. They now include the bias cell as the other VCO runs of the command do, and in the kicked runs the dividers' bias outputs go into diodes. A kicked run then takes 203 s in place of 104 s and the held-point noise 27 s in place of 6 s, while the noise density at the held points is unchanged to five digits. vtune in these decks stays a source at the lock point, because .noise needs a dc path there and the filter's noise is counted on its own in the budget.
+
+Kicked runs' last crossing matched a cycle away (blocks command, fast, clean-clone CI of commit 517b1c1)
+   With the tanks on one centre-tap net the blocks command stopped at fast with the two kicked runs' crossings more than a quarter cycle apart. Over the whole runs the crossings of the same kind were within 5.1 ps of each other, but the run kicked forwards gave a falling crossing at 24.60 ns that the other run, 5 ps behind, had not reached when both stopped, and the match paired it with the other run's crossing one period earlier. The match now leaves out a crossing that lies more than half a period outside the other run's crossings of its kind. On the stored runs the measure then reads kick steps of -1.4 to 21.7 mrad and a linearity of 0.032 (the command's own functions on the runs of that CI, not rerun), and a test with a crossing past the end of the other run, in either order, covers it.
 
 Cost of the QVCO noise runs (blocks command, slow)
    With the bias cell in place the noise runs cost about 7 CPU minutes a corner. They run beside the buffer and ripple runs, and the command took 32.6 CPU minutes and 12.9 minutes of wall time at slow under a load average of 5 to 7, against about 21 CPU minutes without them. The VCO's share is now part of the command, which prints jitter_rms_ps of 0.564 ps at slow (an estimate from simulated sensitivities and device noise, signoff sim blocks --corner slow), with every other figure unchanged.

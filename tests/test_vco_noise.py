@@ -54,6 +54,18 @@ class PhaseStep(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             vco_noise.phase_step(pairs, 1.5e-9, 1e-9, 0.6e-9, 1 / F0)
 
+    def test_crossing_past_the_other_run_in_either_order(self):
+        # a phase step of 0.3 rad at 3 ns moves the last crossings past the end of a run cut 0.2 of a cycle later,
+        # so the leading run has one crossing of its own there, which must not be matched a cycle away
+        stop = 4e-9 + 0.2 / F0
+        lead = vco_noise.crossings(*tanks(0.3, 3e-9, stop=stop))
+        lag = vco_noise.crossings(*tanks(-0.3, 3e-9, stop=stop))
+        self.assertGreater(sum(len(times) for times in lead.values()), sum(len(times) for times in lag.values()))
+        for first, second, sign in ((lead, lag, 1), (lag, lead, -1)):
+            pairs = vco_noise.matched(first, second, 1 / F0)
+            late = numpy.concatenate([difference[times > 3.5e-9] for times, difference in pairs.values()])
+            self.assertTrue(numpy.allclose(late * F0 * 2 * math.pi, -sign * 0.6, atol=0.02))
+
     def test_runs_apart_fail(self):
         plus = vco_noise.crossings(*tanks())
         minus = vco_noise.crossings(*tanks(start=0.4 / F0, stop=4e-9 + 0.4 / F0))
