@@ -135,9 +135,9 @@ Each output pair comes from one I/Q buffer pair fed by both nodes of its tank: s
      - 6.4 GHz
      - 32 tank cycles in every fb period, loop bench, ten reference cycles on transistors with the extracted ÷2
    * - duty, worst of the four pins over eight mismatch samples, from 8 ns with the corrector on from the start
-     - 47.4 to 51.3 %
-     - 47.7 to 57.0 %
-     - 48.8 to 51.5 %
+     - 47.5 to 51.3 %
+     - 47.5 to 57.1 %
+     - 48.9 to 51.4 %
      - iq bench, schematic buffers on the QVCO with its loads
    * - duty with the corrector run 50 ns, from a tank pair with a differential second harmonic of 0.1
      - 48.7 to 49.2 %
@@ -145,14 +145,14 @@ Each output pair comes from one I/Q buffer pair fed by both nodes of its tank: s
      - 49.6 to 50.1 %
      - dcc bench, schematic buffers
    * - I/Q phase error at the pins, worse of both edges over eight mismatch samples (tanks)
-     - 4.8° (1.8°)
-     - 17.5° (2.2°)
-     - 5.1° (1.5°)
+     - 5.0° (0.42°)
+     - 15.5° (0.44°)
+     - 5.1° (0.43°)
      - iq bench
    * - lowest high level and highest low level, of the supply, over eight mismatch samples
      - 97.2 and 0.2 %
-     - 83.1 and 18.5 %
-     - 100.5 and -1.2 %
+     - 82.9 and 18.3 %
+     - 100.6 and -1.2 %
      - iq bench
    * - the same at -40 and 125 °C from the smallest tank swing, worst
      - 95.9 and 2.3 %
@@ -170,7 +170,7 @@ Each output pair comes from one I/Q buffer pair fed by both nodes of its tank: s
      -
      - iqbuf bench
 
-Unless a row names another, the figures come from the clean-clone CI run of commit 37ccf15, on schematic buffers with the supply-immune QVCO. The I/Q phase error at the pins, the duty of the output clocks, the swing at slow and the power are listed misses with their attempts in the project's pending list; the phase error is delay mismatch between the I and Q chains, which the corrector does not see.
+Unless a row names another, the figures come from the clean-clone CI run of commit f37a15f, on schematic buffers with the supply-immune QVCO and both tails on one centre-tap net. The I/Q phase error at the pins, the duty of the output clocks, the swing at slow and the power are listed misses with their attempts in the project's pending list; the phase error is delay mismatch between the I and Q chains, which the corrector does not see.
 
 Performance
 -----------
@@ -241,11 +241,11 @@ Plots
 
 .. figure:: plots/tuning_corners.png
 
-   Every band at both ends of the usable vtune at slow, tt and fast, with the QVCO loaded as in the loop and the ÷2 extracted (vco bench of the clean-clone CI run of commit 37ccf15, each point started from the QVCO's running levels).
+   Every band at both ends of the usable vtune at slow, tt and fast, with the QVCO loaded as in the loop and the ÷2 extracted (vco bench of the clean-clone CI run of commit f37a15f, each point started from the QVCO's running levels).
 
 .. figure:: plots/lock_tt.png
 
-   Phase error at the PFD at tt: the ten transistor cycles and the model from a 50 ps start, and the two settling runs with the oscillator and dividers behavioural from 20 ps either side, whose last five cycles (shaded) give the lock row (loop bench of the clean-clone CI run of commit 37ccf15, schematic blocks with the extracted ÷2).
+   Phase error at the PFD at tt: the ten transistor cycles and the model from a 50 ps start, and the two settling runs with the oscillator and dividers behavioural from 20 ps either side, whose last five cycles (shaded) give the lock row (loop bench of the clean-clone CI run of commit f37a15f, schematic blocks with the extracted ÷2).
 
 .. figure:: plots/div2_layout.png
 
@@ -253,4 +253,4 @@ Plots
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at slow, the corner with the most jitter, an estimate from simulated sensitivities and device noise (blocks command of the clean-clone CI run of commit 37ccf15, schematic blocks with the extracted ÷2, drawn by ``doc/plots.py --phase-noise``).
+   Phase noise by source at slow, the corner with the most jitter, an estimate from simulated sensitivities and device noise (blocks command of the clean-clone CI run of commit f37a15f, schematic blocks with the extracted ÷2, drawn by ``doc/plots.py --phase-noise``).

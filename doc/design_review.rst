@@ -46,7 +46,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - A dummy pair on the Q tank differs from the ÷2 on the I tank by far more than the 0.3 fF tank budget.
      - blocks I/Q phase
      - The Q tank drives a second instance of the same ÷2 cell, loaded by a copy of the ÷16's input slice (``cells/floqtx.sp``).
-     - The loop bench and the I/Q bench simulate both instances. Row ``iq_phase`` with eight samples at every corner, at most 1.54° (slow), every sample in the band nearest 6.4 GHz, clean-clone sign-off run of commit 49e8b20.
+     - The loop bench and the I/Q bench simulate both instances. Row ``iq_phase`` with eight samples at every corner, at most 0.42° (tt), 0.44° (slow) and 0.43° (fast), every sample in the band nearest 6.4 GHz, clean-clone CI run of commit f37a15f.
    * - R8
      - A part calibrated cold loses lock as it heats, because the fine range leaves only a quarter band step.
      - costs margin
@@ -105,8 +105,8 @@ The plan was reviewed twice before design work, by readers who had no part in it
    * - F4
      - The VCO is not settled when the loop starts, so the loop's transient is a drift and not a phase step.
      - blocks model agreement
-     - The varactor bias follows each core's drain tap, the gate and bank resistors are smaller and the cascode bias runs at 200 uA, so at a held vtune the frequency from 10 ns is within 0.6 MHz of its settled value at every corner. In the closed loop the reference still starts 3 to 4 ns after the tank.
-     - Row ``qvco_settling`` (0.38 to 0.61 MHz, clean-clone sign-off run of commit 49e8b20; 1.09 MHz at the slow lock band at -40 °C, ``make crossings`` on commit e2c4e94, listed). Own row ``loop_vco_offset`` (1.65 to 1.90 MHz, clean-clone sign-off run of commit 49e8b20) is listed (H6). ``make loop-late`` from a reference 50 ps behind read the model 18 to 26 % off in an older design and has not run since (listed as ``model_late_reference``).
+     - The gate and bank resistors are smaller and the cascode bias runs at 200 uA. The loop deck's forced runs and its transistor run start the varactor gates, their bias and the bank switch nodes at their running charge, so the tanks' common-level drop at the start leaves them at their running levels (Design failures, QVCO started at its running charge). In the closed loop the reference still starts 3 to 4 ns after the tank.
+     - Row ``model_agreement`` (2.36, 5.95 and 5.51 % at tt, slow and fast) and row ``qvco_settling`` (0.53 to 0.79 MHz), clean-clone CI run of commit f37a15f; the start creep over the bands and at the crossings is listed (``qvco_settling_bands``, ``qvco_settling_crossing``). Own row ``loop_vco_offset`` (1.82 to 4.04 MHz over the first five cycles, the same run) is listed (H6). ``make loop-late`` from a reference 50 ps behind read the model 18 to 26 % off in an older design and has not run since (listed as ``model_late_reference``).
    * - F5
      - The I/Q buffers stop at the slow process and -40 C.
      - blocks the product
@@ -171,7 +171,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The varactor bias hung from vdd with 0.28 V of headroom at slow, so pushing was -48 to -59 MHz/V and supply_jitter 4.42 to 6.10 ps. The off bank switches at vdd and the tail current added terms of the other sign, and a variant that met 15 MHz/V was dropped for a start creep with its cause untraced, which left a row of the specification missed to hold an own row.
      - blocks supply_jitter at slow
      - vvar is one vgs of a 12 um NMOS of the varactors' type above a drop of 400 uA of the bandgap current, in the bias cell, through a 100 kohm filter. The off bank switches sit at the mid force level through the band inverters. The QVCO's sink is cascoded at a quarter of the density, and the tails' reference replicates a tail with its cascode, so pcas drops out of their ratio. The start creep was traced with the slow nodes probed (Design failures, section Quadrature VCO), and each term of the pushing was measured with the others held.
-     - Rows ``supply_jitter`` and own row ``qvco_pushing`` (at most 15 MHz/V), blocks command: 0.607, 0.162 and 0.728 ps and 5.37, 1.74 and 5.80 MHz/V at tt, slow and fast (clean-clone CI run of commit 37ccf15). Terms over 5 MHz/V on their own remain (listed as ``qvco_pushing_terms``). ``qvco_settling`` reads 0.77, 0.51 and 0.80 MHz at tt, slow and fast at band 7, but exceeds 1 MHz over part of the tuning sweep and at the crossings (listed). The new QVCO's start from rest leaves the loop bench's first cycles 3.6 to 5.5 MHz off its curve, so ``model_agreement`` reads 26.0 and 26.1 % at tt and fast and ``iq_phase`` 2.16° in one slow sample, both listed misses of the specification.
+     - Rows ``supply_jitter`` and own row ``qvco_pushing`` (at most 15 MHz/V), blocks command: 0.602, 0.233 and 0.509 ps and 5.41, 2.40 and 4.07 MHz/V at tt, slow and fast (clean-clone CI run of commit f37a15f). Terms over 5 MHz/V on their own remain (listed as ``qvco_pushing_terms``). ``qvco_settling`` reads 0.79, 0.53 and 0.67 MHz at tt, slow and fast at band 7, but exceeded 1 MHz over part of the tuning sweep and at the crossings on an earlier build (listed). With both tails on one centre-tap net ``iq_phase`` reads at most 0.44°, and with the loop deck's QVCO started at its running charge ``model_agreement`` reads 2.36, 5.95 and 5.51 % at tt, slow and fast (the same run), against 2.16° and 26.1 % before.
    * - H4
      - Each output slices one tank node through five single-ended stages with open-loop bias, and the outputs are 1.1 to 10.9° from quadrature over eight slow samples while the tanks are within 1.3°. No row reads the outputs.
      - blocks the product
@@ -190,8 +190,8 @@ The plan was reviewed twice before design work, by readers who had no part in it
    * - H6
      - From vtune preset 5.2 MHz above the lock point, the transistor loop peaked at -18.9 ps at cycle 7 and the model at -13.4 ps at cycle 10, because the tank runs about twice the intended offset in its first cycles.
      - costs model agreement
-     - Not fixed. Starting the QVCO's slow nodes at their running levels gave 2.40 MHz over the first five cycles against 1.70 MHz, because the varactors' charge at full swing pushes vtune from a start at rest (Design failures). ``make freq-step CORNER=...`` runs the loop and the model from a 5 MHz step with no phase error.
-     - ``make freq-step`` on the QVCO before its supply-immune bias, outside CI: the model's largest difference is 28.4 % (tt), 47.7 % (slow) and 16.5 % (fast) of the transistor run's peak, most of it in the first reference cycle (listed as ``model_frequency_step``). Own row ``loop_vco_offset``, a listed miss, bench loop.
+     - The loop deck starts the QVCO's coupling and bank caps at their running charge, which leaves 0.2 to 0.8 MHz between the tank's offset over the first five cycles and over the last five (Design failures, QVCO started at its running charge). ``make freq-step CORNER=...`` runs the loop and the model from a 5 MHz step with no phase error.
+     - ``make freq-step`` on the QVCO before its supply-immune bias and the start at running charge, outside CI: the model's largest difference is 28.4 % (tt), 47.7 % (slow) and 16.5 % (fast) of the transistor run's peak, most of it in the first reference cycle (listed as ``model_frequency_step``, not run since). Own row ``loop_vco_offset``, a listed miss, bench loop.
    * - K2
      - The varactors' coupling caps put a vvar filter meant as 160 ns near 620 ns, so vvar is 0.3 V short when the first search window opens.
      - lock_time, a wrong band
@@ -256,7 +256,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The off bank switches, pulled to vdd, saw 1.82 V from gate to drain and source at fast in band 0, and a varactor bias near 1 V would take the varactor gates past 1.32 V.
      - reliability over the part's life
      - The off level is the mid force level, and vvar is 0.849 V at fast (bias cell operating point).
-     - Own rows ``qvco_gate_stress`` (at most 1.32 V) and ``qvco_drain_stress`` (at most 1.5 V) of bench ``stress``, every thin-oxide QVCO device in bands 0 and 15 at fast: 1.306 V (an on bank switch, gate to source, band 15) and 1.114 V (clean-clone CI run of commit 37ccf15). The bench prints the ÷2 at 1.553 V gate to bulk, listed as ``div2_gate_stress``.
+     - Own rows ``qvco_gate_stress`` (at most 1.32 V) and ``qvco_drain_stress`` (at most 1.5 V) of bench ``stress``, every thin-oxide QVCO device in bands 0 and 15 at fast: 1.313 V (an on bank switch, gate to source, band 15) and 1.114 V (clean-clone CI run of commit f37a15f). The bench prints the ÷2 at 1.564 V gate to bulk, listed as ``div2_gate_stress``.
    * - P3, V3
      - No circuit fault moved a row of the model. The fault cp_trim_bit3_width (bit 3 of the pump's trim cut from 8 units to 2) failed only ``pump_trim_line``, a row of the circuit alone. A bandwidth row through the model's pump would not move either, because that pump takes its current from the line through codes 0 and 31 and code 31 loses the same 6 units, which leaves 4.19 to 4.46 MHz under the fault.
      - the specification's fault rule

@@ -355,7 +355,7 @@ Supply pushing split into its terms, second build (pushing deck, every corner)
    Each term is the change of the pushing when its node is held by a source at its own level, at the lock band and vforce_mid. In MHz/V at slow, tt and fast (totals 9.7, 5.9 and 5.8): the bank's off level +3.9, +0.4 and 0; the I/Q buffers' supply -4.4, -6.1 and -7.2; the dividers' supply +1.0, +2.3 and +1.8; the QVCO pin current +2.5, -2.5 and -7.1; vvar -1.7, +3.2 and +4.8; the on bank switches' gate level -5.1, +2.7 and +6.2. What is left, +13.5, +5.9 and +7.4, is inside the QVCO's tail and reference. The buffers' term comes from their split-gate levels and gain following vdd, the on switches' term from their gate drive at vdd. The terms over 5 MHz/V are listed.
 
 I/Q phase of 2.16 degrees in one slow sample (iq bench, slow, clean-clone CI of commit 8bf4eac, and mismatch groups of that sample)
-   With the supply-immune QVCO the tanks are 2.162 degrees from quadrature in slow mismatch sample 1, the other seven slow samples within 2 degrees, against 1.28 degrees worst at slow before. tt reads 1.80 and fast 1.46 degrees worst, against 0.99 and 0.76 before. The cause was traced by rerunning that sample's deck with the kit's mismatch switched off (mm_ok=0) on one group of devices at a time, which leaves every other device's draw unchanged: without mismatch anywhere the tanks read 89.98 degrees, without it in the two tails and their cascodes 90.39, and without it in any one group of the cores (switch pairs, coupling pairs, varactors, bank switches, capacitors) or in the dividers and buffers 87.6 to 88.4. The tails' current mismatch set the two tanks' common levels 10.7 mV apart (0.503 and 0.492 V), which moves the cores' device capacitances apart. Both cascodes now drain into one centre-tap net, a wire between the two drain windings' taps, so the common levels are one. Sample 1 then reads 90.11 degrees, and the eight slow samples 0.01 to 0.44 degrees from quadrature (signoff sim iq --corner slow, eight samples, schematic). Longer tails (0.5 um at the same W/L) gave 1.51 degrees and longer cascodes (0.26 um) 2.17 degrees, so neither was kept.
+   With the supply-immune QVCO the tanks are 2.162 degrees from quadrature in slow mismatch sample 1, the other seven slow samples within 2 degrees, against 1.28 degrees worst at slow before. tt reads 1.80 and fast 1.46 degrees worst, against 0.99 and 0.76 before. The cause was traced by rerunning that sample's deck with the kit's mismatch switched off (mm_ok=0) on one group of devices at a time, which leaves every other device's draw unchanged: without mismatch anywhere the tanks read 89.98 degrees, without it in the two tails and their cascodes 90.39, and without it in any one group of the cores (switch pairs, coupling pairs, varactors, bank switches, capacitors) or in the dividers and buffers 87.6 to 88.4. The tails' current mismatch set the two tanks' common levels 10.7 mV apart (0.503 and 0.492 V), which moves the cores' device capacitances apart. Both cascodes now drain into one centre-tap net, a wire between the two drain windings' taps, so the common levels are one. Sample 1 then reads 90.11 degrees, and the eight slow samples 0.01 to 0.44 degrees from quadrature (signoff sim iq --corner slow, eight samples, schematic), with at most 0.42 degrees at tt and 0.43 at fast in the clean-clone CI run of commit f37a15f. Longer tails (0.5 um at the same W/L) gave 1.51 degrees and longer cascodes (0.26 um) 2.17 degrees, so neither was kept.
 
 Varactor bias through a follower (vco_start bench, tt)
    To return the varactor gates' charge faster than the vvar filter does, a five-transistor follower of the filtered level, on a 200 uA tail mirrored from the cascode-gate branch, drove vvar_i and vvar_q. With 8 um loads its input device sat at 66 mV from drain to source and the follower gave 0.807 V for 0.861 V; with 64 um loads it gave 0.852 V. The start was slower than without it: in 5 ns windows from the start the tank ran 47.4, 23.7, 13.8, 7.9 and 4.4 MHz above its settled frequency, against 26.6, 5.1, 1.3 and 0.3 MHz with the gates on the filter. The gates' charge still passes their 2.5 kOhm resistors and vvar_i's 2.5 kOhm from a source of about 0.7 kOhm, a time constant near 8 ns, where the filter's 4.4 pF takes it at once and gives it back over a microsecond. Not kept (copies of the vco bench with 5 ns probe windows, signoff sim vco_start --corner tt, schematic).
@@ -488,7 +488,7 @@ Tanks kicked to full swing at the start (loop bench, tt)
    To shorten the QVCO's start transient for the model comparison, the loop bench's decks started the i tank 0.3 V apart a side in place of 5 mV, near its running swing. The band search's 7 ns runs then chose band 0, and the forced runs in band 0 read 6.864, 6.369 and 6.418 GHz at 0.35, 0.57 and 0.79 V, which no tuning curve gives, so the bench stopped on a negative gain (signoff sim loop at tt on commit 5961ce9 with the kick changed, schematic, not kept). Why a start that large gives those counts is not traced, and the kick stays at 5 mV.
 
 QVCO started at its running charge (loop bench, tt and fast)
-   The loop deck's forced runs and its transistor run started the QVCO at the operating point, where the tanks' common level sits 0.150 V above its running level at tt (0.616 against 0.466 V in band 7). As the tanks start, the coupling caps pass that drop to the varactor gates and on into the vvar filter, which fell 58 mV and gives it back through 100 kOhm over about a microsecond, and the bank caps pass a share of it to the switch nodes. In a copy of the forced-run deck at the middle force level the tank ran 17.0, 11.2, 5.8, 3.8 and 1.4 MHz above its 22 to 30 ns frequency in 2.5 ns windows from 2 ns, and that frequency stood 18.7 MHz above the one with vvar at its level. The decks now start those caps at their running charge. The varactor gates start at vvar plus the drop that the band search's run of the lock band reads, vvar, vvar_i and vvar_q start at their operating point, and each bank switch node starts 0.3 (switch on) or 0.8 (off) of the drop above its operating point, the shares that the copy showed. The same copy then ran 3.0, 3.4, 2.1, 2.2 and 0.9 MHz above its late frequency, what is left being the gates' charge that leaks through their resistors while the tanks grow. A 20 mV kick in place of 5 mV gave 3.9, 1.9, 1.6, 1.4 and 0.9 MHz and was not kept. Leaving the bank nodes at rest looked flatter over the first 17 ns only because their slow rise cancels the gates' relaxation there, so it was not kept either. In the loop bench the model is then 2.36 % (tt) and 5.51 % (fast) off the transistor run, against 25.96 and 26.14 %, with lock errors of 1.885 and 2.883 ps. The tank runs 3.885 and 4.041 MHz above the forced runs' curve over the first five cycles and 3.123 and 3.547 MHz over the last five, so loop_vco_offset stays listed. The lock point is 0.635 V at tt and 0.688 V at fast, with VCO gains of 351.1 and 364.5 MHz/V and trims of 11 and 10 (signoff sim loop at tt and at fast, schematic cells with the extracted ÷2).
+   The loop deck's forced runs and its transistor run started the QVCO at the operating point, where the tanks' common level sits 0.150 V above its running level at tt (0.616 against 0.466 V in band 7). As the tanks start, the coupling caps pass that drop to the varactor gates and on into the vvar filter, which fell 58 mV and gives it back through 100 kOhm over about a microsecond, and the bank caps pass a share of it to the switch nodes. In a copy of the forced-run deck at the middle force level the tank ran 17.0, 11.2, 5.8, 3.8 and 1.4 MHz above its 22 to 30 ns frequency in 2.5 ns windows from 2 ns, and that frequency stood 18.7 MHz above the one with vvar at its level. The decks now start those caps at their running charge. The varactor gates start at vvar plus the drop that the band search's run of the lock band reads, vvar, vvar_i and vvar_q start at their operating point, and each bank switch node starts 0.3 (switch on) or 0.8 (off) of the drop above its operating point, the shares that the copy showed. The same copy then ran 3.0, 3.4, 2.1, 2.2 and 0.9 MHz above its late frequency, what is left being the gates' charge that leaks through their resistors while the tanks grow. A 20 mV kick in place of 5 mV gave 3.9, 1.9, 1.6, 1.4 and 0.9 MHz and was not kept. Leaving the bank nodes at rest looked flatter over the first 17 ns only because their slow rise cancels the gates' relaxation there, so it was not kept either. In the loop bench the model is then 2.36 % (tt) and 5.51 % (fast) off the transistor run, against 25.96 and 26.14 %, with lock errors of 1.885 and 2.883 ps. The tank runs 3.885 and 4.041 MHz above the forced runs' curve over the first five cycles and 3.123 and 3.547 MHz over the last five, so loop_vco_offset stays listed. The lock point is 0.635 V at tt and 0.688 V at fast, with VCO gains of 351.1 and 364.5 MHz/V and trims of 11 and 10 (signoff sim loop at tt and at fast, schematic cells with the extracted ÷2). In the clean-clone CI run of commit f37a15f the same figures came back at tt and fast, and slow read 5.95 % (12.11 % before), a lock error of 7.26 ps and 1.824 and 1.660 MHz over the first and last five cycles, at 0.753 V in band 4 with trim 15.
 
 Logic and model
 ---------------
