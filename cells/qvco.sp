@@ -33,9 +33,8 @@ xcvar_q vvar_q vss cap_cmim w=8u l=8u
 xrvar_q vvar vvar_q vss rppd w=0.5u l=4.8u
 
 * tails
-* both cascodes drain into one centre-tap net, a wire between the two drain windings' taps: with a tap each,
-* the tails' current mismatch set the two tanks' common levels 10.7 mV apart in the iq bench's slow mismatch
-* sample 1, which moved the cores' device capacitances apart and gave 2.16 degrees of I/Q phase error (0.11 on one net)
+* both cascodes drain into one centre-tap net, because with a tap each the tails' current mismatch set the
+* tanks' common levels apart and gave 2.16 degrees of i/q error in a slow mismatch sample (0.11 on one net)
 xmtail_i ntail_i ibias vdd vdd sg13_lv_pmos w=528u l=0.26u ng=176
 xmcas_i ct pcas ntail_i vdd sg13_lv_pmos w=528u l=0.13u ng=176
 xmtail_q ntail_q ibias vdd vdd sg13_lv_pmos w=528u l=0.26u ng=176
