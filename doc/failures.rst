@@ -488,7 +488,7 @@ Tanks kicked to full swing at the start (loop bench, tt)
    To shorten the QVCO's start transient for the model comparison, the loop bench's decks started the i tank 0.3 V apart a side in place of 5 mV, near its running swing. The band search's 7 ns runs then chose band 0, and the forced runs in band 0 read 6.864, 6.369 and 6.418 GHz at 0.35, 0.57 and 0.79 V, which no tuning curve gives, so the bench stopped on a negative gain (signoff sim loop at tt on commit 5961ce9 with the kick changed, schematic, not kept). Why a start that large gives those counts is not traced, and the kick stays at 5 mV.
 
 QVCO started at its running charge (loop bench, tt and fast)
-   The loop deck's forced runs and its transistor run started the QVCO at the operating point, where the tanks' common level sits 0.150 V above its running level at tt (0.616 against 0.466 V in band 7). As the tanks start, the coupling caps pass that drop to the varactor gates and on into the vvar filter, which fell 58 mV and gives it back through 100 kOhm over about a microsecond, and the bank caps pass a share of it to the switch nodes. In a copy of the forced-run deck at the middle force level the tank ran 17.0, 11.2, 5.8, 3.8 and 1.4 MHz above its 22 to 30 ns frequency in 2.5 ns windows from 2 ns, and that frequency stood 18.7 MHz above the one with vvar at its level. The decks now start those caps at their running charge. The varactor gates start at vvar plus the drop that the band search's run of the lock band reads, vvar, vvar_i and vvar_q start at their operating point, and each bank switch node starts 0.3 (switch on) or 0.8 (off) of the drop above its operating point, the shares that the copy showed. The same copy then ran 3.0, 3.4, 2.1, 2.2 and 0.9 MHz above its late frequency, what is left being the gates' charge that leaks through their resistors while the tanks grow. A 20 mV kick in place of 5 mV gave 3.9, 1.9, 1.6, 1.4 and 0.9 MHz and was not kept. Leaving the bank nodes at rest looked flatter over the first 17 ns only because their slow rise cancels the gates' relaxation there, so it was not kept either. In the loop bench the model is then 2.36 % (tt) and 5.51 % (fast) off the transistor run, against 25.96 and 26.14 %, with lock errors of 1.885 and 2.883 ps. The tank runs 3.885 and 4.041 MHz above the forced runs' curve over the first five cycles and 3.123 and 3.547 MHz over the last five, so loop_vco_offset stays listed. The lock point is 0.635 V at tt and 0.688 V at fast, with VCO gains of 351.1 and 364.5 MHz/V and trims of 11 and 10 (signoff sim loop at tt and at fast, schematic cells with the extracted ÷2). In the clean-clone CI run of commit f37a15f the same figures came back at tt and fast, and slow read 5.95 % (12.11 % before), a lock error of 7.26 ps and 1.824 and 1.660 MHz over the first and last five cycles, at 0.753 V in band 4 with trim 15.
+   The loop deck's forced runs and its transistor run started the QVCO at the operating point, where the tanks' common level sits 0.150 V above its running level at tt (0.616 against 0.466 V in band 7). As the tanks start, the coupling caps pass that drop to the varactor gates and on into the vvar filter, which fell 58 mV and gives it back through 100 kOhm over about a microsecond, and the bank caps pass a share of it to the switch nodes. In a copy of the forced-run deck at the middle force level (schematic cells with the extracted ÷2) the tank ran 17.0, 11.2, 5.8, 3.8 and 1.4 MHz above its 22 to 30 ns frequency in 2.5 ns windows from 2 ns, and that frequency stood 18.7 MHz above the one with vvar at its level. The decks now start those caps at their running charge. The varactor gates start at vvar plus the drop that the band search's run of the lock band reads, vvar, vvar_i and vvar_q start at their operating point, and each bank switch node starts 0.3 (switch on) or 0.8 (off) of the drop above its operating point, the shares that the copy showed. The same copy then ran 3.0, 3.4, 2.1, 2.2 and 0.9 MHz above its late frequency, what is left being the gates' charge that leaks through their resistors while the tanks grow. A 20 mV kick in place of 5 mV gave 3.9, 1.9, 1.6, 1.4 and 0.9 MHz and was not kept. Leaving the bank nodes at rest looked flatter over the first 17 ns only because their slow rise cancels the gates' relaxation there, so it was not kept either. In the loop bench the model is then 2.36 % (tt) and 5.51 % (fast) off the transistor run, against 25.96 and 26.14 %, with lock errors of 1.885 and 2.883 ps. The tank runs 3.885 and 4.041 MHz above the forced runs' curve over the first five cycles and 3.123 and 3.547 MHz over the last five, so loop_vco_offset stays listed. The lock point is 0.635 V at tt and 0.688 V at fast, with VCO gains of 351.1 and 364.5 MHz/V and trims of 11 and 10 (signoff sim loop at tt and at fast, schematic cells with the extracted ÷2). In the clean-clone CI run of commit f37a15f the same figures came back at tt and fast, and slow read 5.95 % (12.11 % before), a lock error of 7.26 ps and 1.824 and 1.660 MHz over the first and last five cycles, at 0.753 V in band 4 with trim 15.
 
 Logic and model
 ---------------

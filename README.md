@@ -60,7 +60,7 @@ The closed loop is simulated in two kinds of run a corner from the same presets,
 | own: iq_out_duty_low, iq_out_duty_high | 47.5 to 51.3 % (tt), 47.5 to 57.1 % (slow), 48.9 to 51.4 % (fast) over the four outputs and 8 samples, from 8 ns with the corrector on from the start, listed | 49 to 51 % | every corner | the same runs |
 | own: iq_out_high, iq_out_low | 97.2 and 0.2 % (tt), 82.9 and 18.3 % (slow), 100.6 and -1.2 % (fast) of the supply, listed at slow | at least 90 %, at most 10 % | every corner | the same runs |
 | own: dcc_duty_low, dcc_duty_high, dcc_settling | 48.7 to 49.2 % (tt), 43.4 to 46.3 % (slow), 49.6 to 50.1 % (fast); at tt and slow the pins do not all reach 49 to 51 % within the run, so the low duty and the settling are listed there, and at fast they are within the band from the start | 49 to 51 %, at most 10 µs | every corner | schematic buffers from a tank pair with a differential second harmonic of 0.1, bench dcc |
-| own: qvco_settling | 0.79 MHz (tt), 0.53 MHz (slow), 0.67 MHz (fast) at band 7 and vtune 0.57 V; over the tuning sweep at tt 20 of 48 points exceeded 1 MHz on an earlier build, and so did the four crossings (listed) | at most 1 MHz | every corner | schematic, bench vco_start |
+| own: qvco_settling | 0.79 MHz (tt), 0.53 MHz (slow), 0.67 MHz (fast) at band 7 and vtune 0.57 V; over the tuning sweep at tt 20 of 48 points exceeded 1 MHz (`make tuning` on commit fc74a74, schematic), and so did the four crossings (`make crossings` points on the same commit, listed) | at most 1 MHz | every corner | schematic, bench vco_start |
 | own: vvar_first_window | 2.38 mV (tt), 1.94 mV (slow), 2.34 mV (fast) | at most 9 mV | every corner | schematic bias cell and QVCO from enable, bench vvar_start |
 | own: qvco_gate_stress, qvco_drain_stress | 1.313 V (an on bank switch, gate to source, band 15) and 1.114 V over every thin-oxide QVCO device in bands 0 and 15; the ÷2 reaches 1.564 V gate to bulk (listed) | at most 1.32 V, at most 1.5 V | fast | extracted ÷2 and schematic QVCO and buffers, bench stress |
 | own: qvco_order, div2_ratio, div16_ratio, bias_start, lpf_r1 | 90.0°, 2, 16, started, 7.12 to 8.95 kΩ | | every corner | schematic, benches vco_start, div2, div16, bias, lpf |
