@@ -680,6 +680,7 @@ def main():
     else:
         print(f"# jitter_rms_ps is not printed: the half kick is {vco['linearity'] * 100:.1f} % off the full kicks, over the"
               f" {KICK_LINEARITY * 100:.0f} % that keeps the sensitivity linear")
+    measure.print_run_times()
     print(f"cpu_minutes = {measure.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - setup['begun']) / 60:.2f}")
     sys.stdout.flush()

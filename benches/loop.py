@@ -43,6 +43,9 @@ MODEL_CYCLES = 400
 SETTLED_SPREAD = 0.1e-12
 STEPS_PER_CYCLE = 50
 SETTLING_STEP = 10e-12
+# the settling runs' largest step: 20 ps moved the last cycles' errors by 0.02 ps against 10 ps and took 22 % less cpu,
+# and 40 ps let one cycle jump by 0.25 ps (settling deck at tt, run by hand)
+SETTLING_MAX_STEP = 20e-12
 SETTLING_PROBE = 4e-9
 # the band search needs only the band: over 3 to 7 ns the bands read within 2.5 MHz of their frequency over 4 to
 # 10 ns at every corner, against band steps of 60 to 80 MHz, and the same bands are kept (search runs of the
@@ -190,7 +193,7 @@ def deck(setup, band, trim, force, force_select, vtune, ref_start, stop, settlin
     if stop is None:
         analysis = "op\nprint v(xpll.i_p) v(xpll.i_n) v(xpll.xqvco.ct) v(xpll.vvar) v(xpll.vforce_mid)"
     elif settling:
-        analysis = f"""tran {SETTLING_STEP:.4e} {stop:.6e} 0 {SETTLING_STEP:.4e}
+        analysis = f"""tran {SETTLING_STEP:.4e} {stop:.6e} 0 {SETTLING_MAX_STEP:.4e}
 let tank = v(xpll.xosc.count)
 let supply = -i(vip)
 wrdata OUTPUT v(ref_clk) v(fb) tank supply v(xpll.vtune) v(ref_source) v(xpll.up) v(xpll.dn)"""
@@ -595,6 +598,7 @@ def main():
         print(f"settling_{name}_wall_minutes = {wall / 60:.2f}")
     print(f"lock_error_ps = {abs(lock_error) * 1e12:.3f}")
     print(f"lock_error_signed_ps = {lock_error * 1e12:.3f}")
+    measure.print_run_times(setup["times"])
     print(f"cpu_minutes = {measure.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - setup['begun']) / 60:.2f}")
 

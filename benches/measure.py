@@ -9,7 +9,9 @@ import os
 import re
 import resource
 import subprocess
+import tempfile
 import threading
+import time
 
 import numpy
 
@@ -92,6 +94,31 @@ def figures(text):
     return found
 
 
+# cpu and wall seconds of every run, by name
+RUN_TIMES = {}
+
+
+def timed(name, command, folder):
+    """subprocess.run with the child's own cpu time, which the children's total cannot give while runs overlap."""
+    begun = time.time()
+    with tempfile.TemporaryFile("w+") as stdout, tempfile.TemporaryFile("w+") as stderr:
+        process = subprocess.Popen(command, cwd=folder, stdout=stdout, stderr=stderr, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stdout.seek(0)
+        stderr.seek(0)
+        result = subprocess.CompletedProcess(command, process.returncode, stdout.read(), stderr.read())
+    RUN_TIMES[name] = (usage.ru_utime + usage.ru_stime, time.time() - begun)
+    return result
+
+
+def print_run_times(extra=None):
+    """One comment line a run, longest first, so that a bench's cpu can be read run by run."""
+    times = dict(RUN_TIMES) | dict(extra or {})
+    for name, (cpu, wall) in sorted(times.items(), key=lambda item: -item[1][0]):
+        print(f"# run {name}: {cpu / 60:.2f} cpu and {wall / 60:.2f} wall minutes")
+
+
 def run(setup, name, text, wanted=()):
     """Runs one deck in the corner's folder and returns its printed figures; any error or missing figure raises."""
     folder = setup["folder"]
@@ -99,7 +126,7 @@ def run(setup, name, text, wanted=()):
     with open(path, "w") as handle:
         handle.write(text.replace("OUTPUT", os.path.join(folder, f"{name}.txt")))
     with SLOTS:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+        done = timed(name, ["ngspice", "-b", path], folder)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)

@@ -185,6 +185,24 @@ class Slots(unittest.TestCase):
         self.assertEqual(most[0], 2)
 
 
+class RunTimes(unittest.TestCase):
+    def test_child_cpu_and_output(self):
+        busy = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\nprint('done = 1')"
+        result = measure.timed("busy", [sys.executable, "-c", busy], os.getcwd())
+        self.assertEqual(result.returncode, 0)
+        self.assertIn("done = 1", result.stdout)
+        cpu, wall = measure.RUN_TIMES["busy"]
+        self.assertGreater(cpu, 0.25)
+        self.assertLess(cpu, 1.5)
+        self.assertGreaterEqual(wall, cpu * 0.5)
+
+    def test_failed_child_keeps_its_status(self):
+        result = measure.timed("failing", [sys.executable, "-c", "import sys; sys.stderr.write('bad'); sys.exit(3)"],
+                               os.getcwd())
+        self.assertEqual(result.returncode, 3)
+        self.assertEqual(result.stderr, "bad")
+
+
 class Waveforms(unittest.TestCase):
     def test_overlap_of_known_pulses(self):
         time = numpy.arange(0, 50e-9, 1e-12)
