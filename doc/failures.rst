@@ -530,7 +530,31 @@ Hold violation on the lock port (flow bench, slow and fast)
    With the watchdog gating the lock port from a flop on fb, the flow timed that path as a cfg_clk hold path and reported -1.34 ns at slow and -1.39 ns at fast. The path is now bounded by a 5 ns max delay from fb with no hold check, because the lock port is asynchronous to cfg_clk once the reference can stop.
 
 Unconstrained cfg_clk port (flow bench)
-   The flow reports one unconstrained endpoint, the cfg_clk output, because the register budgets count from the clock's mean arrival inside the block and nothing bounds the pin's own arrival. A zero-cycle output check against that arrival gave slacks that mixed the two corners' clock delays and timed paths launched on the falling edge, so it was not kept. Open, and listed.
+   The flow reported one unconstrained endpoint, the cfg_clk output, because the register budgets count from the clock's mean arrival inside the block and nothing bounded the pin's own arrival. A zero-cycle output check against that arrival gave slacks that mixed the two corners' clock delays and timed paths launched on the falling edge, so it was not kept, and a generated clock on the port left the port unconstrained in a trial on the routed logic. The pin's rising edge is now held by a max delay to no later than the registers' mean arrival at the slow corner, read once the tree is built. The flow bench then reads no unconstrained endpoint, and the pin leads that mean (1.94 ns) by 0.42 ns at the slow corner (flow bench while working, signoff sim flow).
+
+Halved reference and doubled fb read as on frequency (logic bench, reference_halved, reference_100mhz and fb_doubled)
+   The frequency meter unwrapped the Johnson state alone as 8 ± 4 states a reference cycle, so 16 states read as 8. With the reference switched from 200 to 100 MHz while locked, lock stayed high for 560 ns, and from reset with a 100 MHz reference the search and the trim finished on aliased counts and cal_fail came after 188 µs with the no-lock cause. The meter now sums the Gray count's advance over each window and marks the window invalid when the sum is off the window's length by more than a quarter, with a wrong-rate cause (8) of its own, which took a fourth bit of the cause field and moved the restart count to register 7. A fast flag, two reference cycles in a row each with an advance of two or more, clears the lock pin at once, and the phase sweep reads it in no reference cycle at any offset. Lock now falls 40 ns after the last full-rate edge of a halved reference and cal_fail follows 8.6 µs later, and a 100 MHz reference from reset ends in cal_fail at 11.1 µs.
+
+Lock held until the window's judgement on a stopped divider (logic bench, fb_stopped)
+   With fb stopped for 1 µs while locked, lock stayed high for 255 ns while the VCO drifted 2.6 % off, although the stalled flag knows after three reference cycles. The stalled flag is now a register on ref_clk that clears the lock pin at once and holds it low until the sequencer's lock, synchronised back, has fallen. Lock falls 30 ns after the stop, and the short_stop_locked bound is 30 ns in place of 0.5 µs.
+
+One divider stop cost two restarts (logic bench, fb_stopped)
+   A single 1 µs stop restarted at its window's end and again from the first search window, which was still stopped. After a restart for a stopped divider or a wrong rate the sequencer now holds at the mid level until the Gray count runs at the reference's rate again. The stop now costs one restart, and lock returns.
+
+A dead divider never reached cal_fail with one event counted once (logic bench, frozen_divider and dead_qvco)
+   Counting an event once left a divider frozen for good, a QVCO that never starts and a halved reference looping between the mid level and the search with one restart. A hold of 100 cfg_clk cycles (2 µs) now counts as the next restart, so the frozen divider and the dead QVCO end in cal_fail with the stopped cause at 13.2 and 5.5 µs after reset.
+
+Held restart ended on a flickering fast flag (logic bench, fb_doubled)
+   With fb at twice its rate for 1 µs, the first hold ended early and the search window that followed restarted again, two restarts in all. The QVCO at the mid level ran a little under twice the target, so an fb edge was skipped now and then and the fast flag dropped for two cycles, which released the hold. Each flag now starts the hold's count of 15 cfg_clk cycles again, and the hold ends only after 15 calm cycles.
+
+Fast flag counted on zero-time steps (logic bench, phase_sweep)
+   The model first counted rising edges of the combinational fast flag, and at -400 ps, where the Gray count switches on the reference edge, it counted 100 while the lock pin never fell. These were zero-time steps between the synchroniser flops' updates at the edge. The model now counts reference cycles with the flag high in mid-cycle, and reads 0 at every offset.
+
+Lock pin a gate across clock domains (logic bench and flow bench)
+   The lock port ANDed the watchdog's flop on fb with a decode of the 50 MHz sequencer state, so a state change such as Track to Manual could glitch it. The pin is now a register on cfg_clk, cleared at once by the watchdog and by the stalled or fast flag. Both clears release only after the sequencer's lock is low, so the register's input is 0 at release. The pin therefore rises one cfg_clk cycle later than before, and the model's lock time reads 8.86 µs in place of 8.84 µs.
+
+Unknown logic with no reference at reset (logic bench, reference_late)
+   The model gave rst_n the value 0 in its declaration, which makes no edge, so with the reference absent at release no asynchronous reset fired, band and trim read x and the run never ended. The model now drives rst_n from unknown to 0 in the inactive region of time 0, after every always block waits on it. A reference that starts 5 µs after the release leaves every output known and locks 8.86 µs after its first edge.
 
 Model table had one point in most bands (blocks command)
    The model needs three control voltages in every band, and the blocks command measures only the bands of its search path at the mid level and the lock band at three levels. Each other band now takes the lock band's curve scaled to its own mid frequency, and bands off the search path take their mid frequency by straight lines in band code. The command prints which bands are estimates.

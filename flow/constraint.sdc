@@ -34,9 +34,13 @@ set_false_path -hold -from [get_clocks fb] -to [get_clocks ref_clk]
 set_max_delay 5 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
 
-# The watchdog clears lock at once when the reference stops, and cfg_clk stops with the reference, so
-# the lock pin also hangs from a flop on fb. One fb period bounds that path with the pin's output
-# budget inside it, and hold is not checked.
+# The lock pin is a flop on cfg_clk, cleared at once by the watchdog's flop on fb, because cfg_clk
+# stops with the reference, and by the frequency meter's flag on ref_clk. Both clears release only
+# once the sequencer's lock is low, so D is 0 at release and the flop keeps 0 whichever way a late
+# release resolves. Recovery from ref_clk is a same-source check like any ref_clk to cfg_clk path. The
+# flag can release on the edge where cfg_clk rises, which the removal check one edge late does not
+# see, and D being 0 makes that harmless. From fb one fb period bounds the recovery, and removal is
+# not checked.
 set_max_delay 5 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks cfg_clk]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks cfg_clk]
 
@@ -54,6 +58,15 @@ set_input_delay {*}$cfg_outside -max 4 $register_inputs
 set_input_delay {*}$cfg_outside -min 0 $register_inputs
 set_output_delay {*}$cfg_outside -max 4 $control_outputs
 set_output_delay {*}$cfg_outside -min 0 $control_outputs
+
+# cfg_clk port
+# The budgets above count from the registers' mean arrival of cfg_clk, and the outside times the port
+# from the pin, so the pin's rising edge must not come later than that mean. The slow corner's mean
+# bounds both corners, since the fast corner's clock arrives earlier. Before the tree the mean is not
+# known, and the bound waits for the second reading.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_max_delay [mean_clock_arrival cfg_clk slow] -from [get_clocks cfg_clk] -rise_to [get_ports cfg_clk]
+}
 
 # asynchronous reset
 # rst_n meets a two-flop synchroniser. Its setup check bounds the wire to the first stage, and a

@@ -83,6 +83,11 @@ module floqtx_model;
   real   ref_stop_every_ns = 0.0;
   int    ref_stops         = 1;
   real   jitter_ns     = 0.0;
+  real   ref_late_ns   = 0.0;
+  real   halve_after_ns  = 0.0;
+  real   double_after_ns = 0.0;
+  real   double_for_ns   = 0.0;
+  bit    vco_dead      = 1'b0;
   int    seed          = 1;
   int    div_start     = 0;
   int    max_cycles    = 4000;
@@ -312,7 +317,7 @@ module floqtx_model;
   // logic, divider and pfd
 
   logic       ref_clk     = 1'b0;
-  logic       rst_n       = 1'b0;
+  logic       rst_n;
   logic       johnson_clk = 1'b0;
   logic       div_stop    = 1'b0;
   logic       fb, fb_logic;
@@ -361,6 +366,10 @@ module floqtx_model;
     .dn      (dn)
   );
 
+  // Reset goes from unknown to 0 in the inactive region of time 0, after every always block has begun
+  // to wait, so that each asynchronous reset sees an edge whether or not a reference runs.
+  initial #0 rst_n = 1'b0;
+
   // the gray counter of fb switches one clock-to-q after the johnson bit
   always @(fb) fb_logic <= #(gray_tcq_ns) fb;
 
@@ -390,6 +399,7 @@ module floqtx_model;
   real phase     = 0.0;
   real next_tick = 4.0;
   real frequency = 0.0;
+  real vco_scale = 1.0;
 
   function automatic real force_level(logic [1:0] sel);
     case (sel)
@@ -419,8 +429,8 @@ module floqtx_model;
     if (lock === 1'b1 && force_en === 1'b1) fail("lock asserted while vtune is forced");
 
     // one johnson clock every four vco cycles
-    if (en === 1'b1) begin
-      frequency = vco_frequency_fast(int'(band_code), vtune);
+    if (en === 1'b1 && !vco_dead) begin
+      frequency = vco_frequency_fast(int'(band_code), vtune) * vco_scale;
       if (phase + frequency * step_ns * 1e-9 >= next_tick) begin
         wait_ns = (next_tick - phase) / frequency * 1e9;
         johnson_clk <= #(wait_ns) 1'b1;
@@ -447,13 +457,62 @@ module floqtx_model;
 
   always @(posedge lock) if (u_logic.cal_fail) fail("lock asserted with cal_fail set");
 
+  real t_cal_fail = -1.0;
+  int  fast_flags = 0;
+  real ref_period_ns;
+  real first_ref_edge_ns = -1.0;
+
+  always @(posedge u_logic.cal_fail) if (t_cal_fail < 0) t_cal_fail = $realtime;
+
+  // reference cycles with the fast flag up, read mid-cycle, clear of the zero-time steps at the edge
+  always @(negedge ref_clk) if (u_logic.u_freq_meter.fast === 1'b1) fast_flags++;
+
+  function automatic int unknown_bits();
+    logic [23:0] outputs;
+    int          count;
+    outputs = {en, band_code, trim_code, force_en, force_sel, dcc_on, lock, cfg_clk, reg_rdata};
+    count   = 0;
+    foreach (outputs[i]) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+    return count;
+  endfunction
+
+  // reference halved or fb doubled after lock, with the time to lock's fall from the event
+  real event_ns = -1.0;
+  real event_lock_fall_ns = -1.0;
+  int  event_lock_rises = 0;
+
+  always @(negedge lock) if (event_ns >= 0 && event_lock_fall_ns < 0) event_lock_fall_ns = $realtime;
+
+  always @(posedge lock) if (event_ns >= 0) event_lock_rises++;
+
+  initial begin
+    #0.001;
+    if (halve_after_ns > 0 || double_after_ns > 0) begin
+      wait (t_lock >= 0);
+      #(halve_after_ns + double_after_ns);
+      if (halve_after_ns > 0) begin
+        // from a reference edge, the last at the full rate
+        @(posedge ref_clk);
+        if (lock !== 1'b1) fail("lock fell before the reference was halved");
+        event_ns = $realtime;
+        ref_period_ns *= 2.0;
+      end else begin
+        if (lock !== 1'b1) fail("lock fell before fb was doubled");
+        event_ns = $realtime;
+        vco_scale = 2.0;
+        #(double_for_ns);
+        vco_scale = 1.0;
+      end
+    end
+  end
+
   always @(posedge fb) fb_edges.push_back($realtime);
 
   // lock detector windows
   always @(posedge cfg_clk) begin
     if (u_logic.lock_run && u_logic.meas_done && $realtime >= window_from_ns) begin
       windows++;
-      if (u_logic.illegal || u_logic.stopped) window_invalid++;
+      if (u_logic.illegal || u_logic.stopped || u_logic.off_rate) window_invalid++;
       else begin
         if (int'(u_logic.count) < window_min) window_min = int'(u_logic.count);
         if (int'(u_logic.count) > window_max) window_max = int'(u_logic.count);
@@ -556,20 +615,21 @@ module floqtx_model;
   end
 
   task automatic reference_clock(real first_edge_ns);
-    real period_ns, edge_ns;
-    period_ns = 1e9 / f_ref;
-    edge_ns   = first_edge_ns;
+    real edge_ns;
+    ref_period_ns = 1e9 / f_ref;
+    edge_ns       = first_edge_ns;
     forever begin
       if (jitter_ns > 0) #(edge_ns + jitter_ns * $dist_normal(seed, 0, 1000) * 1e-3 - $realtime);
       else               #(edge_ns - $realtime);
       if (ref_held) begin
-        edge_ns += period_ns;
+        edge_ns += ref_period_ns;
         continue;
       end
+      if (first_ref_edge_ns < 0) first_ref_edge_ns = $realtime;
       ref_clk = 1'b1;
-      #(period_ns / 2);
+      #(ref_period_ns / 2);
       ref_clk = 1'b0;
-      edge_ns += period_ns;
+      edge_ns += ref_period_ns;
     end
   endtask
 
@@ -604,6 +664,7 @@ module floqtx_model;
     $display("lock_rises = %0d", lock_rises);
     $display("lock_falls = %0d", lock_falls);
     $display("lock_final = %0d", lock === 1'b1);
+    $display("fast_flags = %0d", fast_flags);
   endtask
 
   task automatic report_stops();
@@ -626,14 +687,14 @@ module floqtx_model;
 
   task automatic run_reset();
     real period_ns;
-    int  cycles;
+    int  cycles, unknown_at_release;
     period_ns = 1e9 / f_ref;
     vp = 0.0; v1 = 0.0; vtune = 0.0;
     filter_setup(1'b0, 0.0);
     u_div16.state    = 4'(div_start);
     u_div16.fb_phase = 4'(div_start);
     fork
-      reference_clock(period_ns);
+      reference_clock(ref_late_ns > 0 ? 4.2 * period_ns + ref_late_ns : period_ns);
     join_none
     running = 1'b1;
     fork
@@ -645,6 +706,7 @@ module floqtx_model;
     #(4.2 * period_ns);
     rst_n = 1'b1;
     t_release = $realtime;
+    unknown_at_release = unknown_bits();
     cycles = 0;
     while (cycles < max_cycles) begin
       @(posedge ref_clk);
@@ -660,6 +722,20 @@ module floqtx_model;
     end
     if (t_lock >= 0) $display("lock_time_us = %s", number((t_lock - t_release) * 1e-3));
     else             $display("lock_time_us = nan");
+    if (ref_late_ns > 0) begin
+      $display("first_ref_edge_us = %s", number((first_ref_edge_ns - t_release) * 1e-3));
+      if (t_lock >= 0) $display("lock_from_first_edge_us = %s", number((t_lock - first_ref_edge_ns) * 1e-3));
+      else             $display("lock_from_first_edge_us = nan");
+    end
+    if (t_cal_fail >= 0) $display("cal_fail_us = %s", number((t_cal_fail - t_release) * 1e-3));
+    else                 $display("cal_fail_us = nan");
+    if (event_ns >= 0) begin
+      if (event_lock_fall_ns >= 0) $display("event_to_lock_fall_ns = %s", number(event_lock_fall_ns - event_ns));
+      else                         $display("event_to_lock_fall_ns = nan");
+      $display("event_lock_rises = %0d", event_lock_rises);
+      if (t_cal_fail >= 0) $display("event_to_cal_fail_us = %s", number((t_cal_fail - event_ns) * 1e-3));
+    end
+    $display("unknown_bits = %0d", unknown_at_release + unknown_bits());
     $display("band = %0d", u_logic.search_band);
     $display("trim = %0d", u_logic.trim_code);
     $display("cal_fail = %0d", u_logic.cal_fail === 1'b1);
@@ -768,6 +844,11 @@ module floqtx_model;
     if ($value$plusargs("correct_at_us=%f", value))  correct_at_ns = value * 1e3;
     if ($value$plusargs("stop_at_us=%f", value))     stop_at_ns    = value * 1e3;
     if ($value$plusargs("ref_jitter_ps=%f", value))  jitter_ns     = value * 1e-3;
+    if ($value$plusargs("ref_late_us=%f", value))    ref_late_ns   = value * 1e3;
+    if ($value$plusargs("ref_halve_after_us=%f", value)) halve_after_ns  = value * 1e3;
+    if ($value$plusargs("fb_double_after_us=%f", value)) double_after_ns = value * 1e3;
+    if ($value$plusargs("fb_double_for_us=%f", value))   double_for_ns   = value * 1e3;
+    vco_dead = $test$plusargs("vco_dead");
     if ($value$plusargs("ref_stop_after_us=%f", value)) ref_stop_after_ns = value * 1e3;
     if ($value$plusargs("ref_stop_for_us=%f", value))   ref_stop_for_ns   = value * 1e3;
     if ($value$plusargs("ref_stop_every_us=%f", value)) ref_stop_every_ns = value * 1e3;
@@ -785,6 +866,8 @@ module floqtx_model;
     if (stop_every_ns > 0 && !(stop_for_ns > 0 && stop_for_ns < stop_every_ns))
       fail("+stop_for_us must lie between 0 and +stop_every_us");
     if ((stop_band >= 0 || stop_locked) && !(stop_for_ns > 0)) fail("+stop_band and +stop_locked need +stop_for_us");
+    if (double_after_ns > 0 && !(double_for_ns > 0)) fail("+fb_double_after_us needs +fb_double_for_us");
+    if (double_after_ns > 0 && halve_after_ns > 0) fail("+fb_double_after_us and +ref_halve_after_us exclude each other");
     if (ref_stop_from != "" && !(ref_stop_for_ns > 0 && (ref_stops == 1 || ref_stop_every_ns > ref_stop_for_ns)))
       fail("+ref_stop_for_us must be positive and shorter than +ref_stop_every_us");
     u_pfd.reset_ns      = pfd_reset * 1e9;

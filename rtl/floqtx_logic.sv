@@ -79,7 +79,8 @@ module floqtx_logic (
   );
 
   // frequency meter, shared by the search, the trim and the lock detector
-  logic        meas_start, meas_done, illegal, stopped, settled, slipped, ref_return;
+  logic        meas_start, meas_done, illegal, stopped, off_rate, settled, slipped, ref_return;
+  logic        gray_clear, gray_off, invalid;
   logic [1:0]  meas_length;
   logic [11:0] count;
 
@@ -88,6 +89,7 @@ module floqtx_logic (
     .cfg_clk       (cfg_clk),
     .rst_ni        (rst_q),
     .publish_ok_i  (div_q != 2'd1),
+    .lock_i        (lock_held),
     .fb            (fb),
     .fb_rst_ni     (fb_rst_q),
     .fb_phase      (fb_phase),
@@ -98,6 +100,9 @@ module floqtx_logic (
     .count_o       (count),
     .illegal_o     (illegal),
     .stopped_o     (stopped),
+    .off_rate_o    (off_rate),
+    .lock_clear_o  (gray_clear),
+    .gray_off_o    (gray_off),
     .settled_o     (settled),
     .slipped_o     (slipped),
     .ref_return_o  (ref_return)
@@ -120,7 +125,7 @@ module floqtx_logic (
     .meas_done_i  (meas_done),
     .count_i      (count),
     .illegal_i    (illegal),
-    .stopped_i    (stopped),
+    .stopped_i    (invalid),
     .band_o       (search_band),
     .done_o       (search_done),
     .edge_fail_o  (edge_fail),
@@ -135,7 +140,7 @@ module floqtx_logic (
     .meas_done_i  (meas_done),
     .count_i      (count),
     .illegal_i    (illegal),
-    .stopped_i    (stopped),
+    .stopped_i    (invalid),
     .force_sel_o  (trim_force_sel),
     .trim_o       (trim_code),
     .gain_o       (unused_gain),
@@ -152,7 +157,7 @@ module floqtx_logic (
     .meas_done_i  (meas_done),
     .count_i      (count),
     .illegal_i    (illegal),
-    .stopped_i    (stopped),
+    .stopped_i    (invalid),
     .settled_i    (settled),
     .slipped_i    (slipped),
     .lock_o       (locked),
@@ -162,6 +167,9 @@ module floqtx_logic (
     .kept_o       (lock_kept)
   );
 
+  // a window at a wrong rate is invalid like a stopped one, with a cause of its own
+  assign invalid = stopped | off_rate;
+
   assign meas_start  = search_start | trim_start | lock_start;
   assign meas_length = search_run ? 2'd1 : trim_run ? 2'd2 : 2'd0;
 
@@ -170,7 +178,7 @@ module floqtx_logic (
   logic       dcc_hold, dcc_ready;
   logic [3:0] band_override, state;
   logic [4:0] trim_override;
-  logic [2:0] cause;
+  logic [3:0] cause;
   logic [1:0] restarts;
 
   startup_seq u_startup_seq (
@@ -194,6 +202,8 @@ module floqtx_logic (
     .timeout_i          (timeout),
     .lock_kept_i        (lock_kept),
     .illegal_i          (illegal),
+    .off_rate_i         (off_rate),
+    .gray_off_i         (gray_off),
     .ref_return_i       (ref_return),
     .en_o               (en),
     .force_o            (force_en),
@@ -248,8 +258,17 @@ module floqtx_logic (
   // ready is a count of control cycles with dcc_on high, and no duty is sensed behind it
   assign dcc_ready = dcc_on && dcc_count_q == DccReadyCycles;
 
-  // the watchdog gates lock itself, because the 50 MHz logic runs from the reference and stops with it
-  assign lock      = lock_held && !ref_missing;
+  // lock pin, cleared at once by the watchdog, because the 50 MHz logic stops with the reference, and
+  // by the gray count stalled or fast. Both clears release only once lock_held is low, so D is 0 then.
+  logic lock_clear_n;
+
+  assign lock_clear_n = rst_q && !ref_missing && !gray_clear;
+
+  always_ff @(posedge cfg_clk or negedge lock_clear_n) begin
+    if (!lock_clear_n) lock <= 1'b0;
+    else               lock <= lock_held;
+  end
+
   assign band      = manual_mode ? band_override : search_band;
   assign trim      = manual_mode ? trim_override : trim_code;
   assign force_sel = force_mid ? ForceMid : trim_force_sel;

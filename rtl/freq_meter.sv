@@ -6,6 +6,7 @@ module freq_meter #(
   input  logic        cfg_clk,
   input  logic        rst_ni,
   input  logic        publish_ok_i,
+  input  logic        lock_i,
   input  logic        fb,
   input  logic        fb_rst_ni,
   input  logic [3:0]  fb_phase,
@@ -16,6 +17,9 @@ module freq_meter #(
   output logic [11:0] count_o,
   output logic        illegal_o,
   output logic        stopped_o,
+  output logic        off_rate_o,
+  output logic        lock_clear_o,
+  output logic        gray_off_o,
   output logic        settled_o,
   output logic        slipped_o,
   output logic        ref_return_o
@@ -41,7 +45,7 @@ module freq_meter #(
 
   assign done_o = (ack_id_q != ack_seen_q) && (ack_id_q == req_id_q);
 
-  // gray count of fb, only a check for a stopped divider
+  // gray count of fb, a check for a stopped divider and for a wrong rate
   logic [1:0] gray_q;
 
   always_ff @(posedge fb or negedge fb_rst_ni) begin
@@ -166,14 +170,56 @@ module freq_meter #(
     else if (!stalled) still_q <= still_q + 2'd1;
   end
 
+  // gray count's advance this cycle, 0 to 3
+  logic [1:0] gray_step, step_prev_q;
+  logic       fast;
+
+  assign gray_step = {gray_sync_q[1], ^gray_sync_q} - {gray_prev_q[1], ^gray_prev_q};
+
+  // Two cycles in a row with an advance of two or more need fb above 1.5 times the reference. At 1x a
+  // sample on the fb edge reads 0 and 2 only in turn, because it lags the edge count by at most one.
+  assign fast = gray_step[1] && step_prev_q[1];
+
+  always_ff @(posedge ref_clk or negedge rst_ni) begin
+    if (!rst_ni) step_prev_q <= '0;
+    else         step_prev_q <= gray_step;
+  end
+
+  // The stalled or fast flag clears the lock pin at once and holds it until the sequencer's lock has
+  // fallen, so that the pin cannot come back before the window is judged. The sequencer reads a copy
+  // that changes only where cfg_clk does not rise.
+  logic lock_ref_q, clear_q, clear_pub_q;
+
+  always_ff @(posedge ref_clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      lock_ref_q  <= 1'b0;
+      clear_q     <= 1'b0;
+      clear_pub_q <= 1'b0;
+    end else begin
+      lock_ref_q <= lock_i;
+      if (stalled || fast)  clear_q <= 1'b1;
+      else if (!lock_ref_q) clear_q <= 1'b0;
+      if (publish_ok_i) clear_pub_q <= clear_q;
+    end
+  end
+
+  always_ff @(posedge cfg_clk or negedge rst_ni) begin
+    if (!rst_ni) gray_off_o <= 1'b0;
+    else         gray_off_o <= clear_pub_q;
+  end
+
+  assign lock_clear_o = clear_q;
+
   // window
   logic        busy_q, pending_q;
   logic [1:0]  id_q;
   logic [8:0]  left_q, moved_q;
   logic [7:0]  half_q;
   logic [11:0] sum_q;
-  logic        bad_code_q, slip_q, stall_q;
+  logic        bad_code_q, slip_q, stall_q, fast_q;
+  logic [9:0]  gray_sum_q;
   logic [8:0]  cycles;
+  logic        length_off, halted;
 
   always_comb begin
     unique case (length_q)
@@ -182,6 +228,14 @@ module freq_meter #(
       default: cycles = 9'd256;
     endcase
   end
+
+  // gray advance over the window against its length. 1x reads the length +-1, 2x twice it and 0.5x
+  // half, and the search's bands, 13 % below to 16 % above the target, stay inside a quarter.
+  assign length_off = gray_sum_q > {1'b0, cycles} + {3'd0, cycles[8:2]}
+                      || gray_sum_q < {1'b0, cycles} - {3'd0, cycles[8:2]};
+
+  // a stopped divider, which takes the place of a wrong rate
+  assign halted = moved_q < {1'b0, half_q} || stall_q;
 
   always_ff @(posedge ref_clk or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -195,10 +249,13 @@ module freq_meter #(
       bad_code_q <= 1'b0;
       slip_q     <= 1'b0;
       stall_q    <= 1'b0;
+      fast_q     <= 1'b0;
+      gray_sum_q <= '0;
       ack_id_q   <= '0;
       count_o    <= '0;
       illegal_o  <= 1'b0;
       stopped_o  <= 1'b0;
+      off_rate_o <= 1'b0;
       settled_o  <= 1'b0;
       slipped_o  <= 1'b0;
     end else if (busy_q) begin
@@ -206,6 +263,8 @@ module freq_meter #(
       bad_code_q <= bad_code_q | ~legal;
       slip_q     <= slip_q | away_run_q == 4'(SlipCycles);
       stall_q    <= stall_q | stalled;
+      fast_q     <= fast_q | fast;
+      gray_sum_q <= gray_sum_q + {8'd0, gray_step};
       moved_q    <= moved_q + {8'd0, advanced};
       left_q     <= left_q - 9'd1;
       if (left_q == 9'd1) begin
@@ -215,13 +274,14 @@ module freq_meter #(
     end else if (pending_q) begin
       // publish only where cfg_clk does not rise at this edge
       if (publish_ok_i) begin
-        pending_q <= 1'b0;
-        count_o   <= sum_q;
-        illegal_o <= bad_code_q;
-        stopped_o <= moved_q < {1'b0, half_q} || stall_q;
-        settled_o <= near_run_q == 9'(SettleCycles);
-        slipped_o <= slip_q;
-        ack_id_q  <= id_q;
+        pending_q  <= 1'b0;
+        count_o    <= sum_q;
+        illegal_o  <= bad_code_q;
+        stopped_o  <= halted;
+        off_rate_o <= !halted && (length_off || fast_q);
+        settled_o  <= near_run_q == 9'(SettleCycles);
+        slipped_o  <= slip_q;
+        ack_id_q   <= id_q;
       end
     end else if (req_id_q != ack_id_q) begin
       busy_q     <= 1'b1;
@@ -233,6 +293,8 @@ module freq_meter #(
       bad_code_q <= 1'b0;
       slip_q     <= 1'b0;
       stall_q    <= 1'b0;
+      fast_q     <= 1'b0;
+      gray_sum_q <= '0;
     end
   end
 

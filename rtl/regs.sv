@@ -18,7 +18,7 @@ module regs (
   input  logic        cal_fail_i,
   input  logic        ref_stopped_i,
   input  logic        dcc_ready_i,
-  input  logic [2:0]  cause_i,
+  input  logic [3:0]  cause_i,
   input  logic [1:0]  restarts_i,
   input  logic [3:0]  state_i,
   input  logic [3:0]  band_i,
@@ -71,11 +71,11 @@ module regs (
       AddrControl:  rdata = {4'd0, dcc_hold_o, manual_o, 1'b0, enable_o};
       AddrBand:     rdata = {4'd0, band_o};
       AddrTrim:     rdata = {3'd0, trim_o};
-      AddrStatus:   rdata = {restarts_i, cause_i, cal_fail_i, loss_of_lock_i, lock_i};
+      AddrStatus:   rdata = {1'b0, cause_i, cal_fail_i, loss_of_lock_i, lock_i};
       AddrBandOut:  rdata = {state_i, band_i};
       AddrTrimOut:  rdata = {ref_stopped_i, dcc_ready_i, 1'b0, trim_i};
       AddrCountLow: rdata = count_i[7:0];
-      AddrCountHi:  rdata = {4'd0, count_i[11:8]};
+      AddrCountHi:  rdata = {2'd0, restarts_i, count_i[11:8]};
       default:      rdata = '0;
     endcase
   end

@@ -1,6 +1,7 @@
 module startup_seq #(
   parameter int unsigned StartCycles = 20,
-  parameter int unsigned ForceCycles = 15
+  parameter int unsigned ForceCycles = 15,
+  parameter int unsigned PersistCycles = 100
 ) (
   input  logic       clk_i,
   input  logic       rst_ni,
@@ -24,8 +25,10 @@ module startup_seq #(
   input  logic       lock_invalid_i,
   input  logic       timeout_i,
   input  logic       lock_kept_i,
-  // window flags of the last answer
+  // window flags of the last answer, and the gray count stalled or fast now
   input  logic       illegal_i,
+  input  logic       off_rate_i,
+  input  logic       gray_off_i,
   // the reference watchdog
   input  logic       ref_return_i,
   // analog controls
@@ -37,7 +40,7 @@ module startup_seq #(
   output logic       cal_fail_o,
   output logic       loss_of_lock_o,
   output logic       ref_stopped_o,
-  output logic [2:0] cause_o,
+  output logic [3:0] cause_o,
   output logic [1:0] restarts_o,
   output logic [3:0] state_o
 );
@@ -47,38 +50,56 @@ module startup_seq #(
   } state_e;
 
   // cause of a restart or of cal_fail
-  localparam logic [2:0] CauseNone      = 3'd0;
-  localparam logic [2:0] CauseEdgeBand  = 3'd1;
-  localparam logic [2:0] CauseTrim      = 3'd2;
-  localparam logic [2:0] CauseNoLock    = 3'd3;
-  localparam logic [2:0] CauseLossLock  = 3'd4;
-  localparam logic [2:0] CauseStopped   = 3'd5;
-  localparam logic [2:0] CauseIllegal   = 3'd6;
-  localparam logic [2:0] CauseReference = 3'd7;
+  localparam logic [3:0] CauseNone      = 4'd0;
+  localparam logic [3:0] CauseEdgeBand  = 4'd1;
+  localparam logic [3:0] CauseTrim      = 4'd2;
+  localparam logic [3:0] CauseNoLock    = 4'd3;
+  localparam logic [3:0] CauseLossLock  = 4'd4;
+  localparam logic [3:0] CauseStopped   = 4'd5;
+  localparam logic [3:0] CauseIllegal   = 4'd6;
+  localparam logic [3:0] CauseReference = 4'd7;
+  localparam logic [3:0] CauseRate      = 4'd8;
 
   state_e     state_q;
   logic [4:0] wait_q;
 
+  // After a restart for a stopped divider or a wrong rate the sequencer holds at the mid level until the
+  // gray count has run at the reference's rate for ForceCycles, so that one event counts once. A hold
+  // of PersistCycles counts as the next restart, so a part that never runs still reaches cal_fail.
+  // The flag is not steady at 2x, since a vco slightly below twice the target skips an fb edge now
+  // and then, so each flag starts the count of ForceCycles again.
+  logic       held_q;
+  logic [6:0] persist_q;
+  logic       persisted;
+
+  assign persisted = state_q == ForceMid && held_q && persist_q == 7'(PersistCycles - 1);
+
   // restart requests of this cycle, one cause each
   logic       restart;
-  logic [2:0] cause;
+  logic [3:0] cause, invalid_cause;
+
+  assign invalid_cause = illegal_i ? CauseIllegal : off_rate_i ? CauseRate : CauseStopped;
 
   always_comb begin
     restart = 1'b0;
     cause   = CauseNone;
     unique case (state_q)
+      ForceMid: if (persisted) begin
+        restart = 1'b1;
+        cause   = cause_o;
+      end
       Search: if (search_invalid_i) begin
         restart = 1'b1;
-        cause   = illegal_i ? CauseIllegal : CauseStopped;
+        cause   = invalid_cause;
       end
       Trim: if (trim_invalid_i) begin
         restart = 1'b1;
-        cause   = illegal_i ? CauseIllegal : CauseStopped;
+        cause   = invalid_cause;
       end
       Track: begin
         if (lock_invalid_i) begin
           restart = 1'b1;
-          cause   = illegal_i ? CauseIllegal : CauseStopped;
+          cause   = invalid_cause;
         end else if (lost_i) begin
           restart = 1'b1;
           cause   = CauseLossLock;
@@ -99,15 +120,19 @@ module startup_seq #(
       loss_of_lock_o <= 1'b0;
       cause_o        <= CauseNone;
       restarts_o     <= '0;
+      held_q         <= 1'b0;
     end else if (!enable_i) begin
       state_q <= Idle;
+      held_q  <= 1'b0;
     end else if (manual_i) begin
       state_q <= Manual;
+      held_q  <= 1'b0;
     end else if (restart_i) begin
       cal_fail_o     <= 1'b0;
       loss_of_lock_o <= 1'b0;
       cause_o        <= CauseNone;
       restarts_o     <= '0;
+      held_q         <= 1'b0;
       wait_q         <= 5'(StartCycles);
       state_q        <= Start;
     end else if (ref_return_i) begin
@@ -115,6 +140,7 @@ module startup_seq #(
       if (state_q == ForceMid || state_q == Search || state_q == Trim || state_q == Track) begin
         cause_o        <= CauseReference;
         loss_of_lock_o <= loss_of_lock_o | lock_o;
+        held_q         <= 1'b0;
         wait_q         <= 5'(ForceCycles);
         state_q        <= ForceMid;
       end
@@ -127,6 +153,7 @@ module startup_seq #(
         state_q    <= Fail;
       end else begin
         restarts_o <= restarts_o + 2'd1;
+        held_q     <= cause == CauseStopped || cause == CauseRate;
         wait_q     <= 5'(ForceCycles);
         state_q    <= ForceMid;
       end
@@ -147,8 +174,14 @@ module startup_seq #(
         end
 
         ForceMid: begin
-          if (wait_q == '0) state_q <= Search;
-          else              wait_q  <= wait_q - 5'd1;
+          if (held_q && gray_off_i) begin
+            wait_q <= 5'(ForceCycles);
+          end else if (wait_q == '0) begin
+            held_q  <= 1'b0;
+            state_q <= Search;
+          end else begin
+            wait_q <= wait_q - 5'd1;
+          end
         end
 
         Search: begin
@@ -182,6 +215,13 @@ module startup_seq #(
         default: state_q <= Idle;
       endcase
     end
+  end
+
+  // cycles of the hold
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni)                                          persist_q <= '0;
+    else if (state_q != ForceMid || !held_q || persisted) persist_q <= '0;
+    else                                                  persist_q <= persist_q + 7'd1;
   end
 
   // stop flag, kept until a restart from the register

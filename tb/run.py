@@ -34,14 +34,25 @@ CAUSE_LOSS_OF_LOCK = 4
 CAUSE_STOPPED = 5
 CAUSE_ILLEGAL = 6
 CAUSE_REFERENCE = 7
+CAUSE_RATE = 8
 # the reference watchdog's flag: bit 7 of the trim result register
 REFERENCE_FLAG = 0x80
 # control cycles from dcc_on rising to dcc_ready
 DCC_READY_CYCLES = 16
 # lock low this long after the last reference edge before a gap: the watchdog's fb edges and its synchroniser
 GAP_LOCK_NS = 40
-# a divider stop while locked drops lock within its own window and the judgement
-STOP_LOCK_FALL_US = 0.5
+# A divider stop drops lock six reference edges after the edge where it began: the gray count's last
+# move lands in the next cycle, three cycles pass without a move, two synchroniser flops and the flag
+# follow. That is 30 ns at 200 MHz.
+STOP_LOCK_FALL_US = 0.030
+# fb doubled drops lock at most five reference edges after the edge before the doubling, 25 ns: the
+# first two whole cycles at 2x hold two fb edges each, and the two synchroniser flops and the flag follow
+DOUBLE_LOCK_FALL_NS = 30
+# A halved reference drops lock four halved periods after its last full-rate edge, 40 ns: each of the
+# next two cycles holds two fb edges, seen through two synchroniser flops, and the fast flag follows.
+HALVED_LOCK_FALL_NS = 40
+# the time to cal_fail that a halved reference took before the gray count's length check
+HALVED_CAL_FAIL_US = 188
 # real clock-to-q: johnson bits 300 ps after the clock, 20 ps apart, the gray count 400 ps after fb
 DIV_TCQ_PS = 300
 DIV_SKEW_PS = 20
@@ -230,6 +241,7 @@ def case_phase_sweep(bench, folder):
     tuning = tuning_file(folder, "phase", rows)
     bad = []
     seen = []
+    fast = 0
     offsets_ps = list(range(-800, 401, 50))
     for offset in offsets_ps:
         _, figures = model.step_figures(params, tuning, 8, 12, 0.65, N * F_REF, offset * 1e-12, 64 * 6, folder,
@@ -240,15 +252,16 @@ def case_phase_sweep(bench, folder):
             lock_ok = figures["lock_final"] == 1 and figures["lock_falls"] == 0
         else:
             lock_ok = figures["lock_rises"] == 0
-        if not (figures["window_invalid"] == 0
+        fast += figures["fast_flags"]
+        if not (figures["window_invalid"] == 0 and figures["fast_flags"] == 0
                 and 511 <= figures.get("window_min", -1) <= figures.get("window_max", -1) <= 513 and lock_ok):
             bad.append(f"{offset} ps: windows {figures.get('window_min', -1):.0f} to {figures.get('window_max', -1):.0f}, "
                        f"invalid {figures['window_invalid']:.0f}, lock {figures['lock_final']:.0f}, "
-                       f"falls {figures['lock_falls']:.0f}")
+                       f"falls {figures['lock_falls']:.0f}, fast flags {figures['fast_flags']:.0f}")
     inside = [offset for offset in offsets_ps if beside_fb_edge(offset)]
     bench.check("phase_sweep", not bad, f"{len(offsets_ps)} offsets from {offsets_ps[0]} to {offsets_ps[-1]} ps, "
                 f"lock expected from {inside[0]} to {inside[-1]} ps" +
-                f", windows {min(seen, default=-1):.0f} to {max(seen, default=-1):.0f}" +
+                f", windows {min(seen, default=-1):.0f} to {max(seen, default=-1):.0f}, fast flags {fast:.0f}" +
                 (f", {'; '.join(bad)}" if bad else ", no lock change"))
 
 
@@ -312,7 +325,14 @@ def case_stopping_divider(bench, folder):
     bench.check("frozen_divider", figures["cal_fail"] == 1 and figures["lock_final"] == 0
                 and figures["restarts"] == 3 and figures["cause"] == CAUSE_STOPPED,
                 f"cal_fail {figures['cal_fail']:.0f}, lock {figures['lock_final']:.0f}, restarts {figures['restarts']:.0f}, "
-                f"cause {figures['cause']:.0f}")
+                f"cause {figures['cause']:.0f}, cal_fail at {figures['cal_fail_us']:.2f} us")
+    # en high and no oscillation, so fb never moves and its side of the logic stays in reset
+    figures = model.lock_time(params, tuning, folder, ["+max_cycles=8000", "+vco_dead"] + CLOCK_TO_Q, tag="dead")
+    bench.check("dead_qvco", figures["cal_fail"] == 1 and figures["lock_rises"] == 0
+                and figures["restarts"] == 3 and figures["cause"] == CAUSE_STOPPED,
+                f"cal_fail {figures['cal_fail']:.0f}, lock rises {figures['lock_rises']:.0f}, "
+                f"restarts {figures['restarts']:.0f}, cause {figures['cause']:.0f}, "
+                f"cal_fail at {figures['cal_fail_us']:.2f} us")
 
 
 def case_illegal_start(bench, folder):
@@ -393,7 +413,7 @@ def case_short_stop(bench, folder):
     fall = figures.get("stop_to_lock_fall_us", math.nan)
     bench.check("short_stop_locked", math.isfinite(fall) and fall <= STOP_LOCK_FALL_US and figures["cal_fail"] == 0
                 and figures["lock_final"] == 1 and figures["restarts"] == 1 and figures["cause"] == CAUSE_STOPPED,
-                f"lock fell {fall:.3f} us after the stop, restarts {figures['restarts']:.0f}, cause {figures['cause']:.0f}, "
+                f"lock fell {fall * 1e3:.1f} ns after the stop, restarts {figures['restarts']:.0f}, cause {figures['cause']:.0f}, "
                 f"lock {figures['lock_final']:.0f}")
 
 
@@ -408,6 +428,62 @@ def case_restart_count(bench, folder):
                 and figures["restarts"] == 1 and figures["cause"] in (CAUSE_LOSS_OF_LOCK, CAUSE_STOPPED),
                 f"lock falls {figures['lock_falls']:.0f}, restarts {figures['restarts']:.0f}, cause {figures['cause']:.0f}, "
                 f"cal_fail {figures['cal_fail']:.0f}, lock {figures['lock_final']:.0f}")
+
+
+def case_wrong_rate(bench, folder):
+    """The reference halved 2 us after lock and for good, and a 100 MHz reference from reset: the Johnson count
+    alone reads both as on frequency. fb at twice its rate for 1 us while locked, as a divide-by-2 that stops
+    dividing, and fb stopped for 1 us while locked: one restart each."""
+    rows = tables.tuning_rows()
+    tuning = tuning_file(folder, "rate", rows)
+    params = params_file(folder, "rate")
+    figures = model.lock_time(params, tuning, folder,
+                              ["+max_cycles=20000", "+hold_cycles=20000", "+ref_halve_after_us=2"] + CLOCK_TO_Q,
+                              tag="reference_halved")
+    fall = figures.get("event_to_lock_fall_ns", math.nan)
+    cal_fail = figures.get("event_to_cal_fail_us", math.nan)
+    bench.check("reference_halved", math.isfinite(fall) and fall <= HALVED_LOCK_FALL_NS and figures["cal_fail"] == 1
+                and figures["cause"] == CAUSE_RATE and figures["event_lock_rises"] == 0 and figures["lock_final"] == 0
+                and cal_fail < HALVED_CAL_FAIL_US,
+                f"lock fell {fall:.1f} ns after the last full-rate edge, cal_fail {figures['cal_fail']:.0f} "
+                f"{cal_fail:.2f} us after it, cause {figures['cause']:.0f}, lock rises after it "
+                f"{figures['event_lock_rises']:.0f}")
+
+    figures = model.lock_time(params_file(folder, "rate_half", f_ref=F_REF / 2), tuning, folder,
+                              ["+max_cycles=20000"] + CLOCK_TO_Q, tag="reference_half")
+    bench.check("reference_100mhz", figures["cal_fail"] == 1 and figures["cause"] == CAUSE_RATE
+                and figures["lock_rises"] == 0 and figures["cal_fail_us"] < HALVED_CAL_FAIL_US,
+                f"cal_fail {figures['cal_fail']:.0f} at {figures['cal_fail_us']:.2f} us, cause {figures['cause']:.0f}, "
+                f"restarts {figures['restarts']:.0f}, lock rises {figures['lock_rises']:.0f}")
+
+    figures = model.lock_time(params, tuning, folder,
+                              ["+max_cycles=8000", "+hold_cycles=4000", "+fb_double_after_us=2", "+fb_double_for_us=1"]
+                              + CLOCK_TO_Q, tag="fb_doubled")
+    fall = figures.get("event_to_lock_fall_ns", math.nan)
+    bench.check("fb_doubled", math.isfinite(fall) and fall <= DOUBLE_LOCK_FALL_NS and figures["restarts"] == 1
+                and figures["cause"] == CAUSE_RATE and figures["cal_fail"] == 0 and figures["lock_final"] == 1,
+                f"lock fell {fall:.1f} ns after the doubling, restarts {figures['restarts']:.0f}, "
+                f"cause {figures['cause']:.0f}, cal_fail {figures['cal_fail']:.0f}, lock {figures['lock_final']:.0f}")
+
+    figures = model.lock_time(params, tuning, folder,
+                              ["+max_cycles=8000", "+hold_cycles=4000", "+stop_locked", "+stop_delay_cycles=20",
+                               "+stop_for_us=1"] + CLOCK_TO_Q, tag="fb_stopped")
+    fall = figures.get("stop_to_lock_fall_us", math.nan)
+    bench.check("fb_stopped", math.isfinite(fall) and fall <= STOP_LOCK_FALL_US and figures["restarts"] == 1
+                and figures["cause"] == CAUSE_STOPPED and figures["cal_fail"] == 0 and figures["lock_final"] == 1,
+                f"lock fell {fall * 1e3:.1f} ns after the stop, restarts {figures['restarts']:.0f}, "
+                f"cause {figures['cause']:.0f}, cal_fail {figures['cal_fail']:.0f}, lock {figures['lock_final']:.0f}")
+
+
+def case_reference_late(bench, folder):
+    """The reference starting 5 us after reset's release: every output known, and lock from its first edge."""
+    rows = tables.tuning_rows()
+    figures = model.lock_time(params_file(folder, "late"), tuning_file(folder, "late", rows), folder,
+                              ["+hold_cycles=640", "+ref_late_us=5"] + CLOCK_TO_Q, tag="reference_late")
+    bench.check("reference_late unknown", figures["unknown_bits"] == 0 and figures["first_ref_edge_us"] >= 5,
+                f"first edge {figures['first_ref_edge_us']:.3f} us after release, unknown output bits "
+                f"{figures['unknown_bits']:.0f}")
+    calibration_checks(bench, "reference_late", rows, dict(figures, lock_time_us=figures["lock_from_first_edge_us"]))
 
 
 def case_trim_ends(bench, folder):
@@ -520,6 +596,8 @@ CASES = {
     "reference_stop": case_reference_stop,
     "short_stop": case_short_stop,
     "restart_count": case_restart_count,
+    "wrong_rate": case_wrong_rate,
+    "reference_late": case_reference_late,
     "trim_ends": case_trim_ends,
     "dcc": case_dcc,
 }
