@@ -121,7 +121,7 @@ The model runs this sequence with the real control block at 8.84 µs from reset 
 
 After a restart for a stopped divider or a wrong rate, the sequencer holds vtune at the mid level until the stalled and fast flags have stayed low for 15 cfg_clk cycles, so that one event counts once. A hold that lasts 100 cfg_clk cycles (2 µs) counts as the next restart, so a divider frozen for good, a QVCO that never starts and a halved reference reach cal_fail. In the logic bench around the model (while working), a 1 µs divider stop and 1 µs of fb at twice its rate while locked each cost one restart and lock returns, a divider frozen after lock and a QVCO that never starts end in cal_fail with cause 5 at 13.2 µs and 5.5 µs after reset, and a 100 MHz reference ends in cal_fail with cause 8 at 11.1 µs after reset.
 
-The lock pin is a register of the 50 MHz domain, whose input is the sequencer's lock and which two flags clear at once. The stalled flag is raised after three reference cycles with no Gray advance, and the fast flag after two reference cycles in a row each with a Gray advance of two or more, which fb below 1.5 times the reference never gives. Either flag holds the pin low until the sequencer's lock has fallen, so that the pin cannot return before the window is judged. Lock falls 30 ns after a divider stop, 20 ns after fb doubles, and 40 ns after the last reference edge at full rate when the reference is halved (logic bench around the model, while working).
+The lock pin is a register of the 50 MHz domain, whose input is the sequencer's lock and which two flags clear at once. The stalled flag is raised after three reference cycles with no Gray advance, and the fast flag after two reference cycles in a row each with a Gray advance of two or more, which fb below 1.5 times the reference never gives. Either flag holds the pin low until the sequencer's lock has fallen, so that the pin cannot return before the window is judged. The flag is taken on the falling reference edge, half a cycle after the Gray count settles. Lock falls 27.5 to 27.6 ns after a divider stop on a reference edge or just ahead of one, 17.5 ns after fb doubles, and 35 ns after the last reference edge at full rate when the reference is halved (logic bench around the model, while working).
 
 A watchdog clocked by fb counts fb edges between moves of a Gray count of the reference. When three fb edges pass with no move, it clears the lock pin at once, because the 50 MHz logic runs from the reference and stops with it, and the sticky ref_stopped bit is set. Both clears release only after the sequencer's lock is low. Lock falls 26 ns after the last reference edge (logic bench around the model, clean-clone sign-off run of commit 49e8b20). When the reference returns, the sequencer restarts with cause 7, and that restart is not counted towards cal_fail. A reference that starts after reset is released leaves every output known, and the part locks 8.86 µs after its first edge when it starts 5 µs late (logic bench around the model, while working).
 

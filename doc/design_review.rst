@@ -261,4 +261,28 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - No circuit fault moved a row of the model. The fault cp_trim_bit3_width (bit 3 of the pump's trim cut from 8 units to 2) failed only ``pump_trim_line``, a row of the circuit alone. A bandwidth row through the model's pump would not move either, because that pump takes its current from the line through codes 0 and 31 and code 31 loses the same 6 units, which leaves 4.19 to 4.46 MHz under the fault.
      - the specification's fault rule
      - The pump_trim bench also gives the loop bandwidth through the model's trim and loop-gain equations at the code that the trim picks, for every VCO gain from 250 to 450 MHz/V. The current at that code is the pump's measured static current, scaled by the charge slope at code 11 as in the blocks command, and c3 carries 0.30 to 0.55 pF of QVCO load as in the blocks command's loop row.
-     - Model rows ``pump_trim_bandwidth_low`` and ``pump_trim_bandwidth_high`` (4 to 6 MHz) from the schematic pump: 4.39 to 4.77 MHz (tt), 4.52 to 4.95 MHz (slow), 4.31 to 4.66 MHz (fast), the clean-clone CI run of commit 37ccf15, where the fault fails the low row. Under the fault the low row reads 2.76 MHz (tt) and 2.89 MHz (slow) at 400 MHz/V and code 8, so the fault now fails ``pump_trim_bandwidth_low``.
+     - Model rows ``pump_trim_bandwidth_low`` and ``pump_trim_bandwidth_high`` (4 to 6 MHz) from the schematic pump: 4.39 to 4.77 MHz (tt), 4.52 to 4.95 MHz (slow), 4.31 to 4.66 MHz (fast), the clean-clone CI run of commit 37ccf15, where the fault fails the low row. Under the fault the low row reads 2.76 MHz (tt) and 2.89 MHz (slow) at 400 MHz/V and code 8, so the fault now fails ``pump_trim_bandwidth_low``.   * - N1
+     - The Johnson state unwraps as 8 ± 4 states a reference cycle, so 16 read as 8. A reference halved while locked held lock high for 560 ns, and a 100 MHz reference from reset calibrated on aliased counts and reached cal_fail only after 188 µs with the no-lock cause.
+     - false lock
+     - Each window sums the Gray count's advance and is invalid when the sum is off its length by more than a quarter, with a wrong-rate cause (8). A fast flag, two cycles in a row with an advance of two or more, clears the lock pin at once.
+     - Logic bench cases ``reference_halved``, ``reference_100mhz`` and ``fb_doubled``: lock falls 35 ns after the last full-rate edge and 17.5 ns after fb doubles, and a 100 MHz reference ends in cal_fail with cause 8 at 11.1 µs; the phase sweep reads the fast flag in no cycle (logic bench around the model, while working).
+   * - N2
+     - With fb stopped while locked, lock stayed high until the window's judgement, 255 ns.
+     - false lock
+     - The stalled flag, taken on the falling reference edge, clears the lock pin at once and holds it until the sequencer's lock falls.
+     - Logic bench cases ``fb_stopped`` and ``fb_stopped_4.9ns`` (a stop on a reference edge and just ahead of one) and ``short_stop_locked``: lock falls 27.5 to 27.6 ns after the stop against 30 ns (logic bench around the model, while working).
+   * - N3, V4
+     - One 1 µs stop cost two restarts, and counting an event once would leave a dead divider, a dead QVCO or a halved reference looping without cal_fail.
+     - fails a part that would work, or never reports a dead one
+     - After a restart for a stopped divider or a wrong rate the sequencer holds at the mid level until the Gray count runs at the reference's rate, and a hold of 2 µs counts as the next restart.
+     - Logic bench cases ``fb_stopped`` (one restart, locked again), ``frozen_divider`` and ``dead_qvco`` (three restarts and cal_fail with cause 5 at 13.2 and 5.5 µs), ``reference_100mhz`` (logic bench around the model, while working).
+   * - N4
+     - The lock pin was a gate of a flop on fb and a decode of the 50 MHz state, which a state change can glitch.
+     - a glitch on a status pin
+     - The pin is a register on cfg_clk, cleared asynchronously by the watchdog and the stalled or fast flag, whose release waits for the sequencer's lock to be low. The cfg_clk port is bounded in the flow.
+     - Row ``logic_reset`` (0 unknown outputs) and the flow bench's unconstrained endpoints (0), while working.
+   * - N5
+     - The model gave rst_n no edge at time 0, so with no reference at reset band and trim read x and the run never ended.
+     - a bench that hangs
+     - The model drives rst_n from unknown to 0 at time 0.
+     - Logic bench case ``reference_late``: a reference 5 µs late leaves every output known and locks 8.86 µs after its first edge (logic bench around the model, while working).

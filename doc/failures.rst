@@ -533,10 +533,10 @@ Unconstrained cfg_clk port (flow bench)
    The flow reported one unconstrained endpoint, the cfg_clk output, because the register budgets count from the clock's mean arrival inside the block and nothing bounded the pin's own arrival. A zero-cycle output check against that arrival gave slacks that mixed the two corners' clock delays and timed paths launched on the falling edge, so it was not kept, and a generated clock on the port left the port unconstrained in a trial on the routed logic. The pin's rising edge is now held by a max delay to no later than the registers' mean arrival at the slow corner, read once the tree is built. The flow bench then reads no unconstrained endpoint, and the pin leads that mean (1.94 ns) by 0.42 ns at the slow corner (flow bench while working, signoff sim flow).
 
 Halved reference and doubled fb read as on frequency (logic bench, reference_halved, reference_100mhz and fb_doubled)
-   The frequency meter unwrapped the Johnson state alone as 8 ± 4 states a reference cycle, so 16 states read as 8. With the reference switched from 200 to 100 MHz while locked, lock stayed high for 560 ns, and from reset with a 100 MHz reference the search and the trim finished on aliased counts and cal_fail came after 188 µs with the no-lock cause. The meter now sums the Gray count's advance over each window and marks the window invalid when the sum is off the window's length by more than a quarter, with a wrong-rate cause (8) of its own, which took a fourth bit of the cause field and moved the restart count to register 7. A fast flag, two reference cycles in a row each with an advance of two or more, clears the lock pin at once, and the phase sweep reads it in no reference cycle at any offset. Lock now falls 40 ns after the last full-rate edge of a halved reference and cal_fail follows 8.6 µs later, and a 100 MHz reference from reset ends in cal_fail at 11.1 µs.
+   The frequency meter unwrapped the Johnson state alone as 8 ± 4 states a reference cycle, so 16 states read as 8. With the reference switched from 200 to 100 MHz while locked, lock stayed high for 560 ns, and from reset with a 100 MHz reference the search and the trim finished on aliased counts and cal_fail came after 188 µs with the no-lock cause. The meter now sums the Gray count's advance over each window and marks the window invalid when the sum is off the window's length by more than a quarter, with a wrong-rate cause (8) of its own, which took a fourth bit of the cause field and moved the restart count to register 7. A fast flag, two reference cycles in a row each with an advance of two or more, clears the lock pin at once, and the phase sweep reads it in no reference cycle at any offset. Lock now falls 35 ns after the last full-rate edge of a halved reference and cal_fail follows 8.6 µs later, and a 100 MHz reference from reset ends in cal_fail at 11.1 µs.
 
 Lock held until the window's judgement on a stopped divider (logic bench, fb_stopped)
-   With fb stopped for 1 µs while locked, lock stayed high for 255 ns while the VCO drifted 2.6 % off, although the stalled flag knows after three reference cycles. The stalled flag is now a register on ref_clk that clears the lock pin at once and holds it low until the sequencer's lock, synchronised back, has fallen. Lock falls 30 ns after the stop, and the short_stop_locked bound is 30 ns in place of 0.5 µs.
+   With fb stopped for 1 µs while locked, lock stayed high for 255 ns while the VCO drifted 2.6 % off, although the stalled flag knows after three reference cycles. The stalled flag is now a register on ref_clk that clears the lock pin at once and holds it low until the sequencer's lock, synchronised back, has fallen. Lock then fell 30.0 ns after a stop on a reference edge, and 30.1 ns after one 4.9 ns later, just ahead of the next edge, which the bench did not try at first. The flag is now taken on the falling reference edge, half a cycle after the Gray count's synchroniser settles, and lock falls 27.5 and 27.6 ns after the two stops. The short_stop_locked bound is 30 ns in place of 0.5 µs, and fb_stopped runs at both phases.
 
 One divider stop cost two restarts (logic bench, fb_stopped)
    A single 1 µs stop restarted at its window's end and again from the first search window, which was still stopped. After a restart for a stopped divider or a wrong rate the sequencer now holds at the mid level until the Gray count runs at the reference's rate again. The stop now costs one restart, and lock returns.

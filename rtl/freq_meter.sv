@@ -193,14 +193,19 @@ module freq_meter #(
   always_ff @(posedge ref_clk or negedge rst_ni) begin
     if (!rst_ni) begin
       lock_ref_q  <= 1'b0;
-      clear_q     <= 1'b0;
       clear_pub_q <= 1'b0;
     end else begin
       lock_ref_q <= lock_i;
-      if (stalled || fast)  clear_q <= 1'b1;
-      else if (!lock_ref_q) clear_q <= 1'b0;
       if (publish_ok_i) clear_pub_q <= clear_q;
     end
+  end
+
+  // taken on the falling edge, half a cycle after the flags settle, which keeps a stop's lock fall
+  // under 30 ns at every phase of the stop
+  always_ff @(negedge ref_clk or negedge rst_ni) begin
+    if (!rst_ni)              clear_q <= 1'b0;
+    else if (stalled || fast) clear_q <= 1'b1;
+    else if (!lock_ref_q)     clear_q <= 1'b0;
   end
 
   always_ff @(posedge cfg_clk or negedge rst_ni) begin

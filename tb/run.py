@@ -465,14 +465,17 @@ def case_wrong_rate(bench, folder):
                 f"lock fell {fall:.1f} ns after the doubling, restarts {figures['restarts']:.0f}, "
                 f"cause {figures['cause']:.0f}, cal_fail {figures['cal_fail']:.0f}, lock {figures['lock_final']:.0f}")
 
-    figures = model.lock_time(params, tuning, folder,
-                              ["+max_cycles=8000", "+hold_cycles=4000", "+stop_locked", "+stop_delay_cycles=20",
-                               "+stop_for_us=1"] + CLOCK_TO_Q, tag="fb_stopped")
-    fall = figures.get("stop_to_lock_fall_us", math.nan)
-    bench.check("fb_stopped", math.isfinite(fall) and fall <= STOP_LOCK_FALL_US and figures["restarts"] == 1
-                and figures["cause"] == CAUSE_STOPPED and figures["cal_fail"] == 0 and figures["lock_final"] == 1,
-                f"lock fell {fall * 1e3:.1f} ns after the stop, restarts {figures['restarts']:.0f}, "
-                f"cause {figures['cause']:.0f}, cal_fail {figures['cal_fail']:.0f}, lock {figures['lock_final']:.0f}")
+    # on a reference edge, and just ahead of one, where the stop is seen a cycle later
+    for offset in (0.0, 4.9):
+        name = "fb_stopped" if offset == 0 else f"fb_stopped_{offset:g}ns"
+        figures = model.lock_time(params, tuning, folder,
+                                  ["+max_cycles=8000", "+hold_cycles=4000", "+stop_locked", "+stop_delay_cycles=20",
+                                   f"+stop_offset_ns={offset}", "+stop_for_us=1"] + CLOCK_TO_Q, tag=name)
+        fall = figures.get("stop_to_lock_fall_us", math.nan)
+        bench.check(name, math.isfinite(fall) and fall <= STOP_LOCK_FALL_US and figures["restarts"] == 1
+                    and figures["cause"] == CAUSE_STOPPED and figures["cal_fail"] == 0 and figures["lock_final"] == 1,
+                    f"lock fell {fall * 1e3:.1f} ns after the stop, restarts {figures['restarts']:.0f}, "
+                    f"cause {figures['cause']:.0f}, cal_fail {figures['cal_fail']:.0f}, lock {figures['lock_final']:.0f}")
 
 
 def case_reference_late(bench, folder):
