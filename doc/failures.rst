@@ -75,6 +75,9 @@ Outputs at 17 to 19 fF (div2 configuration, extraction and bench div2 at every c
 Clock shorted to vss (div2 configuration, LVS)
    Moving the clock lanes out to 5.6 um put the slave's clock_n lane on the M3 lane that ties rbottom to vss, and the master's clock_n lane on the stack of rbias_p. LVS reported clock_p, clock_n and clock_bias unmatched. The vss lane moved out to 16.6 um and the bias resistors in to 3 um.
 
+Tail current 6.8 % high with 12 um tail fingers (operating point of the div2 bench's circuit, tt, extracted)
+   Each tail was redrawn as ten fingers of 12 um across its column, with the same 120/0.5 um and the same 4 um diode, to cut the extracted cell from 101 to 61 MOS devices. DRC and LVS were clean and the range deck of 4 ns fell from 19.4 to 17.0 CPU seconds, but each tail carried 1.121 mA against 1.050 mA. The model's narrow-width effect gives a 4 um finger less current per micron than a wider one, so the mirror only holds its ratio with the tail fingers as wide as the diode's. On the schematic the wide fingers add 4.9 % at slow and 9.3 % at fast, and 5 um fingers still add 1.4 % at tt. The tails keep their 4 um fingers.
+
 I/Q buffers
 -----------
 
