@@ -25,6 +25,8 @@ TRIM_GUESS = 11
 STEPS_PER_CYCLE = 50
 # the tank starts from a kick off its operating point and counts once the varactor bias has settled
 VCO_RUN = (22e-9, 12e-9)
+# the search's steps read the bands over 3 to 7 ns, 2 to 15 MHz above the whole runs, and the last two bands run whole
+SEARCH_RUN = (7e-9, 3e-9)
 TANK_KICK = 5e-3
 # the search's rounds and the runs at the picked band go out together, BENCH_WORKERS at a time where the machine is shared
 WORKERS = int(os.environ.get("BENCH_WORKERS", "3"))
@@ -565,7 +567,8 @@ def main():
     force_r = tau / forced_capacitance
 
     # vco near the lock point and its pushing
-    band, counts = measure.band_search(lambda band: vco_frequency(setup, band, 1)[0], workers=WORKERS)
+    band, counts = measure.band_search(lambda band: vco_frequency(setup, band, 1, run=SEARCH_RUN)[0], workers=WORKERS,
+                                       final_of=lambda band: vco_frequency(setup, band, 1)[0])
     runs = [lambda select=select: vco_frequency(setup, band, select)[::-1] for select in (0, 1, 2)]
     *points, (low_vtune, low_f) = measure.run_together(runs + [lambda: vco_frequency(setup, band, 1, supplies[0])[::-1]], WORKERS)
     vtune, kvco = measure.lock_point(points)
@@ -625,7 +628,8 @@ def main():
     budget.write_spectra(os.path.join(setup["folder"], "phase_noise.csv"), offsets, sources, {"vco_free": vco_free})
 
     for probed, f in sorted(counts.items()):
-        print(f"# band {probed} at vforce_mid: {f / 1e9:.5f} GHz")
+        window = "12 to 22" if f"vco_band{probed}_force1_{setup['vdd']:.3f}v_22ns" in setup["vco_runs"] else "3 to 7"
+        print(f"# band {probed} at vforce_mid over {window} ns: {f / 1e9:.5f} GHz")
     for v, f in points:
         print(f"# band {band} at vtune {v:.4f} V: {f / 1e9:.5f} GHz")
     print(f"r1_kohm = {elements['r1'] / 1e3:.3f}")

@@ -364,11 +364,14 @@ def phase_of(value):
 
 # tuning
 
-def band_search(frequency_of, target=F_TARGET, workers=1):
+def band_search(frequency_of, target=F_TARGET, workers=1, final_of=None):
     """Binary search of the band as the logic does it, then the nearer of the last band above the target and the one below.
 
     frequency_of(band) gives the frequency, which falls as the band code rises. With workers above 1, each unknown
     step is run together with both steps that could follow it, so the search takes two or three rounds of runs.
+    final_of, when given, measures the last two bands again for the choice and the returned frequencies. A short
+    run that reads high by less than half a band step then picks the same band, because a band that it puts on the
+    wrong side lies nearer the target than either neighbour and stays in the last two.
     """
     found = {}
 
@@ -392,7 +395,13 @@ def band_search(frequency_of, target=F_TARGET, workers=1):
         else:
             high = middle - 1
     candidates = [band for band in (high, high + 1) if 0 <= band <= 15]
-    need(candidates)
+    if final_of is None:
+        need(candidates)
+    elif workers > 1 and len(candidates) > 1:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            found.update(zip(candidates, pool.map(final_of, candidates)))
+    else:
+        found.update((band, final_of(band)) for band in candidates)
     return min(candidates, key=lambda band: abs(found[band] - target)), found
 
 

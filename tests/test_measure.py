@@ -296,6 +296,26 @@ class Tuning(unittest.TestCase):
         self.assertEqual(measure.band_search(lambda code: 7e9 - code * 1e6, workers=3)[0], 15)
         self.assertEqual(measure.band_search(lambda code: 5e9 - code * 1e6, workers=3)[0], 0)
 
+    def test_short_runs_that_read_high_pick_as_the_long_runs(self):
+        bias = [5e6 + 10e6 * ((band * 7) % 5) / 4 for band in range(16)]
+        for offset in range(-40, 41):
+            centre = 6.4e9 * (1 + 0.011 * 7.5) * (1 + offset * 0.0025)
+            table = {band: centre * (1 - 0.011 * band) for band in range(16)}
+            short = {band: table[band] + bias[band] for band in range(16)}
+            for workers in (1, 3):
+                band, probed = measure.band_search(short.get, workers=workers, final_of=table.get)
+                self.assertEqual(band, min(range(16), key=lambda code: abs(table[code] - 6.4e9)))
+                self.assertEqual(probed[band], table[band])
+
+    def test_final_runs_only_on_the_last_two(self):
+        table = {band: 7.0e9 - band * 75e6 for band in range(16)}
+        final = []
+        band, probed = measure.band_search(lambda code: table[code] + 20e6, final_of=lambda code: final.append(code) or table[code])
+        self.assertEqual(band, 8)
+        self.assertEqual(sorted(final), [8, 9])
+        self.assertEqual(probed[9], table[9])
+        self.assertEqual(probed[7], table[7] + 20e6)
+
     def test_band_search_in_rounds_passes_a_failed_run_on(self):
         def frequency_of(band):
             if band == 3:
