@@ -117,13 +117,13 @@ Start-up and calibration
 
 After reset the sequencer enables the bias and the VCO and waits 20 cfg_clk cycles (400 ns). It then forces vtune to the mid level (vforce_mid, 0.57 V at tt) for 15 cycles (300 ns). The band search is a binary search over the sixteen bands, with one window of 128 reference cycles a step, that keeps the band whose count lies nearest to 1024 (6.4 GHz in units of four VCO cycles). The pump trim then forces vtune to the low and then the high level, counts 256 reference cycles at each after 15 cycles of settling, and sets the 5-bit trim so that the product of the pump current and the measured gain gives the 5 MHz bandwidth of the design. Finally the force is released and the lock detector counts 64-cycle windows. Lock is asserted after two windows in a row within one count of 512, with the sampled Johnson phases steady beside the fb edge for 256 reference cycles.
 
-The model runs this sequence with the real control block at 8.84 µs from reset to lock at every corner (row lock_time). A restart repeats the sequence from the forced mid level. A window is invalid, and restarts the search, when it holds an illegal Johnson code, when the Gray count of fb advanced in fewer than half of its reference cycles, or after three reference cycles in a row with no Gray advance, counted across windows, which catches a divider stop that a frozen Johnson code would read as exactly on frequency. These are the stopped-divider causes. A window is also invalid, with the wrong-rate cause, when the Gray count's advance over it is off the window's length by more than a quarter, or when the fast flag rose in it. The Johnson state alone reads 16 states a reference cycle as 8, so fb at twice the reference's rate, as from a halved reference or a ÷2 that stops dividing, would otherwise count as on frequency. At the reference's rate the advance reads the length ±1, and the search's bands, 13 % below to 16 % above the target, stay inside the quarter. A third counted restart sets cal_fail and leaves lock low. The count clears once lock has held for 64 windows, and the last cause stays readable.
+The model runs this sequence with the real control block at 8.86 µs from reset to lock at every corner (row lock_time, clean-clone CI run of commit 533d4a0), one cfg_clk cycle later than with the ungated lock port of earlier runs, because the lock pin is a register. A restart repeats the sequence from the forced mid level. A window is invalid, and restarts the search, when it holds an illegal Johnson code, when the Gray count of fb advanced in fewer than half of its reference cycles, or after three reference cycles in a row with no Gray advance, counted across windows, which catches a divider stop that a frozen Johnson code would read as exactly on frequency. These are the stopped-divider causes. A window is also invalid, with the wrong-rate cause, when the Gray count's advance over it is off the window's length by more than a quarter, or when the fast flag rose in it. The Johnson state alone reads 16 states a reference cycle as 8, so fb at twice the reference's rate, as from a halved reference or a ÷2 that stops dividing, would otherwise count as on frequency. At the reference's rate the advance reads the length ±1, and the search's bands, 13 % below to 16 % above the target, stay inside the quarter. A third counted restart sets cal_fail and leaves lock low. The count clears once lock has held for 64 windows, and the last cause stays readable.
 
-After a restart for a stopped divider or a wrong rate, the sequencer holds vtune at the mid level until the stalled and fast flags have stayed low for 15 cfg_clk cycles, so that one event counts once. A hold that lasts 100 cfg_clk cycles (2 µs) counts as the next restart, so a divider frozen for good, a QVCO that never starts and a halved reference reach cal_fail. In the logic bench around the model (while working), a 1 µs divider stop and 1 µs of fb at twice its rate while locked each cost one restart and lock returns, a divider frozen after lock and a QVCO that never starts end in cal_fail with cause 5 at 13.2 µs and 5.5 µs after reset, and a 100 MHz reference ends in cal_fail with cause 8 at 11.1 µs after reset.
+After a restart for a stopped divider or a wrong rate, the sequencer holds vtune at the mid level until the stalled and fast flags have stayed low for 15 cfg_clk cycles, so that one event counts once. A hold that lasts 100 cfg_clk cycles (2 µs) counts as the next restart, so a divider frozen for good, a QVCO that never starts and a halved reference reach cal_fail. In the logic bench around the model (clean-clone CI run of commit 533d4a0), a 1 µs divider stop and 1 µs of fb at twice its rate while locked each cost one restart and lock returns, a divider frozen after lock and a QVCO that never starts end in cal_fail with cause 5 at 13.2 µs and 5.5 µs after reset, and a 100 MHz reference ends in cal_fail with cause 8 at 11.1 µs after reset.
 
-The lock pin is a register of the 50 MHz domain, whose input is the sequencer's lock and which two flags clear at once. The stalled flag is raised after three reference cycles with no Gray advance, and the fast flag after two reference cycles in a row each with a Gray advance of two or more, which fb below 1.5 times the reference never gives. Either flag holds the pin low until the sequencer's lock has fallen, so that the pin cannot return before the window is judged. The flag is taken on the falling reference edge, half a cycle after the Gray count settles. Lock falls 27.5 to 27.6 ns after a divider stop on a reference edge or just ahead of one, 17.5 ns after fb doubles, and 35 ns after the last reference edge at full rate when the reference is halved (logic bench around the model, while working).
+The lock pin is a register of the 50 MHz domain, whose input is the sequencer's lock and which two flags clear at once. The stalled flag is raised after three reference cycles with no Gray advance, and the fast flag after two reference cycles in a row each with a Gray advance of two or more, which fb below 1.5 times the reference never gives. Either flag holds the pin low until the sequencer's lock has fallen, so that the pin cannot return before the window is judged. The flag is taken on the falling reference edge, half a cycle after the Gray count settles. Lock falls 27.5 to 27.6 ns after a divider stop on a reference edge or just ahead of one, 17.5 ns after fb doubles, and 35 ns after the last reference edge at full rate when the reference is halved (logic bench around the model, clean-clone CI run of commit 533d4a0).
 
-A watchdog clocked by fb counts fb edges between moves of a Gray count of the reference. When three fb edges pass with no move, it clears the lock pin at once, because the 50 MHz logic runs from the reference and stops with it, and the sticky ref_stopped bit is set. Both clears release only after the sequencer's lock is low. Lock falls 26 ns after the last reference edge (logic bench around the model, clean-clone sign-off run of commit 49e8b20). When the reference returns, the sequencer restarts with cause 7, and that restart is not counted towards cal_fail. A reference that starts after reset is released leaves every output known, and the part locks 8.86 µs after its first edge when it starts 5 µs late (logic bench around the model, while working).
+A watchdog clocked by fb counts fb edges between moves of a Gray count of the reference. When three fb edges pass with no move, it clears the lock pin at once, because the 50 MHz logic runs from the reference and stops with it, and the sticky ref_stopped bit is set. Both clears release only after the sequencer's lock is low. Lock falls 26 ns after the last reference edge (logic bench around the model, clean-clone CI run of commit 533d4a0). When the reference returns, the sequencer restarts with cause 7, and that restart is not counted towards cal_fail. A reference that starts after reset is released leaves every output known, and the part locks 8.86 µs after its first edge when it starts 5 µs late (logic bench around the model, clean-clone CI run of commit 533d4a0).
 
 Output clocks
 -------------
@@ -179,7 +179,7 @@ Each output pair comes from one I/Q buffer pair fed by both nodes of its tank: s
      -
      - iqbuf bench
 
-Unless a row names another, the figures come from the clean-clone CI run of commit f37a15f, on schematic buffers with the supply-immune QVCO and both tails on one centre-tap net. The I/Q phase error at the pins, the duty of the output clocks, the swing at slow and the power are listed misses with their attempts in the project's pending list; the phase error is delay mismatch between the I and Q chains, which the corrector does not see.
+Unless a row names another, the figures come from the clean-clone CI run of commit 533d4a0 (the same as in that of commit f37a15f), on schematic buffers with the supply-immune QVCO and both tails on one centre-tap net. The I/Q phase error at the pins, the duty of the output clocks, the swing at slow and the power are listed misses with their attempts in the project's pending list; the phase error is delay mismatch between the I and Q chains, which the corrector does not see.
 
 Performance
 -----------

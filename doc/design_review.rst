@@ -265,24 +265,24 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - The Johnson state unwraps as 8 ± 4 states a reference cycle, so 16 read as 8. A reference halved while locked held lock high for 560 ns, and a 100 MHz reference from reset calibrated on aliased counts and reached cal_fail only after 188 µs with the no-lock cause.
      - false lock
      - Each window sums the Gray count's advance and is invalid when the sum is off its length by more than a quarter, with a wrong-rate cause (8). A fast flag, two cycles in a row with an advance of two or more, clears the lock pin at once.
-     - Logic bench cases ``reference_halved``, ``reference_100mhz`` and ``fb_doubled``: lock falls 35 ns after the last full-rate edge and 17.5 ns after fb doubles, and a 100 MHz reference ends in cal_fail with cause 8 at 11.1 µs; the phase sweep reads the fast flag in no cycle (logic bench around the model, while working).
+     - Logic bench cases ``reference_halved``, ``reference_100mhz`` and ``fb_doubled``: lock falls 35 ns after the last full-rate edge and 17.5 ns after fb doubles, and a 100 MHz reference ends in cal_fail with cause 8 at 11.1 µs; the phase sweep reads the fast flag in no cycle (logic bench around the model, clean-clone CI run of commit 533d4a0).
    * - N2
      - With fb stopped while locked, lock stayed high until the window's judgement, 255 ns.
      - false lock
      - The stalled flag, taken on the falling reference edge, clears the lock pin at once and holds it until the sequencer's lock falls.
-     - Logic bench cases ``fb_stopped`` and ``fb_stopped_4.9ns`` (a stop on a reference edge and just ahead of one) and ``short_stop_locked``: lock falls 27.5 to 27.6 ns after the stop against 30 ns (logic bench around the model, while working).
+     - Logic bench cases ``fb_stopped`` and ``fb_stopped_4.9ns`` (a stop on a reference edge and just ahead of one) and ``short_stop_locked``: lock falls 27.5 to 27.6 ns after the stop against 30 ns (logic bench around the model, clean-clone CI run of commit 533d4a0).
    * - N3, V4
      - One 1 µs stop cost two restarts, and counting an event once would leave a dead divider, a dead QVCO or a halved reference looping without cal_fail.
      - fails a part that would work, or never reports a dead one
      - After a restart for a stopped divider or a wrong rate the sequencer holds at the mid level until the Gray count runs at the reference's rate, and a hold of 2 µs counts as the next restart.
-     - Logic bench cases ``fb_stopped`` (one restart, locked again), ``frozen_divider`` and ``dead_qvco`` (three restarts and cal_fail with cause 5 at 13.2 and 5.5 µs), ``reference_100mhz`` (logic bench around the model, while working).
+     - Logic bench cases ``fb_stopped`` (one restart, locked again), ``frozen_divider`` and ``dead_qvco`` (three restarts and cal_fail with cause 5 at 13.2 and 5.5 µs), ``reference_100mhz`` (logic bench around the model, clean-clone CI run of commit 533d4a0).
    * - N4
      - The lock pin was a gate of a flop on fb and a decode of the 50 MHz state, which a state change can glitch.
      - a glitch on a status pin
      - The pin is a register on cfg_clk, cleared asynchronously by the watchdog and the stalled or fast flag, whose release waits for the sequencer's lock to be low. The cfg_clk port is bounded in the flow.
-     - Row ``logic_reset`` (0 unknown outputs) and the flow bench's unconstrained endpoints (0), while working.
+     - Row ``logic_reset`` (0 unknown outputs) and the flow bench's unconstrained endpoints (0), clean-clone CI run of commit 533d4a0.
    * - N5
      - The model gave rst_n no edge at time 0, so with no reference at reset band and trim read x and the run never ended.
      - a bench that hangs
      - The model drives rst_n from unknown to 0 at time 0.
-     - Logic bench case ``reference_late``: a reference 5 µs late leaves every output known and locks 8.86 µs after its first edge (logic bench around the model, while working).
+     - Logic bench case ``reference_late``: a reference 5 µs late leaves every output known and locks 8.86 µs after its first edge (logic bench around the model, clean-clone CI run of commit 533d4a0).

@@ -502,7 +502,7 @@ CI over 40 minutes (clean-clone CI runs, and the loop and blocks commands at tt 
    - The search of the blocks command at 7 ns throughout: at slow it would choose band 4, where the whole runs choose band 3 (31 against 43 MHz off). Not kept.
    - The divide-by-2's tails in wider fingers (Divide-by-2 layout). Not kept.
 
-   The loop bench, the blocks command and the range bench still hold two thirds of CI's simulation, and the two commands each characterise the QVCO near the lock band on their own. CI stays over its limit and is listed.
+   With the two kept, the clean-clone CI run of commit 533d4a0 took 3596 s against 4056 s, with 409.4 CPU minutes of benches against 467.4, and the blocks command chose the same band at every corner. The loop bench, the blocks command and the range bench still hold two thirds of CI's simulation, and the two commands each characterise the QVCO near the lock band on their own. CI stays over its limit and is listed.
 
 Logic and model
 ---------------
@@ -544,7 +544,7 @@ Hold violation on the lock port (flow bench, slow and fast)
    With the watchdog gating the lock port from a flop on fb, the flow timed that path as a cfg_clk hold path and reported -1.34 ns at slow and -1.39 ns at fast. The path is now bounded by a 5 ns max delay from fb with no hold check, because the lock port is asynchronous to cfg_clk once the reference can stop.
 
 Unconstrained cfg_clk port (flow bench)
-   The flow reported one unconstrained endpoint, the cfg_clk output, because the register budgets count from the clock's mean arrival inside the block and nothing bounded the pin's own arrival. A zero-cycle output check against that arrival gave slacks that mixed the two corners' clock delays and timed paths launched on the falling edge, so it was not kept, and a generated clock on the port left the port unconstrained in a trial on the routed logic. The pin's rising edge is now held by a max delay to no later than the registers' mean arrival at the slow corner, read once the tree is built. The flow bench then reads no unconstrained endpoint, and the pin leads that mean (1.94 ns) by 0.42 ns at the slow corner (flow bench while working, signoff sim flow).
+   The flow reported one unconstrained endpoint, the cfg_clk output, because the register budgets count from the clock's mean arrival inside the block and nothing bounded the pin's own arrival. A zero-cycle output check against that arrival gave slacks that mixed the two corners' clock delays and timed paths launched on the falling edge, so it was not kept, and a generated clock on the port left the port unconstrained in a trial on the routed logic. The pin's rising edge is now held by a max delay to no later than the registers' mean arrival at the slow corner, read once the tree is built. The flow bench then reads no unconstrained endpoint, and the pin leads that mean (1.94 ns) by 0.42 ns at the slow corner (flow bench while working, signoff sim flow). The clean-clone CI run of commit 533d4a0 reads no unconstrained endpoint.
 
 Halved reference and doubled fb read as on frequency (logic bench, reference_halved, reference_100mhz and fb_doubled)
    The frequency meter unwrapped the Johnson state alone as 8 ± 4 states a reference cycle, so 16 states read as 8. With the reference switched from 200 to 100 MHz while locked, lock stayed high for 560 ns, and from reset with a 100 MHz reference the search and the trim finished on aliased counts and cal_fail came after 188 µs with the no-lock cause. The meter now sums the Gray count's advance over each window and marks the window invalid when the sum is off the window's length by more than a quarter, with a wrong-rate cause (8) of its own, which took a fourth bit of the cause field and moved the restart count to register 7. A fast flag, two reference cycles in a row each with an advance of two or more, clears the lock pin at once, and the phase sweep reads it in no reference cycle at any offset. Lock now falls 35 ns after the last full-rate edge of a halved reference and cal_fail follows 8.6 µs later, and a 100 MHz reference from reset ends in cal_fail at 11.1 µs.

@@ -14,11 +14,11 @@ floqtx is an integer-N charge-pump PLL IP in IHP SG13G2 1.2 V CMOS that makes th
 
 The divide ratio is fixed at 32. The Q tank drives a second instance of the ÷2 and of the CML-to-CMOS slice, so both tanks see the same load. The ÷16 is the slice, one TSPC toggle stage and a four-stage self-correcting Johnson counter, whose four phases the logic samples at every reference edge to count the VCO in units of four cycles.
 
-The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands with vtune forced to mid, measures the VCO gain between the low and high force levels and trims the pump current to it, then releases the force and waits for lock. Lock needs two 64-cycle windows within one count of 512 and 256 reference samples on the two Johnson states beside the fb edge. A third restart sets cal_fail, and the count clears once lock has held for 64 windows. A watchdog clocked by fb clears lock at once when the reference stops, and the restart that follows is not counted. The real-number model (`model/`) puts the same logic inside block models of the QVCO, dividers, PFD, pump, filter and force switches, whose parameters come from block runs at the same corner.
+The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands with vtune forced to mid, measures the VCO gain between the low and high force levels and trims the pump current to it, then releases the force and waits for lock. Lock needs two 64-cycle windows within one count of 512 and 256 reference samples on the two Johnson states beside the fb edge. A third restart sets cal_fail, and the count clears once lock has held for 64 windows. A watchdog clocked by fb clears lock at once when the reference stops, and the restart that follows is not counted. A window is also invalid when the Gray count of fb stops for three reference cycles or advances by more than a quarter off the window's length, which a halved reference or a ÷2 that stops dividing would give, and the lock pin is a register that these flags clear at once. A divider that stops or never starts ends in cal_fail after three restarts. The real-number model (`model/`) puts the same logic inside block models of the QVCO, dividers, PFD, pump, filter and force switches, whose parameters come from block runs at the same corner.
 
 ## Results
 
-The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, on its extracted netlist. Every floqtx bench simulates both ÷2 instances as extracted, and the other blocks as schematics with estimated wire loads. Unless a row names another run, the figures come from the clean-clone CI run of commit f37a15f (`signoff run` on both configurations), which took 4056 s on a quiet 8-core machine. The datasheet (`doc/datasheet.rst`) holds every row at every corner, generated from that run, with the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. The rows that are not met are listed in `signoff/pending` with their reasons and attempts. Every row of the specification is met at every corner; the misses are own rows of the loop bench's VCO offset, the I/Q buffers and their correctors.
+The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, on its extracted netlist. Every floqtx bench simulates both ÷2 instances as extracted, and the other blocks as schematics with estimated wire loads. Unless a row names another run, the figures come from the clean-clone CI run of commit 533d4a0 (`signoff run` on both configurations), which took 3596 s on a quiet 8-core machine. The datasheet (`doc/datasheet.rst`) holds every row at every corner, generated from that run, with the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. The rows that are not met are listed in `signoff/pending` with their reasons and attempts. Every row of the specification is met at every corner; the misses are own rows of the loop bench's VCO offset, the I/Q buffers and their correctors.
 
 The closed loop is simulated in two kinds of run a corner from the same presets, as the specification allows where one run would take over 30 minutes: ten reference cycles with every block on transistors from a 50 ps phase error, and settling runs with the oscillator and dividers behavioural (a ÷32 phase integrator on the QVCO's forced-run tuning curve and the QVCO's measured load on vtune, fb driven through a copy of the ÷16's fb inverters, with the pump, the PFD overlap and the reference buffer's delay measured in the same bench) and every other block on transistors. The settling runs start from the model's settled vtune and C1 with the reference 20 ps early and 20 ps late, side by side and beside the transistor run, and run as many cycles as the model needs for its own transient to stay under 1 ps. The lock figure is the worse of the two over their last five cycles.
 
@@ -29,21 +29,21 @@ The closed loop is simulated in two kinds of run a corner from the same presets,
 | iq_phase | up to 0.42° (tt), 0.44° (slow), 0.43° (fast), 8 samples each, every sample in the band nearest 6.4 GHz, with both tails on one centre-tap net | at most 2°, 8 samples | every corner | extracted ÷2, bench iq |
 | static_phase_error | 5.53 ps (tt), 7.07 ps (slow), 4.51 ps (fast), worst of 8 samples | at most 25 ps, 8 samples | every corner | schematic PFD with make-before-break drives and pump on the bias cell, bench pump |
 | jitter, jitter_stretch | 0.226 ps (tt), 0.261 ps (slow), 0.196 ps (fast), an estimate | at most 1.5 ps, stretch 1.2 ps | every corner | model with the pump's and filter's .noise and the QVCO's kicked and held-bias runs, blocks command |
-| supply_jitter | 0.602 ps (tt), 0.233 ps (slow), 0.509 ps (fast) | at most 4 ps | every corner | model with the pushing measured by the blocks command |
-| supply_jitter_total (stretch) | 2.12 ps (tt), 2.67 ps (slow), 1.84 ps (fast), with delay slopes of -76, -122 and -66 ps/V | at most 4 ps | every corner | the same, with the I/Q buffers' delay slope |
+| supply_jitter | 0.602 ps (tt), 0.233 ps (slow), 0.485 ps (fast) | at most 4 ps | every corner | model with the pushing measured by the blocks command |
+| supply_jitter_total (stretch) | 2.12 ps (tt), 2.67 ps (slow), 1.81 ps (fast), with delay slopes of -76, -122 and -66 ps/V | at most 4 ps | every corner | the same, with the I/Q buffers' delay slope |
 | own: qvco_pushing | 5.41 MHz/V (tt), 2.40 MHz/V (slow), 4.07 MHz/V (fast); terms over 5 MHz/V on their own remain (listed) | at most 15 MHz/V | every corner | blocks command, QVCO at its lock band with its bias cell and loads |
-| loop_bandwidth, phase_margin | 4.68 MHz and 65.0° (tt, trim 12), 5.30 MHz and 60.8° (slow, trim 12), 4.24 MHz and 65.5° (fast, trim 11) | 4 to 6 MHz, at least 50° | every corner | model with the pump's charge slope (368, 305 and 393 µA), the VCO gain (329, 373 and 324 MHz/V) and the filter, blocks command |
+| loop_bandwidth, phase_margin | 4.68 MHz and 65.0° (tt, trim 12), 5.30 MHz and 60.8° (slow, trim 12), 4.44 MHz and 65.3° (fast, trim 12) | 4 to 6 MHz, at least 50° | every corner | model with the pump's charge slope (368, 305 and 393 µA), the VCO gain (329, 373 and 324 MHz/V) and the filter, blocks command |
 | ref_spur | -85.2 dBc (tt), -75.9 dBc (slow), -85.9 dBc (fast) | at most -42 dBc | every corner | blocks command, vtune ripple of the PFD, pump and filter |
-| lock_time | 8.84 µs at every corner | at most 10 µs | every corner | model around the real logic on the tables that the blocks command measures at that corner |
+| lock_time | 8.86 µs at every corner | at most 10 µs | every corner | model around the real logic on the tables that the blocks command measures at that corner |
 | logic_failures, logic_reset | 0 and 0 | 0 | once | logic bench around the model, Icarus reset test |
-| lock_typical, lock | 1.89 ps (tt, band 7, trim 11, 69 cycles), 7.26 ps (slow, band 4, trim 15, 88 cycles), 2.88 ps (fast, band 12, trim 10, 72 cycles), the worse of the early and late starts over their last five cycles, fb through a copy of the ÷16's fb inverters | at most 25 ps | tt, every corner | settling runs of bench loop: behavioural oscillator and dividers, the other blocks on transistors |
+| lock_typical, lock | 1.88 ps (tt, band 7, trim 11, 69 cycles), 7.31 ps (slow, band 4, trim 15, 88 cycles), 3.00 ps (fast, band 12, trim 10, 72 cycles), the worse of the early and late starts over their last five cycles, fb through a copy of the ÷16's fb inverters | at most 25 ps | tt, every corner | settling runs of bench loop: behavioural oscillator and dividers, the other blocks on transistors |
 | own: loop_count_low, loop_count_high, loop_correction | 32 tank cycles in every fb period; the error falls by 34.6 ps (tt), 28.9 ps (slow) and 35.5 ps (fast) from its 50 ps start to the worst of cycles 6 to 10 | 32, at least 0 | every corner | extracted ÷2, transistor run of bench loop, ten cycles, the QVCO's coupling and bank caps started at their running charge |
 | power | 30.7 mW | at most 36 mW | tt | extracted ÷2, transistor run of bench loop, whole loop with the I/Q buffers over cycles 6 to 10 |
 | model_agreement | 2.36 % (tt), 5.95 % (slow), 5.51 % (fast); from a late reference 25.6 % (tt), 24.4 % (slow), 18.5 % (fast) in an older design, listed; from a 5 MHz frequency step 28.4 % (tt), 47.7 % (slow) and 16.5 % (fast) of the transistor run's peak error (`make freq-step`, on the QVCO before its supply-immune bias), listed | at most 20 % | every corner | transistor run of bench loop against the model from the same start |
 | own: loop_vco_offset | 3.89 MHz (tt), 1.82 MHz (slow), 4.04 MHz (fast), not met after five recorded attempts and listed | at most 1 MHz | every corner | the bench's offset measure on the transistor run, first five cycles |
 | div2_max_frequency | 9.08 GHz (tt), 7.86 GHz (slow), 9.81 GHz (fast) | at least 7.2 GHz | every corner | extracted ÷2, bench div2 of `signoff/div2.toml`, from a 0.3 V swing a side into the c2c slice |
-| flow_violations, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | 0; setup 0.107 ns (slow), 0.283 ns (fast); hold 0.114 ns (slow), 0.037 ns (fast), 5 % derate | 0, at least 0 ns | slow and fast Liberty in one run | bench flow (`python3 benches/flow.py`), the kit's stock OpenROAD flow, 5260 cells in a 142,084 µm² core; the fb_phase window is the worst setup path at slow |
-| own: flow_phase_spread_slow, flow_phase_spread_fast, flow_antennas | 3.4 ps (slow), 1.2 ps (fast) between the four fb_phase arrivals at their first flops; 0 antenna violations; 1 unconstrained endpoint, the cfg_clk port (listed) | at most 100 ps, 0 | slow and fast Liberty in one run | bench flow |
+| flow_violations, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | 0; setup 0.104 ns (slow), 0.283 ns (fast); hold 0.116 ns (slow), 0.038 ns (fast), 5 % derate | 0, at least 0 ns | slow and fast Liberty in one run | bench flow (`python3 benches/flow.py`), the kit's stock OpenROAD flow, 5417 cells in a 142,084 µm² core; the fb_phase window is the worst setup path at slow |
+| own: flow_phase_spread_slow, flow_phase_spread_fast, flow_antennas | 8.7 ps (slow), 7.7 ps (fast) between the four fb_phase arrivals at their first flops; 0 antenna violations; 0 unconstrained endpoints, the cfg_clk port's rising edge held to the registers' mean clock arrival | at most 100 ps, 0 | slow and fast Liberty in one run | bench flow |
 | ÷2 area (not bound) | 1866 µm² (36.0 × 51.8 µm) | | | drawn layout, `signoff run signoff/div2.toml` |
 | own: pump_mismatch | 0.12 % (tt), 1.47 % (slow), 0.05 % (fast), worst over vout 0.35 to 0.85 V at trim 0, 11 and 31 | at most 3 % | every corner | schematic, bench pump |
 | own: pump_zero_delay_charge | 0.05 fC (tt), 0.09 fC (slow), 0.19 fC (fast) | at most 0.5 fC | every corner | schematic PFD and pump, bench pump |
@@ -65,7 +65,7 @@ The closed loop is simulated in two kinds of run a corner from the same presets,
 | own: qvco_gate_stress, qvco_drain_stress | 1.313 V (an on bank switch, gate to source, band 15) and 1.114 V over every thin-oxide QVCO device in bands 0 and 15; the ÷2 reaches 1.564 V gate to bulk (listed) | at most 1.32 V, at most 1.5 V | fast | extracted ÷2 and schematic QVCO and buffers, bench stress |
 | own: qvco_order, div2_ratio, div16_ratio, bias_start, lpf_r1 | 90.0°, 2, 16, started, 7.12 to 8.95 kΩ | | every corner | schematic, benches vco_start, div2, div16, bias, lpf |
 
-In the same run, under CI's full load, the loop bench took 48.7, 47.1 and 59.0 CPU and 54.4, 51.6 and 61.0 wall minutes at tt, slow and fast, the blocks command 30.9, 29.2 and 37.5 CPU minutes, and the range bench 26.8, 25.9 and 28.1 CPU minutes. The floqtx benches printed 467.4 CPU minutes in all and the faults 20.5 more. An earlier run of this build (commit 517b1c1) ended SIGNOFF FAIL because the blocks command stopped at fast on a kicked-run crossing past the other run's end (Design failures), with every other figure the same. The schematic pump gives 504/504 µA (up/down) at trim 11 at fast in its static sweep (commit 49e8b20), while its charge against the fb delay rises by 393 µA (blocks command), and that slope is what the model takes as the pump current. The I/Q buffers have a delay slope of -76 ps/V at tt (blocks command, schematic buffers).
+In the same run, under CI's full load, the loop bench took 42.5, 40.4 and 50.7 CPU and 49.1, 47.0 and 53.8 wall minutes at tt, slow and fast, the blocks command 25.5, 23.8 and 32.7 CPU minutes, and the range bench 25.8, 24.9 and 26.6 CPU minutes. The floqtx benches printed 409.4 CPU minutes in all and the faults 18.7 more, against 467.4 and 20.5 in the run of commit f37a15f, and CI is still over its 40 minutes (listed as ci_time). At fast the blocks command's model trim reads 47 gain counts where it read 48 in that run, so the code is 12 and the bandwidth 4.44 MHz in place of 11 and 4.24 MHz. Its search steps now read the far bands over 3 to 7 ns, and only those bands' entries in the model's table differ: the same model reads 48 counts on the earlier table and 47 on the new one (both tables run by hand), one count of the trim's quantisation. The schematic pump gives 504/504 µA (up/down) at trim 11 at fast in its static sweep (commit 49e8b20), while its charge against the fb delay rises by 393 µA (blocks command), and that slope is what the model takes as the pump current. The I/Q buffers have a delay slope of -76 ps/V at tt (blocks command, schematic buffers).
 
 At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V, and ss transistors against bcs passives at -40 °C and ff against wcs at 125 °C, both at 1.14 V) every block bench and the range bench run once with the extracted ÷2 (`make -j2 crossings` on commit e2c4e94, table in `doc/crossings.rst`). With the supply-immune QVCO the range bench gives 5.58 to 6.74 GHz at the slow process and -40 °C (for the ramp tables), 6.11 to 7.33 GHz with ss against bcs and 5.57 to 6.77 GHz with ff against wcs (`make build/crossings/POINT/vco.out` on commit fc74a74). The divider chain counts 32 at 7.0 GHz at both cold points but not at 7.12 and 7.2 GHz, so it covers the QVCO's top at the first with 4 % of margin and misses it at the second, where the ÷16's input slice runs out of gain (listed). The pump's charge at zero delay is 0.40 to 1.35 fC there against the 0.5 fC of its row at the corners, and its noise 25.7 pA/√Hz at the fast process and 125 °C. The supply-immune QVCO's start creep at the four points' lock bands is 1.63, 1.58, 2.00 and 1.01 MHz against the 1 MHz of qvco_settling at the corners (`make build/crossings/POINT/vco_start_lock.out` on commit fc74a74, listed). The present I/Q buffers, built since, ran at the four points on their own (`make build/crossings/POINT/iqbuf.out` and `dcc.out` on commit f2f0c65, schematic): their outputs swing to within 10 % of each rail at three points and reach 89.3 % of the supply with ss against bcs at -40 °C (listed), and the corrected duty is 43.4 to 45.5 % and 42.8 to 45.1 % at the two cold points, as at slow. The QVCO's lock point moves by -1.6 MHz (tt, band 7), -5.5 MHz (slow, band 3) and -6.5 MHz (fast, band 11) from -40 to 125 °C at vtune 0.6 V, and by at most 8.1 MHz in any band (the range bench at both temperatures at each process, `make ramp-tables`, schematic QVCO, extracted ÷2), so the fine range over 0.35 to 0.79 V exceeds a band step plus twice the drift by at least 44.6 MHz in every band. On those six tables the model's temperature ramp holds lock at every process (`make logic-ramp`, record in `doc/records/logic_ramp.txt`). At vtune 0.35 and 0.79 V the pump at tt before the make-before-break drives gave 12.1 and 4.4 ps of static phase error and 189.3 and 186.8 ps of PFD overlap, against 9.6 ps and 188.6 ps at 0.57 V (`make pump-vout`, schematic, rppd reset delay), and it has not been run at those points since.
 
