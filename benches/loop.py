@@ -272,18 +272,15 @@ def simulate(setup, name, text, settling=False):
     log_path = os.path.join(folder, f"{name}.log")
     with open(path, "w") as handle:
         handle.write(text.replace("OUTPUT", output))
-    # wait4 gives this run's own CPU time, which the children's total cannot while runs overlap
-    begun = time.time()
-    with measure.SLOTS, open(log_path, "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    setup.setdefault("times", {})[name] = (usage.ru_utime + usage.ru_stime, time.time() - begun)
-    with open(log_path) as handle:
-        log = handle.read()
-    if process.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
+    with measure.SLOTS:
+        done = measure.timed(name, ["ngspice", "-b", path], folder)
+    setup.setdefault("times", {})[name] = measure.RUN_TIMES[name]
+    log = done.stdout + done.stderr
+    with open(log_path, "w") as handle:
+        handle.write(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
         lines = [line for line in log.splitlines() if re.search(r"rror|Timestep|aborted", line)]
-        raise LoopError(f"ngspice failed in {name} (exit {process.returncode}): {lines[:3]}")
+        raise LoopError(f"ngspice failed in {name} (exit {done.returncode}): {lines[:3]}")
     return waves.read_table(output, COLUMNS if settling else TRANSISTOR_COLUMNS)
 
 
@@ -598,7 +595,7 @@ def main():
         print(f"settling_{name}_wall_minutes = {wall / 60:.2f}")
     print(f"lock_error_ps = {abs(lock_error) * 1e12:.3f}")
     print(f"lock_error_signed_ps = {lock_error * 1e12:.3f}")
-    measure.print_run_times(setup["times"])
+    measure.print_run_times()
     print(f"cpu_minutes = {measure.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - setup['begun']) / 60:.2f}")
 

@@ -112,10 +112,9 @@ def timed(name, command, folder):
     return result
 
 
-def print_run_times(extra=None):
+def print_run_times():
     """One comment line a run, longest first, so that a bench's cpu can be read run by run."""
-    times = dict(RUN_TIMES) | dict(extra or {})
-    for name, (cpu, wall) in sorted(times.items(), key=lambda item: -item[1][0]):
+    for name, (cpu, wall) in sorted(RUN_TIMES.items(), key=lambda item: -item[1][0]):
         print(f"# run {name}: {cpu / 60:.2f} cpu and {wall / 60:.2f} wall minutes")
 
 
