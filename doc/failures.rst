@@ -494,12 +494,12 @@ QVCO started at its running charge (loop bench, tt and fast)
    The loop deck's forced runs and its transistor run started the QVCO at the operating point, where the tanks' common level sits 0.150 V above its running level at tt (0.616 against 0.466 V in band 7). As the tanks start, the coupling caps pass that drop to the varactor gates and on into the vvar filter, which fell 58 mV and gives it back through 100 kOhm over about a microsecond, and the bank caps pass a share of it to the switch nodes. In a copy of the forced-run deck at the middle force level (schematic cells with the extracted ÷2) the tank ran 17.0, 11.2, 5.8, 3.8 and 1.4 MHz above its 22 to 30 ns frequency in 2.5 ns windows from 2 ns, and that frequency stood 18.7 MHz above the one with vvar at its level. The decks now start those caps at their running charge. The varactor gates start at vvar plus the drop that the band search's run of the lock band reads, vvar, vvar_i and vvar_q start at their operating point, and each bank switch node starts 0.3 (switch on) or 0.8 (off) of the drop above its operating point, the shares that the copy showed. The same copy then ran 3.0, 3.4, 2.1, 2.2 and 0.9 MHz above its late frequency, what is left being the gates' charge that leaks through their resistors while the tanks grow. A 20 mV kick in place of 5 mV gave 3.9, 1.9, 1.6, 1.4 and 0.9 MHz and was not kept. Leaving the bank nodes at rest looked flatter over the first 17 ns only because their slow rise cancels the gates' relaxation there, so it was not kept either. In the loop bench the model is then 2.36 % (tt) and 5.51 % (fast) off the transistor run, against 25.96 and 26.14 %, with lock errors of 1.885 and 2.883 ps. The tank runs 3.885 and 4.041 MHz above the forced runs' curve over the first five cycles and 3.123 and 3.547 MHz over the last five, so loop_vco_offset stays listed. The lock point is 0.635 V at tt and 0.688 V at fast, with VCO gains of 351.1 and 364.5 MHz/V and trims of 11 and 10 (signoff sim loop at tt and at fast, schematic cells with the extracted ÷2). In the clean-clone CI run of commit f37a15f the same figures came back at tt and fast, and slow read 5.95 % (12.11 % before), a lock error of 7.26 ps and 1.824 and 1.660 MHz over the first and last five cycles, at 0.753 V in band 4 with trim 15.
 
 CI over 40 minutes (clean-clone CI runs, and the loop and blocks commands at tt on a quiet machine)
-   The loop bench took 31.9 CPU minutes at tt on a quiet machine against 48.7 in CI, and the blocks command 20.9 against 30.9, so a full machine costs each run about half as much again. Of the loop's 31.9 minutes the three 30 ns forced runs take 9.6, the two settling runs 7.7, the ten-cycle transistor run 5.2 and the six 7 ns search runs 5.7. Of the blocks command's 20.9 minutes its nine 22 ns QVCO runs take 14.0 and the kicked runs 3.9 (each command's own run list, signoff sim loop and blocks --corner tt). Twelve copies of one 4 ns QVCO deck side by side on the 8 cores took 22 to 26 CPU seconds each, four took 18 to 24, so running more jobs than cores costs little. What was tried:
+   The loop bench took 31.9 CPU minutes at tt on a quiet machine against 48.7 in the clean-clone CI run of commit f37a15f, and the blocks command 20.9 against 30.9, so a full machine costs each run about half as much again. Of the loop's 31.9 minutes the three 30 ns forced runs take 9.6, the two settling runs 7.7, the ten-cycle transistor run 5.2 and the six 7 ns search runs 5.7. Of the blocks command's 20.9 minutes its nine 22 ns QVCO runs take 14.0 and the kicked runs 3.9 (each command's own run list, signoff sim loop and blocks --corner tt on commit a27bbee with the run lists added, extracted ÷2). Twelve copies of one 4 ns deck of the range bench side by side on the 8 cores took 22 to 26 CPU seconds each, four took 18 to 24 (run by hand), so running more jobs than cores costs little. What was tried:
 
-   - The settling runs' largest step went from 10 to 20 ps. On the tt settling deck the last five cycles moved by 0.02 ps and the run took 22 % less CPU; 40 ps let one cycle jump by 0.25 ps. Kept.
-   - The blocks command's search read every band over 12 to 22 ns. Its steps now read 3 to 7 ns, which runs 2 to 15 MHz high by band, and the last two bands run whole for the choice, which then picks the same band. Kept.
-   - The range bench counting from 4 ns in place of 6 ns: at slow the bands 13 to 15 ring with a 2 ns period, 60 MHz at 3 ns and still 9 MHz at 7 ns, so a 2 ns count must start late. Not kept.
-   - The search of the blocks command at 7 ns throughout: at slow it would choose band 4, where the whole runs choose band 3 (31 against 43 MHz off). Not kept.
+   - The settling runs' largest step went from 10 to 20 ps. On the tt settling deck of the loop bench (schematic blocks around the behavioural oscillator, run by hand at 10, 20 and 40 ps) the last five cycles moved by 0.02 ps and the run took 22 % less CPU, and 40 ps let one cycle jump by 0.25 ps. Kept.
+   - The blocks command's search read every band over 12 to 22 ns. Its steps now read 3 to 7 ns, which runs 2 to 15 MHz high by band, and the last two bands run whole for the choice, which then picks the same band (signoff sim blocks --corner slow while working, and every corner in the clean-clone CI run of commit 533d4a0, extracted ÷2). Kept.
+   - The range bench counting from 4 ns in place of 6 ns: at slow the bands 13 to 15 ring with a 2 ns period, 60 MHz at 3 ns and still 9 MHz at 7 ns, so a 2 ns count must start late (1 ns windows of the range bench's stored runs, extracted ÷2, clean-clone CI run of commit f37a15f). Not kept.
+   - The search of the blocks command at 7 ns throughout: the 3 to 7 ns window of its stored 22 ns runs reads 2 to 15 MHz high by band, and at slow it would choose band 4, where the whole runs choose band 3 (31 against 43 MHz off; extracted ÷2, clean-clone CI run of commit f37a15f). Not kept.
    - The divide-by-2's tails in wider fingers (Divide-by-2 layout). Not kept.
 
    With the two kept, the clean-clone CI run of commit 533d4a0 took 3596 s against 4056 s, with 409.4 CPU minutes of benches against 467.4, and the blocks command chose the same band at every corner. The loop bench, the blocks command and the range bench still hold two thirds of CI's simulation, and the two commands each characterise the QVCO near the lock band on their own. CI stays over its limit and is listed.
