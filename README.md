@@ -18,7 +18,7 @@ The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands
 
 ## Results
 
-The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, on its extracted netlist. Every floqtx bench simulates both ÷2 instances as extracted, and the other blocks as schematics with estimated wire loads. Unless a row names another run, the figures come from the clean-clone CI run of commit 533d4a0 (`signoff run` on both configurations), which took 3596 s on a quiet 8-core machine. The datasheet (`doc/datasheet.rst`) holds every row at every corner, generated from that run, with the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. The rows that are not met are listed in `signoff/pending` with their reasons and attempts. Every row of the specification is met at every corner; the misses are own rows of the loop bench's VCO offset, the I/Q buffers and their correctors.
+The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, on its extracted netlist. Every floqtx bench simulates both ÷2 instances as extracted, and the other blocks as schematics with estimated wire loads. Unless a row names another run, the figures come from the clean-clone CI run of commit 2d19e12 (`signoff run` on both configurations), which took 3520 s on a quiet 8-core machine and gave every figure of the run of commit 533d4a0 (3596 s). The datasheet (`doc/datasheet.rst`) holds every row at every corner, generated from that run, with the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. The rows that are not met are listed in `signoff/pending` with their reasons and attempts. Every row of the specification is met at every corner; the misses are own rows of the loop bench's VCO offset, the I/Q buffers and their correctors.
 
 The closed loop is simulated in two kinds of run a corner from the same presets, as the specification allows where one run would take over 30 minutes: ten reference cycles with every block on transistors from a 50 ps phase error, and settling runs with the oscillator and dividers behavioural (a ÷32 phase integrator on the QVCO's forced-run tuning curve and the QVCO's measured load on vtune, fb driven through a copy of the ÷16's fb inverters, with the pump, the PFD overlap and the reference buffer's delay measured in the same bench) and every other block on transistors. The settling runs start from the model's settled vtune and C1 with the reference 20 ps early and 20 ps late, side by side and beside the transistor run, and run as many cycles as the model needs for its own transient to stay under 1 ps. The lock figure is the worse of the two over their last five cycles.
 
@@ -65,7 +65,7 @@ The closed loop is simulated in two kinds of run a corner from the same presets,
 | own: qvco_gate_stress, qvco_drain_stress | 1.313 V (an on bank switch, gate to source, band 15) and 1.114 V over every thin-oxide QVCO device in bands 0 and 15; the ÷2 reaches 1.564 V gate to bulk (listed) | at most 1.32 V, at most 1.5 V | fast | extracted ÷2 and schematic QVCO and buffers, bench stress |
 | own: qvco_order, div2_ratio, div16_ratio, bias_start, lpf_r1 | 90.0°, 2, 16, started, 7.12 to 8.95 kΩ | | every corner | schematic, benches vco_start, div2, div16, bias, lpf |
 
-In the same run, under CI's full load, the loop bench took 42.5, 40.4 and 50.7 CPU and 49.1, 47.0 and 53.8 wall minutes at tt, slow and fast, the blocks command 25.5, 23.8 and 32.7 CPU minutes, and the range bench 25.8, 24.9 and 26.6 CPU minutes. The floqtx benches printed 409.4 CPU minutes in all and the faults 18.7 more, against 467.4 and 20.5 in the run of commit f37a15f, and CI is still over its 40 minutes (listed as ci_time). At fast the blocks command's model trim reads 47 gain counts where it read 48 in that run, so the code is 12 and the bandwidth 4.44 MHz in place of 11 and 4.24 MHz. Its search steps now read the far bands over 3 to 7 ns, and only those bands' entries in the model's table differ: the same model reads 48 counts on the earlier table and 47 on the new one (both tables run by hand), one count of the trim's quantisation. The schematic pump gives 504/504 µA (up/down) at trim 11 at fast in its static sweep (commit 49e8b20), while its charge against the fb delay rises by 393 µA (blocks command), and that slope is what the model takes as the pump current. The I/Q buffers have a delay slope of -76 ps/V at tt (blocks command, schematic buffers).
+In the run of commit 2d19e12, under CI's full load, the loop bench took 41.7, 40.2 and 50.3 CPU and 48.8, 46.2 and 53.9 wall minutes at tt, slow and fast, the blocks command 25.8, 24.3 and 32.6 CPU minutes, and the range bench 25.6, 25.0 and 26.4 CPU minutes. The floqtx benches printed 407.8 CPU minutes in all and the faults 14.5 more, against 467.4 and 20.5 in the run of commit f37a15f, and CI is still over its 40 minutes (listed as ci_time). At fast the blocks command's model trim reads 47 gain counts where it read 48 in that run, so the code is 12 and the bandwidth 4.44 MHz in place of 11 and 4.24 MHz. Its search steps now read the far bands over 3 to 7 ns, and only those bands' entries in the model's table differ: the same model reads 48 counts on the earlier table and 47 on the new one (both tables run by hand), one count of the trim's quantisation. The schematic pump gives 504/504 µA (up/down) at trim 11 at fast in its static sweep (commit 49e8b20), while its charge against the fb delay rises by 393 µA (blocks command), and that slope is what the model takes as the pump current. The I/Q buffers have a delay slope of -76 ps/V at tt (blocks command, schematic buffers).
 
 At the crossings (slow process at -40 °C, fast process at 125 °C and 1.14 V, and ss transistors against bcs passives at -40 °C and ff against wcs at 125 °C, both at 1.14 V) every block bench and the range bench run once with the extracted ÷2 (`make -j2 crossings` on commit e2c4e94, table in `doc/crossings.rst`). With the supply-immune QVCO the range bench gives 5.58 to 6.74 GHz at the slow process and -40 °C (for the ramp tables), 6.11 to 7.33 GHz with ss against bcs and 5.57 to 6.77 GHz with ff against wcs (`make build/crossings/POINT/vco.out` on commit fc74a74). The divider chain counts 32 at 7.0 GHz at both cold points but not at 7.12 and 7.2 GHz, so it covers the QVCO's top at the first with 4 % of margin and misses it at the second, where the ÷16's input slice runs out of gain (listed). The pump's charge at zero delay is 0.40 to 1.35 fC there against the 0.5 fC of its row at the corners, and its noise 25.7 pA/√Hz at the fast process and 125 °C. The supply-immune QVCO's start creep at the four points' lock bands is 1.63, 1.58, 2.00 and 1.01 MHz against the 1 MHz of qvco_settling at the corners (`make build/crossings/POINT/vco_start_lock.out` on commit fc74a74, listed). The present I/Q buffers, built since, ran at the four points on their own (`make build/crossings/POINT/iqbuf.out` and `dcc.out` on commit f2f0c65, schematic): their outputs swing to within 10 % of each rail at three points and reach 89.3 % of the supply with ss against bcs at -40 °C (listed), and the corrected duty is 43.4 to 45.5 % and 42.8 to 45.1 % at the two cold points, as at slow. The QVCO's lock point moves by -1.6 MHz (tt, band 7), -5.5 MHz (slow, band 3) and -6.5 MHz (fast, band 11) from -40 to 125 °C at vtune 0.6 V, and by at most 8.1 MHz in any band (the range bench at both temperatures at each process, `make ramp-tables`, schematic QVCO, extracted ÷2), so the fine range over 0.35 to 0.79 V exceeds a band step plus twice the drift by at least 44.6 MHz in every band. On those six tables the model's temperature ramp holds lock at every process (`make logic-ramp`, record in `doc/records/logic_ramp.txt`). At vtune 0.35 and 0.79 V the pump at tt before the make-before-break drives gave 12.1 and 4.4 ps of static phase error and 189.3 and 186.8 ps of PFD overlap, against 9.6 ps and 188.6 ps at 0.57 V (`make pump-vout`, schematic, rppd reset delay), and it has not been run at those points since.
 
