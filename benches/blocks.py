@@ -165,20 +165,35 @@ echo "current = $&current"
     return measure.run(setup, f"pump_{direction}_{trim}", text, ["current"])["current"]
 
 
-def pump_charge(setup, trim, vout, current):
-    """Net charge a reference cycle at zero fb delay and its slope against the delay, from two runs of the pump bench's deck.
+def path_offset(setup, name, loads="port"):
+    """Skew at the PFD pins that the ref and fb paths add, fb minus ref, at zero source delay."""
+    return measure.run(setup, name, pump.offset_deck(setup, loads), ["skew_ps"])["skew_ps"] * 1e-12
+
+
+def pump_line(setup, trim, vout, current, loads="port"):
+    """The pump's charge a reference cycle against the skew at the PFD pins, from two runs of the pump bench's deck
+    near zero skew: the slope, the charge at zero skew and the fb source delay at which the charge is zero.
 
     The slope is the current that the loop sees, below the static current where the servo settles after each pulse.
     """
-    calls = [lambda name=name, delay=delay: measure.run(setup, name, pump.charge_deck(setup, delay, False, trim, vout),
-                                                        ["charge_fc"])["charge_fc"] * 1e-15
-             for name, delay in ((f"charge_{trim}_zero", 0.0), (f"charge_{trim}_probe", PUMP_PROBE))]
-    zero, probe = measure.run_together(calls, 2)
-    runs = {0.0: zero, PUMP_PROBE: probe}
-    slope = (runs[PUMP_PROBE] - runs[0.0]) / PUMP_PROBE
+    offset = path_offset(setup, "charge_offset", loads)
+    delays = (-offset, PUMP_PROBE - offset)
+    calls = [lambda name=name, delay=delay: measure.run(setup, name, pump.charge_deck(setup, delay, False, trim, vout, loads=loads),
+                                                        ["charge_fc", "skew_ps"])
+             for name, delay in zip((f"charge_{trim}_zero", f"charge_{trim}_probe"), delays)]
+    points = [(found["skew_ps"] * 1e-12, found["charge_fc"] * 1e-15) for found in measure.run_together(calls, 2)]
+    try:
+        lock_skew, slope = pump.secant(*points)
+    except pump.PumpError as error:
+        raise measure.MeasureError(str(error)) from None
     if not 0.5 * current < slope < 1.5 * current:
         raise measure.MeasureError(f"the pump's charge slope {slope * 1e6:.1f} uA is far from its static {current * 1e6:.1f} uA")
-    return slope, runs[0.0]
+    return slope, pump.zero_skew_charge(points, slope), pump.source_delay(delays[0], points[0][0], lock_skew)
+
+
+def pump_charge(setup, trim, vout, current, loads="port"):
+    """The charge slope and the charge at zero skew of pump_line."""
+    return pump_line(setup, trim, vout, current, loads)[:2]
 
 
 def pump_noise(setup, trim, vout):
@@ -226,19 +241,16 @@ wrdata OUTPUT v(vtune) v(c1)
     return tau, time, vtune
 
 
-def ripple(setup, trim, vstart):
-    """PFD, pump and filter with ref and fb together near lock: up/down overlap and the vtune tone at the reference."""
+def ripple(setup, trim, vstart, delay=None, loads="port"):
+    """PFD, pump and filter with the top level's drive, fb's source later than ref's by delay (by default the delay
+    that brings the two edges together at the PFD pins): up/down overlap and the vtune tone at the reference."""
     vdd = setup["vdd"]
+    if delay is None:
+        delay = -path_offset(setup, "ripple_offset", loads)
     period = 1 / measure.F_REF
-    edge = 40e-12
     text = head(setup, "pfd, pump and filter near lock") + bias_block(vdd) + f"""
-* reference and feedback through kit buffers, in phase
-vref ref_source 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge:.4e} {period:.4e})
-vfb fb_source 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge:.4e} {period:.4e})
-rref ref_source ref_in 50
-rfb fb_source fb_in 50
-xrefbuf ref ref_in vdd 0 sg13g2_buf_4
-xfbbuf fb fb_in vdd 0 sg13g2_buf_4
+{pump.drive(setup, delay, loads=loads)}
+
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xwup up 0 cparasitic c=3f
 xwupb upb 0 cparasitic c=3f
@@ -248,15 +260,21 @@ xwdnb dnb 0 cparasitic c=3f
 .ic v(vtune)={vstart:.5f} v(c1)={vstart:.5f} v(cpout)={vstart:.5f}
 .control
 set num_threads=1
-tran 4p {1e-9 + RIPPLE_CYCLES * period:.4e} 0 4p
+tran 4p {pump.FIRST_EDGE + RIPPLE_CYCLES * period:.4e} 0 4p
 wrdata OUTPUT v(up) v(dn) v(vtune)
 .endc
 .end
 """
     measure.run(setup, "ripple", text)
     time, (up, down, vtune) = measure.read_columns(os.path.join(setup["folder"], "ripple.txt"), 3)
-    start = 1e-9 + (RIPPLE_CYCLES - 8) * period
+    start = pump.FIRST_EDGE + (RIPPLE_CYCLES - 8) * period
     return measure.overlap(time, up, down, vdd / 2, start), measure.tone(time, vtune, measure.F_REF, start)
+
+
+def ripple_at_lock(setup, trim, vtune, current):
+    """The pump's line, then the ripple run at the source delay where the net charge is zero, as in the locked loop."""
+    slope, charge, delay = pump_line(setup, trim, vtune, current)
+    return (slope, charge), ripple(setup, trim, vtune, delay)
 
 
 def buffer_slope(setup):
@@ -582,9 +600,8 @@ def main():
     line = measure.icp_at(icp0, icp31, trim_nominal)
     # the kick runs and the held points take the longest, so they go first for a free slot
     later = [measure.urgent(lambda: vco_sensitivity(setup, band, vtune)), lambda: buffer_slope(setup),
-             lambda: ripple(setup, trim_nominal, vtune), lambda: pump_charge(setup, trim_nominal, vtune, line),
-             lambda: vtune_load(setup, band, vtune)]
-    vco, (slope, delays), (overlap, filter_tone), (charge_slope, charge), load = measure.run_together(later, len(later))
+             lambda: ripple_at_lock(setup, trim_nominal, vtune, line), lambda: vtune_load(setup, band, vtune)]
+    vco, (slope, delays), ((charge_slope, charge), (overlap, filter_tone)), load = measure.run_together(later, len(later))
 
     # the model's c3 carries the running QVCO's load, which the ripple run, with the filter alone, lacks
     loaded = dict(elements, c3=elements["c3"] + load)

@@ -316,9 +316,11 @@ def pump_and_filter(setup, trim, vtune):
     currents = dict(zip(keys, found))
     icp0, icp31, _ = measure.pump_currents(currents["up", 0], currents["down", 0],
                                            currents["up", 31], currents["down", 31])
-    # the pump's charge against the fb delay at the preset code: its slope is the current that the loop sees and
-    # its value at zero delay the offset, both of which the static currents miss while the servo settles after each pulse
-    slope, charge = blocks.pump_charge(setup, trim, vtune, (currents["up", trim] + currents["down", trim]) / 2)
+    # the pump's charge against the skew at the PFD pins at the preset code, with this bench's loads on ref and fb:
+    # its slope is the current that the loop sees and its value at zero skew the offset, both of which the static
+    # currents miss while the servo settles after each pulse
+    slope, charge = blocks.pump_charge(setup, trim, vtune, (currents["up", trim] + currents["down", trim]) / 2,
+                                       loads="samplers")
     return {"elements": elements, "levels": force_levels, "icp0": icp0, "icp31": icp31, "slope": slope, "charge": charge}
 
 
@@ -525,7 +527,7 @@ def main():
     def settling_side():
         load, pump, (ripple_overlap, _) = measure.run_together(
             [lambda: blocks.vtune_load(setup, band, vtune), lambda: pump_and_filter(setup, trim, vtune),
-             lambda: blocks.ripple(setup, trim, vtune)], WORKERS)
+             lambda: blocks.ripple(setup, trim, vtune, loads="samplers")], WORKERS)
         if not load > 0:
             raise LoopError(f"the QVCO's load on vtune measured {load:.3e} F")
         model = model_setup(setup, pump, load, trim, ripple_overlap, band, counts, points)

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """PFD and charge pump on the bias cell: pump currents over vout and trim, PFD overlap, the static phase error and the pump's noise.
 
+ref and fb reach the PFD as in the top level: ref through 50 ohm and a kit buffer, fb through a copy of the
+divide-by-16's output stages, each with its wire and the control block's input.
+
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
 """
 
@@ -115,10 +118,100 @@ set num_threads=1
 """
 
 
-def charge_deck(setup, delay, overlap, code=LOCK_CODE, vout=VTUNE_LOCK):
-    """PFD, pump and filter at vout, ref and fb through kit buffers, fb later than ref by delay."""
+def inverter(name, output, node_in, n_width, p_width):
+    return (f"x{name}_n {output} {node_in} 0 0 sg13_lv_nmos w={n_width}u l=0.13u\n"
+            f"x{name}_p {output} {node_in} vdd vdd sg13_lv_pmos w={p_width}u l=0.13u")
+
+
+def drive(setup, delay, reference="buffer", loads="port"):
+    """ref and fb into the PFD pins as the top level drives them, fb's source later than ref's by delay.
+
+    Both reference paths are always there, the kit buffer and two sharp inverters of 1.5/3 and 3/6 um, and
+    reference names the one on the PFD's ref pin. The other drives its own load, so that every deck holds the same
+    devices in the same order and a mismatch sample draws the same values for both.
+    loads="port" puts the wire and one kit inverter input of the control block on ref and on fb, and
+    loads="samplers" the loop bench's loads, the four phase samplers' clocks on ref and the wire alone on fb.
+    """
+    if reference not in ("buffer", "sharp"):
+        raise PumpError(f"no reference drive {reference!r}")
+    if loads == "port":
+        ref_load = "xwire_ref ref 0 cparasitic c=8f\nxref_port ref_port ref vdd 0 sg13g2_inv_1"
+        fb_load = "xwire_fb fb 0 cparasitic c=8f\nxfb_port fb_port fb vdd 0 sg13g2_inv_1"
+    elif loads == "samplers":
+        ref_load = "xsampler_tie sampler_high vdd 0 sg13g2_tiehi\n" + "\n".join(
+            f"xsampler{index} sample{index} ref sampler_high sampler_high vdd 0 sg13g2_dfrbpq_1" for index in range(4))
+        fb_load = "xwire_fb fb 0 cparasitic c=8f"
+    else:
+        raise PumpError(f"no loads {loads!r}")
     vdd = setup["vdd"]
     high = T_REF / 2 - SOURCE_EDGE
+    buffer_out, sharp_out = ("ref", "ref_spare") if reference == "buffer" else ("ref_spare", "ref")
+    source = f"pulse(0 {vdd} {FIRST_EDGE:.4e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {high:.4e} {T_REF:.4e})"
+    return f"""* reference from 50 ohm through a kit buffer, and through two sharp inverters
+vref ref_source 0 {source}
+rref ref_source ref_in 50
+xref_buffer {buffer_out} ref_in vdd 0 sg13g2_buf_4
+vref_sharp ref_sharp_source 0 {source}
+rref_sharp ref_sharp_source ref_sharp_in 50
+{inverter("ref_first", "ref_mid", "ref_sharp_in", 1.5, 3)}
+{inverter("ref_second", sharp_out, "ref_mid", 3, 6)}
+{ref_load}
+xwire_ref_spare ref_spare 0 cparasitic c=8f
+xref_spare_port ref_spare_port ref_spare vdd 0 sg13g2_inv_1
+
+* fb through a copy of the divide-by-16's three output stages, so its source is inverted
+* the source stands for q of the last johnson stage, whose static inverter and fb inverters set fb's edge
+vfb fb_source 0 pulse({vdd} 0 {FIRST_EDGE + delay:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {high:.4e} {T_REF:.4e})
+rfb fb_source fb_q 50
+{inverter("fb_static", "fb_phase3", "fb_q", 0.7, 1.4)}
+{inverter("fb_first", "fbb", "fb_phase3", 0.5, 1)}
+{inverter("fb_second", "fb", "fbb", 1.5, 3)}
+
+* fb_phase3 also drives the majority gate and the control block's sampling flop
+xphase3_majority_p vdd fb_phase3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xphase3_majority_n 0 fb_phase3 0 0 sg13_lv_nmos w=0.8u l=0.13u
+xphase3_port phase3_port fb_phase3 vdd 0 sg13g2_inv_1
+{fb_load}"""
+
+
+def offset_deck(setup, loads="port"):
+    """The drive and the PFD alone at zero source delay: the skew at the PFD pins that the paths add, fb minus ref,
+    with the kit buffer on the ref pin, and fb minus the spare sharp path's output."""
+    half = setup["vdd"] / 2
+    return f"""ref and fb paths into the pfd
+{includes(setup)}
+vdd vdd 0 {setup['vdd']}
+
+{drive(setup, 0.0, loads=loads)}
+
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xwire_up up 0 cparasitic c=3f
+xwire_upb upb 0 cparasitic c=3f
+xwire_dn dn 0 cparasitic c=3f
+xwire_dnb dnb 0 cparasitic c=3f
+
+.control
+set num_threads=1
+option method=trap
+tran 1p {FIRST_EDGE + 1.2 * T_REF:.4e} 0 {T_REF / STEPS_PER_CYCLE:.4e}
+meas tran ref_edge when v(ref)={half} rise=2
+meas tran spare_edge when v(ref_spare)={half} rise=2
+meas tran fb_edge when v(fb)={half} rise=2
+let skew_ps=(fb_edge-ref_edge)*1e12
+let skew_spare_ps=(fb_edge-spare_edge)*1e12
+echo "skew_ps = $&skew_ps"
+echo "skew_spare_ps = $&skew_spare_ps"
+.endc
+.end
+"""
+
+
+def charge_deck(setup, delay, overlap, code=LOCK_CODE, vout=VTUNE_LOCK, reference="buffer", loads="port"):
+    """PFD, pump and filter at vout with the top level's drive, fb's source later than ref's by delay.
+
+    Prints the net charge over the window and the skew at the PFD pins, fb minus ref at mid-supply.
+    """
+    vdd = setup["vdd"]
     ties = "\n".join(f"xtrim{index} trim{index} vdd 0 {'sg13g2_tiehi' if bit else 'sg13g2_tielo'}"
                      for index, bit in enumerate(bits(code, 5)))
     step = T_REF / STEPS_PER_CYCLE
@@ -128,7 +221,11 @@ def charge_deck(setup, delay, overlap, code=LOCK_CODE, vout=VTUNE_LOCK):
     measures = [f"meas tran charge_out integ i(vsense_out) from={start:.4e} to={stop:.4e}",
                 f"meas tran charge_c1 integ i(vsense_c1) from={start:.4e} to={stop:.4e}",
                 "let charge_fc=(charge_out+charge_c1)*1e15",
-                'echo "charge_fc = $&charge_fc"']
+                'echo "charge_fc = $&charge_fc"',
+                f"meas tran ref_edge when v(ref)={half} rise={edge}",
+                f"meas tran fb_edge when v(fb)={half} rise={edge}",
+                "let skew_ps=(fb_edge-ref_edge)*1e12",
+                'echo "skew_ps = $&skew_ps"']
     if overlap:
         for signal in ("up", "dn"):
             measures.append(f"meas tran {signal}_rise when v({signal})={half} rise={edge}")
@@ -140,13 +237,7 @@ def charge_deck(setup, delay, overlap, code=LOCK_CODE, vout=VTUNE_LOCK):
 {includes(setup)}
 {bias_part(setup)}
 
-* reference and feedback through kit buffers
-vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE:.4e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {high:.4e} {T_REF:.4e})
-rref ref_source ref_in 50
-xref_buffer ref ref_in vdd 0 sg13g2_buf_4
-vfb fb_source 0 pulse(0 {vdd} {FIRST_EDGE + delay:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {high:.4e} {T_REF:.4e})
-rfb fb_source fb_in 50
-xfb_buffer fb fb_in vdd 0 sg13g2_buf_4
+{drive(setup, delay, reference, loads)}
 
 * trim code of the lock
 {ties}
@@ -160,8 +251,6 @@ vsense_c1 c1 filter_c1 0
 xlpf filter_in filter_c1 vtune 0 lpf
 
 * wiring estimates
-xwire_ref ref 0 cparasitic c=8f
-xwire_fb fb 0 cparasitic c=8f
 xwire_up up 0 cparasitic c=3f
 xwire_upb upb 0 cparasitic c=3f
 xwire_dn dn 0 cparasitic c=3f
@@ -244,6 +333,14 @@ def printed(log, name):
         raise PumpError(f"{name} is not a number: {values[0]!r}") from None
 
 
+def figures(log):
+    """Charge (C), pin skew (s) and, where printed, the PFD overlap (ps) of one charge run."""
+    found = {"charge": printed(log, "charge_fc") * 1e-15, "skew": printed(log, "skew_ps") * 1e-12}
+    if "pfd_overlap_ps" in log:
+        found["overlap"] = printed(log, "pfd_overlap_ps")
+    return found
+
+
 def first_probe(charge, current):
     """fb delay of the second run: the delay that would cancel charge (C) at current (A), and at least MIN_PROBE_STEP."""
     if current <= 0:
@@ -266,6 +363,24 @@ def secant(first, second):
     if slope <= 0:
         raise PumpError(f"net charge does not rise with the fb delay: {q0:g} at {d0:g}, {q1:g} at {d1:g}")
     return d0 - q0 / slope, slope
+
+
+def zero_skew_charge(points, slope):
+    """Net charge at zero skew on the line of the given slope through the (skew, charge) point nearest zero skew."""
+    if not points:
+        raise PumpError("no charge run")
+    if slope <= 0:
+        raise PumpError(f"the charge slope must be positive, got {slope:g}")
+    skew, charge = min(points, key=lambda point: abs(point[0]))
+    return charge - slope * skew
+
+
+def source_delay(run_delay, run_skew, skew):
+    """fb source delay that gives skew at the PFD pins, from one run's source delay and pin skew.
+
+    The two paths add a fixed offset, so the pin skew moves one for one with the source delay.
+    """
+    return skew - (run_skew - run_delay)
 
 
 def mismatch_pct(up, down):
@@ -303,12 +418,15 @@ def main():
     started = time.time()
     setup = measure.signoff_setup("sg13g2_nor3_1", PumpError)
 
-    # two runs at a time: the static currents and the run at zero delay, then the probe and the noise,
-    # then the correction, since the probe needs the static current and the correction needs the probe
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    # two runs at a time: the static currents and the noise beside the paths' offsets and the run at zero skew,
+    # then the probe beside the sharp reference, since both need the first run's charge
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     output = os.path.join(setup["folder"], "currents")
     currents = pool.submit(run, setup, "currents", currents_deck(setup, output))
-    zero = pool.submit(run, setup, "charge_0", charge_deck(setup, 0.0, True))
+    noise_run = pool.submit(run, setup, "noise", noise_deck(setup))
+    log = run(setup, "offset", offset_deck(setup))
+    offsets = {"buffer": printed(log, "skew_ps") * 1e-12, "sharp": printed(log, "skew_spare_ps") * 1e-12}
+    first = figures(run(setup, "charge_0", charge_deck(setup, -offsets["buffer"], True)))
     currents.result()
     sweeps = {}
     for code in CODES:
@@ -320,18 +438,19 @@ def main():
         down = [-current * 1e6 for current in tables["dn"]["current"]]
         sweeps[code] = (vout, up, down)
 
-    # net charge against fb delay: a run at zero, a probe from the static current, then a secant and one correction
+    # net charge against the skew at the PFD pins: a run at zero skew, a probe where the static current would
+    # cancel its charge, and the secant through both, whose zero lies within a few ps of the probe
+    # the sharp reference runs at the probe's skew and is corrected on the same slope
     vout, up, down = sweeps[LOCK_CODE]
     i_lock = (at_vout(vout, up, VTUNE_LOCK) + at_vout(vout, down, VTUNE_LOCK)) / 2
-    log = zero.result()
-    overlap = printed(log, "pfd_overlap_ps")
-    points = [(0.0, printed(log, "charge_fc") * 1e-15)]
-    probe = first_probe(points[0][1], i_lock * 1e-6)
-    noise_run = pool.submit(run, setup, "noise", noise_deck(setup))
-    points.append((probe, printed(run(setup, "charge_1", charge_deck(setup, probe, False)), "charge_fc") * 1e-15))
-    estimate, slope = secant(*points)
-    points.append((estimate, printed(run(setup, "charge_2", charge_deck(setup, estimate, False)), "charge_fc") * 1e-15))
-    delay = estimate - points[2][1] / slope
+    step = first_probe(first["charge"], i_lock * 1e-6)
+    probe = pool.submit(run, setup, "charge_1", charge_deck(setup, step - offsets["buffer"], False))
+    sharp = figures(run(setup, "charge_sharp", charge_deck(setup, step - offsets["sharp"], False, reference="sharp")))
+    second = figures(probe.result())
+    points = [(first["skew"], first["charge"]), (second["skew"], second["charge"])]
+    error, slope = secant(*points)
+    error_sharp = sharp["skew"] - sharp["charge"] / slope
+    zero_charge = zero_skew_charge(points, slope)
     noise = printed(noise_run.result(), "noise_pa")
     pool.shutdown()
 
@@ -345,14 +464,18 @@ def main():
     print(f"# worst mismatch at code {code} and vout {level:.2f} V")
     print(f"pump_mismatch_worst_pct = {abs(value):.3f}")
     print(f"pump_mismatch_worst_signed_pct = {value:.3f}")
-    print(f"pfd_overlap_ps = {overlap:.2f}")
-    for (d, q) in points:
-        print(f"# fb delay {d * 1e12:+.3f} ps gives {q * 1e15:+.4f} fC a cycle")
-    print(f"charge_at_zero_delay_fc = {abs(points[0][1]) * 1e15:.3f}")
-    print(f"charge_at_zero_delay_signed_fc = {points[0][1] * 1e15:.3f}")
+    print(f"pfd_overlap_ps = {first['overlap']:.2f}")
+    for skew, charge in points:
+        print(f"# skew {skew * 1e12:+.3f} ps at the pins gives {charge * 1e15:+.4f} fC a cycle")
+    print(f"# sharp reference: skew {sharp['skew'] * 1e12:+.3f} ps gives {sharp['charge'] * 1e15:+.4f} fC a cycle")
+    print(f"path_offset_ps = {offsets['buffer'] * 1e12:.3f}")
+    print(f"charge_at_zero_delay_fc = {abs(zero_charge) * 1e15:.3f}")
+    print(f"charge_at_zero_delay_signed_fc = {zero_charge * 1e15:.3f}")
     print(f"charge_slope_ua = {slope * 1e6:.1f}")
-    print(f"static_phase_error_ps = {abs(delay) * 1e12:.3f}")
-    print(f"static_phase_error_signed_ps = {delay * 1e12:.3f}")
+    print(f"static_phase_error_ps = {abs(error) * 1e12:.3f}")
+    print(f"static_phase_error_signed_ps = {error * 1e12:.3f}")
+    print(f"charge_at_zero_delay_sharp_ref_signed_fc = {zero_skew_charge([(sharp['skew'], sharp['charge'])], slope) * 1e15:.3f}")
+    print(f"static_phase_error_sharp_ref_signed_ps = {error_sharp * 1e12:.3f}")
     print(f"pump_noise_1mhz_pa = {noise:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")

@@ -32,7 +32,7 @@ Ports
      - 1.2 V ±5 %, one domain for the analog blocks and the control block
    * - ref_clk
      - in
-     - 200 MHz reference, CMOS levels
+     - 200 MHz reference, CMOS levels, driven by a kit sg13g2_buf_4 through 50 Ω, with one kit inverter input of control-block load on ref_clk and on fb besides the PFD
    * - rst_n
      - in
      - asynchronous reset of the control block, active low, released on ref_clk
@@ -53,6 +53,8 @@ Ports
      - register read data, one cfg_clk cycle after the address
 
 Inside the IP the control block drives the analog part through en, band[3:0], trim[4:0], force, force_sel[1:0] and dcc_on, and reads fb and fb_phase[3:0] from the ÷16.
+
+The PFD takes each input at a level well above mid-supply, so the instant at which it takes an edge depends on the edge's rate. The static phase error, the pump's charge at zero skew and the reference spur hold for the ref_clk drive given above, with fb from the ÷16's own output stages. A sharper or slower reference edge, or more load on fb, moves the static phase error. Through two inverters of 1.5/3 and 3/6 µm in place of the kit buffer the worst of eight samples moves from 17.4 to 20.5 ps at tt, 23.3 to 27.4 ps at slow and 12.1 to 14.3 ps at fast, with fb ahead of ref in both (pump bench, schematic, ``signoff sim signoff/floqtx.toml pump`` at each corner on the working tree before commit, every sample).
 
 Register map
 ------------

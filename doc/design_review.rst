@@ -286,3 +286,8 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - a bench that hangs
      - The model drives rst_n from unknown to 0 at time 0.
      - Logic bench case ``reference_late``: a reference 5 µs late leaves every output known and locks 8.86 µs after its first edge (logic bench around the model, clean-clone CI run of commit 533d4a0).
+   * - T1
+     - Equal kit buffers on both PFD inputs hid fb's slower edge, so slow read 7.1 ps, not 23.3 ps.
+     - understated figure
+     - Both pins driven as in the top level.
+     - ``static_phase_error``, pump bench.

@@ -240,6 +240,9 @@ Reset delay against the charge slope (pump bench, tt and fast)
 Pump noise of 50 pA/rtHz at 1 MHz, mostly the replica's (pump noise deck, tt)
    .noise with both switches on put 41 pA/rtHz on the replica's source and 23 on its sink, which the servo copied into the main pump with the mirror ratio of 8, and 14 on the up source, mostly flicker at 0.5 um. The replica is now half the main pump and both sources are 1 um long. With the sinks as scaled above, the noise at 1 MHz reads 23.4, 23.0 and 23.9 pA/rtHz at tt, slow and fast, and 24.9 pA/rtHz at the fast process, 125 C and 1.14 V before the scaling. The replica's source gives 13.9, its sink 11.3 and the up source 9.8 pA/rtHz at tt. The pump takes 134 to 178 uA more before the scaling. The worst mismatch over vout 0.35 to 0.85 V rises at slow from 0.53 to 1.47 %, and read 2.76 % in one sample before the scaling, probably from the longer sources' headroom at 1.14 V, which is not traced. It is 0.12 % at tt and 0.05 % at fast.
 
+Static phase error understated by equal input buffers (pump bench, every corner)
+   The bench drove ref and fb each through a kit sg13g2_buf_4, while in the top level fb comes from the ÷16's 1.5/3 um inverter, whose edge is slower. The PFD's input stage pulls its clock node down through two 2 um NMOS in series against a 4 um PMOS, so it switches well above mid-supply and takes a slower edge later. The bench now drives ref through 50 ohm and a kit buffer and fb through a copy of the ÷16's three output stages, each with its wire and one kit inverter input of control-block load, and reads the skew at the PFD pins. The worst static phase error over eight samples is 17.4, 23.3 and 12.1 ps at tt, slow and fast in place of 5.53, 7.07 and 4.51 ps, and the charge at zero skew 2.84, 3.93 and 1.94 fC at nominal in place of 0.05 to 0.19 fC (signoff sim pump at each corner with eight samples while working). The specification's row holds, so the circuit is unchanged, and the own row of the charge at zero skew is listed.
+
 Quadrature VCO
 --------------
 

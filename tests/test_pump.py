@@ -60,6 +60,45 @@ class Probe(unittest.TestCase):
             pump.first_probe(1e-15, 0.0)
 
 
+class ZeroSkew(unittest.TestCase):
+    def test_known_charge_from_nearest_point(self):
+        slope = 330e-6
+        near, far = (-2e-12, 4e-15 - 2e-12 * slope), (40e-12, 20e-15)
+        for points in ([near, far], [far, near]):
+            self.assertAlmostEqual(pump.zero_skew_charge(points, slope), 4e-15, delta=1e-19)
+
+    def test_sign_follows_skew(self):
+        # fb late by 3 ps with no charge means the charge at zero skew is negative
+        self.assertAlmostEqual(pump.zero_skew_charge([(3e-12, 0.0)], 300e-6), -0.9e-15, delta=1e-19)
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(pump.PumpError):
+            pump.zero_skew_charge([], 300e-6)
+        with self.assertRaises(pump.PumpError):
+            pump.zero_skew_charge([(0.0, 1e-15)], -300e-6)
+
+
+class SourceDelay(unittest.TestCase):
+    def test_offset_carried_one_for_one(self):
+        # a run at a source delay of -95 ps gave a pin skew of +2 ps, so -12 ps at the pins needs -109 ps
+        self.assertAlmostEqual(pump.source_delay(-95e-12, 2e-12, -12e-12), -109e-12, delta=1e-18)
+        self.assertAlmostEqual(pump.source_delay(0.0, 95e-12, 0.0), -95e-12, delta=1e-18)
+
+
+class Figures(unittest.TestCase):
+    def test_charge_skew_and_overlap(self):
+        found = pump.figures("charge_fc = 3.5\nskew_ps = -12.25\npfd_overlap_ps = 210.5\n")
+        self.assertAlmostEqual(found["charge"], 3.5e-15)
+        self.assertAlmostEqual(found["skew"], -12.25e-12)
+        self.assertAlmostEqual(found["overlap"], 210.5)
+        self.assertNotIn("overlap", pump.figures("charge_fc = 1\nskew_ps = 2\n"))
+
+    def test_missing_or_garbled_fails(self):
+        for log in ("charge_fc = 1\n", "skew_ps = 2\n", "charge_fc = 1\nskew_ps = x2\n"):
+            with self.assertRaises(pump.PumpError):
+                pump.figures(log)
+
+
 class Mismatch(unittest.TestCase):
     def test_sign_and_scale(self):
         self.assertAlmostEqual(pump.mismatch_pct(103, 97), 6.0)
@@ -108,7 +147,7 @@ class Decks(unittest.TestCase):
 
     def test_every_deck_skips_gmin_stepping(self):
         for text in (pump.currents_deck(self.setup, "currents"), pump.charge_deck(self.setup, 0.0, True),
-                     pump.noise_deck(self.setup)):
+                     pump.charge_deck(self.setup, 0.0, False, reference="sharp"), pump.noise_deck(self.setup)):
             control = text[text.index(".control"):]
             self.assertEqual(control.count(pump.CONVERGENCE), 1)
             self.assertLess(control.index("set num_threads=1"), control.index(pump.CONVERGENCE))
@@ -117,6 +156,31 @@ class Decks(unittest.TestCase):
         text = pump.charge_deck(self.setup, 12.5e-12, False)
         self.assertIn(f"{pump.FIRST_EDGE + 12.5e-12:.6e}", text)
         self.assertNotIn("pfd_overlap_ps", text)
+        self.assertIn('echo "skew_ps', text)
+
+    def test_both_references_hold_the_same_devices(self):
+        def devices(text):
+            return [line.split()[0] for line in text.splitlines() if line[:1] in ("x", "v", "r")]
+        buffer = pump.charge_deck(self.setup, 0.0, False)
+        sharp = pump.charge_deck(self.setup, 0.0, False, reference="sharp")
+        self.assertEqual(devices(buffer), devices(sharp))
+        self.assertIn("xref_buffer ref ref_in", buffer)
+        self.assertIn("xref_second_n ref ref_mid", sharp)
+        self.assertIn("xref_buffer ref_spare ref_in", sharp)
+
+    def test_unknown_reference_or_loads_fails(self):
+        with self.assertRaises(pump.PumpError):
+            pump.drive(self.setup, 0.0, "slow_edge")
+        with self.assertRaises(pump.PumpError):
+            pump.drive(self.setup, 0.0, loads="none")
+
+    def test_loop_loads_clock_four_samplers(self):
+        text = pump.charge_deck(self.setup, 0.0, False, loads="samplers")
+        self.assertEqual(text.count("sg13g2_dfrbpq_1"), 4)
+        self.assertEqual(len([line for line in text.splitlines() if line.startswith("xsampler") and " ref " in line]), 4)
+        self.assertNotIn("xref_port", text)
+        self.assertNotIn("xfb_port", text)
+        self.assertIn("xref_port ref_port ref ", pump.charge_deck(self.setup, 0.0, False))
 
 
 if __name__ == "__main__":
