@@ -27,7 +27,7 @@ The closed loop is simulated in two kinds of run a corner from the same presets,
 | range_low, range_high, band_overlap | 5.59 and 6.75 GHz, 58.4 MHz (slow); 5.82 and 7.05 GHz, 71.5 MHz (tt); 6.11 and 7.34 GHz, 98.9 MHz (fast) | at most 6.24 GHz, at least 6.56 GHz, at least 0 | every corner | extracted ÷2, bench vco, loop-loaded, each point from the QVCO's running levels |
 | tank_mode_low, tank_mode_high, tank_q_gain | 0.34 to 0.37 %, 1.04 to 2.16 %, 0.09 to 0.32 % | at most 10 % | every corner | coil model and kit capacitors, bench tank |
 | iq_phase | up to 0.42° (tt), 0.44° (slow), 0.43° (fast), 8 samples each, every sample in the band nearest 6.4 GHz, with both tails on one centre-tap net | at most 2°, 8 samples | every corner | extracted ÷2, bench iq |
-| static_phase_error | 5.53 ps (tt), 7.07 ps (slow), 4.51 ps (fast), worst of 8 samples | at most 25 ps, 8 samples | every corner | schematic PFD with make-before-break drives and pump on the bias cell, bench pump |
+| static_phase_error | 17.44 ps (tt), 23.34 ps (slow), 12.07 ps (fast), worst of 8 samples, fb ahead of ref; with ref_clk through two inverters of 1.5/3 and 3/6 µm in place of the kit buffer 20.5, 27.4 and 14.3 ps (printed beside it, not a row) | at most 25 ps, 8 samples | every corner | schematic PFD and pump on the bias cell, ref_clk from 50 Ω through a kit sg13g2_buf_4 and fb through a copy of the ÷16's three output stages, each with its wire and one kit inverter input, bench pump |
 | jitter, jitter_stretch | 0.226 ps (tt), 0.261 ps (slow), 0.196 ps (fast), an estimate | at most 1.5 ps, stretch 1.2 ps | every corner | model with the pump's and filter's .noise and the QVCO's kicked and held-bias runs, blocks command |
 | supply_jitter | 0.602 ps (tt), 0.233 ps (slow), 0.485 ps (fast) | at most 4 ps | every corner | model with the pushing measured by the blocks command |
 | supply_jitter_total (stretch) | 2.12 ps (tt), 2.67 ps (slow), 1.81 ps (fast), with delay slopes of -76, -122 and -66 ps/V | at most 4 ps | every corner | the same, with the I/Q buffers' delay slope |
@@ -46,7 +46,7 @@ The closed loop is simulated in two kinds of run a corner from the same presets,
 | own: flow_phase_spread_slow, flow_phase_spread_fast, flow_antennas | 8.7 ps (slow), 7.7 ps (fast) between the four fb_phase arrivals at their first flops; 0 antenna violations; 0 unconstrained endpoints, the cfg_clk port's rising edge held to the registers' mean clock arrival | at most 100 ps, 0 | slow and fast Liberty in one run | bench flow |
 | ÷2 area (not bound) | 1866 µm² (36.0 × 51.8 µm) | | | drawn layout, `signoff run signoff/div2.toml` |
 | own: pump_mismatch | 0.12 % (tt), 1.47 % (slow), 0.05 % (fast), worst over vout 0.35 to 0.85 V at trim 0, 11 and 31 | at most 3 % | every corner | schematic, bench pump |
-| own: pump_zero_delay_charge | 0.05 fC (tt), 0.09 fC (slow), 0.19 fC (fast) | at most 0.5 fC | every corner | schematic PFD and pump, bench pump |
+| own: pump_zero_delay_charge | 2.84 fC (tt), 3.93 fC (slow), 1.94 fC (fast) at zero skew at the PFD pins, missed and listed | at most 0.5 fC | every corner | schematic PFD and pump with the drive of static_phase_error, bench pump |
 | own: pump_noise | 23.4 pA/√Hz (tt), 23.0 (slow), 23.9 (fast) at 1 MHz with both switches on | at most 25 pA/√Hz | every corner | schematic pump .noise, bench pump |
 | own: pump_trim_line | 1.85 % (tt), 3.09 % (slow), 1.16 % (fast) | at most 5 % | every corner | schematic pump on the bias cell at every trim code against the line through codes 0 and 31 that the model's trim picks from, bench pump_trim |
 | own: pump_trim_bandwidth_low, pump_trim_bandwidth_high | 4.39 to 4.77 MHz (tt), 4.52 to 4.95 MHz (slow), 4.31 to 4.66 MHz (fast) over VCO gains of 250 to 450 MHz/V | 4 to 6 MHz | every corner | model's trim and loop-gain equations on the schematic pump's current at the code that the trim picks, bench pump_trim |
