@@ -9,11 +9,16 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 all: test signoff
 
-# the drawn divide-by-2, from the kit's PCells
-layout: build/layout/div2.gds
+# the drawn divide-by-2, from the kit's PCells, and its extracted netlist with the fingers merged, which
+# the benches simulate
+layout: build/layout/div2.gds build/extracted/div2_merged.spice
 
 build/layout/div2.gds: layout/div2.py
 	$(PYTHON_EXE) layout/div2.py $@
+
+build/extracted/div2_merged.spice: build/layout/div2.gds layout/merge_fingers.py
+	signoff extract signoff/div2.toml div2 -D div2_netlist= --out build/extract
+	python3 layout/merge_fingers.py build/extracted/div2.spice $@
 
 layout-plot: build/layout/div2.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/div2.gds doc/plots/div2_layout.png

@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import sys
 import time
 
@@ -23,26 +22,37 @@ import vco_noise  # noqa: E402
 TARGET_GAIN = 600e-6 * 220e6
 TRIM_GUESS = 11
 STEPS_PER_CYCLE = 50
-# the tank starts from a kick off its operating point and counts once the varactor bias has settled
-VCO_RUN = (22e-9, 12e-9)
-# the search's steps read the bands over 3 to 7 ns, 2 to 15 MHz above the whole runs, and the last two bands run whole
-SEARCH_RUN = (7e-9, 3e-9)
-TANK_KICK = 5e-3
-# the search's rounds and the runs at the picked band go out together, BENCH_WORKERS at a time where the machine is shared
+# the tank starts at its running common level with the i pair 2*TANK_KICK apart, and counts once the tanks have
+# pulled into quadrature, which rings the frequency by up to 5 MHz until about 5 ns; 3.5 ns holds the 20 cycles
+# that a count needs down to 6 GHz
+VCO_RUN = (8.5e-9, 5e-9)
+TANK_KICK = 40e-3
+# the running level comes from a run at band 7 started from TANK_GUESS, read over its last 2 ns, where the centre
+# tap rings by about 1 mV
+TANK_GUESS = 0.46
+LEVEL_RUN = 5e-9
+LEVEL_WINDOW = 2e-9
+LEVEL_BAND = 7
+# runs that go out together do so BENCH_WORKERS at a time, where the machine is shared
 WORKERS = int(os.environ.get("BENCH_WORKERS", "3"))
 TANK_STARTED = 0.1
 RIPPLE_AMPLITUDE = 10e-3
 SUPPLY_STEP = 0.05
 RIPPLE_CYCLES = 16
+# the tone over the last 8 of 10 cycles reads within 0.01 % of that over the last 8 of 16
+RIPPLE_CYCLES_AT_LOCK = 10
 FORCE_RUN = 1.5e-6
 TANK_DRIVE = (0.6, 0.4)
 
-# kick runs at 200 steps a cycle, and the held points of .noise
-KICK_STEPS = 200
+# kick runs and the held points of .noise
+# the kicked pair at 100 steps a cycle reads the sensitivity and the tank capacitance within 0.5 % of 200 steps,
+# since both runs take the same steps and only their difference is read
+KICK_STEPS = 100
+TANK_NODES = "v(i_p) v(i_n) v(q_p) v(q_n) v(xqvco.gi_p) v(xqvco.gi_n) v(xqvco.gq_p) v(xqvco.gq_n)"
 KICK_CHARGE = 16e-15
 KICK_PULSE = (1e-12, 2e-12)
-KICK_EVENTS = 10
-KICK_FIRST = 4e-9
+KICK_EVENTS = 6
+KICK_FIRST = 3.5e-9
 # the phase rings for about 1.5 ns after a kick while the amplitude and the i/q coupling settle
 KICK_SETTLE = 1.4e-9
 KICK_WINDOW = 0.4e-9
@@ -55,6 +65,7 @@ LOAD_HOLD = 5e-9
 LOAD_RAMP = 1e-9
 LOAD_STEP = 20e-3
 LOAD_GUARD = 0.1e-9
+LOAD_STEPS = 200
 CORES = 2
 # fb delay of the pump's second charge run, a few percent of the overlap
 PUMP_PROBE = 10e-12
@@ -241,7 +252,7 @@ wrdata OUTPUT v(vtune) v(c1)
     return tau, time, vtune
 
 
-def ripple(setup, trim, vstart, delay=None, loads="port"):
+def ripple(setup, trim, vstart, delay=None, loads="port", cycles=RIPPLE_CYCLES):
     """PFD, pump and filter with the top level's drive, fb's source later than ref's by delay (by default the delay
     that brings the two edges together at the PFD pins): up/down overlap and the vtune tone at the reference."""
     vdd = setup["vdd"]
@@ -260,21 +271,21 @@ xwdnb dnb 0 cparasitic c=3f
 .ic v(vtune)={vstart:.5f} v(c1)={vstart:.5f} v(cpout)={vstart:.5f}
 .control
 set num_threads=1
-tran 4p {pump.FIRST_EDGE + RIPPLE_CYCLES * period:.4e} 0 4p
+tran 4p {pump.FIRST_EDGE + cycles * period:.4e} 0 4p
 wrdata OUTPUT v(up) v(dn) v(vtune)
 .endc
 .end
 """
     measure.run(setup, "ripple", text)
     time, (up, down, vtune) = measure.read_columns(os.path.join(setup["folder"], "ripple.txt"), 3)
-    start = pump.FIRST_EDGE + (RIPPLE_CYCLES - 8) * period
+    start = pump.FIRST_EDGE + (cycles - 8) * period
     return measure.overlap(time, up, down, vdd / 2, start), measure.tone(time, vtune, measure.F_REF, start)
 
 
 def ripple_at_lock(setup, trim, vtune, current):
     """The pump's line, then the ripple run at the source delay where the net charge is zero, as in the locked loop."""
     slope, charge, delay = pump_line(setup, trim, vtune, current)
-    return (slope, charge), ripple(setup, trim, vtune, delay)
+    return (slope, charge), ripple(setup, trim, vtune, delay, cycles=RIPPLE_CYCLES_AT_LOCK)
 
 
 def buffer_slope(setup):
@@ -326,18 +337,21 @@ def qvco_loads(dividers=True):
     return "\n".join(lines + [""])
 
 
-def vco_deck(setup, band, select, vdd, stop):
-    """The QVCO with its real loads (both /2 cells, their slices, the I/Q buffers), vtune forced by the pump.
+def settled_start(level):
+    """.ic lines that start both tanks at their running common level, the i pair apart by 2*TANK_KICK.
 
-    stop=None gives the operating point, with the i tank's common level printed.
+    The tanks' common level falls by about 0.15 V from the operating point once they swing, and from the operating
+    point that fall drags the varactor and bank bias nodes through their coupling caps, which then creep back over
+    tens of ns. Started at the running level, the operating point sets those nodes where the running tank keeps them.
     """
+    return (f".ic v(i_p)={level + TANK_KICK:.5f} v(i_n)={level - TANK_KICK:.5f}"
+            f" v(q_p)={level:.5f} v(q_n)={level:.5f}")
+
+
+def vco_deck(setup, band, select, vdd, stop, level):
+    """The QVCO with its real loads (both /2 cells, their slices, the I/Q buffers), vtune forced by the pump,
+    started at the tanks' running level."""
     step = 1 / (measure.F_TARGET * STEPS_PER_CYCLE)
-    if stop is None:
-        kick, analysis = "", "op\nprint v(i_p) v(i_n)"
-    else:
-        level = setup["tank_levels"][round(vdd, 4)]
-        kick = f".ic v(i_p)={level + TANK_KICK:.5f} v(i_n)={level - TANK_KICK:.5f}"
-        analysis = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrdata OUTPUT v(i_p)-v(i_n) v(vtune)"
     return head(setup, f"loop-loaded qvco at band {band}") + f"""vsupply vdd 0 {vdd:.4f}
 xtiehi tie_high vdd 0 sg13g2_tiehi
 xtielo tie_low vdd 0 sg13g2_tielo
@@ -348,25 +362,29 @@ xlpf cpout c1 vtune 0 lpf
 xwvt vtune 0 cparasitic c=10f
 xqvco vdd 0 vtune {pins(band, 4)} tie_high iqvco vvar vforce_mid i_p i_n q_p q_n qvco
 """ + qvco_loads() + f"""
-* a noiseless run holds a symmetric tank at its balanced point, so the i tank starts a few mV off it
-{kick}
+{settled_start(level)}
 .control
 set num_threads=1
-{analysis}
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata OUTPUT v(i_p)-v(i_n) v(vtune) v(xqvco.ct)
 .endc
 .end
 """
 
 
 def tank_level(setup, vdd):
-    """Common level of the i tank at the operating point of band 7, where both of its nodes sit, kept for each supply."""
-    name = f"vco_operating_point_{vdd:.3f}v"
-    measure.run(setup, name, vco_deck(setup, 7, 1, vdd, None))
-    log = open(os.path.join(setup["folder"], f"{name}.log")).read()
-    nodes = re.findall(r"(?m)^v\(i_[pn]\)\s*=\s*(\S+)", log)
-    if len(nodes) != 2:
-        raise measure.MeasureError(f"the operating point printed {len(nodes)} tank nodes; see {name}.log")
-    setup.setdefault("tank_levels", {})[round(vdd, 4)] = sum(float(node) for node in nodes) / 2
+    """Running common level of the tanks at band 7 and vforce_mid, the centre tap's mean at the end of a run started
+    from TANK_GUESS, kept for each supply. The tap follows the swing within a few ns, and a start 0.15 V off leaves
+    its reading about 1 mV off."""
+    name = f"vco_level_{vdd:.3f}v"
+    measure.run(setup, name, vco_deck(setup, LEVEL_BAND, 1, vdd, LEVEL_RUN, TANK_GUESS))
+    time, (tank, _, tap) = measure.read_columns(os.path.join(setup["folder"], f"{name}.txt"), 3)
+    last = time >= LEVEL_RUN - LEVEL_WINDOW
+    if numpy.max(numpy.abs(tank[last])) < TANK_STARTED:
+        raise measure.MeasureError(f"the tank at band {LEVEL_BAND} swings under {TANK_STARTED} V at {vdd:.3f} V; the oscillator did not start")
+    level = float(numpy.mean(tap[last]))
+    setup.setdefault("tank_levels", {})[round(vdd, 4)] = level
+    return level
 
 
 def held_qvco(setup, band, vtune, dividers, control=None):
@@ -390,9 +408,11 @@ xqvco vdd 0 vtune {pins(band, 4)} tie_high iqvco vvar vforce_mid i_p i_n q_p q_n
 
 
 def kick_times(period):
-    """Centre of each i kick, a tenth of a cycle later at every kick, then one at the last kick's phase, and the run's end."""
+    """Centre of each i kick, later by 1/(2 KICK_EVENTS) of a cycle at every kick so that the kicks cover half a cycle,
+    then one at the last kick's phase, and the run's end. The sensitivity of a differential tank changes sign over
+    half a cycle, so half a cycle gives the whole curve."""
     cycles = round((KICK_SETTLE + KICK_WINDOW) / period)
-    spacing = (cycles + 1 / KICK_EVENTS) * period
+    spacing = (cycles + 1 / (2 * KICK_EVENTS)) * period
     times = [KICK_FIRST + index * spacing for index in range(KICK_EVENTS)]
     times.append(times[-1] + cycles * period)
     return times, times[-1] + spacing
@@ -409,25 +429,21 @@ def kick_pulses(times, charges, delay):
     return "pwl(" + "\n+ ".join(points) + ")"
 
 
-def kick_run(setup, band, vtune, name, kicks, stop, period=None):
-    """The QVCO at vtune, started by one strong kick, then kicked in i and a quarter cycle later in q.
+def kick_run(setup, band, vtune, level, name, kicks, stop, period):
+    """The QVCO at vtune, started at the tanks' running level, then kicked in i and a quarter cycle later in q.
 
     kicks holds (time, charge) pairs. The tanks and gate windings are written from 1 ns before the first kick.
     """
     step = 1 / (measure.F_TARGET * KICK_STEPS)
-    sources = ""
-    if kicks:
-        times, charges = zip(*kicks)
-        sources = f"""ikick_i i_n i_p {kick_pulses(times, charges, 0.0)}
-ikick_q q_n q_p {kick_pulses(times, charges, period / 4)}
-"""
+    times, charges = zip(*kicks)
     text = head(setup, f"qvco kicks at band {band}") + held_qvco(setup, band, vtune, dividers=False) + f"""
-* the start kick leaves the tanks near their full swing, which saves the 5 to 15 ns of a start from noise
-istart i_n i_p pwl(0 0 0.2n 0 0.205n 20m 0.215n 20m 0.22n 0)
-{sources}.control
+{settled_start(level)}
+ikick_i i_n i_p {kick_pulses(times, charges, 0.0)}
+ikick_q q_n q_p {kick_pulses(times, charges, period / 4)}
+.control
 set num_threads=1
 tran {step:.4e} {stop:.4e} {KICK_FIRST - 1e-9:.4e} {step:.4e}
-wrdata OUTPUT v(i_p) v(i_n) v(q_p) v(q_n) v(xqvco.gi_p) v(xqvco.gi_n) v(xqvco.gq_p) v(xqvco.gq_n)
+wrdata OUTPUT {TANK_NODES}
 .endc
 .end
 """
@@ -460,45 +476,52 @@ def held_noise(setup, band, vtune, points, ratio):
     return [found[name] ** 2 for name in wanted]
 
 
-def vtune_load(setup, band, vtune):
+def load_run(setup, band, vtune, level=None):
     """Capacitance that the running QVCO and the vtune wire put on vtune, from the held source's current while vtune
-    ramps a few mV around the lock point.
+    ramps a few mV around the lock point, with the run's time and tank nodes.
 
     The varactors' charge follows the tank swing, so this load differs from the one at the operating point.
-    The dividers are left out as in the kick runs.
+    The dividers are left out as in the kick runs. With level the tanks start there, otherwise from a kick off the
+    operating point.
     """
     corners = [0.0, LOAD_HOLD] + [LOAD_HOLD + LOAD_RAMP * index for index in (1, 2, 3)]
     levels = [vtune, vtune, vtune + LOAD_STEP, vtune, vtune + LOAD_STEP]
     control = "pwl(" + " ".join(f"{time:.4e} {level:.5f}" for time, level in zip(corners, levels)) + ")"
     stop = corners[-1] + 2 * LOAD_GUARD
-    # the varactors' ripple current is hundreds of times the load's, so the cycles are cut at KICK_STEPS points
-    step = 1 / (measure.F_TARGET * KICK_STEPS)
+    start = "istart i_n i_p pwl(0 0 0.2n 0 0.205n 20m 0.215n 20m 0.22n 0)" if level is None else settled_start(level)
+    # the varactors' ripple current is hundreds of times the load's, so the cycles are cut at LOAD_STEPS points
+    step = 1 / (measure.F_TARGET * LOAD_STEPS)
     text = head(setup, f"qvco load on vtune at band {band}") + held_qvco(setup, band, vtune, False, control) + f"""
-istart i_n i_p pwl(0 0 0.2n 0 0.205n 20m 0.215n 20m 0.22n 0)
+{start}
 .control
 set num_threads=1
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 let load = -i(vtune)
-wrdata OUTPUT v(i_p)-v(i_n) load
+wrdata OUTPUT v(i_p)-v(i_n) load {TANK_NODES}
 .endc
 .end
 """
     measure.run(setup, "vtune_load", text)
-    time, (tank, current) = measure.read_columns(os.path.join(setup["folder"], "vtune_load.txt"), 2)
+    time, (tank, current, *nodes) = measure.read_columns(os.path.join(setup["folder"], "vtune_load.txt"), 10)
     edges = measure.crossings(time, tank, 0.0, LOAD_HOLD)
     windows = [(begin + LOAD_GUARD, begin + LOAD_RAMP - LOAD_GUARD, sign) for begin, sign in zip(corners[1:4], (1, -1, 1))]
-    return measure.ramp_capacitance(time, current, edges, windows, LOAD_STEP / LOAD_RAMP)
+    return measure.ramp_capacitance(time, current, edges, windows, LOAD_STEP / LOAD_RAMP), time, nodes
+
+
+def vtune_load(setup, band, vtune):
+    """The capacitance of load_run, from a kick off the operating point."""
+    return load_run(setup, band, vtune)[0]
 
 
 def vco_frequency(setup, band, select, vdd=None, run=VCO_RUN):
     """Loop-loaded VCO frequency and vtune with the pump forcing one level; a point already run in this command is reused."""
     vdd = setup["vdd"] if vdd is None else vdd
     stop, count_from = run
-    name = f"vco_band{band}_force{select}_{vdd:.3f}v_{stop * 1e9:.0f}ns"
+    name = f"vco_band{band}_force{select}_{vdd:.3f}v_{stop * 1e9:g}ns"
     if name in setup.setdefault("vco_runs", {}):
         return setup["vco_runs"][name]
-    measure.run(setup, name, vco_deck(setup, band, select, vdd, stop))
-    time, (tank, vtune) = measure.read_columns(os.path.join(setup["folder"], f"{name}.txt"), 2)
+    measure.run(setup, name, vco_deck(setup, band, select, vdd, stop, setup["tank_levels"][round(vdd, 4)]))
+    time, (tank, vtune, _) = measure.read_columns(os.path.join(setup["folder"], f"{name}.txt"), 3)
     keep = time >= count_from
     if numpy.max(numpy.abs(tank[keep])) < TANK_STARTED:
         raise measure.MeasureError(f"the tank at band {band} swings under {TANK_STARTED} V after {count_from:g} s; the oscillator did not start")
@@ -506,31 +529,33 @@ def vco_frequency(setup, band, select, vdd=None, run=VCO_RUN):
     return setup["vco_runs"][name]
 
 
-def vco_sensitivity(setup, band, vtune):
-    """Impulse sensitivity of the QVCO from two runs kicked with opposite charges, and its noise at held points.
+def vco_sensitivity(setup, band, vtune, level):
+    """Impulse sensitivity of the QVCO from two runs kicked with opposite charges, its noise at held points, and
+    the load that it puts on vtune.
 
-    A run up to the first kick gives the period that spaces the kicks, and the quiet cycle for the held points.
+    The vtune load run holds vtune until LOAD_HOLD, and its last cycles there give the period that spaces the kicks
+    and the quiet cycle for the held points.
     Returns the effective Gamma and the mean noise density over the cycle of one core, and the figures behind them.
     """
-    time, nodes = kick_run(setup, band, vtune, "kicks_start", [], KICK_FIRST)
+    load, time, nodes = load_run(setup, band, vtune, level)
     drain = nodes[0] - nodes[1]
     edges = vco_noise.crossings(time, drain, nodes[2] - nodes[3])
-    lag = vco_noise.quadrature(edges, KICK_FIRST - KICK_QUIET, KICK_FIRST)
+    lag = vco_noise.quadrature(edges, LOAD_HOLD - KICK_QUIET, LOAD_HOLD)
     if not 0.15 < lag < 0.35:
         raise measure.MeasureError(f"q follows i by {lag:.3f} of a cycle, so the QVCO runs in its reversed mode")
-    _, period = vco_noise.kick_phase(edges, KICK_FIRST)
+    _, period = vco_noise.kick_phase(edges, LOAD_HOLD)
 
     # bias points over the last whole cycle, and the gate winding's share
-    quiet = time >= KICK_FIRST - KICK_QUIET
+    quiet = (time >= LOAD_HOLD - KICK_QUIET) & (time < LOAD_HOLD)
     swing = (numpy.max(drain[quiet]) - numpy.min(drain[quiet])) / 2
-    ratio = vco_noise.in_phase_ratio(time, nodes[4] - nodes[5], drain, KICK_FIRST - KICK_QUIET, KICK_FIRST, 1 / period)
-    origin = edges[0.0][edges[0.0] < KICK_FIRST - period][-1]
+    ratio = vco_noise.in_phase_ratio(time, nodes[4] - nodes[5], drain, LOAD_HOLD - KICK_QUIET, LOAD_HOLD, 1 / period)
+    origin = edges[0.0][edges[0.0] < LOAD_HOLD - period][-1]
     points = vco_noise.samples(time, nodes, origin, period, HELD_POINTS)
 
     # both kicked runs, the last kick at half the charge, beside the noise at the held points
     times, stop = kick_times(period)
     charges = [KICK_CHARGE] * KICK_EVENTS + [KICK_CHARGE / 2]
-    runs = [lambda sign=sign, name=name: kick_run(setup, band, vtune, name,
+    runs = [lambda sign=sign, name=name: kick_run(setup, band, vtune, level, name,
                                                   [(time, sign * charge) for time, charge in zip(times, charges)], stop, period)
             for sign, name in ((1, "kicks_plus"), (-1, "kicks_minus"))]
     (time, plus), (time_minus, minus), densities = measure.run_together(
@@ -558,7 +583,7 @@ def vco_sensitivity(setup, band, vtune):
     gamma_effective, density = budget.cyclostationary(curve, densities)
     return {"gamma_effective": gamma_effective, "density": density, "gamma_rms": math.sqrt(numpy.mean(curve ** 2)),
             "q_max": q_max,
-            "capacitance": capacitance, "swing": swing, "linearity": linearity, "ratio": ratio}
+            "capacitance": capacitance, "swing": swing, "linearity": linearity, "ratio": ratio, "load": load}
 
 
 def main():
@@ -585,8 +610,8 @@ def main():
     force_r = tau / forced_capacitance
 
     # vco near the lock point and its pushing
-    band, counts = measure.band_search(lambda band: vco_frequency(setup, band, 1, run=SEARCH_RUN)[0], workers=WORKERS,
-                                       final_of=lambda band: vco_frequency(setup, band, 1)[0])
+    # one step at a time, as the logic searches, which takes the fewest runs
+    band, counts = measure.band_search(lambda band: vco_frequency(setup, band, 1)[0])
     runs = [lambda select=select: vco_frequency(setup, band, select)[::-1] for select in (0, 1, 2)]
     *points, (low_vtune, low_f) = measure.run_together(runs + [lambda: vco_frequency(setup, band, 1, supplies[0])[::-1]], WORKERS)
     vtune, kvco = measure.lock_point(points)
@@ -599,9 +624,11 @@ def main():
     trim_nominal = measure.trim_choice(kvco, TARGET_GAIN)
     line = measure.icp_at(icp0, icp31, trim_nominal)
     # the kick runs and the held points take the longest, so they go first for a free slot
-    later = [measure.urgent(lambda: vco_sensitivity(setup, band, vtune)), lambda: buffer_slope(setup),
-             lambda: ripple_at_lock(setup, trim_nominal, vtune, line), lambda: vtune_load(setup, band, vtune)]
-    vco, (slope, delays), ((charge_slope, charge), (overlap, filter_tone)), load = measure.run_together(later, len(later))
+    level = setup["tank_levels"][round(setup["vdd"], 4)]
+    later = [measure.urgent(lambda: vco_sensitivity(setup, band, vtune, level)), lambda: buffer_slope(setup),
+             lambda: ripple_at_lock(setup, trim_nominal, vtune, line)]
+    vco, (slope, delays), ((charge_slope, charge), (overlap, filter_tone)) = measure.run_together(later, len(later))
+    load = vco["load"]
 
     # the model's c3 carries the running QVCO's load, which the ripple run, with the filter alone, lacks
     loaded = dict(elements, c3=elements["c3"] + load)
@@ -645,8 +672,7 @@ def main():
     budget.write_spectra(os.path.join(setup["folder"], "phase_noise.csv"), offsets, sources, {"vco_free": vco_free})
 
     for probed, f in sorted(counts.items()):
-        window = "12 to 22" if f"vco_band{probed}_force1_{setup['vdd']:.3f}v_22ns" in setup["vco_runs"] else "3 to 7"
-        print(f"# band {probed} at vforce_mid over {window} ns: {f / 1e9:.5f} GHz")
+        print(f"# band {probed} at vforce_mid over {VCO_RUN[1] * 1e9:g} to {VCO_RUN[0] * 1e9:g} ns: {f / 1e9:.5f} GHz")
     for v, f in points:
         print(f"# band {band} at vtune {v:.4f} V: {f / 1e9:.5f} GHz")
     print(f"r1_kohm = {elements['r1'] / 1e3:.3f}")

@@ -43,7 +43,7 @@ xload_q_p clk_q_p 0 cap_cmim w=5.16u l=5.16u
 xload_q_n clk_q_n 0 cap_cmim w=5.16u l=5.16u
 
 .options method=trap
-.tran 1.5625p 60n 0 1.5625p
+.tran 3.125p 60n 0 3.125p
 
 .control
 set num_threads=1

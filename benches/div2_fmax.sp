@@ -34,9 +34,9 @@ set num_threads=1
 
 * search settings
 let f_start_ghz = 5
-let f_step_ghz = 0.25
-let steps = 45
-let halvings = 4
+let f_step_ghz = 1
+let steps = 12
+let halvings = 6
 let settle = 3n
 let cycles = 20
 
@@ -96,6 +96,7 @@ while searching
   end
 
   * next frequency: upward steps until the first fail, then halve the interval
+  * six halvings of the 1 GHz step leave f_max within 15.6 MHz of the first fail
   if f_fail_ghz eq 0
     if frequencies_tried ge steps
       let searching = 0

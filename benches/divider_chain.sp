@@ -62,8 +62,9 @@ xsample3 sample3 0 phase3 vdd vdd 0 sg13g2_dfrbpq_1
 set num_threads=1
 let settle = 3n
 let tstep = 1/(50*fin)
-* at ss and -40 C the slice's first clock comes up to 8 ns after the start, so the run holds six fb periods
-let tstop = settle + 6*32/fin
+* at ss and -40 C the slice's first clock comes up to 8 ns after the start, so the run holds five fb periods: the
+* first counted edge may come up to two periods after the settling time, 11 ns at 7.8 GHz
+let tstop = settle + 5*32/fin
 tran $&tstep $&tstop 0 $&tstep
 
 * each of three fb periods is counted in whole input cycles, so a miscount of one reads 31 or 33

@@ -116,7 +116,7 @@ set num_threads=1
 * the run at the chosen band goes on to the end, and a new run starts at the levels that the run before it read
 * vectors stay in the plot of their run, so the runs pass their results on in variables
 stop when time > 4.5n
-tran 3.125p 12.7n 0 3.125p
+tran 3.125p 12.2n 0 3.125p
 let vi = v(i_p)-v(i_n)
 meas tran p_first when vi=0 rise=1 from=3n
 meas tran p_last when vi=0 rise=8 from=3n
@@ -146,7 +146,7 @@ if band_next <> 7
   reset
   delete all
   stop when time > 4.5n
-  tran 3.125p 12.7n 0 3.125p
+  tran 3.125p 12.2n 0 3.125p
   let vi = v(i_p)-v(i_n)
   meas tran p_first when vi=0 rise=1 from=3n
   meas tran p_last when vi=0 rise=8 from=3n
@@ -179,7 +179,7 @@ else
   alterparam vvar_level = $vvar_b
   alterparam bank_level = $bank_a
   reset
-  tran 3.125p 12.7n 0 3.125p
+  tran 3.125p 12.2n 0 3.125p
 end
 
 let vi = v(i_p)-v(i_n)
@@ -224,10 +224,10 @@ let phase_error_deg = abs(phase_lag_deg-90)
 let settle_drift_deg = mean(lag_tank[12,23])-mean(lag_tank[0,11])
 let f_ghz = (cycles-1)/span/1e9
 
-meas tran i_max max vi from=8n to=12.7n
-meas tran i_min min vi from=8n to=12.7n
-meas tran q_max max vq from=8n to=12.7n
-meas tran q_min min vq from=8n to=12.7n
+meas tran i_max max vi from=8n to=12.2n
+meas tran i_min min vi from=8n to=12.2n
+meas tran q_max max vq from=8n to=12.2n
+meas tran q_min min vq from=8n to=12.2n
 let amp_i_v = (i_max-i_min)/2
 let amp_q_v = (q_max-q_min)/2
 

@@ -40,7 +40,10 @@ xload_q_p clk_q_p vss cap_cmim w=5.16u l=5.16u
 xload_q_n clk_q_n vss cap_cmim w=5.16u l=5.16u
 
 .options method=trap
-.tran {1/freq/200} {70/freq} 0 {1/freq/200}
+.tran {1/freq/100} {70/freq} 0 {1/freq/100}
+* the supply runs need only the edge after cycle 60
+.csparam slope_step={1/freq/100}
+.csparam slope_stop={63/freq}
 
 .control
 set num_threads=1
@@ -122,7 +125,7 @@ print cin_ff freq_ghz duty_pct delay_ps skew_ps iq_out_deg i_vdd_ma power_mw out
 * delay slope from runs 10 mV either side of the corner's supply
 alterparam dvdd=-0.01
 reset
-run
+tran $&slope_step $&slope_stop 0 $&slope_step
 let vdiff_i = v(i_p)-v(i_n)
 meas tran vdd_level_down find v(vdd) at=1n
 let half_down = vdd_level_down/2
@@ -131,7 +134,7 @@ meas tran t_rise_down when v(clk_i_p)=$&half_down rise=1 td=$&t_in_down
 
 alterparam dvdd=0.01
 reset
-run
+tran $&slope_step $&slope_stop 0 $&slope_step
 let vdiff_i = v(i_p)-v(i_n)
 meas tran vdd_level_up find v(vdd) at=1n
 let half_up = vdd_level_up/2

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner: ten reference cycles on transistors and two settling runs side by side.
+"""Closed loop at one corner: ten reference cycles on transistors and a settling run beside them.
 
 The transistor run starts from the presets that the loop-loaded VCO gives and a 50 ps phase error. It shows
 the count and the sign of the correction and gives the model comparison, the power and the PFD overlap. The
-settling runs have the oscillator and dividers behavioural, fitted to the forced runs, with every other block on
-transistors, and run beside the transistor run. They start at the model's settled state from a reference 20 ps
-early and 20 ps late, and run until the model's own transient is under 1 ps; they give the lock error.
+settling run has the oscillator and dividers behavioural, fitted to the forced runs, with every other block on
+transistors. It starts at the model's settled state from a reference 20 ps early, which gave the larger lock
+error than a late one at every corner, and runs until the model's own transient is under 1 ps; it gives the lock
+error.
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
 """
 
@@ -35,15 +36,15 @@ CYCLES = 10
 TAIL = 5
 # reference ahead of the transistor run's feedback at the start; make loop-late runs it 50 ps behind
 START_ERROR = float(os.environ.get("LOOP_START_ERROR_PS", "50")) * 1e-12
-# the settling runs start this far either side and stop once the model's transient is under SETTLED_LIMIT
+# the settling run starts this far early and stops once the model's transient is under SETTLED_LIMIT
 SETTLING_START = 20e-12
 SETTLED_LIMIT = 1e-12
-# the model's runs that set the settling runs' length, about eight slow-corner time constants
+# the model's runs that set the settling run's length, about eight slow-corner time constants
 MODEL_CYCLES = 400
 SETTLED_SPREAD = 0.1e-12
 STEPS_PER_CYCLE = 50
 SETTLING_STEP = 10e-12
-# the settling runs' largest step: 20 ps moved the last cycles' errors by 0.02 ps against 10 ps and took 22 % less cpu,
+# the settling run's largest step: 20 ps moved the last cycles' errors by 0.02 ps against 10 ps and took 22 % less cpu,
 # and 40 ps let one cycle jump by 0.25 ps (settling deck at tt, run by hand)
 SETTLING_MAX_STEP = 20e-12
 SETTLING_PROBE = 4e-9
@@ -53,8 +54,8 @@ SETTLING_PROBE = 4e-9
 # the lock point needs the tank settled, since a preset 1 MHz off leaves a filter tail of 3 to 6 ps at cycle 40
 SEARCH_RUN = (7e-9, 3e-9)
 LOCK_POINT_RUN = (30e-9, 20e-9)
-# the search's rounds and the three forced runs go out together, and measure.SLOTS holds every group to the bench's share
-WORKERS = 3
+# the search's rounds and the three forced runs go out together, BENCH_WORKERS at a time where the machine is shared
+WORKERS = int(os.environ.get("BENCH_WORKERS", "3"))
 SETTLING_REF_PROBE = 3.5e-9
 
 # the lock band reaches the model as the quadratic through the forced runs, sampled this finely
@@ -393,7 +394,7 @@ def lock_errors(runs, tail):
 
 def model_settling(setup, model, band, trim, vtune, offset, points):
     """The model's settled vtune and error from the preset, and the cycle count after which the model's response
-    from either start sign stays within SETTLED_LIMIT of that error."""
+    from the settling run's start stays within SETTLED_LIMIT of that error."""
     params, tuning = model
     curve = numpy.polyfit(*zip(*points), 2)
     folder = os.path.join(setup["folder"], "model")
@@ -405,12 +406,9 @@ def model_settling(setup, model, band, trim, vtune, offset, points):
     settled_vtune = figures["vtune_v"]
     settled = settled_mean(errors, TAIL, SETTLED_SPREAD)
     f0 = float(numpy.polyval(curve, settled_vtune)) + offset
-    starts = [lambda sign=sign, name=name: model_run.step_response(params, tuning, band, trim, settled_vtune, f0,
-                                                        sign * SETTLING_START, MODEL_CYCLES, folder,
-                                                        tag=f"settling_{name}")
-              for sign, name in ((1, "early"), (-1, "late"))]
-    responses = measure.run_together(starts, 2)
-    return settled_vtune, settled, settling_count(responses, settled, TAIL, SETTLED_LIMIT)
+    response = model_run.step_response(params, tuning, band, trim, settled_vtune, f0, SETTLING_START, MODEL_CYCLES,
+                                       folder, tag="settling")
+    return settled_vtune, settled, settling_count([response], settled, TAIL, SETTLED_LIMIT)
 
 
 def vco_offset(table, points, start, stop):
@@ -430,9 +428,8 @@ def phase_errors(table, cycles, half):
 
 
 def settle(setup, band, trim, vtune, points, offset, load, cycles):
-    """The two settling runs side by side, cycles long, from vtune and C1 at vtune and a reference SETTLING_START
-    ahead of (early) and behind (late) the behavioural feedback. Returns each run's reference edges and errors, and
-    the reference buffer's delay.
+    """The settling run, cycles long, from vtune and C1 at vtune and a reference SETTLING_START ahead of the
+    behavioural feedback. Returns its reference edges and errors, and the reference buffer's delay.
 
     A probe up to the first feedback edge gives that edge, and a reference edge after it gives the buffer's delay.
     """
@@ -453,18 +450,13 @@ def settle(setup, band, trim, vtune, points, offset, load, cycles):
         raise LoopError("the reference buffer did not switch in the settling probe")
     buffer_delay = ref_edges[0] - source[0]
 
-    def run(name, start_error):
-        ref_start = fb_edges[0] - start_error - buffer_delay - REF_EDGE / 2
-        if ref_start < 0.1e-9:
-            raise LoopError(f"the first behavioural feedback edge comes at {fb_edges[0]:.3e} s, too early for the reference")
-        stop = ref_start + (cycles + 0.6) * T_REF
-        table = simulate(setup, name, deck(setup, band, trim, 0, 1, vtune, ref_start, stop, settling=True), settling=True)
-        ref_edges, _, errors = phase_errors(table, cycles, half)
-        return ref_edges[:cycles], errors
-
-    runs = measure.run_together([lambda: run("settling_early", SETTLING_START),
-                                 lambda: run("settling_late", -SETTLING_START)], WORKERS)
-    return dict(zip(("early", "late"), runs)), buffer_delay
+    ref_start = fb_edges[0] - SETTLING_START - buffer_delay - REF_EDGE / 2
+    if ref_start < 0.1e-9:
+        raise LoopError(f"the first behavioural feedback edge comes at {fb_edges[0]:.3e} s, too early for the reference")
+    stop = ref_start + (cycles - 0.4) * T_REF
+    table = simulate(setup, "settling", deck(setup, band, trim, 0, 1, vtune, ref_start, stop, settling=True), settling=True)
+    ref_edges, _, errors = phase_errors(table, cycles, half)
+    return (ref_edges[:cycles], errors), buffer_delay
 
 
 def transistor_run(setup, band, trim, vtune, start_error=START_ERROR, cycles=CYCLES):
@@ -522,12 +514,13 @@ def main():
     setup = loop_setup()
     band, counts, points, vtune, kvco, trim = presets(setup)
 
-    # the settling runs take the forced runs' curve, the pump, the QVCO's load on vtune and the PFD's overlap from
-    # the PFD and pump deck of the blocks command, so they run beside the transistor run
+    # the settling run takes the forced runs' curve, the pump, the QVCO's load on vtune and the PFD's overlap from
+    # the PFD and pump deck of the blocks command, so it runs beside the transistor run
     def settling_side():
         load, pump, (ripple_overlap, _) = measure.run_together(
             [lambda: blocks.vtune_load(setup, band, vtune), lambda: pump_and_filter(setup, trim, vtune),
-             lambda: blocks.ripple(setup, trim, vtune, loads="samplers")], WORKERS)
+             lambda: blocks.ripple(setup, trim, vtune, loads="samplers", cycles=blocks.RIPPLE_CYCLES_AT_LOCK)],
+            WORKERS)
         if not load > 0:
             raise LoopError(f"the QVCO's load on vtune measured {load:.3e} F")
         model = model_setup(setup, pump, load, trim, ripple_overlap, band, counts, points)
@@ -548,16 +541,16 @@ def main():
     overlap = measure.overlap(run["time"], run["up"], run["down"], half, window[0])
     model = model_setup(setup, pump, load, trim, overlap, band, counts, points)
     model_errors, model_error = compare(setup, model, band, trim, vtune, offset, points, errors)
-    (early_error, late_error), lock_error = lock_errors([settling["early"][1], settling["late"][1]], TAIL)
+    _, lock_error = lock_errors([settling[1]], TAIL)
 
     with open(os.path.join(setup["folder"], "phase_error.csv"), "w") as handle:
         handle.write("cycle,time_s,error_ps,model_error_ps\n")
         for cycle, (edge, error, model_value) in enumerate(zip(ref_edges, errors, model_errors), 1):
             handle.write(f"{cycle},{edge:.6e},{error * 1e12:.3f},{model_value * 1e12:.3f}\n")
     with open(os.path.join(setup["folder"], "settling.csv"), "w") as handle:
-        handle.write("cycle,early_time_s,early_error_ps,late_time_s,late_error_ps\n")
-        for cycle, (early, late) in enumerate(zip(zip(*settling["early"]), zip(*settling["late"])), 1):
-            handle.write(f"{cycle},{early[0]:.6e},{early[1] * 1e12:.3f},{late[0]:.6e},{late[1] * 1e12:.3f}\n")
+        handle.write("cycle,time_s,error_ps\n")
+        for cycle, (edge, error) in enumerate(zip(*settling), 1):
+            handle.write(f"{cycle},{edge:.6e},{error * 1e12:.3f}\n")
 
     for band_probed, f in sorted(counts.items()):
         print(f"f_band{band_probed}_ghz = {f / 1e9:.5f}")
@@ -584,17 +577,14 @@ def main():
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"transistor_cpu_minutes = {setup['times']['loop'][0] / 60:.2f}")
     print(f"transistor_wall_minutes = {setup['times']['loop'][1] / 60:.2f}")
-    print(f"# settling runs, {cycles} reference cycles each, behavioural oscillator and dividers")
+    print(f"# settling run, {cycles} reference cycles, behavioural oscillator and dividers")
     print(f"settling_cycles = {cycles}")
     print(f"settling_pfd_overlap_ps = {ripple_overlap * 1e12:.1f}")
     print(f"settling_vtune_v = {settled_vtune:.5f}")
     print(f"model_settled_error_ps = {settled_error * 1e12:.3f}")
-    for name, worst in (("early", early_error), ("late", late_error)):
-        cpu, wall = setup["times"][f"settling_{name}"]
-        print(f"settling_{name}_start_error_ps = {settling[name][1][0] * 1e12:.2f}")
-        print(f"lock_error_{name}_ps = {worst * 1e12:.3f}")
-        print(f"settling_{name}_cpu_minutes = {cpu / 60:.2f}")
-        print(f"settling_{name}_wall_minutes = {wall / 60:.2f}")
+    print(f"settling_start_error_ps = {settling[1][0] * 1e12:.2f}")
+    print(f"settling_cpu_minutes = {setup['times']['settling'][0] / 60:.2f}")
+    print(f"settling_wall_minutes = {setup['times']['settling'][1] / 60:.2f}")
     print(f"lock_error_ps = {abs(lock_error) * 1e12:.3f}")
     print(f"lock_error_signed_ps = {lock_error * 1e12:.3f}")
     measure.print_run_times()

@@ -7,7 +7,6 @@ divide-by-16's output stages, each with its wire and the control block's input.
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
 """
 
-import concurrent.futures
 import os
 import re
 import resource
@@ -74,12 +73,12 @@ def includes(setup):
 {setup['extra']}"""
 
 
-def currents_deck(setup, output):
-    """Static up and down currents into a source at vout, swept over the window, for each trim code."""
+def currents_deck(setup, output, codes=CODES, sweep=VOUT_RANGE):
+    """Static up and down currents into a source at vout, swept over sweep (start, stop, step), for each trim code."""
     vdd = setup["vdd"]
-    start, stop, step = VOUT_RANGE
+    start, stop, step = sweep
     sweeps = []
-    for code in CODES:
+    for code in codes:
         for index, bit in enumerate(bits(code, 5)):
             sweeps.append(f"alter vbit{index} dc={vdd * (1 - bit)}")
         for side in ("up", "dn"):
@@ -414,22 +413,10 @@ def at_vout(vout, current, level):
     return current[index]
 
 
-def main():
-    started = time.time()
-    setup = measure.signoff_setup("sg13g2_nor3_1", PumpError)
-
-    # two runs at a time: the static currents and the noise beside the paths' offsets and the run at zero skew,
-    # then the probe beside the sharp reference, since both need the first run's charge
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    output = os.path.join(setup["folder"], "currents")
-    currents = pool.submit(run, setup, "currents", currents_deck(setup, output))
-    noise_run = pool.submit(run, setup, "noise", noise_deck(setup))
-    log = run(setup, "offset", offset_deck(setup))
-    offsets = {"buffer": printed(log, "skew_ps") * 1e-12, "sharp": printed(log, "skew_spare_ps") * 1e-12}
-    first = figures(run(setup, "charge_0", charge_deck(setup, -offsets["buffer"], True)))
-    currents.result()
+def read_sweeps(output, codes):
+    """code: (vout list, up list, down list) in uA from the currents deck's tables."""
     sweeps = {}
-    for code in CODES:
+    for code in codes:
         tables = {side: waves.read_table(f"{output}_{code}_{side}.txt", ["current"]) for side in ("up", "dn")}
         vout = tables["up"]["time"]
         if tables["dn"]["time"] != vout:
@@ -437,46 +424,71 @@ def main():
         up = [current * 1e6 for current in tables["up"]["current"]]
         down = [-current * 1e6 for current in tables["dn"]["current"]]
         sweeps[code] = (vout, up, down)
+    return sweeps
+
+
+def main():
+    started = time.time()
+    setup = measure.signoff_setup("sg13g2_nor3_1", PumpError)
+
+    # a mismatch sample feeds only the static phase error, the one row with samples, so it reads the currents at the
+    # lock point and one step above it (a table needs two rows), and runs no noise and, unless PUMP_SHARP_SAMPLES is
+    # set, no sharp reference
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    with_sharp = not sample or bool(os.environ.get("PUMP_SHARP_SAMPLES"))
+    output = os.path.join(setup["folder"], "currents")
+    codes = (LOCK_CODE,) if sample else CODES
+    sweep = (VTUNE_LOCK, VTUNE_LOCK + VOUT_RANGE[2], VOUT_RANGE[2]) if sample else VOUT_RANGE
+    run(setup, "currents", currents_deck(setup, output, codes, sweep))
+    sweeps = read_sweeps(output, codes)
+    log = run(setup, "offset", offset_deck(setup))
+    offsets = {"buffer": printed(log, "skew_ps") * 1e-12, "sharp": printed(log, "skew_spare_ps") * 1e-12}
 
     # net charge against the skew at the PFD pins: a run at zero skew, a probe where the static current would
     # cancel its charge, and the secant through both, whose zero lies within a few ps of the probe
-    # the sharp reference runs at the probe's skew and is corrected on the same slope
+    first = figures(run(setup, "charge_0", charge_deck(setup, -offsets["buffer"], True)))
     vout, up, down = sweeps[LOCK_CODE]
     i_lock = (at_vout(vout, up, VTUNE_LOCK) + at_vout(vout, down, VTUNE_LOCK)) / 2
     step = first_probe(first["charge"], i_lock * 1e-6)
-    probe = pool.submit(run, setup, "charge_1", charge_deck(setup, step - offsets["buffer"], False))
-    sharp = figures(run(setup, "charge_sharp", charge_deck(setup, step - offsets["sharp"], False, reference="sharp")))
-    second = figures(probe.result())
+    second = figures(run(setup, "charge_1", charge_deck(setup, step - offsets["buffer"], False)))
     points = [(first["skew"], first["charge"]), (second["skew"], second["charge"])]
     error, slope = secant(*points)
-    error_sharp = sharp["skew"] - sharp["charge"] / slope
     zero_charge = zero_skew_charge(points, slope)
-    noise = printed(noise_run.result(), "noise_pa")
-    pool.shutdown()
 
-    for code in CODES:
-        vout, up, down = sweeps[code]
-        i_up, i_down = at_vout(vout, up, VTUNE_LOCK), at_vout(vout, down, VTUNE_LOCK)
-        print(f"i_up_code{code}_ua = {i_up:.2f}")
-        print(f"i_dn_code{code}_ua = {i_down:.2f}")
-        print(f"mismatch_code{code}_pct = {mismatch_pct(i_up, i_down):.3f}")
-    value, code, level = worst_mismatch(sweeps)
-    print(f"# worst mismatch at code {code} and vout {level:.2f} V")
-    print(f"pump_mismatch_worst_pct = {abs(value):.3f}")
-    print(f"pump_mismatch_worst_signed_pct = {value:.3f}")
+    # the sharp reference runs at the probe's skew and is corrected on the same slope
+    if with_sharp:
+        sharp = figures(run(setup, "charge_sharp", charge_deck(setup, step - offsets["sharp"], False, reference="sharp")))
+    if sample:
+        print("# mismatch sample: currents at the lock point alone and no noise")
+    else:
+        noise = printed(run(setup, "noise", noise_deck(setup)), "noise_pa")
+        for code in CODES:
+            vout, up, down = sweeps[code]
+            i_up, i_down = at_vout(vout, up, VTUNE_LOCK), at_vout(vout, down, VTUNE_LOCK)
+            print(f"i_up_code{code}_ua = {i_up:.2f}")
+            print(f"i_dn_code{code}_ua = {i_down:.2f}")
+            print(f"mismatch_code{code}_pct = {mismatch_pct(i_up, i_down):.3f}")
+        value, code, level = worst_mismatch(sweeps)
+        print(f"# worst mismatch at code {code} and vout {level:.2f} V")
+        print(f"pump_mismatch_worst_pct = {abs(value):.3f}")
+        print(f"pump_mismatch_worst_signed_pct = {value:.3f}")
     print(f"pfd_overlap_ps = {first['overlap']:.2f}")
     for skew, charge in points:
         print(f"# skew {skew * 1e12:+.3f} ps at the pins gives {charge * 1e15:+.4f} fC a cycle")
-    print(f"# sharp reference: skew {sharp['skew'] * 1e12:+.3f} ps gives {sharp['charge'] * 1e15:+.4f} fC a cycle")
+    if with_sharp:
+        print(f"# sharp reference: skew {sharp['skew'] * 1e12:+.3f} ps gives {sharp['charge'] * 1e15:+.4f} fC a cycle")
     print(f"path_offset_ps = {offsets['buffer'] * 1e12:.3f}")
     print(f"charge_at_zero_delay_fc = {abs(zero_charge) * 1e15:.3f}")
     print(f"charge_at_zero_delay_signed_fc = {zero_charge * 1e15:.3f}")
     print(f"charge_slope_ua = {slope * 1e6:.1f}")
     print(f"static_phase_error_ps = {abs(error) * 1e12:.3f}")
     print(f"static_phase_error_signed_ps = {error * 1e12:.3f}")
-    print(f"charge_at_zero_delay_sharp_ref_signed_fc = {zero_skew_charge([(sharp['skew'], sharp['charge'])], slope) * 1e15:.3f}")
-    print(f"static_phase_error_sharp_ref_signed_ps = {error_sharp * 1e12:.3f}")
-    print(f"pump_noise_1mhz_pa = {noise:.2f}")
+    if with_sharp:
+        error_sharp = sharp["skew"] - sharp["charge"] / slope
+        print(f"charge_at_zero_delay_sharp_ref_signed_fc = {zero_skew_charge([(sharp['skew'], sharp['charge'])], slope) * 1e15:.3f}")
+        print(f"static_phase_error_sharp_ref_signed_ps = {error_sharp * 1e12:.3f}")
+    if not sample:
+        print(f"pump_noise_1mhz_pa = {noise:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")

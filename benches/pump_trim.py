@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import blocks  # noqa: E402
 import loop_gain  # noqa: E402
 import measure  # noqa: E402
+import pump  # noqa: E402
 
 CODES = range(32)
 # the lock bands' gains at slow, tt and fast give trim codes 10 and 11 (340 to 380 MHz/V) in the blocks command, and
@@ -25,15 +26,61 @@ GAINS = [250e6 + 1e6 * index for index in range(201)]
 LOADS = (0.3e-12, 0.55e-12)
 
 
+def currents_deck(setup, vout):
+    """The circuit of the blocks command's pump current runs, with the trim code and the switch pairs from kit
+    inverters, so that one run takes each switch pair at every code."""
+    vdd = setup["vdd"]
+    steps = []
+    for code in CODES:
+        steps += [f"alter vbit{index} dc={vdd * (1 - bit)}" for index, bit in enumerate(pump.bits(code, 5))]
+        for direction in ("up", "down"):
+            steps += [f"alter vswitch_up dc={vdd if direction == 'up' else 0}",
+                      f"alter vswitch_dn dc={vdd if direction == 'down' else 0}",
+                      "op",
+                      "let current = abs(i(vout))",
+                      f'echo "current_{direction}_{code} = $&current"']
+    trims = "\n".join(f"vbit{index} bit{index}_in 0 0\nxtrim{index} trim{index} bit{index}_in vdd 0 sg13g2_inv_1"
+                       for index in range(5))
+    steps = "\n".join(steps)
+    return f"""pump current at every trim code
+{pump.includes(setup)}
+.options method=trap
+""" + blocks.bias_block(vdd) + f"""
+* switch pairs
+vswitch_up up_in 0 0
+vswitch_dn dn_in 0 0
+xup_inv upb up_in vdd 0 sg13g2_inv_1
+xup_buf up upb vdd 0 sg13g2_inv_1
+xdn_inv dnb dn_in vdd 0 sg13g2_inv_1
+xdn_buf dn dnb vdd 0 sg13g2_inv_1
+
+* trim code
+{trims}
+
+xcp vdd 0 up upb dn dnb icp trim0 trim1 trim2 trim3 trim4 tie_low {blocks.pins(1, 2)}
++ vforce_lo vforce_mid vforce_hi cpout c1 cp
+xlpf cpout c1 vtune 0 lpf
+vout cpout 0 {vout:.5f}
+.control
+set num_threads=1
+{pump.CONVERGENCE}
+{steps}
+.endc
+.end
+"""
+
+
 def main():
     begun = time.time()
     setup = measure.signoff_setup("sg13g2_tiehi")
 
     # both switch pairs at every code, the output held at the mid force level as in the blocks command
     vmid = blocks.levels(setup)["vforce_mid"]
-    runs = [lambda code=code, direction=direction: blocks.pump_dc(setup, code, direction, vmid)
-            for code in CODES for direction in ("up", "down")]
-    *found, elements = measure.run_together(runs + [lambda: blocks.filter_values(setup)], blocks.WORKERS)
+    printed = measure.run(setup, "currents", currents_deck(setup, vmid))
+    found = [printed.get(f"current_{direction}_{code}") for code in CODES for direction in ("up", "down")]
+    if None in found:
+        raise measure.MeasureError(f"the currents run printed {len(found) - found.count(None)} of {len(found)} currents")
+    elements = blocks.filter_values(setup)
     currents = {code: (found[2 * code] + found[2 * code + 1]) / 2 for code in CODES}
     error, code = measure.trim_line_error(currents)
 

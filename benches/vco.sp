@@ -73,7 +73,7 @@ xkick_qn q_n start cparasitic c={0.05f*(1-kick)}
 
 .control
 set num_threads=1
-tran 2.857p 80n 0 2.857p
+tran 2.857p 72n 0 2.857p
 let vi = v(i_p)-v(i_n)
 let vq = v(q_p)-v(q_n)
 

@@ -54,7 +54,7 @@ Ports
 
 Inside the IP the control block drives the analog part through en, band[3:0], trim[4:0], force, force_sel[1:0] and dcc_on, and reads fb and fb_phase[3:0] from the ÷16.
 
-The PFD takes each input at a level well above mid-supply, so the instant at which it takes an edge depends on the edge's rate. The static phase error, the pump's charge at zero skew and the reference spur are given for the ref_clk drive above, with fb from the ÷16's own output stages. A sharper or slower reference edge, or more load on fb, moves the static phase error. Through two inverters of 1.5/3 and 3/6 µm in place of the kit buffer the worst of eight samples moves from 17.4 to 20.5 ps at tt, 23.3 to 27.4 ps at slow and 12.1 to 14.3 ps at fast, with fb ahead of ref in both (pump bench, schematic, ``signoff sim signoff/floqtx.toml pump`` at each corner on the working tree before commit, every sample).
+The PFD takes each input at a level well above mid-supply, so the instant at which it takes an edge depends on the edge's rate. The static phase error, the pump's charge at zero skew and the reference spur are given for the ref_clk drive above, with fb from the ÷16's own output stages. A sharper or slower reference edge, or more load on fb, moves the static phase error. Through two inverters of 1.5/3 and 3/6 µm in place of the kit buffer the worst of eight samples moves from 17.4 to 20.5 ps at tt, 23.3 to 27.4 ps at slow and 12.1 to 14.3 ps at fast, and the worst sample has fb ahead of ref at every corner with either drive (pump bench, schematic, in the clean-clone CI run of commit 732efc1, which ran the sharp reference in every sample; CI now runs it at nominal alone, and ``PUMP_SHARP_SAMPLES=1`` brings it back into every sample).
 
 Register map
 ------------

@@ -507,6 +507,21 @@ CI over 40 minutes (clean-clone CI runs, and the loop and blocks commands at tt 
 
    With the two kept, the clean-clone CI run of commit 533d4a0 took 3596 s against 4056 s, with 409.4 CPU minutes of benches against 467.4, and the blocks command chose the same band at every corner. The loop bench, the blocks command and the range bench still hold two thirds of CI's simulation, and the two commands each characterise the QVCO near the lock band on their own. CI stays over its limit and is listed.
 
+QVCO characterised from an unsettled start (blocks command and loop bench, every corner)
+   The blocks command counted its QVCO runs over 12 to 22 ns and the loop bench its forced runs over 20 to 30 ns, both from the operating point. As the tanks start, their common level falls 0.146 V (0.612 to 0.466 V at tt), and through the coupling caps it pulls the varactor bias down to 0.79 V and the bank's off level to 0.48 V, against 0.85 and 0.567 V running. Those nodes creep back over tens of nanoseconds, so the counts read about 15 MHz high at tt and were still falling, and the pushing read between two such runs was a snapshot of the creep. Both now start the tanks at their running level, read from a 5 ns run at band 7 for each supply, and count from 5 to 8.5 ns, where the centre tap stays within 0.2 mV of its start. At tt the lock point moved from 0.575 V (blocks) and 0.635 V (loop) to 0.623 V in both, the VCO gain there from 328.9 and 351.1 MHz/V to 340.6 and 341.6 MHz/V, the trim from 12 to 11, and the loop's VCO offset over the first five transistor cycles from 3.885 to 0.214 MHz (signoff sim blocks and loop --corner tt while working, extracted ÷2).
+
+CI over two hours on two cores (clean-clone CI runs, and single benches while working)
+   CI must land within 7200 s on a machine of two cores. The clean-clone CI run of commit 732efc1 printed 767 CPU minutes on a loaded 8-core machine that runs the loop bench's 7 ns search deck 1.8 times slower than the one of the runs above, and its loop, blocks and range benches ran into their time-outs. What was done, each checked at tt against the same decks of the earlier run (signoff sim BENCH --corner tt while working):
+
+   - The ÷2 is simulated from Magic's netlist with its parallel fingers merged (``layout/merge_fingers.py``, through the cell's ``extracted`` key). A range deck took 38 CPU seconds against 63 with the same frequency to 0.001 MHz. Merged into one device with ng fingers, the kit model gave a ÷2 that divided to 11.44 GHz against 9.08 GHz, so the merged device is the mean finger with m. Kept.
+   - KLU took 7 to 22 % off the transients, but with it a band-12 QVCO deck of the blocks command at fast failed its source stepping and hung in the transient's operating point, and a pump charge deck gave NaN in the bias cell's mirror. Not kept.
+   - The blocks command starts its QVCO runs settled (the entry above), searches one band at a time, reads the ripple over 10 cycles in place of 16 and the kicked runs at 100 steps a cycle over half a cycle, which moved the VCO's share of jitter by under 0.0001 ps: 46.3 against 13.6 CPU minutes at tt. Kept.
+   - The loop bench takes its forced and search runs settled, runs one settling run, from the reference 20 ps early, which ended further from zero than the late one at every corner, and reads the ripple over 10 cycles: 75.2 against 32.7 CPU minutes at tt. Kept.
+   - A pump bench sample runs only what the sampled row reads (the offset, the two charge runs and the currents at the lock point), and the nominal run everything: the corner went from 18.0 to 8.5 CPU minutes at tt with every sample's static phase error the same to 0.001 ps. A 25 ps step with a fine grid around the edge took a third of the CPU but moved one sample by 0.2 ps. Not kept.
+   - The trim bench's 64 pump operating points run in one deck (5.0 against 1.9 CPU minutes at tt), the ÷2's search steps 1 GHz and halves six times onto the same 1/64 GHz grid (26.4 against 10.7 CPU minutes over the three corners, the same f_max), the divider chain runs five fb periods in place of six, the I/Q buffer bench 100 steps a cycle, the corrector bench 50, and the flow one thread, whose layout and slacks came out the same. Kept.
+   - Counting the range bench after a vtune step within one run left it 6.2 MHz off 7 to 8 ns after the step, and stepping bands within one run rang by 5 to 20 MHz. Not kept.
+   - Starting the iq bench's window earlier is not possible: its correctors are still moving at 30 ns (listed with the iq output rows).
+
 Logic and model
 ---------------
 

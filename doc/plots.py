@@ -66,7 +66,7 @@ def ranges(folder, output):
 
 
 def lock(folder, output):
-    """The two settling runs with the transistor run's ten cycles and the model's, from a loop bench folder."""
+    """The settling run with the transistor run's ten cycles and the model's, from a loop bench folder."""
     with open(os.path.join(folder, "settling.csv")) as handle:
         settling = list(csv.DictReader(handle))
     with open(os.path.join(folder, "phase_error.csv")) as handle:
@@ -75,9 +75,8 @@ def lock(folder, output):
         raise SystemExit(f"{folder}: {len(settling)} settling and {len(transistor)} transistor cycles, expected 10 or more")
     cycles = [int(row["cycle"]) for row in settling]
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for name in ("early", "late"):
-        axes.plot(cycles, [float(row[f"{name}_error_ps"]) for row in settling], marker=".",
-                  label=f"settling run, reference {name}, behavioural oscillator and dividers")
+    axes.plot(cycles, [float(row["error_ps"]) for row in settling], marker=".",
+              label="settling run, reference 20 ps early, behavioural oscillator and dividers")
     axes.plot([int(row["cycle"]) for row in transistor], [float(row["error_ps"]) for row in transistor], marker="o",
               markersize=3, label="transistor run")
     axes.plot([int(row["cycle"]) for row in transistor], [float(row["model_error_ps"]) for row in transistor],
@@ -86,7 +85,7 @@ def lock(folder, output):
     axes.axhline(0, color="0.5", linewidth=0.8)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("fb minus ref at the PFD (ps)")
-    axes.set_title("Lock at tt from 50 ps on transistors and ±20 ps in the settling runs\n"
+    axes.set_title("Lock at tt from 50 ps on transistors and 20 ps in the settling run\n"
                    "schematic blocks with the extracted ÷2 (loop bench, signoff run)", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -38,7 +38,7 @@ SOURCES = {
 
 # figures of a bench that come from another of its runs
 FIGURE_SOURCES = {
-    "loop.lock_error_ps": "settling runs from 20 ps early and late, behavioural oscillator and dividers, the other blocks on transistors",
+    "loop.lock_error_ps": "settling run from 20 ps early, behavioural oscillator and dividers, the other blocks on transistors",
 }
 
 

@@ -3,7 +3,8 @@ set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$root/build/flow}
-cores=${FLOW_CORES:-2}
+# one thread gives the same layout for less cpu, since the idle threads of the placer and the global router spin
+cores=${FLOW_CORES:-1}
 
 for name in FLOW_HOME PDK_ROOT; do
   eval value=\${$name:-}

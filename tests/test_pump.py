@@ -1,9 +1,12 @@
 import os
+import re
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import pump  # noqa: E402
+import waves  # noqa: E402
 
 
 def charge(delay, zero, up=420e-6, down=380e-6):
@@ -181,6 +184,53 @@ class Decks(unittest.TestCase):
         self.assertNotIn("xref_port", text)
         self.assertNotIn("xfb_port", text)
         self.assertIn("xref_port ref_port ref ", pump.charge_deck(self.setup, 0.0, False))
+
+
+class Sweeps(unittest.TestCase):
+    def write(self, folder, code, side, rows):
+        with open(os.path.join(folder, f"currents_{code}_{side}.txt"), "w") as handle:
+            handle.write("".join(f" {vout} {current} \n" for vout, current in rows))
+
+    def test_lock_point_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, 11, "up", [(0.57, 433.2e-6), (0.59, 433.5e-6)])
+            self.write(folder, 11, "dn", [(0.57, -433.0e-6), (0.59, -432.9e-6)])
+            vout, up, down = pump.read_sweeps(os.path.join(folder, "currents"), (11,))[11]
+        self.assertAlmostEqual(pump.at_vout(vout, up, pump.VTUNE_LOCK), 433.2)
+        self.assertAlmostEqual(pump.at_vout(vout, down, pump.VTUNE_LOCK), 433.0)
+
+    def test_unequal_or_short_tables_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, 11, "up", [(0.57, 1e-4), (0.59, 1e-4)])
+            self.write(folder, 11, "dn", [(0.57, -1e-4), (0.61, -1e-4)])
+            with self.assertRaises(pump.PumpError):
+                pump.read_sweeps(os.path.join(folder, "currents"), (11,))
+            self.write(folder, 11, "dn", [(0.57, -1e-4)])
+            with self.assertRaises(waves.WaveError):
+                pump.read_sweeps(os.path.join(folder, "currents"), (11,))
+
+    def test_lock_sweep_deck(self):
+        text = pump.currents_deck(Decks.setup, "currents", (11,), (0.57, 0.59, 0.02))
+        self.assertEqual(text.count("dc vout 0.57 0.6 0.02"), 2)
+        self.assertEqual(text.count("wrdata"), 2)
+
+
+class TrimCurrents(unittest.TestCase):
+    def test_every_code_and_pair_once(self):
+        sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+        import pump_trim
+        text = pump_trim.currents_deck(Decks.setup, 0.5698)
+        names = re.findall(r'(?m)^echo "(current_(up|down)_(\d+)) = ', text)
+        self.assertEqual(len({name for name, _, _ in names}), 64)
+        self.assertEqual(text.count("\nop\n"), 64)
+        self.assertIn("vout cpout 0 0.56980", text)
+        # code 11 has bits 0, 1 and 3 set, each through an inverter
+        control = text[text.index(".control"):]
+        block = control[:control.index('echo "current_up_11')]
+        block = block[block.rindex('echo "current_down_10'):]
+        self.assertEqual(re.findall(r"alter vbit(\d) dc=(\S+)", block),
+                         [("0", "0.0"), ("1", "0.0"), ("2", "1.2"), ("3", "0.0"), ("4", "1.2")])
+        self.assertIn("alter vswitch_up dc=1.2\nalter vswitch_dn dc=0\nop", block)
 
 
 if __name__ == "__main__":

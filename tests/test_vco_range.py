@@ -110,6 +110,13 @@ class Start(unittest.TestCase):
         self.assertIn("v(xqvco.xcore_i.vp)=0.8500", text)
         self.assertNotIn("v(i_p)=0.4700", text)
 
+    def test_deck_counts_at_fifty_steps_a_cycle(self):
+        setup = {"header": "header.spice", "netlist": "cells.spice", "extra": "", "vdd": 1.2}
+        text = vco_range.point_deck(setup, 3, 0.85, {"tank": 0.47, "vvar": 0.85, "bank": 0.56}, 8e-9)
+        self.assertIn(".options method=trap", text)
+        self.assertIn("tran 3.1250e-12 8.000000e-09 0.000000e+00 3.1250e-12", text)
+        self.assertIn("vcontrol cpout 0 0.85000", text)
+
     def test_point_out_of_range_fails(self):
         setup = {"vdd": 1.2}
         levels = {"tank": 0.47, "vvar": 0.85, "bank": 0.56}

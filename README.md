@@ -18,9 +18,9 @@ The logic (`rtl/`, SystemVerilog) powers the loop up, searches the sixteen bands
 
 ## Results
 
-The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, on its extracted netlist. Every floqtx bench simulates both ÷2 instances as extracted, and the other blocks as schematics with estimated wire loads. Unless a row names another run, the figures come from the clean-clone CI run of commit 2d19e12 (`signoff run` on both configurations), which took 3520 s on a quiet 8-core machine and gave every figure of the run of commit 533d4a0 (3596 s). The datasheet (`doc/datasheet.rst`) holds every row at every corner, generated from that run, with the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. The rows that are not met are listed in `signoff/pending` with their reasons and attempts. Every row of the specification is met at every corner; the misses are own rows of the loop bench's VCO offset, the I/Q buffers and their correctors.
+The CML ÷2 is drawn (`layout/div2.py`, see `doc/layout.rst`) and signed off alone in `signoff/div2.toml`, on its extracted netlist. Every floqtx bench simulates both ÷2 instances as extracted, through Magic's netlist with its parallel fingers merged into one device with the kit model's m (`layout/merge_fingers.py`, run by `make layout`; 15 devices a cell in place of 111, every capacitance kept), and the other blocks as schematics with estimated wire loads. Unless a row names another run, the figures come from the clean-clone CI run of commit 2d19e12 (`signoff run` on both configurations), which took 3520 s on a quiet 8-core machine and gave every figure of the run of commit 533d4a0 (3596 s). The datasheet (`doc/datasheet.rst`) holds every row at every corner, generated from that run, with the ports, the register map, the start-up sequence and the areas. Rows marked own are the project's own rows in `signoff/floqtx.toml`. The rows that are not met are listed in `signoff/pending` with their reasons and attempts. Every row of the specification is met at every corner; the misses are own rows of the loop bench's VCO offset, the I/Q buffers and their correctors.
 
-The closed loop is simulated in two kinds of run a corner from the same presets, as the specification allows where one run would take over 30 minutes: ten reference cycles with every block on transistors from a 50 ps phase error, and settling runs with the oscillator and dividers behavioural (a ÷32 phase integrator on the QVCO's forced-run tuning curve and the QVCO's measured load on vtune, fb driven through a copy of the ÷16's fb inverters, with the pump, the PFD overlap and the reference buffer's delay measured in the same bench) and every other block on transistors. The settling runs start from the model's settled vtune and C1 with the reference 20 ps early and 20 ps late, side by side and beside the transistor run, and run as many cycles as the model needs for its own transient to stay under 1 ps. The lock figure is the worse of the two over their last five cycles.
+The closed loop is simulated in two kinds of run a corner from the same presets, as the specification allows where one run would take over 30 minutes: ten reference cycles with every block on transistors from a 50 ps phase error, and a settling run with the oscillator and dividers behavioural (a ÷32 phase integrator on the QVCO's forced-run tuning curve and the QVCO's measured load on vtune, fb driven through a copy of the ÷16's fb inverters, with the pump, the PFD overlap and the reference buffer's delay measured in the same bench) and every other block on transistors. The settling run starts from the model's settled vtune and C1 with the reference 20 ps early, and runs as many cycles as the model needs for its own transient to stay under 1 ps. The lock figure is its largest error over the last five cycles.
 
 | row | figure | limit | corners | source and run |
 |---|---|---|---|---|
