@@ -186,7 +186,7 @@ Unless a row names another, the figures come from the clean-clone CI run of comm
 Performance
 -----------
 
-The table holds every row of the specification and the project's own rows, with the worst figure at each corner over its mismatch samples and swept conditions. The corners are tt (1.2 V, 27 °C), slow (slow process, 1.14 V, 125 °C) and fast (fast process, 1.26 V, -40 °C). Rows held at tt alone show one figure. The source column says whether a figure comes from the model, from schematics or from the extracted ÷2. Every floqtx bench simulates both ÷2 instances as extracted from the drawn layout, and the other blocks as schematics with estimated wire loads. Jitter, supply jitter, spur, lock time, bandwidth and phase margin are model figures on parameters that the blocks command measures at the same corner. The closed loop is simulated from the same presets in ten reference cycles with every block on transistors from a 50 ps phase error, which give the cycle count, the correction, the power and the model comparison, and in two settling runs with the oscillator and dividers behavioural and fitted at that corner, which give the lock error. The settling runs start with C1 and vtune at the model's settled state and the reference 20 ps early in one and 20 ps late in the other. They run until the model's own transient from either start is under 1 ps, and the lock error is the worse of the two over their last five cycles. The integrated jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The table holds every row of the specification and the project's own rows, with the worst figure at each corner over its mismatch samples and swept conditions. The corners are tt (1.2 V, 27 °C), slow (slow process, 1.14 V, 125 °C) and fast (fast process, 1.26 V, -40 °C). Rows held at tt alone show one figure. The source column says whether a figure comes from the model, from schematics or from the extracted ÷2. Every floqtx bench simulates both ÷2 instances as extracted from the drawn layout (Magic's netlist with its parallel fingers merged), and the other blocks as schematics with estimated wire loads. Jitter, supply jitter, spur, lock time, bandwidth and phase margin are model figures on parameters that the blocks command measures at the same corner. The closed loop is simulated from the same presets in ten reference cycles with every block on transistors from a 50 ps phase error, which give the cycle count, the correction, the power and the model comparison, and in a settling run with the oscillator and dividers behavioural and fitted at that corner, which gives the lock error. The settling run starts with C1 and vtune at the model's settled state and the reference 20 ps early. It runs until the model's own transient is under 1 ps, and the lock error is its largest over the last five cycles. The integrated jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. include:: results_table.rst
 

@@ -241,7 +241,7 @@ Pump noise of 50 pA/rtHz at 1 MHz, mostly the replica's (pump noise deck, tt)
    .noise with both switches on put 41 pA/rtHz on the replica's source and 23 on its sink, which the servo copied into the main pump with the mirror ratio of 8, and 14 on the up source, mostly flicker at 0.5 um. The replica is now half the main pump and both sources are 1 um long. With the sinks as scaled above, the noise at 1 MHz reads 23.4, 23.0 and 23.9 pA/rtHz at tt, slow and fast, and 24.9 pA/rtHz at the fast process, 125 C and 1.14 V before the scaling. The replica's source gives 13.9, its sink 11.3 and the up source 9.8 pA/rtHz at tt. The pump takes 134 to 178 uA more before the scaling. The worst mismatch over vout 0.35 to 0.85 V rises at slow from 0.53 to 1.47 %, and read 2.76 % in one sample before the scaling, probably from the longer sources' headroom at 1.14 V, which is not traced. It is 0.12 % at tt and 0.05 % at fast.
 
 Static phase error understated by equal input buffers (pump bench, every corner)
-   The bench drove ref and fb each through a kit sg13g2_buf_4, while in the top level fb comes from the ÷16's 1.5/3 um inverter, whose edge is slower. The PFD's input stage pulls its clock node down through two 2 um NMOS in series against a 4 um PMOS, so it switches well above mid-supply and takes a slower edge later. The bench now drives ref through 50 ohm and a kit buffer and fb through a copy of the ÷16's three output stages, each with its wire and one kit inverter input of control-block load, and reads the skew at the PFD pins. The worst static phase error over eight samples is 17.4, 23.3 and 12.1 ps at tt, slow and fast in place of 5.53, 7.07 and 4.51 ps, and the charge at zero skew 2.84, 3.93 and 1.94 fC at nominal in place of 0.05 to 0.19 fC (signoff sim pump at each corner with eight samples while working). The specification's row holds, so the circuit is unchanged, and the own row of the charge at zero skew is listed.
+   The bench drove ref and fb each through a kit sg13g2_buf_4, while in the top level fb comes from the ÷16's 1.5/3 um inverter, whose edge is slower. The PFD's input stage pulls its clock node down through two 2 um NMOS in series against a 4 um PMOS, so it switches well above mid-supply and takes a slower edge later. The bench now drives ref through 50 ohm and a kit buffer and fb through a copy of the ÷16's three output stages, each with its wire and one kit inverter input of control-block load, and reads the skew at the PFD pins. The worst static phase error over eight samples is 17.4, 23.3 and 12.1 ps at tt, slow and fast in place of 5.53, 7.07 and 4.51 ps, and the charge at zero skew 2.84, 3.93 and 1.94 fC at nominal in place of 0.05 to 0.19 fC (pump bench at each corner with eight samples, clean-clone CI run of commit 77d12ed). The specification's row holds, so the circuit is unchanged, and the own row of the charge at zero skew is listed.
 
 Quadrature VCO
 --------------
@@ -507,20 +507,24 @@ CI over 40 minutes (clean-clone CI runs, and the loop and blocks commands at tt 
 
    With the two kept, the clean-clone CI run of commit 533d4a0 took 3596 s against 4056 s, with 409.4 CPU minutes of benches against 467.4, and the blocks command chose the same band at every corner. The loop bench, the blocks command and the range bench still hold two thirds of CI's simulation, and the two commands each characterise the QVCO near the lock band on their own. CI stays over its limit and is listed.
 
-QVCO characterised from an unsettled start (blocks command and loop bench, every corner)
-   The blocks command counted its QVCO runs over 12 to 22 ns and the loop bench its forced runs over 20 to 30 ns, both from the operating point. As the tanks start, their common level falls 0.146 V (0.612 to 0.466 V at tt), and through the coupling caps it pulls the varactor bias down to 0.79 V and the bank's off level to 0.48 V, against 0.85 and 0.567 V running. Those nodes creep back over tens of nanoseconds, so the counts read about 15 MHz high at tt and were still falling, and the pushing read between two such runs was a snapshot of the creep. Both now start the tanks at their running level, read from a 5 ns run at band 7 for each supply, and count from 5 to 8.5 ns, where the centre tap stays within 0.2 mV of its start. At tt the lock point moved from 0.575 V (blocks) and 0.635 V (loop) to 0.623 V in both, the VCO gain there from 328.9 and 351.1 MHz/V to 340.6 and 341.6 MHz/V, the trim from 12 to 11, and the loop's VCO offset over the first five transistor cycles from 3.885 to 0.214 MHz (signoff sim blocks and loop --corner tt while working, extracted ÷2).
+QVCO characterised from an unsettled start (blocks command, every corner)
+   The blocks command counted its QVCO runs over 12 to 22 ns from the operating point. As the tanks start, their common level falls 0.146 V (0.612 to 0.466 V at tt), and through the coupling caps it pulls the varactor bias down to 0.79 V and the bank's off level to 0.48 V, against 0.85 and 0.567 V running. Those nodes creep back over tens of nanoseconds, so the counts read about 15 MHz high at tt and were still falling, and the pushing read between two such runs was a snapshot of the creep. The runs now start the tanks at their running level, read from a 5 ns run at band 7 for each supply, and count from 5 to 8.5 ns, where the centre tap stays within 0.2 mV of its start. At tt the lock point moved from 0.575 to 0.623 V, near the transistor loop's 0.635 V, the VCO gain there from 328.9 to 340.6 MHz/V and the trim from 12 to 11 (signoff sim blocks --corner tt while working, extracted ÷2).
+
+   The same start on the loop bench's forced and search runs read the lock point at 0.623 V and the VCO offset over the first five transistor cycles at 0.214 MHz at tt, against 3.885 MHz. At slow the transistor run, which starts at its running charge, then began 8.291 MHz off the curve, its correction read -10.123 ps and the model agreed to 17.68 % (signoff sim loop --corner slow while working). One start for the forced and the transistor runs is not built, and the loop keeps its 30 ns forced runs (loop_vco_offset stays listed).
 
 CI over two hours on two cores (clean-clone CI runs, and single benches while working)
    CI must land within 7200 s on a machine of two cores. The clean-clone CI run of commit 732efc1 printed 767 CPU minutes on a loaded 8-core machine that runs the loop bench's 7 ns search deck 1.8 times slower than the one of the runs above, and its loop, blocks and range benches ran into their time-outs. What was done, each checked at tt against the same decks of the earlier run (signoff sim BENCH --corner tt while working):
 
-   - The ÷2 is simulated from Magic's netlist with its parallel fingers merged (``layout/merge_fingers.py``, through the cell's ``extracted`` key). A range deck took 38 CPU seconds against 63 with the same frequency to 0.001 MHz. Merged into one device with ng fingers, the kit model gave a ÷2 that divided to 11.44 GHz against 9.08 GHz, so the merged device is the mean finger with m. Kept.
+   - The ÷2 is simulated from Magic's netlist with its parallel fingers merged (``layout/merge_fingers.py``, through the cell's ``extracted`` key). A range deck took about 40 CPU seconds against 63 with the same frequency to 0.001 MHz. Merged into one device with ng fingers, the kit model gave a ÷2 that divided to 11.44 GHz against 9.08 GHz, so the merged device is the mean finger with m. Kept.
    - KLU took 7 to 22 % off the transients, but with it a band-12 QVCO deck of the blocks command at fast failed its source stepping and hung in the transient's operating point, and a pump charge deck gave NaN in the bias cell's mirror. Not kept.
-   - The blocks command starts its QVCO runs settled (the entry above), searches one band at a time, reads the ripple over 10 cycles in place of 16 and the kicked runs at 100 steps a cycle over half a cycle, which moved the VCO's share of jitter by under 0.0001 ps: 46.3 against 13.6 CPU minutes at tt. Kept.
-   - The loop bench takes its forced and search runs settled, runs one settling run, from the reference 20 ps early, which ended further from zero than the late one at every corner, and reads the ripple over 10 cycles: 75.2 against 32.7 CPU minutes at tt. Kept.
+   - The blocks command starts its QVCO runs settled (the entry above), searches one band at a time, reads the ripple over 10 cycles in place of 16 and the kicked runs at 100 steps a cycle over half a cycle, which moved the VCO's share of jitter by under 0.0001 ps. Kept.
+   - The loop bench runs one settling run, from the reference 20 ps early, which ended further from zero than the late one at every corner, and reads the ripple over 10 cycles. Kept. Its forced runs from the settled start (the entry above). Not kept.
    - A pump bench sample runs only what the sampled row reads (the offset, the two charge runs and the currents at the lock point), and the nominal run everything: the corner went from 18.0 to 8.5 CPU minutes at tt with every sample's static phase error the same to 0.001 ps. A 25 ps step with a fine grid around the edge took a third of the CPU but moved one sample by 0.2 ps. Not kept.
-   - The trim bench's 64 pump operating points run in one deck (5.0 against 1.9 CPU minutes at tt), the ÷2's search steps 1 GHz and halves six times onto the same 1/64 GHz grid (26.4 against 10.7 CPU minutes over the three corners, the same f_max), the divider chain runs five fb periods in place of six, the I/Q buffer bench 100 steps a cycle, the corrector bench 50, and the flow one thread, whose layout and slacks came out the same. Kept.
+   - The trim bench's 64 pump operating points run in one deck (5.0 against 1.9 CPU minutes at tt), the ÷2's search steps 1 GHz and halves six times onto the same 1/64 GHz grid (26.4 against 10.7 CPU minutes over the three corners, the same trials and f_max on Magic's netlist), the divider chain runs five fb periods in place of six, the I/Q buffer bench 100 steps a cycle, the corrector bench 50, and the flow one thread, whose layout and slacks came out the same. Kept.
    - Counting the range bench after a vtune step within one run left it 6.2 MHz off 7 to 8 ns after the step, and stepping bands within one run rang by 5 to 20 MHz. Not kept.
    - Starting the iq bench's window earlier is not possible: its correctors are still moving at 30 ns (listed with the iq output rows).
+
+   The clean-clone CI run of commit 77d12ed then took 3743 s and 436.8 CPU minutes on the same loaded 8-core machine, with the loop bench at 43.0, 41.6 and 54.0 CPU minutes (75.2, 73.8 and 92.5 before), the blocks command at 15.5, 15.1 and 20.5 (46.3 and 42.4 at tt and slow before) and the range bench at 24.8, 23.4 and 26.4. That is still about 220 minutes on two cores, and CI stays listed (ci_time). With the merged netlist the ÷2 reads 9.0625 GHz at tt against 9.078 GHz, one step of the search's grid, and the iq bench's output rows moved within their listed misses (1.0 to 4.9, 0.5 to 11.3 and 0.5 to 4.6 degrees).
 
 Logic and model
 ---------------
