@@ -305,6 +305,12 @@ echo "noise_pa = $&noise_pa"
 """
 
 
+# the operating point before a transient failed under source stepping alone at one slow mismatch sample, where
+# ngspice's own order (gmin stepping first) finds it; such a deck is run again in that order, and says so
+OP_FAILED = re.compile(r"source stepping failed|Transient op failed|Transient solution failed")
+OWN_ORDER = "* ngspice's own operating-point order, since source stepping alone found no operating point"
+
+
 def run(setup, name, text):
     folder = setup["folder"]
     path = os.path.join(folder, f"{name}.sp")
@@ -312,6 +318,11 @@ def run(setup, name, text):
         handle.write(text)
     done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
+    if OP_FAILED.search(log) and CONVERGENCE in text:
+        print(f"# {name}: source stepping found no operating point, run again in ngspice's own order")
+        with open(os.path.join(folder, f"{name}_source_stepping.log"), "w") as handle:
+            handle.write(log)
+        return run(setup, name, text.replace(CONVERGENCE, OWN_ORDER))
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
     failed = re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|meas\S* failed|failed!", log)

@@ -145,6 +145,48 @@ class Printed(unittest.TestCase):
                 pump.printed(log, "charge_fc")
 
 
+class Rerun(unittest.TestCase):
+    """A deck whose operating point source stepping cannot find runs again in ngspice's own order, once."""
+
+    def fake(self, logs):
+        decks = []
+
+        def run(command, cwd, capture_output, text):
+            with open(command[-1]) as handle:
+                decks.append(handle.read())
+            log, code = logs[len(decks) - 1]
+            return type("Done", (), {"stdout": log, "stderr": "", "returncode": code})()
+        return decks, run
+
+    def call(self, logs, deck):
+        decks, fake = self.fake(logs)
+        real = pump.subprocess.run
+        pump.subprocess.run = fake
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                log = pump.run({"folder": folder}, "charge_0", deck)
+        finally:
+            pump.subprocess.run = real
+        return log, decks
+
+    def test_op_failure_reruns_in_own_order(self):
+        failed = ("Warning: source stepping failed\nError: Transient op failed, timestep too small\n", 1)
+        log, decks = self.call([failed, ("charge_fc = 1.5\n", 0)], f"x\n{pump.CONVERGENCE}\ntran 1p 1n\n")
+        self.assertEqual(len(decks), 2)
+        self.assertIn(pump.CONVERGENCE, decks[0])
+        self.assertNotIn(pump.CONVERGENCE, decks[1])
+        self.assertEqual(pump.printed(log, "charge_fc"), 1.5)
+
+    def test_failure_in_own_order_fails(self):
+        failed = ("Transient solution failed -\n", 1)
+        with self.assertRaises(pump.PumpError):
+            self.call([failed, failed], f"x\n{pump.CONVERGENCE}\ntran 1p 1n\n")
+
+    def test_other_failure_is_not_rerun(self):
+        with self.assertRaises(pump.PumpError):
+            self.call([("Error: meas tran failed!\n", 1)], f"x\n{pump.CONVERGENCE}\ntran 1p 1n\n")
+
+
 class Decks(unittest.TestCase):
     setup = {"vdd": 1.2, "header": "header.spice", "netlist": "cells.spice", "extra": ""}
 
