@@ -1,9 +1,14 @@
 .subckt pfd vdd vss ref fb up upb dn dnb
+* ref and fb each pass an input buffer of the same size before their stage, so that both stages take their clock
+* from like edges; the edges at the pins then set the skew at the stages only through the buffers' first inverters
+xref_input vdd vss ref ref_clock pfd_input
+xfb_input vdd vss fb fb_clock pfd_input
+
 * make-before-break drives
 * the last inverters are skewed so that up and upb cross under the pmos switches' threshold and dn and dnb over the nmos one, because both switches of a pair are off where their gates cross near mid-rail
 * the two skews tilt the zero-delay charge differently at slow and fast, and were balanced against each other
-xref vdd vss ref reset ref_active up upb pfd_stage true_n=5.6u true_p=4.9u comp_n=5.6u comp_p=4.9u
-xfb vdd vss fb reset fb_active dn dnb pfd_stage true_n=3.6u true_p=8.8u comp_n=3.1u comp_p=9.8u
+xref vdd vss ref_clock reset ref_active up upb pfd_stage true_n=5.6u true_p=4.9u comp_n=5.6u comp_p=4.9u
+xfb vdd vss fb_clock reset fb_active dn dnb pfd_stage true_n=3.6u true_p=8.8u comp_n=3.1u comp_p=9.8u
 
 * reset when both stages hold an edge
 * the reset loop's gates are sized up to keep their share of the overlap small, because gate delay spreads most over the corners
@@ -60,3 +65,17 @@ xalign_p1 true_mid comp_mid vdd vdd sg13_lv_pmos w=1u l=0.13u
 xalign_n2 comp_mid true_mid vss vss sg13_lv_nmos w=0.5u l=0.13u
 xalign_p2 comp_mid true_mid vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends pfd_stage
+
+.subckt pfd_input vdd vss in out
+* the same buffer on ref and on fb, so that both stages take their clock from like edges whatever drives the pins
+* only the first inverter sees the pin's edge; a stage's clock input, whose series nmos switch it well above
+* mid-supply, took a 100 ps edge about 11 ps later than a 75 ps one at slow, and this buffer takes it about 5 ps later
+* the nmos, which switches on the rising edge that the stage acts on, is strong for the little it drives, since the
+* delay's share that follows the pin's edge shrinks as the inverter gets faster; the weak pmos lowers the switching
+* point and keeps the pin's load near 4 um of gate
+xfirst_n mid in vss vss sg13_lv_nmos w=3u l=0.13u
+xfirst_p mid in vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* drives the stage's clock input, about 7 um of gate, with an edge that is the same on both sides
+xsecond_n out mid vss vss sg13_lv_nmos w=0.75u l=0.13u
+xsecond_p out mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+.ends pfd_input

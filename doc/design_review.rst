@@ -291,3 +291,8 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - understated figure
      - Both pins driven as in the top level.
      - ``static_phase_error``, pump bench.
+   * - T2
+     - Stages switching high took fb's slower edge 11 ps late; one slow sample of forty read 31.3 ps.
+     - missed row
+     - The same two-inverter buffer in front of each stage.
+     - ``static_phase_error_slow_samples``, pump bench.
