@@ -54,7 +54,7 @@ Ports
 
 Inside the IP the control block drives the analog part through en, band[3:0], trim[4:0], force, force_sel[1:0] and dcc_on, and reads fb and fb_phase[3:0] from the ÷16.
 
-The PFD takes each input at a level well above mid-supply, so the instant at which it takes an edge depends on the edge's rate. The static phase error, the pump's charge at zero skew and the reference spur are given for the ref_clk drive above, with fb from the ÷16's own output stages. A sharper or slower reference edge, or more load on fb, moves the static phase error. Through two inverters of 1.5/3 and 3/6 µm in place of the kit buffer the worst of eight samples moves from 17.4 to 20.5 ps at tt, 23.3 to 27.4 ps at slow and 12.1 to 14.3 ps at fast, and the worst sample has fb ahead of ref at every corner with either drive (pump bench, schematic, in the clean-clone CI run of commit 732efc1, which ran the sharp reference in every sample; CI now runs it at nominal alone, and ``PUMP_SHARP_SAMPLES=1`` brings it back into every sample).
+The PFD takes each input through a two-inverter buffer of its own, the same on ref and on fb, so that both of its stages take their clock from like edges. The buffers' first inverters still take a slower edge a little later, so the static phase error, the pump's charge at zero skew and the reference spur are given for the ref_clk drive above, with fb from the ÷16's own output stages, and a sharper or slower reference edge, or more load on fb, moves the static phase error. Through two inverters of 1.5/3 and 3/6 µm in place of the kit buffer the nominal error moves from 3.46 to 5.32 ps at tt, from 5.43 to 7.89 ps at slow and from 1.87 to 3.25 ps at fast, with fb ahead of ref in each (pump bench, schematic, clean-clone CI run of commit 6bf0069, which runs the sharp reference at nominal alone; ``PUMP_SHARP_SAMPLES=1`` brings it into every sample).
 
 Register map
 ------------
@@ -186,7 +186,7 @@ Unless a row names another, the figures come from the clean-clone CI run of comm
 Performance
 -----------
 
-The table holds every row of the specification and the project's own rows, with the worst figure at each corner over its mismatch samples and swept conditions. The corners are tt (1.2 V, 27 °C), slow (slow process, 1.14 V, 125 °C) and fast (fast process, 1.26 V, -40 °C). Rows held at tt alone show one figure. The source column says whether a figure comes from the model, from schematics or from the extracted ÷2. Every floqtx bench simulates both ÷2 instances as extracted from the drawn layout (Magic's netlist with its parallel fingers merged), and the other blocks as schematics with estimated wire loads. Jitter, supply jitter, spur, lock time, bandwidth and phase margin are model figures on parameters that the blocks command measures at the same corner. The closed loop is simulated from the same presets in ten reference cycles with every block on transistors from a 50 ps phase error, which give the cycle count, the correction, the power and the model comparison, and in a settling run with the oscillator and dividers behavioural and fitted at that corner, which gives the lock error. The settling run starts with C1 and vtune at the model's settled state and the reference 20 ps early. It runs until the model's own transient is under 1 ps, and the lock error is its largest over the last five cycles. The integrated jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The table holds every row of the specification and the project's own rows, with the worst figure at each corner over its mismatch samples and swept conditions. The corners are tt (1.2 V, 27 °C), slow (slow process, 1.14 V, 125 °C) and fast (fast process, 1.26 V, -40 °C). Rows held at tt alone show one figure. The source column says whether a figure comes from the model, from schematics or from the extracted ÷2. Every floqtx bench simulates both ÷2 instances as extracted from the drawn layout (Magic's netlist with its parallel fingers merged), and the other blocks as schematics with estimated wire loads. Jitter, supply jitter, spur, lock time, bandwidth and phase margin are model figures on parameters that the blocks command measures at the same corner. The loop bandwidth is the open-loop unity-gain frequency. The supply jitter takes the QVCO's pushing between two settled operating points, and with the pushing at the ripple's frequencies supply_jitter and supply_jitter_total fail, as their rows say (listed). The closed loop is simulated from the same presets in ten reference cycles with every block on transistors from a 50 ps phase error, which give the cycle count, the correction, the power and the model comparison, and in a settling run with the oscillator and dividers behavioural and fitted at that corner, which gives the lock error. The settling run starts with C1 and vtune at the model's settled state and the reference 20 ps early. It runs until the model's own transient is under 1 ps, and the lock error is its largest over the last five cycles. The integrated jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. include:: results_table.rst
 
@@ -222,7 +222,7 @@ The drawn ÷2 is 36.0 × 51.8 µm (1866 µm²) a copy, and the IP holds two copi
      - estimate
    * - PFD
      - 1
-     - 496
+     - 530
      - estimate
    * - charge pump
      - 1

@@ -296,3 +296,8 @@ The plan was reviewed twice before design work, by readers who had no part in it
      - missed row
      - The same two-inverter buffer in front of each stage.
      - ``static_phase_error_slow_samples``, pump bench.
+   * - T3
+     - supply_jitter read met on pushing between two settled points; at the ripple's frequencies the row fails.
+     - overstated figure
+     - The rows and tables say so; the loop bandwidth row names the open-loop unity-gain frequency.
+     - Pending row ``supply_pushing_ripple``.

@@ -244,7 +244,7 @@ Static phase error understated by equal input buffers (pump bench, every corner)
    The bench drove ref and fb each through a kit sg13g2_buf_4, while in the top level fb comes from the ÷16's 1.5/3 um inverter, whose edge is slower. The PFD's input stage pulls its clock node down through two 2 um NMOS in series against a 4 um PMOS, so it switches well above mid-supply and takes a slower edge later. The bench now drives ref through 50 ohm and a kit buffer and fb through a copy of the ÷16's three output stages, each with its wire and one kit inverter input of control-block load, and reads the skew at the PFD pins. The worst static phase error over eight samples is 17.4, 23.3 and 12.1 ps at tt, slow and fast in place of 5.53, 7.07 and 4.51 ps, and the charge at zero skew 2.84, 3.93 and 1.94 fC at nominal in place of 0.05 to 0.19 fC (pump bench at each corner with eight samples, clean-clone CI run of commit 77d12ed). The specification's row holds, so the circuit is unchanged, and the own row of the charge at zero skew is listed.
 
 Static phase error of 31.3 ps at slow under mismatch (pump bench, slow)
-   With ref_clk and fb driven as in the top level, forty samples at slow spread from 0.001 to 31.339 ps, sample 39 over 25 ps, around a mean of about 12 ps with fb ahead (signoff sim pump --corner slow --samples 64, where sample 55 read 25.464 ps too; the project's eight ended at 23.34 ps). Most of the error was the input stages', not mismatch: a stage's series NMOS clock input switches well above mid-supply, and fb's edge from the ÷16's 1.5/3 um inverter (107 ps from 10 to 90 % at slow) is slower than the kit buffer's ref edge (76 ps). Copies of the pump bench's offset deck with the drive and the PFD alone showed the stages taking fb 11.1, 7.8 and 5.3 ps later than the pins' skew at slow, tt and fast. Each input now passes the same two-inverter buffer of its own before its stage, a 3/0.5 um first inverter and a 0.75/1.5 um second, so that both stages take their clock from like edges. The first inverter's delay still follows the pin's edge, and the buffers take fb 5.0, 3.5 and 2.3 ps later. A weaker first PMOS (0.3 um, 1 um long) or a 0.5 um first NMOS took 5.6 to 9.6 ps at slow, and larger first inverters gained nothing, because their input capacitance slows the pins' edges. The nominal static phase error is 3.46, 5.43 and 1.87 ps at tt, slow and fast in place of 8.22, 12.04 and 5.34 ps, the charge at zero skew 1.235, 1.805 and 0.745 fC in place of 2.843, 3.934 and 1.940 fC, and the PFD overlap 182.9, 217.1 and 154.3 ps in place of 186.7, 222.7 and 156.7 ps (signoff sim pump --samples 0 at each corner). At slow the forty samples now read 0.036 to 20.883 ps, mean -5.5 ps and standard deviation 7.6 ps (signoff sim pump --corner slow --samples 40); the buffers' devices change every sample's mismatch draw, so a sample number names a different draw than before. The own row static_phase_error_slow_samples keeps the forty samples at slow. Sample 21 of the former circuit found no operating point under source stepping alone, and a pump deck whose operating point fails so now runs again in ngspice's own order.
+   With ref_clk and fb driven as in the top level, forty samples at slow spread from 0.001 to 31.339 ps, sample 39 over 25 ps, around a mean of about 12 ps with fb ahead (signoff sim pump --corner slow --samples 64, where sample 55 read 25.464 ps too; the project's eight ended at 23.34 ps). Most of the error was the input stages', not mismatch: a stage's series NMOS clock input switches well above mid-supply, and fb's edge from the ÷16's 1.5/3 um inverter (107 ps from 10 to 90 % at slow) is slower than the kit buffer's ref edge (76 ps). Copies of the pump bench's offset deck with the drive and the PFD alone showed the stages taking fb 11.1, 7.8 and 5.3 ps later than the pins' skew at slow, tt and fast. Each input now passes the same two-inverter buffer of its own before its stage, a 3/0.5 um first inverter and a 0.75/1.5 um second, so that both stages take their clock from like edges. The first inverter's delay still follows the pin's edge, and the buffers take fb 5.0, 3.5 and 2.3 ps later. A weaker first PMOS (0.3 um, 1 um long) or a 0.5 um first NMOS took 5.6 to 9.6 ps at slow, and larger first inverters gained nothing, because their input capacitance slows the pins' edges. The nominal static phase error is 3.46, 5.43 and 1.87 ps at tt, slow and fast in place of 8.22, 12.04 and 5.34 ps, the charge at zero skew 1.235, 1.805 and 0.745 fC in place of 2.843, 3.934 and 1.940 fC, and the PFD overlap 182.9, 217.1 and 154.3 ps in place of 186.7, 222.7 and 156.7 ps (signoff sim pump --samples 0 at each corner). At slow the forty samples now read 0.036 to 20.883 ps, mean -5.5 ps and standard deviation 7.6 ps (signoff sim pump --corner slow --samples 40); the buffers' devices change every sample's mismatch draw, so a sample number names a different draw than before. The own row static_phase_error_slow_samples keeps the forty samples at slow. In the clean-clone CI run of commit 6bf0069 the worst of eight samples is 7.70, 12.15 and 7.16 ps at tt, slow and fast in place of 17.44, 23.34 and 12.07 ps, and the forty at slow 20.88 ps. Over the same three corners the reference spur reads -89.4, -81.4 and -75.1 dBc, the loop bandwidth 4.48, 5.14 and 4.55 MHz with 65.3, 60.9 and 63.5 degrees of phase margin, the lock error 2.48, 8.25 and 3.58 ps in place of 1.85, 7.21 and 3.09 ps, the model agreement 3.03, 5.61 and 6.23 % in place of 3.27, 5.66 and 5.32 %, the power 30.67 mW and loop_vco_offset 3.89, 1.82 and 4.04 MHz, as before. Sample 21 of the former circuit found no operating point under source stepping alone, and a pump deck whose operating point fails so now runs again in ngspice's own order.
 
 Quadrature VCO
 --------------

@@ -36,9 +36,19 @@ SOURCES = {
     "lpf": "schematic",
 }
 
-# figures of a bench that come from another of its runs
+# figures of a bench that come from another of its runs, or that need their meaning beside them
 FIGURE_SOURCES = {
     "loop.lock_error_ps": "settling run from 20 ps early, behavioural oscillator and dividers, the other blocks on transistors",
+    "blocks.loop_bandwidth_mhz": "model, the open-loop unity-gain frequency, from blocks measured with the extracted ÷2",
+    "blocks.supply_jitter_pp_ps": "model, with the QVCO's pushing between two settled operating points, from blocks measured with the extracted ÷2",
+    "blocks.supply_jitter_total_pp_ps": "model, with the QVCO's pushing between two settled operating points and the I/Q buffers' delay slope",
+}
+
+# rows whose printed figure meets the limit while the row fails where the figure's method does not reach:
+# the status given here stands in place of met
+STATUS = {
+    "blocks.supply_jitter_pp_ps": "missed with the pushing at the ripple's frequencies, listed",
+    "blocks.supply_jitter_total_pp_ps": "missed with the pushing at the ripple's frequencies, listed",
 }
 
 
@@ -101,8 +111,10 @@ def table(specs, found, run):
         every = [value for numbers in corners.values() for value in numbers]
         if not every:
             status = "not measured"
+        elif not met(spec, every):
+            status = "missed"
         else:
-            status = "met" if met(spec, every) else "missed"
+            status = STATUS.get(spec["figure"], "met")
         if spec.get("stretch"):
             status += " (stretch)"
         cells = [name, limit_text(spec), spec.get("unit", ""), *cells, status, FIGURE_SOURCES.get(spec["figure"], SOURCES.get(bench, "schematic"))]

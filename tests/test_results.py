@@ -37,6 +37,23 @@ class Results(unittest.TestCase):
         self.assertIn("settling run", rows["lock"])
         self.assertNotIn("settling run", rows["model_agreement"])
 
+    def test_status_in_place_of_met(self):
+        specs = {"supply_jitter": {"figure": "blocks.supply_jitter_pp_ps", "max": 4},
+                 "jitter": {"figure": "blocks.jitter_rms_ps", "max": 4}}
+        under = {"supply_jitter": {"tt": [0.5]}, "jitter": {"tt": [0.5]}}
+        rows = {block.split("\n")[0].strip(): block for block in results.table(specs, under, "a test run").split("   * - ")[1:]}
+        self.assertIn("missed with the pushing at the ripple's frequencies", rows["supply_jitter"])
+        self.assertNotIn("- met", rows["supply_jitter"])
+        self.assertIn("- met", rows["jitter"])
+        # a figure over its limit stays a plain miss
+        over = {"supply_jitter": {"tt": [5.0]}}
+        text = results.table({"supply_jitter": specs["supply_jitter"]}, over, "a test run")
+        self.assertIn("- missed\n", text)
+
+    def test_loop_bandwidth_says_which(self):
+        specs = {"loop_bandwidth": {"figure": "blocks.loop_bandwidth_mhz", "min": 4, "max": 6}}
+        self.assertIn("open-loop unity-gain frequency", results.table(specs, {}, "a test run"))
+
     def test_garbled_value_fails(self):
         with self.assertRaises(results.ResultsError):
             results.values([os.path.join(CASES, "garbled.csv")])
