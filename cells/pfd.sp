@@ -1,6 +1,5 @@
 .subckt pfd vdd vss ref fb up upb dn dnb
-* ref and fb each pass an input buffer of the same size before their stage, so that both stages take their clock
-* from like edges; the edges at the pins then set the skew at the stages only through the buffers' first inverters
+* ref and fb each pass the same input buffer before their stage
 xref_input vdd vss ref ref_clock pfd_input
 xfb_input vdd vss fb fb_clock pfd_input
 
@@ -67,8 +66,8 @@ xalign_p2 comp_mid true_mid vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends pfd_stage
 
 .subckt pfd_input vdd vss in out
-* the same buffer on ref and on fb, so that both stages take their clock from like edges whatever drives the pins
-* only the first inverter sees the pin's edge; a stage's clock input, whose series nmos switch it well above
+* the same buffer on ref and on fb, so that both stages take their clock from like edges whatever drives the pins;
+* only the first inverter sees the pin's edge: a stage's clock input, whose series nmos switch it well above
 * mid-supply, took a 100 ps edge about 11 ps later than a 75 ps one at slow, and this buffer takes it about 5 ps later
 * the nmos, which switches on the rising edge that the stage acts on, is strong for the little it drives, since the
 * delay's share that follows the pin's edge shrinks as the inverter gets faster; the weak pmos lowers the switching
