@@ -13,8 +13,11 @@ all: test signoff
 # the benches simulate
 layout: build/layout/div2.gds build/extracted/div2_merged.spice
 
+# the kit's PCell loader writes each preprocessed module to the temp folder under a fixed name and removes it,
+# so two checkouts drawing at once lose each other's file; each checkout gives it a folder of its own
 build/layout/div2.gds: layout/div2.py
-	$(PYTHON_EXE) layout/div2.py $@
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/div2.py $@
 
 build/extracted/div2_merged.spice: build/layout/div2.gds layout/merge_fingers.py
 	signoff extract signoff/div2.toml div2 -D div2_netlist= --out build/extract

@@ -78,6 +78,9 @@ Clock shorted to vss (div2 configuration, LVS)
 Tail current 6.8 % high with 12 um tail fingers (operating point of the div2 bench's circuit, tt, extracted)
    Each tail was redrawn as ten fingers of 12 um across its column, with the same 120/0.5 um and the same 4 um diode, to cut the extracted cell from 101 to 61 MOS devices. DRC and LVS were clean and the range deck of 4 ns fell from 19.4 to 17.0 CPU seconds, but each tail carried 1.121 mA against 1.050 mA. The model's narrow-width effect gives a 4 um finger less current per micron than a wider one, so the mirror only holds its ratio with the tail fingers as wide as the diode's. On the schematic the wide fingers add 4.9 % at slow and 9.3 % at fast, and 5 um fingers still add 1.4 % at tt. The tails keep their 4 um fingers.
 
+Kit module not found when two checkouts drew at once (make layout in two clean clones started together)
+   One clone's layout/div2.py stopped with via_stack_code.py missing: the kit's PCell loader writes each preprocessed module to the temp folder under a fixed name and removes it after loading, so the other clone's run had removed it. The layout rule now gives the loader a temp folder inside the checkout (build/tmp).
+
 I/Q buffers
 -----------
 
